@@ -1,0 +1,305 @@
+// ==============================================================================
+// ladmeas.cpp    command-line measurements on ngspice wrdata files
+// ==============================================================================
+
+#include "measure.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <string>
+#include <vector>
+
+using namespace ladmeas;
+
+namespace {
+
+constexpr std::size_t min_edges = 10;
+
+const char* const usage =
+    "usage: ladmeas COMMAND FILE [options]\n"
+    "\n"
+    "  edges  FILE SIGNAL [--level V] [--falling]\n"
+    "  lock   FILE --signal S [--level V] --target-hz F --window T0 T1 [--window T0 T1 ...]\n"
+    "  power  FILE --voltage S --current S --window T0 T1\n"
+    "  tie    FILE --signal S [--level V] --window T0 T1\n"
+    "  phase  FILE --ref S --div S [--level V] --window T0 T1\n"
+    "  ripple FILE --signal S --period P --window T0 T1\n"
+    "\n"
+    "FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames set.\n"
+    "Edges are rising unless --falling is given. Without --level the level is\n"
+    "the mid-point of the signal's minimum and maximum over the whole file.\n"
+    "Any input or usage fault exits with status 2.\n";
+
+// ------------------------------------------------------------------------------
+// Options
+// ------------------------------------------------------------------------------
+
+struct OptionRule {
+    int values;
+    bool required;
+    bool repeatable;
+};
+
+using Rules = std::map<std::string, OptionRule>;
+
+class Arguments {
+public:
+    Arguments(int argc, char** argv, const Rules& rules, std::size_t positional_count)
+    {
+        const std::string command = argv[1];
+        for (int i = 2; i < argc; ++i) {
+            const std::string word = argv[i];
+            if (word.rfind("--", 0) != 0) {
+                positional_.push_back(word);
+                continue;
+            }
+
+            auto rule = rules.find(word);
+            if (rule == rules.end())
+                throw Error("unknown option " + word + " for " + command);
+            if (!rule->second.repeatable && values_.count(word))
+                throw Error(word + " given more than once");
+
+            auto& values = values_[word];
+            values.emplace_back();
+            for (int n = 0; n < rule->second.values; ++n) {
+                if (i + 1 >= argc || std::string(argv[i + 1]).rfind("--", 0) == 0)
+                    throw Error(word + " needs " + std::to_string(rule->second.values) +
+                                (rule->second.values == 1 ? " value" : " values"));
+                values.back().push_back(argv[++i]);
+            }
+        }
+
+        if (positional_.size() != positional_count)
+            throw Error(command + " takes " + std::to_string(positional_count) +
+                        (positional_count == 1 ? " file" : " arguments (file, signal)") +
+                        ", " + std::to_string(positional_.size()) + " given");
+        for (const auto& [name, rule] : rules)
+            if (rule.required && !values_.count(name))
+                throw Error(command + " needs " + name);
+    }
+
+    const std::string& positional(std::size_t i) const { return positional_[i]; }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+    // Values of every use of the option, in command-line order
+    const std::vector<std::vector<std::string>>& uses(const std::string& name) const
+    {
+        return values_.at(name);
+    }
+
+    const std::string& text(const std::string& name) const { return values_.at(name)[0][0]; }
+
+    double number(const std::string& name, std::size_t use = 0, std::size_t value = 0) const
+    {
+        const std::string& word = values_.at(name)[use][value];
+        char* end = nullptr;
+        const double result = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end != '\0' || !std::isfinite(result))
+            throw Error(name + " value '" + word + "' is not a number");
+        return result;
+    }
+
+    double positive(const std::string& name) const
+    {
+        const double result = number(name);
+        if (!(result > 0.0))
+            throw Error(name + " must be positive");
+        return result;
+    }
+
+private:
+    std::vector<std::string> positional_;
+    std::map<std::string, std::vector<std::vector<std::string>>> values_;
+};
+
+const OptionRule flag     {0, false, false};
+const OptionRule optional {1, false, false};
+const OptionRule required {1, true,  false};
+const OptionRule window   {2, true,  false};
+const OptionRule windows  {2, true,  true };
+
+// ------------------------------------------------------------------------------
+// Shared steps
+// ------------------------------------------------------------------------------
+
+struct Window {
+    double t0;
+    double t1;
+};
+
+Window read_window(const Arguments& args, const Waveform& wave, std::size_t use = 0)
+{
+    const Window w{args.number("--window", use, 0), args.number("--window", use, 1)};
+    wave.check_window(w.t0, w.t1);
+    return w;
+}
+
+std::vector<double> signal_edges(const Arguments& args, const Waveform& wave,
+                                 const std::string& name, Slope slope = Slope::rising)
+{
+    const auto& signal = wave.column(name);
+    const double level = args.has("--level") ? args.number("--level") : mid_level(signal);
+    return crossings(wave.time(), signal, level, slope);
+}
+
+std::vector<double> window_edges(const std::vector<double>& edges, const Window& w,
+                                 const std::string& name)
+{
+    auto inside = edges_within(edges, w.t0, w.t1);
+    if (inside.size() < min_edges) {
+        char message[200];
+        std::snprintf(message, sizeof message,
+                      "%s has %zu edges in the window %.9g to %.9g s, at least %zu needed",
+                      name.c_str(), inside.size(), w.t0, w.t1, min_edges);
+        throw Error(message);
+    }
+    return inside;
+}
+
+// ------------------------------------------------------------------------------
+// Commands
+// ------------------------------------------------------------------------------
+
+int run_edges(int argc, char** argv)
+{
+    const Arguments args(argc, argv, {{"--level", optional}, {"--falling", flag}}, 2);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Slope slope = args.has("--falling") ? Slope::falling : Slope::rising;
+
+    for (double t : signal_edges(args, wave, args.positional(1), slope))
+        std::printf("%.12e\n", t);
+    return 0;
+}
+
+int run_lock(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--signal", required}, {"--level", optional},
+                          {"--target-hz", required}, {"--window", windows}}, 1);
+    const double target = args.positive("--target-hz");
+    const Waveform wave = Waveform::read(args.positional(0));
+    const std::string name = args.text("--signal");
+    const auto edges = signal_edges(args, wave, name);
+
+    std::vector<double> errors;
+    for (std::size_t use = 0; use < args.uses("--window").size(); ++use) {
+        const Window w = read_window(args, wave, use);
+        errors.push_back(frequency_error_ppm(window_edges(edges, w, name), target));
+    }
+
+    // worst window by magnitude
+    double worst = 0.0;
+    for (std::size_t i = 0; i < errors.size(); ++i) {
+        std::printf("window%zu_ppm = %.4f\n", i + 1, errors[i]);
+        worst = std::max(worst, std::fabs(errors[i]));
+    }
+    std::printf("lock_ppm = %.4f\n", worst);
+    return 0;
+}
+
+int run_power(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--voltage", required}, {"--current", required}, {"--window", window}},
+                         1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const auto& voltage = wave.column(args.text("--voltage"));
+    const auto& current = wave.column(args.text("--current"));
+    const Window w = read_window(args, wave);
+
+    std::printf("power_mw = %.6f\n", 1e3 * mean_power(wave.time(), voltage, current, w.t0, w.t1));
+    return 0;
+}
+
+int run_tie(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--signal", required}, {"--level", optional}, {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const std::string name = args.text("--signal");
+    const auto edges = signal_edges(args, wave, name);
+    const Window w = read_window(args, wave);
+    const Spread tie = time_interval_error(window_edges(edges, w, name));
+
+    std::printf("tie_rms_ps = %.4f\n", 1e12 * tie.rms);
+    std::printf("tie_pp_ps = %.4f\n", 1e12 * tie.peak_to_peak);
+    return 0;
+}
+
+int run_phase(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--ref", required}, {"--div", required}, {"--level", optional},
+                          {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const std::string ref_name = args.text("--ref");
+    const std::string div_name = args.text("--div");
+    const auto ref_edges = signal_edges(args, wave, ref_name);
+    const auto div_edges = signal_edges(args, wave, div_name);
+    const Window w = read_window(args, wave);
+
+    const auto ref_inside = edges_within(ref_edges, w.t0, w.t1);
+    if (ref_inside.empty())
+        throw Error(ref_name + " has no rising edge in the window");
+    if (div_edges.empty())
+        throw Error(div_name + " has no rising edge in the file");
+    const PhaseOffsets phase = phase_offsets(ref_inside, div_edges);
+
+    std::printf("lead_mean_ps = %.4f\n", 1e12 * phase.mean);
+    std::printf("phase_rms_ps = %.4f\n", 1e12 * phase.rms);
+    std::printf("ref_edges = %zu\n", phase.count);
+    return 0;
+}
+
+int run_ripple(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--signal", required}, {"--period", required}, {"--window", window}}, 1);
+    const double period = args.positive("--period");
+    const Waveform wave = Waveform::read(args.positional(0));
+    const auto& signal = wave.column(args.text("--signal"));
+    const Window w = read_window(args, wave);
+    const Tone ripple = tone(wave.time(), signal, period, w.t0, w.t1);
+
+    std::printf("ripple_mv = %.4f\n", 1e3 * ripple.amplitude);
+    std::printf("mean_v = %.6f\n", ripple.mean);
+    return 0;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Entry
+// ------------------------------------------------------------------------------
+
+int main(int argc, char** argv)
+{
+    const std::map<std::string, int (*)(int, char**)> commands = {
+        {"edges", run_edges}, {"lock", run_lock},   {"power", run_power},
+        {"tie", run_tie},     {"phase", run_phase}, {"ripple", run_ripple},
+    };
+
+    if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
+        std::fputs(usage, stdout);
+        return 0;
+    }
+
+    try {
+        if (argc < 2)
+            throw Error("no command given");
+        auto command = commands.find(argv[1]);
+        if (command == commands.end())
+            throw Error(std::string("unknown command ") + argv[1]);
+        return command->second(argc, argv);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "ladmeas: %s\n", error.what());
+        if (argc < 2)
+            std::fputs(usage, stderr);
+        return 2;
+    }
+}

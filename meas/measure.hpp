@@ -1,0 +1,99 @@
+// ==============================================================================
+// measure.hpp    edge, line-fit and integral measurements on waveforms
+// ==============================================================================
+
+#pragma once
+
+#include <algorithm>
+#include <cstddef>
+#include <vector>
+
+namespace ladmeas {
+
+enum class Slope { rising, falling };
+
+// ------------------------------------------------------------------------------
+// Edges
+// ------------------------------------------------------------------------------
+
+double mid_level(const std::vector<double>& signal);
+
+std::vector<double> crossings(const std::vector<double>& time,
+                              const std::vector<double>& signal,
+                              double level, Slope slope);
+
+std::vector<double> edges_within(const std::vector<double>& edges, double t0, double t1);
+
+// ------------------------------------------------------------------------------
+// Edge statistics
+// ------------------------------------------------------------------------------
+
+// Edge k expected at intercept + period * k
+struct EdgeLine {
+    double intercept;
+    double period;
+};
+
+struct Spread {
+    double rms;
+    double peak_to_peak;
+};
+
+struct PhaseOffsets {
+    double mean;
+    double rms;
+    std::size_t count;
+};
+
+EdgeLine fit_edges(const std::vector<double>& edges);
+
+double frequency_error_ppm(const std::vector<double>& edges, double target_hz);
+
+Spread time_interval_error(const std::vector<double>& edges);
+
+PhaseOffsets phase_offsets(const std::vector<double>& ref_edges,
+                           const std::vector<double>& div_edges);
+
+// ------------------------------------------------------------------------------
+// Integrals over uneven time steps
+// ------------------------------------------------------------------------------
+
+// Trapezoid rule over [t0, t1] on the samples y(k) at time[k]. The ends are
+// interpolated linearly inside their own time steps.
+template <class Sample>
+double trapezoid(const std::vector<double>& time, const Sample& y, double t0, double t1)
+{
+    const std::size_t last_step = time.size() - 2;
+    auto step_of = [&](double t) {
+        std::size_t k = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        return std::min(k == 0 ? 0 : k - 1, last_step);
+    };
+    auto at = [&](std::size_t k, double t) {
+        double w = (t - time[k]) / (time[k + 1] - time[k]);
+        return y(k) + w * (y(k + 1) - y(k));
+    };
+
+    const std::size_t first = step_of(t0);
+    const std::size_t last = step_of(t1);
+    if (first == last)
+        return 0.5 * (t1 - t0) * (at(first, t0) + at(first, t1));
+
+    double sum = 0.5 * (time[first + 1] - t0) * (at(first, t0) + y(first + 1));
+    for (std::size_t k = first + 1; k < last; ++k)
+        sum += 0.5 * (time[k + 1] - time[k]) * (y(k) + y(k + 1));
+    sum += 0.5 * (t1 - time[last]) * (y(last) + at(last, t1));
+    return sum;
+}
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& voltage,
+                  const std::vector<double>& current, double t0, double t1);
+
+struct Tone {
+    double amplitude;
+    double mean;
+};
+
+Tone tone(const std::vector<double>& time, const std::vector<double>& signal,
+          double period, double t0, double t1);
+
+}  // namespace ladmeas

@@ -1,0 +1,577 @@
+// ==============================================================================
+// test_ladmeas.cpp    known-answer and bad-input tests of ladmeas
+// ==============================================================================
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string ladmeas;
+std::string cases;
+std::string scratch;
+int passed = 0;
+int failed = 0;
+
+// ------------------------------------------------------------------------------
+// Running the tool
+// ------------------------------------------------------------------------------
+
+struct Run {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+std::string shell_word(const std::string& word)
+{
+    std::string result = "'";
+    for (char c : word)
+        result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return result + "'";
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Run run(const std::vector<std::string>& args)
+{
+    const std::string out_path = scratch + "/stdout.txt";
+    const std::string err_path = scratch + "/stderr.txt";
+    std::string command = shell_word(ladmeas);
+    for (const auto& arg : args)
+        command += " " + shell_word(arg);
+    command += " >" + shell_word(out_path) + " 2>" + shell_word(err_path);
+
+    const int raw = std::system(command.c_str());
+    const int status = raw != -1 && WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    return {status, slurp(out_path), slurp(err_path)};
+}
+
+std::map<std::string, double> figures(const std::string& out)
+{
+    std::map<std::string, double> result;
+    std::istringstream lines(out);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value)
+        if (equals == "=")
+            result[name] = value;
+    return result;
+}
+
+// ------------------------------------------------------------------------------
+// Checks
+// ------------------------------------------------------------------------------
+
+void record(const std::string& test, bool ok, const std::string& detail)
+{
+    if (ok) {
+        ++passed;
+        std::printf("pass  %s\n", test.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL  %s: %s\n", test.c_str(), detail.c_str());
+    }
+}
+
+std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void expect_figure(const std::string& test, const Run& result, const std::string& name,
+                   double expected, double tolerance)
+{
+    const std::string label = test + " " + name;
+    if (result.status != 0) {
+        record(label, false, "status " + std::to_string(result.status) + ", " + result.err);
+        return;
+    }
+    const auto found = figures(result.out);
+    auto figure = found.find(name);
+    if (figure == found.end()) {
+        record(label, false, "not printed");
+        return;
+    }
+    const double error = figure->second - expected;
+    record(label, std::fabs(error) <= tolerance,
+           number(figure->second) + " against " + number(expected) + " +/- " + number(tolerance));
+}
+
+void expect_edges(const std::string& test, const Run& result, const std::vector<double>& expected,
+                  double tolerance)
+{
+    std::vector<double> edges;
+    std::istringstream lines(result.out);
+    for (double t; lines >> t;)
+        edges.push_back(t);
+
+    bool ok = result.status == 0 && edges.size() == expected.size();
+    std::string detail = "status " + std::to_string(result.status) + ", " +
+                         std::to_string(edges.size()) + " edges against " +
+                         std::to_string(expected.size());
+    for (std::size_t k = 0; ok && k < edges.size(); ++k) {
+        if (std::fabs(edges[k] - expected[k]) > tolerance) {
+            ok = false;
+            detail = "edge " + std::to_string(k) + " at " + number(edges[k]) + " against " +
+                     number(expected[k]);
+        }
+    }
+    record(test, ok, detail);
+}
+
+// Every refusal must be status 2 with nothing on stdout and a message on
+// stderr that names the cause.
+void expect_refusal(const std::string& test, const std::string& cause,
+                    const std::vector<std::string>& args)
+{
+    const Run result = run(args);
+    const bool ok = result.status == 2 && result.out.empty() &&
+                    result.err.rfind("ladmeas: ", 0) == 0 &&
+                    result.err.find(cause) != std::string::npos;
+    record("refuse " + test, ok,
+           "status " + std::to_string(result.status) + ", stderr '" + result.err + "'");
+}
+
+// ------------------------------------------------------------------------------
+// Waveform generation
+// ------------------------------------------------------------------------------
+
+using Signal = std::function<double(double)>;
+
+// Steps drawn uniformly from [min_step, max_step] with a fixed seed. Each time
+// is rounded as wrdata prints it, so the signals are evaluated where written.
+std::vector<double> uneven_grid(double start, double stop, double min_step, double max_step,
+                                unsigned seed)
+{
+    std::mt19937 random(seed);
+    std::vector<double> time;
+    char text[32];
+    for (double t = start; t < stop;) {
+        std::snprintf(text, sizeof text, "%.8e", t);
+        time.push_back(std::strtod(text, nullptr));
+        const double u = static_cast<double>(random()) / 4294967296.0;
+        t += min_step + u * (max_step - min_step);
+    }
+    std::snprintf(text, sizeof text, "%.8e", stop);
+    time.push_back(std::strtod(text, nullptr));
+    return time;
+}
+
+void write_table(const std::string& path, const std::vector<double>& time,
+                 const std::vector<std::pair<std::string, Signal>>& columns)
+{
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) {
+        std::fprintf(stderr, "cannot write %s\n", path.c_str());
+        std::exit(1);
+    }
+    std::fprintf(file, " %-15s", "time");
+    for (const auto& column : columns)
+        std::fprintf(file, " %-15s", column.first.c_str());
+    std::fputc('\n', file);
+    for (double t : time) {
+        std::fprintf(file, " %.8e ", t);
+        for (const auto& column : columns)
+            std::fprintf(file, " %.8e ", column.second(t));
+        std::fputc('\n', file);
+    }
+    std::fclose(file);
+}
+
+// Sine clock 0 to 1.8 V whose rising 0.9 V crossings fall where the phase in
+// cycles is a whole number
+Signal sine_clock(std::function<double(double)> cycles)
+{
+    return [cycles](double t) {
+        const double phase = cycles(t);
+        return 0.9 + 0.9 * std::sin(2.0 * pi * (phase - std::floor(phase)));
+    };
+}
+
+// Pulses 0 to 1.8 V with 100 ps linear ramps centred on the given rising edges
+Signal pulse_train(std::vector<double> rising, double width)
+{
+    return [rising, width](double t) {
+        const double ramp = 100e-12;
+        auto next = std::upper_bound(rising.begin(), rising.end(), t + 0.5 * ramp);
+        if (next == rising.begin())
+            return 0.0;
+        const double since = t - (*(next - 1) - 0.5 * ramp);
+        double fraction = 0.0;
+        if (since < ramp)
+            fraction = since / ramp;
+        else if (since < width)
+            fraction = 1.0;
+        else if (since < width + ramp)
+            fraction = 1.0 - (since - width) / ramp;
+        return 1.8 * fraction;
+    };
+}
+
+// ------------------------------------------------------------------------------
+// Edges of the committed clock
+// ------------------------------------------------------------------------------
+
+// The crossings in clock.txt follow from its samples by linear interpolation.
+// Rails 0.2 and 1.6 V put the default level at 0.9 V, where half of the top
+// rail would give 0.8 V. The sample at 4.4 ns lies exactly on 0.9 V.
+void test_edges()
+{
+    const std::string file = cases + "/clock.txt";
+    const double tolerance = 1e-15;
+
+    expect_edges("edges rising at the default level", run({"edges", file, "v(clk)"}),
+                 {1.25e-9, 4.4e-9, 7.125e-9}, tolerance);
+    expect_edges("edges falling at the default level",
+                 run({"edges", file, "v(clk)", "--falling"}), {3.1e-9, 6.05e-9}, tolerance);
+    expect_edges("edges rising at 0.5 V", run({"edges", file, "v(clk)", "--level", "0.5"}),
+                 {1.0e-9 + 0.5e-9 * 0.3 / 1.4, 4.0e-9 + 0.4e-9 * 0.3 / 0.7,
+                  7.0e-9 + 0.25e-9 * 0.3 / 1.4},
+                 tolerance);
+    expect_edges("edges falling at 0.5 V",
+                 run({"edges", file, "v(clk)", "--falling", "--level", "0.5"}),
+                 {3.0e-9 + 0.2e-9 * 1.0 / 1.2, 6.0e-9 + 0.1e-9 * 1.1 / 1.4}, tolerance);
+
+    // 1.8 V, and -1 mA up to 4.0 ns ramping to -3 mA at 4.4 ns
+    expect_figure("power of clock.txt",
+                  run({"power", file, "--voltage", "v(vdd)", "--current", "i(vsup)",
+                       "--window", "1.1e-9", "7.3e-9"}),
+                  "power_mw", 1.8 * (2.9 + 0.8 + 8.7) / 6.2, 1e-6);
+    expect_figure("power of clock.txt ending in the ramp",
+                  run({"power", file, "--voltage", "v(vdd)", "--current", "i(vsup)",
+                       "--window", "2.0e-9", "4.2e-9"}),
+                  "power_mw", 1.8 * (2.0 + 0.2 + 0.5 * 0.2 * 1.0) / 2.2, 1e-6);
+}
+
+// ------------------------------------------------------------------------------
+// Lock windows
+// ------------------------------------------------------------------------------
+
+constexpr double target_hz = 699.72e6;
+
+// VCO at +ppm_before until 3.5 us and ppm_after from then on, phase continuous
+Signal stepped_vco(double ppm_before, double ppm_after)
+{
+    const double f1 = target_hz * (1.0 + 1e-6 * ppm_before);
+    const double f2 = target_hz * (1.0 + 1e-6 * ppm_after);
+    const double step = 3.5e-6;
+    return sine_clock([=](double t) {
+        return t < step ? f1 * t : f1 * step + f2 * (t - step);
+    });
+}
+
+void check_lock(const std::string& test, const std::string& file, double ppm_early,
+                double ppm_late)
+{
+    const std::string early_from = "3.0e-6", early_to = "3.5e-6";
+    const std::string late_from = "3.5e-6", late_to = "4.0e-6";
+    const double worst = std::max(std::fabs(ppm_early), std::fabs(ppm_late));
+    const double tolerance = 0.1;
+
+    const Run in_order = run({"lock", file, "--signal", "v(vco)", "--level", "0.9",
+                              "--target-hz", "699.72e6", "--window", early_from, early_to,
+                              "--window", late_from, late_to});
+    expect_figure(test, in_order, "window1_ppm", ppm_early, tolerance);
+    expect_figure(test, in_order, "window2_ppm", ppm_late, tolerance);
+    expect_figure(test, in_order, "lock_ppm", worst, tolerance);
+
+    const Run reversed = run({"lock", file, "--signal", "v(vco)", "--level", "0.9",
+                              "--target-hz", "699.72e6", "--window", late_from, late_to,
+                              "--window", early_from, early_to});
+    expect_figure(test + " reversed", reversed, "window1_ppm", ppm_late, tolerance);
+    expect_figure(test + " reversed", reversed, "window2_ppm", ppm_early, tolerance);
+    expect_figure(test + " reversed", reversed, "lock_ppm", worst, tolerance);
+}
+
+// The first file is full size, 0 to 4 us at 3 to 13 ps steps (about 500k
+// rows), beside a 50 MHz reference in another column.
+void test_lock()
+{
+    const std::string big = scratch + "/lock_plus2_minus5.txt";
+    std::vector<double> reference_edges;
+    for (double t = 1e-9; t < 4.0e-6; t += 20e-9)
+        reference_edges.push_back(t);
+    write_table(big, uneven_grid(0.0, 4.0e-6, 3e-12, 13e-12, 11),
+                {{"v(ref)", pulse_train(reference_edges, 10e-9)},
+                 {"v(vco)", stepped_vco(2.0, -5.0)},
+                 {"v(vdd)", [](double) { return 1.8; }}});
+
+    const auto start = std::chrono::steady_clock::now();
+    check_lock("lock +2/-5 ppm", big, 2.0, -5.0);
+    const std::chrono::duration<double> elapsed = std::chrono::steady_clock::now() - start;
+    std::printf("      two lock runs on about 500k rows took %.2f s\n", elapsed.count());
+
+    const std::string small = scratch + "/lock_minus2_plus5.txt";
+    write_table(small, uneven_grid(2.9e-6, 4.0e-6, 3e-12, 13e-12, 12),
+                {{"v(vco)", stepped_vco(-2.0, 5.0)}});
+    check_lock("lock -2/+5 ppm", small, -2.0, 5.0);
+}
+
+// ------------------------------------------------------------------------------
+// Phase modulation
+// ------------------------------------------------------------------------------
+
+// Clock at +3 ppm with its edges moved by 2 ps * cos(2 pi 50 MHz t). The
+// least-squares slope takes up at most 12 a / (w T^2) of such a modulation,
+// 0.3 ppm here at the worst phase. This phase is even about the centre of each
+// window, where the slope reads about 0.06 ppm of it and a first-to-last span
+// 0.28 ppm. About the fitted line the edges keep the whole modulation, so the
+// TIE is a / sqrt(2) rms and 2 a peak to peak.
+void test_phase_modulation()
+{
+    const double frequency = target_hz * (1.0 + 3e-6);
+    const double amplitude = 2e-12;
+    const double modulation = 50e6;
+    const std::string file = scratch + "/phase_modulated.txt";
+    write_table(file, uneven_grid(2.9e-6, 4.0e-6, 3e-12, 13e-12, 21),
+                {{"v(vco)", sine_clock([=](double t) {
+                      return frequency * (t + amplitude * std::cos(2.0 * pi * modulation * t));
+                  })}});
+
+    const Run lock = run({"lock", file, "--signal", "v(vco)", "--level", "0.9", "--target-hz",
+                          "699.72e6", "--window", "3.0e-6", "3.5e-6", "--window", "3.5e-6",
+                          "4.0e-6"});
+    expect_figure("modulated lock", lock, "window1_ppm", 3.0, 0.1);
+    expect_figure("modulated lock", lock, "window2_ppm", 3.0, 0.1);
+
+    const Run tie = run({"tie", file, "--signal", "v(vco)", "--level", "0.9", "--window",
+                         "3.0e-6", "3.5e-6"});
+    expect_figure("modulated tie", tie, "tie_rms_ps", 1e12 * amplitude / std::sqrt(2.0),
+                  0.01 * 1e12 * amplitude / std::sqrt(2.0));
+    expect_figure("modulated tie", tie, "tie_pp_ps", 2e12 * amplitude, 0.03 * 2e12 * amplitude);
+}
+
+// ------------------------------------------------------------------------------
+// Supply power
+// ------------------------------------------------------------------------------
+
+// v = 1.8 + 0.2 sin(w t) and i = -(5 mA + 4 mA sin(w t + 0.5)) at 50 MHz over a
+// window of part periods. The mean of -v*i follows in closed form.
+void test_power()
+{
+    const double w = 2.0 * pi * 50e6;
+    const double v0 = 1.8, v1 = 0.2, i0 = 5e-3, i1 = 4e-3, theta = 0.5;
+    const double t0 = 0.1003e-6, t1 = 0.6117e-6;
+
+    auto integral_sin = [&](double phase) {
+        return (std::cos(w * t0 + phase) - std::cos(w * t1 + phase)) / w;
+    };
+    auto integral_cos2 = [&](double phase) {
+        return (std::sin(2.0 * w * t1 + phase) - std::sin(2.0 * w * t0 + phase)) / (2.0 * w);
+    };
+    const double energy = v0 * i0 * (t1 - t0) + v0 * i1 * integral_sin(theta) +
+                          v1 * i0 * integral_sin(0.0) +
+                          0.5 * v1 * i1 * (std::cos(theta) * (t1 - t0) - integral_cos2(theta));
+    const double expected_mw = 1e3 * energy / (t1 - t0);
+
+    const std::string file = scratch + "/supply.txt";
+    write_table(file, uneven_grid(0.0, 0.7e-6, 5e-12, 100e-12, 31),
+                {{"v(vdd)", [&](double t) { return v0 + v1 * std::sin(w * t); }},
+                 {"i(vsup)", [&](double t) { return -(i0 + i1 * std::sin(w * t + theta)); }}});
+
+    const Run result = run({"power", file, "--voltage", "v(vdd)", "--current", "i(vsup)",
+                            "--window", number(t0), number(t1)});
+    expect_figure("power", result, "power_mw", expected_mw, 1e-4 * expected_mw);
+}
+
+// ------------------------------------------------------------------------------
+// Reference to divider phase
+// ------------------------------------------------------------------------------
+
+// Reference edges at 1 ns + k 20 ns. The divider leads each by 1500 ps, 200 ps
+// more and less in turn, so the offsets are -1700 and -1300 ps alternately.
+void test_phase()
+{
+    std::vector<double> ref_edges, div_edges;
+    for (int k = 0; k < 35; ++k) {
+        const double ref = 1e-9 + 20e-9 * k;
+        ref_edges.push_back(ref);
+        div_edges.push_back(ref - 1500e-12 + (k % 2 ? -200e-12 : 200e-12));
+    }
+
+    const std::string file = scratch + "/phase.txt";
+    write_table(file, uneven_grid(0.0, 0.7e-6, 2e-12, 20e-12, 41),
+                {{"v(ref)", pulse_train(ref_edges, 10e-9)},
+                 {"v(div)", pulse_train(div_edges, 10e-9)}});
+
+    // reference edges 5 to 30
+    const Run result = run({"phase", file, "--ref", "v(ref)", "--div", "v(div)", "--level", "0.9",
+                            "--window", "0.1e-6", "0.62e-6"});
+    expect_figure("phase", result, "lead_mean_ps", -1500.0, 0.01);
+    expect_figure("phase", result, "phase_rms_ps", 200.0, 0.01);
+    expect_figure("phase", result, "ref_edges", 26.0, 0.0);
+}
+
+// ------------------------------------------------------------------------------
+// Control ripple
+// ------------------------------------------------------------------------------
+
+// 0.8 V with 2.5 mV at 50 MHz, 1.0 mV at 100 MHz and 0.5 mV at 150 MHz. The
+// first window holds 24.985 periods of 20 ns and is cut to 24. The second holds
+// 48.05 periods of 10 ns and is cut to 48, an even number, so that the 50 MHz
+// tone stays out of the 100 MHz coefficient.
+void test_ripple()
+{
+    const double w = 2.0 * pi * 50e6;
+    const std::string file = scratch + "/ripple.txt";
+    write_table(file, uneven_grid(0.0, 0.7e-6, 10e-12, 100e-12, 51),
+                {{"v(vctrl)", [w](double t) {
+                      return 0.8 + 2.5e-3 * std::sin(w * t + 0.7) + 1.0e-3 * std::sin(2.0 * w * t) +
+                             0.5e-3 * std::cos(3.0 * w * t);
+                  }}});
+
+    const Run fundamental = run({"ripple", file, "--signal", "v(vctrl)", "--period", "20e-9",
+                                 "--window", "0.1003e-6", "0.6e-6"});
+    expect_figure("ripple 50 MHz", fundamental, "ripple_mv", 2.5, 0.005 * 2.5);
+    expect_figure("ripple 50 MHz", fundamental, "mean_v", 0.8, 1e-6);
+
+    const Run second = run({"ripple", file, "--signal", "v(vctrl)", "--period", "10e-9",
+                            "--window", "0.1003e-6", "0.5808e-6"});
+    expect_figure("ripple 100 MHz", second, "ripple_mv", 1.0, 0.005 * 1.0);
+}
+
+// ------------------------------------------------------------------------------
+// Bad input
+// ------------------------------------------------------------------------------
+
+void test_refusals()
+{
+    const std::string clock = cases + "/clock.txt";
+    auto edges_of = [&](const std::string& name) {
+        return std::vector<std::string>{"edges", cases + "/" + name, "v(clk)"};
+    };
+    auto power_over = [&](const std::string& t0, const std::string& t1) {
+        return std::vector<std::string>{"power", clock, "--voltage", "v(vdd)", "--current",
+                                        "i(vsup)", "--window", t0, t1};
+    };
+
+    // committed cases present
+    for (const char* name : {"clock.txt", "empty.txt", "header_only.txt", "no_header.txt",
+                             "short_row.txt", "long_row.txt", "bad_number.txt", "nan_field.txt",
+                             "time_repeat.txt", "time_back.txt", "no_singlescale.txt"})
+        record(std::string("case ") + name, std::filesystem::exists(cases + "/" + name),
+               "missing from " + cases);
+
+    // files
+    expect_refusal("missing file",    "cannot open",          edges_of("no_such_file.txt"));
+    expect_refusal("empty file",      "empty",                edges_of("empty.txt"));
+    expect_refusal("header only",     "fewer than two",       edges_of("header_only.txt"));
+    expect_refusal("no names",        "wr_vecnames",          edges_of("no_header.txt"));
+    expect_refusal("short row",       "found 3",              edges_of("short_row.txt"));
+    expect_refusal("long row",        "found 5",              edges_of("long_row.txt"));
+    expect_refusal("garbled number",  "not a number",         edges_of("bad_number.txt"));
+    expect_refusal("nan field",       "not a number",         edges_of("nan_field.txt"));
+    expect_refusal("repeated time",   "does not increase",    edges_of("time_repeat.txt"));
+    expect_refusal("time going back", "does not increase",    edges_of("time_back.txt"));
+    expect_refusal("time columns",    "wr_singlescale",       edges_of("no_singlescale.txt"));
+
+    // signals
+    expect_refusal("unknown signal", "v(nothere)", {"edges", clock, "v(nothere)"});
+    expect_refusal("edges without a signal", "takes 2", {"edges", clock});
+    expect_refusal("lock without --signal", "--signal",
+                   {"lock", clock, "--target-hz", "699.72e6", "--window", "1e-9", "7e-9"});
+    expect_refusal("power without --current", "--current",
+                   {"power", clock, "--voltage", "v(vdd)", "--window", "1e-9", "7e-9"});
+    expect_refusal("unknown current", "i(vnone)",
+                   {"power", clock, "--voltage", "v(vdd)", "--current", "i(vnone)", "--window",
+                    "1e-9", "7e-9"});
+
+    // options
+    expect_refusal("unknown command", "jitter", {"jitter", clock});
+    expect_refusal("no command", "no command", {});
+    expect_refusal("unknown option", "--rising", {"edges", clock, "v(clk)", "--rising"});
+    expect_refusal("option twice", "more than once",
+                   {"edges", clock, "v(clk)", "--level", "0.9", "--level", "0.8"});
+    expect_refusal("flag twice", "more than once",
+                   {"edges", clock, "v(clk)", "--falling", "--falling"});
+    expect_refusal("option without value", "needs 1 value", {"edges", clock, "v(clk)", "--level"});
+    expect_refusal("level not a number", "not a number",
+                   {"edges", clock, "v(clk)", "--level", "0.9V"});
+    expect_refusal("window with one value", "needs 2 values",
+                   {"tie", clock, "--signal", "v(clk)", "--window", "1e-9"});
+    expect_refusal("power window twice", "more than once",
+                   {"power", clock, "--voltage", "v(vdd)", "--current", "i(vsup)", "--window",
+                    "1e-9", "2e-9", "--window", "3e-9", "4e-9"});
+    expect_refusal("negative target", "positive",
+                   {"lock", clock, "--signal", "v(clk)", "--target-hz", "-1e6", "--window",
+                    "1e-9", "7e-9"});
+    expect_refusal("zero period", "positive",
+                   {"ripple", clock, "--signal", "v(clk)", "--period", "0", "--window", "1e-9",
+                    "7e-9"});
+    expect_refusal("extra argument", "takes 1",
+                   {"tie", clock, "extra", "--signal", "v(clk)", "--window", "1e-9", "7e-9"});
+
+    // windows
+    expect_refusal("window past the end",     "outside", power_over("1e-9", "9e-9"));
+    expect_refusal("window before the start", "outside", power_over("-1e-9", "7e-9"));
+    expect_refusal("reversed window",         "reversed", power_over("7e-9", "1e-9"));
+    expect_refusal("ripple window under one period", "one period",
+                   {"ripple", clock, "--signal", "v(clk)", "--period", "20e-9", "--window",
+                    "1e-9", "7e-9"});
+
+    // too few edges
+    expect_refusal("lock on two edges", "at least 10",
+                   {"lock", clock, "--signal", "v(clk)", "--target-hz", "699.72e6", "--window",
+                    "1e-9", "7e-9"});
+    expect_refusal("tie on three edges", "at least 10",
+                   {"tie", clock, "--signal", "v(clk)", "--window", "0", "8e-9"});
+    expect_refusal("phase with no reference edge in the window", "no rising edge",
+                   {"phase", clock, "--ref", "v(clk)", "--div", "v(clk)", "--window", "1.5e-9",
+                    "4e-9"});
+    expect_refusal("phase with a flat divider", "no rising edge",
+                   {"phase", clock, "--ref", "v(clk)", "--div", "v(vdd)", "--window", "0",
+                    "8e-9"});
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Entry
+// ------------------------------------------------------------------------------
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: test_ladmeas LADMEAS CASES SCRATCH\n");
+        return 2;
+    }
+    ladmeas = argv[1];
+    cases = argv[2];
+    scratch = argv[3];
+    std::filesystem::create_directories(scratch);
+
+    test_edges();
+    test_lock();
+    test_phase_modulation();
+    test_power();
+    test_phase();
+    test_ripple();
+    test_refusals();
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
