@@ -63,7 +63,8 @@ loop-behavioural: logic meas
 # Tests
 # ------------------------------------------------------------------------------
 
-test: test-logic test-meas test-cosim
+test: logic meas
+	bash tests/run.sh
 
 test-logic:
 	bash tests/logic/run_mash.sh icarus

@@ -171,6 +171,10 @@ foreach trim 0 32 63
   op
   let gain = i(vout)/(34*$icpv/32)
   echo "gain_trim$trim = $&gain"
+  if $trim eq 32
+    let isup = -i(vdac)*1e6
+    echo "supply_ua = $&isup"
+  end
 end
 
 * charge of one 1.43 ns gate at code 34, trim 32

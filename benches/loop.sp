@@ -67,7 +67,7 @@ xdn1 ln1 vss vss vdd vdd next1 sky130_fd_sc_hd__buf_2
 xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model logic d_cosim simulation="ivlng" sim_args=["@VVP@"]
+.model logic d_cosim simulation="ivlng" delay=1p sim_args=["@VVP@"]
 
 .control
 tran 25p @TSTOP@ 0 25p

@@ -62,7 +62,7 @@ aout [ddiv dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
 + [div p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0] bridge_out
 .model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high=1.8 t_rise=80p t_fall=80p
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/loop_behav.vvp"]
+.model logic d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/logic/loop_behav.vvp"]
 
 .ic v(vctrl)=0.85 v(vc1)=0.85
 

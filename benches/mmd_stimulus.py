@@ -10,11 +10,11 @@ import pathlib
 
 PERIOD_NS = 1.0 / 1.1          # 1.1 GHz clk
 FIRST_EDGE_NS = 1.05           # 50% point of the first clk source edge
-FIRST_DIV_TICK = 9             # clk edges before the first div edge (from a run)
-DIV_DELAY_NS = 0.45            # clk source to div, tt
+FIRST_DIV_TICK = 24            # clk edges before the first div edge (from a run)
+DIV_DELAY_NS = 0.515          # clk source to div, tt
 P_DELAY_NS = 1.0               # div edge to p change
 EDGE_NS = 0.1
-LEAD_IN = [8, 8, 8]
+LEAD_IN = [8]
 
 
 def pair_walk(symbols):
@@ -24,7 +24,7 @@ def pair_walk(symbols):
 
 
 def sequence():
-    fixed = [m for m in range(6, 17) for _ in range(2)]
+    fixed = [10, 10, 11, 11, 12, 12]
     return LEAD_IN + fixed + pair_walk([6, 7, 8, 9]) + pair_walk([13, 14, 15, 16])
 
 

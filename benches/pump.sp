@@ -73,6 +73,8 @@ set num_threads=1
 op
 let vf = 2*v(half)
 set vfull = $&vf
+let isup = -i(vpump)*1e6
+echo "supply_ua = $&isup"
 set mmax = 0
 set dmax = 0
 

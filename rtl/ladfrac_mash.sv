@@ -38,7 +38,6 @@ module ladfrac_mash #(
     // Modulus of the cycle that starts at this edge
     // -------------------------------------------------------------------------
 
-    // nint >= 6 keeps the sum positive, so the 5-bit wrap never shows.
     logic [4:0] modulus;
 
     assign modulus = {1'b0, nint} + {4'd0, c1} + {4'd0, c2} - {4'd0, carry2};
@@ -47,17 +46,19 @@ module ladfrac_mash #(
     // Running quantization error
     // -------------------------------------------------------------------------
 
-    // The sum of (y - x/2^17) from reset telescopes to carry2 - acc1/2^17,
+    // e, the sum of (y - x/2^17) since reset, telescopes to carry2 - acc1/2^17,
     // which equals (acc2_previous - acc2)/2^17 and lies strictly inside (-1, 1).
-    // It is in VCO periods, and a positive value delays the divider edge.
+    // After edge n it is the error of edge n+1 in VCO periods, late when positive.
+    // err holds e in units of 2^-17.
     assign err = $signed({carry2, 17'd0}) - $signed({1'b0, acc1});
 
     // -------------------------------------------------------------------------
     // DAC code for the edge that ends this cycle
     // -------------------------------------------------------------------------
 
-    // level = (34 - 32 e) * 2^12 + residue, 2^12 being 32 e in units of acc LSBs.
-    // It stays within 8193 to 274430, so 19 bits hold it with no sign.
+    // level is 34 - 32 e in units of 2^-12 plus the residue left by the last
+    // truncation. Its top 7 bits are the code and its low 12 bits carry to the
+    // next edge. It stays within 8193 to 274430, so 19 bits hold it unsigned.
     logic signed [17:0] err_new;
     logic        [18:0] level;
 

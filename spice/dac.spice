@@ -36,29 +36,52 @@ xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 * Trim reference
 * ------------------------------------------------------------------------------
 
-* dacref units, 13 whole and 63 eighth-size cells into 4 NMOS cells
-xp_ten   ts     enb    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp_tfix  tf     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
-xn_sfix  tf     en     nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_t5    t5     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32
-xp_t4    t4     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
-xp_t3    t3     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xp_t2    t2     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xp_t1    t1     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xp_t0    t0     dacref ts     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn_s5    t5     trim5  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_s4    t4     trim4  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_s3    t3     trim3  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_s2    t2     trim2  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_s1    t1     trim1  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_s0    t0     trim0  nd     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dacref units: a fixed group, whole units for trim5..trim3, stacks of 8
+* units (about 1/8 each) for trim2..trim0
+xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11
+xp_t5    t5     dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t4    t4     dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t3    t3     dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t2s1  t2s1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s2  t2s2   dacref t2s1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s3  t2s3   dacref t2s2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s4  t2s4   dacref t2s3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s5  t2s5   dacref t2s4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s6  t2s6   dacref t2s5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s7  t2s7   dacref t2s6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t2s8  t2     dacref t2s7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xp_t1s1  t1s1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s2  t1s2   dacref t1s1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s3  t1s3   dacref t1s2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s4  t1s4   dacref t1s3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s5  t1s5   dacref t1s4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s6  t1s6   dacref t1s5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s7  t1s7   dacref t1s6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t1s8  t1     dacref t1s7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xp_t0s1  t0s1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s2  t0s2   dacref t0s1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s3  t0s3   dacref t0s2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s4  t0s4   dacref t0s3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s5  t0s5   dacref t0s4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s6  t0s6   dacref t0s5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s7  t0s7   dacref t0s6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_t0s8  t0     dacref t0s7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_s5    t5     trim5  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_s4    t4     trim4  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_s3    t3     trim3  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_s2    t2     trim2  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_s1    t1     trim1  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_s0    t0     trim0  tsum   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 2 of 4 cells feed the 8-unit diode, so a unit carries the sum/16
-xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* enable on the drain side, where its drop costs no accuracy
+xn_ten   tsum   en     nd     vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 2 of 3 NMOS cells feed a 10-unit diode
+xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3
+xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xn_ndoff nd     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp_tbs   tbs    vss    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xp_tb    tb     tb     tbs    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xp_tbs   tbs    vss    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xp_tb    tb     tb     tbs    vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 xp_tboff tb     en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_tb    vdd    tb     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -157,7 +180,7 @@ xn_l1    lo     lo     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.
 xn_l2    g      lo     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS-input half, folded into the same load
-xn_otn   tn     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_otn   tn     nd     vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_n1    f1     dump   tn     vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_n2    f2     out    tn     vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_f1    f1     f1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

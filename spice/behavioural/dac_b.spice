@@ -11,5 +11,5 @@ btrim trim vss v = u(v(trim5)-0.9)*32 + u(v(trim4)-0.9)*16 + u(v(trim3)-0.9)*8
 
 * unit Icp/32 times the trim gain 0.75 to 1.25
 bout vss out i = v(code)*v(dacref)*1e-4/32*(0.75 + 0.5*v(trim)/63)
-+ *limit(v(gate)/v(vdd), 0, 1)*u(v(en)-0.9)
++ *min(max(v(gate)/v(vdd), 0), 1)*u(v(en)-0.9)
 .ends dac_b

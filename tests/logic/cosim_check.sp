@@ -10,14 +10,15 @@ ladfrac modulator logic through d_cosim, 200 clk edges
 .option method=trap
 
 vdd vdd 0 {vdd}
+vss vss 0 0
 
 * ------------------------------------------------------------------------------
 * Stimulus through kit buffers
 * ------------------------------------------------------------------------------
 
 * The clock source leads by the buffer delay, so the rising edges reach the
-* bridge near 10 ns + 20 ns (k - 1). Reset is pulsed low rather than held low
-* from time zero, because an input that starts low gives the logic no negedge.
+* bridge near 10 ns + 20 ns (k - 1). Reset and step follow the schedule of
+* tests/logic/loop_logic_tb.sv.
 vclk  clk_src  0 pulse(0 {vdd} 9.9n 100p 100p 9.9n 20n)
 vrst  rst_src  0 pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
 vstep step_src 0 pwl(0 0 2000n 0 2000.1n {vdd})
@@ -25,7 +26,6 @@ vstep step_src 0 pwl(0 0 2000n 0 2000.1n {vdd})
 xclk  clk_src  vss vss vdd vdd clk   sky130_fd_sc_hd__clkbuf_4
 xrst  rst_src  vss vss vdd vdd rst_n sky130_fd_sc_hd__clkbuf_4
 xstep step_src vss vss vdd vdd step  sky130_fd_sc_hd__clkbuf_4
-vss vss 0 0
 
 cclk  clk   vss 20f
 crst  rst_n vss 20f

@@ -1,5 +1,5 @@
 // =============================================================================
-// loop_logic_tb.sv    reference run of the loop wrapper for the cosim check
+// loop_logic_tb.sv    reference run of the loop wrapper for cosim
 // =============================================================================
 
 `timescale 1ps/1ps

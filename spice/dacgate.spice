@@ -1,0 +1,27 @@
+* ==============================================================================
+* dacgate.spice    DAC pulse gate and code register
+* ==============================================================================
+
+.subckt dacgate vdd vss clk div next6 next5 next4 next3 next2 next1 next0
++ gate code6 code5 code4 code3 code2 code1 code0
+
+* clk count from the div edge
+Xcount1 clk div          vss vss vdd vdd count1 sky130_fd_sc_hd__dfxtp_1
+Xcount2 clk count1       vss vss vdd vdd count2 sky130_fd_sc_hd__dfxtp_1
+Xcount3 clk count2       vss vss vdd vdd count3 sky130_fd_sc_hd__dfxtp_1
+
+* gate
+* The pulse starts on div itself, so it is aligned with the DN pulse of the PFD,
+* and ends on the next clk edge, one VCO period later, through count1.
+Xgate   count1 div       vss vss vdd vdd gate   sky130_fd_sc_hd__and2b_2
+
+* code register, loaded on the fourth clk edge after div
+Xcode6  clk next6 count3 vss vss vdd vdd code6  sky130_fd_sc_hd__edfxtp_1
+Xcode5  clk next5 count3 vss vss vdd vdd code5  sky130_fd_sc_hd__edfxtp_1
+Xcode4  clk next4 count3 vss vss vdd vdd code4  sky130_fd_sc_hd__edfxtp_1
+Xcode3  clk next3 count3 vss vss vdd vdd code3  sky130_fd_sc_hd__edfxtp_1
+Xcode2  clk next2 count3 vss vss vdd vdd code2  sky130_fd_sc_hd__edfxtp_1
+Xcode1  clk next1 count3 vss vss vdd vdd code1  sky130_fd_sc_hd__edfxtp_1
+Xcode0  clk next0 count3 vss vss vdd vdd code0  sky130_fd_sc_hd__edfxtp_1
+
+.ends dacgate
