@@ -17,18 +17,31 @@ BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 all: logic meas
 
 # ------------------------------------------------------------------------------
-# Logic for the loop decks (Icarus, loaded by d_cosim)
+# Logic for the loop decks (Verilator models loaded by d_cosim)
 # ------------------------------------------------------------------------------
 
-logic: $(BUILD)/logic/loop_logic.vvp $(BUILD)/logic/loop_behav.vvp
+# vlnggen takes Verilator's options after its own name, so ngspice must not
+# reorder its arguments (POSIXLY_CORRECT).
+VLNGGEN      := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen
+LOGIC_SOURCES := rtl/ladfrac_mash.sv benches/loop_logic.sv
+BEHAV_SOURCES := $(LOGIC_SOURCES) spice/behavioural/mmd_b.sv benches/loop_behav.sv
 
-$(BUILD)/logic/loop_logic.vvp: rtl/ladfrac_mash.sv benches/loop_logic.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# The library takes the name of the one .v file that vlnggen is given.
+logic: $(BUILD)/logic/loop/loop_logic.so $(BUILD)/logic/behav/loop_behav.so
 
-$(BUILD)/logic/loop_behav.vvp: rtl/ladfrac_mash.sv benches/loop_logic.sv spice/behavioural/mmd_b.sv benches/loop_behav.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+$(BUILD)/logic/loop/loop_logic.so: $(LOGIC_SOURCES)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cat $^ > $(@D)/loop_logic.v
+	cd $(@D) && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --no-timing -Wno-fatal -Wno-lint \
+	  --top-module ladfrac_loop_logic loop_logic.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+
+$(BUILD)/logic/behav/loop_behav.so: $(BEHAV_SOURCES)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cat $^ > $(@D)/loop_behav.v
+	cd $(@D) && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --no-timing -Wno-fatal -Wno-lint \
+	  --top-module ladfrac_loop_behav loop_behav.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Measurement tool

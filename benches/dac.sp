@@ -1,4 +1,8 @@
-* dac testbench: code sweep, trim range and gated charge
+dac bench: code sweep, trim range and gated charge
+* ==============================================================================
+* dac.sp    code sweep, trim range and gated charge
+* ==============================================================================
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.spice
@@ -8,9 +12,9 @@
 .param vdd=1.8
 .option method=trap noopiter
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Supplies, bias and pump at code 16
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 vsup   vdd  0 {vdd}
 vdac   vddd 0 {vdd}
@@ -25,9 +29,9 @@ xpump  vdd 0 vdd 0 vdd pdn pdnb vdd 0 0 0 0 nb pout dacref pump
 vpout  pout 0 0.85
 cw_ref dacref 0 20f
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Controls through kit buffers
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 ven    en_s 0 {vdd}
 xben   en_s 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
@@ -65,9 +69,9 @@ xbt2   t2_s 0 0 vdd vdd trim2 sky130_fd_sc_hd__clkbuf_4
 xbt1   t1_s 0 0 vdd vdd trim1 sky130_fd_sc_hd__clkbuf_4
 xbt0   t0_s 0 0 vdd vdd trim0 sky130_fd_sc_hd__clkbuf_4
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Device under test
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 xdut   vddd 0 en gate code6 code5 code4 code3 code2 code1 code0
 +      trim5 trim4 trim3 trim2 trim1 trim0 dacref out dac
@@ -75,9 +79,9 @@ xdut   vddd 0 en gate code6 code5 code4 code3 code2 code1 code0
 vout   out 0 0.85
 cw_out out 0 30f
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Run
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 ladfrac closed loop on transistors
 * ==============================================================================
-* loop.sp    transistor loop with the modulator logic in Icarus
+* loop.sp    transistor loop with the modulator logic in Verilator
 * ==============================================================================
 
 * The runner prepends the models, the cells and the kit cells, sets the
@@ -23,7 +23,7 @@ cwref ref vss 50f
 * Static settings (register outputs sit at the rails)
 * ------------------------------------------------------------------------------
 
-vrstsrc rstsrc 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+vrstsrc rstsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 {trst} 0 {trst+100p} {vdd})
 xrstbuf rstsrc vss vss vext vext rst_n sky130_fd_sc_hd__buf_2
 vstepsrc stepsrc 0 pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
 xstepbuf stepsrc vss vss vext vext step sky130_fd_sc_hd__buf_2
@@ -34,9 +34,9 @@ xdacbuf dacsrc vss vss vext vext dacen sky130_fd_sc_hd__buf_2
 * Core
 * ------------------------------------------------------------------------------
 
-* band from the runner; pump code 16, DAC trim 32, sense trim 16
+* band and pump code from the runner; DAC trim 32, sense trim 16
 xcore vdd vss ref vss vdd dacen vss
-+ @BAND3@ @BAND2@ @BAND1@ @BAND0@ vdd vss vss vss vss
++ @BAND3@ @BAND2@ @BAND1@ @BAND0@ @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
 + div sq clk_out ladfrac_core
@@ -46,7 +46,7 @@ xload clk_out vss vss vext vext clk_tree sky130_fd_sc_hd__clkbuf_16
 cwload clk_out vss 50f
 
 * ------------------------------------------------------------------------------
-* Logic (Icarus through d_cosim) and its output drivers
+* Logic (Verilator through d_cosim) and its output drivers
 * ------------------------------------------------------------------------------
 
 ain [div rst_n step] [ddiv drst dstep] bridge_in
@@ -67,7 +67,7 @@ xdn1 ln1 vss vss vdd vdd next1 sky130_fd_sc_hd__buf_2
 xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model logic d_cosim simulation="ivlng" delay=1p sim_args=["@VVP@"]
+.model logic d_cosim simulation="@LIB@" delay=600p
 
 .control
 tran 25p @TSTOP@ 0 25p

@@ -4,9 +4,9 @@
 
 `timescale 1ps/1ps
 
-// One Icarus instance serves a whole ngspice run, so the behavioural divider
-// shares the d_cosim instance with the logic. din = {clk, rst_n, step} with
-// clk the CMOS oscillator clock; dout = {div, p[4:0], next[6:0]}.
+// The behavioural divider shares one d_cosim model with the logic.
+// din = {clk, rst_n, step} with clk the CMOS oscillator clock, and
+// dout = {div, p[4:0], next[6:0]}.
 module ladfrac_loop_behav (
     input  wire [2:0]  din,
     output wire [12:0] dout

@@ -12,7 +12,6 @@ ladfrac closed loop on behavioural blocks
 .include $ROOT/spice/behavioural/vco_b.spice
 .include $ROOT/spice/behavioural/outbuf_b.spice
 
-.param tstep=1u tstop=4u
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -22,7 +21,7 @@ ladfrac closed loop on behavioural blocks
 vsup vdd 0 {vdd}
 vext vext 0 {vdd}
 vss vss 0 0
-vref refsrc 0 pulse(0 {vdd} 5.3n 100p 100p 9.9n 20n)
+vref refsrc 0 pulse(0 {vdd} {tref0} 100p 100p 9.9n 20n)
 xrefbuf refsrc vss vss vext vext ref sky130_fd_sc_hd__clkbuf_4
 cwref ref vss 50f
 
@@ -31,8 +30,8 @@ cwref ref vss 50f
 * ------------------------------------------------------------------------------
 
 vhigh hi vss {vdd}
-vpreset preset vss pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vrst rst_n vss pwl(0 0 30n 0 30.1n {vdd})
+vdacen dacen vss {dacen*vdd}
+vrst rst_n vss pwl(0 {vdd} 0.3n {vdd} 0.4n 0 {trst} 0 {trst+100p} {vdd})
 vstep step vss pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
 
 * ------------------------------------------------------------------------------
@@ -41,19 +40,19 @@ vstep step vss pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
 
 xbias vdd vss vss nb pb vpre bias_b
 xpfd vdd vss ref div up upb dn dnb pfd_b
-xpump vdd vss hi up upb dn dnb hi vss vss vss vss nb vctrl dacref pump_b
-xdac vdd vss hi gate next6g next5g next4g next3g next2g next1g next0g
+xpump vdd vss hi up upb dn dnb @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@ nb vctrl dacref pump_b
+xdac vdd vss dacen gate next6g next5g next4g next3g next2g next1g next0g
 + hi vss vss vss vss vss dacref vctrl dac_b
 xgate vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
 + gate next6g next5g next4g next3g next2g next1g next0g dacgate_b
-xfilt vss vctrl vc1 vpre preset filter_b
-xvco vdd vss hi vctrl hi vss hi hi nb outp outn vco_b
+xfilt vss vctrl vc1 vpre vss filter_b
+xvco vdd vss hi vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
 xbufo vdd vss outp outn clk_out outbuf_b
 xbufd vdd vss outp outn clkd outbuf_b
 cwo clk_out vss 50f
 
 * ------------------------------------------------------------------------------
-* Logic and behavioural divider (one Icarus instance)
+* Logic and behavioural divider (one Verilator model)
 * ------------------------------------------------------------------------------
 
 ain [clkd rst_n step] [dclk drst dstep] bridge_in
@@ -62,15 +61,14 @@ aout [ddiv dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
 + [div p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0] bridge_out
 .model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model bridge_out dac_bridge out_low=0 out_high=1.8 t_rise=80p t_fall=80p
-.model logic d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/logic/loop_behav.vvp"]
+.model logic d_cosim simulation="@LIB@" delay=300p
 
-.ic v(vctrl)=0.85 v(vc1)=0.85
 
 .control
-tran 20p 4u 0 20p uic
+tran 20p @TSTOP@ 0 20p uic
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata loop_behavioural.txt v(clk_out) v(ref) v(div) v(vctrl) v(vdd) i(vsup)
+wrdata @WAVE@ v(clk_out) v(ref) v(div) v(vctrl) v(vdd) i(vsup)
 .endc
 .end

@@ -16,19 +16,11 @@ module ladfrac_loop_logic (
     // Inputs
     // -------------------------------------------------------------------------
 
-    // The bridge reports a level between its two thresholds as x, so one
-    // rising edge arrives as 0, x, 1, which is two posedges. Each input keeps
-    // its last known level instead, as a receiver with that hysteresis would.
-    // always_latch also runs at time zero, which gives every level a value
-    // before the first input event.
-    wire  clk_in   = din[2];
-    wire  rst_n_in = din[1];
-    wire  step_in  = din[0];
-    logic clk, rst_n, step;
-
-    always_latch if (clk_in   === 1'b0 || clk_in   === 1'b1) clk   = clk_in;
-    always_latch if (rst_n_in === 1'b0 || rst_n_in === 1'b1) rst_n = rst_n_in;
-    always_latch if (step_in  === 1'b0 || step_in  === 1'b1) step  = step_in;
+    // The decks bridge every input at one threshold, so no x reaches the
+    // logic and one rising edge is one posedge.
+    wire clk   = din[2];
+    wire rst_n = din[1];
+    wire step  = din[0];
 
     // -------------------------------------------------------------------------
     // Words
@@ -55,12 +47,9 @@ module ladfrac_loop_logic (
         .clk, .rst_n, .nint, .frac, .p, .next, .err()
     );
 
-    // -------------------------------------------------------------------------
-    // Clock-to-output delay
-    // -------------------------------------------------------------------------
-
-    // 600 ps stands for a kit flip-flop and its output buffer at tt, so the
-    // analog side sees the word arrive when the silicon would present it.
-    assign #600 dout = {p, next};
+    // The clock-to-output delay of the logic (600 ps, a kit flip-flop and its
+    // output buffer at tt) is the d_cosim model's delay in the loop decks,
+    // since Verilator runs without timing.
+    assign dout = {p, next};
 
 endmodule

@@ -58,7 +58,6 @@ let word   = vector(200)*0
 let nedge  = 0
 let lastclk = 0
 let dmax   = 0
-let dmin   = 1
 let leaks  = 0
 let pending = 0
 let tword  = 0
@@ -77,9 +76,6 @@ while i lt npts
       if nedge gt 0
         if delay gt dmax
           let dmax = delay
-        end
-        if delay lt dmin
-          let dmin = delay
         end
       end
       if v(xdut.use2)[i] lt vmid
@@ -113,12 +109,13 @@ let checked = 0
 let k = 1
 while k lt nedge - 1
   let n = floor((edge[k+1] - edge[k])/tclk + 0.5)
-  if word[k] eq word[k-1]
-    if count[word[k]] eq 0
-      let count[word[k]] = n
+  let modulus = word[k]
+  if modulus eq word[k-1]
+    if count[modulus] eq 0
+      let count[modulus] = n
     end
   end
-  if n ne word[k]
+  if n ne modulus
     let errors = errors + 1
   end
   let checked = checked + 1
@@ -136,12 +133,10 @@ while m le 16
   let m = m + 1
 end
 let clk_to_div_ps = dmax*1e12
-let div_delay_spread_ps = (dmax - dmin)*1e12
 echo "pairs_checked = $&checked"
 echo "pair_errors = $&errors"
 echo "bypass_leaks = $&leaks"
 echo "clk_to_div_ps = $&clk_to_div_ps"
-echo "div_delay_spread_ps = $&div_delay_spread_ps"
 .endc
 
 .end

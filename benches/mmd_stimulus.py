@@ -11,7 +11,7 @@ import pathlib
 PERIOD_NS = 1.0 / 1.1          # 1.1 GHz clk
 FIRST_EDGE_NS = 1.05           # 50% point of the first clk source edge
 FIRST_DIV_TICK = 24            # clk edges before the first div edge (from a run)
-DIV_DELAY_NS = 0.515          # clk source to div, tt
+DIV_DELAY_NS = 0.515           # clk source to div, tt
 P_DELAY_NS = 1.0               # div edge to p change
 EDGE_NS = 0.1
 LEAD_IN = [8]

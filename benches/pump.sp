@@ -1,4 +1,8 @@
-* pump testbench: currents over compliance, code steps and pulse charge
+pump bench: currents over compliance, code steps and pulse charge
+* ==============================================================================
+* pump.sp   currents over compliance and pulse charge
+* ==============================================================================
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/bias.spice
@@ -7,9 +11,9 @@
 .param vdd=1.8
 .option method=trap
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Supplies and bias
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 vsup   vdd  0 {vdd}
 vpump  vddp 0 {vdd}
@@ -18,9 +22,9 @@ vpd    pd   0 0
 xbias  vdd 0 pd nb pb vpre bias
 cw_nb  nb   0 20f
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Controls through kit buffers
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 ven    en_s   0 {vdd}
 vc4    icp4_s 0 {vdd}
@@ -49,9 +53,9 @@ cw_upb upb 0 20f
 cw_dn  dn  0 20f
 cw_dnb dnb 0 20f
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Device under test
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 xdut   vddp 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb out dacref pump
 
@@ -60,13 +64,13 @@ vout   out 0 0.85
 cw_out out 0 30f
 
 * DAC reference leg as load: 24 unit cells, drain at its diode level
-xdac   dref dacref vddp vddp sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
+xdac   dref dacref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
 vdref  dref 0 0.7
 cw_ref dacref 0 20f
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Run
-* ==============================================================================
+* ------------------------------------------------------------------------------
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@
 * the two sides complementary, so the ring of eight inverters can only run
 * differentially. The rails carry a copy of a reference current that is mostly
 * fixed from nb, with a part set by vctrl, so the speed follows the bias and
-* the tuning stays near 0.4 per volt.
+* each band spans about +-16% over vctrl 0.45 to 1.25 V.
 
 * ------------------------------------------------------------------------------
 * Enable and band select
@@ -25,13 +25,13 @@ xsel0    band0 vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Reference current
 * ------------------------------------------------------------------------------
-xfix     pref  nb    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=7                          $ 7 units: 70 uA floor, sets f at vctrl 0.45 V
-xvi      pref  vctrl vdeg  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=1    ad=0.87   as=0.87   pd=6.58  ps=6.58                               $ lvt, still on at 0.45 V; about 40 uA at 0.85 V
-xrdeg    vdeg  vss   vss   sky130_fd_pr__res_high_po w=0.69 l=4                                                                              $ 2.5 kOhm, trims the square law at the top
+xfix     pref  nb    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=7  $ 7 units: 70 uA floor, sets f at vctrl 0.45 V
+xvi      pref  vctrl vdeg  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=1    ad=0.87   as=0.87   pd=6.58  ps=6.58       $ lvt, so it still conducts at vctrl 0.45 V
+xrdeg    vdeg  vss   vss   sky130_fd_pr__res_high_po w=0.69 l=4                                                      $ about 2.4 kOhm, softens the square law
 
-xpd      pref  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58                              $ lvt: regular pfet needs 1.3 V at this length
-xpc      nref  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58                              $ 1:1 copy for the footers
-xnd      nref  nref  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58                               $ footers mirror this at 3:1
+xpd      pref  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58      $ lvt: regular pfet needs 1.3 V at this length
+xpc      nref  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58      $ 1:1 copy for the footers
+xnd      nref  nref  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58       $ footers mirror this at 3:1
 
 * ------------------------------------------------------------------------------
 * Ring
@@ -43,11 +43,11 @@ xnd      nref  nref  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.1
 * (3.1 fF), each to vss through its own NMOS switch.
 
 * stage 1
-xh1      top1  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=0.5  ad=6.96   as=6.96   pd=48.58 ps=48.58                              $ 3 x the reference, sets the edge rate
-xf1      bot1  nref  vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58                              $ 3 x the reference
-xp1p     s1p   outn  top1  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58                               $ 2:1 against the weak pfet
-xn1p     s1p   outn  bot1  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58                               $ twice minimum length
-xlp1p    s1p   s1n   top1  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                               $ latch at a quarter of the inverter
+xh1      top1  pref  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=24   l=0.5  ad=6.96   as=6.96   pd=48.58 ps=48.58      $ 3 x the reference sets the edge rate
+xf1      bot1  nref  vss   vss  sky130_fd_pr__nfet_01v8     w=12   l=0.5  ad=3.48   as=3.48   pd=24.58 ps=24.58      $ 3 x the reference
+xp1p     s1p   outn  top1  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58       $ 2:1 against the weak pfet
+xn1p     s1p   outn  bot1  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58       $ twice minimum length
+xlp1p    s1p   s1n   top1  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58       $ latch at a quarter of the inverter
 xln1p    s1p   s1n   bot1  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.3  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xp1n     s1n   outp  top1  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 xn1n     s1n   outp  bot1  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -57,7 +57,7 @@ xc1p0    s1p   c1p0  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc1p1    s1p   c1p1  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2
 xc1p2    s1p   c1p2  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4
 xc1p3    s1p   c1p3  sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8
-xs1p0    c1p0  sel0  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                               $ one 1 um switch a unit, 10 ps with its capacitor
+xs1p0    c1p0  sel0  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58       $ one 1 um switch a unit, 10 ps with its capacitor
 xs1p1    c1p1  sel1  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2
 xs1p2    c1p2  sel2  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4
 xs1p3    c1p3  sel3  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8
@@ -160,7 +160,7 @@ xs4n3    c4n3  sel3  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * With en low, s1p is held low and s1n high against the starved first stage,
 * and the ring rests with outp high and outn low.
 
-xstopn   s1p   enb   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                               $ several times the stage current
+xstopn   s1p   enb   vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58       $ several times the stage current
 xstopp   s1n   en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 .ends vco

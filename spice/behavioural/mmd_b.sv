@@ -1,14 +1,15 @@
 // =============================================================================
 // mmd_b.sv    behavioural multi-modulus divider for loop settling runs
 // =============================================================================
+
 `timescale 1ps/1ps
 
-// The modulus is taken three clock periods into each cycle, which is the
-// latest point at which a word from the logic (2 ns after the divider edge) is
-// guaranteed to have arrived at the fastest band.
-module mmd_b #(
-  parameter int DELAY_PS = 150
-) (
+// The modulus is taken three clock periods into each cycle, the latest point
+// at which a word from the logic (2 ns after the divider edge) is sure to
+// have arrived at the fastest band. A word outside 6 to 16 (the logic before
+// its reset) keeps the last modulus. The divider's delay is the d_cosim
+// model's delay in the deck.
+module mmd_b (
   input  wire       clk,
   input  wire [4:0] p,
   output reg        div
@@ -24,13 +25,13 @@ module mmd_b #(
 
   always @(posedge clk) begin
     count = count + 1;
-    if (count == 3)
-      modulus = p;
+    if (count == 3 && p >= 5'd6 && p <= 5'd16)
+      modulus = int'(p);
     if (count >= modulus) begin
       count = 0;
-      div <= #(DELAY_PS) 1'b1;
+      div   = 1'b1;
     end else if (count == modulus / 2) begin
-      div <= #(DELAY_PS) 1'b0;
+      div   = 1'b0;
     end
   end
 endmodule

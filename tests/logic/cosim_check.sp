@@ -1,6 +1,6 @@
 ladfrac modulator logic through d_cosim, 200 clk edges
 * ==============================================================================
-* cosim_check.sp    modulator logic in Icarus under ngspice
+* cosim_check.sp    verilated modulator logic under ngspice
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -35,17 +35,18 @@ cstep step  vss 20f
 * Logic
 * ------------------------------------------------------------------------------
 
-* sim_args is taken relative to the folder that ngspice is started in (the
-* project root), not to this deck. The model's own output delay defaults to
-* 1 ns on top of the Verilog delay, so it is set to its 1 ps minimum.
+* The library path is taken relative to the folder that ngspice is started
+* in (the project root), not to this deck. The model's output delay (1 ns by
+* default) stands for the logic's 600 ps clock-to-output delay. The bridge
+* has one threshold, since a level between two thresholds reaches the logic
+* as x and makes one edge two.
 abridge [clk rst_n step] [d_clk d_rst_n d_step] to_logic
-.model to_logic adc_bridge in_low=0.8 in_high=1.0 rise_delay=10p fall_delay=10p
+.model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 alogic [d_clk d_rst_n d_step]
 +      [d_p4 d_p3 d_p2 d_p1 d_p0 d_next6 d_next5 d_next4 d_next3 d_next2 d_next1 d_next0]
 +      loop_logic
-.model loop_logic d_cosim simulation="ivlng" delay=1p
-+      sim_args=["build/logic/loop_logic.vvp"]
+.model loop_logic d_cosim simulation="build/logic/loop/loop_logic.so" delay=600p
 
 aout [d_p4 d_p3 d_p2 d_p1 d_p0 d_next6 d_next5 d_next4 d_next3 d_next2 d_next1 d_next0]
 +    [a_p4 a_p3 a_p2 a_p1 a_p0 a_next6 a_next5 a_next4 a_next3 a_next2 a_next1 a_next0]

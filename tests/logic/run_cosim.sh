@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run_cosim.sh    Icarus logic under ngspice against the Icarus reference
+# run_cosim.sh    Verilated logic under ngspice against an Icarus reference
 # ==============================================================================
 
 set -euo pipefail
@@ -18,9 +18,9 @@ done
 # Compile the wrapper and run the reference
 # ------------------------------------------------------------------------------
 
-rm -f "$build"/loop_logic.vvp "$build"/loop_logic_tb.vvp "$build"/cosim_*.txt "$build"/cosim_check.*
+rm -f "$build"/loop_logic_tb.vvp "$build"/cosim_*.txt "$build"/cosim_check.*
 
-iverilog -g2012 -o build/logic/loop_logic.vvp rtl/ladfrac_mash.sv benches/loop_logic.sv
+[ -f build/logic/loop/loop_logic.so ] || { echo "build/logic/loop/loop_logic.so missing (make logic)"; exit 1; }
 iverilog -g2012 -o build/logic/loop_logic_tb.vvp \
     rtl/ladfrac_mash.sv benches/loop_logic.sv tests/logic/loop_logic_tb.sv
 vvp -n build/logic/loop_logic_tb.vvp | grep '^cycle' >"$build/cosim_reference.txt"
@@ -36,7 +36,7 @@ fi
 # Run the deck
 # ------------------------------------------------------------------------------
 
-# ngspice must start in the project root, because sim_args is relative to it.
+# ngspice must start in the project root, because the library path is relative to it.
 start=$(date +%s)
 status=0
 ngspice -b tests/logic/cosim_check.sp >"$build/cosim_check.log" 2>"$build/cosim_check.err" || status=$?

@@ -1,0 +1,68 @@
+=========================================
+ladfrac design review: findings and cover
+=========================================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed by engineers outside the design, who worked concrete cases through it and reported only faults they could show. The table below gives each finding with the fix taken into the plan and the run or test that covers it. A finding whose covering part is not built yet names that part, and its row stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The DAC cancelled with the wrong sign. A longer modulus delays the divider edge, so the lead is (34/32 − e)·Tvco, and a code of 34 + 32·e doubled the modulator noise and drove the LMS to its stop.
+     - serious
+     - The code is 34 − 32·e, the negated running sum.
+     - @F1@
+   * - 2
+     - The gain crossover was set at 2.0 MHz, which put the closed-loop −3 dB point at 3.55 MHz at nominal and 4.8 MHz at +30% gain, over the 3.5 MHz limit.
+     - serious
+     - Crossover 1.3 MHz, −3 dB at 2.2 MHz, with R 9.3 kΩ, C1 53 pF, C2 3.5 pF and Icp 50 µA.
+     - Not covered yet: model.bw_mhz and model.pm_deg in every band at every corner, and a model test of the −3 dB point, come with the loop model.
+   * - 3
+     - The DAC code changed inside its own gate window, since the code register and the gate both switched on the divider edge. At 700 MHz 20 to 35% of each pulse used the neighbouring code.
+     - serious
+     - The logic computes each code a cycle ahead, and dacgate loads it while the gate is closed.
+     - @F3@
+   * - 4
+     - A two-period DAC pulse left a charge dipole with the DN pulse, which gave a −35.1 dBc reference spur at 350 MHz.
+     - serious
+     - One-period gate with units of Icp/32, and the retuned loop.
+     - @F4@
+   * - 5
+     - The sense bit was not zero-mean in lock, so a lock detector built on the sense sum never declared lock.
+     - serious
+     - Lock comes from the PFD window and cycle slips. The remaining LMS bias is carried by the model.
+     - Not covered yet: the lock detector and the LMS come with the logic block, and its bench declares lock from cold start, hop and band change.
+   * - 6
+     - The band search always chose the band on one side of the target, and the hop window ignored the target's place in its band, so a hop from 600 to 540 MHz lost lock.
+     - serious
+     - Nearest-centre search, a ±8% hop window about the measured centre, bands of ±15% with centres at most 9% apart, and a restart on a write during a search.
+     - Partly: the vco bench prints the band reach, the centre spacing and vco.spare_pct. The search, hops and settling rows come with the logic and the model.
+   * - 7
+     - A 10% in-band step tripped loss of lock through window misses and restarted the search.
+     - serious
+     - Loss of lock counts cycle slips, and window misses only 128 cycles after a word change.
+     - Not covered yet: the logic bench's 10% steps at 350 and 700 MHz.
+   * - 8
+     - The INL limit allowed a 1 LSB step at the carry from 31 to 32, which gave −29.9 dBc of fractional spur.
+     - serious
+     - INL within 0.25 LSB over codes 1 to 67, from matched unit cells.
+     - @F8@
+   * - 9
+     - The transistor loop would overrun CI's 30 minutes: about 750 devices and 290k time points after 7 minutes of characterisation in the same lane.
+     - moderate
+     - A 4 µs run that starts first in its own process, with its speed measured on its first run, and the split run above 30 minutes.
+     - @F9@
+   * - 10
+     - The word check accepted N = 14 with F = 0xFFFF (750 MHz), beyond the bands, and the search repeated forever.
+     - moderate
+     - word_error for N + F/2^16 outside 7 to 14.
+     - Not covered yet: the register block and its logic bench case.
