@@ -80,7 +80,7 @@ meas tran restart_s when i(vmn)=inb90 rise=1 td=22u
 let inb_ua = inb_a*1e6
 let ipb_ua = ipb_a*1e6
 let supply_ua = -isup_a*1e6
-let pd_supply_ua = -pdsup_a*1e6
+let pd_supply_ua = abs(pdsup_a)*1e6
 let start_us = start_s*1e6
 let restart_us = (restart_s-22.05e-6)*1e6
 let started = (inb_ua gt 8.5) and (inb_ua lt 11.5) and (ipb_ua gt 8.5) and (ipb_ua lt 11.5)

@@ -30,13 +30,13 @@ cdiv    div 0 20f
 * next from a stand-in for the logic, a counter that steps 2 ns after each div
 * edge, through bridges and the logic's output buffers
 adiv    [div] [divd] div_in
-a0      divd  nq0 NULL NULL q0 nq0 bit_first
-a1      nq0   nq1 NULL NULL q1 nq1 bit_ripple
-a2      nq1   nq2 NULL NULL q2 nq2 bit_ripple
-a3      nq2   nq3 NULL NULL q3 nq3 bit_ripple
-a4      nq3   nq4 NULL NULL q4 nq4 bit_ripple
-a5      nq4   nq5 NULL NULL q5 nq5 bit_ripple
-a6      nq5   nq6 NULL NULL q6 nq6 bit_ripple
+a0      nq0 divd NULL NULL q0 nq0 bit_first
+a1      nq1 nq0  NULL NULL q1 nq1 bit_ripple
+a2      nq2 nq1  NULL NULL q2 nq2 bit_ripple
+a3      nq3 nq2  NULL NULL q3 nq3 bit_ripple
+a4      nq4 nq3  NULL NULL q4 nq4 bit_ripple
+a5      nq5 nq4  NULL NULL q5 nq5 bit_ripple
+a6      nq6 nq5  NULL NULL q6 nq6 bit_ripple
 aout    [q6 q5 q4 q3 q2 q1 q0] [ns6 ns5 ns4 ns3 ns2 ns1 ns0] next_out
 .model div_in     adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
 .model bit_first  d_dff(clk_delay=2n set_delay=1p reset_delay=1p ic=0)
@@ -85,11 +85,11 @@ let worst_width = 1
 let pass = 0
 while pass lt 2
   if pass eq 0
-    tran 100p 150n
+    tran 100p 80n
   else
     alterparam period = 2.857143e-09
     reset
-    tran 100p 300n
+    tran 100p 150n
   end
   let vmid  = v(half)[0]
   let tv    = time

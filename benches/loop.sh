@@ -56,7 +56,7 @@ log=$dir/loop_$mode.log
     echo ".include $netlist"
     echo ".include $root/spice/mmd.spice"
     echo ".include $root/spice/ladfrac.spice"
-    echo ".ic v(xcore.vctrl)=$vctrl0 v(xcore.vc1)=$vctrl0"
+    echo ".ic v(xtop.xcore.vctrl)=$vctrl0 v(xtop.xcore.vc1)=$vctrl0"
   else
     echo ".ic v(vctrl)=$vctrl0 v(vc1)=$vctrl0"
   fi

@@ -1,52 +1,26 @@
 ladfrac closed loop on transistors
 * ==============================================================================
-* loop.sp    transistor loop with the modulator logic in Verilator
+* loop.sp    whole loop on transistors, modulator logic in Verilator
 * ==============================================================================
 
-* The runner prepends the models, the cells and the kit cells, sets the
-* parameters tref0, trst, tstep and dacen, and fills in the @NAME@ fields.
-
+* The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
+* fills in the @NAME@ fields.
 .option method=trap
+.options klu
 
 * ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-
-vsup vdd 0 {vdd}
-vext vext 0 {vdd}
-vgnd vss 0 0
-vref refsrc 0 pulse(0 {vdd} {tref0} 100p 100p 9.9n 20n)
-xrefbuf refsrc vss vss vext vext ref sky130_fd_sc_hd__clkbuf_4
-cwref ref vss 50f
-
-* ------------------------------------------------------------------------------
-* Static settings (register outputs sit at the rails)
-* ------------------------------------------------------------------------------
-
-vrstsrc rstsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 {trst} 0 {trst+100p} {vdd})
-xrstbuf rstsrc vss vss vext vext rst_n sky130_fd_sc_hd__buf_2
-vstepsrc stepsrc 0 pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
-xstepbuf stepsrc vss vss vext vext step sky130_fd_sc_hd__buf_2
-vdacen dacsrc 0 {dacen*vdd}
-xdacbuf dacsrc vss vss vext vext dacen sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Core
+* Analog top
 * ------------------------------------------------------------------------------
 
 * band and pump code from the runner; DAC trim 32, sense trim 16
-xcore vdd vss ref vss vdd dacen vss
+xtop vdd vss ref vss vdd dacen vss
 + @BAND3@ @BAND2@ @BAND1@ @BAND0@ @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
-+ div sq clk_out ladfrac_core
-
-* clock tree load of the user
-xload clk_out vss vss vext vext clk_tree sky130_fd_sc_hd__clkbuf_16
-cwload clk_out vss 50f
++ div sq clk_out ladfrac
 
 * ------------------------------------------------------------------------------
-* Logic (Verilator through d_cosim) and its output drivers
+* Logic and its output drivers
 * ------------------------------------------------------------------------------
 
 ain [div rst_n step] [ddiv drst dstep] bridge_in
@@ -65,15 +39,16 @@ xdn3 ln3 vss vss vdd vdd next3 sky130_fd_sc_hd__buf_2
 xdn2 ln2 vss vss vdd vdd next2 sky130_fd_sc_hd__buf_2
 xdn1 ln1 vss vss vdd vdd next1 sky130_fd_sc_hd__buf_2
 xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
-.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* The model's delay is the logic's clock-to-output delay
 .model logic d_cosim simulation="@LIB@" delay=600p
 
 .control
-tran 25p @TSTOP@ 0 25p
+tran 25p @TSTOP@ 0 25p uic
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk_out) v(ref) v(div) v(vctrl) v(vdd) i(vsup)
+wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xtop.xcore.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup)
++ v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0)
 .endc
 .end

@@ -5,6 +5,8 @@ pfd bench: reset pulse, pulse widths and gain near zero phase
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pfd.spice
+.include ../spice/bias.spice
+.include ../spice/pump.spice
 
 .param vdd  = 1.8
 .param skew = 0
@@ -25,15 +27,23 @@ cref  ref   0 50f
 cdiv  div   0 20f
 
 * ------------------------------------------------------------------------------
-* Detector and pump switch loads
+* Detector and its load
 * ------------------------------------------------------------------------------
-* Each output sees a 4 fF switch gate and 20 fF of wire.
+* The pump at code 16, biased by the bias block, loads every output through
+* 20 fF of wire. Its output is held at mid range.
 
 xdut  vdd 0 ref div up upb dn dnb pfd
-cup   up    0 24f
-cupb  upb   0 24f
-cdn   dn    0 24f
-cdnb  dnb   0 24f
+cup   up    0 20f
+cupb  upb   0 20f
+cdn   dn    0 20f
+cdnb  dnb   0 20f
+
+vpd   pd    0 0
+xbias vdd 0 pd nb pb vpre bias
+cnb   nb    0 20f
+xpump vdd 0 vdd up upb dn dnb vdd 0 0 0 0 nb pout dacref pump
+vpout pout  0 0.85
+cpout pout  0 30f
 
 .control
 set num_threads=1
@@ -44,6 +54,8 @@ let width_up = vector(7)
 let width_dn = vector(7)
 let offset   = vector(7)
 let rdelay   = 0
+let skewup   = 0
+let skewdn   = 0
 let index    = 0
 
 foreach lead 0 0 100e-12 -100e-12 1e-9 -1e-9 10e-12 -10e-12
@@ -51,7 +63,7 @@ foreach lead 0 0 100e-12 -100e-12 1e-9 -1e-9 10e-12 -10e-12
   let drive  = target-pin
   alterparam skew = $&drive
   reset
-  tran 1p 28n 0
+  tran 4p 28n 0
   let vmid = v(half)[0]
   meas tran tref  when v(ref)=$&vmid rise=1 td=20n
   meas tran tdiv  when v(div)=$&vmid rise=1 td=20n
@@ -67,8 +79,12 @@ foreach lead 0 0 100e-12 -100e-12 1e-9 -1e-9 10e-12 -10e-12
     let offset[index-1]   = 1e12*(tdiv-tref)
   end
 
-  * reset path from the later flop output
+  * reset path from the later flop output, and the crossing of up and upb
   if index = 1
+    meas tran upbfall when v(upb)=$&vmid fall=1 td=19n
+    meas tran dnbfall when v(dnb)=$&vmid fall=1 td=19n
+    let skewup = 1e12*(upbfall-uprise)
+    let skewdn = 1e12*(dnbfall-dnrise)
     meas tran qlate when v(xdut.qup)=$&vmid rise=1 td=19n
     meas tran rstfall when v(xdut.rstb)=$&vmid fall=1 td=19n
     let rdelay = 1e12*(rstfall-qlate)
@@ -97,6 +113,8 @@ end
 echo "reset_ps = $&reset_ps"
 echo "reset_delay_ps = $&reset_delay_ps"
 echo "mismatch_ps = $&mismatch_ps"
+echo "skew_up_ps = $&skewup"
+echo "skew_dn_ps = $&skewdn"
 echo "up_width_p100_ps = $&up_width_p100_ps"
 echo "dn_width_p100_ps = $&dn_width_p100_ps"
 echo "up_width_m100_ps = $&up_width_m100_ps"

@@ -27,6 +27,9 @@ const char* const usage =
     "  tie    FILE --signal S [--level V] --window T0 T1\n"
     "  phase  FILE --ref S --div S [--level V] --window T0 T1\n"
     "  ripple FILE --signal S --period P --window T0 T1\n"
+    "  count  FILE --clock S --div S --word S,S,... [--level V] [--sample-delay D]\n"
+    "         --window T0 T1\n"
+    "  change FILE --signal S --window T0 T1\n"
     "\n"
     "FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames set.\n"
     "Edges are rising unless --falling is given. Without --level the level is\n"
@@ -271,6 +274,61 @@ int run_ripple(int argc, char** argv)
     return 0;
 }
 
+// The word's bits are named most significant first and read at the level.
+int run_count(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--clock", required}, {"--div", required}, {"--word", required},
+                          {"--level", optional}, {"--sample-delay", optional},
+                          {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+    const double delay = args.has("--sample-delay") ? args.positive("--sample-delay") : 2e-9;
+
+    std::vector<const std::vector<double>*> bits;
+    std::string names = args.text("--word");
+    for (std::size_t start = 0; start <= names.size();) {
+        const std::size_t end = std::min(names.find(',', start), names.size());
+        if (end == start)
+            throw Error("--word has an empty bit name");
+        bits.push_back(&wave.column(names.substr(start, end - start)));
+        start = end + 1;
+    }
+
+    const auto& time = wave.time();
+    const std::string div_name = args.text("--div");
+    const double level = args.has("--level") ? args.number("--level")
+                                             : mid_level(wave.column(div_name));
+    auto word = [&](double t) {
+        long value = 0;
+        for (const auto* bit : bits)
+            value = 2 * value + (value_at(time, *bit, t) > level ? 1 : 0);
+        return value;
+    };
+
+    const auto div_edges = edges_within(signal_edges(args, wave, div_name), w.t0, w.t1);
+    if (div_edges.size() < 2)
+        throw Error(div_name + " has fewer than two rising edges in the window");
+    const CountCheck counts =
+        check_counts(signal_edges(args, wave, args.text("--clock")), div_edges, word, delay);
+
+    std::printf("cycles = %zu\n", counts.cycles);
+    std::printf("count_errors = %zu\n", counts.errors);
+    return 0;
+}
+
+int run_change(int argc, char** argv)
+{
+    const Arguments args(argc, argv, {{"--signal", required}, {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const auto& signal = wave.column(args.text("--signal"));
+    const Window w = read_window(args, wave);
+
+    const double change = value_at(wave.time(), signal, w.t1) - value_at(wave.time(), signal, w.t0);
+    std::printf("change_mv = %.4f\n", 1e3 * change);
+    return 0;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -282,6 +340,7 @@ int main(int argc, char** argv)
     const std::map<std::string, int (*)(int, char**)> commands = {
         {"edges", run_edges}, {"lock", run_lock},   {"power", run_power},
         {"tie", run_tie},     {"phase", run_phase}, {"ripple", run_ripple},
+        {"count", run_count}, {"change", run_change},
     };
 
     if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {

@@ -54,6 +54,38 @@ std::vector<double> edges_within(const std::vector<double>& edges, double t0, do
 }
 
 // ------------------------------------------------------------------------------
+// Divider counts
+// ------------------------------------------------------------------------------
+
+double value_at(const std::vector<double>& time, const std::vector<double>& signal, double t)
+{
+    auto next = std::upper_bound(time.begin(), time.end(), t);
+    if (next == time.begin())
+        return signal.front();
+    if (next == time.end())
+        return signal.back();
+    const std::size_t k = (next - time.begin()) - 1;
+    const double w = (t - time[k]) / (time[k + 1] - time[k]);
+    return signal[k] + w * (signal[k + 1] - signal[k]);
+}
+
+CountCheck check_counts(const std::vector<double>& clock_edges,
+                        const std::vector<double>& div_edges,
+                        const std::function<long(double)>& word, double sample_delay)
+{
+    CountCheck result{0, 0};
+    for (std::size_t k = 0; k + 1 < div_edges.size(); ++k) {
+        auto first = std::upper_bound(clock_edges.begin(), clock_edges.end(), div_edges[k]);
+        auto last = std::upper_bound(first, clock_edges.end(), div_edges[k + 1]);
+        const long length = last - first;
+        ++result.cycles;
+        if (length != word(div_edges[k] + sample_delay))
+            ++result.errors;
+    }
+    return result;
+}
+
+// ------------------------------------------------------------------------------
 // Edge statistics
 // ------------------------------------------------------------------------------
 

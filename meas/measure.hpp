@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cstddef>
+#include <functional>
 #include <vector>
 
 namespace ladmeas {
@@ -53,6 +54,25 @@ Spread time_interval_error(const std::vector<double>& edges);
 
 PhaseOffsets phase_offsets(const std::vector<double>& ref_edges,
                            const std::vector<double>& div_edges);
+
+// ------------------------------------------------------------------------------
+// Divider counts
+// ------------------------------------------------------------------------------
+
+// Value of a sampled signal at time t, linear between samples
+double value_at(const std::vector<double>& time, const std::vector<double>& signal, double t);
+
+struct CountCheck {
+    std::size_t cycles;
+    std::size_t errors;
+};
+
+// Cycle k runs from divider edge k to edge k+1, and its length is the number
+// of clock edges after the first and up to the second. It must equal the
+// modulus that word(t) gives at divider edge k plus sample_delay.
+CountCheck check_counts(const std::vector<double>& clock_edges,
+                        const std::vector<double>& div_edges,
+                        const std::function<long(double)>& word, double sample_delay);
 
 // ------------------------------------------------------------------------------
 // Integrals over uneven time steps

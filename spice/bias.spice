@@ -8,13 +8,14 @@
 * Core
 * ------------------------------------------------------------------------------
 
-* Each branch carries one unit, so nb and pb are the unit gates themselves.
+* Each branch carries two units, so nb and pb are the unit gates themselves.
+* Two-unit branches and K = 8 narrow the spread from threshold mismatch.
 
-xn_ref   nb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ the NMOS unit, 10 uA
-xn_gain  pb     nb     rs     vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ 4 units: K = 4
-xp_ref   nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ the PMOS unit
-xp_diode pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ the PMOS unit, diode
-xr_core  rs     vss    vss         sky130_fd_pr__res_high_po w=1.41 l=37.5   $ 8.9 kOhm sets 10 uA, same film as the loop-filter R
+xn_ref   nb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ 2 NMOS units, 20 uA
+xn_gain  pb     nb     rs     vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 units: K = 8
+xp_ref   nb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2   $ 2 PMOS units
+xp_diode pb     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2   $ 2 PMOS units, diode
+xr_core  rs     vss    vss         sky130_fd_pr__res_high_po w=1.41 l=25.5   $ 6.1 kOhm sets 10 uA a unit, same film as the loop-filter R
 
 * ------------------------------------------------------------------------------
 * Start-up

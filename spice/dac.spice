@@ -5,10 +5,10 @@
 .subckt dac vdd vss en gate code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 dacref out
 
 * The unit is the pump's PMOS cell (w=4 l=4). A trim leg of dacref units sets
-* the gate tb of the array, and code k switches 2^k units. A unit steers its
-* current into out while the gate is high and into dump otherwise. Dump is
-* held at out by its own follower, so the unit drains do not move at the
-* gate edges.
+* the gate tb of the array. Every unit runs all the time and is steered into
+* out while the gate is high and its group is selected, and into dump
+* otherwise. Dump is held at out by its own follower, so the unit drains do
+* not move at the gate edges and a code change disturbs neither tb nor out.
 
 * ------------------------------------------------------------------------------
 * Control
@@ -17,20 +17,39 @@
 xp_enb   enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_enb   enb    en     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-xp_cb6   cb6    code6  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_cb6   cb6    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_cb5   cb5    code5  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_cb5   cb5    code5  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_cb4   cb4    code4  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_cb4   cb4    code4  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* Code buffers, scaled with the group so every group switches alike. Codes
+* stop at 67, so code6 and code5 are never both high: group 6 is 32 units
+* and borrows group 5, which is selected by code5 or code6.
+xp_cb6   cb6    code6  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
+xn_cb6   cb6    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_ct6   ct6    cb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
+xn_ct6   ct6    cb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_o5a   o5m    code5  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xp_o5b   cb5    code6  o5m    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xn_o5a   cb5    code5  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xn_o5b   cb5    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_ct5   ct5    cb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
+xn_ct5   ct5    cb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_cb4   cb4    code4  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=2   mult=2
+xn_cb4   cb4    code4  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
+xp_ct4   ct4    cb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=2   mult=2
+xn_ct4   ct4    cb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
 xp_cb3   cb3    code3  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb3   cb3    code3  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct3   ct3    cb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_ct3   ct3    cb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb2   cb2    code2  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb2   cb2    code2  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct2   ct2    cb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_ct2   ct2    cb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb1   cb1    code1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb1   cb1    code1  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct1   ct1    cb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_ct1   ct1    cb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb0   cb0    code0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb0   cb0    code0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct0   ct0    cb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_ct0   ct0    cb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 xp_gi    gi     gate   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62                 $ small load on the gate net
 xn_gi    gi     gate   vss    vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
@@ -87,8 +106,7 @@ xn_ten   tsum   en     nd     vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=
 xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=3   mult=3   $ 3 cells take the sum
 xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells feed the diode, so a unit is 1/15 of the sum
 xn_ndoff nd     enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_tbs   tbs    vss    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=10  mult=10  $ same source switch as each unit
-xp_tb    tb     tb     tbs    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10  $ 10-unit diode
+xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10  $ 10-unit diode
 xp_tboff tb     en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
@@ -96,84 +114,76 @@ xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * Unit array
 * ------------------------------------------------------------------------------
 
-* Per unit: source switch, source, a NAND and an inverter driving the
-* steering pair. A group that is off parks on dump, so its out switch never
-* toggles and the charge it would inject stays out of out. The NANDs are
-* three times minimum width. The out switch turns on at a gate level that
-* follows out, so slow edges make the charge depend on out.
+* Per unit: source, a NAND and an inverter, and the steering pair. A group
+* that is not selected stays on dump, so its out switch never toggles. The
+* NANDs are three times minimum width because the out switch turns on at a
+* gate level that follows out, and slow edges make the charge depend on out.
 
-xp_s6    s6     cb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=64  mult=64
-xp_u6    x6     tb     s6     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=64  mult=64
-xp_na6   gb6    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=64  mult=64
-xp_nb6   gb6    code6  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=64  mult=64
-xn_na6   gb6    gg     gn6    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=64  mult=64
-xn_nb6   gn6    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=64  mult=64
-xp_i6    gd6    gb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=64  mult=64
-xn_i6    gd6    gb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=64  mult=64
-xp_o6    out    gb6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=64  mult=64  $ lvt: on with out at 0.45 V
-xp_d6    dump   gd6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=64  mult=64
+xp_u6    x6     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32  mult=32
+xp_na6   gb6    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
+xp_nb6   gb6    ct6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
+xn_na6   gb6    gg     gn6    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
+xn_nb6   gn6    ct6    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
+xp_i6    gd6    gb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=32  mult=32
+xn_i6    gd6    gb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32  mult=32
+xp_o6    out    gb6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32  $ lvt: on with out at 0.45 V
+xp_d6    dump   gd6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 
-xp_s5    s5     cb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=32  mult=32
-xp_u5    x5     tb     s5     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32  mult=32
+xp_u5    x5     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32  mult=32
 xp_na5   gb5    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
-xp_nb5   gb5    code5  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
+xp_nb5   gb5    ct5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
 xn_na5   gb5    gg     gn5    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
-xn_nb5   gn5    code5  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
+xn_nb5   gn5    ct5    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
 xp_i5    gd5    gb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=32  mult=32
 xn_i5    gd5    gb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32  mult=32
 xp_o5    out    gb5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 xp_d5    dump   gd5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 
-xp_s4    s4     cb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=16  mult=16
-xp_u4    x4     tb     s4     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  mult=16
+xp_u4    x4     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  mult=16
 xp_na4   gb4    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
-xp_nb4   gb4    code4  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
+xp_nb4   gb4    ct4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
 xn_na4   gb4    gg     gn4    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=16  mult=16
-xn_nb4   gn4    code4  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=16  mult=16
+xn_nb4   gn4    ct4    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=16  mult=16
 xp_i4    gd4    gb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=16  mult=16
 xn_i4    gd4    gb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16  mult=16
 xp_o4    out    gb4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
 xp_d4    dump   gd4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
 
-xp_s3    s3     cb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8   mult=8
-xp_u3    x3     tb     s3     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8
+xp_u3    x3     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8
 xp_na3   gb3    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
-xp_nb3   gb3    code3  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
+xp_nb3   gb3    ct3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
 xn_na3   gb3    gg     gn3    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=8   mult=8
-xn_nb3   gn3    code3  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=8   mult=8
+xn_nb3   gn3    ct3    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=8   mult=8
 xp_i3    gd3    gb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=8   mult=8
 xn_i3    gd3    gb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8   mult=8
 xp_o3    out    gb3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
 xp_d3    dump   gd3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
 
-xp_s2    s2     cb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4   mult=4
-xp_u2    x2     tb     s2     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
+xp_u2    x2     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
 xp_na2   gb2    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
-xp_nb2   gb2    code2  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
+xp_nb2   gb2    ct2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
 xn_na2   gb2    gg     gn2    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=4   mult=4
-xn_nb2   gn2    code2  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=4   mult=4
+xn_nb2   gn2    ct2    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=4   mult=4
 xp_i2    gd2    gb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
 xn_i2    gd2    gb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
 xp_o2    out    gb2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
 xp_d2    dump   gd2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
 
-xp_s1    s1     cb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2
-xp_u1    x1     tb     s1     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
+xp_u1    x1     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xp_na1   gb1    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
-xp_nb1   gb1    code1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
+xp_nb1   gb1    ct1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
 xn_na1   gb1    gg     gn1    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=2   mult=2
-xn_nb1   gn1    code1  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=2   mult=2
+xn_nb1   gn1    ct1    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=2   mult=2
 xp_i1    gd1    gb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=2   mult=2
 xn_i1    gd1    gb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
 xp_o1    out    gb1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
 xp_d1    dump   gd1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
 
-xp_s0    s0     cb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xp_u0    x0     tb     s0     vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_u0    x0     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_na0   gb0    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xp_nb0   gb0    code0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xp_nb0   gb0    ct0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xn_na0   gb0    gg     gn0    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xn_nb0   gn0    code0  vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xn_nb0   gn0    ct0    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xp_i0    gd0    gb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_i0    gd0    gb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_o0    out    gb0    x0     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58
@@ -201,14 +211,9 @@ xp_f2    f2     f2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=
 xp_m1    g      f1     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xp_m2    lo     f2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* The sink is cut from dump while the gate is high. Left connected, it
-* pulled dump 0.2 V down during the pulse and the units returned to a
-* wrong level. Four units keep it biased meanwhile.
-xn_sink  ms     g      vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58 m=2   mult=2   $ sinks up to 210 uA (code 67 at pump code 31)
-xp_keep  ms     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
-xp_sna   gbs    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_sna   gbs    gg     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xn_ska   dump   gbs    ms     vss  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58
+* The dump capacitor holds dump while the selected units are away.
+xn_sink  dump   g      vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58 m=4   mult=4   $ sinks the whole array, up to 290 uA at pump code 31
+xc_dump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF: 40 mV sag for code 34 in one 700 MHz period
 xc_comp  g      dump               sky130_fd_pr__cap_mim_m3_1 w=8 l=8   $ 0.13 pF Miller
 
 .ends dac

@@ -11,9 +11,13 @@ Xcount2 clk count1       vss vss vdd vdd count2 sky130_fd_sc_hd__dfxtp_1
 Xcount3 clk count2       vss vss vdd vdd count3 sky130_fd_sc_hd__dfxtp_1
 
 * gate
-* The pulse starts on div itself, so it is aligned with the DN pulse of the PFD,
-* and ends on the next clk edge, one VCO period later, through count1.
-Xgate   count1 div       vss vss vdd vdd gate   sky130_fd_sc_hd__and2b_2
+* The pulse starts and ends on div itself, which the divider holds high for one
+* clk period, so it is aligned with the DN pulse of the PFD. count1 comes later
+* than the fall of div through two buffers, and only cuts a div pulse that has
+* been stretched beyond one period.
+Xstop1  count1           vss vss vdd vdd stop1  sky130_fd_sc_hd__buf_1
+Xstop2  stop1            vss vss vdd vdd stop   sky130_fd_sc_hd__buf_1
+Xgate   stop div         vss vss vdd vdd gate   sky130_fd_sc_hd__and2b_2
 
 * code register, loaded on the fourth clk edge after div
 Xcode6  clk next6 count3 vss vss vdd vdd code6  sky130_fd_sc_hd__edfxtp_1

@@ -455,6 +455,74 @@ void test_ripple()
 }
 
 // ------------------------------------------------------------------------------
+// Divider counts and control drift
+// ------------------------------------------------------------------------------
+
+// A 1 GHz clock with its rising edges at 0.5 ns + k ns. The divider rises
+// 300 ps after the clock edge that ends each cycle, and the word of the next
+// cycle changes 1 ns after that. With one cycle made a clock longer than its
+// word, exactly one error must be found, and none on the true sequence.
+void check_counts_case(const std::string& test, int wrong_cycle, double expected_errors)
+{
+    const std::vector<int> moduli = {13, 14, 15, 13, 12, 16, 6, 9, 7, 8, 13, 14, 15, 13};
+    std::vector<double> clock_edges, div_edges, word_times;
+    std::vector<int> word_values;
+    long clock_index = 20;
+    for (std::size_t k = 0; k < moduli.size(); ++k) {
+        div_edges.push_back(0.5e-9 + 1e-9 * clock_index + 300e-12);
+        word_times.push_back(div_edges.back() + 1e-9);
+        word_values.push_back(moduli[k]);
+        clock_index += moduli[k] + (static_cast<int>(k) == wrong_cycle ? 1 : 0);
+    }
+    for (long n = 0; n < clock_index + 30; ++n)
+        clock_edges.push_back(0.5e-9 + 1e-9 * n);
+
+    auto bit = [=](int position) {
+        return Signal([=](double t) {
+            int value = 13;
+            for (std::size_t k = 0; k < word_times.size(); ++k)
+                if (t >= word_times[k])
+                    value = word_values[k];
+            return (value >> position) & 1 ? 1.8 : 0.0;
+        });
+    };
+
+    const std::string file = scratch + "/count.txt";
+    write_table(file, uneven_grid(0.0, 1e-9 * (clock_index + 25), 5e-12, 40e-12, 61),
+                {{"v(clk)", pulse_train(clock_edges, 0.4e-9)},
+                 {"v(div)", pulse_train(div_edges, 3e-9)},
+                 {"v(p4)", bit(4)}, {"v(p3)", bit(3)}, {"v(p2)", bit(2)},
+                 {"v(p1)", bit(1)}, {"v(p0)", bit(0)}});
+
+    const Run result = run({"count", file, "--clock", "v(clk)", "--div", "v(div)", "--word",
+                            "v(p4),v(p3),v(p2),v(p1),v(p0)", "--level", "0.9", "--window",
+                            "1e-9", number(div_edges.back() + 1e-9)});
+    expect_figure(test, result, "cycles", static_cast<double>(moduli.size() - 1), 0.0);
+    expect_figure(test, result, "count_errors", expected_errors, 0.0);
+}
+
+void test_count()
+{
+    check_counts_case("count true sequence", -1, 0.0);
+    check_counts_case("count one long cycle", 5, 1.0);
+}
+
+// vc1 falls 50 mV/us up to 200 ns and then rises 40 mV/us; each window stays
+// clear of the corner, so the answers are -7.5 and +3.2 mV
+void test_change()
+{
+    const std::string file = scratch + "/change.txt";
+    write_table(file, uneven_grid(0.0, 300e-9, 10e-12, 200e-12, 71),
+                {{"v(vc1)", [](double t) {
+                      return t < 200e-9 ? 0.85 - 0.05 * t / 1e-6 : 0.84 + 0.04 * (t - 200e-9) / 1e-6;
+                  }}});
+    expect_figure("change falling", run({"change", file, "--signal", "v(vc1)", "--window", "0",
+                                         "150e-9"}), "change_mv", -7.5, 1e-3);
+    expect_figure("change rising", run({"change", file, "--signal", "v(vc1)", "--window",
+                                        "220e-9", "300e-9"}), "change_mv", 3.2, 1e-3);
+}
+
+// ------------------------------------------------------------------------------
 // Bad input
 // ------------------------------------------------------------------------------
 
@@ -542,6 +610,17 @@ void test_refusals()
     expect_refusal("phase with no reference edge in the window", "no rising edge",
                    {"phase", clock, "--ref", "v(clk)", "--div", "v(clk)", "--window", "1.5e-9",
                     "4e-9"});
+    expect_refusal("count with an unknown bit", "v(p9)",
+                   {"count", clock, "--clock", "v(clk)", "--div", "v(clk)", "--word", "v(p9)",
+                    "--window", "0", "8e-9"});
+    expect_refusal("count with an empty bit name", "empty bit name",
+                   {"count", clock, "--clock", "v(clk)", "--div", "v(clk)", "--word", "v(clk),",
+                    "--window", "0", "8e-9"});
+    expect_refusal("count with a flat divider", "fewer than two",
+                   {"count", clock, "--clock", "v(clk)", "--div", "v(vdd)", "--word", "v(clk)",
+                    "--window", "0", "8e-9"});
+    expect_refusal("change with no signal", "needs --signal",
+                   {"change", clock, "--window", "0", "8e-9"});
     expect_refusal("phase with a flat divider", "no rising edge",
                    {"phase", clock, "--ref", "v(clk)", "--div", "v(vdd)", "--window", "0",
                     "8e-9"});
@@ -570,6 +649,8 @@ int main(int argc, char** argv)
     test_power();
     test_phase();
     test_ripple();
+    test_count();
+    test_change();
     test_refusals();
 
     std::printf("%d passed, %d failed\n", passed, failed);

@@ -1,0 +1,57 @@
+ladfrac settling run, behavioural oscillator and divider
+* ==============================================================================
+* loop_settle.sp    loop with behavioural ring and divider, rest transistors
+* ==============================================================================
+
+* The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
+* fills in the @NAME@ fields; @FCENTRE@ and @KVF@ come from the oscillator
+* fitted at this corner, and @DIVDELAY@ from the divider's delay.
+.option method=trap
+.options klu
+
+* ------------------------------------------------------------------------------
+* Loop core on transistors
+* ------------------------------------------------------------------------------
+
+xcore vdd vss ref vss vdd dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
++ vdd vss vss vss vss vss vdd vss vss vss vss
++ next6 next5 next4 next3 next2 next1 next0 clkd div nb vctrl sq ladfrac_core
+
+* ------------------------------------------------------------------------------
+* Behavioural ring, transistor buffers
+* ------------------------------------------------------------------------------
+
+xvco vdd vss vdd vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
++ fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@
+xbufo vdd vss outp outn clk_out outbuf
+xbufd vdd vss outp outn clkd outbuf
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+
+* ------------------------------------------------------------------------------
+* Logic with the behavioural divider, and output drivers
+* ------------------------------------------------------------------------------
+
+ain [clkd rst_n step] [dclk drst dstep] bridge_in
+alogic [dclk drst dstep] [ddiv dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0] logic
+aout [ddiv dn6 dn5 dn4 dn3 dn2 dn1 dn0] [ldiv ln6 ln5 ln4 ln3 ln2 ln1 ln0] bridge_out
+xddiv ldiv vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4
+xdn6 ln6 vss vss vdd vdd next6 sky130_fd_sc_hd__buf_2
+xdn5 ln5 vss vss vdd vdd next5 sky130_fd_sc_hd__buf_2
+xdn4 ln4 vss vss vdd vdd next4 sky130_fd_sc_hd__buf_2
+xdn3 ln3 vss vss vdd vdd next3 sky130_fd_sc_hd__buf_2
+xdn2 ln2 vss vss vdd vdd next2 sky130_fd_sc_hd__buf_2
+xdn1 ln1 vss vss vdd vdd next1 sky130_fd_sc_hd__buf_2
+xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
+
+* The model's delay is the divider's, less the output buffer's
+.model logic d_cosim simulation="@LIB@" delay=@DIVDELAY@
+
+.control
+tran 25p @TSTOP@ 0 25p uic
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xcore.vctrl) v(xcore.vc1) v(vdd) i(vsup) v(clkd)
+.endc
+.end

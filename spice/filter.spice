@@ -1,0 +1,31 @@
+* ==============================================================================
+* filter.spice    passive loop filter with preset switches
+* ==============================================================================
+
+.subckt filter vss vctrl vc1 vpre preset
+
+* ------------------------------------------------------------------------------
+* Series resistor
+* ------------------------------------------------------------------------------
+
+xr   vctrl vc1    vss  sky130_fd_pr__res_high_po   w=1.41 l=39.2 mult=1  m=1                                    $ 9.3 kOhm, wide for matching with the bias resistor
+
+* ------------------------------------------------------------------------------
+* Capacitors
+* ------------------------------------------------------------------------------
+* C1 and C2 share one 29.5 um square unit of 1.76 pF, so C1/C2 is exactly 15.
+* The bottom plate (c1) goes to vss.
+
+xc1  vc1   vss         sky130_fd_pr__cap_mim_m3_1  w=29.5 l=29.5 mult=30 m=30                                   $ 52.7 pF
+xc2  vctrl vss         sky130_fd_pr__cap_mim_m3_1  w=29.5 l=29.5 mult=2  m=2                                    $ 3.52 pF
+
+* ------------------------------------------------------------------------------
+* Preset switches
+* ------------------------------------------------------------------------------
+* Low-threshold devices because the gate sees only about 0.9 V of drive above
+* a source at vpre. They stay off for any loop voltage while preset is low.
+
+xsw1 vc1   preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  $ vc1 settles to 1 mV in about 40 ns
+xsw2 vctrl preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+
+.ends filter
