@@ -11,8 +11,8 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
 BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 
-.PHONY: all logic meas test test-logic test-meas test-cosim loop loop-dac-off \
-        loop-behavioural signoff clean $(addprefix bench-,$(BENCHES))
+.PHONY: all logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
+        loop-dac-off loop-dac-on signoff clean $(addprefix bench-,$(BENCHES))
 
 all: logic meas
 
@@ -66,11 +66,24 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 # Closed loop
 # ------------------------------------------------------------------------------
 
+# The loop bench is the split run of the plan. The other modes run through
+# the same bench with LOOP_MODE set, and are recorded, not signed off.
 loop: logic meas
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+loop-full: logic meas
+	LOOP_MODE=transistor signoff sim $(CONFIG) loop --corner $(CORNER)
+
 loop-behavioural: logic meas
-	signoff sim $(CONFIG) loopb --corner $(CORNER)
+	LOOP_MODE=behavioural signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The cycles run for 40 reference cycles from lock, with no phase offset, with
+# the DAC off and on (one after the other: they share the bench's folder)
+loop-dac-off: logic meas
+	LOOP_MODE=cycles LOOP_CYCLES=40 LOOP_OFFSET=0 LOOP_DACEN=0 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop-dac-on: logic meas
+	LOOP_MODE=cycles LOOP_CYCLES=40 LOOP_OFFSET=0 LOOP_DACEN=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests

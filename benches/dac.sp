@@ -11,6 +11,7 @@ dac bench: code sweep, trim range and gated charge
 
 .param vdd=1.8
 .option method=trap noopiter
+* noopiter: the direct Newton start never converged here and doubled the sweep time
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and pump at code 16
@@ -55,6 +56,13 @@ xbc3   c3_s 0 0 vdd vdd code3 sky130_fd_sc_hd__clkbuf_4
 xbc2   c2_s 0 0 vdd vdd code2 sky130_fd_sc_hd__clkbuf_4
 xbc1   c1_s 0 0 vdd vdd code1 sky130_fd_sc_hd__clkbuf_4
 xbc0   c0_s 0 0 vdd vdd code0 sky130_fd_sc_hd__clkbuf_4
+cw_c6  code6 0 20f
+cw_c5  code5 0 20f
+cw_c4  code4 0 20f
+cw_c3  code3 0 20f
+cw_c2  code2 0 20f
+cw_c1  code1 0 20f
+cw_c0  code0 0 20f
 
 vt5    t5_s 0 {vdd}
 vt4    t4_s 0 0
@@ -68,6 +76,13 @@ xbt3   t3_s 0 0 vdd vdd trim3 sky130_fd_sc_hd__clkbuf_4
 xbt2   t2_s 0 0 vdd vdd trim2 sky130_fd_sc_hd__clkbuf_4
 xbt1   t1_s 0 0 vdd vdd trim1 sky130_fd_sc_hd__clkbuf_4
 xbt0   t0_s 0 0 vdd vdd trim0 sky130_fd_sc_hd__clkbuf_4
+cw_t5  trim5 0 20f
+cw_t4  trim4 0 20f
+cw_t3  trim3 0 20f
+cw_t2  trim2 0 20f
+cw_t1  trim1 0 20f
+cw_t0  trim0 0 20f
+cw_en  en 0 20f
 
 * ------------------------------------------------------------------------------
 * Device under test

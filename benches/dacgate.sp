@@ -38,9 +38,10 @@ a4      nq4 nq3  NULL NULL q4 nq4 bit_ripple
 a5      nq5 nq4  NULL NULL q5 nq5 bit_ripple
 a6      nq6 nq5  NULL NULL q6 nq6 bit_ripple
 aout    [q6 q5 q4 q3 q2 q1 q0] [ns6 ns5 ns4 ns3 ns2 ns1 ns0] next_out
-.model div_in     adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
-.model bit_first  d_dff(clk_delay=2n set_delay=1p reset_delay=1p ic=0)
-.model bit_ripple d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)
+* Every XSPICE delay left at its default would add 1 ns, so all are set.
+.model div_in     adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+.model bit_first  d_dff(clk_delay=2n set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model bit_ripple d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model next_out   dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 Xbuf6 ns6 0 0 vdd vdd next6 sky130_fd_sc_hd__buf_1
 Xbuf5 ns5 0 0 vdd vdd next5 sky130_fd_sc_hd__buf_1
@@ -115,7 +116,7 @@ while pass lt 2
     let t0 = tv[i-1]
     let t1 = tv[i]
 
-    * div and gate edges; the first pulse follows start-up and is skipped
+    * div and gate edges; the first two pulses follow start-up and are skipped
     if dv[i-1] lt vmid
       if dv[i] ge vmid
         let lastdiv = t0 + (vmid - dv[i-1])*(t1 - t0)/(dv[i] - dv[i-1])
@@ -124,7 +125,7 @@ while pass lt 2
     if gv[i-1] lt vmid
       if gv[i] ge vmid
         let rise = t0 + (vmid - gv[i-1])*(t1 - t0)/(gv[i] - gv[i-1])
-        if nrise gt 0
+        if nrise gt 1
           let delay = delay + rise - lastdiv
           if rise - lastcode lt setup
             let setup = rise - lastcode
@@ -139,7 +140,7 @@ while pass lt 2
     if gv[i-1] ge vmid
       if gv[i] lt vmid
         let fall = t0 + (vmid - gv[i-1])*(t1 - t0)/(gv[i] - gv[i-1])
-        if nrise gt 1
+        if nrise gt 2
           let width = width + fall - rise
           let nfall = nfall + 1
           let lastfall = fall
@@ -168,7 +169,7 @@ while pass lt 2
   end
   let width_ps = width/nfall*1e12
   let width_periods = width/nfall/tclk
-  let delay_ps = delay/(nrise - 1)*1e12
+  let delay_ps = delay/(nrise - 2)*1e12
   if pass eq 0
     echo "gate_width_700mhz_ps = $&width_ps"
     echo "gate_width_700mhz_periods = $&width_periods"
@@ -188,7 +189,7 @@ while pass lt 2
     let worst_hold = hold
   end
   let all_errors = all_errors + errors
-  let all_checked = all_checked + nrise - 1
+  let all_checked = all_checked + nrise - 2
   let pass = pass + 1
 end
 

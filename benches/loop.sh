@@ -4,106 +4,286 @@
 # ==============================================================================
 set -euo pipefail
 
+# usage: loop.sh split|transistor|behavioural|cycles
+#   split        settling run (behavioural ring and divider, fitted here) beside
+#                ten reference cycles on transistors started in lock
+#   transistor   the whole 4 us run on transistors
+#   behavioural  the whole 4 us run on behavioural blocks
+#   cycles       the transistor run started in lock alone (LOOP_CYCLES long)
+# Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
+# SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml loop --corner tt.
+# LOOP_MODE, when set, takes the place of the argument.
+
 # The whole script is one function, so bash has read all of it before a run
 # of many minutes starts, and an edit to this file cannot break that run.
 main() {
+  mode=${LOOP_MODE:-${1:-split}}
+  root=$(cd "$(dirname "$0")/.." && pwd)
+  dir=${SIGNOFF_DIR:?"run through signoff: signoff sim signoff/ladfrac.toml loop"}
+  header=${SIGNOFF_HEADER:?}
+  netlist=${SIGNOFF_NETLIST:?}
+  kit=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  vdd=${SIGNOFF_VDD:-1.8}
 
-# usage: loop.sh [transistor|behavioural]   (run through signoff sim or run)
-mode=${1:-transistor}
-root=$(cd "$(dirname "$0")/.." && pwd)
-dir=${SIGNOFF_DIR:?"run through signoff: signoff sim signoff/ladfrac.toml loop"}
-header=${SIGNOFF_HEADER:?}
-netlist=${SIGNOFF_NETLIST:?}
-kit=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  # ----------------------------------------------------------------------------
+  # Run settings
+  # ----------------------------------------------------------------------------
+
+  # Band 13 holds 686 MHz at 0.88 V and 699.7 MHz at 0.92 V at tt (vco bench).
+  # Kvco/f there is 0.54 per volt, not the plan's 0.375, so pump code 11
+  # (34.4 uA) keeps Icp.R.Kvco/N near its planned value.
+  dacen=${LOOP_DACEN:-1}
+  band=${LOOP_BAND:-13}
+  icp=${LOOP_ICP:-11}
+  cycles=${LOOP_CYCLES:-10}
+  offset=${LOOP_OFFSET:-0.5e-9}
+  word_a_hz=$(awk 'BEGIN { printf "%.6f", (13 + 47186 / 65536 + 1 / 131072) * 50e6 }')
+  word_b_hz=$(awk 'BEGIN { printf "%.6f", (13 + 65169 / 65536 + 1 / 131072) * 50e6 }')
+
+  command -v ngspice >/dev/null || fail 2 "ngspice not found"
+  [ -x "$root/build/meas/ladmeas" ] || fail 2 "missing build/meas/ladmeas (make meas)"
+  kit_cells
+
+  case $mode in
+    split)       run_split ;;
+    transistor)  run_whole transistor ;;
+    behavioural) run_whole behavioural ;;
+    cycles)      fit; run_start; run_cycles ;;
+    *)           fail 2 "unknown mode $mode" ;;
+  esac
+}
+
+fail() {
+  echo "loop: $2" >&2
+  exit "$1"
+}
+
+bit() {
+  if (( ($1 >> $2) & 1 )); then echo vdd; else echo vss; fi
+}
 
 # ------------------------------------------------------------------------------
-# Run settings
+# Decks
 # ------------------------------------------------------------------------------
 
-# Band 13 holds 686 MHz at 0.88 V and 699.7 MHz at 0.92 V at tt (vco
-# bench). Kvco/f there is 0.54 per volt, not the plan's 0.375, so pump code
-# 11 (34.4 uA) keeps Icp.R.Kvco/N at its planned value.
-dacen=${LOOP_DACEN:-1}
-band=${LOOP_BAND:-13}
-icp=${LOOP_ICP:-11}
-vctrl0=${LOOP_VCTRL0:-0.879}
-tref0=${LOOP_TREF0:-7.3n}
-trst=${LOOP_TRST:-2n}
-tstep=${LOOP_TSTEP:-1u}
-tstop=${LOOP_TSTOP:-4u}
+# Kit cells that the decks use and the netlist does not define
+kit_cells() {
+  local used defined
+  used=$(cat "$root"/benches/loop*.sp "$root"/benches/loop_stimulus.inc "$root"/spice/*.spice \
+         | grep -ohi 'sky130_fd_sc_hd__[a-z0-9_]*' | tr 'A-Z' 'a-z' | sort -u | tr '\n' ' ')
+  defined=$(awk 'tolower($1) == ".subckt" { print tolower($2) }' "$netlist" | tr '\n' ' ')
+  awk -v cells="$used" -v skip="$defined" '
+    BEGIN {
+      n = split(cells, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1
+      n = split(skip, list, " "); for (i = 1; i <= n; i++) delete want[list[i]]
+    }
+    tolower($1) == ".subckt" { keep = (tolower($2) in want) }
+    keep { print }
+    tolower($1) == ".ends" { keep = 0 }
+  ' "$kit" > "$dir/kit_cells.spice"
+}
 
-case $mode in
-  transistor)  template=$root/benches/loop.sp;             lib=$root/build/logic/loop/loop_logic.so ;;
-  behavioural) template=$root/benches/loop_behavioural.sp; lib=$root/build/logic/behav/loop_behav.so ;;
-  *) echo "loop: unknown mode $mode" >&2; exit 2 ;;
-esac
-[ -f "$lib" ] || { echo "loop: missing $lib (make logic)" >&2; exit 2; }
-command -v ngspice >/dev/null || { echo "loop: ngspice not found" >&2; exit 2; }
-
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-bit() { if (( ($1 >> $2) & 1 )); then echo vdd; else echo vss; fi; }
-
-deck=$dir/loop_$mode.sp
-wave=$dir/loop_$mode.txt
-log=$dir/loop_$mode.log
-{
-  echo "ladfrac closed loop, $mode (composed by loop.sh)"
-  echo ".include $header"
-  if [ "$mode" = transistor ]; then
+# compose NAME TEMPLATE [KEY=VALUE ...]: writes $dir/NAME.sp from the template
+# with the models, cells and stimulus ahead of it and the @KEY@ fields filled.
+compose() {
+  local name=$1 template=$2
+  shift 2
+  local deck=$dir/$name.sp
+  local fields=(-e "s|\$ROOT|$root|g" -e "s|@WAVE@|$dir/$name.txt|g"
+                -e "s|@BAND3@|$(bit "$band" 3)|; s|@BAND2@|$(bit "$band" 2)|"
+                -e "s|@BAND1@|$(bit "$band" 1)|; s|@BAND0@|$(bit "$band" 0)|"
+                -e "s|@ICP4@|$(bit "$icp" 4)|; s|@ICP3@|$(bit "$icp" 3)|; s|@ICP2@|$(bit "$icp" 2)|"
+                -e "s|@ICP1@|$(bit "$icp" 1)|; s|@ICP0@|$(bit "$icp" 0)|")
+  local pair
+  for pair in "$@"; do
+    fields+=(-e "s|@${pair%%=*}@|${pair#*=}|g")
+  done
+  {
+    echo "ladfrac $name (composed by loop.sh from $(basename "$template"))"
+    echo ".include $dir/kit_cells.spice"
+    echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/spice/mmd.spice"
     echo ".include $root/spice/ladfrac.spice"
-    echo ".ic v(xtop.xcore.vctrl)=$vctrl0 v(xtop.xcore.vc1)=$vctrl0"
-  else
-    echo ".ic v(vctrl)=$vctrl0 v(vc1)=$vctrl0"
+    sed -e 1d "${fields[@]}" "$template"
+  } > "$deck"
+  if grep -q "@[A-Z0-9]*@" "$deck"; then
+    fail 2 "unfilled field in $deck: $(grep -o '@[A-Z0-9]*@' "$deck" | sort -u | tr '\n' ' ')"
   fi
-  echo ".param tref0=$tref0 trst=$trst tstep=$tstep dacen=$dacen"
-  sed -e 1d -e "s|\$ROOT|$root|g" \
-      -e "s|@BAND3@|$(bit "$band" 3)|; s|@BAND2@|$(bit "$band" 2)|" \
-      -e "s|@BAND1@|$(bit "$band" 1)|; s|@BAND0@|$(bit "$band" 0)|" \
-      -e "s|@ICP4@|$(bit "$icp" 4)|; s|@ICP3@|$(bit "$icp" 3)|; s|@ICP2@|$(bit "$icp" 2)|" \
-      -e "s|@ICP1@|$(bit "$icp" 1)|; s|@ICP0@|$(bit "$icp" 0)|" \
-      -e "s|@LIB@|$lib|; s|@TSTOP@|$tstop|; s|@WAVE@|$wave|" \
-      "$template"
-} > "$deck.body"
+}
 
-# Kit cells that the deck instantiates and the netlist does not define
-used=$(cat "$deck.body" "$netlist" "$root"/spice/*.spice | grep -ohi 'sky130_fd_sc_hd__[a-z0-9_]*' \
-       | tr 'A-Z' 'a-z' | sort -u | tr '\n' ' ')
-awk -v cells="$used" '
-  BEGIN { n = split(cells, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1 }
-  tolower($1) == ".subckt" { keep = (tolower($2) in want) }
-  keep { print }
-  tolower($1) == ".ends" { keep = 0 }
-' "$kit" > "$dir/kit_cells.spice"
-grep -qi '^\.subckt' "$dir/kit_cells.spice" || { echo "loop: no kit cells found" >&2; exit 2; }
-sed "2i .include $dir/kit_cells.spice" "$deck.body" > "$deck"
+# simulate NAME: runs $dir/NAME.sp, records its CPU time, and fails on any
+# ngspice error, on a d_cosim model that did not load, and on a missing output.
+simulate() {
+  local name=$1
+  local log=$dir/$name.log
+  (cd "$dir" && /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.sp" > "$log" 2>&1) \
+    || { tail -20 "$log" >&2; fail 1 "ngspice failed on $name, see $log"; }
+  local errors
+  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load\|no such vector" "$log" || true)
+  [ -z "$errors" ] || { echo "$errors" | head >&2; fail 1 "ngspice reported errors on $name, see $log"; }
+}
 
-# ------------------------------------------------------------------------------
-# Simulation
-# ------------------------------------------------------------------------------
+cpu_of() {
+  awk '{ printf "%.1f", $1 + $2 }' "$dir/$1.cpu"
+}
 
-cd "$dir"
-/usr/bin/time -f "%U %S" -o "loop_$mode.cpu" ngspice -b "$deck" > "$log" 2>&1 || {
-  echo "loop: ngspice failed, see $log" >&2; tail -20 "$log" >&2; exit 1; }
-
-errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load" "$log" || true)
-[ -z "$errors" ] || { echo "loop: ngspice reported errors, see $log" >&2; echo "$errors" | head >&2; exit 1; }
-[ -s "$wave" ] || { echo "loop: no waveform written" >&2; exit 1; }
+ladmeas() {
+  "$root/build/meas/ladmeas" "$@"
+}
 
 # ------------------------------------------------------------------------------
-# Figures
+# Fit of the ring and divider at this corner
 # ------------------------------------------------------------------------------
 
-awk '{ printf "cpu_s = %.1f\n", $1 + $2 }' "loop_$mode.cpu"
-if [ "$mode" = transistor ]; then
-  bash "$root/benches/loop_measure.sh" "$wave" power
-else
-  bash "$root/benches/loop_measure.sh" "$wave" nopower
-fi
+# Three tuning points about 0.9 V in the lock band give the behavioural
+# ring's centre and gain, and the lock voltages of both words.
+fit() {
+  compose loop_fit "$root/benches/loop_fit.sp" LEVEL="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')"
+  simulate loop_fit
+  local log=$dir/loop_fit.log
+  [ "$(grep -c '^fit_point ' "$log")" = 3 ] || fail 1 "fit: tuning points missing in $log"
+  read -r fcentre kvf < <(awk '$1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
+    END {
+      slope = (f[2] - f[0]) / (v[2] - v[0])
+      printf "%.6e %.6f\n", f[1], slope / f[1]
+    }' "$log")
+  vmid=0.90
+  vlock_a=$(awk -v f="$word_a_hz" -v c="$fcentre" -v k="$kvf" -v m="$vmid" 'BEGIN { printf "%.4f", m + (f / c - 1) / k }')
+  vlock_b=$(awk -v f="$word_b_hz" -v c="$fcentre" -v k="$kvf" -v m="$vmid" 'BEGIN { printf "%.4f", m + (f / c - 1) / k }')
+  echo "fit_fcentre_mhz = $(awk -v c="$fcentre" 'BEGIN { printf "%.3f", c / 1e6 }')"
+  echo "fit_kvf_per_v = $kvf"
+  echo "vlock_a_v = $vlock_a"
+  echo "vlock_b_v = $vlock_b"
+  echo "cpu_fit_s = $(cpu_of loop_fit)"
+}
+
+# ------------------------------------------------------------------------------
+# Whole runs: 686.0 MHz, a 2% step at 1 us, lock windows from 3 to 4 us
+# ------------------------------------------------------------------------------
+
+# whole_params KIND VCTRL0: parameter line of a 4 us run
+whole_params() {
+  echo ".param tref0=27.3n ten=15n trst=2n tstep=1u dacen=$dacen"
+  case $1 in
+    transistor) echo ".ic v(xtop.xcore.vctrl)=$2 v(xtop.xcore.vc1)=$2" ;;
+    settle)     echo ".ic v(xcore.vctrl)=$2 v(xcore.vc1)=$2" ;;
+    *)          echo ".ic v(vctrl)=$2 v(vc1)=$2" ;;
+  esac
+}
+
+run_whole() {
+  local kind=$1 vctrl0=${LOOP_VCTRL0:-0.879}
+  local template=$root/benches/loop.sp lib=$root/build/logic/loop/loop_logic.so
+  local vctrl_name="v(xtop.xcore.vctrl)" power=power
+  if [ "$kind" = behavioural ]; then
+    template=$root/benches/loop_behavioural.sp
+    lib=$root/build/logic/behav/loop_behav.so
+    vctrl_name="v(vctrl)" power=nopower
+  fi
+  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
+  compose "loop_$kind" "$template" LIB="$lib" TSTOP=4u
+  with_stimulus "loop_$kind" "$(whole_params "$kind" "$vctrl0")"
+  simulate "loop_$kind"
+  echo "cpu_s = $(cpu_of "loop_$kind")"
+  bash "$root/benches/loop_measure.sh" "$dir/loop_$kind.txt" "$power" "$vctrl_name"
+}
+
+# with_stimulus NAME PARAMS: puts the parameters and the shared stimulus
+# ahead of the deck's own lines
+with_stimulus() {
+  local deck=$dir/$1.sp
+  { head -6 "$deck"; echo "$2"; cat "$root/benches/loop_stimulus.inc"; tail -n +7 "$deck"; } > "$deck.tmp"
+  mv "$deck.tmp" "$deck"
+}
+
+# ------------------------------------------------------------------------------
+# Split run
+# ------------------------------------------------------------------------------
+
+run_settle() {
+  local lib=$root/build/logic/behav/loop_behav.so
+  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
+  # The behavioural divider's output passes a bridge and a kit clkbuf_4,
+  # about 150 ps, which its model delay leaves out.
+  local delay
+  delay=$(awk -v d="$div_delay_ps" 'BEGIN { d -= 150; if (d < 1) d = 1; printf "%.0fp", d }')
+  compose loop_settle "$root/benches/loop_settle.sp" LIB="$lib" TSTOP=4u \
+    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay"
+  with_stimulus loop_settle "$(whole_params settle "$vlock_a")"
+  simulate loop_settle
+}
+
+# The start run: the whole loop on transistors with word B from the start,
+# the ring and pump enabled at 150 ns once the bias has settled, and no
+# reference edge. It gives the first divider edge after that and the
+# divider's delay from its clock edge.
+run_start() {
+  local lib=$root/build/logic/loop/loop_logic.so
+  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
+  compose loop_start "$root/benches/loop.sp" LIB="$lib" TSTOP=200n
+  with_stimulus loop_start ".param tref0=1u ten=150n trst=2n tstep=0 dacen=$dacen
+.ic v(xtop.xcore.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+  simulate loop_start
+
+  local level wave=$dir/loop_start.txt
+  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  first=$(ladmeas edges "$wave" "v(div)" --level "$level" | awk '$1 > 150e-9 { print; exit }')
+  [ -n "$first" ] || fail 1 "start: no divider edge after the ring started"
+  div_delay_ps=$(ladmeas edges "$wave" "v(xtop.clkd)" --level "$level" \
+    | awk -v t="$first" '$1 < t { last = $1 } END { if (last != "") printf "%.1f", (t - last) * 1e12 }')
+  [ -n "$div_delay_ps" ] || fail 1 "start: no clock edge before the divider edge"
+  echo "div_delay_ps = $div_delay_ps"
+}
+
+# Ten reference cycles on transistors, started as the start run. The
+# reference starts where lock puts it, (34/32) VCO periods after the first
+# divider edge, plus an offset (0.5 ns unless LOOP_OFFSET says otherwise),
+# so the divider leads by more than in lock and the loop must pull vctrl
+# down.
+run_cycles() {
+  local lib=$root/build/logic/loop/loop_logic.so
+  tref0=$(awk -v t="$first" -v f="$word_b_hz" -v d="$offset" 'BEGIN { printf "%.4e", t + 34 / 32 / f + d }')
+  tstop=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 + 2e-9 }')
+  compose loop_cycles "$root/benches/loop.sp" LIB="$lib" TSTOP="$tstop"
+  with_stimulus loop_cycles ".param tref0=$tref0 ten=150n trst=2n tstep=0 dacen=$dacen
+.ic v(xtop.xcore.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+  simulate loop_cycles
+
+  # The first cycle after the reference starts is left out of each figure.
+  local wave=$dir/loop_cycles.txt level t0 t1
+  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  t0=$(awk -v t="$tref0" 'BEGIN { printf "%.4e", t + 20e-9 }')
+  t1=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 }')
+  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
+    --level "$level" --window "$t0" "$t1"
+  ladmeas power "$wave" --voltage "v(vdd)" --current "i(vsup)" --window "$t0" "$t1"
+  ladmeas change "$wave" --signal "v(xtop.xcore.vc1)" --window "$t0" "$t1" | sed 's/^change_mv/correction_mv/'
+  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
+    | sed 's/^/cycles_/'
+  ladmeas tie "$wave" --signal "v(clk_out)" --level "$level" --window "$t0" "$t1" | sed 's/^/cycles_/'
+  echo "cpu_cycles_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir/loop_start.cpu" "$dir/loop_cycles.cpu")"
+}
+
+run_split() {
+  fit
+  run_start
+
+  # The settling run and the transistor cycles run side by side
+  local settle_status=0 cycles_status=0
+  run_settle > "$dir/settle.out" 2>&1 &
+  local settle_pid=$!
+  run_cycles > "$dir/cycles.out" 2>&1 || cycles_status=$?
+  wait "$settle_pid" || settle_status=$?
+  cat "$dir/cycles.out"
+  (( cycles_status == 0 )) || fail 1 "cycles run failed"
+  (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling run failed"; }
+
+  echo "cpu_settle_s = $(cpu_of loop_settle)"
+  bash "$root/benches/loop_measure.sh" "$dir/loop_settle.txt" nopower "v(xcore.vctrl)"
+
+  # A lead 0.5 ns over lock must lower vc1 over the cycles.
+  awk '$1 == "correction_mv" { print "correction_ok = " ($3 < 0 ? 1 : 0) }' "$dir/cycles.out"
 }
 
 main "$@"

@@ -4,9 +4,10 @@
 # ==============================================================================
 set -euo pipefail
 
-# usage: loop_measure.sh WAVE [power|nopower]
+# usage: loop_measure.sh WAVE [power|nopower] [VCTRL]
 wave=${1:?waveform file}
 with_power=${2:-power}
+vctrl=${3:-v(vctrl)}
 root=$(cd "$(dirname "$0")/.." && pwd)
 ladmeas=$root/build/meas/ladmeas
 level=$(awk -v v="${SIGNOFF_VDD:-1.8}" 'BEGIN { print v / 2 }')
@@ -36,4 +37,4 @@ fi
 
 "$ladmeas" phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6
 "$ladmeas" tie "$wave" --signal "v(clk_out)" --level "$level" --window 3.0e-6 4.0e-6
-"$ladmeas" ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 3.0e-6 4.0e-6
+"$ladmeas" ripple "$wave" --signal "$vctrl" --period 20e-9 --window 3.0e-6 4.0e-6

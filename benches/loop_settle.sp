@@ -13,7 +13,7 @@ ladfrac settling run, behavioural oscillator and divider
 * Loop core on transistors
 * ------------------------------------------------------------------------------
 
-xcore vdd vss ref vss vdd dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
+xcore vdd vss ref vss en dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + next6 next5 next4 next3 next2 next1 next0 clkd div nb vctrl sq ladfrac_core
 
@@ -21,7 +21,7 @@ xcore vdd vss ref vss vdd dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 * Behavioural ring, transistor buffers
 * ------------------------------------------------------------------------------
 
-xvco vdd vss vdd vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
+xvco vdd vss en vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
 + fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@
 xbufo vdd vss outp outn clk_out outbuf
 xbufd vdd vss outp outn clkd outbuf

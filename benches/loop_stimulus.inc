@@ -2,7 +2,7 @@
 * loop_stimulus.inc    supplies, reference and settings of the loop decks
 * ==============================================================================
 
-* The runner sets the parameters tref0, trst, tstep and dacen.
+* The runner sets the parameters tref0, ten, trst, tstep and dacen.
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -26,6 +26,9 @@ vrstsrc rstsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 {trst} 0 {trst+100p} {vdd})
 xrstbuf rstsrc vss vss vext vext rst_n sky130_fd_sc_hd__buf_2
 vstepsrc stepsrc 0 pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
 xstepbuf stepsrc vss vss vext vext step sky130_fd_sc_hd__buf_2
+* en starts the ring and the pump at ten, with the bias already running
+vensrc ensrc 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+xenbuf ensrc vss vss vext vext en sky130_fd_sc_hd__buf_2
 vdacen dacsrc 0 {dacen*vdd}
 xdacbuf dacsrc vss vss vext vext dacen sky130_fd_sc_hd__buf_2
 

@@ -38,6 +38,12 @@ xbc3   icp3_s 0 0 vdd vdd icp3 sky130_fd_sc_hd__clkbuf_4
 xbc2   icp2_s 0 0 vdd vdd icp2 sky130_fd_sc_hd__clkbuf_4
 xbc1   icp1_s 0 0 vdd vdd icp1 sky130_fd_sc_hd__clkbuf_4
 xbc0   icp0_s 0 0 vdd vdd icp0 sky130_fd_sc_hd__clkbuf_4
+cw_en  en   0 20f
+cw_c4  icp4 0 20f
+cw_c3  icp3 0 20f
+cw_c2  icp2 0 20f
+cw_c1  icp1 0 20f
+cw_c0  icp0 0 20f
 
 * 1 ns UP at 20 ns, 1 ns DN at 60 ns (50% points, 100 ps edges)
 vup    up_s  0 pulse(0 {vdd} 19.95n 100p 100p 0.9n 200n)
@@ -63,8 +69,8 @@ xdut   vddp 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb out dacref pump
 vout   out 0 0.85
 cw_out out 0 30f
 
-* DAC reference leg as load: 24 unit cells, drain at its diode level
-xdac   dref dacref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
+* gate load of the DAC trim leg, 74 unit devices
+xdac   dref dacref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=74
 vdref  dref 0 0.7
 cw_ref dacref 0 20f
 

@@ -67,31 +67,40 @@ set num_threads=1
 
 * every working vector is made here, before the first analysis, so that it
 * lives in the constant plot and survives later runs
-let q_p1mv  = 0
-let q_m1mv  = 0
-let volts   = 0
-let vmid    = 0
-let qlast   = 0
-let qbit    = 0
-let entry   = 0
-let iter    = 0
-let code    = 0
-let bits    = 0
-let b4      = 0
-let b3      = 0
-let b2      = 0
-let b1      = 0
-let b0      = 0
-let common  = 0
-let vlow    = 0
-let vhigh   = 0
-let vprobe  = 0
-let trimcode = 0
-let bitval  = 0
-let kick        = vector(2)
-let offsets     = vector(9)
-let codes       = vector(9)
-let commons     = vector(9)
+let q_p1mv    = 0
+let q_m1mv    = 0
+let volts     = 0
+let vmid      = 0
+let qlast     = 0
+let qbit      = 0
+let entry     = 0
+let iter      = 0
+let code      = 0
+let bits      = 0
+let b4        = 0
+let b3        = 0
+let b2        = 0
+let b1        = 0
+let b0        = 0
+let common    = 0
+let vlow      = 0
+let vhigh     = 0
+let vprobe    = 0
+let trimcode  = 0
+let bitval    = 0
+let trim_code = 0
+let offset_mv = 0
+let offset_trimmed_mv = 0
+let trim_step_mv = 0
+let trim_step_16_mv = 0
+let trim_min_mv = 0
+let trim_max_mv = 0
+let offset_cm045_mv = 0
+let offset_cm125_mv = 0
+let kick      = vector(2)
+let offsets   = vector(9)
+let codes     = vector(9)
+let commons   = vector(9)
 let codes[0] = 16
 let codes[1] = 0
 let codes[2] = 31
@@ -145,52 +154,12 @@ while bitval >= 1
 end
 
 * ------------------------------------------------------------------------------
-* Decisions at +1 mV and -1 mV at the trimmed code, kickback on the judged edge
-* ------------------------------------------------------------------------------
-
-let code = trimcode
-let bits = code
-let b4 = floor(bits/16)
-let bits = bits-16*b4
-let b3 = floor(bits/8)
-let bits = bits-8*b3
-let b2 = floor(bits/4)
-let bits = bits-4*b2
-let b1 = floor(bits/2)
-let b0 = bits-2*b1
-alterparam t4 = $&b4
-alterparam t3 = $&b3
-alterparam t2 = $&b2
-alterparam t1 = $&b1
-alterparam t0 = $&b0
-foreach sign 1 -1
-  let volts = $sign*1e-3
-  alterparam vdiff = $&volts
-  reset
-  tran 20p 45n 0
-  let vmid  = v(half)[0]
-  let qlast = v(q)[length(v(q))-1]
-  let qbit  = qlast gt vmid
-  if volts > 0
-    let q_p1mv = qbit
-    meas tran tedge when v(clk)=$&vmid rise=2
-    meas tran tback when v(clk)=$&vmid fall=2
-    meas tran qkickp integ i(vkickp) from=$&tedge to=$&tback
-    meas tran qkickn integ i(vkickn) from=$&tedge to=$&tback
-    let kick[0] = 1e15*abs(qkickp)
-    let kick[1] = 1e15*abs(qkickn)
-  else
-    let q_m1mv = qbit
-  end
-end
-
-* ------------------------------------------------------------------------------
 * Offset by bisection at each code and common mode
 * ------------------------------------------------------------------------------
 * The input-referred offset is the difference at which q changes. Nine steps
 * over +-40 mV resolve 0.16 mV.
 
-let entry = 0
+let entry     = 0
 let codes[7] = trimcode
 let codes[8] = min(trimcode+1, 31)
 while entry < 9
@@ -242,8 +211,52 @@ let offset_cm125_mv = offsets[6]
 let trim_code       = trimcode
 let offset_trimmed_mv = offsets[7]
 if abs(offsets[8]) < abs(offsets[7])
+  let trim_code         = codes[8]
   let offset_trimmed_mv = offsets[8]
 end
+
+* ------------------------------------------------------------------------------
+* Decisions at +1 mV and -1 mV at the better of the two codes, kickback on the
+* judged edge
+* ------------------------------------------------------------------------------
+
+let code = trim_code
+alterparam cm = 0.85
+let bits = code
+let b4 = floor(bits/16)
+let bits = bits-16*b4
+let b3 = floor(bits/8)
+let bits = bits-8*b3
+let b2 = floor(bits/4)
+let bits = bits-4*b2
+let b1 = floor(bits/2)
+let b0 = bits-2*b1
+alterparam t4 = $&b4
+alterparam t3 = $&b3
+alterparam t2 = $&b2
+alterparam t1 = $&b1
+alterparam t0 = $&b0
+foreach sign 1 -1
+  let volts = $sign*1e-3
+  alterparam vdiff = $&volts
+  reset
+  tran 20p 45n 0
+  let vmid  = v(half)[0]
+  let qlast = v(q)[length(v(q))-1]
+  let qbit  = qlast gt vmid
+  if volts > 0
+    let q_p1mv = qbit
+    meas tran tedge when v(clk)=$&vmid rise=2
+    meas tran tback when v(clk)=$&vmid fall=2
+    meas tran qkickp integ i(vkickp) from=$&tedge to=$&tback
+    meas tran qkickn integ i(vkickn) from=$&tedge to=$&tback
+    let kick[0] = 1e15*abs(qkickp)
+    let kick[1] = 1e15*abs(qkickn)
+  else
+    let q_m1mv = qbit
+  end
+end
+
 let kickback_fc     = vecmax(kick)
 let kick_inp_fc     = kick[0]
 let kick_inn_fc     = kick[1]

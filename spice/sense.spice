@@ -18,8 +18,8 @@ xclkp  clkb  clk   vdd  vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   
 * and a 1.71 V supply. inp > inn charges y first.
 
 xtail  tail  clkb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58 m=2
-xinp   x     inp   tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 3 um2, 8.9 mV sigma of the pair
-xinn   y     inn   tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xinp   x     inp   tail tail sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 3 um2, 8.9 mV sigma of the pair
+xinn   y     inn   tail tail sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Kickback cancellation
@@ -28,8 +28,8 @@ xinn   y     inn   tail tail sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16  
 * gate charge that the input draws while the tail rises. The dummy tracks the
 * common mode because both channels depend on the same gate voltage.
 
-xdump  clkb  inp   clkb vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ same as the input device
-xdumn  clkb  inn   clkb vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.75 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xdump  clkb  inp   clkb vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58  $ same as the input device
+xdumn  clkb  inn   clkb vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Regenerative pairs
