@@ -11,10 +11,28 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
 BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 
-.PHONY: all logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
+.PHONY: all setup logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
         loop-dac-off loop-dac-on signoff clean $(addprefix bench-,$(BENCHES))
 
 all: logic meas
+
+# ------------------------------------------------------------------------------
+# Set-up on a fresh machine (Debian packages; the image has the EDA tools)
+# ------------------------------------------------------------------------------
+
+APT_PACKAGES := g++ make time gawk
+EDA_TOOLS    := ngspice verilator iverilog vvp signoff
+
+setup:
+	@if [ "$$(id -u)" = 0 ]; then \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -qq && apt-get install -y -qq --no-install-recommends $(APT_PACKAGES) > /dev/null; \
+	else \
+	  echo "setup: not root, assuming $(APT_PACKAGES) are installed"; \
+	fi
+	@for tool in $(EDA_TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Logic for the loop decks (Verilator models loaded by d_cosim)

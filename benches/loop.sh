@@ -120,7 +120,7 @@ simulate() {
   (cd "$dir" && /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.sp" > "$log" 2>&1) \
     || { tail -20 "$log" >&2; fail 1 "ngspice failed on $name, see $log"; }
   local errors
-  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load\|no such vector" "$log" || true)
+  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load\|no such vector\|non-existent node" "$log" || true)
   [ -z "$errors" ] || { echo "$errors" | head >&2; fail 1 "ngspice reported errors on $name, see $log"; }
 }
 
@@ -143,7 +143,7 @@ fit() {
   simulate loop_fit
   local log=$dir/loop_fit.log
   [ "$(grep -c '^fit_point ' "$log")" = 3 ] || fail 1 "fit: tuning points missing in $log"
-  read -r fcentre kvf < <(awk '$1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
+  read -r fcentre kvf < <(awk 'BEGIN { n = 0 } $1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
     END {
       slope = (f[2] - f[0]) / (v[2] - v[0])
       printf "%.6e %.6f\n", f[1], slope / f[1]
@@ -166,8 +166,8 @@ fit() {
 whole_params() {
   echo ".param tref0=27.3n ten=15n trst=2n tstep=1u dacen=$dacen"
   case $1 in
-    transistor) echo ".ic v(xtop.xcore.vctrl)=$2 v(xtop.xcore.vc1)=$2" ;;
-    settle)     echo ".ic v(xcore.vctrl)=$2 v(xcore.vc1)=$2" ;;
+    transistor) echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2" ;;
+    settle)     echo ".ic v(vctrl)=$2 v(xcore.vc1)=$2" ;;
     *)          echo ".ic v(vctrl)=$2 v(vc1)=$2" ;;
   esac
 }
@@ -175,7 +175,7 @@ whole_params() {
 run_whole() {
   local kind=$1 vctrl0=${LOOP_VCTRL0:-0.879}
   local template=$root/benches/loop.sp lib=$root/build/logic/loop/loop_logic.so
-  local vctrl_name="v(xtop.xcore.vctrl)" power=power
+  local vctrl_name="v(xtop.vctrl)" power=power
   if [ "$kind" = behavioural ]; then
     template=$root/benches/loop_behavioural.sp
     lib=$root/build/logic/behav/loop_behav.so
@@ -223,7 +223,7 @@ run_start() {
   [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
   compose loop_start "$root/benches/loop.sp" LIB="$lib" TSTOP=200n
   with_stimulus loop_start ".param tref0=1u ten=150n trst=2n tstep=0 dacen=$dacen
-.ic v(xtop.xcore.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+.ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
   simulate loop_start
 
   local level wave=$dir/loop_start.txt
@@ -247,7 +247,7 @@ run_cycles() {
   tstop=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 + 2e-9 }')
   compose loop_cycles "$root/benches/loop.sp" LIB="$lib" TSTOP="$tstop"
   with_stimulus loop_cycles ".param tref0=$tref0 ten=150n trst=2n tstep=0 dacen=$dacen
-.ic v(xtop.xcore.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+.ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
   simulate loop_cycles
 
   # The first cycle after the reference starts is left out of each figure.
@@ -280,7 +280,7 @@ run_split() {
   (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling run failed"; }
 
   echo "cpu_settle_s = $(cpu_of loop_settle)"
-  bash "$root/benches/loop_measure.sh" "$dir/loop_settle.txt" nopower "v(xcore.vctrl)"
+  bash "$root/benches/loop_measure.sh" "$dir/loop_settle.txt" nopower "v(vctrl)"
 
   # A lead 0.5 ns over lock must lower vc1 over the cycles.
   awk '$1 == "correction_mv" { print "correction_ok = " ($3 < 0 ? 1 : 0) }' "$dir/cycles.out"

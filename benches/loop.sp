@@ -4,7 +4,7 @@ ladfrac closed loop on transistors
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
-* fills in the @NAME@ fields.
+* fills in the fields between at signs.
 .option method=trap
 .options klu
 
@@ -48,7 +48,7 @@ tran 25p @TSTOP@ 0 25p uic
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xtop.xcore.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup)
+wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup)
 + v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0)
 .endc
 .end

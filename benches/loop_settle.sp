@@ -4,8 +4,8 @@ ladfrac settling run, behavioural oscillator and divider
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
-* fills in the @NAME@ fields; @FCENTRE@ and @KVF@ come from the oscillator
-* fitted at this corner, and @DIVDELAY@ from the divider's delay.
+* fills in the fields between at signs. The ring's centre and gain come from
+* its fit at this corner, and the divider's delay from the start run.
 .option method=trap
 .options klu
 
@@ -52,6 +52,6 @@ tran 25p @TSTOP@ 0 25p uic
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xcore.vctrl) v(xcore.vc1) v(vdd) i(vsup) v(clkd)
+wrdata @WAVE@ v(clk_out) v(ref) v(div) v(vctrl) v(xcore.vc1) v(vdd) i(vsup) v(clkd)
 .endc
 .end

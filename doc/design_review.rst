@@ -66,3 +66,43 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - moderate
      - word_error for N + F/2^16 outside 7 to 14.
      - Not covered yet: the register block and its logic bench case.
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan and the specification raised five cases. Each was checked against the design as built, with the shortest run that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With N = 7 and a fractional word the modulus moves among 6, 7, 8 and 9. A cell that is bypassed while it is still clocked can stop in its terminal state, so an 8 after a 7 ends after 4 VCO periods and kicks the loop by half a reference cycle.
+     - serious
+     - The divider holds each bypassed cell in its start-of-count state (reset decoded from the modulus register) until it is engaged.
+     - The mmd bench changes the modulus every cycle through all 16 ordered pairs in 6 to 9 and in 13 to 16 at 1.1 GHz and checks every period: 40 periods, no error, and no bypassed cell away from its start state (tt). It is kept as the project's rows mmd_pairs and mmd_bypass.
+   * - 2
+     - A cycle-slip detector that looks for a reference period with no divider edge or two fires in normal lock whenever e exceeds the mean lead, and on upward steps, and sends a healthy loop into a search.
+     - serious
+     - Count divider edges between falling reference edges, and apply the 128-cycle hold-off to slips too, restarted when the preset is released.
+     - Not built yet: the rule is in the lock detector's entry of the pending list, and the logic bench will cover it.
+   * - 3
+     - The DAC code was loaded at the gate's fall, about one VCO period after the divider edge, while the logic's code, launched by the same edge, can take about 2 ns to settle at the slow corner. At 700 MHz the load could catch the old code or a mixture.
+     - serious
+     - dacgate loads the code on the fourth VCO edge after the divider edge, with the gate closed; the flow must also constrain next[6:0] and p[4:0] against the edges that capture them.
+     - The dacgate bench changes next 2 ns after each divider edge and shows 3.0 ns from the last code change to the next gate and no load error at 700 and 350 MHz (tt), kept as the project's rows dacgate_setup and dacgate_loads. The flow constraint is on the pending list with the logic block.
+   * - 4
+     - Nothing clears lock on a word change, so a 5% DVFS step reads lock at once while the clock is still up to 5% off, and the supply is lowered too early.
+     - serious
+     - Clear lock in the cycle that commits a word, and set it again only after the settling time and 64 cycles in a window narrow enough for 0.1% frequency error.
+     - Not built yet: the rule is in the lock detector's entry of the pending list.
+   * - 5
+     - Four binary comparisons among 16 bands can pick the fastest band without ever counting it, so a later word in that band is compared with a centre that was never stored and starts a needless search.
+     - moderate
+     - When the fastest band is chosen by default, store its centre as the second-fastest band's count raised by the nominal band step, and test an in-band step there.
+     - Not built yet: the rule is in the band search's entry of the pending list.

@@ -26,6 +26,8 @@ Every command takes the file first. The figures printed by each command are list
 | tie    | FILE --signal S [--level V] --window T0 T1 | tie_rms_ps, tie_pp_ps |
 | phase  | FILE --ref S --div S [--level V] --window T0 T1 | lead_mean_ps, phase_rms_ps, ref_edges |
 | ripple | FILE --signal S --period P --window T0 T1 | ripple_mv, mean_v |
+| count  | FILE --clock S --div S --word S,S,... [--level V] [--sample-delay D] --window T0 T1 | cycles, count_errors |
+| change | FILE --signal S --window T0 T1 | change_mv |
 
 Values are plain numbers in SI units (`699.72e6`, `3.5e-6`). Every option may be given once, except `--window` of lock, which is given once for each window.
 
@@ -55,6 +57,14 @@ For each rising reference edge in the window, the nearest rising divider edge an
 
 The window is cut from T0 to the last whole period of P that fits. Over that span the complex Fourier coefficient at 1/P is found with trapezoid weights on the uneven samples, and ripple_mv is its magnitude as a peak amplitude. mean_v is the mean over the same span. A window shorter than one period is refused.
 
+### 3.7 Divider counts
+
+Cycle k runs from divider edge k to edge k+1, and its length is the number of clock edges after the first and up to the second. The modulus word is read from its bit signals (most significant first, each high above the level) at divider edge k plus the sample delay, 2 ns unless `--sample-delay` says otherwise, since the word of a cycle arrives after the edge that starts it. count_errors is the number of cycles whose length differs from their word.
+
+### 3.8 Drift
+
+change_mv is the signal's value at T1 less its value at T0, each interpolated linearly between samples.
+
 ## 4. Faults
 
 Every fault prints one line starting with `ladmeas:` on stderr and exits with status 2, with nothing on stdout. The faults are:
@@ -65,7 +75,8 @@ Every fault prints one line starting with `ladmeas:` on stderr and exits with st
 - an unknown command or option, an option given twice, a missing option or value, or a non-numeric or non-positive value
 - a signal that is not in the file
 - a window that is empty, reversed or outside the file's time span
-- too few edges for lock or tie, or no reference or divider edge for phase
+- too few edges for lock or tie, no reference or divider edge for phase, or fewer than two divider edges for count
+- an empty bit name in the word of count
 
 ## 5. Build and test
 
@@ -81,4 +92,6 @@ The test program writes its waveforms (about 45 MB) into build/meas/cases, runs 
 | power | closed-form mean of −v·i at 50 MHz over part periods, and clock.txt with a window ending inside a current ramp | 0.01%, 1 nW |
 | phase | divider leading by 1300 and 1700 ps in turn | 0.01 ps |
 | ripple | 2.5 mV at 50 MHz and 1.0 mV at 100 MHz on 0.8 V | 0.5%, 1 µV on the mean |
+| count | 13 cycles of moduli 6 to 16 read from five bit signals, with none wrong and with one cycle a clock too long | exact |
+| change | −7.5 mV and +3.2 mV on either side of a corner in the slope | 1 µV |
 | refusals | every fault of section 4 | status 2 and the cause in the message |
