@@ -6,6 +6,8 @@ ladfrac settling run, behavioural oscillator and divider
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
 * fills in the fields between at signs. The ring's centre and gain come from
 * its fit at this corner, and the divider's delay from the start run.
+.include $ROOT/spice/behavioural/vco_b.spice
+
 .option method=trap
 .options klu
 

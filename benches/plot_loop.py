@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_loop.py    lock transient of the settling run, doc/plots/loop_lock.png
+# ==============================================================================
+# Generates doc/plots/loop_lock.png from the waveform of the loop bench's
+# settling run (loop_settle.txt in the bench's run folder).
+# Usage: python3 benches/plot_loop.py WAVE [PNG]
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+WORD_A_HZ = (13 + 47186 / 65536 + 1 / 131072) * 50e6
+WORD_B_HZ = (13 + 65169 / 65536 + 1 / 131072) * 50e6
+STEP_S = 1e-6
+
+
+def read_wave(path):
+    with open(path) as wave:
+        names = wave.readline().split()
+        table = np.loadtxt(wave)
+    if table.ndim != 2 or table.shape[1] != len(names):
+        sys.exit(f"{path}: not a wrdata table with a name line")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def rising_edges(time, signal, level):
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    k = np.nonzero(below & above)[0]
+    return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+
+
+def main():
+    wave = read_wave(sys.argv[1])
+    png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/loop_lock.png"
+    time = wave["time"]
+    edges = rising_edges(time, wave["v(clk_out)"], 0.5 * np.max(wave["v(vdd)"]))
+
+    # mean frequency over 14 periods (about one reference period), against
+    # the word in force
+    span = 14
+    centres = 0.5 * (edges[span:] + edges[:-span])
+    frequency = span / (edges[span:] - edges[:-span])
+    target = np.where(centres < STEP_S, WORD_A_HZ, WORD_B_HZ)
+    error_pct = 100 * (frequency / target - 1)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    upper.plot(centres * 1e6, error_pct, lw=0.8)
+    upper.set_ylabel("frequency error (%)")
+    upper.set_ylim(-3, 3)
+    upper.grid(alpha=0.3)
+    upper.set_title("Lock and 2% word step, settling run (tt)")
+    lower.plot(time * 1e6, wave["v(vctrl)"], lw=0.6)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+
+
+if __name__ == "__main__":
+    main()
