@@ -156,6 +156,14 @@ fit() {
   echo "vlock_a_v = $vlock_a"
   echo "vlock_b_v = $vlock_b"
   echo "cpu_fit_s = $(cpu_of loop_fit)"
+
+  # Without the band search the run keeps band 13, which must reach both
+  # words inside the tuning range of 0.45 to 1.25 V.
+  local v
+  for v in "$vlock_a" "$vlock_b"; do
+    awk -v v="$v" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
+      || fail 1 "band $band does not reach the words at this corner: lock at $v V, outside 0.45 to 1.25 V"
+  done
 }
 
 # ------------------------------------------------------------------------------

@@ -1,34 +1,40 @@
-ladfrac settling run, behavioural oscillator and divider
+ladfrac settling run, behavioural ring, buffers, divider and gate
 * ==============================================================================
-* loop_settle.sp    loop with behavioural ring and divider, rest transistors
+* loop_settle.sp    charge path on transistors, VCO-rate blocks behavioural
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
 * fills in the fields between at signs. The ring's centre and gain come from
-* its fit at this corner, and the divider's delay from the start run.
+* its fit at this corner, and the divider's delay from the start run. The
+* blocks that switch at the VCO rate (ring, buffers, divider and dacgate) are
+* behavioural, since on transistors they set the time step of the whole run;
+* the phase detector, pump, DAC, filter, bias and sampler are transistors.
 .include $ROOT/spice/behavioural/vco_b.spice
+.include $ROOT/spice/behavioural/outbuf_b.spice
+.include $ROOT/spice/behavioural/dacgate_b.spice
 
 .option method=trap
 .options klu
 
 * ------------------------------------------------------------------------------
-* Loop core on transistors
+* Charge path on transistors
 * ------------------------------------------------------------------------------
 
 xcore vdd vss ref vss en dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
-+ next6 next5 next4 next3 next2 next1 next0 clkd div nb vctrl sq ladfrac_core
++ gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
+cwclkd clkd vss 20f
 
 * ------------------------------------------------------------------------------
-* Behavioural ring, transistor buffers
+* Behavioural ring, buffers and dacgate
 * ------------------------------------------------------------------------------
 
 xvco vdd vss en vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
 + fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@
-xbufo vdd vss outp outn clk_out outbuf
-xbufd vdd vss outp outn clkd outbuf
-cwoutp outp vss 20f
-cwoutn outn vss 20f
+xbufo vdd vss outp outn clk_out outbuf_b
+xbufd vdd vss outp outn clkd outbuf_b
+xgate vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
++ gate code6 code5 code4 code3 code2 code1 code0 dacgate_b
 
 * ------------------------------------------------------------------------------
 * Logic with the behavioural divider, and output drivers

@@ -6,16 +6,17 @@
 * blocks, 10 fF for each ring output into a buffer, 30 fF on vctrl.
 
 * ------------------------------------------------------------------------------
-* Loop core: bias, detectors, pump, DAC and filter
+* Charge path: bias, detectors, pump, DAC and filter
 * ------------------------------------------------------------------------------
 
-* The oscillator and divider sit outside the core, so the settling run can
-* put its behavioural ones in their place.
+* The blocks clocked at the VCO rate (ring, buffers, divider and dacgate) sit
+* outside the core, so the settling run can put behavioural ones in their
+* place.
 .subckt ladfrac_core vdd vss ref pd en dacen preset
 + icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
-+ next6 next5 next4 next3 next2 next1 next0
-+ clkd div nb vctrl sq
++ gate code6 code5 code4 code3 code2 code1 code0
++ div nb vctrl sq
 
 xbias   vdd vss pd nb pb vpre bias
 xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__clkinv_2
@@ -24,8 +25,6 @@ xsense  vdd vss refb vctrl vc1 strim4 strim3 strim2 strim1 strim0 sq sense
 xpump   vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb vctrl dacref pump
 xdac    vdd vss dacen gate code6 code5 code4 code3 code2 code1 code0
 +       trim5 trim4 trim3 trim2 trim1 trim0 dacref vctrl dac
-xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
-+       gate code6 code5 code4 code3 code2 code1 code0 dacgate
 xfilt   vss vctrl vc1 vpre preset filter
 
 cwnb    nb     vss 20f
@@ -47,7 +46,6 @@ cwc3    code3  vss 20f
 cwc2    code2  vss 20f
 cwc1    code1  vss 20f
 cwc0    code0  vss 20f
-cwclkd  clkd   vss 20f
 cwdiv   div    vss 20f
 cwsq    sq     vss 20f
 .ends ladfrac_core
@@ -64,7 +62,9 @@ cwsq    sq     vss 20f
 
 xcore   vdd vss ref pd en dacen preset icp4 icp3 icp2 icp1 icp0
 +       trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
-+       next6 next5 next4 next3 next2 next1 next0 clkd div nb vctrl sq ladfrac_core
++       gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
+xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
++       gate code6 code5 code4 code3 code2 code1 code0 dacgate
 xvco    vdd vss en vctrl band3 band2 band1 band0 nb outp outn vco
 xbufo   vdd vss outp outn clk_out outbuf
 xbufd   vdd vss outp outn clkd outbuf
@@ -72,4 +72,5 @@ xmmd    vdd vss clkd p4 p3 p2 p1 p0 div mmd
 
 cwoutp  outp   vss 20f
 cwoutn  outn   vss 20f
+cwclkd  clkd   vss 20f
 .ends ladfrac

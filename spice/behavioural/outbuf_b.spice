@@ -2,10 +2,8 @@
 * outbuf_b.spice    behavioural differential-to-CMOS clock buffer
 * ==============================================================================
 
-.subckt outbuf_b vdd vss inp inn out tdelay=60p
-bout outd vss v = v(vdd)*(0.5 + 0.5*tanh(30*(v(inp)-v(inn))))
-* delay line for the buffer's latency
-tline outd vss outl vss z0=50 td={tdelay}
-rterm outl vss 50
-bdrive out vss v = v(outl)
+* No delay of its own: the loop decks fold the buffer's latency into the
+* divider's. A gentle slope keeps Newton's iterations few at each edge.
+.subckt outbuf_b vdd vss inp inn out
+bout out vss v = v(vdd)*(0.5 + 0.5*tanh(3*(v(inp)-v(inn))))
 .ends outbuf_b
