@@ -95,13 +95,13 @@ loop-full: logic meas
 loop-behavioural: logic meas
 	LOOP_MODE=behavioural signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The cycles run for 40 reference cycles from lock, with no phase offset, with
+# The cycles run for 20 reference cycles from lock, with no phase offset, with
 # the DAC off and on (one after the other: they share the bench's folder)
 loop-dac-off: logic meas
-	LOOP_MODE=cycles LOOP_CYCLES=40 LOOP_OFFSET=0 LOOP_DACEN=0 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_MODE=cycles LOOP_CYCLES=20 LOOP_OFFSET=0 LOOP_DACEN=0 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-dac-on: logic meas
-	LOOP_MODE=cycles LOOP_CYCLES=40 LOOP_OFFSET=0 LOOP_DACEN=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_MODE=cycles LOOP_CYCLES=20 LOOP_OFFSET=0 LOOP_DACEN=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -157,6 +157,14 @@ fit() {
   echo "vlock_b_v = $vlock_b"
   echo "cpu_fit_s = $(cpu_of loop_fit)"
 
+  # Settled bias and DAC reference, for the runs that start in lock
+  compose loop_bias "$root/benches/loop_bias.sp" VLOCK="$vlock_b"
+  simulate loop_bias
+  read -r nb_v pb_v dacref_v < <(awk '$1 == "bias_point" { print $2, $3, $4 }' "$dir/loop_bias.log")
+  [ -n "${dacref_v:-}" ] || fail 1 "bias: no operating point in $dir/loop_bias.log"
+  echo "nb_v = $nb_v"
+  echo "dacref_v = $dacref_v"
+
   # Without the band search the run keeps band 13, which must reach both
   # words inside the tuning range of 0.45 to 1.25 V.
   local v
@@ -222,22 +230,29 @@ run_settle() {
   simulate loop_settle
 }
 
+# Preset of a run started in lock: the settled bias and DAC reference, and
+# vctrl and vc1 at the lock voltage of word B
+lock_preset() {
+  echo ".ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b v(xtop.nb)=$nb_v v(xtop.xcore.pb)=$pb_v v(xtop.xcore.dacref)=$dacref_v"
+}
+
 # The start run: the whole loop on transistors with word B from the start,
-# the ring and pump enabled at 150 ns once the bias has settled, and no
-# reference edge. It gives the first divider edge after that and the
-# divider's delay from its clock edge.
+# preset as in lock, the ring and pump enabled at 15 ns, and no reference
+# edge. It gives the first divider edge after 50 ns, by which time the
+# divider has loaded its modulus register, and the divider's delay from its
+# clock edge.
 run_start() {
   local lib=$root/build/logic/loop/loop_logic.so
   [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
-  compose loop_start "$root/benches/loop.sp" LIB="$lib" TSTOP=200n
-  with_stimulus loop_start ".param tref0=1u ten=150n trst=2n tstep=0 dacen=$dacen
-.ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+  compose loop_start "$root/benches/loop.sp" LIB="$lib" TSTOP=80n
+  with_stimulus loop_start ".param tref0=1u ten=15n trst=2n tstep=0 dacen=$dacen
+$(lock_preset)"
   simulate loop_start
 
   local level wave=$dir/loop_start.txt
   level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-  first=$(ladmeas edges "$wave" "v(div)" --level "$level" | awk '$1 > 150e-9 { print; exit }')
-  [ -n "$first" ] || fail 1 "start: no divider edge after the ring started"
+  first=$(ladmeas edges "$wave" "v(div)" --level "$level" | awk '$1 > 50e-9 { print; exit }')
+  [ -n "$first" ] || fail 1 "start: no divider edge between 50 and 80 ns"
   div_delay_ps=$(ladmeas edges "$wave" "v(xtop.clkd)" --level "$level" \
     | awk -v t="$first" '$1 < t { last = $1 } END { if (last != "") printf "%.1f", (t - last) * 1e12 }')
   [ -n "$div_delay_ps" ] || fail 1 "start: no clock edge before the divider edge"
@@ -245,7 +260,7 @@ run_start() {
 }
 
 # Ten reference cycles on transistors, started as the start run. The
-# reference starts where lock puts it, (34/32) VCO periods after the first
+# reference starts where lock puts it, (34/32) VCO periods after that
 # divider edge, plus an offset (0.5 ns unless LOOP_OFFSET says otherwise),
 # so the divider leads by more than in lock and the loop must pull vctrl
 # down.
@@ -254,8 +269,8 @@ run_cycles() {
   tref0=$(awk -v t="$first" -v f="$word_b_hz" -v d="$offset" 'BEGIN { printf "%.4e", t + 34 / 32 / f + d }')
   tstop=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 + 2e-9 }')
   compose loop_cycles "$root/benches/loop.sp" LIB="$lib" TSTOP="$tstop"
-  with_stimulus loop_cycles ".param tref0=$tref0 ten=150n trst=2n tstep=0 dacen=$dacen
-.ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b"
+  with_stimulus loop_cycles ".param tref0=$tref0 ten=15n trst=2n tstep=0 dacen=$dacen
+$(lock_preset)"
   simulate loop_cycles
 
   # The first cycle after the reference starts is left out of each figure.

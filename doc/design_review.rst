@@ -30,7 +30,7 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - The DAC code changed inside its own gate window, since the code register and the gate both switched on the divider edge. At 700 MHz 20 to 35% of each pulse used the neighbouring code.
      - serious
      - The logic computes each code a cycle ahead, and dacgate loads it while the gate is closed.
-     - @F3@
+     - The dacgate bench changes next 2 ns after each divider edge and shows 3.0 ns from the last code change to the next gate rise, and no wrong load, at tt, ss and ff (project rows dacgate_setup and dacgate_loads). The modulator test checks each code, one cycle ahead, bit for bit against a reference requantizer.
    * - 4
      - A two-period DAC pulse left a charge dipole with the DN pulse, which gave a −35.1 dBc reference spur at 350 MHz.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - The INL limit allowed a 1 LSB step at the carry from 31 to 32, which gave −29.9 dBc of fractional spur.
      - serious
      - INL within 0.25 LSB over codes 1 to 67, from matched unit cells.
-     - @F8@
+     - The dac bench gives 0.0002 LSB of INL over codes 1 to 67 at tt without mismatch. Three fixed-seed mismatch samples run outside sign-off gave 0.10 to 0.19 LSB. The fractional-spur row with the measured INL comes with the loop model.
    * - 9
      - The transistor loop would overrun CI's 30 minutes: about 750 devices and 290k time points after 7 minutes of characterisation in the same lane.
      - moderate
