@@ -13,6 +13,6 @@ bfreq vss ph i = fcentre*(1 + kvf*(v(vctrl)-vmid))*u(v(en)-0.9)
 cph ph vss 1
 
 * square-ish outputs
-bp outp vss v = vswing*(0.5 + 0.5*tanh(4*sin(6.283185307*v(ph))))
-bn outn vss v = vswing*(0.5 - 0.5*tanh(4*sin(6.283185307*v(ph))))
+bp outp vss v = vswing*(0.5 + 0.5*sin(6.283185307*v(ph)))
+bn outn vss v = vswing*(0.5 - 0.5*sin(6.283185307*v(ph)))
 .ends vco_b

@@ -26,7 +26,20 @@ The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the log
 
 The table gives every figure that this release measures, with the run that made it. All come from schematics at the typical corner (tt, 1.8 V, 27 °C) with estimated wire loads; nothing here comes from a layout or from the loop model, which are not built yet. Limits are the specification's.
 
-@RESULTS@
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| Lock: worse mean frequency error of the two 0.5 µs windows after a preset phase error and a 2% word step | @LOCK@ | at most 100 ppm | schematic, loop bench, settling run (section 4.3), tt |
+| Power near 700 MHz (word B, 699.7 MHz) | 2.82 mW | at most 25 mW | schematic, loop bench, cycles run of the whole loop on transistors, tt; the ring is still 1 to 2% below its final frequency there |
+| Divider counts over the cycles run | no error in 9 cycles | every cycle right | schematic, loop bench, cycles run, tt |
+| Correction with the divider 0.5 ns early | vc1 falls 9.1 mV in 9 cycles | falls | schematic, loop bench, cycles run, tt |
+| Band cover: worst spare over 350 to 700 MHz | 13.6% at tt, −1.3% at ss, −11.1% at ff | at least 5% | schematic, vco bench; unmet at ss and ff |
+| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench |
+| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt |
+| Divider with the modulus changed every cycle | no error at tt and ff, 95 of 112 periods wrong at ss | none | schematic, mmd bench; the ss stimulus is timed from tt (section 6) |
+| DAC code settled before its gate | 3.0 ns at tt, ss and ff | at least 50 ps | schematic, dacgate bench |
+| DAC codes loaded wrong | none at tt, ss and ff | none | schematic, dacgate bench |
+
+The figures at ss and ff come from the sign-off run's benches at those corners. The bandwidth, phase margin, jitter, spurs, settling times and model agreement need the loop model, and the logic rows need the logic block, so they are not measured yet.
 
 The closed-loop figures come from the split run of the plan, because the whole 4 µs run on transistors takes far more than 30 minutes of CPU a corner (section 4.3).
 
@@ -36,7 +49,7 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the split run, about @LOOPMIN@ minutes) |
+| `make setup loop` | the closed loop at tt (the split run, about 40 minutes on a free machine) |
 | `make setup test` | the logic, measurement and co-simulation tests |
 
 Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the whole loop on transistors (`make loop-full`), the behavioural loop (`make loop-behavioural`), the DAC comparison of the design review (`make loop-dac-off`, `make loop-dac-on`) and sign-off (`make signoff`).
@@ -74,14 +87,17 @@ The modulator logic (`rtl/ladfrac_mash.sv`) holds the MASH 1-1, the modulus word
 
 The loop was designed from the measured oscillator gain. In band 13 at tt the ring's Kvco/f is 0.52 per volt near lock (loop fit), not the 0.375 of the plan, so the pump runs at code 11 (34.4 µA) to keep Icp·R·Kvco/N at its planned value. The filter is R 9.3 kΩ, C1 53 pF and C2 3.5 pF as planned.
 
-The whole loop on transistors has about 1,700 devices, most of them in the kit flip-flops of the divider and dacgate. It ran at @FULLRATE@ of CPU for each microsecond simulated, so the 4 µs run of the plan takes well over 30 minutes a corner. The loop bench therefore applies the split run of the plan:
+The whole loop on transistors has about 1,700 devices, most of them in the kit flip-flops of the divider and dacgate, and it steps at 25 ps or less. It reached 2.03 µs of the 4 µs run in 133 minutes of CPU at tt (`make loop-full`, stopped there, with other runs sharing the machine), so the run of the plan takes hours a corner. The loop bench therefore applies the split run of the plan:
 
 | Run | Circuit | What it shows |
 |---|---|---|
 | fit | ring, buffers and bias on transistors, three tuning points in band 13 | the behavioural ring's centre and gain, the lock voltages |
-| start | whole loop on transistors, 200 ns, no reference | the first divider edge and the divider delay |
-| settling | behavioural ring and divider (fitted above), every other block on transistors, 4 µs | lock after a preset phase error and a 2% word step |
-| cycles | whole loop on transistors, ten reference cycles started in lock with the divider 0.5 ns early | the divider's counts, a correction of the right sign, power |
+| bias | bias, pump and DAC on transistors, operating point | nb, pb and dacref settled, to preset the cycles run |
+| start | whole loop on transistors, 80 ns, no reference | the first divider edge and the divider delay |
+| settling | phase detector, pump, DAC, filter, bias and sampler on transistors; ring, buffers, divider and dacgate behavioural, fitted above; 4 µs | lock after a preset phase error and a 2% word step (loop.lock_ppm) |
+| cycles | whole loop on transistors, ten reference cycles with the divider 0.5 ns early | the divider's counts, a correction of the right sign, power (loop.power_mw) |
+
+The settling run makes the dacgate and the buffers behavioural as well as the ring and divider. On transistors they switch at the VCO rate and set the time step, and with them the settling run ran no faster than the whole loop. The ten cycles do not start in lock, because the ring's bias settles over about 200 ns after a cold start (section 6).
 
 @LOOPCPU@
 
@@ -95,4 +111,10 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 ## 6. Open items
 
-`signoff/pending` lists every row of the specification that is not met yet, with its reason, and every part not built yet. CI prints it. The main ones are the loop model and its rows, the logic blocks other than the modulator, the corners, the drawn pump and DAC, and the four faults.
+`signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet. CI prints it. The main ones are the loop model and its rows, the logic blocks other than the modulator, the corners, the drawn pump and DAC, and the four faults. Among the parts that are built:
+
+- The ring's bands do not cover 350 to 700 MHz at ss and ff. Its speed moves by about a third each way with the corner, more than 16 binary bands at most 9% apart can span.
+- The mmd bench times its modulus stimulus from the divider at tt and clocks it at 1.1 GHz at every corner, which is above the fastest band at ss. At ss it reports 95 wrong periods, so the divider is not yet judged there.
+- The ten-cycle transistor run does not start in lock. The ring's bias settles over about 200 ns after a cold start, and vctrl sits about 17 mV below vc1 through those cycles, a net current of about 1.8 µA out of vctrl that no block bench shows.
+- The comparison of the loop's phase error with the DAC on and off, which the design review asks for, is not shown yet.
+- The sampler's offset after trim is 3.3 mV at 0.45 V common mode, against 1 mV.
