@@ -44,22 +44,23 @@ VLNGGEN      := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts
 LOGIC_SOURCES := rtl/ladfrac_mash.sv benches/loop_logic.sv
 BEHAV_SOURCES := $(LOGIC_SOURCES) spice/behavioural/mmd_b.sv benches/loop_behav.sv
 
-# The library takes the name of the one .v file that vlnggen is given.
+# The library takes the name of the one .v file that vlnggen is given, so the
+# sources are joined into one; $(1) is the top module.
+define verilate
+	rm -rf $(@D) && mkdir -p $(@D)
+	cat $^ > $(@D)/$(basename $(@F)).v
+	cd $(@D) && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --no-timing -Wno-fatal -Wno-lint \
+	  --top-module $(1) $(basename $(@F)).v > vlnggen.log 2>&1
+	test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+endef
+
 logic: $(BUILD)/logic/loop/loop_logic.so $(BUILD)/logic/behav/loop_behav.so
 
 $(BUILD)/logic/loop/loop_logic.so: $(LOGIC_SOURCES)
-	rm -rf $(@D) && mkdir -p $(@D)
-	cat $^ > $(@D)/loop_logic.v
-	cd $(@D) && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --no-timing -Wno-fatal -Wno-lint \
-	  --top-module ladfrac_loop_logic loop_logic.v > vlnggen.log 2>&1
-	test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+	$(call verilate,ladfrac_loop_logic)
 
 $(BUILD)/logic/behav/loop_behav.so: $(BEHAV_SOURCES)
-	rm -rf $(@D) && mkdir -p $(@D)
-	cat $^ > $(@D)/loop_behav.v
-	cd $(@D) && POSIXLY_CORRECT=1 ngspice $(VLNGGEN) --no-timing -Wno-fatal -Wno-lint \
-	  --top-module ladfrac_loop_behav loop_behav.v > vlnggen.log 2>&1
-	test -f $@ || { cat $(@D)/vlnggen.log; exit 1; }
+	$(call verilate,ladfrac_loop_behav)
 
 # ------------------------------------------------------------------------------
 # Measurement tool
