@@ -44,6 +44,7 @@ xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
 .model logic d_cosim simulation="@LIB@" delay=600p
 
 .control
+set num_threads=1
 tran 25p @TSTOP@ 0 25p uic
 set numdgt=15
 set wr_singlescale

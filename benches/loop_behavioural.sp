@@ -42,6 +42,7 @@ aout [ddiv dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
 
 
 .control
+set num_threads=1
 tran 20p @TSTOP@ 0 20p uic
 set numdgt=15
 set wr_singlescale

@@ -21,6 +21,7 @@ cwpb pb vss 20f
 cwdref dacref vss 20f
 
 .control
+set num_threads=1
 op
 let vnb = v(nb)
 let vpb = v(pb)

@@ -33,6 +33,7 @@ cwclkd clkd vss 20f
 
 
 .control
+set num_threads=1
 foreach vt 0.86 0.90 0.94
   alter vtune dc = $vt
   tran 20p 240n 0 20p uic
