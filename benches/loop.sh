@@ -5,11 +5,12 @@
 set -euo pipefail
 
 # usage: loop.sh split|transistor|behavioural|cycles
-#   split        settling run (behavioural ring and divider, fitted here) beside
-#                ten reference cycles on transistors started in lock
+#   split        settling run (charge path on transistors, the blocks clocked
+#                at the VCO rate behavioural and fitted here) beside ten
+#                reference cycles on transistors from a lock preset
 #   transistor   the whole 4 us run on transistors
 #   behavioural  the whole 4 us run on behavioural blocks
-#   cycles       the transistor run started in lock alone (LOOP_CYCLES long)
+#   cycles       the transistor cycles run alone (LOOP_CYCLES long)
 # Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml loop --corner tt.
 # LOOP_MODE, when set, takes the place of the argument.
@@ -133,7 +134,7 @@ ladmeas() {
 }
 
 # ------------------------------------------------------------------------------
-# Fit of the ring and divider at this corner
+# Fit of the ring and the bias at this corner
 # ------------------------------------------------------------------------------
 
 # Three tuning points about 0.9 V in the lock band give the behavioural
