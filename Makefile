@@ -12,7 +12,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 
 .PHONY: all setup logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
-        loop-dac-off loop-dac-on signoff clean $(addprefix bench-,$(BENCHES))
+        loop-dac-compare signoff clean $(addprefix bench-,$(BENCHES))
 
 all: logic meas
 
@@ -96,13 +96,9 @@ loop-full: logic meas
 loop-behavioural: logic meas
 	LOOP_MODE=behavioural signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The cycles run for 20 reference cycles from lock, with no phase offset, with
-# the DAC off and on (one after the other: they share the bench's folder)
-loop-dac-off: logic meas
-	LOOP_MODE=cycles LOOP_CYCLES=20 LOOP_OFFSET=0 LOOP_DACEN=0 signoff sim $(CONFIG) loop --corner $(CORNER)
-
-loop-dac-on: logic meas
-	LOOP_MODE=cycles LOOP_CYCLES=20 LOOP_OFFSET=0 LOOP_DACEN=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+# The DAC's effect on the phase error at the PFD (settling runs, DAC on and off)
+loop-dac-compare: logic meas
+	LOOP_MODE=compare signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests

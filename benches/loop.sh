@@ -11,6 +11,7 @@ set -euo pipefail
 #   transistor   the whole 4 us run on transistors
 #   behavioural  the whole 4 us run on behavioural blocks
 #   cycles       the transistor cycles run alone (LOOP_CYCLES long)
+#   compare      two 2 us settling runs at word B, with the DAC on and off
 # Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml loop --corner tt.
 # LOOP_MODE, when set, takes the place of the argument.
@@ -50,6 +51,7 @@ main() {
     transistor)  run_whole transistor ;;
     behavioural) run_whole behavioural ;;
     cycles)      fit; run_start; run_cycles ;;
+    compare)     fit; run_start; run_compare ;;
     *)           fail 2 "unknown mode $mode" ;;
   esac
 }
@@ -287,6 +289,36 @@ $(lock_preset)"
     | sed 's/^/cycles_/'
   ladmeas tie "$wave" --signal "v(clk_out)" --level "$level" --window "$t0" "$t1" | sed 's/^/cycles_/'
   echo "cpu_cycles_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir/loop_start.cpu" "$dir/loop_cycles.cpu")"
+}
+
+# The DAC's effect on the phase error at the PFD: the settling run held at
+# word B from a lock preset, 2 us with the DAC enabled and disabled, measured
+# over the second microsecond.
+run_compare() {
+  local lib=$root/build/logic/behav/loop_behav.so delay state pids=()
+  delay=$(awk -v d="$div_delay_ps" 'BEGIN { d -= 150; if (d < 1) d = 1; printf "%.0fp", d }')
+  for state in 1 0; do
+    compose "loop_dac$state" "$root/benches/loop_settle.sp" LIB="$lib" TSTOP=2u \
+      FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay"
+    with_stimulus "loop_dac$state" ".param tref0=27.3n ten=15n trst=2n tstep=0 dacen=$state
+.ic v(vctrl)=$vlock_b v(xcore.vc1)=$vlock_b"
+    simulate "loop_dac$state" &
+    pids+=($!)
+  done
+  wait "${pids[0]}" && wait "${pids[1]}" || fail 1 "compare: a settling run failed"
+
+  local level
+  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  for state in 1 0; do
+    local name=dac_on
+    [ "$state" = 1 ] || name=dac_off
+    ladmeas phase "$dir/loop_dac$state.txt" --ref "v(ref)" --div "v(div)" --level "$level" \
+      --window 1e-6 2e-6 | sed "s/^/${name}_/"
+    ladmeas tie "$dir/loop_dac$state.txt" --signal "v(clk_out)" --level "$level" \
+      --window 1e-6 2e-6 | sed "s/^/${name}_/"
+    ladmeas ripple "$dir/loop_dac$state.txt" --signal "v(vctrl)" --period 20e-9 \
+      --window 1e-6 2e-6 | sed "s/^/${name}_/"
+  done
 }
 
 run_split() {
