@@ -292,8 +292,9 @@ $(lock_preset)"
 }
 
 # The DAC's effect on the phase error at the PFD: the settling run held at
-# word B from a lock preset, 2 us with the DAC enabled and disabled, measured
-# over the second microsecond.
+# word B from a lock preset (vctrl, vc1 and the settled bias and DAC
+# reference), 2 us with the DAC enabled and disabled, measured over the second
+# microsecond.
 run_compare() {
   local lib=$root/build/logic/behav/loop_behav.so delay state pids=()
   delay=$(awk -v d="$div_delay_ps" 'BEGIN { d -= 150; if (d < 1) d = 1; printf "%.0fp", d }')
@@ -301,7 +302,7 @@ run_compare() {
     compose "loop_dac$state" "$root/benches/loop_settle.sp" LIB="$lib" TSTOP=2u \
       FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay"
     with_stimulus "loop_dac$state" ".param tref0=27.3n ten=15n trst=2n tstep=0 dacen=$state
-.ic v(vctrl)=$vlock_b v(xcore.vc1)=$vlock_b"
+.ic v(vctrl)=$vlock_b v(xcore.vc1)=$vlock_b v(nb)=$nb_v v(xcore.pb)=$pb_v v(xcore.dacref)=$dacref_v"
     simulate "loop_dac$state" &
     pids+=($!)
   done

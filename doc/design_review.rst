@@ -35,7 +35,7 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - A two-period DAC pulse left a charge dipole with the DN pulse, which gave a −35.1 dBc reference spur at 350 MHz.
      - serious
      - One-period gate with units of Icp/32, and the retuned loop.
-     - @F4@
+     - The loop bench prints the 50 MHz component of vctrl in lock from its settling run, whose pump, DAC and detector are transistors: 0.58 mV at 700 MHz (tt), against the 6.8 mV that the reference-spur budget allows there. The reference-spur bench with the ring's gain, at 350 and 700 MHz and every corner, is on the pending list.
    * - 5
      - The sense bit was not zero-mean in lock, so a lock detector built on the sense sum never declared lock.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - The transistor loop would overrun CI's 30 minutes: about 750 devices and 290k time points after 7 minutes of characterisation in the same lane.
      - moderate
      - A 4 µs run that starts first in its own process, with its speed measured on its first run, and the split run above 30 minutes.
-     - @F9@
+     - The whole loop on transistors reached 2.03 µs of its 4 µs in 133 minutes of CPU at tt, so the loop bench applies the split run of the plan. Its settling run took 65 minutes of CPU at tt (two threads, machine shared), over the 30 minutes aimed at; the bench prints each run's CPU time at every corner, and the README records them.
    * - 10
      - The word check accepted N = 14 with F = 0xFFFF (750 MHz), beyond the bands, and the search repeated forever.
      - moderate

@@ -2,7 +2,7 @@
 
 ladfrac is a fractional-N clock synthesiser IP for the per-tile clocks of a many-core SoC on SKY130. It makes 350 to 700 MHz from a 50 MHz reference at 1.8 V ±5% over −40 to 125 °C, so that dynamic voltage and frequency scaling can retune a tile within microseconds. A MASH 1-1 modulator dithers a multi-modulus divider, and a current DAC mirrored from the charge pump injects the negated running sum of the modulator's quantization error into the loop filter. Cancelling that error in the charge domain lets the loop run at about 2 MHz of bandwidth.
 
-The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the logic is SystemVerilog, and the measurement code is C++. This release holds the whole loop on transistors at the typical corner. The loop model, the rest of the logic, the corners and the layout are later work, listed in `signoff/pending`.
+The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the logic is SystemVerilog, and the measurement code is C++. This release holds every block on transistors and closes the loop at the typical corner by the split run of the plan. The loop model, the rest of the logic, the corners and the layout are later work, listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -24,11 +24,11 @@ The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the log
 
 ## 2. Results
 
-The table gives every figure that this release measures, with the run that made it. All come from schematics at the typical corner (tt, 1.8 V, 27 °C) with estimated wire loads; nothing here comes from a layout or from the loop model, which are not built yet. Limits are the specification's.
+The table gives the figures that this release measures, with the run that made each. All come from schematics with estimated wire loads, at the typical corner (tt, 1.8 V, 27 °C) unless a corner is named. None comes from a layout or from the loop model, which are not built yet. Limits are the specification's.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Lock: worse mean frequency error of the two 0.5 µs windows after a preset phase error and a 2% word step | @LOCK@ | at most 100 ppm | schematic, loop bench, settling run (section 4.3), tt |
+| Lock: worse mean frequency error of the two 0.5 µs windows after a preset phase error and a 2% word step | 4.0 ppm (window 1 1.8 ppm, window 2 4.0 ppm) | at most 100 ppm | schematic, loop bench, settling run (section 4.3), tt |
 | Power near 700 MHz (word B, 699.7 MHz) | 2.82 mW | at most 25 mW | schematic, loop bench, cycles run of the whole loop on transistors, tt; the ring is still 1 to 2% below its final frequency there |
 | Divider counts over the cycles run | no error in 9 cycles | every cycle right | schematic, loop bench, cycles run, tt |
 | Correction with the divider 0.5 ns early | vc1 falls 9.1 mV in 9 cycles | falls | schematic, loop bench, cycles run, tt |
@@ -52,7 +52,7 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 | `make setup loop` | the closed loop at tt (the split run, about 40 minutes on a free machine) |
 | `make setup test` | the logic, measurement and co-simulation tests |
 
-Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the whole loop on transistors (`make loop-full`), the behavioural loop (`make loop-behavioural`), the DAC comparison of the design review (`make loop-dac-off`, `make loop-dac-on`) and sign-off (`make signoff`).
+Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the whole loop on transistors (`make loop-full`), the behavioural loop (`make loop-behavioural`), the DAC comparison of the design review (`make loop-dac-compare`) and sign-off (`make signoff`).
 
 The project needs these tools, which the machine image provides: ngspice 45 with its XSPICE code models and the `vlnggen` script, Verilator 5, Icarus Verilog, g++, and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run signoff/ladfrac.toml` is signed off; this release ends SIGNOFF OPEN, with every open item in `signoff/pending`.
 
@@ -99,7 +99,9 @@ The whole loop on transistors has about 1,700 devices, most of them in the kit f
 
 The settling run makes the dacgate and the buffers behavioural as well as the ring and divider. On transistors they switch at the VCO rate and set the time step, and with them the settling run ran no faster than the whole loop. The ten cycles do not start in lock, because the ring's bias settles over about 200 ns after a cold start (section 6).
 
-@LOOPCPU@
+The settling run at tt locked with 4.0 ppm of frequency error in the worse window, a mean divider lead of 1.20 ns, 6.1 ps rms of time-interval error at the output and 0.58 mV of 50 MHz ripple on vctrl (settling run of the loop bench at tt in this session, lock windows 3.0 to 3.5 and 3.5 to 4.0 µs, the other figures over 3 to 4 µs). Its lock transient is `doc/plots/loop_lock.png`, made by `benches/plot_loop.py` from that run. The first 0.8 µs are an acquisition from the cold start, because the DAC and UP currents share dacref, which settles about 0.6 µs after the pump is enabled, so the 2% step at 1 µs meets the end of that acquisition. The settling run took 65 minutes of CPU on two threads at tt, with other runs on the machine; the loop bench now runs each ngspice on one thread and prints the CPU time of each of its runs (cpu_fit_s, cpu_settle_s, cpu_cycles_s), so the sign-off run records them at every corner. The cycles run took 27 minutes of CPU with its start run.
+
+The loop bench allows 110 minutes a corner. At ss, band 13 cannot reach the words (the fit puts lock at 1.77 V), and the bench stops there with that reason.
 
 ### 4.4 Estimated wire loads
 
