@@ -20,7 +20,7 @@ The plan was reviewed by engineers outside the design, who worked concrete cases
      - The DAC cancelled with the wrong sign. A longer modulus delays the divider edge, so the lead is (34/32 − e)·Tvco, and a code of 34 + 32·e doubled the modulator noise and drove the LMS to its stop.
      - serious
      - The code is 34 − 32·e, the negated running sum.
-     - Not shown yet. The logic carries the sign (the modulator test checks e against an independent running sum, and each code against a reference requantizer). Cycles runs of the transistor loop with the DAC on and off (make loop-dac-on, make loop-dac-off, first version) gave equal figures, because the DAC reference had not settled in either, so they show nothing; the comparison and the model test of in-band noise are on the pending list.
+     - Not shown yet. The logic carries the sign (the modulator test checks e against an independent running sum, and each code against a reference requantizer). Two comparisons were run and show nothing yet. Ten-cycle transistor runs with the DAC on and off gave equal figures, because the DAC reference had not settled in either. Settling runs held at word B (make loop-dac-compare, first version) were still acquiring over the measured second microsecond, with about 1.2 ns rms of output time-interval error in both. The comparison and the model test of in-band noise are on the pending list.
    * - 2
      - The gain crossover was set at 2.0 MHz, which put the closed-loop −3 dB point at 3.55 MHz at nominal and 4.8 MHz at +30% gain, over the 3.5 MHz limit.
      - serious
