@@ -5,7 +5,7 @@ ladfrac design review: findings and cover
 1. Findings on the plan
 =======================
 
-The plan was reviewed by engineers outside the design, who worked concrete cases through it and reported only faults they could show. The table below gives each finding with the fix taken into the plan and the run or test that covers it. A finding whose covering part is not built yet names that part, and its row stays on the pending list.
+A review of the plan, by reviewers with no part in it, worked concrete cases through the plan and reported only faults that it could show with a failing case. The table below gives each finding with the fix taken into the plan and the run or test that covers it. A finding whose covering part is not built yet names that part, and its row stays on the pending list.
 
 .. list-table::
    :header-rows: 1
