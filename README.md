@@ -99,7 +99,7 @@ The whole loop on transistors has about 1,700 devices, most of them in the kit f
 
 The settling run makes the dacgate and the buffers behavioural as well as the ring and divider. On transistors they switch at the VCO rate and set the time step, and with them the settling run ran no faster than the whole loop. The ten cycles do not start in lock, because the ring's bias settles over about 200 ns after a cold start (section 6).
 
-The settling run at tt locked with 4.0 ppm of frequency error in the worse window, a mean divider lead of 1.20 ns, 6.1 ps rms of time-interval error at the output and 0.58 mV of 50 MHz ripple on vctrl (settling run of the loop bench at tt in this session, lock windows 3.0 to 3.5 and 3.5 to 4.0 µs, the other figures over 3 to 4 µs). Its lock transient is `doc/plots/loop_lock.png`, made by `benches/plot_loop.py` from that run. The first 0.8 µs are an acquisition from the cold start, because the DAC and UP currents share dacref, which settles about 0.6 µs after the pump is enabled, so the 2% step at 1 µs meets the end of that acquisition. The settling run took 65 minutes of CPU on two threads at tt, with other runs on the machine; the loop bench now runs each ngspice on one thread and prints the CPU time of each of its runs (cpu_fit_s, cpu_settle_s, cpu_cycles_s), so the sign-off run records them at every corner. The cycles run took 27 minutes of CPU with its start run.
+The settling run at tt locked with 4.0 ppm of frequency error in the worse window, a mean divider lead of 1.20 ns, 6.1 ps rms of time-interval error at the output (deterministic, from a noiseless run, not random jitter) and 0.58 mV of 50 MHz ripple on vctrl (settling run of the loop bench at tt in this session, lock windows 3.0 to 3.5 and 3.5 to 4.0 µs, the other figures over 3 to 4 µs). Its lock transient is `doc/plots/loop_lock.png`, made by `benches/plot_loop.py` from that run. The first 0.8 µs are an acquisition from the cold start, because the DAC and UP currents share dacref, which settles about 0.6 µs after the pump is enabled, so the 2% step at 1 µs meets the end of that acquisition. The settling run took 65 minutes of CPU on two threads at tt, with other runs on the machine; the loop bench now runs each ngspice on one thread and prints the CPU time of each of its runs (cpu_fit_s, cpu_settle_s, cpu_cycles_s), so the sign-off run records them at every corner. The cycles run took 27 minutes of CPU with its start run.
 
 The loop bench allows 110 minutes a corner. At ss, band 13 cannot reach the words (the fit puts lock at 1.77 V), and the bench stops there with that reason.
 
