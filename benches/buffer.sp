@@ -3,7 +3,7 @@ buffer bench: outbuf duty cycle, delay and supply current
 * buffer.sp    outbuf into clkbuf_16, 350 MHz to 1.1 GHz
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/outbuf.spice
 
 .param vdd   = 1.8

@@ -3,8 +3,8 @@ dacgate testbench
 * dacgate.sp    gate width and code timing at 700 and 350 MHz
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/dacgate.spice
 .include ../spice/divcell.spice
 .include ../spice/dac.spice

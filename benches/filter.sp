@@ -3,7 +3,7 @@ filter bench: R, C1 and C2 by AC, preset time and switch leakage
 * filter.sp    loop filter values, preset and leakage
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/filter.spice
 
 .param vdd   = 1.8

@@ -3,8 +3,8 @@ mmd testbench
 * mmd.sp    divider counts, fixed and changed every cycle at 1.1 GHz
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/divcell.spice
 .include $ROOT/spice/mmd.spice
 .include $ROOT/benches/mmd_stimulus.inc

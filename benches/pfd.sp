@@ -3,7 +3,7 @@ pfd bench: reset pulse, pulse widths and gain near zero phase
 * pfd.sp    pfd pulse widths against the phase offset
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pfd.spice
 .include ../spice/bias.spice
 .include ../spice/pump.spice

@@ -3,7 +3,7 @@ sense bench: decisions at 1 mV, trim step and range, kickback
 * sense.sp    StrongARM decision, offset trim and kickback
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/sense.spice
 
 .param vdd   = 1.8

@@ -3,8 +3,8 @@ vco bench: tuning curves of the sixteen bands, coverage and supply
 * vco.sp    ring tuning curves, band spacing and coverage
 * ==============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/vco.spice
 .include ../spice/bias.spice
 .include ../spice/outbuf.spice
