@@ -5,18 +5,19 @@
 `timescale 1ns/1ps
 
 module ladfrac_ctrl #(
-    parameter int BIAS_CYCLES    = 100,
-    parameter int TRIM_SETTLE    = 16,
-    parameter int SENSE_CYCLES   = 64,
-    parameter int GAIN_SETTLE    = 25,
-    parameter int GAIN_CYCLES    = 256,
-    parameter int GAIN_K_Q8      = 293,
-    parameter int SEARCH_CYCLES  = 80,
-    parameter int BAND_STEP_Q10  = 92,
-    parameter int SETTLE_CYCLES  = 100,
-    parameter int LOCK_CYCLES    = 64,
-    parameter int BLANK_CYCLES   = 128,
-    parameter int ENDSTOP_UPDATES = 1024
+    parameter int           BIAS_CYCLES     = 100,
+    parameter int           TRIM_SETTLE     = 16,
+    parameter int           SENSE_CYCLES    = 64,
+    parameter int           GAIN_SETTLE     = 25,
+    parameter int           GAIN_CYCLES     = 256,
+    parameter int           GAIN_K_Q8       = 293,
+    parameter int           SEARCH_CYCLES   = 80,
+    parameter logic [159:0] BAND_STEPS_Q10  = {16{10'd92}},
+    parameter int           SETTLE_CYCLES   = 100,
+    parameter int           LOCK_CYCLES     = 64,
+    parameter int           BLANK_CYCLES    = 128,
+    parameter int           ENDSTOP_UPDATES = 1024,
+    parameter int           LMS_BASE_SHIFT  = 8
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -90,12 +91,14 @@ module ladfrac_ctrl #(
     logic [5:0]  trim_table [16];
 
     logic        access, write_access;
+    logic [3:0]  table_index;
     logic        addr_icp, addr_trim, addr_mapped;
     logic        word_good, word_commit, word_reject;
     logic [3:0]  state;
 
     assign access       = psel && penable;
     assign write_access = access && pwrite;
+    assign table_index  = paddr[3:0];
     assign addr_icp     = paddr[5:4] == 2'b01;
     assign addr_trim    = paddr[5:4] == 2'b10;
     assign addr_mapped  = addr_icp || addr_trim || paddr <= ADDR_LMS_STEP;
@@ -115,9 +118,9 @@ module ladfrac_ctrl #(
         prdata = '0;
         if (psel) begin
             if (addr_icp)
-                prdata = {11'd0, icp_table[paddr[3:0]]};
+                prdata = {11'd0, icp_table[table_index]};
             else if (addr_trim)
-                prdata = {10'd0, trim_table[paddr[3:0]]};
+                prdata = {10'd0, trim_table[table_index]};
             else
                 case (paddr)
                     ADDR_CTRL:     prdata = {14'd0, ctrl_lms_en, ctrl_enable};
@@ -163,6 +166,594 @@ module ladfrac_ctrl #(
     end
 
     // -------------------------------------------------------------------------
+    // Divider edge count
+    // -------------------------------------------------------------------------
+
+    function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
+        logic [11:0] binary;
+        binary[11] = gray[11];
+        for (int i = 10; i >= 0; i--)
+            binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    logic [11:0] div_count, div_gray, div_count_next;
+
+    assign div_count_next = div_count + 12'd1;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            div_count <= '0;
+            div_gray  <= '0;
+        end else begin
+            div_count <= div_count_next;
+            div_gray  <= div_count_next ^ (div_count_next >> 1);
+        end
+
+    // Count at the rising reference edge
+    logic [11:0] gray_rise1, gray_rise2, edges;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_rise1 <= '0;
+            gray_rise2 <= '0;
+        end else begin
+            gray_rise1 <= div_gray;
+            gray_rise2 <= gray_rise1;
+        end
+
+    assign edges = gray_to_binary(gray_rise2);
+
+    // The slip count is sampled on the falling reference edge, where a locked
+    // divider edge is about half a reference period away, so the count is
+    // steady there and one edge per cycle is exact.
+    logic [11:0] gray_fall1, gray_fall2, edges_fall, edges_fall_last;
+    logic        slip_fall;
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            gray_fall1      <= '0;
+            gray_fall2      <= '0;
+            edges_fall_last <= '0;
+            slip_fall       <= 1'b0;
+        end else begin
+            gray_fall1      <= div_gray;
+            gray_fall2      <= gray_fall1;
+            edges_fall_last <= edges_fall;
+            slip_fall       <= edges_fall - edges_fall_last != 12'd1;
+        end
+
+    assign edges_fall = gray_to_binary(gray_fall2);
+
+    // -------------------------------------------------------------------------
+    // Reference-side samples
+    // -------------------------------------------------------------------------
+
+    logic window_sample, in_window, slip_seen, sense_ref;
+    logic fail_sync1, fail_div;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            window_sample <= 1'b0;
+            in_window     <= 1'b0;
+            slip_seen     <= 1'b0;
+            sense_ref     <= 1'b0;
+            fail_sync1    <= 1'b0;
+            fail          <= 1'b0;
+        end else begin
+            window_sample <= div_sample;
+            in_window     <= window_sample;
+            slip_seen     <= slip_fall;
+            sense_ref     <= sense_q;
+            fail_sync1    <= fail_div;
+            fail          <= fail_sync1;
+        end
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    localparam logic [3:0] S_OFF    = 4'd0;
+    localparam logic [3:0] S_BIAS   = 4'd1;
+    localparam logic [3:0] S_TRIM   = 4'd2;
+    localparam logic [3:0] S_GAIN   = 4'd3;
+    localparam logic [3:0] S_SEARCH = 4'd4;
+    localparam logic [3:0] S_RUN    = 4'd5;
+
+    localparam logic [1:0] PH_SETTLE = 2'd0;
+    localparam logic [1:0] PH_COUNT  = 2'd1;
+    localparam logic [1:0] PH_DIVIDE = 2'd2;
+
+    localparam int SEARCH_FIRST_GUARD = 8;
+    localparam int SEARCH_GUARD       = 2;
+    localparam int TRIM_GUARD         = 2;
+
+    logic [1:0]  phase;
+    logic [15:0] timer;
+    logic [2:0]  bit_index;
+    logic [3:0]  band_reg, search_result;
+    logic [4:0]  strim_reg;
+    logic        vsel_reg;
+    logic [3:0]  measure_n;
+    logic [11:0] count_start, low_count, count;
+    logic [6:0]  ones;
+    logic [23:0] remainder, divisor;
+    logic [4:0]  quotient;
+    logic [15:0] centre [16];
+    logic [15:0] centre_valid;
+
+    logic        timer_done;
+    logic        search_start, run_restart, loss;
+    logic        keep_band, override_write, override_request;
+    logic        icp_write;
+    logic [4:0]  icp_value;
+
+    assign timer_done = timer == 16'd0;
+    assign count      = edges - count_start;
+
+    // Measured centres are counts times the modulus, in units of fref/80.
+    logic [15:0] count_centre;
+    logic [9:0]  step_q10;
+    logic        go_up;
+    logic [3:0]  result_up;
+
+    assign count_centre = count * 16'(measure_n);
+    assign step_q10     = BAND_STEPS_Q10[band_reg * 10 +: 10];
+    assign result_up    = search_result | (4'd1 << bit_index);
+
+    // Nearest-centre step: the band lies below the target's nearest centre
+    // when its centre sits below the target lowered by half a band step.
+    assign go_up = {count_centre, 27'd0} <
+                   43'(80 * {word_n, word_f}) * 43'(2048 - step_q10);
+
+    // Band keeping for a new word
+    logic [19:0] word_new;
+    logic [15:0] centre_kept;
+    logic [39:0] target_scaled, centre_scaled, distance;
+
+    assign word_new      = {nint_reg, pwdata};
+    assign centre_kept   = centre[band_reg];
+    assign target_scaled = 40'(80 * word_new);
+    assign centre_scaled = {8'd0, centre_kept, 16'd0};
+    assign distance      = target_scaled > centre_scaled ? target_scaled - centre_scaled
+                                                         : centre_scaled - target_scaled;
+    assign keep_band = centre_valid[band_reg] &&
+                       (25 * distance <= 2 * centre_scaled ||
+                        (band_reg == 4'd0  && target_scaled <= centre_scaled) ||
+                        (band_reg == 4'd15 && target_scaled >= centre_scaled));
+
+    assign override_write   = write_access && paddr == ADDR_OVERRIDE;
+    assign override_request = pwdata[4];
+
+    // Pump code division
+    assign icp_write = state == S_GAIN && phase == PH_DIVIDE &&
+                       !(remainder >= divisor && quotient < 5'd31);
+    assign icp_value = quotient == 5'd0 ? 5'd1 : quotient;
+
+    // Search and restart requests in run
+    always_comb begin
+        search_start = 1'b0;
+        run_restart  = 1'b0;
+        if (state == S_SEARCH && word_commit)
+            search_start = 1'b1;
+        if (state == S_RUN) begin
+            if (override_write)
+                {search_start, run_restart} = override_request ? 2'b01 : 2'b10;
+            else if (word_commit)
+                {search_start, run_restart} = override_on || keep_band ? 2'b01 : 2'b10;
+            else if (loss)
+                {search_start, run_restart} = override_on ? 2'b01 : 2'b10;
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            state         <= S_OFF;
+            phase         <= PH_SETTLE;
+            timer         <= '0;
+            bit_index     <= '0;
+            band_reg      <= 4'd7;
+            search_result <= '0;
+            strim_reg     <= 5'd16;
+            vsel_reg      <= 1'b0;
+            measure_n     <= 4'd10;
+            count_start   <= '0;
+            low_count     <= '0;
+            ones          <= '0;
+            remainder     <= '0;
+            divisor       <= '0;
+            quotient      <= '0;
+            centre_valid  <= '0;
+            for (int b = 0; b < 16; b++)
+                centre[b] <= '0;
+        end else if (!ctrl_enable) begin
+            state    <= S_OFF;
+            vsel_reg <= 1'b0;
+        end else if (search_start) begin
+            state         <= S_SEARCH;
+            phase         <= PH_SETTLE;
+            timer         <= 16'(SEARCH_FIRST_GUARD);
+            bit_index     <= 3'd3;
+            search_result <= '0;
+            band_reg      <= 4'd7;
+            vsel_reg      <= 1'b0;
+            measure_n     <= word_commit ? nint_reg : word_n;
+        end else begin
+            case (state)
+
+                // Bias settle
+                S_OFF: begin
+                    state <= S_BIAS;
+                    timer <= 16'(BIAS_CYCLES);
+                end
+
+                S_BIAS:
+                    if (timer_done) begin
+                        state     <= S_TRIM;
+                        phase     <= PH_SETTLE;
+                        timer     <= 16'(TRIM_SETTLE);
+                        bit_index <= 3'd4;
+                        strim_reg <= 5'd16;
+                    end else begin
+                        timer <= timer - 16'd1;
+                    end
+
+                // Sense trim, one bit a majority vote
+                S_TRIM:
+                    if (phase == PH_SETTLE) begin
+                        if (timer_done) begin
+                            phase <= PH_COUNT;
+                            timer <= 16'(SENSE_CYCLES - 1);
+                            ones  <= '0;
+                        end else begin
+                            timer <= timer - 16'd1;
+                        end
+                    end else if (!timer_done) begin
+                        ones  <= ones + 7'(sense_ref);
+                        timer <= timer - 16'd1;
+                    end else begin
+                        if (ones + 7'(sense_ref) > 7'(SENSE_CYCLES / 2))
+                            strim_reg[bit_index] <= 1'b0;
+                        if (bit_index == 3'd0) begin
+                            state     <= S_GAIN;
+                            phase     <= PH_SETTLE;
+                            timer     <= 16'(GAIN_SETTLE);
+                            band_reg  <= 4'd0;
+                            vsel_reg  <= 1'b0;
+                            measure_n <= word_n;
+                        end else begin
+                            strim_reg[bit_index - 3'd1] <= 1'b1;
+                            bit_index <= bit_index - 3'd1;
+                            phase     <= PH_SETTLE;
+                            timer     <= 16'(TRIM_GUARD);
+                        end
+                    end
+
+                // Gain of each band at two preset levels
+                S_GAIN:
+                    case (phase)
+                        PH_SETTLE:
+                            if (timer_done) begin
+                                phase       <= PH_COUNT;
+                                timer       <= 16'(GAIN_CYCLES - 1);
+                                count_start <= edges;
+                            end else begin
+                                timer <= timer - 16'd1;
+                            end
+                        PH_COUNT:
+                            if (!timer_done) begin
+                                timer <= timer - 16'd1;
+                            end else if (!vsel_reg) begin
+                                low_count <= count;
+                                vsel_reg  <= 1'b1;
+                                phase     <= PH_SETTLE;
+                                timer     <= 16'(GAIN_SETTLE);
+                            end else begin
+                                phase     <= PH_DIVIDE;
+                                quotient  <= count > low_count ? 5'd0 : 5'd31;
+                                remainder <= 24'(GAIN_K_Q8) * (24'(count) + 24'(low_count))
+                                             + {4'd0, count - low_count, 8'd0};
+                                divisor   <= {3'd0, count - low_count, 9'd0};
+                            end
+                        default:
+                            if (!icp_write) begin
+                                remainder <= remainder - divisor;
+                                quotient  <= quotient + 5'd1;
+                            end else if (band_reg == 4'd15) begin
+                                vsel_reg <= 1'b0;
+                                if (override_on) begin
+                                    state <= S_RUN;
+                                end else begin
+                                    state         <= S_SEARCH;
+                                    phase         <= PH_SETTLE;
+                                    timer         <= 16'(SEARCH_FIRST_GUARD);
+                                    bit_index     <= 3'd3;
+                                    search_result <= '0;
+                                    band_reg      <= 4'd7;
+                                    measure_n     <= word_n;
+                                end
+                            end else begin
+                                band_reg <= band_reg + 4'd1;
+                                vsel_reg <= 1'b0;
+                                phase    <= PH_SETTLE;
+                                timer    <= 16'(GAIN_SETTLE);
+                            end
+                    endcase
+
+                // Binary band search
+                S_SEARCH:
+                    if (phase == PH_SETTLE) begin
+                        if (timer_done) begin
+                            phase       <= PH_COUNT;
+                            timer       <= 16'(SEARCH_CYCLES - 1);
+                            count_start <= edges;
+                        end else begin
+                            timer <= timer - 16'd1;
+                        end
+                    end else if (!timer_done) begin
+                        timer <= timer - 16'd1;
+                    end else begin
+                        centre[band_reg]       <= count_centre;
+                        centre_valid[band_reg] <= 1'b1;
+                        if (go_up)
+                            search_result <= result_up;
+                        if (bit_index == 3'd0) begin
+                            state    <= S_RUN;
+                            band_reg <= go_up ? result_up : search_result;
+                            if (go_up && result_up == 4'd15) begin
+                                centre[15]       <= 16'((32'(count_centre) *
+                                                   (1024 + 32'(step_q10))) >> 10);
+                                centre_valid[15] <= 1'b1;
+                            end
+                        end else begin
+                            bit_index <= bit_index - 3'd1;
+                            band_reg  <= (go_up ? result_up : search_result) +
+                                         4'((1 << (bit_index - 3'd1)) - 1);
+                            phase     <= PH_SETTLE;
+                            timer     <= 16'(SEARCH_GUARD);
+                        end
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Lock detection
+    // -------------------------------------------------------------------------
+
+    logic [7:0]  settle_count, blank_count;
+    logic [6:0]  window_run;
+    logic [15:0] miss_history;
+    logic [4:0]  misses;
+    logic        settled, armed, lock_restart;
+
+    assign lock_restart = state != S_RUN || run_restart || search_start || !ctrl_enable;
+    assign settled      = settle_count == 8'(SETTLE_CYCLES);
+    assign armed        = blank_count == 8'(BLANK_CYCLES);
+    assign loss         = armed && (slip_seen || misses >= 5'd4);
+
+    always_comb begin
+        misses = '0;
+        for (int i = 0; i < 16; i++)
+            misses = misses + 5'(miss_history[i]);
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            settle_count <= '0;
+            blank_count  <= '0;
+            window_run   <= '0;
+            miss_history <= '0;
+            lock         <= 1'b0;
+        end else if (lock_restart) begin
+            settle_count <= '0;
+            blank_count  <= '0;
+            window_run   <= '0;
+            miss_history <= '0;
+            lock         <= 1'b0;
+        end else begin
+            if (!settled)
+                settle_count <= settle_count + 8'd1;
+            if (!armed)
+                blank_count <= blank_count + 8'd1;
+            else
+                miss_history <= {miss_history[14:0], !in_window};
+            if (!in_window)
+                window_run <= '0;
+            else if (window_run != 7'(LOCK_CYCLES))
+                window_run <= window_run + 7'd1;
+            if (loss)
+                lock <= 1'b0;
+            else if (settled && window_run == 7'(LOCK_CYCLES))
+                lock <= 1'b1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Settings to the divider domain
+    // -------------------------------------------------------------------------
+
+    localparam int SETTING_BITS = 37;
+
+    logic [3:0]              band_select;
+    logic [5:0]              trim_seed;
+    logic                    lms_active;
+    logic [SETTING_BITS-1:0] setting_now, setting_sent;
+    logic                    setting_req, setting_ack_sync1, setting_ack_sync2, setting_ack;
+
+    assign band_select = state == S_GAIN || !override_on ? band_reg : override_band;
+    assign lms_active  = state == S_RUN && lock && ctrl_lms_en;
+    assign setting_now = {state != S_RUN, measure_n, word_n, word_f,
+                          lms_active, lms_step, trim_seed, ctrl_enable};
+
+    // The divider domain copies setting_sent only after the request toggle
+    // has crossed, and a new value is sent only after the acknowledge has
+    // come back, so the word crosses whole.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            trim_seed         <= 6'd32;
+            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32, 1'b0};
+            setting_req       <= 1'b0;
+            setting_ack_sync1 <= 1'b0;
+            setting_ack_sync2 <= 1'b0;
+        end else begin
+            if (!lms_active)
+                trim_seed <= trim_table[band_select];
+            setting_ack_sync1 <= setting_ack;
+            setting_ack_sync2 <= setting_ack_sync1;
+            if (setting_ack_sync2 == setting_req && setting_now != setting_sent) begin
+                setting_sent <= setting_now;
+                setting_req  <= !setting_req;
+            end
+        end
+    end
+
+    logic        setting_req_sync1, setting_req_sync2;
+    logic        hold_div, lms_run_div, enable_div;
+    logic [3:0]  hold_n_div, nint_div, lms_step_div;
+    logic [15:0] frac_div;
+    logic [5:0]  seed_div;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            setting_req_sync1 <= 1'b0;
+            setting_req_sync2 <= 1'b0;
+            setting_ack       <= 1'b0;
+            {hold_div, hold_n_div, nint_div, frac_div,
+             lms_run_div, lms_step_div, seed_div, enable_div}
+                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32, 1'b0};
+        end else begin
+            setting_req_sync1 <= setting_req;
+            setting_req_sync2 <= setting_req_sync1;
+            if (setting_req_sync2 != setting_ack) begin
+                {hold_div, hold_n_div, nint_div, frac_div,
+                 lms_run_div, lms_step_div, seed_div, enable_div} <= setting_sent;
+                setting_ack <= setting_req_sync2;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Modulator and modulus
+    // -------------------------------------------------------------------------
+
+    logic        [4:0]  mash_p;
+    logic signed [17:0] mash_err;
+
+    ladfrac_mash mash (
+        .clk(div_clk), .rst_n(div_rst_n), .nint(nint_div), .frac(frac_div),
+        .p(mash_p), .next, .err(mash_err)
+    );
+
+    assign p = hold_div ? {1'b0, hold_n_div} : mash_p;
+
+    // -------------------------------------------------------------------------
+    // Sign LMS
+    // -------------------------------------------------------------------------
+
+    // The sense bit of the pulse at edge m is taken at the reference fall
+    // after it and reaches sense_div2 before edge m + 3, through the pin and
+    // two synchroniser flops. err_d3 holds the error of the same edge m, so
+    // the pair is updated together at edge m + 3.
+    logic               sense_div1, sense_div2;
+    logic signed [17:0] err_d1, err_d2, err_d3;
+    logic        [13:0] lms_acc;
+    logic        [10:0] endstop_count;
+    logic               at_stop;
+
+    // Sign of the update. A positive sense bit with e < 0 means the DAC
+    // charge was too large, so the trim rises with sign(s) * e.
+    logic signed [17:0] lms_correction;
+    assign lms_correction = sense_div2 ? err_d3 : -err_d3;
+
+    logic        [4:0]  lms_shift;
+    logic signed [25:0] lms_rounded;
+    logic signed [25:0] lms_sum;
+
+    assign lms_shift   = 5'(LMS_BASE_SHIFT) + {1'b0, lms_step_div};
+    assign lms_rounded = (26'(lms_correction) + (26'sd1 <<< (lms_shift - 5'd1))) >>> lms_shift;
+    assign lms_sum     = $signed({12'd0, lms_acc}) + lms_rounded;
+    assign at_stop     = lms_acc[13:8] == 6'd0 || lms_acc[13:8] == 6'd63;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            sense_div1    <= 1'b0;
+            sense_div2    <= 1'b0;
+            err_d1        <= '0;
+            err_d2        <= '0;
+            err_d3        <= '0;
+            lms_acc       <= {6'd32, 8'h80};
+            endstop_count <= '0;
+            fail_div      <= 1'b0;
+        end else begin
+            sense_div1 <= sense_q;
+            sense_div2 <= sense_div1;
+            err_d1     <= mash_err;
+            err_d2     <= err_d1;
+            err_d3     <= err_d2;
+
+            if (!enable_div)
+                fail_div <= 1'b0;
+
+            if (!lms_run_div) begin
+                lms_acc       <= {seed_div, 8'h80};
+                endstop_count <= '0;
+            end else if (!fail_div) begin
+                if (lms_sum < 0)
+                    lms_acc <= '0;
+                else if (lms_sum > 26'sd16383)
+                    lms_acc <= 14'd16383;
+                else
+                    lms_acc <= 14'(lms_sum);
+                if (!at_stop)
+                    endstop_count <= '0;
+                else if (endstop_count == 11'(ENDSTOP_UPDATES - 1))
+                    fail_div <= enable_div;
+                else
+                    endstop_count <= endstop_count + 11'd1;
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Trim back to the table
+    // -------------------------------------------------------------------------
+
+    logic [5:0] trim_snap;
+    logic       trim_req, trim_ack_sync1, trim_ack_sync2, trim_ack;
+    logic       trim_req_sync1, trim_req_sync2, trim_return;
+
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            trim_snap      <= 6'd32;
+            trim_req       <= 1'b0;
+            trim_ack_sync1 <= 1'b0;
+            trim_ack_sync2 <= 1'b0;
+        end else begin
+            trim_ack_sync1 <= trim_ack;
+            trim_ack_sync2 <= trim_ack_sync1;
+            if (trim_ack_sync2 == trim_req && trim_snap != lms_acc[13:8]) begin
+                trim_snap <= lms_acc[13:8];
+                trim_req  <= !trim_req;
+            end
+        end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            trim_req_sync1 <= 1'b0;
+            trim_req_sync2 <= 1'b0;
+            trim_ack       <= 1'b0;
+        end else begin
+            trim_req_sync1 <= trim_req;
+            trim_req_sync2 <= trim_req_sync1;
+            trim_ack       <= trim_req_sync2;
+        end
+
+    assign trim_return = trim_req_sync2 != trim_ack && lms_active;
+
+    // -------------------------------------------------------------------------
     // Tables
     // -------------------------------------------------------------------------
 
@@ -172,35 +763,44 @@ module ladfrac_ctrl #(
                 icp_table[b]  <= 5'd11;
                 trim_table[b] <= 6'd32;
             end
-        end else if (write_access && addr_icp) begin
-            icp_table[paddr[3:0]] <= pwdata[4:0];
-        end else if (write_access && addr_trim) begin
-            trim_table[paddr[3:0]] <= pwdata[5:0];
+        end else begin
+            if (write_access && addr_icp)
+                icp_table[table_index] <= pwdata[4:0];
+            else if (icp_write)
+                icp_table[band_reg] <= icp_value;
+            if (write_access && addr_trim)
+                trim_table[table_index] <= pwdata[5:0];
+            else if (trim_return)
+                trim_table[band] <= trim_snap;
         end
     end
 
     // -------------------------------------------------------------------------
-    // Outputs held off
+    // Analog controls
     // -------------------------------------------------------------------------
 
-    assign state  = 4'd0;
-    assign pd     = !ctrl_enable;
-    assign en     = 1'b0;
-    assign dacen  = 1'b0;
-    assign preset = 1'b1;
-    assign vsel   = 1'b0;
-    assign band   = override_on ? override_band : 4'd7;
-    assign icp    = icp_table[band];
-    assign trim   = trim_table[band];
-    assign strim  = 5'd16;
-    assign lock   = 1'b0;
-    assign fail   = 1'b0;
-
-    logic signed [17:0] mash_err;
-
-    ladfrac_mash mash (
-        .clk(div_clk), .rst_n(div_rst_n), .nint(word_n), .frac(word_f),
-        .p, .next, .err(mash_err)
-    );
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            pd     <= 1'b1;
+            en     <= 1'b0;
+            dacen  <= 1'b0;
+            preset <= 1'b1;
+            vsel   <= 1'b0;
+            band   <= 4'd7;
+            icp    <= 5'd11;
+            trim   <= 6'd32;
+            strim  <= 5'd16;
+        end else begin
+            pd     <= state == S_OFF;
+            en     <= state == S_GAIN || state == S_SEARCH || state == S_RUN;
+            dacen  <= state == S_RUN;
+            preset <= state != S_TRIM && state != S_RUN;
+            vsel   <= vsel_reg;
+            band   <= band_select;
+            icp    <= icp_table[band_select];
+            trim   <= trim_table[band_select];
+            strim  <= strim_reg;
+        end
+    end
 
 endmodule
