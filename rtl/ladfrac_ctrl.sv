@@ -9,7 +9,7 @@ module ladfrac_ctrl #(
     parameter int           TRIM_SETTLE     = 16,
     parameter int           SENSE_CYCLES    = 64,
     parameter int           GAIN_SETTLE     = 25,
-    parameter int           GAIN_CYCLES     = 256,
+    parameter int           GAIN_CYCLES     = 512,
     parameter int           GAIN_K_Q8       = 293,
     parameter int           SEARCH_CYCLES   = 80,
     parameter logic [159:0] BAND_STEPS_Q10  = {16{10'd92}},
@@ -268,6 +268,10 @@ module ladfrac_ctrl #(
     localparam int SEARCH_GUARD       = 2;
     localparam int TRIM_GUARD         = 2;
 
+    // The gain is counted at the smallest modulus, which gives the most
+    // divider edges and so the finest count.
+    localparam logic [3:0] GAIN_MODULUS = 4'd7;
+
     logic [1:0]  phase;
     logic [15:0] timer;
     logic [2:0]  bit_index;
@@ -420,7 +424,7 @@ module ladfrac_ctrl #(
                             timer     <= 16'(GAIN_SETTLE);
                             band_reg  <= 4'd0;
                             vsel_reg  <= 1'b0;
-                            measure_n <= word_n;
+                            measure_n <= GAIN_MODULUS;
                         end else begin
                             strim_reg[bit_index - 3'd1] <= 1'b1;
                             bit_index <= bit_index - 3'd1;

@@ -10,6 +10,7 @@ mkdir -p "$log"
 
 suites=(
   "logic      bash $root/tests/logic/run_mash.sh icarus"
+  "ctrl       bash $root/tests/logic/run_ctrl.sh"
   "meas       bash $root/tests/meas/run.sh"
   "cosim      bash $root/tests/logic/run_cosim.sh"
 )

@@ -1,0 +1,623 @@
+// =============================================================================
+// ctrl_tb.sv    self-checking testbench of the control logic top
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module ctrl_tb;
+
+    localparam real REF_MHZ    = 50.0;
+    localparam real BAND_STEP  = 92.0 / 1024.0;
+    localparam real RING_BASE  = 260.0;
+    localparam int  STRIM_TRUE = 21;
+
+    localparam logic [5:0] CTRL      = 6'h00;
+    localparam logic [5:0] NINT      = 6'h01;
+    localparam logic [5:0] FRAC      = 6'h02;
+    localparam logic [5:0] STATUS    = 6'h03;
+    localparam logic [5:0] OVERRIDE  = 6'h04;
+    localparam logic [5:0] LMS_STEP  = 6'h05;
+    localparam logic [5:0] ICP_BASE  = 6'h10;
+    localparam logic [5:0] TRIM_BASE = 6'h20;
+
+    localparam int S_SEARCH = 4;
+    localparam int S_RUN    = 5;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        psel    = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite  = 1'b0;
+    logic [5:0]  paddr   = '0;
+    logic [15:0] pwdata  = '0;
+    logic        div_clk = 1'b0;
+    logic        sense_q = 1'b0;
+
+    logic [15:0] prdata;
+    logic        pready, pslverr;
+    logic        pd, en, dacen, preset, vsel, lock, fail;
+    logic [3:0]  band;
+    logic [4:0]  icp, strim, p;
+    logic [5:0]  trim;
+    logic [6:0]  next;
+
+    ladfrac_ctrl dut (.*, .div_sample(div_clk));
+
+    always #10 ref_clk = !ref_clk;
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL  %s", what);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Behavioural ring
+    // -------------------------------------------------------------------------
+
+    // Band centres are geometric with the logic's nominal step. vsel raises
+    // the ring by gain_rise. Band 7's rise of 0.1097 is a Kvco/f of 0.52 per
+    // volt about the mean of the two levels over a 200 mV step.
+    real ring_scale = 1.0;
+    real gain_rise [16];
+
+    function automatic real centre_mhz(input int b);
+        return RING_BASE * ring_scale * ((1.0 + BAND_STEP) ** b);
+    endfunction
+
+    function automatic real ring_mhz(input int b, input bit high);
+        return centre_mhz(b) * (high ? 1.0 + gain_rise[b] : 1.0);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Divider and loop
+    // -------------------------------------------------------------------------
+
+    // With the preset closed the ring runs free and the divider counts p.
+    // In run the loop is taken as locked whenever the target lies within the
+    // band's reach, the end bands reaching any word on their outer side,
+    // and each divider edge then leads the reference edge by
+    // lead_ns. The divider output stays high 2.1 VCO periods plus 1 ns.
+    real target_mhz = 686.0;
+    real lead_ns    = 1.2;
+    bit  miss_next  = 1'b0;
+    bit  slip_next  = 1'b0;
+
+    function automatic bit loop_locked();
+        real ratio;
+        ratio = target_mhz / centre_mhz(band);
+        return dacen && !preset && ((ratio > 0.85 && ratio < 1.15) ||
+                                    (band == 4'd15 && ratio >= 1.0) ||
+                                    (band == 4'd0 && ratio <= 1.0));
+    endfunction
+
+    function automatic real free_mhz();
+        real f;
+        f = ring_mhz(band, vsel);
+        if (dacen && !preset)
+            f = target_mhz > f ? f * 1.15 : f * 0.85;
+        return f;
+    endfunction
+
+    task automatic divider_pulse(input real vco_mhz);
+        div_clk = 1'b1;
+        #(2.1e3 / vco_mhz + 1.0);
+        div_clk = 1'b0;
+    endtask
+
+    initial begin
+        real period;
+        int  modulus;
+        forever begin
+            if (en && !loop_locked()) begin
+                modulus = p;
+                period  = modulus * 1.0e3 / free_mhz();
+                fork divider_pulse(free_mhz()); join_none
+                #1;
+                modulus = p;
+                #(period - 1.0);
+            end else begin
+                #1;
+            end
+        end
+    end
+
+    always @(negedge ref_clk) if (en && loop_locked()) begin
+        real lead;
+        lead = miss_next ? 8.0 : lead_ns;
+        miss_next = 1'b0;
+        fork
+            begin
+                #(10.0 - lead);
+                if (loop_locked()) divider_pulse(target_mhz);
+            end
+        join_none
+        if (slip_next) begin
+            slip_next = 1'b0;
+            fork begin #(16.0); divider_pulse(2000.0); end join_none
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Sense flop
+    // -------------------------------------------------------------------------
+
+    // In lock the residual charge of a cycle is (G - 1) times the code's
+    // distance from its mean, G being the DAC gain with its trim. During the
+    // sense trim the threshold falls with the code and crosses zero between
+    // STRIM_TRUE and STRIM_TRUE + 1.
+    int  seed      = 7;
+    real dac_gain  = 1.1;
+    real code_mean = 34.0;
+    int  code_pending, code_last;
+
+    always @(negedge div_clk) code_pending = next;
+
+    always @(posedge div_clk) begin
+        code_last = code_pending;
+        code_mean = code_mean + (code_last - code_mean) / 256.0;
+    end
+
+    always @(negedge ref_clk) begin
+        real residual;
+        bit  q;
+        residual = (dac_gain * (0.75 + trim / 128.0) - 1.0) * (code_last - code_mean);
+        if (!en && !preset)
+            q = int'(strim) > STRIM_TRUE;
+        else if (residual != 0.0)
+            q = residual > 0.0;
+        else
+            q = 1'($random(seed));
+        #0.3 sense_q = q;
+    end
+
+    // -------------------------------------------------------------------------
+    // Bus
+    // -------------------------------------------------------------------------
+
+    // The response is read 1 ns before the edge that ends the access, and
+    // last_access holds that edge's time.
+    realtime last_access;
+
+    task automatic apb(input bit write, input logic [5:0] addr, input logic [15:0] data,
+                       output logic [15:0] rdata, output bit err);
+        @(posedge ref_clk); #1;
+        psel = 1'b1; penable = 1'b0; pwrite = write; paddr = addr; pwdata = data;
+        @(posedge ref_clk); #1;
+        penable = 1'b1;
+        #18;
+        rdata = prdata;
+        err   = pslverr;
+        @(posedge ref_clk);
+        last_access = $realtime;
+        #1;
+        psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic write_reg(input logic [5:0] addr, input logic [15:0] data, output bit err);
+        logic [15:0] unused;
+        apb(1'b1, addr, data, unused, err);
+    endtask
+
+    task automatic read_reg(input logic [5:0] addr, output logic [15:0] data, output bit err);
+        apb(1'b0, addr, 16'd0, data, err);
+    endtask
+
+    task automatic write_word(input int n, input int f, output bit err);
+        bit e1;
+        write_reg(NINT, 16'(n), e1);
+        write_reg(FRAC, 16'(f), err);
+        err = err || e1;
+    endtask
+
+    task automatic read_state(output int state);
+        logic [15:0] data;
+        bit          err;
+        read_reg(STATUS, data, err);
+        state = int'(data[11:8]);
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(posedge ref_clk);
+        #1;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Expected band
+    // -------------------------------------------------------------------------
+
+    // Nearest centre, with the boundary between two bands at their mean.
+    function automatic int nearest_band(input real f);
+        int b = 0;
+        for (int k = 0; k < 15; k++)
+            if (f > 0.5 * (centre_mhz(k) + centre_mhz(k + 1))) b = k + 1;
+        return b;
+    endfunction
+
+    function automatic real word_mhz(input int n, input int f);
+        return (n + f / 65536.0) * REF_MHZ;
+    endfunction
+
+    task automatic wait_run(input int limit, output int waited);
+        waited = 0;
+        while (!(dacen && !preset) && waited < limit) begin
+            @(posedge ref_clk);
+            #1;
+            waited++;
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    task automatic registers();
+        logic [15:0] data;
+        bit          err;
+        int          wrong;
+        int          bad_words [4][2] = '{'{6, 0}, '{14, 1}, '{15, 0}, '{0, 100}};
+
+        read_reg(CTRL, data, err);
+        check(!err && data == 16'h0000, $sformatf("CTRL after reset %h err %0d", data, err));
+        read_reg(NINT, data, err);
+        check(!err && data == 16'd10, $sformatf("NINT after reset %0d", data));
+        read_reg(LMS_STEP, data, err);
+        check(!err && data == 16'd4, $sformatf("LMS_STEP after reset %0d", data));
+
+        wrong = 0;
+        for (int a = 0; a < 64; a++) begin
+            bit mapped;
+            mapped = a <= 5 || (a >= 16 && a < 48);
+            read_reg(6'(a), data, err);
+            if (err == mapped) begin
+                $display("read of address %02h answers pslverr %0d", a, err);
+                wrong++;
+            end
+        end
+        check(wrong == 0, "pslverr on reads of every unmapped address and none on mapped ones");
+        write_reg(6'h06, 16'h1234, err);
+        check(err, "write to unmapped 06 answers pslverr");
+        write_reg(6'h3F, 16'h1234, err);
+        check(err, "write to unmapped 3F answers pslverr");
+        write_reg(STATUS, 16'h0001, err);
+        check(err, "write to STATUS answers pslverr");
+        read_reg(STATUS, data, err);
+        check(!err && data[0] == 1'b0, "STATUS unchanged by its write");
+
+        write_reg(ICP_BASE + 6'd5, 16'hFFF7, err);
+        read_reg(ICP_BASE + 6'd5, data, err);
+        check(!err && data == 16'h0017, $sformatf("ICP[5] reads %h", data));
+        write_reg(TRIM_BASE + 6'd9, 16'hFFE5, err);
+        read_reg(TRIM_BASE + 6'd9, data, err);
+        check(!err && data == 16'h0025, $sformatf("TRIM[9] reads %h", data));
+        write_reg(TRIM_BASE + 6'd9, 16'd32, err);
+        write_reg(LMS_STEP, 16'h0003, err);
+        read_reg(LMS_STEP, data, err);
+        check(!err && data == 16'd3, "LMS_STEP reads back");
+        write_reg(LMS_STEP, 16'h0004, err);
+
+        // Words
+        write_word(13, 47186, err);
+        check(!err, "word 13 + 47186/2^16 accepted");
+        foreach (bad_words[i]) begin
+            write_word(bad_words[i][0], bad_words[i][1], err);
+            check(err, $sformatf("word N=%0d F=%0d answers pslverr", bad_words[i][0], bad_words[i][1]));
+            read_reg(STATUS, data, err);
+            check(data[2], $sformatf("word N=%0d F=%0d sets word_error", bad_words[i][0], bad_words[i][1]));
+            read_reg(FRAC, data, err);
+            check(data == 16'd47186, $sformatf("word N=%0d F=%0d ignored, FRAC %0d", bad_words[i][0], bad_words[i][1], data));
+        end
+        write_word(14, 0, err);
+        read_reg(STATUS, data, err);
+        check(!data[2], "word 14 + 0 accepted and clears word_error");
+        write_word(7, 0, err);
+        check(!err, "word 7 + 0 accepted");
+        write_word(13, 47186, err);
+    endtask
+
+    // Start-up from enable: sense trim, gain table, search and lock
+    task automatic start_up();
+        logic [15:0] data;
+        bit          err;
+        int          waited, state, lock_delay, wrong;
+        real         icp_low, icp_high;
+
+        target_mhz = word_mhz(13, 47186);
+        write_reg(CTRL, 16'h0003, err);
+        cycles(3);
+        check(!pd && !en && preset, "bias step: pd low, ring off, preset closed");
+        wait (!preset);
+        check(!en && !dacen, "sense trim: preset open with pump and DAC off");
+        wait (en);
+        check(strim == 5'(STRIM_TRUE), $sformatf("sense trim ends at %0d, expected %0d", strim, STRIM_TRUE));
+
+        wait_run(40000, waited);
+        check(waited < 40000, "start-up reaches run");
+        check(band == 4'(nearest_band(target_mhz)),
+              $sformatf("search at %.1f MHz chose band %0d, expected %0d", target_mhz, band,
+                        nearest_band(target_mhz)));
+
+        lock_delay = 0;
+        while (!lock && lock_delay < 200) begin
+            @(posedge ref_clk);
+            #1;
+            lock_delay++;
+        end
+        check(lock_delay >= 99 && lock_delay <= 104,
+              $sformatf("lock %0d cycles after the preset release, expected 99 to 104", lock_delay));
+
+        // Gain table within one count either way of each measured count
+        wrong = 0;
+        for (int b = 0; b < 16; b++) begin
+            real c_low, c_high;
+            c_low  = 512.0 * ring_mhz(b, 1'b0) / (7 * REF_MHZ);
+            c_high = 512.0 * ring_mhz(b, 1'b1) / (7 * REF_MHZ);
+            icp_low  = 293.0 / 512.0 * (c_low + c_high - 2) / (c_high - c_low + 2);
+            icp_high = 293.0 / 512.0 * (c_low + c_high + 2) / (c_high - c_low - 2);
+            read_reg(ICP_BASE + 6'(b), data, err);
+            $display("ICP[%0d] = %0d, expected %.2f to %.2f", b, data, icp_low, icp_high);
+            if (!(data >= $floor(icp_low + 0.5) && data <= $floor(icp_high + 0.5)))
+                wrong++;
+        end
+        check(wrong == 0, $sformatf("gain table: %0d codes outside their count tolerance", wrong));
+        read_reg(ICP_BASE + 6'd7, data, err);
+        check(data == 16'd11, $sformatf("ICP[7] = %0d at Kvco/f 0.52 per volt, expected 11", data));
+
+        read_state(state);
+        check(state == S_RUN, $sformatf("state %0d after lock", state));
+    endtask
+
+    // A word within the band clears lock at its commit and sets it again
+    // after the settling time
+    task automatic in_band_step(input int n, input int f);
+        bit   err;
+        int   lock_delay;
+        logic band_before;
+        band_before = band;
+        write_word(n, f, err);
+        target_mhz = word_mhz(n, f);
+        #0.5;
+        check(!lock, "lock cleared in the cycle of the commit");
+        lock_delay = 0;
+        while (!lock && lock_delay < 200) begin
+            @(posedge ref_clk);
+            #1;
+            lock_delay++;
+            if (!dacen || preset) break;
+        end
+        check(dacen && !preset, "in-band step keeps the preset open");
+        check(lock_delay >= 99 && lock_delay <= 104,
+              $sformatf("lock %0d cycles after an in-band step, expected 99 to 104", lock_delay));
+    endtask
+
+    task automatic lms_converge(input real gain, input string tag);
+        logic [15:0] data;
+        bit          err;
+        real         expected;
+        dac_gain = gain;
+        expected = (1.0 / gain - 0.75) * 128.0;
+        cycles(6000);
+        read_reg(TRIM_BASE + 6'(band), data, err);
+        check(trim >= $floor(expected) - 2 && trim <= $ceil(expected) + 2 && data == 16'(trim),
+              $sformatf("%s: trim %0d (table %0d), expected %.1f", tag, trim, data, expected));
+    endtask
+
+    task automatic slip_in_lock();
+        int state;
+        check(lock, "locked before the slip");
+        @(posedge ref_clk);
+        slip_next = 1'b1;
+        cycles(6);
+        read_state(state);
+        check(!lock && state == S_SEARCH, $sformatf("slip: lock %0d state %0d", lock, state));
+    endtask
+
+    task automatic misses(input int count, input bit lost);
+        int state;
+        check(lock, "locked before the window misses");
+        for (int k = 0; k < count; k++) begin
+            @(negedge ref_clk);
+            #1 miss_next = 1'b1;
+            repeat (3) @(negedge ref_clk);
+        end
+        cycles(6);
+        read_state(state);
+        if (lost)
+            check(!lock && state == S_SEARCH,
+                  $sformatf("%0d misses in 16 cycles: lock %0d state %0d", count, lock, state));
+        else
+            check(lock && state == S_RUN,
+                  $sformatf("%0d misses in 16 cycles: lock %0d state %0d", count, lock, state));
+    endtask
+
+    task automatic wait_lock(input int limit);
+        int waited = 0;
+        while (!lock && waited < limit) begin
+            @(posedge ref_clk);
+            #1;
+            waited++;
+        end
+        check(lock, "lock regained");
+    endtask
+
+    // Slip and misses inside the 128 cycles after the preset release
+    task automatic blanking();
+        bit err;
+        int waited, state;
+        write_word(8, 0, err);
+        target_mhz = word_mhz(8, 0);
+        wait (preset);
+        wait_run(2000, waited);
+        cycles(20);
+        slip_next = 1'b1;
+        cycles(10);
+        for (int k = 0; k < 6; k++) begin
+            @(negedge ref_clk);
+            #1 miss_next = 1'b1;
+        end
+        cycles(10);
+        read_state(state);
+        check(state == S_RUN, $sformatf("slip and misses within the hold-off keep run (state %0d)", state));
+    endtask
+
+    task automatic hop(input int n, input int f, input bit searched, input string tag,
+                       input real scale = ring_scale);
+        bit  err;
+        int  waited, state, expected;
+        logic [3:0] band_before;
+        band_before = band;
+        write_word(n, f, err);
+        target_mhz = word_mhz(n, f);
+        ring_scale = scale;
+        cycles(4);
+        read_state(state);
+        if (!searched) begin
+            check(state == S_RUN && band == band_before,
+                  $sformatf("%s: kept band %0d (state %0d band %0d)", tag, band_before, state, band));
+        end else begin
+            check(state == S_SEARCH, $sformatf("%s: search started (state %0d)", tag, state));
+            wait_run(1000, waited);
+            expected = nearest_band(target_mhz);
+            check(band == 4'(expected),
+                  $sformatf("%s: band %0d at %.1f MHz, expected %0d", tag, band, target_mhz, expected));
+        end
+        wait_lock(400);
+    endtask
+
+    task automatic write_during_search();
+        bit  err;
+        int  waited, expected;
+        write_word(7, 0, err);
+        target_mhz = word_mhz(7, 0);
+        cycles(150);
+        write_word(11, 30000, err);
+        target_mhz = word_mhz(11, 30000);
+        wait_run(1000, waited);
+        expected = nearest_band(target_mhz);
+        check(waited >= 330 && band == 4'(expected),
+              $sformatf("word during search: band %0d, expected %0d, search ended %0d cycles later",
+                        band, expected, waited));
+        wait_lock(400);
+    endtask
+
+    task automatic override();
+        bit   err;
+        int   state, waited;
+        write_reg(OVERRIDE, 16'h0013, err);
+        cycles(4);
+        check(band == 4'd3, $sformatf("override sets band %0d", band));
+        write_word(9, 0, err);
+        cycles(4);
+        read_state(state);
+        check(state == S_RUN && band == 4'd3, $sformatf("override: word far off keeps band %0d state %0d", band, state));
+        target_mhz = word_mhz(9, 0);
+        write_reg(OVERRIDE, 16'h0003, err);
+        cycles(4);
+        read_state(state);
+        check(state == S_SEARCH, $sformatf("override off starts a search (state %0d)", state));
+        wait_run(1000, waited);
+        check(band == 4'(nearest_band(target_mhz)), $sformatf("band %0d after override off", band));
+        wait_lock(400);
+    endtask
+
+    task automatic bad_word_in_run();
+        bit          err;
+        int          state;
+        logic [15:0] data;
+        logic [3:0]  band_before;
+        band_before = band;
+        write_word(14, 1, err);
+        #0.5;
+        read_state(state);
+        read_reg(FRAC, data, err);
+        check(lock && state == S_RUN && band == band_before,
+              $sformatf("bad word in run leaves lock %0d state %0d band %0d", lock, state, band));
+    endtask
+
+    task automatic fail_at_end_stop();
+        logic [15:0] data;
+        bit          err;
+        int          stop_cycles;
+        dac_gain = 0.7;
+        wait (trim == 6'd63);
+        stop_cycles = 0;
+        while (!fail && stop_cycles < 3000) begin
+            @(posedge ref_clk);
+            #1;
+            stop_cycles++;
+            if (trim != 6'd63) break;
+        end
+        check(trim == 6'd63, $sformatf("trim %0d at the end stop", trim));
+        check(fail && stop_cycles >= 1010 && stop_cycles <= 1030,
+              $sformatf("fail %0d after %0d cycles at the end stop, expected 1010 to 1030",
+                        fail, stop_cycles));
+        read_reg(STATUS, data, err);
+        check(data[1], "STATUS.fail set");
+        dac_gain = 1.3;
+        cycles(2000);
+        check(trim == 6'd63 && fail, $sformatf("code held after fail: trim %0d", trim));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Run
+    // -------------------------------------------------------------------------
+
+    initial begin
+        for (int b = 0; b < 16; b++)
+            gain_rise[b] = 0.1097 * (0.72 + 0.04 * b);
+
+        #5 rst_n = 1'b0;
+        #50 rst_n = 1'b1;
+        cycles(5);
+
+        registers();
+        start_up();
+        in_band_step(13, 65169);
+        lms_converge(1.1, "DAC gain 1.1");
+        lms_converge(0.9, "DAC gain 0.9");
+        slip_in_lock();
+        wait_lock(2000);
+        cycles(40);
+        misses(3, 1'b0);
+        cycles(20);
+        misses(4, 1'b1);
+        wait_lock(2000);
+        hop(12, 20000, 1'b1, "hop 686 to 615 MHz");
+        hop(12, 40000, 1'b0, "hop within 8%");
+        write_during_search();
+        blanking();
+        wait_lock(400);
+        override();
+        bad_word_in_run();
+
+        // Ring slower than the plan: the fastest band, never counted
+        hop(13, 47186, 1'b1, "slow ring, 686 MHz in band 15", 0.62);
+        hop(13, 65169, 1'b0, "slow ring, above the fastest band's centre");
+        hop(11, 690, 1'b0, "slow ring, 6% below the fastest band's stored centre");
+        hop(10, 35389, 1'b1, "slow ring, 10% below the fastest band's stored centre");
+
+        // Ring faster than the plan: below the slowest band
+        hop(7, 0, 1'b1, "fast ring, 350 MHz in band 0", 1.5);
+        hop(7, 4000, 1'b0, "fast ring, below the slowest band's centre");
+
+        hop(13, 47186, 1'b1, "back to 686 MHz", 1.0);
+        fail_at_end_stop();
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial begin
+        #20ms;
+        $display("time-out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+
+endmodule
