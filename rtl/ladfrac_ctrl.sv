@@ -264,8 +264,10 @@ module ladfrac_ctrl #(
     localparam logic [1:0] PH_COUNT  = 2'd1;
     localparam logic [1:0] PH_DIVIDE = 2'd2;
 
-    localparam int SEARCH_FIRST_GUARD = 8;
-    localparam int SEARCH_GUARD       = 2;
+    // The first guard of a search covers the crossing of the integer
+    // modulus to the divider, up to two handshakes of the setting word.
+    localparam int SEARCH_FIRST_GUARD = 12;
+    localparam int SEARCH_GUARD       = 3;
     localparam int TRIM_GUARD         = 2;
 
     // The gain is counted at the smallest modulus, which gives the most
@@ -587,7 +589,8 @@ module ladfrac_ctrl #(
     logic [SETTING_BITS-1:0] setting_now, setting_sent;
     logic                    setting_req, setting_ack_sync1, setting_ack_sync2, setting_ack;
 
-    assign band_select = state == S_GAIN || !override_on ? band_reg : override_band;
+    assign band_select = state == S_GAIN || state == S_SEARCH || !override_on ? band_reg
+                                                                              : override_band;
     assign lms_active  = state == S_RUN && lock && ctrl_lms_en;
     assign setting_now = {state != S_RUN, measure_n, word_n, word_f,
                           lms_active, lms_step, trim_seed, ctrl_enable};
