@@ -62,6 +62,19 @@ $(BUILD)/logic/loop/loop_logic.so: $(LOGIC_SOURCES)
 $(BUILD)/logic/behav/loop_behav.so: $(BEHAV_SOURCES)
 	$(call verilate,ladfrac_loop_behav)
 
+# Control logic checks: Icarus testbench, lint and synthesis
+.PHONY: test-ctrl lint-ctrl synth-ctrl
+
+test-ctrl:
+	bash tests/logic/run_ctrl.sh
+
+lint-ctrl:
+	verilator --lint-only -Wall --top-module ladfrac_ctrl rtl/ladfrac_mash.sv rtl/ladfrac_ctrl.sv
+
+synth-ctrl:
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth_ctrl.log -p 'read_slang rtl/*.sv; synth -top ladfrac_ctrl; stat'
+
 # ------------------------------------------------------------------------------
 # Measurement tool
 # ------------------------------------------------------------------------------
