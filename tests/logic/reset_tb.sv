@@ -27,8 +27,10 @@ module reset_tb;
 
     ladfrac_ctrl dut (.*);
 
-    always #10    ref_clk = !ref_clk;
-    always #3.37  div_clk = !div_clk;
+    bit ring_on = 1'b0;
+
+    always #10 ref_clk = !ref_clk;
+    always #3.37 if (ring_on) div_clk = !div_clk;
 
     // -------------------------------------------------------------------------
     // Unknown output bits
@@ -58,6 +60,8 @@ module reset_tb;
     // Reset with known, then unknown inputs
     // -------------------------------------------------------------------------
 
+    // The divider clock stands still until 1 us after the release, as at
+    // power-up with the ring off, and runs from then on.
     // Reset starts high so that its fall is an edge. Once it is low the APB
     // address, data and strobes of an idle bus, the divider sample and the
     // sense bit go unknown, as nothing defines them while the bus is idle
@@ -73,7 +77,8 @@ module reset_tb;
         div_sample = 1'bx;
         sense_q    = 1'bx;
         #203.1 rst_n = 1'b1;
-        #4000;
+        #1000 ring_on = 1'b1;
+        #3000;
         watching = 1'b0;
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_bits);
