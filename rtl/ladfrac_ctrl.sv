@@ -529,15 +529,20 @@ module ladfrac_ctrl #(
     // Lock detection
     // -------------------------------------------------------------------------
 
-    logic [7:0]  settle_count, blank_count;
-    logic [6:0]  window_run;
+    localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
+    localparam int BLANK_WIDTH  = $clog2(BLANK_CYCLES + 1);
+    localparam int RUN_WIDTH    = $clog2(LOCK_CYCLES + 1);
+
+    logic [SETTLE_WIDTH-1:0] settle_count;
+    logic [BLANK_WIDTH-1:0]  blank_count;
+    logic [RUN_WIDTH-1:0]    window_run;
     logic [15:0] miss_history;
     logic [4:0]  misses;
     logic        settled, armed, lock_restart;
 
     assign lock_restart = state != S_RUN || run_restart || search_start || !ctrl_enable;
-    assign settled      = settle_count == 8'(SETTLE_CYCLES);
-    assign armed        = blank_count == 8'(BLANK_CYCLES);
+    assign settled      = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES);
+    assign armed        = blank_count == BLANK_WIDTH'(BLANK_CYCLES);
     assign loss         = armed && (slip_seen || misses >= 5'd4);
 
     always_comb begin
@@ -561,18 +566,18 @@ module ladfrac_ctrl #(
             lock         <= 1'b0;
         end else begin
             if (!settled)
-                settle_count <= settle_count + 8'd1;
+                settle_count <= settle_count + 1'b1;
             if (!armed)
-                blank_count <= blank_count + 8'd1;
+                blank_count <= blank_count + 1'b1;
             else
                 miss_history <= {miss_history[14:0], !in_window};
             if (!in_window)
                 window_run <= '0;
-            else if (window_run != 7'(LOCK_CYCLES))
-                window_run <= window_run + 7'd1;
+            else if (window_run != RUN_WIDTH'(LOCK_CYCLES))
+                window_run <= window_run + 1'b1;
             if (loss)
                 lock <= 1'b0;
-            else if (settled && window_run == 7'(LOCK_CYCLES))
+            else if (settled && window_run == RUN_WIDTH'(LOCK_CYCLES))
                 lock <= 1'b1;
         end
     end
@@ -664,11 +669,13 @@ module ladfrac_ctrl #(
     // after it and reaches sense_div2 before edge m + 3, through the pin and
     // two synchroniser flops. err_d3 holds the error of the same edge m, so
     // the pair is updated together at edge m + 3.
-    logic               sense_div1, sense_div2;
-    logic signed [17:0] err_d1, err_d2, err_d3;
-    logic        [13:0] lms_acc;
-    logic        [10:0] endstop_count;
-    logic               at_stop;
+    localparam int ENDSTOP_WIDTH = $clog2(ENDSTOP_UPDATES);
+
+    logic                     sense_div1, sense_div2;
+    logic signed [17:0]       err_d1, err_d2, err_d3;
+    logic        [13:0]       lms_acc;
+    logic [ENDSTOP_WIDTH-1:0] endstop_count;
+    logic                     at_stop;
 
     // Sign of the update. A positive sense bit with e < 0 means the DAC
     // charge was too large, so the trim rises with sign(s) * e.
@@ -716,10 +723,10 @@ module ladfrac_ctrl #(
                     lms_acc <= 14'(lms_sum);
                 if (!at_stop)
                     endstop_count <= '0;
-                else if (endstop_count == 11'(ENDSTOP_UPDATES - 1))
+                else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1))
                     fail_div <= enable_div;
                 else
-                    endstop_count <= endstop_count + 11'd1;
+                    endstop_count <= endstop_count + 1'b1;
             end
         end
     end
