@@ -257,11 +257,21 @@ module ctrl_tb;
     // Cases
     // -------------------------------------------------------------------------
 
+    task automatic bad_word(input int n, input int f);
+        logic [15:0] data;
+        bit          err;
+        write_word(n, f, err);
+        check(err, $sformatf("word N=%0d F=%0d answers pslverr", n, f));
+        read_reg(STATUS, data, err);
+        check(data[2], $sformatf("word N=%0d F=%0d sets word_error", n, f));
+        read_reg(FRAC, data, err);
+        check(data == 16'd47186, $sformatf("word N=%0d F=%0d ignored, FRAC %0d", n, f, data));
+    endtask
+
     task automatic registers();
         logic [15:0] data;
         bit          err;
         int          wrong;
-        int          bad_words [4][2] = '{'{6, 0}, '{14, 1}, '{15, 0}, '{0, 100}};
 
         read_reg(CTRL, data, err);
         check(!err && data == 16'h0000, $sformatf("CTRL after reset %h err %0d", data, err));
@@ -305,14 +315,10 @@ module ctrl_tb;
         // Words
         write_word(13, 47186, err);
         check(!err, "word 13 + 47186/2^16 accepted");
-        foreach (bad_words[i]) begin
-            write_word(bad_words[i][0], bad_words[i][1], err);
-            check(err, $sformatf("word N=%0d F=%0d answers pslverr", bad_words[i][0], bad_words[i][1]));
-            read_reg(STATUS, data, err);
-            check(data[2], $sformatf("word N=%0d F=%0d sets word_error", bad_words[i][0], bad_words[i][1]));
-            read_reg(FRAC, data, err);
-            check(data == 16'd47186, $sformatf("word N=%0d F=%0d ignored, FRAC %0d", bad_words[i][0], bad_words[i][1], data));
-        end
+        bad_word(6, 0);
+        bad_word(14, 1);
+        bad_word(15, 0);
+        bad_word(0, 100);
         write_word(14, 0, err);
         read_reg(STATUS, data, err);
         check(!data[2], "word 14 + 0 accepted and clears word_error");
@@ -378,18 +384,15 @@ module ctrl_tb;
     task automatic in_band_step(input int n, input int f);
         bit   err;
         int   lock_delay;
-        logic band_before;
-        band_before = band;
         write_word(n, f, err);
         target_mhz = word_mhz(n, f);
         #0.5;
         check(!lock, "lock cleared in the cycle of the commit");
         lock_delay = 0;
-        while (!lock && lock_delay < 200) begin
+        while (!lock && lock_delay < 200 && dacen && !preset) begin
             @(posedge ref_clk);
             #1;
             lock_delay++;
-            if (!dacen || preset) break;
         end
         check(dacen && !preset, "in-band step keeps the preset open");
         check(lock_delay >= 99 && lock_delay <= 104,
@@ -547,11 +550,10 @@ module ctrl_tb;
         dac_gain = 0.7;
         wait (trim == 6'd63);
         stop_cycles = 0;
-        while (!fail && stop_cycles < 3000) begin
+        while (!fail && stop_cycles < 3000 && trim == 6'd63) begin
             @(posedge ref_clk);
             #1;
             stop_cycles++;
-            if (trim != 6'd63) break;
         end
         check(trim == 6'd63, $sformatf("trim %0d at the end stop", trim));
         check(fail && stop_cycles >= 1010 && stop_cycles <= 1030,
