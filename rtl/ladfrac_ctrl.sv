@@ -230,7 +230,7 @@ module ladfrac_ctrl #(
     // -------------------------------------------------------------------------
 
     logic window_sample, in_window, slip_seen, sense_ref;
-    logic fail_sync1, fail_div;
+    logic endstop_toggle, endstop_sync1, endstop_sync2, endstop_last;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -238,15 +238,22 @@ module ladfrac_ctrl #(
             in_window     <= 1'b0;
             slip_seen     <= 1'b0;
             sense_ref     <= 1'b0;
-            fail_sync1    <= 1'b0;
+            endstop_sync1 <= 1'b0;
+            endstop_sync2 <= 1'b0;
+            endstop_last  <= 1'b0;
             fail          <= 1'b0;
         end else begin
             window_sample <= div_sample;
             in_window     <= window_sample;
             slip_seen     <= slip_fall;
             sense_ref     <= sense_q;
-            fail_sync1    <= fail_div;
-            fail          <= fail_sync1;
+            endstop_sync1 <= endstop_toggle;
+            endstop_sync2 <= endstop_sync1;
+            endstop_last  <= endstop_sync2;
+            if (!ctrl_enable)
+                fail <= 1'b0;
+            else if (endstop_sync2 != endstop_last)
+                fail <= 1'b1;
         end
 
     // -------------------------------------------------------------------------
@@ -586,7 +593,7 @@ module ladfrac_ctrl #(
     // Settings to the divider domain
     // -------------------------------------------------------------------------
 
-    localparam int SETTING_BITS = 37;
+    localparam int SETTING_BITS = 36;
 
     logic [3:0]              band_select;
     logic [5:0]              trim_seed;
@@ -596,9 +603,9 @@ module ladfrac_ctrl #(
 
     assign band_select = state == S_GAIN || state == S_SEARCH || !override_on ? band_reg
                                                                               : override_band;
-    assign lms_active  = state == S_RUN && lock && ctrl_lms_en;
+    assign lms_active  = state == S_RUN && lock && ctrl_lms_en && !fail;
     assign setting_now = {state != S_RUN, measure_n, word_n, word_f,
-                          lms_active, lms_step, trim_seed, ctrl_enable};
+                          lms_active, lms_step, trim_seed};
 
     // The divider domain copies setting_sent only after the request toggle
     // has crossed, and a new value is sent only after the acknowledge has
@@ -606,7 +613,7 @@ module ladfrac_ctrl #(
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             trim_seed         <= 6'd32;
-            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32, 1'b0};
+            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32};
             setting_req       <= 1'b0;
             setting_ack_sync1 <= 1'b0;
             setting_ack_sync2 <= 1'b0;
@@ -623,7 +630,7 @@ module ladfrac_ctrl #(
     end
 
     logic        setting_req_sync1, setting_req_sync2;
-    logic        hold_div, lms_run_div, enable_div;
+    logic        hold_div, lms_run_div;
     logic [3:0]  hold_n_div, nint_div, lms_step_div;
     logic [15:0] frac_div;
     logic [5:0]  seed_div;
@@ -634,14 +641,14 @@ module ladfrac_ctrl #(
             setting_req_sync2 <= 1'b0;
             setting_ack       <= 1'b0;
             {hold_div, hold_n_div, nint_div, frac_div,
-             lms_run_div, lms_step_div, seed_div, enable_div}
-                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32, 1'b0};
+             lms_run_div, lms_step_div, seed_div}
+                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32};
         end else begin
             setting_req_sync1 <= setting_req;
             setting_req_sync2 <= setting_req_sync1;
             if (setting_req_sync2 != setting_ack) begin
                 {hold_div, hold_n_div, nint_div, frac_div,
-                 lms_run_div, lms_step_div, seed_div, enable_div} <= setting_sent;
+                 lms_run_div, lms_step_div, seed_div} <= setting_sent;
                 setting_ack <= setting_req_sync2;
             end
         end
@@ -675,7 +682,11 @@ module ladfrac_ctrl #(
     logic signed [17:0]       err_d1, err_d2, err_d3;
     logic        [13:0]       lms_acc;
     logic [ENDSTOP_WIDTH-1:0] endstop_count;
-    logic                     at_stop;
+    logic                     at_stop, lms_held;
+
+    // The end stop is reported as a toggle, and fail lives on the reference
+    // side, because the divider clock stops while the synthesiser is
+    // disabled and could not clear a flag kept there.
 
     // Sign of the update. A positive sense bit with e < 0 means the DAC
     // charge was too large, so the trim rises with sign(s) * e.
@@ -699,8 +710,9 @@ module ladfrac_ctrl #(
             err_d2        <= '0;
             err_d3        <= '0;
             lms_acc       <= {6'd32, 8'h80};
-            endstop_count <= '0;
-            fail_div      <= 1'b0;
+            endstop_count  <= '0;
+            lms_held       <= 1'b0;
+            endstop_toggle <= 1'b0;
         end else begin
             sense_div1 <= sense_q;
             sense_div2 <= sense_div1;
@@ -708,13 +720,11 @@ module ladfrac_ctrl #(
             err_d2     <= err_d1;
             err_d3     <= err_d2;
 
-            if (!enable_div)
-                fail_div <= 1'b0;
-
             if (!lms_run_div) begin
                 lms_acc       <= {seed_div, 8'h80};
                 endstop_count <= '0;
-            end else if (!fail_div) begin
+                lms_held      <= 1'b0;
+            end else if (!lms_held) begin
                 if (lms_sum < 0)
                     lms_acc <= '0;
                 else if (lms_sum > 26'sd16383)
@@ -723,9 +733,10 @@ module ladfrac_ctrl #(
                     lms_acc <= 14'(lms_sum);
                 if (!at_stop)
                     endstop_count <= '0;
-                else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1))
-                    fail_div <= enable_div;
-                else
+                else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1)) begin
+                    lms_held       <= 1'b1;
+                    endstop_toggle <= !endstop_toggle;
+                end else
                     endstop_count <= endstop_count + 1'b1;
             end
         end

@@ -380,23 +380,37 @@ module ctrl_tb;
     endtask
 
     // A word within the band clears lock at its commit and sets it again
-    // after the settling time
-    task automatic in_band_step(input int n, input int f);
-        bit   err;
-        int   lock_delay;
+    // after the settling time, or 64 cycles after a window miss, with the
+    // LMS stopped until then.
+    task automatic in_band_step(input int n, input int f, input int miss_at,
+                                input int earliest, input int latest);
+        bit         err;
+        int         lock_delay;
+        logic [5:0] trim_before;
+        bit         trim_moved;
         write_word(n, f, err);
         target_mhz = word_mhz(n, f);
         #0.5;
         check(!lock, "lock cleared in the cycle of the commit");
-        lock_delay = 0;
-        while (!lock && lock_delay < 200 && dacen && !preset) begin
+        cycles(2);
+        trim_before = trim;
+        trim_moved  = 1'b0;
+        lock_delay  = 2;
+        while (!lock && lock_delay < 300 && dacen && !preset) begin
+            if (lock_delay == miss_at) begin
+                @(negedge ref_clk);
+                #1 miss_next = 1'b1;
+            end
             @(posedge ref_clk);
             #1;
             lock_delay++;
+            if (!lock && trim != trim_before) trim_moved = 1'b1;
         end
         check(dacen && !preset, "in-band step keeps the preset open");
-        check(lock_delay >= 99 && lock_delay <= 104,
-              $sformatf("lock %0d cycles after an in-band step, expected 99 to 104", lock_delay));
+        check(!trim_moved, "trim held until lock returns");
+        check(lock_delay >= earliest && lock_delay <= latest,
+              $sformatf("lock %0d cycles after an in-band step, expected %0d to %0d",
+                        lock_delay, earliest, latest));
     endtask
 
     task automatic lms_converge(input real gain, input string tag);
@@ -564,6 +578,11 @@ module ctrl_tb;
         dac_gain = 1.3;
         cycles(2000);
         check(trim == 6'd63 && fail, $sformatf("code held after fail: trim %0d", trim));
+        write_reg(CTRL, 16'h0000, err);
+        cycles(10);
+        check(!fail && pd && !en && !dacen && preset && !lock,
+              $sformatf("disable: fail %0d pd %0d en %0d dacen %0d preset %0d lock %0d",
+                        fail, pd, en, dacen, preset, lock));
     endtask
 
     // -------------------------------------------------------------------------
@@ -580,7 +599,8 @@ module ctrl_tb;
 
         registers();
         start_up();
-        in_band_step(13, 65169);
+        in_band_step(13, 60000, 50, 114, 122);
+        in_band_step(13, 65169, -1, 99, 104);
         lms_converge(1.1, "DAC gain 1.1");
         lms_converge(0.9, "DAC gain 0.9");
         slip_in_lock();
