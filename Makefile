@@ -88,6 +88,36 @@ $(BUILD)/meas/ladmeas: meas/ladmeas.cpp $(MEAS_SOURCES) meas/measure.hpp meas/wa
 	$(CXX) $(CXXFLAGS) -o $@ meas/ladmeas.cpp $(MEAS_SOURCES)
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCES := model/params.cpp model/loop.cpp model/standin.cpp model/analysis.cpp model/runs.cpp
+MODEL_HEADERS := $(wildcard model/*.hpp)
+CTRL_SOURCES  := rtl/ladfrac_mash.sv rtl/ladfrac_ctrl.sv
+
+.PHONY: model test-model
+
+model: $(BUILD)/model/ladmodel $(BUILD)/model/test_model
+
+# Verilator builds the loop and the logic together; its own make runs the
+# compiler with the flags below and no -march.
+$(BUILD)/model/ladmodel: model/ladmodel.cpp model/ctrl_logic.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(CTRL_SOURCES)
+	rm -rf $(BUILD)/model/obj && mkdir -p $(BUILD)/model/obj
+	verilator --cc --exe --build -j 1 --no-timing -Wno-fatal -Wno-lint -Wno-style \
+	  --top-module ladfrac_ctrl -Mdir $(BUILD)/model/obj -o ladmodel \
+	  -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
+	  $(CTRL_SOURCES) $(addprefix $(CURDIR)/,model/ladmodel.cpp model/ctrl_logic.cpp $(MODEL_SOURCES)) \
+	  > $(BUILD)/model/verilator.log 2>&1 || { cat $(BUILD)/model/verilator.log; exit 1; }
+	cp $(BUILD)/model/obj/ladmodel $@
+
+$(BUILD)/model/test_model: tests/model/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+	mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_SOURCES)
+
+test-model: $(BUILD)/model/test_model
+	bash tests/model/run.sh
+
+# ------------------------------------------------------------------------------
 # Block benches at one corner (make bench-vco CORNER=ss)
 # ------------------------------------------------------------------------------
 

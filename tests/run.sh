@@ -13,6 +13,7 @@ suites=(
   "ctrl       bash $root/tests/logic/run_ctrl.sh"
   "meas       bash $root/tests/meas/run.sh"
   "cosim      bash $root/tests/logic/run_cosim.sh"
+  "model      bash $root/tests/model/run.sh"
 )
 
 passed=0

@@ -1,0 +1,325 @@
+// =============================================================================
+// ladmodel.cpp    loop model runs and figures of the model bench
+// =============================================================================
+
+#include "analysis.hpp"
+#include "runs.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <set>
+#include <string>
+
+using namespace ladfrac;
+
+static void usage()
+{
+    std::fprintf(stderr,
+                 "usage: ladmodel PARAMETERS figures\n"
+                 "       ladmodel PARAMETERS lock N F\n"
+                 "       ladmodel PARAMETERS trace N F MICROSECONDS\n"
+                 "       ladmodel PARAMETERS step N1 F1 N2 F2 BAND\n"
+                 "       ladmodel PARAMETERS spur N F\n");
+}
+
+static void figure(const char* name, double value)
+{
+    if (!std::isfinite(value))
+        throw std::runtime_error(std::string("figure ") + name + " is not a number");
+    std::printf("%s = %.4f\n", name, value);
+    std::fflush(stdout);
+}
+
+// ----------------------------------------------------------------------------
+// Cold start
+// ----------------------------------------------------------------------------
+
+constexpr int word_a_n = 13, word_a_f = 47186;
+
+static std::unique_ptr<Session> cold_start(const Parameters& par, int n, int f, bool lms, const LoopOptions& options,
+                                           int band = -1)
+{
+    auto s = std::make_unique<Session>(par, make_verilated_logic(), options);
+    s->start(n, f, lms, band);
+    if (!s->wait_lock(1e-3))
+        throw std::runtime_error("no lock within 1 ms of a cold start at N = " + std::to_string(n) +
+                                 ", F = " + std::to_string(f));
+    return s;
+}
+
+static void wait_lock(Session& s, const char* what)
+{
+    if (!s.wait_lock(200e-6))
+        throw std::runtime_error(std::string("no lock within 200 us after ") + what);
+}
+
+// ----------------------------------------------------------------------------
+// Bandwidth and phase margin per band
+// ----------------------------------------------------------------------------
+
+// A band is in use when its centre at the search level is the nearest to
+// some frequency from 350 to 700 MHz, and it is judged at that centre
+// held inside the range.
+static void loop_figures(const Parameters& par, Session& s)
+{
+    int icp[bands];
+    for (int b = 0; b < bands; b++)
+        icp[b] = s.read_register(reg::icp + b) & 31;
+
+    double centre[bands];
+    for (int b = 0; b < bands; b++)
+        centre[b] = par.vco_hz_at(b, par.vpre_low_v);
+    std::set<int> used;
+    for (double f = 350e6; f <= 700e6; f += 1e6) {
+        int best = 0;
+        for (int b = 1; b < bands; b++)
+            if (std::fabs(std::log(centre[b] / f)) < std::fabs(std::log(centre[best] / f)))
+                best = b;
+        used.insert(best);
+    }
+
+    for (int b : used) {
+        const double hz = std::clamp(centre[b], 350e6, 700e6);
+        const LinearLoop line = LinearLoop::at(par, b, icp[b], hz);
+        std::printf("band %2d  centre %7.2f MHz  icp %2d  Kvco/f %.3f /V  bw %.3f MHz  pm %.1f deg\n", b,
+                    centre[b] / 1e6, icp[b], line.kvco_hz_per_v / hz, line.bandwidth_hz() / 1e6,
+                    line.phase_margin_deg());
+    }
+    for (int b : used) {
+        const double hz = std::clamp(centre[b], 350e6, 700e6);
+        figure("bw_mhz", LinearLoop::at(par, b, icp[b], hz).bandwidth_hz() / 1e6);
+    }
+    for (int b : used) {
+        const double hz = std::clamp(centre[b], 350e6, 700e6);
+        figure("pm_deg", LinearLoop::at(par, b, icp[b], hz).phase_margin_deg());
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Divider noise against S(f)
+// ----------------------------------------------------------------------------
+
+static void noise_figure(const Parameters& par)
+{
+    LoopOptions options;
+    options.record = true;
+    options.cancellation = false;
+    auto s = cold_start(par, word_a_n, word_a_f, false, options);
+    const size_t from = s->loop.ref_time.size();
+    s->loop.run_cycles(1 << 20);
+    const auto noise = divider_noise(s->loop, word_hz(par, word_a_n, word_a_f), from);
+    std::printf("divider noise: word N = %d, F = %d, DAC held at code 34, 2^20 reference cycles, "
+                "Welch with 8192-point Hann segments\n", word_a_n, word_a_f);
+    figure("dsm_psd_error_db", std::fabs(psd_error_db(noise, par.fref_hz, 2, par.fref_hz / 1000, par.fref_hz / 4, 8192)));
+}
+
+// ----------------------------------------------------------------------------
+// Fractional spurs after LMS trim
+// ----------------------------------------------------------------------------
+
+static std::vector<int> spur_fractions()
+{
+    std::vector<int> f;
+    const int near[] = {64, 96, 128, 192, 256, 384, 512, 768, 1024, 1536, 2048, 3072, 4096};
+    for (int x : near) {
+        f.push_back(x);
+        f.push_back(65536 - x);
+    }
+    f.push_back(32768);
+    for (int x : {64, 128, 256, 512, 1024, 2048}) {
+        f.push_back(32768 - x);
+        f.push_back(32768 + x);
+    }
+    for (int k = 0; k < 26; k++)
+        f.push_back(int(65536.0 * (k + 0.5) / 26));
+    return f;
+}
+
+// One word of the sweep: lock, LMS convergence, then the output phase over
+// the transform
+static double spur_at(const Parameters& par, Session& s, int n, int f)
+{
+    constexpr size_t transform = 1 << 14;
+    constexpr long converge = 1 << 13;
+    s.commit_word(n, f);
+    wait_lock(s, "a word of the spur sweep");
+    s.loop.run_cycles(converge);
+    const int trim_before = s.loop.outputs().trim;
+    const long edges_before = s.loop.div_edges();
+    const size_t from = s.loop.ref_time.size();
+    s.loop.run_cycles(transform);
+    const int trim_after = s.loop.outputs().trim;
+    const long edges = s.loop.div_edges() - edges_before;
+    if (!s.loop.outputs().lock || std::labs(edges - long(transform)) > 1)
+        throw std::runtime_error("lock lost in the spur sweep at N = " + std::to_string(n) +
+                                 ", F = " + std::to_string(f));
+    const double hz = word_hz(par, n, f);
+    const auto theta = output_phase(s.loop, hz, from);
+    double at = 0;
+    const double spur = fractional_spur_dbc(theta, transform, hz / par.fref_hz - n, 8, &at);
+    std::printf("spur N %2d F %5d  band %2d  trim %2d to %2d  %7.2f dBc at %8.1f kHz\n", n, f,
+                s.loop.outputs().band, trim_before, trim_after, spur, at * par.fref_hz / 1e3);
+    return spur;
+}
+
+static void spur_figure(const Parameters& par)
+{
+    const auto fractions = spur_fractions();
+    double worst = -1000;
+    for (int n : {7, 13}) {
+        LoopOptions options;
+        options.record = true;
+        auto s = cold_start(par, n, fractions[0], true, options);
+        for (int f : fractions)
+            worst = std::max(worst, spur_at(par, *s, n, f));
+    }
+    std::printf("fractions: %zu at N = 7 and 13, tones at k alpha for k = 1 to 16\n", fractions.size());
+    figure("frac_spur_dbc", worst);
+}
+
+// ----------------------------------------------------------------------------
+// Settling
+// ----------------------------------------------------------------------------
+
+// Frequency of a word in a band, in volts, or nan outside 0.45 to 1.25 V
+static double reach(const Parameters& par, int band, double hz)
+{
+    const double v = par.vco_volts_for(band, hz);
+    return v >= 0.45 && v <= 1.25 ? v : NAN;
+}
+
+// The band that holds both words with the most margin to the tuning ends
+static int band_for(const Parameters& par, double a, double b)
+{
+    int best = -1;
+    double margin = 0;
+    for (int band = 0; band < bands; band++) {
+        const double va = reach(par, band, a), vb = reach(par, band, b);
+        if (std::isnan(va) || std::isnan(vb))
+            continue;
+        const double m = std::min({va - 0.45, 1.25 - va, vb - 0.45, 1.25 - vb});
+        if (m > margin) {
+            margin = m;
+            best = band;
+        }
+    }
+    return best;
+}
+
+struct Word {
+    int n, f;
+};
+
+static double settle_run(const Parameters& par, Word from, Word to, int band, const char* what)
+{
+    LoopOptions options;
+    options.record = true;
+    auto s = cold_start(par, from.n, from.f, true, options, band);
+    s->loop.run_cycles(1 << 12);
+    s->commit_word(to.n, to.f);
+    const double start = s->commit_time;
+    s->loop.run_until(start + 20e-6);
+    const double t = settle_time(s->loop, start, word_hz(par, to.n, to.f));
+    if (t < 0)
+        throw std::runtime_error(std::string("no settling within 20 us: ") + what);
+    std::printf("settle %-24s band %2d  %.3f us\n", what, s->loop.outputs().band, t * 1e6);
+    return t * 1e6;
+}
+
+static void settle_figures(const Parameters& par)
+{
+    const Word f350{7, 0}, f385{7, 45875}, f700{14, 0}, f630{12, 39321};
+
+    const int low = band_for(par, word_hz(par, 7, 0), word_hz(par, 7, 45875));
+    const int high = band_for(par, word_hz(par, 14, 0), word_hz(par, 12, 39321));
+    if (low < 0 || high < 0)
+        throw std::runtime_error("no band holds both words of a 10% step");
+    double worst = 0;
+    worst = std::max(worst, settle_run(par, f350, f385, low, "350 to 385 MHz"));
+    worst = std::max(worst, settle_run(par, f385, f350, low, "385 to 350 MHz"));
+    worst = std::max(worst, settle_run(par, f700, f630, high, "700 to 630 MHz"));
+    worst = std::max(worst, settle_run(par, f630, f700, high, "630 to 700 MHz"));
+    figure("settle_in_band_us", worst);
+
+    double cross = 0;
+    cross = std::max(cross, settle_run(par, f700, f385, -1, "700 to 385 MHz, search"));
+    cross = std::max(cross, settle_run(par, f385, f700, -1, "385 to 700 MHz, search"));
+    figure("settle_band_cross_us", cross);
+}
+
+// ----------------------------------------------------------------------------
+// Main
+// ----------------------------------------------------------------------------
+
+int main(int argc, char** argv)
+{
+    if (argc < 3) {
+        usage();
+        return 2;
+    }
+    try {
+        const Parameters par = load_parameters(argv[1]);
+        const std::string command = argv[2];
+        std::printf("ring fits: worst residual %.2f%% of frequency\n", 100 * par.vco_fit_error);
+
+        if (command == "figures") {
+            LoopOptions options;
+            auto s = cold_start(par, word_a_n, word_a_f, true, options);
+            loop_figures(par, *s);
+            settle_figures(par);
+            noise_figure(par);
+            spur_figure(par);
+        } else if (command == "lock" && argc == 5) {
+            LoopOptions options;
+            options.record = true;
+            auto s = cold_start(par, std::atoi(argv[3]), std::atoi(argv[4]), true, options);
+            std::printf("lock at %.2f us, band %d, icp %d, strim %d, trim %d\n", s->loop.time() * 1e6,
+                        s->loop.outputs().band, s->loop.outputs().icp, s->loop.outputs().strim,
+                        s->loop.outputs().trim);
+        } else if (command == "step" && argc == 8) {
+            LoopOptions options;
+            options.record = true;
+            auto s = cold_start(par, std::atoi(argv[3]), std::atoi(argv[4]), true, options, std::atoi(argv[7]));
+            s->loop.run_cycles(1 << 12);
+            const int n = std::atoi(argv[5]), f = std::atoi(argv[6]);
+            s->commit_word(n, f);
+            const size_t from = s->loop.ref_time.size();
+            s->loop.run_until(s->commit_time + 20e-6);
+            const double hz = word_hz(par, n, f);
+            const auto cycle = cycle_frequency(s->loop, from);
+            for (size_t k = 0; k < cycle.size(); k += 5)
+                std::printf("%7.3f us  %+9.4f%%  trim %d\n", (s->loop.ref_time[from + k] - s->commit_time) * 1e6,
+                            100 * (cycle[k] / hz - 1), s->loop.trim_at_ref[from + k]);
+        } else if (command == "spur" && argc == 5) {
+            LoopOptions options;
+            options.record = true;
+            const int n = std::atoi(argv[3]), f = std::atoi(argv[4]);
+            auto s = cold_start(par, n, f, true, options);
+            spur_at(par, *s, n, f);
+        } else if (command == "trace" && argc == 6) {
+            LoopOptions options;
+            Session s(par, make_verilated_logic(), options);
+            s.start(std::atoi(argv[3]), std::atoi(argv[4]), true);
+            const double end = std::atof(argv[5]) * 1e-6;
+            while (s.loop.time() < end) {
+                s.loop.run_until(s.loop.time() + 1e-6);
+                const LogicOutputs& o = s.loop.outputs();
+                std::printf("%8.2f us  pd %d en %d preset %d vsel %d dacen %d  band %2d icp %2d strim %2d trim %2d "
+                            "lock %d fail %d  vctrl %.4f vc1 %.4f  f %.3f MHz  edges %ld\n",
+                            s.loop.time() * 1e6, o.pd, o.en, o.preset, o.vsel, o.dacen, o.band, o.icp, o.strim,
+                            o.trim, o.lock, o.fail, s.loop.vctrl(), s.loop.vc1(), s.loop.frequency() / 1e6,
+                            s.loop.div_edges());
+            }
+        } else {
+            usage();
+            return 2;
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "ladmodel: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,375 @@
+// =============================================================================
+// loop.cpp    loop filter, ring, divider, PFD and DAC between events
+// =============================================================================
+
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace ladfrac {
+
+static constexpr double never = std::numeric_limits<double>::infinity();
+static constexpr int reset_cycles = 4;
+
+// 1 - exp(-x), accurate for small x
+static double rise(double x) { return -std::expm1(-x); }
+
+Loop::Loop(const Parameters& parameters, Logic& logic, const LoopOptions& options)
+    : par_(parameters), logic_(logic), opt_(options)
+{
+    total_c_ = par_.c1_f + par_.c2_f;
+    tau_ = par_.r_ohm * par_.c1_f * par_.c2_f / total_c_;
+
+    in_.rst_n = false;
+    evaluate();
+    preset_filter();
+    schedule(0.5 / par_.fref_hz, Kind::ref_rise);
+}
+
+// ----------------------------------------------------------------------------
+// Filter and ring between events
+// ----------------------------------------------------------------------------
+
+double Loop::vc1() const { return (charge_ - par_.c2_f * across_) / total_c_; }
+double Loop::vctrl() const { return vc1() + across_; }
+
+double Loop::frequency() const
+{
+    if (!out_.en || out_.pd)
+        return 0;
+    return par_.vco_hz_at(out_.band, vctrl());
+}
+
+void Loop::preset_filter()
+{
+    const double v = out_.vsel ? par_.vpre_high_v : par_.vpre_low_v;
+    charge_ = total_c_ * v;
+    across_ = 0;
+}
+
+// Charge into vctrl: UP sources, DN sinks, and the DAC sources its code for
+// the gate time.
+double Loop::current() const
+{
+    if (!charging())
+        return 0;
+    const int icp = out_.icp;
+    double i = 0;
+    if (up_)
+        i += opt_.pump_sign * par_.pump_up_a(icp);
+    if (dn_)
+        i -= opt_.pump_sign * par_.pump_dn_a(icp);
+    if (gate_ && out_.dacen && opt_.dac) {
+        const int trim = opt_.force_trim >= 0 ? opt_.force_trim : out_.trim;
+        const double unit = par_.dac_unit16_a * par_.pump_dn_a(icp) / par_.dn16_a * par_.dac_gain(trim);
+        i += unit * (code_ + par_.dac_inl_lsb[code_ - 1]);
+    }
+    return opt_.icp_scale * i;
+}
+
+// With a constant current I into vctrl, vctrl - vc1 relaxes with tau towards
+// I tau / C2 while the total charge ramps, so
+//   vctrl(t) = A + B t + C exp(-t/tau)
+// and the ring's quadratic f(vctrl) integrates in closed form.
+double Loop::phase_increment(double dt) const
+{
+    if (!out_.en || out_.pd || dt <= 0)
+        return 0;
+    const double* a = par_.vco_fit[out_.band];
+    const double i = current();
+    const double settled = i * tau_ / par_.c2_f;
+    const double A = charge_ / total_c_ + settled * par_.c1_f / total_c_;
+    const double B = i / total_c_;
+    const double C = (across_ - settled) * par_.c1_f / total_c_;
+
+    const double x = dt / tau_;
+    const double e1 = tau_ * rise(x);
+    const double e2 = 0.5 * tau_ * rise(2 * x);
+    const double te = tau_ * tau_ * (rise(x) - x * std::exp(-x));
+
+    const double v1 = A * dt + B * dt * dt / 2 + C * e1;
+    const double v2 = A * A * dt + B * B * dt * dt * dt / 3 + C * C * e2 + A * B * dt * dt + 2 * A * C * e1 +
+                      2 * B * C * te;
+    return a[0] * dt + a[1] * v1 + a[2] * v2;
+}
+
+void Loop::advance(double to)
+{
+    const double dt = to - time_;
+    if (dt < 0)
+        throw std::logic_error("loop: time ran backwards");
+    if (dt == 0)
+        return;
+    if (charging()) {
+        phase_ += phase_increment(dt);
+        const double i = current();
+        const double settled = i * tau_ / par_.c2_f;
+        across_ = settled + (across_ - settled) * std::exp(-dt / tau_);
+        charge_ += i * dt;
+    } else {
+        if (out_.preset)
+            preset_filter();
+        phase_ += phase_increment(dt);
+    }
+    time_ = to;
+}
+
+// Time from now at which the ring phase reaches target (Newton, bracketed)
+double Loop::time_to_phase(double target) const
+{
+    const double need = target - phase_;
+    if (need <= 0)
+        return 0;
+    const double f0 = frequency();
+    if (f0 <= 0)
+        return never;
+    double low = 0, high = never;
+    double dt = need / f0;
+    for (int iteration = 0; iteration < 60; iteration++) {
+        const double error = phase_increment(dt) - need;
+        if (error > 0)
+            high = dt;
+        else
+            low = dt;
+        if (std::fabs(error) < 1e-12)
+            return dt;
+
+        // slope is the frequency at the trial time
+        const double i = current();
+        const double settled = i * tau_ / par_.c2_f;
+        const double across = settled + (across_ - settled) * std::exp(-dt / tau_);
+        const double charge = charging() ? charge_ + i * dt : charge_;
+        const double v = (charge - par_.c2_f * across) / total_c_ + across;
+        const double slope = par_.vco_hz_at(out_.band, charging() ? v : vctrl());
+        double next = slope > 0 ? dt - error / slope : -1;
+        if (!(next > low && next < high))
+            next = std::isinf(high) ? 2 * dt : 0.5 * (low + high);
+        dt = next;
+    }
+    return dt;
+}
+
+// ----------------------------------------------------------------------------
+// Events
+// ----------------------------------------------------------------------------
+
+void Loop::schedule(double time, Kind kind)
+{
+    events_.push(Event{time, kind, order_++});
+}
+
+void Loop::run_until(double end)
+{
+    while (true) {
+        const double fixed = events_.empty() ? never : events_.top().time;
+
+        // nearest divider-count target
+        auto nearest = targets_.end();
+        for (auto it = targets_.begin(); it != targets_.end(); ++it)
+            if (nearest == targets_.end() || it->phase < nearest->phase)
+                nearest = it;
+        double crossing = never;
+        if (nearest != targets_.end())
+            crossing = time_ + time_to_phase(nearest->phase);
+
+        if (std::min(fixed, crossing) > end) {
+            advance(end);
+            return;
+        }
+        if (crossing < fixed) {
+            advance(crossing);
+            phase_ = std::max(phase_, nearest->phase);
+            const Target target = *nearest;
+            targets_.erase(nearest);
+            if (target.kind == Kind::div_rise) {
+                count_ = target.phase;
+                targets_.push_back({count_ + 1, Kind::gate_off, par_.div_delay_s + par_.dac_gate_delay_s});
+                targets_.push_back({count_ + par_.div_high_periods, Kind::div_fall, par_.div_delay_s});
+                targets_.push_back({count_ + 4, Kind::code_load, 0});
+                schedule(time_ + par_.div_delay_s + par_.dac_gate_delay_s, Kind::gate_on);
+            }
+            schedule(time_ + target.delay, target.kind);
+            continue;
+        }
+        const Event event = events_.top();
+        events_.pop();
+        advance(event.time);
+        handle(event.kind);
+    }
+}
+
+void Loop::evaluate()
+{
+    const bool was_en = out_.en && !out_.pd;
+    logic_.eval(in_, out_);
+    out_.band = std::clamp(out_.band, 0, bands - 1);
+    out_.trim = std::clamp(out_.trim, 0, 63);
+    if (out_.preset)
+        preset_filter();
+
+    // The divider restarts its count when the ring starts.
+    const bool is_en = out_.en && !out_.pd;
+    if (is_en && !was_en) {
+        targets_.clear();
+        count_ = std::floor(phase_);
+        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_delay_s});
+    }
+    if (!is_en)
+        targets_.clear();
+}
+
+void Loop::handle(Kind kind)
+{
+    const double tref = 1 / par_.fref_hz;
+    switch (kind) {
+    case Kind::ref_rise:
+        ref_edges_++;
+        in_.ref_clk = true;
+        in_.div_sample = div_high_;
+        if (apb_phase_ == 2) {
+            ApbTransfer& t = transfers_[apb_current_];
+            t.read_data = out_.prdata;
+            t.error = out_.pslverr;
+            t.done = true;
+            t.time = time_;
+        }
+        evaluate();
+        if (apb_phase_ == 2) {
+            apb_phase_ = 0;
+            in_.psel = in_.penable = false;
+        }
+        if (charging() && !reset_pending_) {
+            up_ = true;
+            if (dn_) {
+                reset_pending_ = true;
+                schedule(time_ + par_.pfd_reset_s, Kind::pfd_reset);
+            }
+        }
+        if (opt_.record) {
+            ref_time.push_back(time_);
+            ref_phase.push_back(phase_);
+            trim_at_ref.push_back(out_.trim);
+        }
+        schedule(time_ + par_.ref_duty * tref, Kind::ref_fall);
+        schedule(time_ + tref, Kind::ref_rise);
+        break;
+
+    case Kind::ref_fall: {
+        in_.ref_clk = false;
+        evaluate();
+        const double threshold = par_.sense_threshold16_v - (out_.strim - 16) * par_.sense_step_v;
+        in_.sense_q = across_ > threshold;
+        if (ref_edges_ >= reset_cycles)
+            in_.rst_n = true;
+        apb_edge();
+        evaluate();
+        break;
+    }
+
+    case Kind::pfd_reset:
+        up_ = dn_ = false;
+        reset_pending_ = false;
+        break;
+
+    case Kind::div_rise:
+        div_edges_++;
+        div_high_ = true;
+        in_.div_clk = true;
+        in_.div_sample = true;
+        if (opt_.record)
+            div_time.push_back(time_);
+        if (charging() && !reset_pending_) {
+            dn_ = true;
+            if (up_) {
+                reset_pending_ = true;
+                schedule(time_ + par_.pfd_reset_s, Kind::pfd_reset);
+            }
+        }
+        evaluate();
+        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_delay_s});
+        break;
+
+    case Kind::div_fall:
+        div_high_ = false;
+        in_.div_clk = false;
+        in_.div_sample = false;
+        evaluate();
+        break;
+
+    case Kind::gate_on:
+        gate_ = true;
+        break;
+
+    case Kind::gate_off:
+        gate_ = false;
+        break;
+
+    case Kind::code_load:
+        code_ = opt_.cancellation ? std::clamp(out_.next, 1, dac_codes) : 34;
+        break;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// APB driver
+// ----------------------------------------------------------------------------
+
+// Inputs change at the falling reference edge, half a cycle from the rising
+// edges that sample them.
+void Loop::apb_edge()
+{
+    if (apb_phase_ == 1) {
+        in_.penable = true;
+        apb_phase_ = 2;
+        return;
+    }
+    // The logic releases its reset through two flops, so the bus waits for
+    // reset_cycles more edges.
+    if (apb_phase_ == 0 && !pending_.empty() && ref_edges_ >= 2 * reset_cycles) {
+        apb_current_ = pending_.front();
+        pending_.pop_front();
+        const ApbTransfer& t = transfers_[apb_current_];
+        in_.psel = true;
+        in_.penable = false;
+        in_.pwrite = t.write;
+        in_.paddr = t.address;
+        in_.pwdata = t.data;
+        apb_phase_ = 1;
+    }
+}
+
+size_t Loop::write(uint8_t address, uint16_t data)
+{
+    transfers_.push_back(ApbTransfer{true, address, data, 0, false, false});
+    pending_.push_back(transfers_.size() - 1);
+    return transfers_.size() - 1;
+}
+
+size_t Loop::read(uint8_t address)
+{
+    transfers_.push_back(ApbTransfer{false, address, 0, 0, false, false});
+    pending_.push_back(transfers_.size() - 1);
+    return transfers_.size() - 1;
+}
+
+void Loop::finish_transfers(double limit_s)
+{
+    const double tref = 1 / par_.fref_hz;
+    const double end = time_ + limit_s;
+    while (!idle()) {
+        if (time_ > end)
+            throw std::runtime_error("loop: APB transfers did not finish");
+        run_until(time_ + tref);
+    }
+}
+
+void Loop::set_word(int n, int f)
+{
+    write(reg::nint, static_cast<uint16_t>(n));
+    write(reg::frac, static_cast<uint16_t>(f));
+}
+
+}  // namespace ladfrac

@@ -1,0 +1,87 @@
+// =============================================================================
+// params.hpp    loop model parameter file
+// =============================================================================
+
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace ladfrac {
+
+class ParameterError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// A file of "key = value" lines, where a value is one or more numbers
+// separated by blanks. Lines starting with # are comments.
+class ParameterFile {
+public:
+    explicit ParameterFile(const std::string& path);
+
+    double number(const std::string& key) const;
+    std::vector<double> list(const std::string& key, size_t count) const;
+    std::vector<double> list_of_at_least(const std::string& key, size_t count) const;
+    bool has(const std::string& key) const { return values_.count(key) > 0; }
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+    std::map<std::string, std::vector<double>> values_;
+};
+
+// ----------------------------------------------------------------------------
+// Parameters of the blocks at one corner
+// ----------------------------------------------------------------------------
+
+constexpr int bands = 16;
+constexpr int dac_codes = 67;
+
+struct Parameters {
+    double fref_hz;
+    double ref_duty;
+
+    double r_ohm;
+    double c1_f;
+    double c2_f;
+    double vpre_low_v;
+    double vpre_high_v;
+
+    double pfd_reset_s;
+
+    // pump current at codes 8 and 16, straight line between and beyond
+    double up8_a, up16_a;
+    double dn8_a, dn16_a;
+
+    // DAC unit at pump code 16 and trim 32, gain at trims 0, 32 and 63
+    double dac_unit16_a;
+    double dac_gain0, dac_gain32, dac_gain63;
+    std::vector<double> dac_inl_lsb;   // codes 1 to 67
+    double dac_gate_delay_s;
+
+    double sense_threshold16_v;
+    double sense_step_v;
+
+    double div_delay_s;
+    double div_high_periods;
+
+    // ring frequency f = a0 + a1 v + a2 v^2 per band, fitted to the table
+    std::vector<double> vco_v;
+    std::vector<std::vector<double>> vco_hz;
+    double vco_fit[bands][3];
+    double vco_fit_error;     // worst relative residual of the fits
+
+    double pump_up_a(int code) const;
+    double pump_dn_a(int code) const;
+    double dac_gain(int trim) const;
+    double vco_hz_at(int band, double v) const;
+    double vco_gain(int band, double v) const;   // Hz per volt
+    double vco_volts_for(int band, double hz) const;
+};
+
+Parameters load_parameters(const std::string& path);
+
+}  // namespace ladfrac

@@ -1,0 +1,211 @@
+// =============================================================================
+// test_model.cpp    loop model tests with the stand-in logic
+// =============================================================================
+
+#include "analysis.hpp"
+#include "runs.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <string>
+
+using namespace ladfrac;
+
+static int passed = 0, failed = 0;
+
+static void check(bool ok, const std::string& what)
+{
+    std::printf("%s  %s\n", ok ? "pass" : "FAIL", what.c_str());
+    (ok ? passed : failed)++;
+}
+
+static std::string cases;
+
+// ----------------------------------------------------------------------------
+// Step response against the closed form
+// ----------------------------------------------------------------------------
+
+constexpr int step_n = 13, step_f = 0, step_df = 6554, step_band = 13, step_icp = 11;
+
+// RMS deviation of the cycle frequency from the closed form, as a fraction of
+// the step, over 3 us after the step. The step is 0.1 of the reference (0.7%)
+// from a word with little modulator noise, so that the cycle frequency is
+// smooth and the ring's curve nearly straight.
+static double step_deviation(const Parameters& par, const LoopOptions& options)
+{
+    LoopOptions o = options;
+    o.record = true;
+    Session s(par, make_standin_logic(), o);
+    s.start(step_n, step_f, false, step_band, step_icp);
+    s.loop.run_until(10e-6);
+    s.commit_word(step_n, step_f + step_df);
+    const double commit = s.commit_time;
+    s.loop.run_until(commit + 4.5e-6);
+
+    double t0 = -1;
+    for (double t : s.loop.div_time)
+        if (t > commit) {
+            t0 = t;
+            break;
+        }
+    const double f1 = word_hz(par, step_n, step_f);
+    const double f2 = word_hz(par, step_n, step_f + step_df);
+    const LinearLoop line = LinearLoop::at(par, step_band, step_icp, 0.5 * (f1 + f2));
+
+    double sum = 0;
+    int count = 0;
+    for (size_t k = 1; k < s.loop.ref_time.size(); k++) {
+        const double a = s.loop.ref_time[k - 1], b = s.loop.ref_time[k];
+        if (a < t0 || b > t0 + 3e-6)
+            continue;
+        const double f = (s.loop.ref_phase[k] - s.loop.ref_phase[k - 1]) / (b - a);
+        const double expected = f1 + (f2 - f1) * line.step(0.5 * (a + b) - t0);
+        if (!std::isfinite(f))
+            return 1e9;
+        sum += std::pow((f - expected) / (f2 - f1), 2);
+        count++;
+    }
+    return std::sqrt(sum / count);
+}
+
+static void test_step(const Parameters& par)
+{
+    const double limit = 0.05;
+    const double nominal = step_deviation(par, LoopOptions{});
+    check(nominal < limit, "step response within 5% rms of the step of the closed form: " + std::to_string(nominal));
+
+    LoopOptions doubled;
+    doubled.icp_scale = 2;
+    const double twice = step_deviation(par, doubled);
+    check(twice > limit, "pump current doubled departs from the closed form: " + std::to_string(twice));
+
+    LoopOptions halved;
+    halved.icp_scale = 0.5;
+    const double half = step_deviation(par, halved);
+    check(half > limit, "pump current halved departs from the closed form: " + std::to_string(half));
+
+    LoopOptions swapped;
+    swapped.pump_sign = -1;
+    const double wrong = step_deviation(par, swapped);
+    check(wrong > limit, "UP and DN swapped departs from the closed form: " + std::to_string(wrong));
+}
+
+// ----------------------------------------------------------------------------
+// Divider noise and cancellation
+// ----------------------------------------------------------------------------
+
+constexpr int noise_n = 13, noise_f = 47186;
+
+static std::unique_ptr<Session> locked(const Parameters& par, const LoopOptions& options)
+{
+    LoopOptions o = options;
+    o.record = true;
+    auto s = std::make_unique<Session>(par, make_standin_logic(), o);
+    s->start(noise_n, noise_f, false, step_band, step_icp);
+    s->loop.run_until(10e-6);
+    return s;
+}
+
+static void test_divider_noise(const Parameters& par)
+{
+    LoopOptions off;
+    off.cancellation = false;
+    auto s = locked(par, off);
+    const size_t from = s->loop.ref_time.size();
+    s->loop.run_cycles(1 << 20);
+    const double hz = word_hz(par, noise_n, noise_f);
+    const auto noise = divider_noise(s->loop, hz, from);
+
+    const double fref = par.fref_hz;
+    const double second = psd_error_db(noise, fref, 2, fref / 1000, fref / 4, 8192);
+    check(std::fabs(second) < 1.0, "uncancelled divider noise within 1 dB of S(f), L = 2: " + std::to_string(second) + " dB");
+    const double first = psd_error_db(noise, fref, 1, fref / 1000, fref / 4, 8192);
+    check(std::fabs(first) > 3.0, "the same noise departs from the first-order shape: " + std::to_string(first) + " dB");
+    const double third = psd_error_db(noise, fref, 3, fref / 1000, fref / 4, 8192);
+    check(std::fabs(third) > 3.0, "the same noise departs from the third-order shape: " + std::to_string(third) + " dB");
+}
+
+// In-band output phase noise, 50 kHz to 500 kHz
+static double in_band_noise(const Parameters& par, const LoopOptions& options)
+{
+    auto s = locked(par, options);
+    const size_t from = s->loop.ref_time.size();
+    s->loop.run_cycles(1 << 17);
+    const auto theta = output_phase(s->loop, word_hz(par, noise_n, noise_f), from);
+    const auto psd = welch_psd(theta, par.fref_hz, 8192);
+    double sum = 0;
+    for (size_t k = 1; k < psd.size(); k++) {
+        const double f = double(k) * par.fref_hz / 8192;
+        if (f >= 50e3 && f < 500e3)
+            sum += psd[k];
+    }
+    return 10 * std::log10(sum);
+}
+
+static void test_cancellation(const Parameters& par)
+{
+    LoopOptions off;
+    off.cancellation = false;
+    const double without = in_band_noise(par, off);
+
+    LoopOptions on;
+    on.force_trim = 32;
+    const double with = in_band_noise(par, on);
+    check(without - with >= 20, "cancellation at nominal trim lowers in-band noise by at least 20 dB: " +
+                                    std::to_string(without - with) + " dB");
+
+    // A DAC at 0.75 of its gain leaves a quarter of the noise, about 12 dB.
+    LoopOptions low;
+    low.force_trim = 0;
+    const double weak = in_band_noise(par, low);
+    check(without - weak > 9 && without - weak < 15,
+          "cancellation at 0.75 gain lowers in-band noise by about 12 dB: " + std::to_string(without - weak) + " dB");
+}
+
+// ----------------------------------------------------------------------------
+// Parameter files
+// ----------------------------------------------------------------------------
+
+static void expect_refused(const std::string& file, const std::string& words)
+{
+    try {
+        load_parameters(cases + "/" + file);
+        check(false, file + " refused");
+    } catch (const ParameterError& error) {
+        const std::string message = error.what();
+        check(message.find(words) != std::string::npos, file + " refused: " + message);
+    }
+}
+
+static void test_parameter_files()
+{
+    expect_refused("absent.params", "cannot open");
+    expect_refused("missing_key.params", "missing parameter filter_c2_f");
+    expect_refused("garbled_value.params", "not a number");
+    expect_refused("short_list.params", "dac_inl_lsb needs 67 values");
+    expect_refused("no_equals.params", "expected 'key = value'");
+    expect_refused("twice.params", "given twice");
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_model CASES_DIRECTORY\n");
+        return 2;
+    }
+    cases = argv[1];
+    try {
+        const Parameters par = load_parameters(cases + "/nominal.params");
+        test_parameter_files();
+        test_step(par);
+        test_divider_noise(par);
+        test_cancellation(par);
+    } catch (const std::exception& error) {
+        std::printf("FAIL  %s\n", error.what());
+        failed++;
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

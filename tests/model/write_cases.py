@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# write_cases.py    writes the model tests' parameter files
+# ==============================================================================
+
+"""Writes tests/cases/model/*.params: the nominal loop and the refused files."""
+
+import pathlib
+
+CASES = pathlib.Path(__file__).resolve().parents[1] / "cases" / "model"
+VOLTS = [0.45, 0.65, 0.85, 1.05, 1.25]
+
+# Block figures of the typical corner and sixteen even ring bands from 302 to
+# 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there
+ROWS = [
+    ("fref_hz", "50e6"), ("ref_duty", "0.5"), None,
+    ("filter_r_ohm", "9.3e3"), ("filter_c1_f", "53e-12"), ("filter_c2_f", "3.5e-12"),
+    ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"), None,
+    ("pfd_reset_delay_s", "456e-12"), None,
+    ("pump_up_code8_a", "25.0e-6"), ("pump_up_code16_a", "50.0e-6"),
+    ("pump_dn_code8_a", "25.0e-6"), ("pump_dn_code16_a", "50.0e-6"), None,
+    ("dac_unit_code16_a", "1.5625e-6"), ("dac_gain_trim0", "0.75"), ("dac_gain_trim32", "1.0"),
+    ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_delay_s", "0"), None,
+    ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
+    ("div_delay_s", "376e-12"), ("div_high_periods", "2"), None,
+    ("vco_v", " ".join(str(v) for v in VOLTS)),
+]
+
+
+def band_rows():
+    step = (912 / 302) ** (1 / 15)
+    for band in range(16):
+        centre = 302e6 * step ** band
+        hz = [centre * (1 + 0.55 * (v - 0.85) - 0.1 * (v - 0.85) ** 2) for v in VOLTS]
+        yield (f"vco_band{band}_hz", " ".join(f"{f:.6e}" for f in hz))
+
+
+def lines(edit=None):
+    out = []
+    for row in ROWS + list(band_rows()):
+        if row is None:
+            out.append("")
+            continue
+        key, value = row
+        text = f"{key:26s}= {value}"
+        if edit:
+            text = edit(key, text)
+        if text is not None:
+            out.append(text)
+    return out
+
+
+def write(name, title, edit=None, extra=()):
+    body = [f"# {title}", "# Written by tests/model/write_cases.py.", ""] + lines(edit) + list(extra)
+    (CASES / name).write_text("\n".join(body) + "\n")
+
+
+def main():
+    CASES.mkdir(parents=True, exist_ok=True)
+    write("nominal.params", "Nominal loop for the model tests")
+    write("missing_key.params", "Refused: filter_c2_f left out",
+          lambda k, t: None if k == "filter_c2_f" else t)
+    write("garbled_value.params", "Refused: a value with a unit suffix",
+          lambda k, t: t.replace("9.3e3", "9.3k") if k == "filter_r_ohm" else t)
+    write("short_list.params", "Refused: three DAC codes instead of 67",
+          lambda k, t: f"{k:26s}= 0 0 0" if k == "dac_inl_lsb" else t)
+    write("no_equals.params", "Refused: a line without an equals sign",
+          lambda k, t: t.replace("= ", "") if k == "pfd_reset_delay_s" else t)
+    write("twice.params", "Refused: a key given twice",
+          extra=[f"{'filter_c1_f':26s}= 53e-12"])
+
+
+if __name__ == "__main__":
+    main()
