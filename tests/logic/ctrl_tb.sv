@@ -88,6 +88,7 @@ module ctrl_tb;
     real lead_ns    = 1.2;
     bit  miss_next  = 1'b0;
     bit  slip_next  = 1'b0;
+    bit  skip_next  = 1'b0;
 
     function automatic bit loop_locked();
         real ratio;
@@ -132,12 +133,15 @@ module ctrl_tb;
         real lead;
         lead = miss_next ? 8.0 : lead_ns;
         miss_next = 1'b0;
-        fork
-            begin
-                #(10.0 - lead);
-                if (loop_locked()) divider_pulse(target_mhz);
-            end
-        join_none
+        if (skip_next)
+            skip_next = 1'b0;
+        else
+            fork
+                begin
+                    #(10.0 - lead);
+                    if (loop_locked()) divider_pulse(target_mhz);
+                end
+            join_none
         if (slip_next) begin
             slip_next = 1'b0;
             fork begin #(16.0); divider_pulse(2000.0); end join_none
@@ -425,14 +429,18 @@ module ctrl_tb;
               $sformatf("%s: trim %0d (table %0d), expected %.1f", tag, trim, data, expected));
     endtask
 
-    task automatic slip_in_lock();
+    // An extra divider edge, or a missing one, between two falling
+    // reference edges
+    task automatic slip_in_lock(input bit extra);
         int state;
         check(lock, "locked before the slip");
         @(posedge ref_clk);
-        slip_next = 1'b1;
+        if (extra) slip_next = 1'b1;
+        else       skip_next = 1'b1;
         cycles(6);
         read_state(state);
-        check(!lock && state == S_SEARCH, $sformatf("slip: lock %0d state %0d", lock, state));
+        check(!lock && state == S_SEARCH,
+              $sformatf("%s edge: lock %0d state %0d", extra ? "extra" : "missing", lock, state));
     endtask
 
     task automatic misses(input int count, input bit lost);
@@ -603,7 +611,10 @@ module ctrl_tb;
         in_band_step(13, 65169, -1, 99, 104);
         lms_converge(1.1, "DAC gain 1.1");
         lms_converge(0.9, "DAC gain 0.9");
-        slip_in_lock();
+        slip_in_lock(1'b1);
+        wait_lock(2000);
+        cycles(40);
+        slip_in_lock(1'b0);
         wait_lock(2000);
         cycles(40);
         misses(3, 1'b0);
