@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -30,6 +31,11 @@ const char* const usage =
     "  count  FILE --clock S --div S --word S,S,... [--level V] [--sample-delay D]\n"
     "         --window T0 T1\n"
     "  change FILE --signal S --window T0 T1\n"
+    "  rate   FILE --phase S --target-hz F [--tie] --window T0 T1 [--window T0 T1 ...]\n"
+    "  swing  FILE --ref S --div S --signal S [--level V] --window T0 T1\n"
+    "  charge FILE --current S,S,... --div S --word S,S,... [--level V] --from D0 --to D1\n"
+    "         --window T0 T1\n"
+    "  track  FILE (--phase S | --signal S [--level V]) --period P --window T0 T1\n"
     "\n"
     "FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames set.\n"
     "Edges are rising unless --falling is given. Without --level the level is\n"
@@ -329,6 +335,164 @@ int run_change(int argc, char** argv)
     return 0;
 }
 
+// The phase signal counts periods, so its slope is the mean frequency. With
+// --tie the rms of the phase about that line is printed too, in time at the
+// target frequency.
+int run_rate(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--phase", required}, {"--target-hz", required}, {"--window", windows},
+                          {"--tie", flag}}, 1);
+    const double target = args.positive("--target-hz");
+    const Waveform wave = Waveform::read(args.positional(0));
+    const auto& phase = wave.column(args.text("--phase"));
+
+    double worst = 0.0;
+    for (std::size_t use = 0; use < args.uses("--window").size(); ++use) {
+        const Window w = read_window(args, wave, use);
+        const PhaseLine line = phase_line(wave.time(), phase, w.t0, w.t1);
+        const double error = 1e6 * (line.slope / target - 1.0);
+        std::printf("window%zu_ppm = %.4f\n", use + 1, error);
+        if (args.has("--tie"))
+            std::printf("window%zu_tie_rms_ps = %.4f\n", use + 1, 1e12 * line.residual_rms / target);
+        worst = std::max(worst, std::fabs(error));
+    }
+    std::printf("lock_ppm = %.4f\n", worst);
+    return 0;
+}
+
+// The in-cycle swing of the control voltage for the cycles of largest lead
+// and for those nearest the median lead
+int run_swing(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--ref", required}, {"--div", required}, {"--signal", required},
+                          {"--level", optional}, {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+    const auto ref_edges = edges_within(signal_edges(args, wave, args.text("--ref")), w.t0, w.t1);
+    const auto div_edges = signal_edges(args, wave, args.text("--div"));
+    if (ref_edges.empty())
+        throw Error(args.text("--ref") + " has no rising edge in the window");
+    if (div_edges.empty())
+        throw Error(args.text("--div") + " has no rising edge in the file");
+    const SwingByLead swing =
+        swing_by_lead(wave.time(), wave.column(args.text("--signal")), ref_edges, div_edges);
+
+    std::printf("lead_max_ps = %.4f\n", 1e12 * swing.max_lead);
+    std::printf("swing_max_lead_mv = %.4f\n", 1e3 * swing.max_swing);
+    std::printf("lead_median_ps = %.4f\n", 1e12 * swing.median_lead);
+    std::printf("swing_median_lead_mv = %.4f\n", 1e3 * swing.median_swing);
+    std::printf("swing_cycles = %zu\n", swing.count);
+    return 0;
+}
+
+// One line for each whole period P in the window: its start time and the
+// mean frequency over it, from a phase signal or from rising edges
+int run_track(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--phase", optional}, {"--signal", optional}, {"--level", optional},
+                          {"--period", required}, {"--window", window}}, 1);
+    if (args.has("--phase") == args.has("--signal"))
+        throw Error("track takes either --phase or --signal");
+    const double period = args.positive("--period");
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+
+    std::function<double(double)> periods;
+    std::vector<double> edges;
+    if (args.has("--phase")) {
+        const auto& phase = wave.column(args.text("--phase"));
+        periods = [&](double t) { return value_at(wave.time(), phase, t); };
+    } else {
+        edges = signal_edges(args, wave, args.text("--signal"));
+        periods = [&](double t) { return edge_phase(edges, t); };
+    }
+
+    const auto count = static_cast<std::size_t>(std::floor((w.t1 - w.t0) / period + 1e-9));
+    if (count == 0)
+        throw Error("the window is shorter than one period");
+    for (std::size_t k = 0; k < count; ++k) {
+        const double start = w.t0 + period * k;
+        std::printf("%.6e %.9e\n", start, (periods(start + period) - periods(start)) / period);
+    }
+    return 0;
+}
+
+// bit_names "a,b,c": the names between the commas, none empty
+std::vector<std::string> bit_names(const std::string& names, const std::string& option)
+{
+    std::vector<std::string> list;
+    for (std::size_t start = 0; start <= names.size();) {
+        const std::size_t end = std::min(names.find(',', start), names.size());
+        if (end == start)
+            throw Error(option + " has an empty name");
+        list.push_back(names.substr(start, end - start));
+        start = end + 1;
+    }
+    return list;
+}
+
+// Charge of the summed currents from D0 to D1 about each divider edge in the
+// window, against the code that the word's bits show at the edge. A cycle of
+// code 0 counts in the cycles but not in the charge per unit.
+int run_charge(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--current", required}, {"--div", required}, {"--word", required},
+                          {"--level", optional}, {"--from", required}, {"--to", required},
+                          {"--window", window}}, 1);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+    const double from = args.number("--from");
+    const double to = args.number("--to");
+    if (!(to > from))
+        throw Error("--to must lie after --from");
+
+    std::vector<const std::vector<double>*> currents, bits;
+    for (const auto& name : bit_names(args.text("--current"), "--current"))
+        currents.push_back(&wave.column(name));
+    for (const auto& name : bit_names(args.text("--word"), "--word"))
+        bits.push_back(&wave.column(name));
+
+    const auto& time = wave.time();
+    const std::string div_name = args.text("--div");
+    const double level = args.has("--level") ? args.number("--level")
+                                             : mid_level(wave.column(div_name));
+    auto code_at = [&](double t) {
+        long value = 0;
+        for (const auto* bit : bits)
+            value = 2 * value + (value_at(time, *bit, t) > level ? 1 : 0);
+        return value;
+    };
+    auto total = [&](std::size_t k) {
+        double sum = 0.0;
+        for (const auto* current : currents)
+            sum += (*current)[k];
+        return sum;
+    };
+
+    const auto div_edges = edges_within(signal_edges(args, wave, div_name), w.t0, w.t1);
+    if (div_edges.empty())
+        throw Error(div_name + " has no rising edge in the window");
+    double charge = 0.0;
+    long units = 0;
+    for (double d : div_edges) {
+        if (d + from < time.front() || d + to > time.back())
+            throw Error("a cycle's charge window lies outside the file");
+        charge += trapezoid(time, total, d + from, d + to);
+        units += code_at(d);
+    }
+    if (units == 0)
+        throw Error("every code in the window is 0");
+
+    std::printf("charge_per_unit_c = %.6e\n", charge / units);
+    std::printf("mean_code = %.4f\n", static_cast<double>(units) / div_edges.size());
+    std::printf("charge_cycles = %zu\n", div_edges.size());
+    return 0;
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -340,7 +504,8 @@ int main(int argc, char** argv)
     const std::map<std::string, int (*)(int, char**)> commands = {
         {"edges", run_edges}, {"lock", run_lock},   {"power", run_power},
         {"tie", run_tie},     {"phase", run_phase}, {"ripple", run_ripple},
-        {"count", run_count}, {"change", run_change},
+        {"count", run_count}, {"change", run_change}, {"rate", run_rate},
+        {"track", run_track}, {"swing", run_swing}, {"charge", run_charge},
     };
 
     if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {

@@ -90,6 +90,99 @@ CountCheck check_counts(const std::vector<double>& clock_edges,
 // ------------------------------------------------------------------------------
 
 // Least squares of edge time against edge index
+PhaseLine phase_line(const std::vector<double>& time, const std::vector<double>& phase,
+                     double t0, double t1)
+{
+    constexpr std::size_t points = 4096;
+    const double step = (t1 - t0) / (points - 1);
+    std::vector<double> y(points);
+    double mean = 0.0;
+    for (std::size_t k = 0; k < points; ++k) {
+        y[k] = value_at(time, phase, t0 + step * k);
+        mean += y[k] / points;
+    }
+
+    // centred sums keep the slope exact to well under 0.01 ppm
+    auto x_of = [&](std::size_t k) { return step * (k - 0.5 * (points - 1)); };
+    double sum_xy = 0.0, sum_xx = 0.0;
+    for (std::size_t k = 0; k < points; ++k) {
+        sum_xy += x_of(k) * (y[k] - mean);
+        sum_xx += x_of(k) * x_of(k);
+    }
+    const double slope = sum_xy / sum_xx;
+
+    double sum_rr = 0.0;
+    for (std::size_t k = 0; k < points; ++k) {
+        const double r = y[k] - mean - slope * x_of(k);
+        sum_rr += r * r;
+    }
+    return {slope, std::sqrt(sum_rr / points)};
+}
+
+SwingByLead swing_by_lead(const std::vector<double>& time, const std::vector<double>& signal,
+                          const std::vector<double>& ref_edges,
+                          const std::vector<double>& div_edges)
+{
+    struct Cycle {
+        double lead;
+        double swing;
+    };
+    std::vector<Cycle> list;
+    for (double r : ref_edges) {
+        auto after = std::lower_bound(div_edges.begin(), div_edges.end(), r);
+        double d;
+        if (after == div_edges.end())
+            d = div_edges.back();
+        else if (after == div_edges.begin())
+            d = *after;
+        else
+            d = (r - *(after - 1) <= *after - r) ? *(after - 1) : *after;
+
+        const double from = d - 1e-9;
+        const double to = r + 8e-9;
+        if (from < time.front() || to > time.back())
+            throw Error("a cycle's swing window lies outside the file");
+        double low = value_at(time, signal, from);
+        double high = low;
+        const double end_value = value_at(time, signal, to);
+        low = std::min(low, end_value);
+        high = std::max(high, end_value);
+        auto k = std::upper_bound(time.begin(), time.end(), from) - time.begin();
+        for (; k < static_cast<long>(time.size()) && time[k] < to; ++k) {
+            low = std::min(low, signal[k]);
+            high = std::max(high, signal[k]);
+        }
+        list.push_back({r - d, high - low});
+    }
+    if (list.empty())
+        throw Error("no reference edge in the window");
+
+    std::sort(list.begin(), list.end(), [](const Cycle& a, const Cycle& b) { return a.lead < b.lead; });
+    const std::size_t n = list.size();
+    const std::size_t tenth = std::max<std::size_t>(1, n / 10);
+    auto mean_of = [&](std::size_t first, std::size_t count) {
+        double lead = 0.0, swing = 0.0;
+        for (std::size_t i = first; i < first + count; ++i) {
+            lead += list[i].lead / count;
+            swing += list[i].swing / count;
+        }
+        return Cycle{lead, swing};
+    };
+    const Cycle top = mean_of(n - tenth, tenth);
+    const std::size_t middle = std::min(n - tenth, (n - 1) / 2 - (tenth - 1) / 2);
+    const Cycle median = mean_of(middle, tenth);
+    return {top.lead, top.swing, median.lead, median.swing, n};
+}
+
+double edge_phase(const std::vector<double>& edges, double t)
+{
+    auto after = std::upper_bound(edges.begin(), edges.end(), t);
+    if (after == edges.begin() || after == edges.end())
+        throw Error("time outside the edges");
+    const std::size_t k = (after - edges.begin()) - 1;
+    return k + (t - edges[k]) / (edges[k + 1] - edges[k]);
+}
+
 EdgeLine fit_edges(const std::vector<double>& edges)
 {
     const double n = static_cast<double>(edges.size());

@@ -56,6 +56,45 @@ PhaseOffsets phase_offsets(const std::vector<double>& ref_edges,
                            const std::vector<double>& div_edges);
 
 // ------------------------------------------------------------------------------
+// Phase counted in periods
+// ------------------------------------------------------------------------------
+
+// Least-squares line of a phase signal in periods over [t0, t1], taken on an
+// even grid of points interpolated between the samples, with the rms of the
+// residuals in periods
+struct PhaseLine {
+    double slope;
+    double residual_rms;
+};
+
+PhaseLine phase_line(const std::vector<double>& time, const std::vector<double>& phase,
+                     double t0, double t1);
+
+// Periods counted by time t from rising edges: edge k is period k, linear
+// in between. t must lie between the first and last edge.
+double edge_phase(const std::vector<double>& edges, double t);
+
+// ------------------------------------------------------------------------------
+// Control swing against the divider lead
+// ------------------------------------------------------------------------------
+
+// For each reference edge r in [t0, t1], the lead of the nearest divider edge
+// d (r - d, positive when the divider leads) and the peak-to-peak of the
+// signal from d - 1 ns to r + 8 ns. Cycles are ranked by lead; the top tenth
+// and the tenth nearest the median (at least one cycle each) are averaged.
+struct SwingByLead {
+    double max_lead;
+    double max_swing;
+    double median_lead;
+    double median_swing;
+    std::size_t count;
+};
+
+SwingByLead swing_by_lead(const std::vector<double>& time, const std::vector<double>& signal,
+                          const std::vector<double>& ref_edges,
+                          const std::vector<double>& div_edges);
+
+// ------------------------------------------------------------------------------
 // Divider counts
 // ------------------------------------------------------------------------------
 

@@ -523,6 +523,187 @@ void test_change()
 }
 
 // ------------------------------------------------------------------------------
+// Phase counted in periods
+// ------------------------------------------------------------------------------
+
+// A phase ramp at +2 ppm then -5 ppm of 699.72 MHz, with 2 ps of 50 MHz
+// phase modulation in the second file. The rate is the least-squares slope,
+// so the modulation moves it by at most 12 a / (w T^2), 0.31 ppm, and its
+// residual is a / sqrt(2) rms, 1.414 ps. The file's nine digits leave about
+// 0.004 ps of residual on a clean ramp.
+Signal phase_ramp(double ppm_early, double ppm_late, double modulation_s)
+{
+    return [=](double t) {
+        const double f = 699.72e6;
+        const double switch_at = 3.5e-6;
+        const double early = f * (1 + 1e-6 * ppm_early);
+        const double late = f * (1 + 1e-6 * ppm_late);
+        const double ramp = t < switch_at ? early * t : early * switch_at + late * (t - switch_at);
+        return ramp + f * modulation_s * std::sin(2.0 * pi * 50e6 * t);
+    };
+}
+
+void test_rate()
+{
+    const std::string file = scratch + "/rate.txt";
+    write_table(file, uneven_grid(2.9e-6, 4.0e-6, 50e-12, 400e-12, 51),
+                {{"v(ph)", phase_ramp(2.0, -5.0, 0.0)}, {"v(ph2)", phase_ramp(-2.0, 5.0, 2e-12)}});
+
+    auto rate = [&](const std::string& name, const std::string& a0, const std::string& a1,
+                    const std::string& b0, const std::string& b1) {
+        return run({"rate", file, "--phase", name, "--target-hz", "699.72e6", "--tie",
+                    "--window", a0, a1, "--window", b0, b1});
+    };
+    const Run in_order = rate("v(ph)", "3.0e-6", "3.5e-6", "3.5e-6", "4.0e-6");
+    expect_figure("rate +2/-5 ppm", in_order, "window1_ppm", 2.0, 0.01);
+    expect_figure("rate +2/-5 ppm", in_order, "window2_ppm", -5.0, 0.01);
+    expect_figure("rate +2/-5 ppm", in_order, "lock_ppm", 5.0, 0.01);
+    expect_figure("rate +2/-5 ppm", in_order, "window1_tie_rms_ps", 0.0, 0.01);
+    const Run reversed = rate("v(ph)", "3.5e-6", "4.0e-6", "3.0e-6", "3.5e-6");
+    expect_figure("rate reversed", reversed, "window1_ppm", -5.0, 0.01);
+    expect_figure("rate reversed", reversed, "window2_ppm", 2.0, 0.01);
+
+    const Run modulated = rate("v(ph2)", "3.5e-6", "4.0e-6", "3.0e-6", "3.5e-6");
+    expect_figure("rate -2/+5 ppm modulated", modulated, "window1_ppm", 5.0, 0.32);
+    expect_figure("rate -2/+5 ppm modulated", modulated, "window2_ppm", -2.0, 0.32);
+    expect_figure("rate -2/+5 ppm modulated", modulated, "lock_ppm", 5.0, 0.32);
+    expect_figure("rate -2/+5 ppm modulated", modulated, "window1_tie_rms_ps", 2.0 / std::sqrt(2.0),
+                  0.01 * 2.0 / std::sqrt(2.0));
+}
+
+// 686.0 MHz until 1 us and 699.7 MHz after it, as a phase and as a clock.
+// Each line of track is one 20 ns period; the one that straddles the step at
+// 1 us reads the mean of the two. The file's nine digits of phase hold the
+// frequency to about 50 Hz.
+void test_track()
+{
+    const double f0 = 686.0e6, f1 = 699.7e6, step_at = 1e-6;
+    auto cycles = [=](double t) { return t < step_at ? f0 * t : f0 * step_at + f1 * (t - step_at); };
+    const std::string file = scratch + "/track.txt";
+    write_table(file, uneven_grid(0.9e-6, 1.1e-6, 3e-12, 13e-12, 61),
+                {{"v(ph)", cycles}, {"v(clk)", sine_clock(cycles)}});
+
+    for (const std::string source : {"--phase", "--signal"}) {
+        const std::string name = source == "--phase" ? "v(ph)" : "v(clk)";
+        const Run result = run({"track", file, source, name, "--period", "20e-9", "--window",
+                                "0.91e-6", "1.01e-6"});
+        std::vector<double> values;
+        std::istringstream lines(result.out);
+        for (double t, f; lines >> t >> f;)
+            values.push_back(f);
+        const std::vector<double> expected = {f0, f0, f0, f0, 0.5 * (f0 + f1)};
+        bool ok = result.status == 0 && values.size() == expected.size();
+        std::string detail = std::to_string(values.size()) + " periods";
+        const double tolerance = source == "--phase" ? 100.0 : 0.05e6;
+        for (std::size_t k = 0; ok && k < values.size(); ++k) {
+            if (std::fabs(values[k] - expected[k]) > tolerance) {
+                ok = false;
+                detail = "period " + std::to_string(k) + " at " + number(values[k]);
+            }
+        }
+        record("track from " + source.substr(2), ok, detail);
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Control swing against the lead
+// ------------------------------------------------------------------------------
+
+// Thirty cycles with leads of 1500 to 2400 ps in a shuffled order. Each cycle
+// carries a bump of lead / 1 ns millivolts 0.5 ns after its divider edge,
+// so the three cycles of 2400 ps swing 2.4 mV. Sorted, the median tenth is
+// cycles 13 to 15: two of 1900 ps and one of 2000 ps.
+void test_swing()
+{
+    std::vector<double> ref_edges, div_edges, heights;
+    for (int k = 0; k < 30; ++k) {
+        const double ref = 10e-9 + 20e-9 * k;
+        const double lead = 1500e-12 + 100e-12 * ((7 * k) % 10);
+        ref_edges.push_back(ref);
+        div_edges.push_back(ref - lead);
+        heights.push_back(1e-3 * lead / 1e-9);
+    }
+    auto bumps = [=](double t) {
+        double v = 0.8;
+        for (std::size_t k = 0; k < div_edges.size(); ++k) {
+            const double x = std::fabs(t - div_edges[k] - 0.5e-9);
+            if (x < 0.1e-9)
+                v += heights[k];
+            else if (x < 0.4e-9)
+                v += heights[k] * (0.4e-9 - x) / 0.3e-9;
+        }
+        return v;
+    };
+    const std::string file = scratch + "/swing.txt";
+    write_table(file, uneven_grid(0.0, 0.64e-6, 5e-12, 20e-12, 81),
+                {{"v(ref)", pulse_train(ref_edges, 10e-9)},
+                 {"v(div)", pulse_train(div_edges, 5e-9)},
+                 {"v(vctrl)", bumps}});
+
+    const Run result = run({"swing", file, "--ref", "v(ref)", "--div", "v(div)", "--signal",
+                            "v(vctrl)", "--level", "0.9", "--window", "5e-9", "0.62e-6"});
+    expect_figure("swing", result, "lead_max_ps", 2400.0, 0.01);
+    expect_figure("swing", result, "swing_max_lead_mv", 2.4, 0.01);
+    expect_figure("swing", result, "lead_median_ps", (2 * 1900.0 + 2000.0) / 3, 0.01);
+    expect_figure("swing", result, "swing_median_lead_mv", (2 * 1.9 + 2.0) / 3, 0.01);
+    expect_figure("swing", result, "swing_cycles", 30.0, 0.0);
+}
+
+// ------------------------------------------------------------------------------
+// Charge per code unit
+// ------------------------------------------------------------------------------
+
+// Ten cycles with codes 20, 23, ... 47 on seven bits, which change 5 ns after
+// each divider edge for the next cycle. Two currents share a 1 ns pulse of
+// -50 fC per unit from each divider edge, three quarters and one quarter, so
+// the charge per unit is -50 fC. The pulses' square edges fall between samples
+// 2 to 10 ps apart, which leaves up to about 0.5% of error.
+void test_charge()
+{
+    std::vector<double> div_edges;
+    std::vector<long> codes;
+    for (int k = 0; k < 10; ++k) {
+        div_edges.push_back(10e-9 + 20e-9 * k);
+        codes.push_back(20 + 3 * k);
+    }
+    auto code_at = [=](double t) {
+        long code = codes.front();
+        for (std::size_t k = 1; k < codes.size(); ++k)
+            if (t >= div_edges[k - 1] + 5e-9)
+                code = codes[k];
+        return code;
+    };
+    auto pulse = [=](double share) {
+        return [=](double t) {
+            for (std::size_t k = 0; k < div_edges.size(); ++k)
+                if (t >= div_edges[k] && t < div_edges[k] + 1e-9)
+                    return -share * 50e-15 * codes[k] / 1e-9;
+            return 0.0;
+        };
+    };
+    std::vector<std::pair<std::string, Signal>> columns = {
+        {"v(div)", pulse_train(div_edges, 5e-9)}, {"i(a)", pulse(0.75)}, {"i(b)", pulse(0.25)}};
+    for (int bit = 6; bit >= 0; --bit)
+        columns.push_back({"v(c" + std::to_string(bit) + ")", [=](double t) {
+                               return (code_at(t) >> bit) & 1 ? 1.8 : 0.0;
+                           }});
+    const std::string file = scratch + "/charge.txt";
+    write_table(file, uneven_grid(0.0, 0.22e-6, 2e-12, 10e-12, 91), columns);
+
+    const std::string word = "v(c6),v(c5),v(c4),v(c3),v(c2),v(c1),v(c0)";
+    const Run both = run({"charge", file, "--current", "i(a),i(b)", "--div", "v(div)", "--word",
+                          word, "--level", "0.9", "--from", "-0.5e-9", "--to", "3e-9", "--window",
+                          "5e-9", "0.2e-6"});
+    expect_figure("charge", both, "charge_per_unit_c", -50e-15, 0.01 * 50e-15);
+    expect_figure("charge", both, "mean_code", 33.5, 1e-6);
+    expect_figure("charge", both, "charge_cycles", 10.0, 0.0);
+    const Run one = run({"charge", file, "--current", "i(a)", "--div", "v(div)", "--word", word,
+                         "--level", "0.9", "--from", "-0.5e-9", "--to", "3e-9", "--window",
+                         "5e-9", "0.2e-6"});
+    expect_figure("charge of one current", one, "charge_per_unit_c", -37.5e-15, 0.01 * 37.5e-15);
+}
+
+// ------------------------------------------------------------------------------
 // Bad input
 // ------------------------------------------------------------------------------
 
@@ -621,6 +802,23 @@ void test_refusals()
                     "--window", "0", "8e-9"});
     expect_refusal("change with no signal", "needs --signal",
                    {"change", clock, "--window", "0", "8e-9"});
+    expect_refusal("rate with an unknown phase", "v(ph)",
+                   {"rate", clock, "--phase", "v(ph)", "--target-hz", "699.72e6", "--window",
+                    "0", "8e-9"});
+    expect_refusal("track with both sources", "either --phase or --signal",
+                   {"track", clock, "--phase", "v(clk)", "--signal", "v(clk)", "--period",
+                    "2e-9", "--window", "0", "8e-9"});
+    expect_refusal("track with no source", "either --phase or --signal",
+                   {"track", clock, "--period", "2e-9", "--window", "0", "8e-9"});
+    expect_refusal("swing with no reference edge in the window", "no rising edge",
+                   {"swing", clock, "--ref", "v(clk)", "--div", "v(clk)", "--signal", "v(clk)",
+                    "--window", "1.5e-9", "4e-9"});
+    expect_refusal("charge with an empty current name", "empty name",
+                   {"charge", clock, "--current", "i(vsup),", "--div", "v(clk)", "--word",
+                    "v(clk)", "--from", "0", "--to", "1e-9", "--window", "0", "8e-9"});
+    expect_refusal("charge with a reversed span", "--to must lie after --from",
+                   {"charge", clock, "--current", "i(vsup)", "--div", "v(clk)", "--word",
+                    "v(clk)", "--from", "1e-9", "--to", "0", "--window", "0", "8e-9"});
     expect_refusal("phase with a flat divider", "no rising edge",
                    {"phase", clock, "--ref", "v(clk)", "--div", "v(vdd)", "--window", "0",
                     "8e-9"});
@@ -651,6 +849,10 @@ int main(int argc, char** argv)
     test_ripple();
     test_count();
     test_change();
+    test_rate();
+    test_track();
+    test_swing();
+    test_charge();
     test_refusals();
 
     std::printf("%d passed, %d failed\n", passed, failed);

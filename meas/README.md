@@ -28,6 +28,10 @@ Every command takes the file first. The figures printed by each command are list
 | ripple | FILE --signal S --period P --window T0 T1 | ripple_mv, mean_v |
 | count  | FILE --clock S --div S --word S,S,... [--level V] [--sample-delay D] --window T0 T1 | cycles, count_errors |
 | change | FILE --signal S --window T0 T1 | change_mv |
+| rate   | FILE --phase S --target-hz F [--tie] --window T0 T1 [--window T0 T1 ...] | window1_ppm, ..., lock_ppm, and windowN_tie_rms_ps with --tie |
+| track  | FILE (--phase S \| --signal S [--level V]) --period P --window T0 T1 | one line a period: start time and mean frequency |
+| swing  | FILE --ref S --div S --signal S [--level V] --window T0 T1 | lead_max_ps, swing_max_lead_mv, lead_median_ps, swing_median_lead_mv, swing_cycles |
+| charge | FILE --current S,S,... --div S --word S,S,... [--level V] --from D0 --to D1 --window T0 T1 | charge_per_unit_c, mean_code, charge_cycles |
 
 Values are plain numbers in SI units (`699.72e6`, `3.5e-6`). Every option may be given once, except `--window` of lock, which is given once for each window.
 
@@ -65,6 +69,22 @@ Cycle k runs from divider edge k to edge k+1, and its length is the number of cl
 
 change_mv is the signal's value at T1 less its value at T0, each interpolated linearly between samples.
 
+### 3.9 Phase rate
+
+A phase signal counts periods, as the settling run's phase model does. rate fits a least-squares line to it on 4096 even points in each window, interpolated between the samples, and the slope is the mean frequency. Its error against the target is printed as in 3.2. With `--tie` the rms of the phase about the line is printed as well, turned into time at the target frequency.
+
+### 3.10 Frequency track
+
+track prints one line for each whole period P from T0: the period's start time and its mean frequency, the phase gained over the period divided by P. The phase comes from a phase signal, or from rising edges of a clock, where edge k is period k and the phase is linear between edges.
+
+### 3.11 Control swing against the lead
+
+For each rising reference edge r in the window, the nearest rising divider edge d gives the lead r − d, positive when the divider leads, and the signal's peak-to-peak from d − 1 ns to r + 8 ns gives the cycle's swing. The cycles are ranked by lead. The top tenth and the tenth nearest the median, at least one cycle each, are averaged for lead and swing.
+
+### 3.12 Charge per code unit
+
+For each rising divider edge in the window, the sum of the named currents is integrated by the trapezoid rule from D0 to D1 about the edge, and the code is read from its bits at the edge, as in 3.7. charge_per_unit_c is the total charge divided by the total of the codes, in coulombs, with the sign of the currents as ngspice gives them.
+
 ## 4. Faults
 
 Every fault prints one line starting with `ladmeas:` on stderr and exits with status 2, with nothing on stdout. The faults are:
@@ -94,4 +114,8 @@ The test program writes its waveforms (about 45 MB) into build/meas/cases, runs 
 | ripple | 2.5 mV at 50 MHz and 1.0 mV at 100 MHz on 0.8 V | 0.5%, 1 µV on the mean |
 | count | 13 cycles of moduli 6 to 16 read from five bit signals, with none wrong and with one cycle a clock too long | exact |
 | change | −7.5 mV and +3.2 mV on either side of a corner in the slope | 1 µV |
+| rate | +2 then −5 ppm in both window orders, and −2 then +5 ppm with 2 ps of 50 MHz phase modulation and its residual of a/√2 rms | 0.01 ppm, 0.32 ppm, 1% |
+| track | 686.0 MHz stepping to 699.7 MHz, from a phase and from a clock | 100 Hz, 50 kHz |
+| swing | thirty cycles of shuffled leads with a bump in proportion to each lead | 0.01 ps, 10 µV |
+| charge | ten codes of 20 to 47 on seven bits with −50 fC a unit split between two currents, and one current alone | 1% |
 | refusals | every fault of section 4 | status 2 and the cause in the message |
