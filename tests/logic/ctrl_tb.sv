@@ -81,9 +81,9 @@ module ctrl_tb;
 
     // With the preset closed the ring runs free and the divider counts p.
     // In run the loop is taken as locked whenever the target lies within the
-    // band's reach, the end bands reaching any word on their outer side,
-    // and each divider edge then leads the reference edge by
-    // lead_ns. The divider output stays high 2.1 VCO periods plus 1 ns.
+    // band's reach, the end bands reaching any word on their outer side, and
+    // each divider edge then leads the reference edge by lead_ns. The
+    // divider output stays high 2.1 VCO periods plus 1 ns.
     real target_mhz = 686.0;
     real lead_ns    = 1.2;
     bit  miss_next  = 1'b0;
@@ -112,17 +112,16 @@ module ctrl_tb;
         div_clk = 1'b0;
     endtask
 
+    // The modulus that p holds 1 ns after an edge sets the cycle that the
+    // edge starts.
     initial begin
-        real period;
-        int  modulus;
+        real vco_mhz;
         forever begin
             if (en && !loop_locked()) begin
-                modulus = p;
-                period  = modulus * 1.0e3 / free_mhz();
-                fork divider_pulse(free_mhz()); join_none
+                vco_mhz = free_mhz();
+                fork divider_pulse(vco_mhz); join_none
                 #1;
-                modulus = p;
-                #(period - 1.0);
+                #(p * 1.0e3 / vco_mhz - 1.0);
             end else begin
                 #1;
             end
@@ -185,10 +184,7 @@ module ctrl_tb;
     // Bus
     // -------------------------------------------------------------------------
 
-    // The response is read 1 ns before the edge that ends the access, and
-    // last_access holds that edge's time.
-    realtime last_access;
-
+    // The response is read 1 ns before the edge that ends the access.
     task automatic apb(input bit write, input logic [5:0] addr, input logic [15:0] data,
                        output logic [15:0] rdata, output bit err);
         @(posedge ref_clk); #1;
@@ -199,7 +195,6 @@ module ctrl_tb;
         rdata = prdata;
         err   = pslverr;
         @(posedge ref_clk);
-        last_access = $realtime;
         #1;
         psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     endtask
