@@ -1,6 +1,6 @@
 mmd testbench
 * ==============================================================================
-* mmd.sp    divider counts, fixed and changed every cycle at 1.1 GHz
+* mmd.sp    divider counts with the modulus changed every cycle
 * ==============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -9,12 +9,20 @@ mmd testbench
 .include $ROOT/spice/mmd.spice
 .include $ROOT/benches/mmd_stimulus.inc
 
+* clock at the fastest band of the corner, told by its supply
+* 1.25 GHz at ff (1.89 V), 1.0 GHz at tt (1.8 V), 0.8 GHz at ss (1.71 V)
 .param vdd    = 1.8
-.param period = {1/1.1e9}
-.option method=trap
+.param fclk   = {vdd > 1.85 ? 1.25e9 : (vdd < 1.75 ? 0.8e9 : 1.0e9)}
+.param period = {1/fclk}
+* KLU and device bypass, which skips the flops that are not switching at a
+* step, each cut the run time by about half.
+.option method=trap klu bypass=1
 
 vdd   vdd  0 {vdd}
 vhalf half 0 {vdd/2}
+vper  per  0 {period}
+vwords nwords 0 {words}
+vlead  nlead  0 {lead_in}
 
 * clk from a CMOS buffer
 vclk    clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
@@ -39,87 +47,114 @@ Xdut vdd 0 clk p4 p3 p2 p1 p0 div mmd
 Xpfd div vdd vdd 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfrtp_1
 cdiv div 0 20f
 
-.tran 100p {stop_ns*1n}
+.save v(clk) v(div) v(p4) v(p3) v(p2) v(p1) v(p0) v(half) v(per) v(nwords) v(nlead)
++ v(xdut.use2) v(xdut.q4) v(xdut.f2) v(xdut.f3)
++ v(xdut.xcell2.swallow) v(xdut.xcell2.held) v(xdut.xcell3.swallow) v(xdut.xcell3.held)
+.tran 100p {stop_periods*period}
 
 .control
 set num_threads=1
+* The word ring's code models would tighten trtol to 1; 7 is the default of a
+* deck without them.
+set xtrtol=7
 run
 
 let vmid   = v(half)[0]
-let tclk   = 1/1.1e9
-let tv     = time
-let dv     = v(div)
-let cv     = v(clk)
-let npts   = length(tv)
+let tclk   = v(per)[0]
+let words  = v(nwords)[0]
+let lead_in = v(nlead)[0]
 
-* div edges, clk-to-div delay, switched-out cells away from their start
-let edge   = vector(200)*0
-let word   = vector(200)*0
-let nedge  = 0
-let lastclk = 0
-let dmax   = 0
-let leaks  = 0
-let pending = 0
-let tword  = 0
-let i = 1
-while i lt npts
-  if cv[i-1] lt vmid
-    if cv[i] ge vmid
-      let lastclk = tv[i-1] + (vmid - cv[i-1])*(tv[i]-tv[i-1])/(cv[i]-cv[i-1])
-    end
-  end
-  if dv[i-1] lt vmid
-    if dv[i] ge vmid
-      let tcross = tv[i-1] + (vmid - dv[i-1])*(tv[i]-tv[i-1])/(dv[i]-dv[i-1])
-      let edge[nedge] = tcross
-      let delay = tcross - lastclk
-      if nedge gt 0
-        if delay gt dmax
-          let dmax = delay
-        end
-      end
-      if v(xdut.use2)[i] lt vmid
-        if v(xdut.f2)[i] lt vmid
-          let leaks = leaks + 1
-        end
-      end
-      if v(xdut.q4)[i] lt vmid
-        if v(xdut.f3)[i] lt vmid
-          let leaks = leaks + 1
-        end
-      end
-      let nedge = nedge + 1
-      let pending = 1
-      let tword = tcross + 2n
-    end
-  end
-  if pending gt 0
-    if tv[i] ge tword
-      let word[nedge-1] = 16*(v(p4)[i] gt vmid) + 8*(v(p3)[i] gt vmid) + 4*(v(p2)[i] gt vmid) + 2*(v(p1)[i] gt vmid) + (v(p0)[i] gt vmid)
-      let pending = 0
-    end
-  end
-  let i = i + 1
+* clk edges are evenly spaced, so the last one before a div edge is computed
+meas tran tclk0 when v(clk)=$&vmid rise=1
+
+* div edges; the lead-in follows start-up and is not checked
+let above  = v(div) gt vmid
+let npts   = length(above)
+let nrise  = mean(above[1,npts-1]*(1 - above[0,npts-2]))*(npts-1)
+let nedge  = floor(nrise + 0.5)
+echo "div_edges = $&nedge"
+if nedge lt words
+  echo "mmd: $&nedge div edges, $&words expected"
+end
+let edge   = vector(nedge + 1)*0
+let fall   = vector(nedge + 1)*0
+let k = 1
+while k le nedge
+  meas tran trise when v(div)=$&vmid rise=$&k
+  meas tran tfall when v(div)=$&vmid fall=$&k
+  let edge[k] = trise
+  let fall[k] = tfall
+  let k = k + 1
 end
 
-* counts; the first cycle follows start-up and is not checked
-let count  = vector(17)*0
-let errors = 0
+* counts against the word held through each cycle, bypassed cells at each edge
+let count   = vector(17)*0
+let errors  = 0
 let checked = 0
-let k = 1
-while k lt nedge - 1
-  let n = floor((edge[k+1] - edge[k])/tclk + 0.5)
-  let modulus = word[k]
-  if modulus eq word[k-1]
-    if count[modulus] eq 0
-      let count[modulus] = n
+let leaks   = 0
+let dmax    = 0
+let dmin    = 1
+let hmax    = 0
+let hmin    = 100
+let k = lead_in
+while k lt nedge
+  let tnext = edge[k+1]
+  let tword = tnext - tclk/2
+  meas tran b4 find v(p4) at=$&tword
+  meas tran b3 find v(p3) at=$&tword
+  meas tran b2 find v(p2) at=$&tword
+  meas tran b1 find v(p1) at=$&tword
+  meas tran b0 find v(p0) at=$&tword
+  let word = 16*(b4 gt vmid) + 8*(b3 gt vmid) + 4*(b2 gt vmid) + 2*(b1 gt vmid) + (b0 gt vmid)
+  let n = floor((tnext - edge[k])/tclk + 0.5)
+  if n ne word
+    let errors = errors + 1
+    echo "mmd: cycle $&k counted $&n, word $&word"
+  end
+  if word ge 6
+    if word le 16
+      if count[word] eq 0
+        let count[word] = n
+      end
     end
   end
-  if n ne modulus
-    let errors = errors + 1
-  end
   let checked = checked + 1
+
+  let tk = edge[k]
+  meas tran use2 find v(xdut.use2) at=$&tk
+  meas tran use3 find v(xdut.q4) at=$&tk
+  meas tran f2 find v(xdut.f2) at=$&tk
+  meas tran s2 find v(xdut.xcell2.swallow) at=$&tk
+  meas tran h2 find v(xdut.xcell2.held) at=$&tk
+  meas tran f3 find v(xdut.f3) at=$&tk
+  meas tran s3 find v(xdut.xcell3.swallow) at=$&tk
+  meas tran h3 find v(xdut.xcell3.held) at=$&tk
+  if use2 lt vmid
+    let leaks = leaks + (f2 lt vmid) + (s2 gt vmid) + (h2 gt vmid)
+  end
+  if use3 lt vmid
+    let leaks = leaks + (f3 lt vmid) + (s3 gt vmid) + (h3 gt vmid)
+  end
+
+  let delay = tk - tclk0 - floor((tk - tclk0)/tclk)*tclk
+  if delay gt dmax
+    let dmax = delay
+  end
+  if delay lt dmin
+    let dmin = delay
+  end
+  let high = (fall[k] - tk)/tclk
+  if high gt hmax
+    let hmax = high
+  end
+  if high lt hmin
+    let hmin = high
+  end
   let k = k + 1
+end
+let missing = words - nedge
+if missing gt 0
+  let errors = errors + missing
 end
 
 let m = 6
@@ -132,11 +167,20 @@ while m le 16
   end
   let m = m + 1
 end
+let fclk_mhz = 1e-6/tclk
 let clk_to_div_ps = dmax*1e12
+let clk_to_div_min_ps = dmin*1e12
+echo "fclk_mhz = $&fclk_mhz"
 echo "pairs_checked = $&checked"
 echo "pair_errors = $&errors"
 echo "bypass_leaks = $&leaks"
 echo "clk_to_div_ps = $&clk_to_div_ps"
+echo "clk_to_div_min_ps = $&clk_to_div_min_ps"
+let window_periods = 4 - dmax/tclk
+echo "div_high_periods = $&hmin"
+echo "div_high_max_periods = $&hmax"
+echo "word_window_periods = $&window_periods"
+rusage time
 .endc
 
 .end
