@@ -118,6 +118,23 @@ test-model: $(BUILD)/model/test_model
 	bash tests/model/run.sh
 
 # ------------------------------------------------------------------------------
+# Logic bench (the control logic closed around the model)
+# ------------------------------------------------------------------------------
+
+.PHONY: logic-bench
+
+logic-bench: $(BUILD)/logic_bench/logic_bench
+
+$(BUILD)/logic_bench/logic_bench: model/logic_bench.cpp model/ctrl_logic.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(CTRL_SOURCES)
+	rm -rf $(@D)/obj && mkdir -p $(@D)/obj
+	verilator --cc --exe --build -j 1 --no-timing -Wno-fatal -Wno-lint -Wno-style \
+	  --top-module ladfrac_ctrl -Mdir $(@D)/obj -o logic_bench \
+	  -CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" \
+	  $(CTRL_SOURCES) $(addprefix $(CURDIR)/,model/logic_bench.cpp model/ctrl_logic.cpp $(MODEL_SOURCES)) \
+	  > $(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }
+	cp $(@D)/obj/logic_bench $@
+
+# ------------------------------------------------------------------------------
 # Block benches at one corner (make bench-vco CORNER=ss)
 # ------------------------------------------------------------------------------
 
