@@ -186,10 +186,10 @@ void Loop::run_until(double end)
             targets_.erase(nearest);
             if (target.kind == Kind::div_rise) {
                 count_ = target.phase;
-                targets_.push_back({count_ + 1, Kind::gate_off, par_.div_delay_s + par_.dac_gate_delay_s});
-                targets_.push_back({count_ + par_.div_high_periods, Kind::div_fall, par_.div_delay_s});
+                targets_.push_back({count_ + 1, Kind::gate_off, par_.gate_off_s});
+                targets_.push_back({count_ + double(par_.div_high_periods), Kind::div_fall, par_.div_fall_s});
                 targets_.push_back({count_ + 4, Kind::code_load, 0});
-                schedule(time_ + par_.div_delay_s + par_.dac_gate_delay_s, Kind::gate_on);
+                schedule(time_ + par_.gate_on_s, Kind::gate_on);
             }
             schedule(time_ + target.delay, target.kind);
             continue;
@@ -215,7 +215,7 @@ void Loop::evaluate()
     if (is_en && !was_en) {
         targets_.clear();
         count_ = std::floor(phase_);
-        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_delay_s});
+        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_rise_s});
     }
     if (!is_en)
         targets_.clear();
@@ -289,7 +289,7 @@ void Loop::handle(Kind kind)
             }
         }
         evaluate();
-        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_delay_s});
+        targets_.push_back({count_ + std::clamp(out_.p, 6, 16), Kind::div_rise, par_.div_rise_s});
         break;
 
     case Kind::div_fall:

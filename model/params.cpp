@@ -201,13 +201,18 @@ Parameters load_parameters(const std::string& path)
     p.dac_gain32 = file.number("dac_gain_trim32");
     p.dac_gain63 = file.number("dac_gain_trim63");
     p.dac_inl_lsb = file.list("dac_inl_lsb", dac_codes);
-    p.dac_gate_delay_s = file.number("dac_gate_delay_s");
+    p.gate_on_s = file.number("dac_gate_on_delay_s");
+    p.gate_off_s = file.number("dac_gate_off_delay_s");
 
     p.sense_threshold16_v = file.number("sense_threshold_code16_v");
     p.sense_step_v = file.number("sense_trim_step_v");
 
-    p.div_delay_s = file.number("div_delay_s");
-    p.div_high_periods = file.number("div_high_periods");
+    p.div_rise_s = file.number("div_rise_delay_s");
+    p.div_fall_s = file.number("div_fall_delay_s");
+    const double high = file.number("div_high_periods");
+    p.div_high_periods = int(std::lround(high));
+    if (p.div_high_periods != high || p.div_high_periods < 1 || p.div_high_periods > 3)
+        throw ParameterError(path + ": div_high_periods must be a whole number from 1 to 3");
 
     const std::vector<double> volts = file.list_of_at_least("vco_v", 3);
     p.vco_v = volts;

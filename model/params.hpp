@@ -60,13 +60,13 @@ struct Parameters {
     double dac_unit16_a;
     double dac_gain0, dac_gain32, dac_gain63;
     std::vector<double> dac_inl_lsb;   // codes 1 to 67
-    double dac_gate_delay_s;
+    double gate_on_s, gate_off_s;      // from the clock edges at the divider edge and one after
 
     double sense_threshold16_v;
     double sense_step_v;
 
-    double div_delay_s;
-    double div_high_periods;
+    double div_rise_s, div_fall_s;     // from the clock edges that start and end the high time
+    int div_high_periods;
 
     // ring frequency f = a0 + a1 v + a2 v^2 per band, fitted to the table
     std::vector<double> vco_v;

@@ -20,9 +20,9 @@ ROWS = [
     ("pump_up_code8_a", "25.0e-6"), ("pump_up_code16_a", "50.0e-6"),
     ("pump_dn_code8_a", "25.0e-6"), ("pump_dn_code16_a", "50.0e-6"), None,
     ("dac_unit_code16_a", "1.5625e-6"), ("dac_gain_trim0", "0.75"), ("dac_gain_trim32", "1.0"),
-    ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_delay_s", "0"), None,
+    ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
-    ("div_delay_s", "376e-12"), ("div_high_periods", "2"), None,
+    ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "2"), None,
     ("vco_v", " ".join(str(v) for v in VOLTS)),
 ]
 
