@@ -455,6 +455,34 @@ double expected_icp(const Parameters& par, int band)
     return std::clamp(gain_k * (low + high) / 2 / (high - low), 1.0, 31.0);
 }
 
+// Sequencer steps of a cold start, from the port log
+struct Steps {
+    double bias, trim, gain, search, run, lock;
+};
+
+Steps sequencer_steps(const Rig& r, double enabled)
+{
+    Steps s;
+    s.bias = r.first(enabled - r.tref, [](const LogicOutputs& o) { return !o.pd; });
+    s.trim = r.first(s.bias, [](const LogicOutputs& o) { return !o.pd && !o.en && !o.preset; });
+    s.gain = r.first(s.trim, [](const LogicOutputs& o) { return o.en; });
+    const double last_band = r.first(s.gain, [](const LogicOutputs& o) { return o.band == 15; });
+    s.search = r.first(last_band, [](const LogicOutputs& o) { return o.band != 15; });
+    s.run = r.first(s.search, in_run);
+    s.lock = r.first(s.run, is_lock);
+    return s;
+}
+
+// Bands on the port between two times, in order
+std::vector<int> bands_shown(const Rig& r, double from, double to)
+{
+    std::vector<int> shown;
+    for (const Change& c : r.watch->log)
+        if (c.time >= from && c.time < to && (shown.empty() || shown.back() != c.out.band))
+            shown.push_back(c.out.band);
+    return shown;
+}
+
 void cold_start_case(const Parameters& par)
 {
     const Word w{13, 47186};
@@ -464,14 +492,9 @@ void cold_start_case(const Parameters& par)
     Rig& r = *rig;
     const double tref = r.tref;
 
-    // Sequencer steps from the port log
-    const double bias = r.first(enabled - tref, [](const LogicOutputs& o) { return !o.pd; });
-    const double trim = r.first(bias, [](const LogicOutputs& o) { return !o.pd && !o.en && !o.preset; });
-    const double gain = r.first(trim, [](const LogicOutputs& o) { return o.en; });
-    const double last_band = r.first(gain, [](const LogicOutputs& o) { return o.band == 15; });
-    const double search = r.first(last_band, [](const LogicOutputs& o) { return o.band != 15; });
-    const double run = r.first(search, in_run);
-    const double lock = r.first(run, is_lock);
+    const Steps steps = sequencer_steps(r, enabled);
+    const double bias = steps.bias, trim = steps.trim, gain = steps.gain;
+    const double search = steps.search, run = steps.run, lock = steps.lock;
     check(bias >= 0 && trim > bias && gain > trim && search > gain && run > search && lock > run,
           "sequencer passes bias settle, sense trim, gain measurement, band search, run and lock in order");
 
@@ -509,6 +532,9 @@ void cold_start_case(const Parameters& par)
     std::printf("  (expected %.2f in band 0 to %.2f in band 15)\n", expected_icp(par, 0), expected_icp(par, 15));
     check(wrong == 0, text("%.0f pump codes more than 1 from the measured gain", wrong));
 
+    const std::vector<int> tested = bands_shown(r, search, run);
+    check(tested.size() == 4 && tested[0] == 7, text("search counts %.0f bands starting at band %.0f, 4 from band 7",
+                                                     tested.size(), tested.empty() ? -1 : tested[0]));
     const double search_cycles = (run - search) / tref;
     check(search_cycles >= 335 && search_cycles <= 350, text("band search %.1f cycles, 4 counts of 80", search_cycles));
     check(!r.any(search, run - tref, [](const LogicOutputs& o) { return o.vsel || o.dacen || !o.preset || !o.en; }),
@@ -620,8 +646,12 @@ void end_bands(const Parameters& par)
         const Parameters slow = ring_scaled(par, 0.70);
         case_name = "fastest band";
         const Word start = word_for(slow, 650e6);
-        auto r = cold_start(slow, start, true);
+        double enabled = 0;
+        auto r = cold_start(slow, start, true, &enabled);
         check(r->out().band == 15, text("band %.0f at 650 MHz with the slow ring, 15 expected", r->out().band));
+        const Steps steps = sequencer_steps(*r, enabled);
+        const std::vector<int> tested = bands_shown(*r, steps.search, steps.run);
+        check(tested == std::vector<int>{7, 11, 13, 14}, "search counts bands 7, 11, 13 and 14 and never 15");
         r->cycles(1 << 11);
         follow(*r, word_for(slow, 620e6), "620 MHz from the stored centre", false, 15);
         case_name = "end band, fastest";
