@@ -12,18 +12,37 @@
 * Enable
 * ------------------------------------------------------------------------------
 
+* en gates only the steering switches: while it is low both currents run into
+* dump, so the references stay at their operating point and UP, DN and the
+* DAC are ready together when it rises.
+
 xp_enb   enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_enb   enb    en     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_pcoff pc     en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_droff dacref en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xn_nroff nref   enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* switch drives: a NAND for each switch that turns on low, a NOR for each
+* that turns on high, so a low en leaves every current on dump
+xp_ua1   gupo   up     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_ua2   gupo   en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_ua1   gupo   up     ua     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                 $ series pair twice the inverter width
+xn_ua2   ua     en     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_ub1   ub     upb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ series pair twice the inverter width
+xp_ub2   gupd   enb    ub     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_ub1   gupd   upb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xn_ub2   gupd   enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp_da1   da     dnb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xp_da2   gdno   enb    da     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_da1   gdno   dnb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xn_da2   gdno   enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp_db1   gdnd   dn     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_db2   gdnd   en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_db1   gdnd   dn     db     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_db2   db     en     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------
 * Code reference
 * ------------------------------------------------------------------------------
 
-xn_in    ind    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit, 10 uA
-xn_en    pc     en     ind    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_in    pc     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit, 10 uA
 xp_cref  pc     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 code cells: 0.625 uA each
 
 * binary code cells, summed into the NMOS reference (0.625 uA x code = Icp/5)
@@ -43,7 +62,7 @@ xn_s0    c0     icp0   nref   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=
 * ------------------------------------------------------------------------------
 
 xp_cas   ncas   pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ 8 code cells: 5 uA
-xn_cas   ncas   ncas   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 $ narrow: ncas near 0.9 V, NMOS cell sources at 0.2 V
+xn_cas   ncas   ncas   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 $ narrow: ncas near 0.95 V, NMOS cell sources at 0.2 V
 
 * ------------------------------------------------------------------------------
 * NMOS cells
@@ -52,11 +71,11 @@ xn_cas   ncas   ncas   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=
 * Each cell is a source at l=2 under a cascode. The reference is a wide-swing diode.
 
 xn_ref   nrs    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells take Icp/5
-xn_refc  nref   ncas   nrs    vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2
+xn_refc  nref   ncas   nrs    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2
 xn_pf    pfs    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=5   mult=5   $ 5 cells: Icp/2 into the PMOS reference
-xn_pfc   dacref ncas   pfs    vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=5   mult=5
+xn_pfc   dacref ncas   pfs    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=5   mult=5
 xn_dn    dns    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=10  mult=10  $ 10 cells: Icp
-xn_dnc   xd     ncas   dns    vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58 m=10  mult=10
+xn_dnc   xd     ncas   dns    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=10  mult=10  $ narrow: xd follows out through DN, and its charge is lost
 
 * ------------------------------------------------------------------------------
 * PMOS cells
@@ -73,33 +92,74 @@ xc_ref   vdd    dacref             sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ hold
 * Steering switches
 * ------------------------------------------------------------------------------
 
-xp_upo   out    upb    xu     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58                $ lvt for headroom at out 1.25 V, l at the lvt minimum
-xp_upd   dump   up     xu     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xn_dno   out    dn     xd     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xn_dnd   dump   dnb    xd     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xp_upo   out    gupo   xu     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58                $ lvt for headroom at out 1.25 V, l at the lvt minimum
+xp_upd   dump   gupd   xu     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xn_dno   out    gdno   xd     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_dnd   dump   gdnd   xd     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
-* Dump buffer
+* Dump amplifiers
 * ------------------------------------------------------------------------------
 
-* Two five-transistor followers in parallel with their outputs on dump. The
-* NMOS pair works from about 0.6 V up and the PMOS pair up to about 1.1 V,
-* so one of them holds dump at out anywhere in 0.45 to 1.25 V. Each can
-* source or sink its 10 uA tail, and the dump capacitor takes the Icp steps.
+* Two-stage amplifiers hold dump and dump2 at out. Native input devices keep
+* the folded first stage in saturation from 0.45 to 1.25 V at a 1.71 V supply.
+* Each output device sinks whatever the steering sends in, so neither node
+* slews during a DN-only lead, and the fixed source above it covers UP held on
+* at code 31.
 
-xn_ta    tas    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
-xn_tae   ta     en     tas    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_a1    la     out    ta     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xn_a2    dump   dump   ta     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xp_la    la     la     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ lvt load keeps the pair saturated at 1.25 V
-xp_lb    dump   la     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+* bias
+xn_cb    vcp    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
+xp_cb    vcp    vcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58                 $ narrow: folds 0.22 to 0.32 V below vdd
+xn_ob    vpo    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
+xp_ob    vpo    vpo    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xc_po    vdd    vpo                sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF
 
-xp_tb    tb     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 code cells: 10 uA
-xp_b1    lb     out    tb     vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xp_b2    dump   dump   tb     vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-xn_lb    lb     lb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
-xn_lb2   dump   lb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+* dump
+xn_ta    ta     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ two bias units, 20 uA
+xn_a1    f1     out    ta     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58                $ native: about 0.1 V from gate to source
+xn_a2    f2     dump   ta     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xp_f1    f1     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ 32 code cells: 20 uA
+xp_f2    f2     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32
+xp_k1    fa     vcp    f1     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xp_k2    fm     vcp    f2     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xn_m2    fm     fm     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_m1    fa     fm     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_o     dump   fa     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  m=15  mult=15  $ 15 mirror units: 150 uA at rest
+xp_o     dump   vpo    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=15  mult=15  $ 150 uA, above 1.5 Icp at code 31
+xc_c     fa     cz                 sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF
+xr_z     cz     dump   vss         sky130_fd_pr__res_high_po w=0.69 l=2
+xc_dump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF: dump totals about 0.7 pF
 
-xc_dump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF
+* dump2
+xn_tb    tb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2
+xn_b1    f3     out    tb     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xn_b2    f4     dump2  tb     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xp_f3    f3     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32
+xp_f4    f4     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32
+xp_k3    fb     vcp    f3     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xp_k4    fn     vcp    f4     vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
+xn_m4    fn     fn     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_m3    fb     fn     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_o2    dump2  fb     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  m=15  mult=15
+xp_o2    dump2  vpo    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=15  mult=15
+xc_c2    fb     cz2                sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xr_z2    cz2    dump2  vss         sky130_fd_pr__res_high_po w=0.69 l=2
+xc_dump2 dump2  vss                sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF against the dummy's steps
+
+* ------------------------------------------------------------------------------
+* Dummy DN
+* ------------------------------------------------------------------------------
+
+* While DN is on, a dummy of 1.4 Icp is drawn from dump. It cancels the UP
+* current that a DN-only lead sends into dump and moves dump down with out
+* on C2, so xu meets out at its own voltage when UP turns on and the 68 fF
+* of the UP cell drains shares no charge with out. 1.4 Icp gave the smallest
+* error of 1.1 to 1.4 Icp in the pump bench. Off, the dummy runs from dump2,
+* which sits at out, so its switch node carries no charge into dump.
+
+xn_dm    dms    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=14  mult=14  $ 14 cells: 1.4 Icp
+xn_dmc   xm     ncas   dms    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=14  mult=14
+xn_dmo   dump   gdno   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_dmd   dump2  gdnd   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 .ends pump
