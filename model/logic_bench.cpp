@@ -284,6 +284,16 @@ public:
         return -1;
     }
 
+    // Outputs in effect at a time
+    LogicOutputs at(double time) const
+    {
+        LogicOutputs o;
+        for (const Change& c : watch->log)
+            if (c.time <= time)
+                o = c.out;
+        return o;
+    }
+
     // Whether the outputs pass test at any time within [from, to]
     bool any(double from, double to, const Test& test) const
     {
@@ -368,6 +378,12 @@ Followed follow(Rig& r, Word to, const std::string& label, bool expect_search, i
     check(result.searched == expect_search, label + (expect_search ? ": search started" : ": no search"));
 
     const int band = r.out().band;
+    if (!result.searched && result.lock > 0) {
+        const double from = result.commit + 16 * r.tref;
+        const int trim = r.at(from).trim;
+        check(!r.any(from, result.lock - r.tref, [trim](const LogicOutputs& o) { return o.trim != trim; }),
+              label + ": trim held until lock returns");
+    }
     if (expect_band >= 0)
         check(band == expect_band, label + text(": band %.0f, expected %.0f", band, expect_band));
     else if (!expect_search)
@@ -682,6 +698,42 @@ void write_during_search(const Parameters& par)
           text("band %.0f, nearest to the second word %.0f", r->out().band, nearest_band(par, hz)));
     const double error = r->mean_hz(100) / hz - 1;
     check(std::fabs(error) < 1e-3, text("frequency off the second word by %.4f%%", 100 * error));
+}
+
+// BAND_OVERRIDE sets the band at once, keeps it for any word, and a search
+// follows when it is turned off.
+void band_override(const Parameters& par)
+{
+    const Word low{7, 45875}, high{13, 47186};
+    auto rig = cold_start(par, low, true);
+    Rig& r = *rig;
+    r.cycles(1 << 10);
+
+    const int band = r.out().band + 1;
+    const double start = r.access(true, reg::band_override, uint16_t(0x10 | band)).time;
+    r.cycles(4);
+    check(r.out().band == band, text("override sets band %.0f, now %.0f", band, r.out().band));
+    check(!r.out().lock, "override restarts the lock timers");
+    const double lock = r.wait_lock(50e-6);
+    check(lock > 0 && (lock - start) / r.tref >= settle_cycles - 1.5, "lock after the override's settling time");
+    check(!r.any(start, r.now(), out_of_run), "override: no search");
+    r.run(2e-6);
+    const double error = r.mean_hz(100) / hz_of(par, low) - 1;
+    check(std::fabs(error) < 1e-3, text("override: frequency off by %.4f%%", 100 * error));
+
+    const double far = r.word(high).time;
+    r.run(20e-6);
+    check(!r.any(far, r.now(), out_of_run) && r.out().band == band,
+          text("override: a word far off keeps band %.0f, now %.0f, no search", band, r.out().band));
+
+    const double off = r.access(true, reg::band_override, 0).time;
+    r.cycles(8);
+    check(r.any(off, r.now(), out_of_run), "override off starts a search");
+    check(r.wait_lock(50e-6) > 0, "lock after override off");
+    r.run(2e-6);
+    const double hz = hz_of(par, high);
+    check(near_enough(par, r.out().band, hz),
+          text("band %.0f after override off, nearest %.0f", r.out().band, nearest_band(par, hz)));
 }
 
 // ----------------------------------------------------------------------------
@@ -1032,7 +1084,7 @@ void modulator_mean()
     c.recording = true;
     while (long(c.moduli.size()) < length)
         c.cycle();
-    check_mean(c.moduli, Word{10, 0}, "N 10 F 0 from reset", 16);
+    check_mean(c.moduli, Word{10, 0}, "N 10 F 0 at reset", 16);
 
     const Word words[] = {{7, 0}, {7, 1}, {8, 65535}, {9, 32768}, {11, 12345}, {12, 21845}, {13, 47186}, {14, 0}};
     for (const Word w : words) {
@@ -1075,6 +1127,7 @@ int main(int argc, char** argv)
             {"hop", [&] { hop(par); }},
             {"end bands", [&] { end_bands(par); }},
             {"write during search", [&] { write_during_search(par); }},
+            {"band override", [&] { band_override(par); }},
             {"bad words", [&] { bad_words(par); }},
             {"slips", [&] { slips(par); }},
             {"fractional lock", [&] { fractional_lock(par); }},
@@ -1093,7 +1146,8 @@ int main(int argc, char** argv)
                         double(std::clock() - t0) / CLOCKS_PER_SEC);
         }
     } catch (const std::exception& error) {
-        std::fprintf(stderr, "logic_bench: %s: %s\n", case_name.c_str(), error.what());
+        std::fprintf(stderr, "logic_bench: %s: %s\n", case_name.empty() ? "parameters" : case_name.c_str(),
+                     error.what());
         return 1;
     }
 
