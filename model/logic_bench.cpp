@@ -69,7 +69,6 @@ constexpr int gain_modulus = 7;
 constexpr int gain_cycles = 512;
 constexpr int settle_cycles = 100;
 constexpr int endstop_updates = 1024;
-constexpr double hop_window = 0.08;
 
 struct Word {
     int n, f;
