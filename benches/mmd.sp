@@ -77,13 +77,10 @@ if nedge lt words
   echo "mmd: $&nedge div edges, $&words expected"
 end
 let edge   = vector(nedge + 1)*0
-let fall   = vector(nedge + 1)*0
 let k = 1
 while k le nedge
   meas tran trise when v(div)=$&vmid rise=$&k
-  meas tran tfall when v(div)=$&vmid fall=$&k
   let edge[k] = trise
-  let fall[k] = tfall
   let k = k + 1
 end
 
@@ -143,7 +140,8 @@ while k lt nedge
   if delay lt dmin
     let dmin = delay
   end
-  let high = (fall[k] - tk)/tclk
+  meas tran tfall when v(div)=$&vmid fall=1 td=$&tk
+  let high = (tfall - tk)/tclk
   if high gt hmax
     let hmax = high
   end
