@@ -27,8 +27,8 @@ xstart nbias  vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   mult=
 * of the same gate capacitance. inp above inn pulls pa below pb.
 
 xtail  tail   nbias  vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    mult=3  m=3  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 46 uA
-xpa    pa     inp    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=8  m=8  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 72 um2, 1.0 mV sigma of the pair
-xpb    pb     inn    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=8  m=8  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpa    pa     inp    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=12 m=12 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 108 um2, 1.1 mV sigma of the pair
+xpb    pb     inn    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=12 m=12 ad=2.9    as=2.9    pd=20.58  ps=20.58
 xrla   vdd    pa     vss         sky130_fd_pr__res_high_po   w=1.41 l=63   mult=1  m=1                                           $ 15 kOhm, gain about 5.5, 1.2 ns
 xrlb   vdd    pb     vss         sky130_fd_pr__res_high_po   w=1.41 l=63   mult=1  m=1
 
