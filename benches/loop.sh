@@ -4,14 +4,13 @@
 # ==============================================================================
 set -euo pipefail
 
-# usage: loop.sh split|transistor|behavioural|cycles
-#   split        settling run (charge path on transistors, the blocks clocked
-#                at the VCO rate behavioural and fitted here) beside ten
-#                reference cycles on transistors from a lock preset
-#   transistor   the whole 4 us run on transistors
-#   behavioural  the whole 4 us run on behavioural blocks
-#   cycles       the transistor cycles run alone (LOOP_CYCLES long)
-#   compare      two 2 us settling runs at word B, with the DAC on and off
+# usage: loop.sh split|settle|cycles|compare|transistor
+#   split       band choice and fit, then the settling run, the two cycles
+#               runs and the settled runs with the DAC on and off side by side
+#   settle      the settling run alone
+#   cycles      the two cycles runs alone
+#   compare     the settled runs with the DAC on and off alone
+#   transistor  the whole loop on transistors, 1.5 us at word B from lock
 # Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml loop --corner tt.
 # LOOP_MODE, when set, takes the place of the argument.
@@ -26,33 +25,40 @@ main() {
   netlist=${SIGNOFF_NETLIST:?}
   kit=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
   vdd=${SIGNOFF_VDD:-1.8}
+  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
   # ----------------------------------------------------------------------------
   # Run settings
   # ----------------------------------------------------------------------------
 
-  # Band 13 holds 686 MHz at 0.88 V and 699.7 MHz at 0.92 V at tt (vco bench).
-  # Kvco/f there is 0.54 per volt, not the plan's 0.375, so pump code 11
-  # (34.4 uA) keeps Icp.R.Kvco/N near its planned value.
-  dacen=${LOOP_DACEN:-1}
-  band=${LOOP_BAND:-13}
+  # Pump code 11 (34.4 uA) keeps Icp.R.Kvco/N near its planned value at the
+  # measured Kvco/f of about 0.52 per volt.
   icp=${LOOP_ICP:-11}
+  icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
+  c1=53e-12
+  c2=3.5e-12
   cycles=${LOOP_CYCLES:-10}
-  offset=${LOOP_OFFSET:-0.5e-9}
+  offset=0.5e-9
+  settle_tmax=50p
+  compare_length=0.7u
   word_a_hz=$(awk 'BEGIN { printf "%.6f", (13 + 47186 / 65536 + 1 / 131072) * 50e6 }')
   word_b_hz=$(awk 'BEGIN { printf "%.6f", (13 + 65169 / 65536 + 1 / 131072) * 50e6 }')
 
   command -v ngspice >/dev/null || fail 2 "ngspice not found"
   [ -x "$root/build/meas/ladmeas" ] || fail 2 "missing build/meas/ladmeas (make meas)"
+  local lib
+  for lib in loop/loop_logic.so behav/loop_behav.so; do
+    [ -f "$root/build/logic/$lib" ] || fail 2 "missing build/logic/$lib (make logic)"
+  done
   kit_cells
 
   case $mode in
-    split)       run_split ;;
-    transistor)  run_whole transistor ;;
-    behavioural) run_whole behavioural ;;
-    cycles)      fit; run_start; run_cycles ;;
-    compare)     fit; run_start; run_compare ;;
-    *)           fail 2 "unknown mode $mode" ;;
+    split)      run_split ;;
+    settle)     fit; run_settle; report_settle ;;
+    cycles)     fit; run_both_cycles; report_cycles ;;
+    compare)    fit; run_compare; report_compare ;;
+    transistor) fit; run_transistor ;;
+    *)          fail 2 "unknown mode $mode" ;;
   esac
 }
 
@@ -63,6 +69,10 @@ fail() {
 
 bit() {
   if (( ($1 >> $2) & 1 )); then echo vdd; else echo vss; fi
+}
+
+calc() {
+  awk "BEGIN { $1 }"
 }
 
 # ------------------------------------------------------------------------------
@@ -92,9 +102,9 @@ compose() {
   local name=$1 template=$2
   shift 2
   local deck=$dir/$name.sp
-  local fields=(-e "s|\$ROOT|$root|g" -e "s|@WAVE@|$dir/$name.txt|g"
-                -e "s|@BAND3@|$(bit "$band" 3)|; s|@BAND2@|$(bit "$band" 2)|"
-                -e "s|@BAND1@|$(bit "$band" 1)|; s|@BAND0@|$(bit "$band" 0)|"
+  local fields=(-e "s|\$ROOT|$root|g" -e "s|@WAVE@|$dir/$name.txt|g" -e "s|@LEVEL@|$level|g"
+                -e "s|@BAND3@|$(bit "${band:-0}" 3)|; s|@BAND2@|$(bit "${band:-0}" 2)|"
+                -e "s|@BAND1@|$(bit "${band:-0}" 1)|; s|@BAND0@|$(bit "${band:-0}" 0)|"
                 -e "s|@ICP4@|$(bit "$icp" 4)|; s|@ICP3@|$(bit "$icp" 3)|; s|@ICP2@|$(bit "$icp" 2)|"
                 -e "s|@ICP1@|$(bit "$icp" 1)|; s|@ICP0@|$(bit "$icp" 0)|")
   local pair
@@ -115,6 +125,14 @@ compose() {
   fi
 }
 
+# with_stimulus NAME PARAMS: puts the parameters and the shared stimulus
+# ahead of the deck's own lines
+with_stimulus() {
+  local deck=$dir/$1.sp
+  { head -6 "$deck"; echo "$2"; cat "$root/benches/loop_stimulus.inc"; tail -n +7 "$deck"; } > "$deck.tmp"
+  mv "$deck.tmp" "$deck"
+}
+
 # simulate NAME: runs $dir/NAME.sp, records its CPU time, and fails on any
 # ngspice error, on a d_cosim model that did not load, and on a missing output.
 simulate() {
@@ -123,7 +141,7 @@ simulate() {
   (cd "$dir" && /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.sp" > "$log" 2>&1) \
     || { tail -20 "$log" >&2; fail 1 "ngspice failed on $name, see $log"; }
   local errors
-  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load\|no such vector\|non-existent node" "$log" || true)
+  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|mismatched xspice\|failed to load\|no such vector\|non-existent node\|could not find\|will be ignored" "$log" || true)
   [ -z "$errors" ] || { echo "$errors" | head >&2; fail 1 "ngspice reported errors on $name, see $log"; }
 }
 
@@ -135,14 +153,62 @@ ladmeas() {
   "$root/build/meas/ladmeas" "$@"
 }
 
+# value NAME FILE: the number of the line "NAME = number" in FILE
+value() {
+  local found
+  found=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "$2")
+  [ -n "$found" ] || fail 1 "no $1 in $2"
+  echo "$found"
+}
+
 # ------------------------------------------------------------------------------
-# Fit of the ring and the bias at this corner
+# Band choice, fit and ring state at this corner
 # ------------------------------------------------------------------------------
 
-# Three tuning points about 0.9 V in the lock band give the behavioural
-# ring's centre and gain, and the lock voltages of both words.
+# band_pwl BIT: the band word's bit BIT through the sweep, band 15 until
+# 225 ns and one band lower every 25 ns after that
+band_pwl() {
+  awk -v bit="$1" -v v="$vdd" 'BEGIN {
+    prev = (int(15 / 2 ^ bit) % 2) ? v : 0
+    line = "0 " prev
+    for (b = 14; b >= 0; b--) {
+      t = 200 + (15 - b) * 25
+      level = (int(b / 2 ^ bit) % 2) ? v : 0
+      line = line sprintf(" %gn %s %gn %s", t, prev, t + 0.1, level)
+      prev = level
+    }
+    print line
+  }'
+}
+
+# Band with its centre nearest the two words, from one sweep of all 16 bands
+# at 0.90 V; the fit below then checks that it reaches both words.
+choose_band() {
+  if [ -n "${LOOP_BAND:-}" ]; then
+    band=$LOOP_BAND
+    return
+  fi
+  compose loop_bands "$root/benches/loop_bands.sp" \
+    PWL3="$(band_pwl 3)" PWL2="$(band_pwl 2)" PWL1="$(band_pwl 1)" PWL0="$(band_pwl 0)"
+  simulate loop_bands
+  local log=$dir/loop_bands.log
+  [ "$(grep -c '^band_point ' "$log")" = 16 ] || fail 1 "bands: band frequencies missing in $log"
+  band=$(awk -v a="$word_a_hz" -v b="$word_b_hz" '$1 == "band_point" {
+      d = $3 / ((a + b) / 2) - 1; if (d < 0) d = -d
+      if (best == "" || d < best) { best = d; choice = $2 }
+    } END { print choice }' "$log")
+  awk '$1 == "band_point" { printf "band%d_mhz = %.2f\n", $2, $3 / 1e6 }' "$log"
+  echo "cpu_bands_s = $(cpu_of loop_bands)"
+}
+
+# Three tuning points about 0.9 V give the behavioural ring's centre and gain
+# and the lock voltages of both words. The ring run settles the ring at the
+# lock voltage of word B, and the divider run starts the divider and the
+# dacgate on it; their state is the start of the runs in lock.
 fit() {
-  compose loop_fit "$root/benches/loop_fit.sp" LEVEL="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')"
+  choose_band
+  echo "band = $band"
+  compose loop_fit "$root/benches/loop_fit.sp"
   simulate loop_fit
   local log=$dir/loop_fit.log
   [ "$(grep -c '^fit_point ' "$log")" = 3 ] || fail 1 "fit: tuning points missing in $log"
@@ -152,195 +218,329 @@ fit() {
       printf "%.6e %.6f\n", f[1], slope / f[1]
     }' "$log")
   vmid=0.90
-  vlock_a=$(awk -v f="$word_a_hz" -v c="$fcentre" -v k="$kvf" -v m="$vmid" 'BEGIN { printf "%.4f", m + (f / c - 1) / k }')
-  vlock_b=$(awk -v f="$word_b_hz" -v c="$fcentre" -v k="$kvf" -v m="$vmid" 'BEGIN { printf "%.4f", m + (f / c - 1) / k }')
-  echo "fit_fcentre_mhz = $(awk -v c="$fcentre" 'BEGIN { printf "%.3f", c / 1e6 }')"
+  vlock_a=$(calc "printf \"%.5f\", $vmid + ($word_a_hz / $fcentre - 1) / $kvf")
+  vlock_b=$(calc "printf \"%.5f\", $vmid + ($word_b_hz / $fcentre - 1) / $kvf")
+  echo "fit_fcentre_mhz = $(calc "printf \"%.3f\", $fcentre / 1e6")"
   echo "fit_kvf_per_v = $kvf"
   echo "vlock_a_v = $vlock_a"
   echo "vlock_b_v = $vlock_b"
   echo "cpu_fit_s = $(cpu_of loop_fit)"
 
-  # Settled bias and DAC reference, for the runs that start in lock
-  compose loop_bias "$root/benches/loop_bias.sp" VLOCK="$vlock_b"
-  simulate loop_bias
-  read -r nb_v pb_v dacref_v < <(awk '$1 == "bias_point" { print $2, $3, $4 }' "$dir/loop_bias.log")
-  [ -n "${dacref_v:-}" ] || fail 1 "bias: no operating point in $dir/loop_bias.log"
-  echo "nb_v = $nb_v"
-  echo "dacref_v = $dacref_v"
-
-  # Without the band search the run keeps band 13, which must reach both
-  # words inside the tuning range of 0.45 to 1.25 V.
   local v
   for v in "$vlock_a" "$vlock_b"; do
     awk -v v="$v" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
       || fail 1 "band $band does not reach the words at this corner: lock at $v V, outside 0.45 to 1.25 V"
   done
+
+  compose loop_ring "$root/benches/loop_ring.sp" VLOCK="$vlock_b" RAW="$dir/loop_ring.raw"
+  simulate loop_ring
+  ring_state "$dir/loop_ring.raw" ring > "$dir/ring_state.inc"
+  [ "$(wc -l < "$dir/ring_state.inc")" -gt 50 ] || fail 1 "ring: too few nodes in $dir/loop_ring.raw"
+  compose loop_divider "$root/benches/loop_divider.sp" VLOCK="$vlock_b" RAW="$dir/loop_divider.raw" \
+    RINGSTATE="$dir/ring_state.inc"
+  simulate loop_divider
+  ring_state "$dir/loop_divider.raw" top > "$dir/lock_state.inc"
+  [ "$(wc -l < "$dir/lock_state.inc")" -gt 100 ] || fail 1 "divider: too few nodes in $dir/loop_divider.raw"
+  ring_timing
+  echo "cpu_ring_s = $(cpu_of loop_ring)"
+  echo "cpu_divider_s = $(cpu_of loop_divider)"
 }
 
-# ------------------------------------------------------------------------------
-# Whole runs: 686.0 MHz, a 2% step at 1 us, lock windows from 3 to 4 us
-# ------------------------------------------------------------------------------
+# From the divider run: the divider's delay from its clock edge, the ring's
+# frequency error against word B, from which the runs in lock correct vctrl,
+# and the first divider edge of a run that starts from the state at 40 ns,
+# a modulus of 13 periods after the last one.
+ring_timing() {
+  local wave=$dir/loop_divider.txt last
+  last=$(ladmeas edges "$wave" "v(div)" --level "$level" | tail -1)
+  [ -n "$last" ] || fail 1 "divider: no divider edge in $wave"
+  div_delay_ps=$(ladmeas edges "$wave" "v(clkd)" --level "$level" \
+    | awk -v t="$last" '$1 < t { prev = $1 } END { if (prev != "") printf "%.1f", (t - prev) * 1e12 }')
+  [ -n "$div_delay_ps" ] || fail 1 "divider: no clock edge before the divider edge"
+  local error_ppm
+  error_ppm=$(ladmeas lock "$wave" --signal "v(clkd)" --level "$level" --target-hz "$word_b_hz" \
+    --window 2e-9 39e-9 | awk '$1 == "window1_ppm" { print $3 }')
+  [ -n "$error_ppm" ] || fail 1 "divider: no frequency from the clock"
+  vctrl_b=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
 
-# whole_params KIND VCTRL0: parameter line of a 4 us run
-whole_params() {
-  echo ".param tref0=27.3n ten=15n trst=2n tstep=1u dacen=$dacen"
-  case $1 in
-    transistor) echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2" ;;
-    settle)     echo ".ic v(vctrl)=$2 v(xcore.vc1)=$2" ;;
-    *)          echo ".ic v(vctrl)=$2 v(vc1)=$2" ;;
-  esac
-}
-
-run_whole() {
-  local kind=$1 vctrl0=${LOOP_VCTRL0:-0.879}
-  local template=$root/benches/loop.sp lib=$root/build/logic/loop/loop_logic.so
-  local vctrl_name="v(xtop.vctrl)" power=power
-  if [ "$kind" = behavioural ]; then
-    template=$root/benches/loop_behavioural.sp
-    lib=$root/build/logic/behav/loop_behav.so
-    vctrl_name="v(vctrl)" power=nopower
+  # edges before 3 ns come before the logic's reset ends
+  local period
+  period=$(calc "printf \"%.6e\", 1 / ($word_b_hz * (1 + $error_ppm * 1e-6))")
+  first=$(calc "t = $last + 13 * $period - 40e-9; while (t < 0) t += 13 * $period; printf \"%.6e\", t")
+  early_edge=0
+  if calc "exit !($first < 3e-9)"; then
+    first=$(calc "printf \"%.6e\", $first + 13 * $period")
+    early_edge=1
   fi
-  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
-  compose "loop_$kind" "$template" LIB="$lib" TSTOP=4u
-  with_stimulus "loop_$kind" "$(whole_params "$kind" "$vctrl0")"
-  simulate "loop_$kind"
-  echo "cpu_s = $(cpu_of "loop_$kind")"
-  bash "$root/benches/loop_measure.sh" "$dir/loop_$kind.txt" "$power" "$vctrl_name"
+  echo "div_delay_ps = $div_delay_ps"
+  echo "ring_error_ppm = $error_ppm"
+  echo "cycles_vctrl_v = $vctrl_b"
 }
 
-# with_stimulus NAME PARAMS: puts the parameters and the shared stimulus
-# ahead of the deck's own lines
-with_stimulus() {
-  local deck=$dir/$1.sp
-  { head -6 "$deck"; echo "$2"; cat "$root/benches/loop_stimulus.inc"; tail -n +7 "$deck"; } > "$deck.tmp"
-  mv "$deck.tmp" "$deck"
+# ring_state RAW ring|top: .ic lines at the last point of RAW. ring gives
+# the ring, its buffers and the clock load under their own names, for the
+# divider run; top adds the divider and the dacgate, named as in the top.
+ring_state() {
+  awk -v use="$2" '
+    /^Variables:/ { vars = 1; next }
+    /^Values:/ { vars = 0; values = 1; next }
+    vars { name[$1] = $2; count = $1 + 1; next }
+    values && NF == 2 { k = 0; value[k++] = $2; next }
+    values && NF == 1 { value[k++] = $1 }
+    END {
+      for (i = 1; i < count; i++) {
+        n = name[i]
+        if (n !~ /^v\(/ || n ~ /#/) continue
+        node = substr(n, 3, length(n) - 3)
+        ring = node ~ /^(xvco|xbufo|xbufd|xload)\./ || node ~ /^(outp|outn|clkd|clk_out)$/
+        divider = node ~ /^(xmmd|xgate)\./ || node ~ /^(div|gate|code[0-6])$/
+        if (use == "ring" && ring)
+          printf ".ic v(%s)=%s\n", node, value[i]
+        else if (use == "top" && (ring || divider))
+          printf ".ic v(%s)=%s\n", (node ~ /^(xload\.|clk_out$|div$)/ ? "" : "xtop.") node, value[i]
+      }
+    }' "$1"
 }
 
 # ------------------------------------------------------------------------------
-# Split run
+# Runs started in lock
 # ------------------------------------------------------------------------------
 
-run_settle() {
-  local lib=$root/build/logic/behav/loop_behav.so
-  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
-  # The behavioural divider's output passes a bridge and a kit clkbuf_4,
-  # about 150 ps, which its model delay leaves out.
+# lock_start NAME VCTRL: start file of a transistor run in lock. The ring,
+# divider and dacgate take their state from the ring run; an operating point
+# sets the rest, with the phase detector reset.
+lock_start() {
+  {
+    echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2"
+    cat "$dir/lock_state.inc"
+    echo ".nodeset v(xtop.xcore.up)=0 v(xtop.xcore.dn)=0 v(xtop.xcore.upb)=$vdd v(xtop.xcore.dnb)=$vdd"
+  } > "$dir/$1.inc"
+}
+
+# The DAC's output current: the drain currents of its devices whose drain is
+# out, named as ngspice names the kit transistor inside each instance
+dac_currents() {
+  local list
+  list=$(awk 'tolower($1) ~ /^x/ && tolower($2) == "out" && tolower($6) ~ /^sky130_fd_pr__/ {
+      printf "@m.xtop.xcore.xdac.%s.m%s[id]\n", tolower($1), tolower($6)
+    }' "$root/spice/dac.spice")
+  [ -n "$list" ] || fail 1 "no device of spice/dac.spice has its drain on out"
+  echo "$list"
+}
+
+# run_cycles NAME OFFSET: cycles runs from lock at word B, with the reference
+# OFFSET later than lock puts it, so a positive offset makes the divider lead
+# by that much more and the loop must pull vctrl down. Lock puts the reference
+# (34/32) VCO periods after the first divider edge. An edge before that one
+# gets its reference a period earlier, so no edge waits a whole cycle.
+run_cycles() {
+  local name=$1 shift_s=$2 count=${3:-$cycles}
+  tref0=$(calc "printf \"%.6e\", $first + 34 / 32 / $word_b_hz + $shift_s")
+  local tsource=$tref0
+  (( early_edge == 0 )) || tsource=$(calc "printf \"%.6e\", $tref0 - 20e-9")
+  local tstop code="v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)"
+  tstop=$(calc "printf \"%.6e\", $tref0 + ($count + 1) * 20e-9 + 2e-9")
+  lock_start "$name" "$vctrl_b"
+  compose "$name" "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
+    TSTOP="$tstop" UIC="" START="$dir/$name.inc" \
+    SAVE="v(ref) v(div) v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup) v(clk_out) $code $(dac_currents | tr '\n' ' ')"
+  with_stimulus "$name" ".param tref0=$tsource ten=1n trst=2n tstep=1p dacen=1 vstart=$vdd"
+  simulate "$name"
+  echo "$tref0" > "$dir/$name.tref0"
+}
+
+run_both_cycles() {
+  local early_status=0 late_status=0
+  run_cycles loop_early "$offset" > "$dir/early.out" 2>&1 &
+  local early_pid=$!
+  run_cycles loop_late "-$offset" > "$dir/late.out" 2>&1 || late_status=$?
+  wait "$early_pid" || early_status=$?
+  (( early_status == 0 )) || { cat "$dir/early.out" >&2; fail 1 "cycles run with the divider early failed"; }
+  (( late_status == 0 )) || { cat "$dir/late.out" >&2; fail 1 "cycles run with the divider late failed"; }
+}
+
+# Figures of one cycles run over the cycles after the first. The correction
+# is the change of the filter's charge, C1.vc1 + C2.vctrl, in volts on
+# C1 + C2 a cycle. It is taken 7 ns after the reference edges, when the
+# pulses and the code load are over and before the sampler's kickback.
+measure_cycles() {
+  local name=$1 prefix=$2 wave=$dir/$1.txt tref0 t0 t1
+  tref0=$(cat "$dir/$name.tref0")
+  t0=$(calc "printf \"%.6e\", $tref0 + 7e-9")
+  t1=$(calc "printf \"%.6e\", $tref0 + $cycles * 20e-9 + 7e-9")
+  local counted=$cycles
+  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
+    --level "$level" --window "$t0" "$t1" | sed "s/^/${prefix}_/"
+  local dvc1 dvctrl
+  dvc1=$(ladmeas change "$wave" --signal "v(xtop.xcore.vc1)" --window "$t0" "$t1" | awk '{ print $3 }')
+  dvctrl=$(ladmeas change "$wave" --signal "v(xtop.vctrl)" --window "$t0" "$t1" | awk '{ print $3 }')
+  [ -n "$dvc1" ] && [ -n "$dvctrl" ] || fail 1 "$name: no change of vc1 or vctrl"
+  local expected
+  expected=$(calc "printf \"%.6f\", $icp_a * 0.5e-9 / ($c1 + $c2) * 1e3")
+  calc "c = ($c1 * $dvc1 + $c2 * $dvctrl) / ($c1 + $c2) / $counted
+        printf \"${prefix}_correction_mv = %.4f\n${prefix}_correction_ratio = %.3f\n\", c, c / $expected"
+  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
+    | sed "s/^/${prefix}_/"
+
+  # DAC charge a unit of code against Icp.Tvco/32, the pump's nominal
+  # current at this code; the DAC's output current flows out of its drains
+  local unit
+  unit=$(ladmeas charge "$wave" --current "$(dac_currents | paste -sd,)" --div "v(div)" \
+    --word "v(xtop.code6),v(xtop.code5),v(xtop.code4),v(xtop.code3),v(xtop.code2),v(xtop.code1),v(xtop.code0)" \
+    --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1" | awk '$1 == "charge_per_unit_c" { print -$3 }')
+  [ -n "$unit" ] || fail 1 "$name: no DAC charge"
+  echo "${prefix}_dac_unit_fc = $(calc "printf \"%.4f\", $unit * 1e15")"
+  echo "${prefix}_dac_unit_ratio = $(calc "printf \"%.4f\", $unit / ($icp_a / $word_b_hz / 32)")"
+  ladmeas power "$wave" --voltage "v(vdd)" --current "i(vsup)" --window "$t0" "$t1" \
+    | sed "s/^/${prefix}_/"
+  echo "cpu_cycles_${prefix}_s = $(cpu_of "$name")"
+}
+
+report_cycles() {
+  echo "correction_expected_mv = $(calc "printf \"%.4f\", $icp_a * 0.5e-9 / ($c1 + $c2) * 1e3")"
+  measure_cycles loop_early early > "$dir/early.figures"
+  measure_cycles loop_late late > "$dir/late.figures"
+  cat "$dir/early.figures" "$dir/late.figures"
+
+  # The divider early must pull vc1 down and late push it up, each within
+  # 30% of Icp.0.5 ns/(C1 + C2) a cycle.
+  local early late
+  early=$(value early_correction_ratio "$dir/early.figures")
+  late=$(value late_correction_ratio "$dir/late.figures")
+  echo "correction_ok = $(calc "print (($early < -0.7 && $early > -1.3 && $late > 0.7 && $late < 1.3) ? 1 : 0)")"
+  echo "cycles = $(value early_cycles "$dir/early.figures")"
+  echo "count_errors = $(calc "print $(value early_count_errors "$dir/early.figures") + $(value late_count_errors "$dir/late.figures")")"
+  echo "power_mw = $(calc "printf \"%.4f\", ($(value early_power_mw "$dir/early.figures") + $(value late_power_mw "$dir/late.figures")) / 2")"
+}
+
+# The whole loop on transistors, 1.5 us at word B from lock, lock windows
+# over its last microsecond
+run_transistor() {
+  run_cycles loop_transistor 0 74
+  local wave=$dir/loop_transistor.txt tref0
+  tref0=$(cat "$dir/loop_transistor.tref0")
+  ladmeas lock "$wave" --signal "v(clk_out)" --level "$level" --target-hz "$word_b_hz" \
+    --window "$(calc "print $tref0 + 0.5e-6")" "$(calc "print $tref0 + 1.0e-6")" \
+    --window "$(calc "print $tref0 + 1.0e-6")" "$(calc "print $tref0 + 1.48e-6")"
+  echo "cpu_transistor_s = $(cpu_of loop_transistor)"
+}
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+# settle_deck NAME TSTOP START UIC: the charge path on transistors with the
+# ring, divider and dacgate as one phase model fitted above. The divider's
+# delay from the ring run is split into the model's part and the kit
+# buffer's, about 150 ps, that drives div.
+settle_deck() {
   local delay
-  delay=$(awk -v d="$div_delay_ps" 'BEGIN { d -= 150; if (d < 1) d = 1; printf "%.0fp", d }')
-  compose loop_settle "$root/benches/loop_settle.sp" LIB="$lib" TSTOP=4u \
-    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay"
-  with_stimulus loop_settle "$(whole_params settle "$vlock_a")"
+  delay=$(calc "d = $div_delay_ps - 150; if (d < 1) d = 1; printf \"%.1fp\", d")
+  compose "$1" "$root/benches/loop_settle.sp" LIB="$root/build/logic/behav/loop_behav.so" \
+    TSTOP="$2" START="$3" UIC="$4" TMAX="$settle_tmax" \
+    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay" BUFDELAY=150p
+}
+
+# The settling run starts cold at 686.0 MHz with a phase error, and steps
+# to 699.7 MHz at 1 us; lock windows 3.0 to 3.5 and 3.5 to 4.0 us.
+run_settle() {
+  echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a" > "$dir/loop_settle.inc"
+  settle_deck loop_settle 4u "$dir/loop_settle.inc" uic
+  with_stimulus loop_settle ".param tref0=27.3n ten=15n trst=2n tstep=1u dacen=1 vstart=0"
   simulate loop_settle
 }
 
-# Preset of a run started in lock: the settled bias and DAC reference, and
-# vctrl and vc1 at the lock voltage of word B
-lock_preset() {
-  echo ".ic v(xtop.vctrl)=$vlock_b v(xtop.xcore.vc1)=$vlock_b v(xtop.nb)=$nb_v v(xtop.xcore.pb)=$pb_v v(xtop.xcore.dacref)=$dacref_v"
+report_settle() {
+  local wave=$dir/loop_settle.txt
+  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 3.0e-6 3.5e-6 --window 3.5e-6 4.0e-6
+  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6
+  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 3.0e-6 4.0e-6
+
+  # lead against (34/32) VCO periods, the lead at which the DAC's mean code
+  # cancels the DN charge
+  local lead
+  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6 \
+    | awk '$1 == "lead_mean_ps" { print -$3 }')
+  echo "lead_ratio = $(calc "printf \"%.4f\", $lead * 1e-12 / (34 / 32 / $word_b_hz)")"
+  echo "cpu_settle_s = $(cpu_of loop_settle)"
 }
 
-# The start run: the whole loop on transistors with word B from the start,
-# preset as in lock, the ring and pump enabled at 15 ns, and no reference
-# edge. It gives the first divider edge after 50 ns, by which time the
-# divider has loaded its modulus register, and the divider's delay from its
-# clock edge.
-run_start() {
-  local lib=$root/build/logic/loop/loop_logic.so
-  [ -f "$lib" ] || fail 2 "missing $lib (make logic)"
-  compose loop_start "$root/benches/loop.sp" LIB="$lib" TSTOP=80n
-  with_stimulus loop_start ".param tref0=1u ten=15n trst=2n tstep=0 dacen=$dacen
-$(lock_preset)"
-  simulate loop_start
+# ------------------------------------------------------------------------------
+# Cancellation: settled runs with the DAC on and off at words A and B
+# ------------------------------------------------------------------------------
 
-  local level wave=$dir/loop_start.txt
-  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-  first=$(ladmeas edges "$wave" "v(div)" --level "$level" | awk '$1 > 50e-9 { print; exit }')
-  [ -n "$first" ] || fail 1 "start: no divider edge between 50 and 80 ns"
-  div_delay_ps=$(ladmeas edges "$wave" "v(xtop.clkd)" --level "$level" \
-    | awk -v t="$first" '$1 < t { last = $1 } END { if (last != "") printf "%.1f", (t - last) * 1e12 }')
-  [ -n "$div_delay_ps" ] || fail 1 "start: no clock edge before the divider edge"
-  echo "div_delay_ps = $div_delay_ps"
-}
-
-# Ten reference cycles on transistors, started as the start run. The
-# reference starts where lock puts it, (34/32) VCO periods after that
-# divider edge, plus an offset (0.5 ns unless LOOP_OFFSET says otherwise),
-# so the divider leads by more than in lock and the loop must pull vctrl
-# down.
-run_cycles() {
-  local lib=$root/build/logic/loop/loop_logic.so
-  tref0=$(awk -v t="$first" -v f="$word_b_hz" -v d="$offset" 'BEGIN { printf "%.4e", t + 34 / 32 / f + d }')
-  tstop=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 + 2e-9 }')
-  compose loop_cycles "$root/benches/loop.sp" LIB="$lib" TSTOP="$tstop"
-  with_stimulus loop_cycles ".param tref0=$tref0 ten=15n trst=2n tstep=0 dacen=$dacen
-$(lock_preset)"
-  simulate loop_cycles
-
-  # The first cycle after the reference starts is left out of each figure.
-  local wave=$dir/loop_cycles.txt level t0 t1
-  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-  t0=$(awk -v t="$tref0" 'BEGIN { printf "%.4e", t + 20e-9 }')
-  t1=$(awk -v t="$tref0" -v n="$cycles" 'BEGIN { printf "%.4e", t + (n + 1) * 20e-9 }')
-  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
-    --level "$level" --window "$t0" "$t1"
-  ladmeas power "$wave" --voltage "v(vdd)" --current "i(vsup)" --window "$t0" "$t1"
-  ladmeas change "$wave" --signal "v(xtop.xcore.vc1)" --window "$t0" "$t1" | sed 's/^change_mv/correction_mv/'
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
-    | sed 's/^/cycles_/'
-  ladmeas tie "$wave" --signal "v(clk_out)" --level "$level" --window "$t0" "$t1" | sed 's/^/cycles_/'
-  echo "cpu_cycles_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir/loop_start.cpu" "$dir/loop_cycles.cpu")"
-}
-
-# The DAC's effect on the phase error at the PFD: the settling run held at
-# word B from a lock preset (vctrl, vc1 and the settled bias and DAC
-# reference), 2 us with the DAC enabled and disabled, measured over the second
-# microsecond.
+# Each run starts settled at its word: the phase model's first divider edge
+# falls 13 VCO periods and the divider's delay after the start, and the
+# reference (34/32) periods later with the DAC on, where its mean code
+# cancels the DN charge, or with it at once with the DAC off, where UP and
+# DN balance. The first 0.2 us are left out.
 run_compare() {
-  local lib=$root/build/logic/behav/loop_behav.so delay state pids=()
-  delay=$(awk -v d="$div_delay_ps" 'BEGIN { d -= 150; if (d < 1) d = 1; printf "%.0fp", d }')
-  for state in 1 0; do
-    compose "loop_dac$state" "$root/benches/loop_settle.sp" LIB="$lib" TSTOP=2u \
-      FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay"
-    with_stimulus "loop_dac$state" ".param tref0=27.3n ten=15n trst=2n tstep=0 dacen=$state
-.ic v(vctrl)=$vlock_b v(xcore.vc1)=$vlock_b v(nb)=$nb_v v(xcore.pb)=$pb_v v(xcore.dacref)=$dacref_v"
-    simulate "loop_dac$state" &
-    pids+=($!)
+  local word state pids=() names=()
+  for word in a b; do
+    local hz vlock tstep
+    if [ "$word" = a ]; then hz=$word_a_hz vlock=$vlock_a tstep=1; else hz=$word_b_hz vlock=$vlock_b tstep=1p; fi
+    for state in 1 0; do
+      local name=loop_dac${state}_$word tref0
+      tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
+      echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(xring.ph)=0" > "$dir/$name.inc"
+      settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
+      with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
+      names+=("$name")
+    done
   done
-  wait "${pids[0]}" && wait "${pids[1]}" || fail 1 "compare: a settling run failed"
 
-  local level
-  level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-  for state in 1 0; do
-    local name=dac_on
-    [ "$state" = 1 ] || name=dac_off
-    ladmeas phase "$dir/loop_dac$state.txt" --ref "v(ref)" --div "v(div)" --level "$level" \
-      --window 1e-6 2e-6 | sed "s/^/${name}_/"
-    ladmeas tie "$dir/loop_dac$state.txt" --signal "v(clk_out)" --level "$level" \
-      --window 1e-6 2e-6 | sed "s/^/${name}_/"
-    ladmeas ripple "$dir/loop_dac$state.txt" --signal "v(vctrl)" --period 20e-9 \
-      --window 1e-6 2e-6 | sed "s/^/${name}_/"
+  # two at a time
+  local k
+  for ((k = 0; k < ${#names[@]}; k += 2)); do
+    simulate "${names[k]}" &
+    pids=($!)
+    simulate "${names[k + 1]}" || fail 1 "compare: ${names[k + 1]} failed"
+    wait "${pids[0]}" || fail 1 "compare: ${names[k]} failed"
   done
 }
 
+report_compare() {
+  local word state
+  for word in a b; do
+    local hz=$word_a_hz
+    [ "$word" = a ] || hz=$word_b_hz
+    for state in 1 0; do
+      local name=loop_dac${state}_$word prefix=dac_on_$word
+      [ "$state" = 1 ] || prefix=dac_off_$word
+      local wave=$dir/$name.txt
+      ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 0.2e-6 0.7e-6 \
+        | awk -v p="$prefix" '$1 != "ref_edges" { print p "_" $0 }'
+      ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 0.2e-6 0.7e-6 \
+        | awk -v p="$prefix" '$1 == "ripple_mv" { print p "_" $0 }'
+      ladmeas rate "$wave" --phase "v(ph)" --target-hz "$hz" --window 0.2e-6 0.7e-6 --tie \
+        | awk -v p="$prefix" '$1 == "window1_tie_rms_ps" { print p "_tie_rms_ps = " $3 }'
+      ladmeas swing "$wave" --ref "v(ref)" --div "v(div)" --signal "v(vctrl)" --level "$level" \
+        --window 0.2e-6 0.7e-6 | sed "s/^/${prefix}_/"
+      echo "cpu_${prefix}_s = $(cpu_of "$name")"
+    done
+  done
+}
+
+# ------------------------------------------------------------------------------
+# The bench
+# ------------------------------------------------------------------------------
+
+# The settling run with the settled runs after it, and the two cycles runs,
+# go side by side in their own processes.
 run_split() {
   fit
-  run_start
 
-  # The settling run and the transistor cycles run side by side
   local settle_status=0 cycles_status=0
-  run_settle > "$dir/settle.out" 2>&1 &
+  (run_settle && run_compare) > "$dir/settle.out" 2>&1 &
   local settle_pid=$!
-  run_cycles > "$dir/cycles.out" 2>&1 || cycles_status=$?
+  run_both_cycles > "$dir/cycles.out" 2>&1 || cycles_status=$?
   wait "$settle_pid" || settle_status=$?
-  cat "$dir/cycles.out"
-  (( cycles_status == 0 )) || fail 1 "cycles run failed"
-  (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling run failed"; }
+  (( cycles_status == 0 )) || { cat "$dir/cycles.out" >&2; fail 1 "cycles runs failed"; }
+  (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling runs failed"; }
 
-  echo "cpu_settle_s = $(cpu_of loop_settle)"
-  bash "$root/benches/loop_measure.sh" "$dir/loop_settle.txt" nopower "v(vctrl)"
-
-  # A lead 0.5 ns over lock must lower vc1 over the cycles.
-  awk '$1 == "correction_mv" { print "correction_ok = " ($3 < 0 ? 1 : 0) }' "$dir/cycles.out"
+  report_settle
+  report_cycles
+  report_compare
 }
 
 main "$@"

@@ -4,9 +4,11 @@ ladfrac closed loop on transistors
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
-* fills in the fields between at signs.
+* fills in the fields between at signs. A run started in lock takes its ring
+* state from the ring run and the rest from an operating point (@START@).
 .option method=trap
 .options klu
+.include @START@
 
 * ------------------------------------------------------------------------------
 * Analog top
@@ -18,6 +20,10 @@ xtop vdd vss ref vss en dacen vss
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
 + div sq clk_out ladfrac
+
+* clock tree load of the user
+xload clk_out vss vss vext vext clk_tree sky130_fd_sc_hd__clkbuf_16
+cwload clk_out vss 50f
 
 * ------------------------------------------------------------------------------
 * Logic and its output drivers
@@ -45,11 +51,12 @@ xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 25p @TSTOP@ 0 25p uic
+set xtrtol=3
+save @SAVE@
+tran 25p @TSTOP@ 0 25p @UIC@
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk_out) v(ref) v(div) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup)
-+ v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0)
+wrdata @WAVE@ @SAVE@
 .endc
 .end

@@ -47,9 +47,16 @@ module ladfrac_loop_logic (
         .clk, .rst_n, .nint, .frac, .p, .next, .err()
     );
 
+    // Until its first reset the logic shows the reset word and code, so that
+    // a run started from an operating point sees them from the start.
+    logic reset_seen = 1'b0;
+
+    always @(negedge rst_n)
+        reset_seen <= 1'b1;
+
     // The clock-to-output delay of the logic (600 ps, a kit flip-flop and its
     // output buffer at tt) is the d_cosim model's delay in the loop decks,
     // since Verilator runs without timing.
-    assign dout = {p, next};
+    assign dout = reset_seen ? {p, next} : {5'd13, 7'd34};
 
 endmodule

@@ -1,17 +1,14 @@
-ladfrac settling run, behavioural ring, buffers, divider and gate
+ladfrac settling run, charge path on transistors, phase divider
 * ==============================================================================
 * loop_settle.sp    charge path on transistors, VCO-rate blocks behavioural
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
-* fills in the fields between at signs. The ring's centre and gain come from
-* its fit at this corner, and the divider's delay from the start run. The
-* blocks that switch at the VCO rate (ring, buffers, divider and dacgate) are
-* behavioural, since on transistors they set the time step of the whole run;
-* the phase detector, pump, DAC, filter, bias and sampler are transistors.
-.include $ROOT/spice/behavioural/vco_b.spice
-.include $ROOT/spice/behavioural/outbuf_b.spice
-.include $ROOT/spice/behavioural/dacgate_b.spice
+* fills in the fields between at signs. The start file holds the preset of
+* vctrl and vc1, and for a settled start also the phase, from which an
+* operating point sets every other node.
+.include $ROOT/spice/behavioural/phase_b.spice
+.include @START@
 
 .option method=trap
 .options klu
@@ -23,44 +20,43 @@ ladfrac settling run, behavioural ring, buffers, divider and gate
 xcore vdd vss ref vss en dacen vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
-cwclkd clkd vss 20f
 
 * ------------------------------------------------------------------------------
-* Behavioural ring, buffers and dacgate
+* Ring, divider and dacgate as one phase model
 * ------------------------------------------------------------------------------
 
-xvco vdd vss en vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco_b
-+ fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@
-xbufo vdd vss outp outn clk_out outbuf_b
-xbufd vdd vss outp outn clkd outbuf_b
-xgate vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
-+ gate code6 code5 code4 code3 code2 code1 code0 dacgate_b
-
-* ------------------------------------------------------------------------------
-* Logic with the behavioural divider, and output drivers
-* ------------------------------------------------------------------------------
-
-ain [clkd rst_n step] [dclk drst dstep] bridge_in
-alogic [dclk drst dstep] [ddiv dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0] logic
-aout [ddiv dn6 dn5 dn4 dn3 dn2 dn1 dn0] [ldiv ln6 ln5 ln4 ln3 ln2 ln1 ln0] bridge_out
+xring vdd vss en vctrl ldiv gate load ph
++ t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 phase_b
++ fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@ delay=@DIVDELAY@ buffer=@BUFDELAY@
 xddiv ldiv vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4
-xdn6 ln6 vss vss vdd vdd next6 sky130_fd_sc_hd__buf_2
-xdn5 ln5 vss vss vdd vdd next5 sky130_fd_sc_hd__buf_2
-xdn4 ln4 vss vss vdd vdd next4 sky130_fd_sc_hd__buf_2
-xdn3 ln3 vss vss vdd vdd next3 sky130_fd_sc_hd__buf_2
-xdn2 ln2 vss vss vdd vdd next2 sky130_fd_sc_hd__buf_2
-xdn1 ln1 vss vss vdd vdd next1 sky130_fd_sc_hd__buf_2
-xdn0 ln0 vss vss vdd vdd next0 sky130_fd_sc_hd__buf_2
 
-* The model's delay is the divider's, less the output buffer's
-.model logic d_cosim simulation="@LIB@" delay=@DIVDELAY@
+* ------------------------------------------------------------------------------
+* Modulator and code register
+* ------------------------------------------------------------------------------
+
+ain [div load rst_n step] [ddiv dload drst dstep] bridge_in
+alogic [ddiv dload drst dstep]
++ [dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic
+atarget [dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0]
++ [t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] bridge_count
+acode [dc6 dc5 dc4 dc3 dc2 dc1 dc0] [code6 code5 code4 code3 code2 code1 code0] bridge_code
+
+* Every target bit ramps over the same time, so the count that they weight
+* passes straight from one value to the next.
+.model logic d_cosim simulation="@LIB@" delay=10p
+.model bridge_count dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
+.model bridge_code dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 .control
 set num_threads=1
-tran 25p @TSTOP@ 0 25p uic
+set xtrtol=3
+save v(ph) v(ref) v(div) v(vctrl) v(xcore.vc1) v(gate)
+* The step is capped, because the kit transistors' charges lie below chgtol
+* and truncation error lets a step pass over an edge of the phase model.
+tran 25p @TSTOP@ 0 @TMAX@ @UIC@
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata @WAVE@ v(clk_out) v(ref) v(div) v(vctrl) v(xcore.vc1) v(vdd) i(vsup) v(clkd)
+wrdata @WAVE@ v(ph) v(ref) v(div) v(vctrl) v(xcore.vc1) v(gate)
 .endc
 .end

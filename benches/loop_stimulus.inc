@@ -2,16 +2,17 @@
 * loop_stimulus.inc    supplies, reference and settings of the loop decks
 * ==============================================================================
 
-* The runner sets the parameters tref0, ten, trst, tstep and dacen.
+* The runner sets the parameters tref0, ten, trst, tstep, dacen and vstart.
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 
-* The supplies ramp up in 10 ns from a cold start, since the ring has no
-* operating point that ngspice can find; vctrl and vc1 start preset.
-vsup vdd 0 pwl(0 0 10n {vdd})
-vext vext 0 pwl(0 0 10n {vdd})
+* A cold start ramps the supplies up from vstart = 0 in 10 ns. A run started
+* in lock sets vstart to vdd, because under uic a preset node rides up with
+* the supply through its capacitance to vdd.
+vsup vdd 0 pwl(0 {vstart} 10n {vdd})
+vext vext 0 pwl(0 {vstart} 10n {vdd})
 vgnd vss 0 0
 vref refsrc 0 pulse(0 {vdd} {tref0} 100p 100p 9.9n 20n)
 xrefbuf refsrc vss vss vext vext ref sky130_fd_sc_hd__clkbuf_4
@@ -26,18 +27,12 @@ vrstsrc rstsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 {trst} 0 {trst+100p} {vdd})
 xrstbuf rstsrc vss vss vext vext rst_n sky130_fd_sc_hd__buf_2
 vstepsrc stepsrc 0 pwl(0 0 {tstep} 0 {tstep+100p} {vdd})
 xstepbuf stepsrc vss vss vext vext step sky130_fd_sc_hd__buf_2
-* en starts the ring and the pump at ten, with the bias already running
-vensrc ensrc 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+* en starts the ring and the pump at ten, with the bias already running; a
+* run started in lock has en high from the start (vstart = vdd)
+vensrc ensrc 0 pwl(0 {vstart} {ten} {vstart} {ten+100p} {vdd})
 xenbuf ensrc vss vss vext vext en sky130_fd_sc_hd__buf_2
 vdacen dacsrc 0 {dacen*vdd}
 xdacbuf dacsrc vss vss vext vext dacen sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Clock tree load of the user
-* ------------------------------------------------------------------------------
-
-xload clk_out vss vss vext vext clk_tree sky130_fd_sc_hd__clkbuf_16
-cwload clk_out vss 50f
 
 * ------------------------------------------------------------------------------
 * Logic bridges

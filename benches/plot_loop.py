@@ -3,7 +3,8 @@
 # plot_loop.py    lock transient of the settling run, doc/plots/loop_lock.png
 # ==============================================================================
 # Generates doc/plots/loop_lock.png from the waveform of the loop bench's
-# settling run (loop_settle.txt in the bench's run folder).
+# settling run (loop_settle.txt in the bench's run folder), whose phase
+# model writes the ring's phase in periods as v(ph).
 # Usage: python3 benches/plot_loop.py WAVE [PNG]
 
 import sys
@@ -28,24 +29,16 @@ def read_wave(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def rising_edges(time, signal, level):
-    below = signal[:-1] < level
-    above = signal[1:] >= level
-    k = np.nonzero(below & above)[0]
-    return time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-
-
 def main():
     wave = read_wave(sys.argv[1])
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/loop_lock.png"
     time = wave["time"]
-    edges = rising_edges(time, wave["v(clk_out)"], 0.5 * np.max(wave["v(vdd)"]))
+    phase = wave["v(ph)"]
 
-    # mean frequency over 14 periods (about one reference period), against
-    # the word in force
-    span = 14
-    centres = 0.5 * (edges[span:] + edges[:-span])
-    frequency = span / (edges[span:] - edges[:-span])
+    # mean frequency over each reference period, against the word in force
+    starts = np.arange(time[0], time[-1] - 20e-9, 20e-9)
+    frequency = (np.interp(starts + 20e-9, time, phase) - np.interp(starts, time, phase)) / 20e-9
+    centres = starts + 10e-9
     target = np.where(centres < STEP_S, WORD_A_HZ, WORD_B_HZ)
     error_pct = 100 * (frequency / target - 1)
 

@@ -1,0 +1,33 @@
+* ==============================================================================
+* phase_b.spice    ring, divider and dacgate as one phase model
+* ==============================================================================
+
+* The ring's phase ph counts VCO periods, and t12..t0 give the VCO period at
+* which the next divider edge falls. ldiv rises a delay after that period
+* begins, into the kit buffer that drives div. gate opens as div rises and
+* closes one period (1/f at that moment) later, and load rises on the fourth
+* VCO edge after the divider edge. No node switches at the VCO rate.
+.subckt phase_b vdd vss en vctrl ldiv gate load ph
++ t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ fcentre=700e6 kvf=0.52 vmid=0.90 delay=300p buffer=150p edge=30p
+
+* tuning law in GHz
+bfreq fg vss v = fcentre*1e-9*(1 + kvf*(v(vctrl) - vmid))
+
+* phase in periods, integrated on 1 nF
+bphase vss ph i = v(fg)*u(v(en) - 0.5*v(vdd))
+cphase ph vss 1n
+
+* periods to the next divider edge
+btarget target vss v = v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5) + 64*v(t6)
++ + 128*v(t7) + 256*v(t8) + 512*v(t9) + 1024*v(t10) + 2048*v(t11) + 4096*v(t12)
+
+* nanoseconds since the target period began
+bsince since vss v = (v(ph) - v(target))/v(fg)
+
+* edges
+bldiv ldiv vss v = v(vdd)*0.5*(1 + tanh((v(since) - delay*1e9)/(edge*1e9)))
+bgate gate vss v = v(vdd)*0.25*(1 + tanh((v(since) - (delay + buffer)*1e9)/(edge*1e9)))
++ *(1 + tanh(((delay + buffer)*1e9 + 1/v(fg) - v(since))/(edge*1e9)))
+bload load vss v = v(vdd)*0.5*(1 + tanh((v(since) - 4/v(fg))/(edge*1e9)))
+.ends phase_b

@@ -1,5 +1,7 @@
 # Loop: the transistor cycles run did not start in lock
 
-The ten-cycle run on transistors starts cold, with vctrl and vc1 preset to the lock voltage that the ring fit gives. The first version left the DAC and the pump's UP current off for its whole length: dacref carries about 13 pF of DAC gates and a hold capacitor, fed by Icp/2, so it needs about 0.6 us to settle after the pump is enabled, and turning the DAC on or off changed no figure of the run. The run now also presets nb, pb and dacref from an operating point of the bias, pump and DAC (the bias deck of the loop bench).
+The first ten-cycle run on transistors started cold under uic, with the supply ramping up from 0 and vctrl and vc1 preset to the lock voltage of the ring fit. A node preset by .ic against ground rode up with the supply through its capacitance to vdd, so dacref reached 2.4 V and pb 2.0 V. pc and the DAC's tb were not preset at all, the UP and DAC currents stayed at zero for about 400 ns, and the charge shared between the DAC's and the pump's dump nodes pulled about 1.8 µA out of vctrl. The ring's own bias settled over about 200 ns, so the divider lagged instead of leading. The run showed the divider's counts and the sign of a correction, but not lock.
 
-Two causes remain, seen in a standalone cycles run at tt. The ring's own bias settles over about 200 ns after a cold start, so it runs 2 to 6% slow in the first cycles, and the divider lags instead of leading by (34/32) periods. vctrl also sits about 17 mV below vc1 through those cycles, which is a net current of about 1.8 uA out of vctrl that the blocks' own benches do not show. The ten cycles therefore show the divider's counts and the sign of a correction, but not lock, and the power they give is that of a ring short of its final frequency. Starting the reference after the ring has settled needs the pump held off meanwhile, which the core cannot do apart from the ring (both use en), or a run long enough to lock. Both are open.
+The cycles runs now start with the supply at its value from t = 0 and every node at its operating point for the preset vctrl. ngspice 45 finds no operating point of the ring, so the ring run (ring, buffers and bias on transistors at the lock voltage, 240 ns from a cold start) writes the node voltages of its last step to an ASCII raw file, and the runner turns those of the ring, its buffers and the clock load into .ic lines. Without uic, ngspice then solves the operating point of everything else with those nodes held: bias, pump and DAC references, dump nodes, filter, sampler, divider and dacgate. .nodeset lines keep the phase detector reset and the DAC code at 34, the code after reset. This was chosen over a transient preset run of the whole loop, whose final state would carry every node, because that run costs about 4 s of CPU a nanosecond and the ring's bias alone takes 200 ns to settle.
+
+A short start run from the same state, with the reference taken from the divider through a kit buffer so that the pump stays balanced and the DAC off, gives the first divider edge after the logic's reset and the ring's frequency error in the whole loop. The cycles runs correct vctrl by that error and place the reference (34/32) VCO periods after that edge, plus or minus 0.5 ns.
