@@ -150,13 +150,15 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 loop: logic meas
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# The whole loop on transistors, 1.5 us at word B from lock
 loop-full: logic meas
 	LOOP_MODE=transistor signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# The settling run alone (charge path on transistors, phase model of the ring)
 loop-behavioural: logic meas
-	LOOP_MODE=behavioural signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_MODE=settle signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The DAC's effect on the phase error at the PFD (settling runs, DAC on and off)
+# The DAC's effect on the phase error at the PFD (settled runs, DAC on and off)
 loop-dac-compare: logic meas
 	LOOP_MODE=compare signoff sim $(CONFIG) loop --corner $(CORNER)
 
