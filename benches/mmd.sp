@@ -15,7 +15,7 @@ mmd testbench
 .param fclk   = {vdd > 1.85 ? 1.25e9 : (vdd < 1.75 ? 0.8e9 : 1.0e9)}
 .param period = {1/fclk}
 * KLU and device bypass, which skips the flops that are not switching at a
-* step, each cut the run time by about half.
+* step, together cut the run time by about half.
 .option method=trap klu bypass=1
 
 vdd   vdd  0 {vdd}
