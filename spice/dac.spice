@@ -4,8 +4,9 @@
 
 .subckt dac vdd vss en gate code6 code5 code4 code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0 dacref out
 
-* The unit is the pump's PMOS cell (w=4 l=4). A trim leg of dacref units sets
-* the gate tb of the array. Every unit runs all the time and is steered into
+* The trim leg copies the pump's PMOS cell (w=4 l=4) from dacref and sets the
+* gate tb of the array. Array units are w=8 l=8, the same W/L on four times
+* the area, so the INL stays within 0.25 LSB under mismatch. Every unit runs all the time and is steered into
 * out while the gate is high and its group is selected, and into dump
 * otherwise. Dump is held at out by its own follower, so the unit drains do
 * not move at the gate edges and a code change disturbs neither tb nor out.
@@ -51,8 +52,18 @@ xn_cb0   cb0    code0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_ct0   ct0    cb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_ct0   ct0    cb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-xp_gi    gi     gate   vdd    vdd  sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62                 $ small load on the gate net
-xn_gi    gi     gate   vss    vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+* Gate stretch. The pulse at the units ends later than it starts, by the two
+* inverters of the chain, to make up what the gate from dacgate and the
+* switch edges take off a one-period pulse at every corner.
+xp_gs1   gs1    gate   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_gs1   gs1    gate   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_gs2   gs2    gs1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_gs2   gs2    gs1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+xp_gna   gim    gate   vdd    vdd  sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66                $ series pair: gi rises only after both are low
+xp_gnb   gi     gs2    gim    vdd  sky130_fd_pr__pfet_01v8     w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xn_gna   gi     gate   vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62                 $ the rising gate passes at once
+xn_gnb   gi     gs2    vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xp_gg    gg     gi     vdd    vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58                $ drives 128 steering drivers
 xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
@@ -60,11 +71,13 @@ xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=
 * Trim reference
 * ------------------------------------------------------------------------------
 
-* The leg sums 11 dacref units, whole units for trim5..trim3 and stacks of
+* The leg sums 8.5 dacref units, whole units for trim5..trim3 and stacks of
 * eight units for trim2..trim0. A stack keeps the unit's width, so its 1/8
 * ratio (0.117 here) holds over the corners where a narrow cell did not.
 
-xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=11  mult=11  $ 11 units: gain 0.73 at trim 0
+xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8.5 units: gain 0.71 at trim 0, 1.04 at 32
+xp_tfh1  tfh    dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfh2  tsum   dacref tfh    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t5    t5     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
 xp_t4    t4     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xp_t3    t3     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -104,9 +117,9 @@ xn_s0    t0     trim0  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=
 xn_ten   tsum   en     nd     vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=3   mult=3   $ 3 cells take the sum
-xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells feed the diode, so a unit is 1/15 of the sum
+xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells feed the diode, so a unit is 1/12 of the sum
 xn_ndoff nd     enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=10  mult=10  $ 10-unit diode
+xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8-unit diode
 xp_tboff tb     en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
@@ -119,7 +132,7 @@ xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * NANDs are three times minimum width because the out switch turns on at a
 * gate level that follows out, and slow edges make the charge depend on out.
 
-xp_u6    x6     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32  mult=32
+xp_u6    x6     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32
 xp_na6   gb6    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
 xp_nb6   gb6    ct6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
 xn_na6   gb6    gg     gn6    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
@@ -129,7 +142,7 @@ xn_i6    gd6    gb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o6    out    gb6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32  $ lvt: on with out at 0.45 V
 xp_d6    dump   gd6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 
-xp_u5    x5     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=32  mult=32
+xp_u5    x5     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32
 xp_na5   gb5    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
 xp_nb5   gb5    ct5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
 xn_na5   gb5    gg     gn5    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=32  mult=32
@@ -139,7 +152,7 @@ xn_i5    gd5    gb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o5    out    gb5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 xp_d5    dump   gd5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 
-xp_u4    x4     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  mult=16
+xp_u4    x4     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=16  mult=16
 xp_na4   gb4    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
 xp_nb4   gb4    ct4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
 xn_na4   gb4    gg     gn4    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=16  mult=16
@@ -149,7 +162,7 @@ xn_i4    gd4    gb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o4    out    gb4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
 xp_d4    dump   gd4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
 
-xp_u3    x3     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8
+xp_u3    x3     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8
 xp_na3   gb3    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
 xp_nb3   gb3    ct3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
 xn_na3   gb3    gg     gn3    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=8   mult=8
@@ -159,7 +172,7 @@ xn_i3    gd3    gb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o3    out    gb3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
 xp_d3    dump   gd3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
 
-xp_u2    x2     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
+xp_u2    x2     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=4   mult=4
 xp_na2   gb2    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
 xp_nb2   gb2    ct2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
 xn_na2   gb2    gg     gn2    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=4   mult=4
@@ -169,7 +182,7 @@ xn_i2    gd2    gb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o2    out    gb2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
 xp_d2    dump   gd2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
 
-xp_u1    x1     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
+xp_u1    x1     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2
 xp_na1   gb1    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
 xp_nb1   gb1    ct1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
 xn_na1   gb1    gg     gn1    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62  m=2   mult=2
@@ -179,7 +192,7 @@ xn_i1    gd1    gb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 xp_o1    out    gb1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
 xp_d1    dump   gd1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
 
-xp_u0    x0     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_u0    x0     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58
 xp_na0   gb0    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xp_nb0   gb0    ct0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xn_na0   gb0    gg     gn0    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
@@ -197,7 +210,7 @@ xp_d0    dump   gd0    x0     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=
 * load (high half) drive the gate g of an NMOS sink, with Miller compensation
 * from dump. The tails come from tb and nd, so they follow the pump code.
 
-xp_otp   tp     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8 units
+xp_otp   tp     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8 units
 xp_p1    lo     dump   tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_p2    g      out    tp     vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xn_l1    lo     lo     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
@@ -215,5 +228,14 @@ xp_m2    lo     f2     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=
 xn_sink  dump   g      vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58 m=4   mult=4   $ sinks the whole array, up to 290 uA at pump code 31
 xc_dump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF: 40 mV sag for code 34 in one 700 MHz period
 xc_comp  g      dump               sky130_fd_pr__cap_mim_m3_1 w=8 l=8   $ 0.13 pF Miller
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Estimated routing at 0.15 fF/um over an array about 100 um on a side.
+cw_gg    gg     vss 38f                                        $ 250 um, along every group's NANDs
+cw_out   out    vss 38f                                        $ 250 um, every out switch to the port
+cw_dump  dump   vss 30f                                        $ 200 um, every dump switch and the follower
 
 .ends dac
