@@ -27,11 +27,11 @@ xstart nbias  vss    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   mult=
 * 1.25 V of common mode and match twice as well as a low-threshold PMOS pair
 * of the same gate capacitance. inp above inn pulls pa below pb.
 
-xtail  tail   nbias  vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    mult=3  m=3  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 46 uA
+xtail  tail   nbias  vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=2    mult=2  m=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 31 uA, low enough to keep the pair saturated at 1.25 V, ff, 125 C
 xpa    pa     inp    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=12 m=12 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 108 um2, 1.1 mV sigma of the pair
 xpb    pb     inn    tail   vss  sky130_fd_pr__nfet_03v3_nvt w=10   l=0.9  mult=12 m=12 ad=2.9    as=2.9    pd=20.58  ps=20.58
-xrla   vdd    pa     vss         sky130_fd_pr__res_high_po   w=1.41 l=63   mult=1  m=1                                           $ 15 kOhm, gain about 6, 1.4 ns
-xrlb   vdd    pb     vss         sky130_fd_pr__res_high_po   w=1.41 l=63   mult=1  m=1
+xrla   vdd    pa     vss         sky130_fd_pr__res_high_po   w=1.41 l=76   mult=1  m=1                                           $ 18 kOhm, gain about 5.5, 1.9 ns
+xrlb   vdd    pb     vss         sky130_fd_pr__res_high_po   w=1.41 l=76   mult=1  m=1
 
 * ------------------------------------------------------------------------------
 * StrongARM
@@ -39,7 +39,7 @@ xrlb   vdd    pb     vss         sky130_fd_pr__res_high_po   w=1.41 l=63   mult=
 * pb above pa discharges x first, and outx falls.
 
 xsat   stail  clk    vss    vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 mult=1  m=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xsax   x      pb     stail  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    mult=1  m=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 um2, 2.4 mV sigma, 0.4 mV at the input
+xsax   x      pb     stail  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    mult=1  m=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 um2, 2.4 mV sigma, 0.45 mV at the input
 xsay   y      pa     stail  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    mult=1  m=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 xregnx outx   outy   x      vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  mult=1  m=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1 um2, latch offset over the SA gain
@@ -60,8 +60,8 @@ xpry   y      clk    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 mult=
 * a higher code speeds x and lowers the threshold. The y bank is wired to
 * code 16. The MIM loads set the offset per unit.
 
-xloadx x      vss    sky130_fd_pr__cap_mim_m3_1  w=5.3 l=5.3 mult=1 m=1                                                          $ 60 fF, 0.23 mV a step at the input
-xloady y      vss    sky130_fd_pr__cap_mim_m3_1  w=5.3 l=5.3 mult=1 m=1
+xloadx x      vss    sky130_fd_pr__cap_mim_m3_1  w=5.6 l=5.6 mult=1 m=1                                                          $ 66 fF, about 0.23 mV a step at the input
+xloady y      vss    sky130_fd_pr__cap_mim_m3_1  w=5.6 l=5.6 mult=1 m=1
 
 xtx4   trim4  x      trim4  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ one unit per code step
 xtx3   trim3  x      trim3  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 mult=8  m=8  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
