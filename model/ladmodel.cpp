@@ -63,8 +63,20 @@ static void wait_lock(Session& s, const char* what)
 // A band is in use when its centre at the search level is the nearest to
 // some frequency from 350 to 700 MHz, and it is judged at that centre
 // held inside the range.
-static void loop_figures(const Parameters& par, Session& s)
+static void loop_figures(const Parameters& par)
 {
+    LoopOptions options;
+    Session s(par, make_verilated_logic(), options);
+    s.start(word_a_n, word_a_f, true);
+
+    // STATUS[11:8] is the sequencer state, 4 once the gain measurement is over
+    const double limit = s.loop.time() + 1e-3;
+    while (((s.read_register(reg::status) >> 8) & 15) < 4) {
+        if (s.loop.time() > limit)
+            throw std::runtime_error("the gain measurement did not end within 1 ms of enable");
+        s.loop.run_cycles(256);
+    }
+
     int icp[bands];
     for (int b = 0; b < bands; b++)
         icp[b] = s.read_register(reg::icp + b) & 31;
@@ -266,12 +278,24 @@ int main(int argc, char** argv)
         std::printf("ring fits: worst residual %.2f%% of frequency\n", 100 * par.vco_fit_error);
 
         if (command == "figures") {
-            LoopOptions options;
-            auto s = cold_start(par, word_a_n, word_a_f, true, options);
-            loop_figures(par, *s);
-            settle_figures(par);
-            noise_figure(par);
-            spur_figure(par);
+            // Each figure is tried on its own, so that one that cannot be
+            // measured does not hide the others; any such figure fails the run.
+            const std::pair<const char*, void (*)(const Parameters&)> figures[] = {
+                {"bw_mhz and pm_deg", loop_figures},   {"settling", settle_figures},
+                {"dsm_psd_error_db", noise_figure},    {"frac_spur_dbc", spur_figure},
+            };
+            int missing = 0;
+            for (const auto& [what, run] : figures) {
+                try {
+                    run(par);
+                } catch (const std::exception& error) {
+                    std::fprintf(stderr, "ladmodel: %s not measured: %s\n", what, error.what());
+                    std::printf("not measured: %s: %s\n", what, error.what());
+                    missing++;
+                }
+            }
+            if (missing)
+                return 1;
         } else if (command == "lock" && argc == 5) {
             LoopOptions options;
             options.record = true;

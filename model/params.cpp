@@ -101,12 +101,12 @@ std::vector<double> ParameterFile::list_of_at_least(const std::string& key, size
 
 double Parameters::pump_up_a(int code) const
 {
-    return up8_a + (up16_a - up8_a) * (code - 8) / 8.0;
+    return up16_a * code / 16.0;
 }
 
 double Parameters::pump_dn_a(int code) const
 {
-    return dn8_a + (dn16_a - dn8_a) * (code - 8) / 8.0;
+    return dn16_a * code / 16.0;
 }
 
 double Parameters::dac_gain(int trim) const
@@ -191,9 +191,7 @@ Parameters load_parameters(const std::string& path)
 
     p.pfd_reset_s = file.number("pfd_reset_delay_s");
 
-    p.up8_a = file.number("pump_up_code8_a");
     p.up16_a = file.number("pump_up_code16_a");
-    p.dn8_a = file.number("pump_dn_code8_a");
     p.dn16_a = file.number("pump_dn_code16_a");
 
     p.dac_unit16_a = file.number("dac_unit_code16_a");

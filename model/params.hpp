@@ -52,9 +52,9 @@ struct Parameters {
 
     double pfd_reset_s;
 
-    // pump current at codes 8 and 16, straight line between and beyond
-    double up8_a, up16_a;
-    double dn8_a, dn16_a;
+    // pump current at code 16, in proportion to the code
+    double up16_a;
+    double dn16_a;
 
     // DAC unit at pump code 16 and trim 32, gain at trims 0, 32 and 63
     double dac_unit16_a;

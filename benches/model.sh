@@ -1,0 +1,272 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# model.sh    block characterisation and the loop model's figures
+# ==============================================================================
+set -euo pipefail
+
+# Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
+# SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml model --corner tt.
+# The whole script is one function, so bash has read all of it before the
+# runs start.
+main() {
+  root=$(cd "$(dirname "$0")/.." && pwd)
+  dir=${SIGNOFF_DIR:?"run through signoff: signoff sim signoff/ladfrac.toml model"}
+  header=${SIGNOFF_HEADER:?}
+  netlist=${SIGNOFF_NETLIST:?}
+  kit=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  vdd=${SIGNOFF_VDD:-1.8}
+
+  command -v ngspice > /dev/null || fail 2 "ngspice not found"
+  [ -f "$kit" ] || fail 2 "missing kit cells $kit"
+  # The corners run side by side, so the build is locked and only the first
+  # one compiles.
+  mkdir -p "$root/build"
+  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/build.log" 2>&1 \
+    || { cat "$dir/build.log" >&2; fail 2 "the model did not build"; }
+  kit_cells
+
+  # ----------------------------------------------------------------------------
+  # Characterisation, one ngspice at a time
+  # ----------------------------------------------------------------------------
+
+  compose model_vco "$root/benches/model_vco.sp" VOLTS="0.55 0.85 1.15" \
+    BIAS="$(place xbias bias vdd=vdda vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    VCO="$(place xdut vco vdd=vdd vss=0 en=en vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 \
+           nb=nb outp=outp outn=outn)" \
+    OUTBUF_O="$(place xbufo outbuf vdd=vdda vss=0 inp=outp inn=outn out=clko)" \
+    OUTBUF_D="$(place xbufd outbuf vdd=vdda vss=0 inp=outp inn=outn out=clkd)"
+  compose model_pfd "$root/benches/model_pfd.sp" \
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    PFD="$(place xpfd pfd vdd=vdd vss=0 ref=ref div=div up=up upb=upb dn=dn dnb=dnb)" \
+    PUMP="$(place xpump pump vdd=vdd vss=0 en=en up=up upb=upb dn=dn dnb=dnb icp4=icp4 icp3=icp3 icp2=icp2 \
+            icp1=icp1 icp0=icp0 nb=nb ncp=ncp out=pout dacref=dacref)"
+  compose model_charge "$root/benches/model_charge.sp" \
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    PUMP="$(place xpump pump vdd=vdd vss=0 en=en up=up upb=upb dn=dn dnb=dnb icp4=icp4 icp3=icp3 icp2=icp2 \
+            icp1=icp1 icp0=icp0 nb=nb ncp=ncp out=pout dacref=dacref)" \
+    DAC="$(place xdac dac vdd=vdd vss=0 en=en gate=gate code6=code6 code5=code5 code4=code4 code3=code3 \
+           code2=code2 code1=code1 code0=code0 trim5=trim5 trim4=trim4 trim3=trim3 trim2=trim2 trim1=trim1 \
+           trim0=trim0 dacref=dacref out=dout)"
+  compose model_sense "$root/benches/model_sense.sp" \
+    FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
+    SENSE="$(place xdut sense vdd=vdd vss=0 clk=refb inp=vctrl inn=vc1 trim4=trim4 trim3=trim3 trim2=trim2 \
+             trim1=trim1 trim0=trim0 q=q)"
+  compose model_divider "$root/benches/model_divider.sp" \
+    MMD="$(place xmmd mmd vdd=vdd vss=0 clk=clk p4=p4 p3=p3 p2=p2 p1=p1 p0=p0 div=div)" \
+    DACGATE="$(place xgate dacgate vdd=vdd vss=0 clk=clk div=div next6=next6 next5=next5 next4=next4 \
+               next3=next3 next2=next2 next1=next1 next0=next0 gate=gate code6=code6 code5=code5 code4=code4 \
+               code3=code3 code2=code2 code1=code1 code0=code0)"
+  local vsel_high=""
+  if has_port bias vsel; then
+    vsel_high="alter vvs dc = $vdd\\nop\\nlet vhigh = v(vpre)\\necho \"vpre_point 1 \$\&vhigh\"\\nalter vvs dc = 0"
+  fi
+  compose model_filter "$root/benches/model_filter.sp" \
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=vsel nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
+    VSEL_HIGH="$vsel_high"
+
+  local deck
+  for deck in model_filter model_pfd model_charge model_divider model_sense model_vco; do
+    simulate "$deck"
+  done
+  echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
+
+  # ----------------------------------------------------------------------------
+  # Parameter file and the model
+  # ----------------------------------------------------------------------------
+
+  write_parameters "$dir/model.params"
+  local start end
+  start=$(date +%s.%N)
+  (cd "$dir" && /usr/bin/time -f "%U %S" -o model_run.cpu \
+     "$root/build/model/ladmodel" "$dir/model.params" figures > model_run.log 2>&1) \
+    || { tail -20 "$dir/model_run.log" >&2; fail 1 "the model failed, see $dir/model_run.log"; }
+  grep -E '^[a-z_]+ = ' "$dir/model_run.log"
+  echo "cpu_model_s = $(awk '{ printf "%.1f", $1 + $2 }' "$dir/model_run.cpu")"
+}
+
+fail() {
+  echo "model: $2" >&2
+  exit "$1"
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# Kit cells that the decks use and the netlist does not define
+kit_cells() {
+  local used defined
+  used=$(cat "$root"/benches/model_*.sp "$root"/spice/*.spice \
+         | grep -ohi 'sky130_fd_sc_hd__[a-z0-9_]*' | tr 'A-Z' 'a-z' | sort -u | tr '\n' ' ')
+  defined=$(awk 'tolower($1) == ".subckt" { print tolower($2) }' "$netlist" | tr '\n' ' ')
+  awk -v cells="$used" -v skip="$defined" '
+    BEGIN {
+      n = split(cells, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1
+      n = split(skip, list, " "); for (i = 1; i <= n; i++) delete want[list[i]]
+    }
+    tolower($1) == ".subckt" { keep = (tolower($2) in want) }
+    keep { print }
+    tolower($1) == ".ends" { keep = 0 }
+  ' "$kit" > "$dir/kit_cells.spice"
+}
+
+# Ports of a cell, from the netlist or, for the divider chain, from its file
+ports() {
+  local source=$netlist
+  [ "$1" = mmd ] && source=$root/spice/mmd.spice
+  awk -v cell="$1" '
+    tolower($1) == ".subckt" && tolower($2) == cell { on = 1; for (i = 3; i <= NF; i++) print $i; next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) print $i; next }
+    on { exit }
+  ' "$source"
+}
+
+has_port() {
+  ports "$1" | grep -qx "$2"
+}
+
+# place NAME CELL PORT=NET ...: an instance whose nets follow the cell's own
+# port list, so that a reordered port list still connects. A port that the
+# bench does not know stops the run, and a known port that the cell lacks is
+# left out.
+place() {
+  local name=$1 cell=$2
+  shift 2
+  local -A net=()
+  local pair
+  for pair in "$@"; do
+    net[${pair%%=*}]=${pair#*=}
+  done
+  local list port line="$name"
+  list=$(ports "$cell")
+  [ -n "$list" ] || fail 2 "cell $cell not found"
+  for port in $list; do
+    [ -n "${net[$port]:-}" ] || fail 2 "port $port of $cell is unknown to the model bench"
+    line+=" ${net[$port]}"
+  done
+  echo "$line $cell"
+}
+
+# compose NAME TEMPLATE [KEY=VALUE ...]: writes $dir/NAME.sp from the template
+# with the models and cells ahead of it and the @KEY@ fields filled
+compose() {
+  local name=$1 template=$2
+  shift 2
+  local deck=$dir/$name.sp
+  {
+    echo "ladfrac $name (composed by model.sh from $(basename "$template"))"
+    echo ".include $dir/kit_cells.spice"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/spice/mmd.spice"
+    sed -e 1d "$template"
+  } > "$deck.part"
+  local pair key value
+  for pair in "VDD=$vdd" "$@"; do
+    key=${pair%%=*}
+    value=${pair#*=}
+    KEY="@$key@" VALUE="$value" awk '{ gsub(ENVIRON["KEY"], ENVIRON["VALUE"]); print }' "$deck.part" \
+      | sed 's/\\n/\n/g' > "$deck.next"
+    mv "$deck.next" "$deck.part"
+  done
+  mv "$deck.part" "$deck"
+  if grep -q "@[A-Z_0-9]*@" "$deck"; then
+    fail 2 "unfilled field in $deck: $(grep -o '@[A-Z_0-9]*@' "$deck" | sort -u | tr '\n' ' ')"
+  fi
+}
+
+# simulate NAME: runs $dir/NAME.sp, records its CPU time, and fails on any
+# ngspice error or failed measurement
+simulate() {
+  local name=$1
+  local log=$dir/$name.log
+  (cd "$dir" && /usr/bin/time -f "%U %S" -o "$name.cpu" ngspice -b "$name.sp" > "$log" 2>&1) \
+    || { tail -20 "$log" >&2; fail 1 "ngspice failed on $name, see $log"; }
+  local errors
+  errors=$(grep -i "error\|fatal\|timestep too small\|aborted\|unable to open\|failed\|no such vector\|non-existent\|unknown subckt" "$log" || true)
+  [ -z "$errors" ] || { echo "$errors" | head >&2; fail 1 "ngspice reported errors on $name, see $log"; }
+}
+
+# ------------------------------------------------------------------------------
+# Parameter file from the characterisation logs
+# ------------------------------------------------------------------------------
+
+write_parameters() {
+  local out=$1
+  local filter=$dir/model_filter.log divider=$dir/model_divider.log sense=$dir/model_sense.log
+  local charge=$dir/model_charge.log vco=$dir/model_vco.log pfd=$dir/model_pfd.log
+
+  has_port bias vsel || fail 1 "bias has no vsel port, so the two preset levels of the gain measurement are not in the netlist"
+  [ "$(grep -c '^vpre_point ' "$filter")" = 2 ] || fail 1 "preset levels missing in $filter"
+  [ "$(grep -c '^filter_point ' "$filter")" = 1 ] || fail 1 "filter values missing in $filter"
+  [ "$(grep -c '^divider_point ' "$divider")" = 1 ] || fail 1 "divider timing missing in $divider"
+  [ "$(grep -c '^sense_point ' "$sense")" = 2 ] || fail 1 "sense thresholds missing in $sense"
+  [ "$(grep -c '^pfd_point ' "$pfd")" = 1 ] || fail 1 "PFD reset delay missing in $pfd"
+  [ "$(grep -c '^pump_up ' "$charge")" = 1 ] || fail 1 "pump UP current missing in $charge"
+  [ "$(grep -c '^pump_dn ' "$charge")" = 1 ] || fail 1 "pump DN current missing in $charge"
+  [ "$(grep -c '^dac_trim ' "$charge")" = 3 ] || fail 1 "DAC trim points missing in $charge"
+  [ "$(grep -c '^dac_code ' "$charge")" = 67 ] || fail 1 "DAC codes missing in $charge"
+  [ "$(grep -c '^vco_point ' "$vco")" = 48 ] || fail 1 "ring points missing in $vco"
+
+  awk -v out="$out" -v corner="${SIGNOFF_CORNER:-?}" '
+    function need(ok, what) { if (!ok) { print "model: " what > "/dev/stderr"; failed = 1; exit 1 } }
+    FILENAME ~ /model_filter/ && $1 == "vpre_point"   { vpre[$2] = $3 }
+    FILENAME ~ /model_filter/ && $1 == "filter_point" { r = $2; c1 = $3; c2 = $4 }
+    FILENAME ~ /model_divider/ && $1 == "divider_point" {
+      rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7
+    }
+    FILENAME ~ /model_sense/ && $1 == "sense_point" { th[$2] = $3 }
+    FILENAME ~ /model_pfd/ && $1 == "pfd_point"     { reset = $2 }
+    FILENAME ~ /model_charge/ && $1 == "pump_up"    { up[$2] = $3 }
+    FILENAME ~ /model_charge/ && $1 == "pump_dn"    { dn[$2] = $3 }
+    FILENAME ~ /model_charge/ && $1 == "dac_trim"   { trim[$2] = $3 }
+    FILENAME ~ /model_charge/ && $1 == "dac_code"   { code[$2] = $3 }
+    FILENAME ~ /model_vco/ && $1 == "vco_point"     { f[$2, $3] = $4; if (!($3 in seen)) { seen[$3] = 1; volts = volts " " $3 } }
+    END {
+      if (failed) exit 1
+      need(gend == 1, "the DAC gate lasts " gend " clock periods, not one")
+      need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
+      need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
+      need(vpre[1] > vpre[0], "the high preset level is not above the low one")
+      unit = trim[32] / 34
+      need(unit > 0, "DAC current not positive")
+      printf "# Loop model parameters at corner %s, written by benches/model.sh from its\n", corner > out
+      printf "# characterisation runs.\n\n" > out
+      printf "%-26s= %.6g\n", "fref_hz", 50e6 > out
+      printf "%-26s= %.6g\n", "ref_duty", 0.5 > out
+      printf "%-26s= %.6g\n", "filter_r_ohm", r > out
+      printf "%-26s= %.6g\n", "filter_c1_f", c1 > out
+      printf "%-26s= %.6g\n", "filter_c2_f", c2 > out
+      printf "%-26s= %.6g\n", "vpre_low_v", vpre[0] > out
+      printf "%-26s= %.6g\n", "vpre_high_v", vpre[1] > out
+      printf "%-26s= %.6g\n", "pfd_reset_delay_s", reset > out
+      printf "%-26s= %.6g\n", "pump_up_code16_a", up[16] > out
+      printf "%-26s= %.6g\n", "pump_dn_code16_a", dn[16] > out
+      printf "%-26s= %.6g\n", "dac_unit_code16_a", unit > out
+      printf "%-26s= %.6g\n", "dac_gain_trim0", trim[0] / trim[32] > out
+      printf "%-26s= %.6g\n", "dac_gain_trim32", 1 > out
+      printf "%-26s= %.6g\n", "dac_gain_trim63", trim[63] / trim[32] > out
+      line = ""
+      for (c = 1; c <= 67; c++) line = line sprintf(" %.4f", code[c] / (code[34] / 34) - c)
+      printf "%-26s=%s\n", "dac_inl_lsb", line > out
+      printf "%-26s= %.6g\n", "dac_gate_on_delay_s", gon > out
+      printf "%-26s= %.6g\n", "dac_gate_off_delay_s", goff > out
+      printf "%-26s= %.6g\n", "sense_threshold_code16_v", th[16] > out
+      printf "%-26s= %.6g\n", "sense_trim_step_v", (th[16] - th[20]) / 4 > out
+      printf "%-26s= %.6g\n", "div_rise_delay_s", rise > out
+      printf "%-26s= %.6g\n", "div_fall_delay_s", fall > out
+      printf "%-26s= %d\n", "div_high_periods", high > out
+      printf "%-26s=%s\n", "vco_v", volts > out
+      n = split(substr(volts, 2), v, " ")
+      for (b = 0; b < 16; b++) {
+        line = ""
+        for (i = 1; i <= n; i++) line = line sprintf(" %.6e", f[b, v[i]])
+        printf "%-26s=%s\n", "vco_band" b "_hz", line > out
+      }
+    }
+  ' "$dir/model_filter.log" "$dir/model_pfd.log" "$dir/model_divider.log" "$dir/model_sense.log" \
+    "$dir/model_charge.log" "$dir/model_vco.log"
+}
+
+main "$@"

@@ -1,0 +1,182 @@
+model charge: pump currents, DAC unit, trim gain and INL
+* ==============================================================================
+* model_charge.sp    pump and DAC currents for the loop model
+* ==============================================================================
+
+* model.sh puts the corner's models and cells ahead of this deck and fills in
+* the instances and the supply.
+.option method=trap
+
+* Longer Newton limits let most operating points converge without gmin
+* stepping, which had cost about 3 s a point.
+.options klu itl1=400 itl2=200
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+vsup  vdd  0 @VDD@
+vhalf half 0 {@VDD@/2}
+vpd   pdset 0 0
+xpd   pdset 0 0 vdd vdd pd sky130_fd_sc_hd__clkbuf_4
+@BIAS@
+cwnb  nb   0 20f
+cwpb  pb   0 20f
+cwvp  vpre 0 20f
+cwncp ncp  0 20f
+
+* ------------------------------------------------------------------------------
+* Pump switch drives through kit buffers
+* ------------------------------------------------------------------------------
+* The pump's switches are driven as the PFD drives them, held on or off for
+* the static currents. The PFD's reset delay is the PFD bench's.
+
+vup   ups  0 0
+vupb  upbs 0 @VDD@
+vdn   dns  0 0
+vdnb  dnbs 0 @VDD@
+xbup  ups  0 0 vdd vdd up  sky130_fd_sc_hd__clkbuf_4
+xbupb upbs 0 0 vdd vdd upb sky130_fd_sc_hd__clkbuf_4
+xbdn  dns  0 0 vdd vdd dn  sky130_fd_sc_hd__clkbuf_4
+xbdnb dnbs 0 0 vdd vdd dnb sky130_fd_sc_hd__clkbuf_4
+cwup  up   0 20f
+cwupb upb  0 20f
+cwdn  dn   0 20f
+cwdnb dnb  0 20f
+
+* ------------------------------------------------------------------------------
+* Pump code and enables through kit buffers
+* ------------------------------------------------------------------------------
+
+vpen  pens 0 @VDD@
+xpen  pens 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
+cwen  en   0 20f
+vinum inum 0 16
+bi4   i4s  0 v = @VDD@*(floor((v(inum)+0.25)/16) - 2*floor((v(inum)+0.25)/32))
+bi3   i3s  0 v = @VDD@*(floor((v(inum)+0.25)/8)  - 2*floor((v(inum)+0.25)/16))
+bi2   i2s  0 v = @VDD@*(floor((v(inum)+0.25)/4)  - 2*floor((v(inum)+0.25)/8))
+bi1   i1s  0 v = @VDD@*(floor((v(inum)+0.25)/2)  - 2*floor((v(inum)+0.25)/4))
+bi0   i0s  0 v = @VDD@*(floor(v(inum)+0.25)      - 2*floor((v(inum)+0.25)/2))
+xbi4  i4s  0 0 vdd vdd icp4 sky130_fd_sc_hd__clkbuf_4
+xbi3  i3s  0 0 vdd vdd icp3 sky130_fd_sc_hd__clkbuf_4
+xbi2  i2s  0 0 vdd vdd icp2 sky130_fd_sc_hd__clkbuf_4
+xbi1  i1s  0 0 vdd vdd icp1 sky130_fd_sc_hd__clkbuf_4
+xbi0  i0s  0 0 vdd vdd icp0 sky130_fd_sc_hd__clkbuf_4
+cwi4  icp4 0 20f
+cwi3  icp3 0 20f
+cwi2  icp2 0 20f
+cwi1  icp1 0 20f
+cwi0  icp0 0 20f
+
+* ------------------------------------------------------------------------------
+* Pump into the loop filter node held at 0.85 V
+* ------------------------------------------------------------------------------
+
+@PUMP@
+vq    pout vctrl 0
+vhold vctrl 0 0.85
+cwout pout 0 30f
+cwref dacref 0 20f
+
+* ------------------------------------------------------------------------------
+* DAC on the pump's reference, gate, code and trim through kit buffers
+* ------------------------------------------------------------------------------
+
+vgate gates 0 0
+xgate gates 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_4
+cwgt  gate 0 20f
+vcnum cnum 0 34
+vtnum tnum 0 32
+bc6   c6s  0 v = @VDD@*(floor((v(cnum)+0.25)/64) - 2*floor((v(cnum)+0.25)/128))
+bc5   c5s  0 v = @VDD@*(floor((v(cnum)+0.25)/32) - 2*floor((v(cnum)+0.25)/64))
+bc4   c4s  0 v = @VDD@*(floor((v(cnum)+0.25)/16) - 2*floor((v(cnum)+0.25)/32))
+bc3   c3s  0 v = @VDD@*(floor((v(cnum)+0.25)/8)  - 2*floor((v(cnum)+0.25)/16))
+bc2   c2s  0 v = @VDD@*(floor((v(cnum)+0.25)/4)  - 2*floor((v(cnum)+0.25)/8))
+bc1   c1s  0 v = @VDD@*(floor((v(cnum)+0.25)/2)  - 2*floor((v(cnum)+0.25)/4))
+bc0   c0s  0 v = @VDD@*(floor(v(cnum)+0.25)      - 2*floor((v(cnum)+0.25)/2))
+bt5   t5s  0 v = @VDD@*(floor((v(tnum)+0.25)/32) - 2*floor((v(tnum)+0.25)/64))
+bt4   t4s  0 v = @VDD@*(floor((v(tnum)+0.25)/16) - 2*floor((v(tnum)+0.25)/32))
+bt3   t3s  0 v = @VDD@*(floor((v(tnum)+0.25)/8)  - 2*floor((v(tnum)+0.25)/16))
+bt2   t2s  0 v = @VDD@*(floor((v(tnum)+0.25)/4)  - 2*floor((v(tnum)+0.25)/8))
+bt1   t1s  0 v = @VDD@*(floor((v(tnum)+0.25)/2)  - 2*floor((v(tnum)+0.25)/4))
+bt0   t0s  0 v = @VDD@*(floor(v(tnum)+0.25)      - 2*floor((v(tnum)+0.25)/2))
+xbc6  c6s  0 0 vdd vdd code6 sky130_fd_sc_hd__clkbuf_4
+xbc5  c5s  0 0 vdd vdd code5 sky130_fd_sc_hd__clkbuf_4
+xbc4  c4s  0 0 vdd vdd code4 sky130_fd_sc_hd__clkbuf_4
+xbc3  c3s  0 0 vdd vdd code3 sky130_fd_sc_hd__clkbuf_4
+xbc2  c2s  0 0 vdd vdd code2 sky130_fd_sc_hd__clkbuf_4
+xbc1  c1s  0 0 vdd vdd code1 sky130_fd_sc_hd__clkbuf_4
+xbc0  c0s  0 0 vdd vdd code0 sky130_fd_sc_hd__clkbuf_4
+xbt5  t5s  0 0 vdd vdd trim5 sky130_fd_sc_hd__clkbuf_4
+xbt4  t4s  0 0 vdd vdd trim4 sky130_fd_sc_hd__clkbuf_4
+xbt3  t3s  0 0 vdd vdd trim3 sky130_fd_sc_hd__clkbuf_4
+xbt2  t2s  0 0 vdd vdd trim2 sky130_fd_sc_hd__clkbuf_4
+xbt1  t1s  0 0 vdd vdd trim1 sky130_fd_sc_hd__clkbuf_4
+xbt0  t0s  0 0 vdd vdd trim0 sky130_fd_sc_hd__clkbuf_4
+cwc6  code6 0 20f
+cwc5  code5 0 20f
+cwc4  code4 0 20f
+cwc3  code3 0 20f
+cwc2  code2 0 20f
+cwc1  code1 0 20f
+cwc0  code0 0 20f
+cwt5  trim5 0 20f
+cwt4  trim4 0 20f
+cwt3  trim3 0 20f
+cwt2  trim2 0 20f
+cwt1  trim1 0 20f
+cwt0  trim0 0 20f
+
+@DAC@
+vqd   dout vdac 0
+vdhold vdac 0 0.85
+cwdout dout 0 30f
+
+.control
+set num_threads=1
+save vq#branch vqd#branch
+
+* ------------------------------------------------------------------------------
+* Pump currents at code 16
+* ------------------------------------------------------------------------------
+
+alter vinum dc = 16
+alter vup dc = @VDD@
+alter vupb dc = 0
+op
+let iup = i(vq)
+echo "pump_up 16 $&iup"
+alter vup dc = 0
+alter vupb dc = @VDD@
+alter vdn dc = @VDD@
+alter vdnb dc = 0
+op
+let idn = -i(vq)
+echo "pump_dn 16 $&idn"
+alter vdn dc = 0
+alter vdnb dc = @VDD@
+
+* ------------------------------------------------------------------------------
+* DAC currents with the gate held open, pump code 16
+* ------------------------------------------------------------------------------
+
+alter vinum dc = 16
+alter vgate dc = @VDD@
+foreach trim 0 32 63
+  alter vtnum dc = $trim
+  alter vcnum dc = 34
+  op
+  let idac = i(vqd)
+  echo "dac_trim $trim $&idac"
+end
+alter vtnum dc = 32
+dc vcnum 1 67 1
+let idac = i(vqd)
+let code = 1
+while code <= 67
+  let now = idac[code - 1]
+  echo "dac_code $&code $&now"
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+model vco: ring frequency per band and control voltage
+* ==============================================================================
+* model_vco.sp    ring tuning points for the loop model
+* ==============================================================================
+
+* model.sh puts the corner's models and cells ahead of this deck and fills in
+* the instances and the supply.
+.option method=trap
+.options klu itl1=400 itl2=200
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and control voltage
+* ------------------------------------------------------------------------------
+
+vdut  vdd   0 @VDD@
+vaux  vdda  0 @VDD@
+vhalf half  0 {@VDD@/2}
+vpd   pdset 0 0
+xpd   pdset 0 0 vdda vdda pd sky130_fd_sc_hd__clkbuf_4
+@BIAS@
+cwnb  nb    0 20f
+
+vctl  vset  0 0.85
+xrctl vset  vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=1.0 mult=1 m=1    $ 1 kOhm source
+cwctl vctrl 0 30f
+
+* ------------------------------------------------------------------------------
+* Static controls through kit buffers
+* ------------------------------------------------------------------------------
+
+ven   enset 0 pwl(0 0 0.2n 0 0.3n @VDD@)
+vb3   b3set 0 0
+vb2   b2set 0 0
+vb1   b1set 0 0
+vb0   b0set 0 0
+xen   enset 0 0 vdda vdda en    sky130_fd_sc_hd__clkbuf_4
+xb3   b3set 0 0 vdda vdda band3 sky130_fd_sc_hd__clkbuf_4
+xb2   b2set 0 0 vdda vdda band2 sky130_fd_sc_hd__clkbuf_4
+xb1   b1set 0 0 vdda vdda band1 sky130_fd_sc_hd__clkbuf_4
+xb0   b0set 0 0 vdda vdda band0 sky130_fd_sc_hd__clkbuf_4
+
+* ------------------------------------------------------------------------------
+* Ring and its two output buffers
+* ------------------------------------------------------------------------------
+
+@VCO@
+cwp   outp  0 20f
+cwn   outn  0 20f
+@OUTBUF_O@
+xload clko 0 0 vdda vdda clkl sky130_fd_sc_hd__clkbuf_16
+cwo   clko  0 50f
+@OUTBUF_D@
+cwd   clkd  0 20f
+
+.control
+set num_threads=1
+save outp outn half
+op
+setplot const
+let vhigh = 2*op1.half
+let fnow  = 0
+let tguess = 0
+let tper  = 0
+
+* Frequency is the mean of three periods of outp - outn after 3 ns, at 40
+* steps a period. The run length follows the period of the band's previous
+* point.
+let band = 0
+while band < 16
+  let rest = band
+  let bit3 = floor(rest/8)
+  let rest = rest - 8*bit3
+  let bit2 = floor(rest/4)
+  let rest = rest - 4*bit2
+  let bit1 = floor(rest/2)
+  let bit0 = rest - 2*bit1
+  let v3 = bit3*vhigh
+  let v2 = bit2*vhigh
+  let v1 = bit1*vhigh
+  let v0 = bit0*vhigh
+  alter vb3 dc = $&v3
+  alter vb2 dc = $&v2
+  alter vb1 dc = $&v1
+  alter vb0 dc = $&v0
+
+  let tper = 6e-9
+  foreach vc @VOLTS@
+    let tstop = 3.3e-9 + 4.6*tper
+    let tmax  = tper/40
+    alter vctl dc = $vc
+    tran $&tmax $&tstop 0 $&tmax
+    let vd = v(outp) - v(outn)
+    meas tran ta when vd=0 rise=1 td=3n
+    meas tran tb when vd=0 rise=4 td=3n
+    let fnow = 3/(tb - ta)
+    let tper = 1.1/fnow
+    echo "vco_point $&band $vc $&fnow"
+    destroy all
+  end
+  let band = band + 1
+end
+.endc
+.end
