@@ -13,7 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-FIGURE = re.compile(r"^f_b(\d\d)_v(\d\d\d)_mhz\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^(low|centre|high)_mhz_b(\d\d)\s*=\s*([-+0-9.eE]+)\s*$")
+VOLTS = {"low": 0.45, "centre": 0.85, "high": 1.25}
 
 
 def read_curves(path):
@@ -22,11 +23,15 @@ def read_curves(path):
         for line in log:
             match = FIGURE.match(line.strip())
             if match:
-                band, volts, mhz = match.groups()
-                curves.setdefault(int(band), []).append((int(volts) / 100, float(mhz)))
-    if len(curves) != 16 or any(len(points) != 3 for points in curves.values()):
-        sys.exit(f"{path}: expected three points for each of 16 bands")
-    return {band: sorted(points) for band, points in curves.items()}
+                end, band, mhz = match.groups()
+                points = curves.setdefault(int(band), {})
+                if end in points:
+                    sys.exit(f"{path}: {end} of band {band} printed twice")
+                points[end] = float(mhz)
+    if sorted(curves) != list(range(16)) or any(len(points) != 3 for points in curves.values()):
+        sys.exit(f"{path}: expected low, centre and high for each of 16 bands")
+    return {band: sorted((VOLTS[end], mhz) for end, mhz in points.items())
+            for band, points in curves.items()}
 
 
 def main():

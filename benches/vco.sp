@@ -25,8 +25,9 @@ vhalf half  0 {vdd/2}
 * Bias and control voltage
 * ------------------------------------------------------------------------------
 
-xbias vdda  0 pd nb pb vpre bias
+xbias vdda  0 pd vsel nb pb vpre ncp bias
 cwnb  nb    0 20f
+cwncp ncp   0 20f
 
 vctl  vset  0 0.85
 xrctl vset  vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=1.0 mult=1 m=1    $ 1 kOhm
@@ -39,12 +40,14 @@ cwctl vctrl 0 30f
 
 ven   enset 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vpd   pdset 0 0
+vvsel vsset 0 0
 vb3   b3set 0 0
 vb2   b2set 0 0
 vb1   b1set 0 0
 vb0   b0set 0 0
 xen   enset 0 0 vdda vdda en    sky130_fd_sc_hd__clkbuf_4
 xpd   pdset 0 0 vdda vdda pd    sky130_fd_sc_hd__clkbuf_4
+xvsel vsset 0 0 vdda vdda vsel  sky130_fd_sc_hd__clkbuf_4
 xb3   b3set 0 0 vdda vdda band3 sky130_fd_sc_hd__clkbuf_4
 xb2   b2set 0 0 vdda vdda band2 sky130_fd_sc_hd__clkbuf_4
 xb1   b1set 0 0 vdda vdda band1 sky130_fd_sc_hd__clkbuf_4
@@ -77,58 +80,89 @@ let fl    = vector(16)
 let fc    = vector(16)
 let fh    = vector(16)
 let fb    = vector(16)
+let fguess = vector(1)
 let fnow  = 0
-let inow  = 0
 
 * ------------------------------------------------------------------------------
 * Tuning curve of each band
 * ------------------------------------------------------------------------------
-* Frequency is the mean of five periods of outp - outn after 3 ns. Run length
-* and step follow the period seen at 0.85 V, which is run first.
+* Frequency is the mean of the third and fourth periods of outp - outn after
+* en rises, which lie within 0.05% of the settled period. Each run is sized
+* from the longest period it may have (tslow) and stepped at 40 points a cycle
+* of the shortest (tfast). A band takes its guesses from the band below, one
+* nominal step faster. Band 0 guesses from a first run at 0.825 V sized for
+* every corner, so that the two points that give Kvco/f are stepped alike.
 
 let band = 0
 while band < 16
-  let rest = band
-  let bit3 = floor(rest/8)
-  let rest = rest - 8*bit3
-  let bit2 = floor(rest/4)
-  let rest = rest - 4*bit2
-  let bit1 = floor(rest/2)
-  let bit0 = rest - 2*bit1
-  let v3 = bit3*vhigh
-  let v2 = bit2*vhigh
-  let v1 = bit1*vhigh
-  let v0 = bit0*vhigh
+  let v3 = floor(band/8)*vhigh
+  let v2 = (floor(band/4) - 2*floor(band/8))*vhigh
+  let v1 = (floor(band/2) - 2*floor(band/4))*vhigh
+  let v0 = (band - 2*floor(band/2))*vhigh
   alter vb3 dc = $&v3
   alter vb2 dc = $&v2
   alter vb1 dc = $&v1
   alter vb0 dc = $&v0
 
-  let tguess = 1.6e-9*(1 + 0.1*(15 - band))
-  foreach vc 0.85 0.80 0.90 1.25 0.45
-    if $vc = 0.85
-      let tper = tguess
+  if band = 0
+    alter vctl dc = 0.825
+    tran 55p 30n 0 55p
+    let vd = v(outp) - v(outn)
+    meas tran ta when vd=0 rise=3
+    meas tran tb when vd=0 rise=5
+    let fguess[0] = 2/(tb - ta)
+    destroy all
+  end
+
+  foreach vc 0.825 0.875 1.25 0.45
+    if band > 0
+      if $vc = 0.825
+        let tguess = 1/(1.076*fl[band - 1])
+      end
+      if $vc = 0.875
+        let tguess = 1/(1.076*fh[band - 1])
+      end
+      if $vc = 1.25
+        let tguess = 1/(1.076*fb[band - 1])
+      end
+      if $vc = 0.45
+        let tguess = 1/(1.076*fa[band - 1])
+      end
+      let tslow = 1.05*tguess
+      let tfast = 0.95*tguess
     else
-      let tper = 1.35/(fc[band])
+      if $vc = 0.825
+        let tslow = 1.05/fguess
+        let tfast = 0.95/fguess
+      end
+      if $vc = 0.875
+        let tslow = 1/fguess
+        let tfast = 0.88/fguess
+      end
+      if $vc = 1.25
+        let tslow = 1/fguess
+        let tfast = 0.6/fguess
+      end
+      if $vc = 0.45
+        let tslow = 2.2/fguess
+        let tfast = 1.1/fguess
+      end
     end
-    let tstop = 3.3e-9 + 6.8*tper
-    let tmax  = tper/70
+    let tstop = 0.6e-9 + 5*tslow
+    let tmax  = tfast/40
     alter vctl dc = $vc
     tran $&tmax $&tstop 0 $&tmax
     let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=3n
-    meas tran tb when vd=0 rise=6 td=3n
-    let fnow = 5/(tb - ta)
+    meas tran ta when vd=0 rise=3
+    meas tran tb when vd=0 rise=5
+    let fnow = 2/(tb - ta)
     if $vc = 0.45
       let fa[band] = fnow
     end
-    if $vc = 0.80
+    if $vc = 0.825
       let fl[band] = fnow
     end
-    if $vc = 0.85
-      let fc[band] = fnow
-    end
-    if $vc = 0.90
+    if $vc = 0.875
       let fh[band] = fnow
     end
     if $vc = 1.25
@@ -139,9 +173,16 @@ while band < 16
   let band = band + 1
 end
 
+* The centre at 0.85 V is the mean of the 0.825 and 0.875 V points. Over that
+* span the curvature of the tuning moves it by less than 0.02%.
+
+let fc = (fl + fh)/2
+
 * ------------------------------------------------------------------------------
 * Figures of each band
 * ------------------------------------------------------------------------------
+* Reach is taken from the centre to each end, Kvco/f from the 0.825 and
+* 0.875 V points, and the step from the band below.
 
 setplot const
 let band = 0
@@ -152,14 +193,22 @@ while band < 16
   else
     set tag = b$&code
   end
-  let f045 = fa[band]/1e6
-  let f085 = fc[band]/1e6
-  let f125 = fb[band]/1e6
-  let kvco = (fh[band] - fl[band])/0.1/1e6
-  echo "f_{$tag}_v045_mhz = $&f045"
-  echo "f_{$tag}_v085_mhz = $&f085"
-  echo "f_{$tag}_v125_mhz = $&f125"
-  echo "kvco_{$tag}_mhz_per_v = $&kvco"
+  let centre = fc[band]/1e6
+  let low    = fa[band]/1e6
+  let high   = fb[band]/1e6
+  let rlow   = 100*(1 - fa[band]/fc[band])
+  let rhigh  = 100*(fb[band]/fc[band] - 1)
+  let kvco   = (fh[band] - fl[band])/0.05/fc[band]
+  echo "centre_mhz_$tag = $&centre"
+  echo "low_mhz_$tag = $&low"
+  echo "high_mhz_$tag = $&high"
+  echo "reach_low_pct_$tag = $&rlow"
+  echo "reach_high_pct_$tag = $&rhigh"
+  echo "kvco_per_v_$tag = $&kvco"
+  if band > 0
+    let step = 100*(fc[band]/fc[band - 1] - 1)
+    echo "step_pct_$tag = $&step"
+  end
   let band = band + 1
 end
 
@@ -170,14 +219,17 @@ end
 * every f from 350 to 700 MHz takes the best band.
 
 let steps = fc[1,15]/fc[0,14] - 1
-let step_max_pct = 100*vecmax(steps)
+let step_min_pct     = 100*vecmin(steps)
+let step_max_pct     = 100*vecmax(steps)
+let centre_ratio     = fc[15]/fc[0]
+let step_nominal_pct = 100*(centre_ratio^(1/15) - 1)
 let up    = fb/fc - 1
 let down  = 1 - fa/fc
 let reach = (up + down - abs(up - down))/2
 let reach_min_pct = 100*vecmin(reach)
-let kvco_rel = (fh - fl)/0.1/fc
-let kvco_rel_min = vecmin(kvco_rel)
-let kvco_rel_max = vecmax(kvco_rel)
+let kvco_rel = (fh - fl)/0.05/fc
+let kvco_per_v_min = vecmin(kvco_rel)
+let kvco_per_v_max = vecmax(kvco_rel)
 
 let fgrid = 350e6 + 1e6*vector(351)
 let best  = -1 + 0*fgrid
@@ -191,19 +243,22 @@ while band < 16
 end
 let spare_pct = 100*vecmin(best)
 
+echo "centre_ratio = $&centre_ratio"
+echo "step_nominal_pct = $&step_nominal_pct"
+echo "step_min_pct = $&step_min_pct"
 echo "step_max_pct = $&step_max_pct"
 echo "reach_min_pct = $&reach_min_pct"
+echo "kvco_per_v_min = $&kvco_per_v_min"
+echo "kvco_per_v_max = $&kvco_per_v_max"
 echo "spare_pct = $&spare_pct"
-echo "kvco over f, least and most over the bands: $&kvco_rel_min $&kvco_rel_max per volt"
 
 * ------------------------------------------------------------------------------
-* Lock band, its control voltages and the supply at 700 MHz
+* Ring current at 700 MHz
 * ------------------------------------------------------------------------------
-* The band whose 0.85 V frequency is nearest 693 MHz is taken. The control
-* voltage for each target comes from a quadratic through the 0.80, 0.85 and
-* 0.90 V points, then one secant step on a fresh run.
+* The band whose centre is nearest 699.7 MHz is taken. Its slope at the centre
+* gives the first control voltage, and one secant step a second run.
 
-let dist = abs(fc - 693e6)
+let dist = abs(fc - 699.7e6)
 let lock = 0
 let band = 1
 while band < 16
@@ -221,44 +276,33 @@ alter vb2 dc = $&v2
 alter vb1 dc = $&v1
 alter vb0 dc = $&v0
 
-let slope = (fh[lock] - fl[lock])/0.1
-let curve = (fh[lock] - 2*fc[lock] + fl[lock])/0.005
-let tper  = 1/fc[lock]
-let tstop = 3.3e-9 + 10.5*tper
-let tmax  = tper/70
-foreach target 686.0e6 699.7e6
-  let dfreq = $target - fc[lock]
-  let dv    = dfreq/slope
-  let dv    = dfreq/(slope + 0.5*curve*dv)
-  let vnow  = 0.85 + dv
-  alter vctl dc = $&vnow
-  tran $&tmax $&tstop 0 $&tmax
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=1 td=3n
-  meas tran tb when vd=0 rise=11 td=3n
-  let fnow = 10/(tb - ta)
-  let vnow = vnow + ($target - fnow)/(slope + curve*dv)
-  destroy all
-  alter vctl dc = $&vnow
-  tran $&tmax $&tstop 0 $&tmax
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 rise=1 td=3n
-  meas tran tb when vd=0 rise=11 td=3n
-  meas tran isup avg i(vdut) from=$&ta to=$&tb
-  let fnow = 10/(tb - ta)/1e6
-  let vmv  = 1000*vnow
-  let inow = -1e6*isup
-  if $target = 686.0e6
-    echo "vctrl_686_mv = $&vmv"
-    echo "f_686_mhz = $&fnow"
-  else
-    echo "vctrl_700_mv = $&vmv"
-    echo "f_700_mhz = $&fnow"
-    echo "supply_ua = $&inow"
-  end
-  destroy all
-end
-echo "lock band for 686.0 and 699.7 MHz: $&lock"
+let slope = (fh[lock] - fl[lock])/0.05
+let vnow  = 0.85 + (699.7e6 - fc[lock])/slope
+let tslow = 1.1/699.7e6
+let tstop = 0.6e-9 + 6*tslow
+let tmax  = 0.9/699.7e6/45
+alter vctl dc = $&vnow
+tran $&tmax $&tstop 0 $&tmax
+let vd = v(outp) - v(outn)
+meas tran ta when vd=0 rise=3
+meas tran tb when vd=0 rise=6
+let fnow = 3/(tb - ta)
+let vnow = vnow + (699.7e6 - fnow)/slope
+destroy all
+
+alter vctl dc = $&vnow
+tran $&tmax $&tstop 0 $&tmax
+let vd = v(outp) - v(outn)
+meas tran ta when vd=0 rise=3
+meas tran tb when vd=0 rise=6
+meas tran isup avg i(vdut) from=$&ta to=$&tb
+let fnow = 3/(tb - ta)/1e6
+let vmv  = 1000*vnow
+let inow = -1e6*isup
+echo "band_700 = $&lock"
+echo "vctrl_700_mv = $&vmv"
+echo "f_700_mhz = $&fnow"
+echo "ring_ua_700 = $&inow"
 .endc
 
 .end
