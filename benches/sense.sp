@@ -244,6 +244,8 @@ while entry < 3
   end
   let trimmed[entry] = 1e3*(dlow+dhigh)/2
 
+  * kickback of the third decision in the last trial: the largest charge
+  * drawn from each pin within 9 ns of the edge, and what is left a cycle on
   meas tran tedge when v(refb)=$&vmid rise=3
   let tstart = tedge-1e-9
   let peakp  = 0
