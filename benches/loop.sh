@@ -54,10 +54,10 @@ main() {
 
   case $mode in
     split)      run_split ;;
-    settle)     fit; run_settle; report_settle ;;
-    cycles)     fit; run_both_cycles; report_cycles ;;
-    compare)    fit; run_compare; report_compare ;;
-    transistor) fit; run_transistor ;;
+    settle)     fit; run_start; run_settle; report_settle ;;
+    cycles)     fit; run_start; run_both_cycles; report_cycles ;;
+    compare)    fit; run_start; run_compare; report_compare ;;
+    transistor) fit; run_start; run_transistor ;;
     *)          fail 2 "unknown mode $mode" ;;
   esac
 }
@@ -204,7 +204,7 @@ choose_band() {
 # Three tuning points about 0.9 V give the behavioural ring's centre and gain
 # and the lock voltages of both words. The ring run settles the ring at the
 # lock voltage of word B, and the divider run starts the divider and the
-# dacgate on it; their state is the start of the runs in lock.
+# dacgate on it; both states start the runs in lock.
 fit() {
   choose_band
   echo "band = $band"
@@ -239,47 +239,18 @@ fit() {
   compose loop_divider "$root/benches/loop_divider.sp" VLOCK="$vlock_b" RAW="$dir/loop_divider.raw" \
     RINGSTATE="$dir/ring_state.inc"
   simulate loop_divider
-  ring_state "$dir/loop_divider.raw" top > "$dir/lock_state.inc"
-  [ "$(wc -l < "$dir/lock_state.inc")" -gt 100 ] || fail 1 "divider: too few nodes in $dir/loop_divider.raw"
-  ring_timing
+  { ring_state "$dir/loop_ring.raw" top-ring; ring_state "$dir/loop_divider.raw" top-divider; } \
+    > "$dir/lock_state.inc"
+  [ "$(grep -c xmmd "$dir/lock_state.inc")" -gt 20 ] || fail 1 "divider: too few nodes in $dir/loop_divider.raw"
   echo "cpu_ring_s = $(cpu_of loop_ring)"
   echo "cpu_divider_s = $(cpu_of loop_divider)"
 }
 
-# From the divider run: the divider's delay from its clock edge, the ring's
-# frequency error against word B, from which the runs in lock correct vctrl,
-# and the first divider edge of a run that starts from the state at 40 ns,
-# a modulus of 13 periods after the last one.
-ring_timing() {
-  local wave=$dir/loop_divider.txt last
-  last=$(ladmeas edges "$wave" "v(div)" --level "$level" | tail -1)
-  [ -n "$last" ] || fail 1 "divider: no divider edge in $wave"
-  div_delay_ps=$(ladmeas edges "$wave" "v(clkd)" --level "$level" \
-    | awk -v t="$last" '$1 < t { prev = $1 } END { if (prev != "") printf "%.1f", (t - prev) * 1e12 }')
-  [ -n "$div_delay_ps" ] || fail 1 "divider: no clock edge before the divider edge"
-  local error_ppm
-  error_ppm=$(ladmeas lock "$wave" --signal "v(clkd)" --level "$level" --target-hz "$word_b_hz" \
-    --window 2e-9 39e-9 | awk '$1 == "window1_ppm" { print $3 }')
-  [ -n "$error_ppm" ] || fail 1 "divider: no frequency from the clock"
-  vctrl_b=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
-
-  # edges before 3 ns come before the logic's reset ends
-  local period
-  period=$(calc "printf \"%.6e\", 1 / ($word_b_hz * (1 + $error_ppm * 1e-6))")
-  first=$(calc "t = $last + 13 * $period - 40e-9; while (t < 0) t += 13 * $period; printf \"%.6e\", t")
-  early_edge=0
-  if calc "exit !($first < 3e-9)"; then
-    first=$(calc "printf \"%.6e\", $first + 13 * $period")
-    early_edge=1
-  fi
-  echo "div_delay_ps = $div_delay_ps"
-  echo "ring_error_ppm = $error_ppm"
-  echo "cycles_vctrl_v = $vctrl_b"
-}
-
-# ring_state RAW ring|top: .ic lines at the last point of RAW. ring gives
-# the ring, its buffers and the clock load under their own names, for the
-# divider run; top adds the divider and the dacgate, named as in the top.
+# ring_state RAW ring|top-ring|top-divider: lines for the last point of RAW.
+# ring gives .ic for every node that no source drives, under its own name,
+# for the divider run. top-ring gives .ic for the ring, its buffers and the
+# clock load, and top-divider .nodeset for the divider and the dacgate, named
+# as in the top.
 ring_state() {
   awk -v use="$2" '
     /^Variables:/ { vars = 1; next }
@@ -292,12 +263,13 @@ ring_state() {
         n = name[i]
         if (n !~ /^v\(/ || n ~ /#/) continue
         node = substr(n, 3, length(n) - 3)
-        ring = node ~ /^(xvco|xbufo|xbufd|xload)\./ || node ~ /^(outp|outn|clkd|clk_out)$/
-        divider = node ~ /^(xmmd|xgate)\./ || node ~ /^(div|gate|code[0-6])$/
-        if (use == "ring" && ring)
+        top = (node ~ /^(xload\.|clk_out$|div$)/ ? "" : "xtop.") node
+        if (use == "ring" && node !~ /^(vdd|vss|tune|ensrc)$/)
           printf ".ic v(%s)=%s\n", node, value[i]
-        else if (use == "top" && (ring || divider))
-          printf ".ic v(%s)=%s\n", (node ~ /^(xload\.|clk_out$|div$)/ ? "" : "xtop.") node, value[i]
+        else if (use == "top-ring" && (node ~ /^(xvco|xbufo|xbufd|xload)\./ || node ~ /^(outp|outn|clkd|clk_out)$/))
+          printf ".ic v(%s)=%s\n", top, value[i]
+        else if (use == "top-divider" && (node ~ /^(xmmd|xgate)\./ || node ~ /^(div|gate|code[0-6])$/))
+          printf ".nodeset v(%s)=%s\n", top, value[i]
       }
     }' "$1"
 }
@@ -306,15 +278,52 @@ ring_state() {
 # Runs started in lock
 # ------------------------------------------------------------------------------
 
-# lock_start NAME VCTRL: start file of a transistor run in lock. The ring,
-# divider and dacgate take their state from the ring run; an operating point
-# sets the rest, with the phase detector reset.
+# lock_start NAME VCTRL: start file of a transistor run in lock. The ring
+# takes its state from the ring run, and an operating point sets the rest,
+# guided to a running state of the divider and dacgate from the divider run
+# and to a reset phase detector.
 lock_start() {
   {
     echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2"
     cat "$dir/lock_state.inc"
     echo ".nodeset v(xtop.xcore.up)=0 v(xtop.xcore.dn)=0 v(xtop.xcore.upb)=$vdd v(xtop.xcore.dnb)=$vdd"
   } > "$dir/$1.inc"
+}
+
+# The start run: the whole loop on transistors started in lock at word B,
+# 30 ns, with the reference taken from the divider through a kit buffer so
+# that the pump stays balanced, and the DAC off. It gives the first divider
+# edge after the logic's reset, the divider's delay from its clock edge, and
+# the ring's frequency error, from which the runs in lock correct vctrl.
+run_start() {
+  lock_start loop_start "$vlock_b"
+  compose loop_start "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
+    TSTOP=30n UIC="" START="$dir/loop_start.inc" \
+    SAVE="v(ref) v(div) v(xtop.clkd) v(xtop.vctrl)"
+  with_stimulus loop_start ".param tref0=1 ten=1n trst=2n tstep=1p dacen=0 vstart=$vdd"
+  sed -i 's/^vref refsrc 0 .*/xreftap div vss vss vext vext refsrc sky130_fd_sc_hd__buf_2/' "$dir/loop_start.sp"
+  simulate loop_start
+
+  local wave=$dir/loop_start.txt edges
+  edges=$(ladmeas edges "$wave" "v(div)" --level "$level")
+  first=$(echo "$edges" | awk '$1 > 3e-9 { print; exit }')
+  [ -n "$first" ] || fail 1 "start: no divider edge after the reset"
+  early_edge=$(echo "$edges" | awk -v t="$first" '$1 < t { n++ } END { print n + 0 }')
+  div_delay_ps=$(ladmeas edges "$wave" "v(xtop.clkd)" --level "$level" \
+    | awk -v t="$first" '$1 < t { last = $1 } END { if (last != "") printf "%.1f", (t - last) * 1e12 }')
+  [ -n "$div_delay_ps" ] || fail 1 "start: no clock edge before the divider edge"
+  local error_ppm
+  error_ppm=$(ladmeas lock "$wave" --signal "v(xtop.clkd)" --level "$level" --target-hz "$word_b_hz" \
+    --window 5e-9 29e-9 | awk '$1 == "window1_ppm" { print $3 }')
+  [ -n "$error_ppm" ] || fail 1 "start: no frequency from the clock"
+
+  # vctrl moves the ring to word B, and the first edge moves with the phase
+  vctrl_b=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
+  first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
+  echo "start_error_ppm = $error_ppm"
+  echo "div_delay_ps = $div_delay_ps"
+  echo "cycles_vctrl_v = $vctrl_b"
+  echo "cpu_start_s = $(cpu_of loop_start)"
 }
 
 # The DAC's output current: the drain currents of its devices whose drain is
@@ -383,11 +392,12 @@ measure_cycles() {
     | sed "s/^/${prefix}_/"
 
   # DAC charge a unit of code against Icp.Tvco/32, the pump's nominal
-  # current at this code; the DAC's output current flows out of its drains
+  # current at this code. ngspice gives a PMOS drain current as the current
+  # that it sources into the drain, out here.
   local unit
   unit=$(ladmeas charge "$wave" --current "$(dac_currents | paste -sd,)" --div "v(div)" \
     --word "v(xtop.code6),v(xtop.code5),v(xtop.code4),v(xtop.code3),v(xtop.code2),v(xtop.code1),v(xtop.code0)" \
-    --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1" | awk '$1 == "charge_per_unit_c" { print -$3 }')
+    --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1" | awk '$1 == "charge_per_unit_c" { print $3 }')
   [ -n "$unit" ] || fail 1 "$name: no DAC charge"
   echo "${prefix}_dac_unit_fc = $(calc "printf \"%.4f\", $unit * 1e15")"
   echo "${prefix}_dac_unit_ratio = $(calc "printf \"%.4f\", $unit / ($icp_a / $word_b_hz / 32)")"
@@ -431,7 +441,7 @@ run_transistor() {
 
 # settle_deck NAME TSTOP START UIC: the charge path on transistors with the
 # ring, divider and dacgate as one phase model fitted above. The divider's
-# delay from the ring run is split into the model's part and the kit
+# delay from the start run is split into the model's part and the kit
 # buffer's, about 150 ps, that drives div.
 settle_deck() {
   local delay
@@ -474,8 +484,8 @@ report_settle() {
 # reference (34/32) periods later with the DAC on, where its mean code
 # cancels the DN charge, or with it at once with the DAC off, where UP and
 # DN balance. The first 0.2 us are left out.
-run_compare() {
-  local word state pids=() names=()
+compare_decks() {
+  local word state
   for word in a b; do
     local hz vlock tstep
     if [ "$word" = a ]; then hz=$word_a_hz vlock=$vlock_a tstep=1; else hz=$word_b_hz vlock=$vlock_b tstep=1p; fi
@@ -485,17 +495,19 @@ run_compare() {
       echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(xring.ph)=0" > "$dir/$name.inc"
       settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
       with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
-      names+=("$name")
     done
   done
+}
 
-  # two at a time
-  local k
-  for ((k = 0; k < ${#names[@]}; k += 2)); do
-    simulate "${names[k]}" &
-    pids=($!)
-    simulate "${names[k + 1]}" || fail 1 "compare: ${names[k + 1]} failed"
-    wait "${pids[0]}" || fail 1 "compare: ${names[k]} failed"
+# two at a time
+run_compare() {
+  compare_decks
+  local word
+  for word in a b; do
+    simulate "loop_dac1_$word" &
+    local pid=$!
+    simulate "loop_dac0_$word" || fail 1 "compare: loop_dac0_$word failed"
+    wait "$pid" || fail 1 "compare: loop_dac1_$word failed"
   done
 }
 
@@ -525,18 +537,25 @@ report_compare() {
 # The bench
 # ------------------------------------------------------------------------------
 
-# The settling run with the settled runs after it, and the two cycles runs,
+# The settling run, and each cycles run followed by two of the settled runs,
 # go side by side in their own processes.
 run_split() {
   fit
+  run_start
+  compare_decks
 
-  local settle_status=0 cycles_status=0
-  (run_settle && run_compare) > "$dir/settle.out" 2>&1 &
+  local settle_status=0 early_status=0 late_status=0
+  run_settle > "$dir/settle.out" 2>&1 &
   local settle_pid=$!
-  run_both_cycles > "$dir/cycles.out" 2>&1 || cycles_status=$?
+  (run_cycles loop_early "$offset" && simulate loop_dac1_a && simulate loop_dac1_b) > "$dir/early.out" 2>&1 &
+  local early_pid=$!
+  (run_cycles loop_late "-$offset" && simulate loop_dac0_a && simulate loop_dac0_b) > "$dir/late.out" 2>&1 \
+    || late_status=$?
+  wait "$early_pid" || early_status=$?
   wait "$settle_pid" || settle_status=$?
-  (( cycles_status == 0 )) || { cat "$dir/cycles.out" >&2; fail 1 "cycles runs failed"; }
-  (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling runs failed"; }
+  (( early_status == 0 )) || { cat "$dir/early.out" >&2; fail 1 "cycles run early or its settled runs failed"; }
+  (( late_status == 0 )) || { cat "$dir/late.out" >&2; fail 1 "cycles run late or its settled runs failed"; }
+  (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling run failed"; }
 
   report_settle
   report_cycles

@@ -4,13 +4,12 @@ ladfrac loop divider: divider and dacgate started on the running ring
 * ==============================================================================
 
 * The runner prepends the models, cells and kit cells, and fills in the band,
-* the lock voltage and the file names. The ring starts from the ring run's
-* state and an operating point sets the rest, the divider at modulus 13 and
-* the dacgate at code 34 among it. Over 40 ns the clock and the divider give
-* the ring's frequency and the divider's delay, and the node voltages at
-* 40 ns go to an ASCII raw file, from which the runner writes the .ic lines of
-* the runs started in lock. The step cap is that of the whole-loop decks, so
-* that the ring runs at the same frequency in both.
+* the lock voltage and the file names. Every node of the ring run starts at
+* its last value, and the divider at modulus 13 and the dacgate at code 34
+* start from 0 under uic, since from their operating point, all flip-flops
+* low, the divider never starts. The node voltages at 60 ns, after the
+* divider's first edges, go to an ASCII raw file, from which the runner
+* guides the operating point of the runs started in lock.
 .option method=trap
 .options klu
 .include @RINGSTATE@
@@ -22,8 +21,9 @@ rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
 * bias as in the core
-xbias vdd vss vss nb pb vpre bias
+xbias vdd vss vss vss nb pb vpre ncp bias
 cwnb nb vss 20f
+cwncp ncp vss 20f
 
 * ring and buffers as in the top
 vensrc ensrc 0 {vdd}
@@ -53,12 +53,8 @@ cwc0 code0 vss 20f
 
 .control
 set num_threads=1
-tran 25p 40n 0 25p
-set numdgt=15
-set wr_singlescale
-set wr_vecnames
-wrdata @WAVE@ v(clkd) v(div)
+tran 25p 60n 59.8n 25p uic
 set filetype=ascii
-write @RAW@ all
+write @RAW@
 .endc
 .end

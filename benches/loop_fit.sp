@@ -16,8 +16,9 @@ rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
 * bias as in the core
-xbias vdd vss vss nb pb vpre bias
+xbias vdd vss vss vss nb pb vpre ncp bias
 cwnb nb vss 20f
+cwncp ncp vss 20f
 
 * ring and buffers as in the top
 vensrc ensrc 0 pwl(0 0 30n 0 30.1n {vdd})
