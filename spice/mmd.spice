@@ -15,22 +15,20 @@ Xcount2 clk count1   vss vss vdd vdd count2 sky130_fd_sc_hd__dfxtp_1
 Xcount3 clk count2   vss vss vdd vdd load   sky130_fd_sc_hd__dfxtp_1
 Xopen   clk load     vss vss vdd vdd open   sky130_fd_sc_hd__and2b_1
 
-* cell length decode, taken with the word
-* A cell that is switched out is held reset, so it starts from the beginning
-* of its count when it is switched in again.
-Xlast1  p3 p4        vss vss vdd vdd nlast1 sky130_fd_sc_hd__nor2_1
-Xuse2   p3 p4        vss vss vdd vdd nuse2  sky130_fd_sc_hd__or2_1
-Xlast2  p4           vss vss vdd vdd nlast2 sky130_fd_sc_hd__inv_1
-
-* word and decode latches
+* word latches
 Xq4     p4     open  vss vss vdd vdd q4    sky130_fd_sc_hd__dlxtp_1
 Xq3     p3     open  vss vss vdd vdd q3    sky130_fd_sc_hd__dlxtp_1
 Xq2     p2     open  vss vss vdd vdd q2    sky130_fd_sc_hd__dlxtp_1
 Xq1     p1     open  vss vss vdd vdd q1    sky130_fd_sc_hd__dlxtp_1
 Xq0     p0     open  vss vss vdd vdd q0    sky130_fd_sc_hd__dlxtp_1
-Xqlast1 nlast1 open  vss vss vdd vdd last1 sky130_fd_sc_hd__dlxtp_1
-Xquse2  nuse2  open  vss vss vdd vdd use2  sky130_fd_sc_hd__dlxtp_1
-Xqlast2 nlast2 open  vss vss vdd vdd last2 sky130_fd_sc_hd__dlxtp_1
+
+* cell length decode
+* A cell that is switched out is held reset, so it starts from the beginning
+* of its count when it is switched in again. The decode follows the latches,
+* so any power-up word sets a chain that ends its cycle and loads the next.
+Xlast1  q3 q4        vss vss vdd vdd last1 sky130_fd_sc_hd__nor2_1
+Xuse2   q3 q4        vss vss vdd vdd use2  sky130_fd_sc_hd__or2_1
+Xlast2  q4           vss vss vdd vdd last2 sky130_fd_sc_hd__inv_1
 
 * cells
 Xcell0 vdd vss clk q0 vss   vdd  mod1 f0 mod0 divcell
