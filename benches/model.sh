@@ -206,7 +206,7 @@ write_parameters() {
   [ "$(grep -c '^pump_up ' "$charge")" = 1 ] || fail 1 "pump UP current missing in $charge"
   [ "$(grep -c '^pump_dn ' "$charge")" = 1 ] || fail 1 "pump DN current missing in $charge"
   [ "$(grep -c '^dac_trim ' "$charge")" = 3 ] || fail 1 "DAC trim points missing in $charge"
-  [ "$(grep -c '^dac_code ' "$charge")" = 67 ] || fail 1 "DAC codes missing in $charge"
+  [ "$(grep -c '^dac_code ' "$charge")" = 18 ] || fail 1 "DAC codes missing in $charge"
   [ "$(grep -c '^vco_point ' "$vco")" = 48 ] || fail 1 "ring points missing in $vco"
 
   awk -v out="$out" -v corner="${SIGNOFF_CORNER:-?}" '
@@ -247,8 +247,18 @@ write_parameters() {
       printf "%-26s= %.6g\n", "dac_gain_trim0", trim[0] / trim[32] > out
       printf "%-26s= %.6g\n", "dac_gain_trim32", 1 > out
       printf "%-26s= %.6g\n", "dac_gain_trim63", trim[63] / trim[32] > out
+      # INL against the straight line through code 34, between the measured
+      # codes by linear interpolation
       line = ""
-      for (c = 1; c <= 67; c++) line = line sprintf(" %.4f", code[c] / (code[34] / 34) - c)
+      last = 1
+      for (c = 1; c <= 67; c++) {
+        if (c in code) { last = c; current = code[c] }
+        else {
+          for (upper = c + 1; !(upper in code); upper++) ;
+          current = code[last] + (code[upper] - code[last]) * (c - last) / (upper - last)
+        }
+        line = line sprintf(" %.4f", current / (code[34] / 34) - c)
+      }
       printf "%-26s=%s\n", "dac_inl_lsb", line > out
       printf "%-26s= %.6g\n", "dac_gate_on_delay_s", gon > out
       printf "%-26s= %.6g\n", "dac_gate_off_delay_s", goff > out

@@ -169,14 +169,15 @@ foreach trim 0 32 63
   let idac = i(vqd)
   echo "dac_trim $trim $&idac"
 end
+* Codes at the ends, about the carries at 32 and 64 and spread between; the
+* model interpolates the rest. Each operating point here costs a few seconds
+* of gmin stepping, so the sweep is kept short.
 alter vtnum dc = 32
-dc vcnum 1 67 1
-let idac = i(vqd)
-let code = 1
-while code <= 67
-  let now = idac[code - 1]
-  echo "dac_code $&code $&now"
-  let code = code + 1
+foreach code 1 2 4 8 12 16 24 31 32 33 34 40 48 56 63 64 65 67
+  alter vcnum dc = $code
+  op
+  let idac = i(vqd)
+  echo "dac_code $code $&idac"
 end
 .endc
 .end
