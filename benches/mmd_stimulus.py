@@ -12,7 +12,7 @@ divider at any corner and clock."""
 import pathlib
 
 LOGIC_DELAY_PS = 600
-LEAD_IN = [10, 6]
+LEAD_IN = [10, 6, 6]
 SPREAD = [10, 11, 12]
 START_PERIODS = 4
 
