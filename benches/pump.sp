@@ -11,6 +11,7 @@ pump bench: currents over compliance, code steps and pulse charge
 
 .param vdd=1.8
 .option method=trap
+.options klu
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -20,26 +21,31 @@ vsup   vdd  0 {vdd}
 vpump  vddp 0 {vdd}
 vhalf  half 0 {vdd/2}
 vpd    pd   0 0
-xbias  vdd 0 pd nb pb vpre bias
+xbias  vdd 0 pd vsel nb pb vpre ncp bias
 cw_nb  nb   0 20f
+cw_ncp ncp  0 20f
+cw_pd  pd   0 20f
 
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
 
 ven    en_s   0 pwl(0 {vdd} 1 {vdd})
+vsel   vsel_s 0 0
 vc4    icp4_s 0 {vdd}
 vc3    icp3_s 0 0
 vc2    icp2_s 0 0
 vc1    icp1_s 0 0
 vc0    icp0_s 0 0
 xben   en_s   0 0 vdd vdd en   sky130_fd_sc_hd__clkbuf_4
+xbsel  vsel_s 0 0 vdd vdd vsel sky130_fd_sc_hd__clkbuf_4
 xbc4   icp4_s 0 0 vdd vdd icp4 sky130_fd_sc_hd__clkbuf_4
 xbc3   icp3_s 0 0 vdd vdd icp3 sky130_fd_sc_hd__clkbuf_4
 xbc2   icp2_s 0 0 vdd vdd icp2 sky130_fd_sc_hd__clkbuf_4
 xbc1   icp1_s 0 0 vdd vdd icp1 sky130_fd_sc_hd__clkbuf_4
 xbc0   icp0_s 0 0 vdd vdd icp0 sky130_fd_sc_hd__clkbuf_4
 cw_en  en   0 20f
+cw_sel vsel 0 20f
 cw_c4  icp4 0 20f
 cw_c3  icp3 0 20f
 cw_c2  icp2 0 20f
@@ -65,7 +71,7 @@ cw_dnb dnb 0 20f
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdut   vddp 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb out dacref pump
+xdut   vddp 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 ncp out dacref pump
 
 * The pump drives the loop filter through the ammeter vq. The set source
 * holds vctrl through rset, 1 mOhm for the static currents and 1 MOhm for
@@ -82,6 +88,12 @@ cw_vpre vpre 0 20f
 xdac   dref dacref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=74
 vdref  dref 0 0.7
 cw_ref dacref 0 20f
+
+* unit device on ncp, and the loop filter's resistor read at 0.1 V
+vmc    half dc 0
+xmc    dc ncp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrt    rt 0 0.1
+xfr    0 rt 0 vpre 0 filter
 
 * ------------------------------------------------------------------------------
 * Run
@@ -140,6 +152,26 @@ echo "mismatch_max_pct = $mmax"
 echo "dump_offset_max_mv = $dmax"
 
 * ------------------------------------------------------------------------------
+* Icp R at code 16 and 0.85 V
+* ------------------------------------------------------------------------------
+
+alter vset dc = 0.85
+alter @vdn[pwl]  = [ 0 $vfull 1 $vfull ]
+alter @vdnb[pwl] = [ 0 0 1 0 ]
+op
+let rf = 0.1/abs(i(vrt))
+let icp16 = -i(vq)*1e6
+let icpr = -i(vq)*rf
+let incp = abs(i(vmc))*1e6
+let r_kohm = rf/1000
+echo "incp_ua = $&incp"
+echo "icp16_ua = $&icp16"
+echo "r_filter_kohm = $&r_kohm"
+echo "icp_r_v = $&icpr"
+alter @vdn[pwl]  = [ 0 0 1 0 ]
+alter @vdnb[pwl] = [ 0 $vfull 1 $vfull ]
+
+* ------------------------------------------------------------------------------
 * Enable from idle
 * ------------------------------------------------------------------------------
 
@@ -153,9 +185,9 @@ alter @vupb[pwl] = [ 0 0 1 0 ]
 alter @vdn[pwl]  = [ 0 0 1 0 ]
 alter @vdnb[pwl] = [ 0 $vfull 1 $vfull ]
 alter @ven[pwl]  = [ 0 0 19.95n 0 20.05n $vfull ]
-tran 20p 200n
-meas tran iup_end avg i(vq)    from=180n to=200n
-meas tran idr_up  avg i(vdref) from=180n to=200n
+tran 10p 105n
+meas tran iup_end avg i(vq)    from=80n to=100n
+meas tran idr_up  avg i(vdref) from=80n to=100n
 let after = time gt 20e-9
 let eup = after*(abs(i(vq)/iup_end - 1) gt 0.01)
 let edr = after*(abs(i(vdref)/idr_up - 1) gt 0.01)
@@ -169,9 +201,9 @@ alter @vup[pwl]  = [ 0 0 1 0 ]
 alter @vupb[pwl] = [ 0 $vfull 1 $vfull ]
 alter @vdn[pwl]  = [ 0 $vfull 1 $vfull ]
 alter @vdnb[pwl] = [ 0 0 1 0 ]
-tran 20p 200n
-meas tran idn_end avg i(vq)    from=180n to=200n
-meas tran idr_dn  avg i(vdref) from=180n to=200n
+tran 10p 105n
+meas tran idn_end avg i(vq)    from=80n to=100n
+meas tran idr_dn  avg i(vdref) from=80n to=100n
 let after = time gt 20e-9
 let edn = after*(abs(i(vq)/idn_end - 1) gt 0.01)
 let edr = after*(abs(i(vdref)/idr_dn - 1) gt 0.01)
@@ -239,7 +271,8 @@ end
 * later as after the detector's reset delay. Slot 0 has no pulse and gives
 * the leakage, slot 1 has no lead and gives the fixed charge of the reset,
 * and slots 2 to 6 have leads of 0.5, 1, 2, 4 and 7 ns. The error is the
-* charge beyond slot 1 against the static DN current times the lead.
+* charge beyond slot 1 against the static DN current times the lead. Slots
+* are 25 ns long, each pulse starting 3 ns into its slot.
 
 set emax = 0
 foreach vc 0.45 0.85 1.25
@@ -287,18 +320,18 @@ foreach vc 0.45 0.85 1.25
 
     * pulse train on the filter
     alter rset = 1meg
-    alter @vdn[pwl] = [ 0 0 44.95n 0 45.05n $vfull 45.55n $vfull 45.65n 0 84.95n 0 85.05n $vfull 86.05n $vfull 86.15n 0 124.95n 0 125.05n $vfull 126.55n $vfull 126.65n 0 164.95n 0 165.05n $vfull 167.55n $vfull 167.65n 0 204.95n 0 205.05n $vfull 209.55n $vfull 209.65n 0 244.95n 0 245.05n $vfull 252.55n $vfull 252.65n 0 ]
-    alter @vdnb[pwl] = [ 0 $vfull 44.95n $vfull 45.05n 0 45.55n 0 45.65n $vfull 84.95n $vfull 85.05n 0 86.05n 0 86.15n $vfull 124.95n $vfull 125.05n 0 126.55n 0 126.65n $vfull 164.95n $vfull 165.05n 0 167.55n 0 167.65n $vfull 204.95n $vfull 205.05n 0 209.55n 0 209.65n $vfull 244.95n $vfull 245.05n 0 252.55n 0 252.65n $vfull ]
-    alter @vup[pwl] = [ 0 0 44.95n 0 45.05n $vfull 45.55n $vfull 45.65n 0 85.45n 0 85.55n $vfull 86.05n $vfull 86.15n 0 125.95n 0 126.05n $vfull 126.55n $vfull 126.65n 0 166.95n 0 167.05n $vfull 167.55n $vfull 167.65n 0 208.95n 0 209.05n $vfull 209.55n $vfull 209.65n 0 251.95n 0 252.05n $vfull 252.55n $vfull 252.65n 0 ]
-    alter @vupb[pwl] = [ 0 $vfull 44.95n $vfull 45.05n 0 45.55n 0 45.65n $vfull 85.45n $vfull 85.55n 0 86.05n 0 86.15n $vfull 125.95n $vfull 126.05n 0 126.55n 0 126.65n $vfull 166.95n $vfull 167.05n 0 167.55n 0 167.65n $vfull 208.95n $vfull 209.05n 0 209.55n 0 209.65n $vfull 251.95n $vfull 252.05n 0 252.55n 0 252.65n $vfull ]
-    tran 10p 280n
-    meas tran qs0 integ i(vq) from=0n   to=40n
-    meas tran qs1 integ i(vq) from=40n  to=80n
-    meas tran qs2 integ i(vq) from=80n  to=120n
-    meas tran qs3 integ i(vq) from=120n to=160n
-    meas tran qs4 integ i(vq) from=160n to=200n
-    meas tran qs5 integ i(vq) from=200n to=240n
-    meas tran qs6 integ i(vq) from=240n to=280n
+    alter @vdn[pwl] = [ 0 0 27.95n 0 28.05n $vfull 28.55n $vfull 28.65n 0 52.95n 0 53.05n $vfull 54.05n $vfull 54.15n 0 77.95n 0 78.05n $vfull 79.55n $vfull 79.65n 0 102.95n 0 103.05n $vfull 105.55n $vfull 105.65n 0 127.95n 0 128.05n $vfull 132.55n $vfull 132.65n 0 152.95n 0 153.05n $vfull 160.55n $vfull 160.65n 0 ]
+    alter @vdnb[pwl] = [ 0 $vfull 27.95n $vfull 28.05n 0 28.55n 0 28.65n $vfull 52.95n $vfull 53.05n 0 54.05n 0 54.15n $vfull 77.95n $vfull 78.05n 0 79.55n 0 79.65n $vfull 102.95n $vfull 103.05n 0 105.55n 0 105.65n $vfull 127.95n $vfull 128.05n 0 132.55n 0 132.65n $vfull 152.95n $vfull 153.05n 0 160.55n 0 160.65n $vfull ]
+    alter @vup[pwl] = [ 0 0 27.95n 0 28.05n $vfull 28.55n $vfull 28.65n 0 53.45n 0 53.55n $vfull 54.05n $vfull 54.15n 0 78.95n 0 79.05n $vfull 79.55n $vfull 79.65n 0 104.95n 0 105.05n $vfull 105.55n $vfull 105.65n 0 131.95n 0 132.05n $vfull 132.55n $vfull 132.65n 0 159.95n 0 160.05n $vfull 160.55n $vfull 160.65n 0 ]
+    alter @vupb[pwl] = [ 0 $vfull 27.95n $vfull 28.05n 0 28.55n 0 28.65n $vfull 53.45n $vfull 53.55n 0 54.05n 0 54.15n $vfull 78.95n $vfull 79.05n 0 79.55n 0 79.65n $vfull 104.95n $vfull 105.05n 0 105.55n 0 105.65n $vfull 131.95n $vfull 132.05n 0 132.55n 0 132.65n $vfull 159.95n $vfull 160.05n 0 160.55n 0 160.65n $vfull ]
+    tran 10p 175n
+    meas tran qs0 integ i(vq) from=0n   to=25n
+    meas tran qs1 integ i(vq) from=25n  to=50n
+    meas tran qs2 integ i(vq) from=50n  to=75n
+    meas tran qs3 integ i(vq) from=75n  to=100n
+    meas tran qs4 integ i(vq) from=100n to=125n
+    meas tran qs5 integ i(vq) from=125n to=150n
+    meas tran qs6 integ i(vq) from=150n to=175n
     let q = vector(6)
     let q[0] = -1e15*(qs1 - qs0)
     let q[1] = -1e15*(qs2 - qs0)

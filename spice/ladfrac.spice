@@ -12,23 +12,24 @@
 * The blocks clocked at the VCO rate (ring, buffers, divider and dacgate) sit
 * outside the core, so the settling run can put behavioural ones in their
 * place.
-.subckt ladfrac_core vdd vss ref pd en dacen preset
+.subckt ladfrac_core vdd vss ref pd en dacen preset vsel
 + icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 + gate code6 code5 code4 code3 code2 code1 code0
 + div nb vctrl sq
 
-xbias   vdd vss pd nb pb vpre bias
+xbias   vdd vss pd vsel nb pb vpre ncp bias
 xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__clkinv_2
 xpfd    vdd vss ref div up upb dn dnb pfd
 xsense  vdd vss refb vctrl vc1 strim4 strim3 strim2 strim1 strim0 sq sense
-xpump   vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb vctrl dacref pump
+xpump   vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 ncp vctrl dacref pump
 xdac    vdd vss dacen gate code6 code5 code4 code3 code2 code1 code0
 +       trim5 trim4 trim3 trim2 trim1 trim0 dacref vctrl dac
 xfilt   vss vctrl vc1 vpre preset filter
 
 cwnb    nb     vss 20f
 cwpb    pb     vss 20f
+cwncp   ncp    vss 20f
 cwvpre  vpre   vss 20f
 cwrefb  refb   vss 20f
 cwup    up     vss 20f
@@ -54,13 +55,13 @@ cwsq    sq     vss 20f
 * Whole analog top
 * ------------------------------------------------------------------------------
 
-.subckt ladfrac vdd vss ref pd en dacen preset
+.subckt ladfrac vdd vss ref pd en dacen preset vsel
 + band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
 + div sq clk_out
 
-xcore   vdd vss ref pd en dacen preset icp4 icp3 icp2 icp1 icp0
+xcore   vdd vss ref pd en dacen preset vsel icp4 icp3 icp2 icp1 icp0
 +       trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 +       gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
 xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0

@@ -2,7 +2,7 @@
 * pump.spice   current-steered charge pump, 5-bit current code
 * ==============================================================================
 
-.subckt pump vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 nb out dacref
+.subckt pump vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 ncp out dacref
 
 * Every current is a whole number of one of three cells: the code cell
 * (0.625 uA), the NMOS cell (Icp/10) and the PMOS cell (Icp/32, also the
@@ -42,7 +42,7 @@ xn_db2   db     en     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=
 * Code reference
 * ------------------------------------------------------------------------------
 
-xn_in    pc     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit, 10 uA
+xn_in    pc     ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one ncp unit: vref/5R, 10 uA at tt
 xp_cref  pc     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 code cells: 0.625 uA each
 
 * binary code cells, summed into the NMOS reference (0.625 uA x code = Icp/5)
@@ -108,14 +108,14 @@ xn_dnd   dump   gdnd   xd     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=
 * at code 31.
 
 * bias
-xn_cb    vcp    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
+xn_cb    vcp    ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
 xp_cb    vcp    vcp    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58                 $ narrow: folds 0.22 to 0.32 V below vdd
-xn_ob    vpo    nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
+xn_ob    vpo    ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one bias unit
 xp_ob    vpo    vpo    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xc_po    vdd    vpo                sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 0.2 pF
 
 * dump
-xn_ta    ta     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ two bias units, 20 uA
+xn_ta    ta     ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ two bias units, 20 uA
 xn_a1    f1     out    ta     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58                $ native: about 0.1 V from gate to source
 xn_a2    f2     dump   ta     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
 xp_f1    f1     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ 32 code cells: 20 uA
@@ -131,7 +131,7 @@ xr_z     cz     dump   vss         sky130_fd_pr__res_high_po w=0.69 l=2
 xc_dump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF: dump totals about 0.7 pF
 
 * dump2
-xn_tb    tb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2
+xn_tb    tb     ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2
 xn_b1    f3     out    tb     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
 xn_b2    f4     dump2  tb     vss  sky130_fd_pr__nfet_03v3_nvt w=8    l=0.6  ad=2.32   as=2.32   pd=16.58 ps=16.58
 xp_f3    f3     pc     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32
@@ -150,15 +150,14 @@ xc_dump2 dump2  vss                sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 
 * Dummy DN
 * ------------------------------------------------------------------------------
 
-* While DN is on, a dummy of 1.4 Icp is drawn from dump. It cancels the UP
+* While DN is on, a dummy of 1.3 Icp is drawn from dump. It cancels the UP
 * current that a DN-only lead sends into dump and moves dump down with out
 * on C2, so xu meets out at its own voltage when UP turns on and the 68 fF
-* of the UP cell drains shares no charge with out. 1.4 Icp gave the smallest
-* error of 1.1 to 1.4 Icp in the pump bench. Off, the dummy runs from dump2,
-* which sits at out, so its switch node carries no charge into dump.
+* of the UP cell drains shares no charge with out. Off, the dummy runs from
+* dump2, which sits at out, so its switch node carries no charge into dump.
 
-xn_dm    dms    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=14  mult=14  $ 14 cells: 1.4 Icp
-xn_dmc   xm     ncas   dms    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=14  mult=14
+xn_dm    dms    nref   vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=13  mult=13  $ 13 cells: 1.3 Icp
+xn_dmc   xm     ncas   dms    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  m=13  mult=13
 xn_dmo   dump   gdno   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xn_dmd   dump2  gdnd   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
