@@ -14,7 +14,7 @@ import pathlib
 LOGIC_DELAY_PS = 600
 LEAD_IN = [10, 6, 6]
 SPREAD = [10, 11, 12]
-START_PERIODS = 4
+START_PERIODS = 24
 
 
 def pair_walk(symbols):
