@@ -14,6 +14,8 @@ import pathlib
 LOGIC_DELAY_PS = 600
 LEAD_IN = [10, 6, 6]
 SPREAD = [10, 11, 12]
+# The latches power up with any word up to 31, so the first div edge can
+# come about 30 periods in.
 START_PERIODS = 24
 
 
