@@ -6,10 +6,11 @@
 
 * The trim leg copies the pump's PMOS cell (w=4 l=4) from dacref and sets the
 * gate tb of the array. Array units are w=8 l=8, the same W/L on four times
-* the area, so the INL stays within 0.25 LSB under mismatch. Every unit runs all the time and is steered into
-* out while the gate is high and its group is selected, and into dump
-* otherwise. Dump is held at out by its own follower, so the unit drains do
-* not move at the gate edges and a code change disturbs neither tb nor out.
+* the area, so the INL stays within 0.25 LSB under mismatch. Every unit runs
+* all the time and is steered into out while the gate is high and its group
+* is selected, and into dump otherwise. Dump is held at out by its own
+* follower, so the unit drains do not move at the gate edges and a code
+* change disturbs neither tb nor out.
 
 * ------------------------------------------------------------------------------
 * Control
@@ -71,13 +72,22 @@ xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=
 * Trim reference
 * ------------------------------------------------------------------------------
 
-* The leg sums 8.5 dacref units, whole units for trim5..trim3 and stacks of
-* eight units for trim2..trim0. A stack keeps the unit's width, so its 1/8
-* ratio (0.117 here) holds over the corners where a narrow cell did not.
+* The leg sums 8.6 fixed dacref units (8 whole, a stack of two and a stack of
+* eight), whole units for trim5..trim3 and stacks of eight for trim2..trim0.
+* A stack keeps the unit's width, so its 1/8 ratio (0.117 here) holds over
+* the corners where a narrow cell did not.
 
-xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8.5 units: gain 0.71 at trim 0, 1.04 at 32
+xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8.6 fixed units: gain 0.71 at trim 0, 1.03 at 32
 xp_tfh1  tfh    dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfh2  tsum   dacref tfh    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe1  tfe1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ 1% more at mid trim covers the pump's extra DN charge at ss
+xp_tfe2  tfe2   dacref tfe1   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe3  tfe3   dacref tfe2   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe4  tfe4   dacref tfe3   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe5  tfe5   dacref tfe4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe6  tfe6   dacref tfe5   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe7  tfe7   dacref tfe6   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe8  tsum   dacref tfe7   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t5    t5     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
 xp_t4    t4     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xp_t3    t3     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
