@@ -514,7 +514,9 @@ void cold_start_case(const Parameters& par)
           "sequencer passes bias settle, sense trim, gain measurement, band search, run and lock in order");
 
     const double bias_cycles = (trim - bias) / tref;
-    check(bias_cycles >= 99 && bias_cycles <= 103, text("bias settle %.1f cycles, 100 expected", bias_cycles));
+    // ncp reaches 90% about 5.5 us after a 1 us supply ramp (bias bench, ss), so
+    // the sequencer waits 10 us.
+    check(bias_cycles >= 499 && bias_cycles <= 503, text("bias settle %.1f cycles, 500 expected", bias_cycles));
     check(!r.any(bias, trim - tref, [](const LogicOutputs& o) { return o.en || o.dacen || !o.preset; }),
           "bias settle keeps the ring off and the preset closed");
 

@@ -5,14 +5,14 @@
 `timescale 1ns/1ps
 
 module ladfrac_ctrl #(
-    parameter int           BIAS_CYCLES     = 100,
+    parameter int           BIAS_CYCLES     = 500,
     parameter int           TRIM_SETTLE     = 16,
     parameter int           SENSE_CYCLES    = 64,
     parameter int           GAIN_SETTLE     = 25,
     parameter int           GAIN_CYCLES     = 512,
     parameter int           GAIN_K_Q8       = 293,
     parameter int           SEARCH_CYCLES   = 80,
-    parameter logic [159:0] BAND_STEPS_Q10  = {16{10'd92}},
+    parameter logic [159:0] BAND_STEPS_Q10  = {16{10'd78}},
     parameter int           SETTLE_CYCLES   = 100,
     parameter int           LOCK_CYCLES     = 64,
     parameter int           BLANK_CYCLES    = 128,
