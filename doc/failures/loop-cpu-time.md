@@ -20,6 +20,6 @@ CPU seconds of each run at tt on one thread, measured in this session with the m
 | divider | ring from its state, divider and dacgate from 0 under uic, 80 ns | 183 |
 | start | whole loop on transistors from lock, 45 ns | 233 |
 | settling, 1 ns cap | phase model, 4 µs | 556 |
-| settling, 50 ps cap | phase model, 4 µs | more than 2,000 (see below) |
+| settling, 50 ps cap | phase model, 4 µs | more than 2,940, stopped unfinished |
 
 The phase model with a 1 ns cap ran the 4 µs in 9 minutes but did not lock, because its edges fell between steps. With the 50 ps cap that accuracy needs, the step count rises to about 80,000 and the charge path on transistors, at about 19 ms a step, sets the cost, so the settling run is not yet cheaper than the first split run's. A cap only near the edges needs a breakpoint ahead of each divider edge, which ngspice's behavioural sources cannot set, and pulse sources with breakpoints every 40 ps near each reference edge cost more than the plain cap, since ngspice restarts with a small step after each breakpoint. A code model that predicts the next edge from the integrated phase and sets a breakpoint there is the next step. Until then the bench runs its prelude (bands, fit, ring, divider and start, about 11 minutes of CPU), then the settling run in one lane and each cycles run followed by two settled runs in two others.
