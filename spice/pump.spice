@@ -161,4 +161,12 @@ xn_dmc   xm     ncas   dms    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=
 xn_dmo   dump   gdno   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xn_dmd   dump2  gdnd   xm     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Estimated routes from the cell arrays to their switches at 0.15 fF/um
+cwxu     xu     vss    18f   $ 120 um
+cwxd     xd     vss    12f   $ 80 um
+
 .ends pump
