@@ -42,7 +42,7 @@ setup:
 # reorder its arguments (POSIXLY_CORRECT).
 VLNGGEN      := $(shell dirname $$(command -v ngspice))/../share/ngspice/scripts/vlnggen
 LOGIC_SOURCES := rtl/ladfrac_mash.sv benches/loop_logic.sv
-BEHAV_SOURCES := $(LOGIC_SOURCES) spice/behavioural/mmd_b.sv benches/loop_behav.sv
+BEHAV_SOURCES := $(LOGIC_SOURCES) benches/loop_behav.sv
 
 # The library takes the name of the one .v file that vlnggen is given, so the
 # sources are joined into one; $(1) is the top module.
