@@ -5,8 +5,8 @@
 set -euo pipefail
 
 # usage: loop.sh split|settle|cycles|compare|transistor
-#   split       band choice and fit, then the settling run, the two cycles
-#               runs and the settled runs with the DAC on and off side by side
+#   split       band choice and fit, then the settling run beside the two
+#               cycles runs
 #   settle      the settling run alone
 #   cycles      the two cycles runs alone
 #   compare     the settled runs with the DAC on and off alone
@@ -37,7 +37,7 @@ main() {
   icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
   c1=53e-12
   c2=3.5e-12
-  cycles=${LOOP_CYCLES:-10}
+  cycles=${LOOP_CYCLES:-5}
   offset=0.5e-9
   settle_tmax=50p
   compare_length=0.7u
@@ -452,26 +452,35 @@ settle_deck() {
 }
 
 # The settling run starts cold at 686.0 MHz with a phase error, and steps
-# to 699.7 MHz at 1 us; lock windows 3.0 to 3.5 and 3.5 to 4.0 us.
+# to 699.7 MHz at 0.5 us; lock windows 1.5 to 2.0 and 2.0 to 2.5 us.
 run_settle() {
   echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a" > "$dir/loop_settle.inc"
-  settle_deck loop_settle 4u "$dir/loop_settle.inc" uic
-  with_stimulus loop_settle ".param tref0=27.3n ten=15n trst=2n tstep=1u dacen=1 vstart=0"
+  settle_deck loop_settle 2.5u "$dir/loop_settle.inc" uic
+  with_stimulus loop_settle ".param tref0=27.3n ten=15n trst=2n tstep=0.5u dacen=1 vstart=0"
   simulate loop_settle
 }
 
 report_settle() {
   local wave=$dir/loop_settle.txt
-  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 3.0e-6 3.5e-6 --window 3.5e-6 4.0e-6
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6
-  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 3.0e-6 4.0e-6
+  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 1.5e-6 2.0e-6 --window 2.0e-6 2.5e-6
+  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 1.5e-6 2.5e-6
+  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 1.5e-6 2.5e-6
 
   # lead against (34/32) VCO periods, the lead at which the DAC's mean code
   # cancels the DN charge
   local lead
-  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6 \
+  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 1.5e-6 2.5e-6 \
     | awk '$1 == "lead_mean_ps" { print -$3 }')
   echo "lead_ratio = $(calc "printf \"%.4f\", $lead * 1e-12 / (34 / 32 / $word_b_hz)")"
+
+  # time from the step until the mean frequency over every later 100 ns lies
+  # within 0.1% of word B
+  local track
+  track=$(ladmeas track "$wave" --phase "v(ph)" --period 100e-9 --window 0.5e-6 2.5e-6)
+  [ "$(echo "$track" | wc -l)" = 20 ] || fail 1 "settle: no frequency track from $wave"
+  echo "$track" | awk -v f="$word_b_hz" 'BEGIN { last = 0.5e-6 }
+    { e = $2 / f - 1; if (e < 0) e = -e; if (e > 1e-3) last = $1 + 100e-9 }
+    END { printf "settle_0p1pct_us = %.2f\n", (last - 0.5e-6) * 1e6 }'
   echo "cpu_settle_s = $(cpu_of loop_settle)"
 }
 
@@ -537,29 +546,23 @@ report_compare() {
 # The bench
 # ------------------------------------------------------------------------------
 
-# The settling run, and each cycles run followed by two of the settled runs,
-# go side by side in their own processes.
+# The settling run in one lane and the two cycles runs one after the other
+# in another. The settling figures are printed before a failed cycles run
+# stops the bench, and either failure makes it exit non-zero.
 run_split() {
   fit
   run_start
-  compare_decks
 
-  local settle_status=0 early_status=0 late_status=0
+  local settle_status=0 cycles_status=0
   run_settle > "$dir/settle.out" 2>&1 &
   local settle_pid=$!
-  (run_cycles loop_early "$offset" && simulate loop_dac1_a && simulate loop_dac1_b) > "$dir/early.out" 2>&1 &
-  local early_pid=$!
-  (run_cycles loop_late "-$offset" && simulate loop_dac0_a && simulate loop_dac0_b) > "$dir/late.out" 2>&1 \
-    || late_status=$?
-  wait "$early_pid" || early_status=$?
+  (run_cycles loop_early "$offset" && run_cycles loop_late "-$offset") > "$dir/cycles.out" 2>&1 \
+    || cycles_status=$?
   wait "$settle_pid" || settle_status=$?
-  (( early_status == 0 )) || { cat "$dir/early.out" >&2; fail 1 "cycles run early or its settled runs failed"; }
-  (( late_status == 0 )) || { cat "$dir/late.out" >&2; fail 1 "cycles run late or its settled runs failed"; }
   (( settle_status == 0 )) || { cat "$dir/settle.out" >&2; fail 1 "settling run failed"; }
-
   report_settle
+  (( cycles_status == 0 )) || { cat "$dir/cycles.out" >&2; fail 1 "cycles runs failed"; }
   report_cycles
-  report_compare
 }
 
 main "$@"
