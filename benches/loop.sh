@@ -458,7 +458,7 @@ settle_deck() {
 run_settle() {
   local tref0
   tref0=$(calc "printf \"%.6e\", (13 + 34 / 32) / $word_a_hz + $div_delay_ps * 1e-12 + 5e-9")
-  echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a v(xring.ph)=0" > "$dir/loop_settle.inc"
+  echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a v(ph)=0" > "$dir/loop_settle.inc"
   settle_deck loop_settle 2.5u "$dir/loop_settle.inc" ""
   with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=0.5u dacen=1 vstart=$vdd"
   simulate loop_settle
@@ -505,7 +505,7 @@ compare_decks() {
     for state in 1 0; do
       local name=loop_dac${state}_$word tref0
       tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
-      echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(xring.ph)=0" > "$dir/$name.inc"
+      echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0" > "$dir/$name.inc"
       settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
       with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
     done
