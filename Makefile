@@ -162,6 +162,10 @@ loop-behavioural: logic meas
 loop-dac-compare: logic meas
 	LOOP_MODE=compare signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# The two cycles runs on transistors, divider 0.5 ns early and late
+loop-cycles: logic meas
+	LOOP_MODE=cycles signoff sim $(CONFIG) loop --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------

@@ -23,3 +23,7 @@ CPU seconds of each run at tt on one thread, measured in this session with the m
 | settling, 50 ps cap | phase model, 4 µs | more than 2,940, stopped unfinished |
 
 The phase model with a 1 ns cap ran the 4 µs in 9 minutes but did not lock, because its edges fell between steps. With the 50 ps cap that accuracy needs, the step count rises to about 80,000 and the charge path on transistors, at about 19 ms a step, sets the cost, so the settling run is not yet cheaper than the first split run's. A cap only near the edges needs a breakpoint ahead of each divider edge, which ngspice's behavioural sources cannot set, and pulse sources with breakpoints every 40 ps near each reference edge cost more than the plain cap, since ngspice restarts with a small step after each breakpoint. A code model that predicts the next edge from the integrated phase and sets a breakpoint there is the next step. Until then the bench runs its prelude (bands, fit, ring, divider and start, about 11 minutes of CPU), then the settling run in one lane and each cycles run followed by two settled runs in two others.
+
+## Shorter split run
+
+The settling run now covers only what the lock row needs. It starts from the lock preset of word A with the reference 5 ns late, steps to word B at 0.5 µs and stops at 2.5 µs, with its lock windows from 1.5 to 2.0 and 2.0 to 2.5 µs. It keeps the 50 ps cap. The cycles runs are out of the split mode and run in the cycles mode alone, since the two of them do not fit beside the settling run inside the time limit.
