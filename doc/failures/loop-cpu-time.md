@@ -27,3 +27,5 @@ The phase model with a 1 ns cap ran the 4 µs in 9 minutes but did not lock, bec
 ## Shorter split run
 
 The settling run now covers only what the lock row needs. It starts from the lock preset of word A with the reference 5 ns late, steps to word B at 0.5 µs and stops at 2.5 µs, with its lock windows from 1.5 to 2.0 and 2.0 to 2.5 µs. It keeps the 50 ps cap. The cycles runs are out of the split mode and run in the cycles mode alone, since the two of them do not fit beside the settling run inside the time limit.
+
+At tt, with the machine shared at a load of about 4, the prelude cost 1,032 s of CPU (bands 280, fit 114, ring 85, divider 120, start 433) and about 17 minutes of wall time, and the 2.5 µs settling run 680 s of CPU and about 12 minutes. The settling run of these figures ran outside signoff on the prelude's fit and divider delay, because the bench's own settling run still had the cold start (doc/failures/loop-settle-cold-start.md). The bench as it now stands has not yet run whole.
