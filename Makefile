@@ -12,7 +12,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 
 .PHONY: all setup logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
-        loop-dac-compare signoff clean $(addprefix bench-,$(BENCHES))
+        loop-dac-compare loop-cycles signoff clean $(addprefix bench-,$(BENCHES))
 
 all: logic meas
 
