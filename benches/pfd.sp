@@ -39,9 +39,10 @@ cdn   dn    0 20f
 cdnb  dnb   0 20f
 
 vpd   pd    0 0
-xbias vdd 0 pd nb pb vpre bias
+xbias vdd 0 pd pd nb pb vpre ncp bias
 cnb   nb    0 20f
-xpump vdd 0 vdd up upb dn dnb vdd 0 0 0 0 nb pout dacref pump
+cncp  ncp   0 20f
+xpump vdd 0 vdd up upb dn dnb vdd 0 0 0 0 ncp pout dacref pump
 vpout pout  0 0.85
 cpout pout  0 30f
 
