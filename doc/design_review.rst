@@ -106,3 +106,83 @@ A second reading of the plan and the specification raised five cases. Each was c
      - moderate
      - When the fastest band is chosen by default, store its centre as the second-fastest band's count raised by the nominal band step, and test an in-band step there.
      - The logic bench runs a ring at 0.70 of typical, where band 15 is chosen without a count, and keeps band 15 for words at and beyond its stored centre.
+
+3. Cases from the review of the first loop
+==========================================
+
+The netlists and the sign-off waveforms of the first closed loop were read again, together with a review of the revised plan. Each line below is a fault found that way, with the fix made at its cause and the shortest run or test that covers it. Figures are from the schematics with estimated wire loads, or from the model where named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ten-cycle transistor run did not start in lock. The supply ramped from 0 under uic, so the preset dacref and pb rode up to 2.4 and 2.0 V, pc and the DAC's tb were not preset, and UP and DAC current stayed at zero for about 400 ns. A correction check of sign alone would have passed with the PFD disconnected.
+     - serious
+     - The cycles runs start from the ring's state at the lock voltage (a ring run written out as a full .ic list), a short divider run that leaves the divider and dacgate running, and an operating point of the rest with the supply at its value from t = 0. They run twice, with the divider 0.5 ns early and 0.5 ns late.
+     - Not shown yet. The early run (make loop-cycles, tt) counts the divider right and its DAC gives 0.987 of Icp·Tvco/32 a unit, but it does not start in lock: its correction is +1.90 mV a cycle, 6.3 times the expected size and of the wrong sign. The cycles runs stay out of the split bench until they hold lock, so loop.power_mw is not printed (pending list).
+   * - 2
+     - While en was low the pump pulled pc and dacref to vdd, so after each enable DN returned in about 0.3 µs and UP and the DAC in about 0.6 µs.
+     - moderate
+     - The pump's references stay biased while en is low, and only the output switches are disabled.
+     - The pump bench runs from en with the supply and bias settled: UP, DN and the DAC load current are within 1% of final 0.98 ns after en at tt, 1.42 ns at ss and 0.77 ns at ff (project row pump_enable).
+   * - 3
+     - Cancellation was not shown, because the DAC on and off runs were still acquiring. In lock, vctrl swung 12.5 to 14.7 mV within the cycles of longest lead against a 4 mV median, an in-cycle dipole that grows with |e|. Two runs of the same lock also disagreed (−0.5 and 18.2 ppm against 1.8 and 4.0 ppm).
+     - serious
+     - Settling runs from a settled start with the DAC on and off at both words, and a model that carries each pulse's timing, so that its fractional spur includes the dipole.
+     - Not shown yet. The settled runs with the DAC on and off at both words are in make loop-dac-compare and have not run with this release's blocks. The model carries each pulse's timing (gate start and width from their clock edges), and its fractional-spur sweep waits on the lock window (line 13). Pending list.
+   * - 4
+     - Band cover missed at ss (−1.3%) and ff (−11.1%), and at the extreme corners the ends of the range lay up to 11% beyond the end bands' centres.
+     - serious
+     - A thermometer bank of 15 geometric capacitor steps of about 7.6% on each stage node, decoded from band[3:0] in the block, with 9 fF of estimated route on every stage node. The slowest and fastest bands keep any word on their outer side.
+     - vco.spare_pct is 29.1% at tt, 10.8% at ss and 39.7% at ff (row band_cover met), with each band's centre and reach printed. The logic bench keeps band 0 and band 15 for words beyond their centres on the outer side.
+   * - 5
+     - Icp·R moved from 0.71 to 1.44 of nominal with temperature, and Kvco/f by a factor of 2.5 over process, so the loop gain reached 0.43 and 2.1 of nominal at the crossings.
+     - serious
+     - The pump reference is a fraction of vdd forced across a res_high_po resistor of the filter's film, so Icp·R holds within −8.4% to +4.5% over the corners and crossings (pump bench). The logic measures each band's gain at cold start, from counts at two preset levels 0.2 V apart, and fills the ICP table.
+     - The model bench prints bw_mhz and pm_deg in every band in use with the ICP table that the logic fills: 2.50 to 2.68 MHz and 55.9 to 56.4° at tt, 2.45 to 2.62 MHz and 54.2 to 55.1° at ss, 2.76 to 2.87 MHz and 55.8 to 55.9° at ff. The bench exits non-zero while the lock window is open (line 13), so the rows stay pending. The new ring's Kvco/f is 0.98 to 1.12 per volt at tt, so the table holds pump codes of 5 to 9, where one code is 11 to 20% of the current. The model bench has not been run at the crossings.
+   * - 6
+     - A 1 mV sense offset is a 7.1% dead zone in DAC gain against 3%. The kickback landed on C2 at inp and on C1 at inn, which the old bench never saw, and the offset after trim was 3.3 mV at 0.45 V.
+     - serious
+     - A static native-pair preamplifier ahead of an NMOS StrongARM and a finer 5-bit trim. The bench puts the filter itself on the inputs with the preset open and trims by the sequencer's binary search.
+     - The offset after trim is at most 0.15 mV at tt, 0.16 mV at ss and 0.09 mV at ff over 0.45 to 1.25 V (project row sense_trim), and at most 0.19 mV at the two crossings run by hand. The peak kick of 4.4 to 8.3 fC returns within 9 ns, leaving 0.1 to 0.9 fC a cycle. The trim range covers about ±2.5 sigma of the offset spread, not ±3 (pending list).
+   * - 7
+     - The pump's dump followers sank at most 20 µA, so dump slewed during the DN-only lead (up to 140 mV at code 31) and added 1 to 14 fC of UP charge at reset.
+     - serious
+     - Two-stage amplifiers hold dump at out and sink whatever the steering sends in, with a dummy DN of 1.3·Icp on dump while DN is on.
+     - Dump stays within 0.16 mV of out. The pump bench prints the pulse charge against lead, code and vctrl, which the model reads. Its error is within 1.8% at 0.85 V but reaches −7.4% at 0.45 V with code 31 and a 7 ns lead, where the output leaves the DN cells' compliance, so the row pump_charge stays pending with its attempts.
+   * - 8
+     - The DAC's trim topped out at 1.237, its INL was judged without mismatch, and its gg, out and dump nets and the pump's xu and xd nets carried no wire load.
+     - moderate
+     - Units of w=8 l=8, a trim mirror of one array unit per 12, and estimated routes on gg, out and dump (38, 38 and 30 fF) and on the pump's xu and xd (18 and 12 fF).
+     - The trim's charge runs from 0.69 to 1.34 at every corner. INL is at most 0.13 LSB in each of 30 fixed-seed mismatch samples (project row dac_inl_mismatch). The model's fractional spur with that spread waits on the lock window.
+   * - 9
+     - The divider took its word 2T − 0.38 ns after its edge, which left the logic 2 ns only up to 830 MHz, and the mmd bench timed its stimulus from tt and clocked at 1.1 GHz everywhere, which left ss unjudged and ran past 30 minutes at ff.
+     - serious
+     - The divider holds the word in kit latches that close on the fourth clk edge after div, and each cell swallows at the end of its period, which leaves the logic about 3.5 VCO periods. The bench clocks at 1.0, 0.8 and 1.25 GHz by corner, and its word changes 600 ps after each div edge of the same run.
+     - mmd.pair_errors and mmd.bypass_leaks are 0 at tt, ss and ff (rows mmd_pairs and mmd_bypass), with 455, 376 and 537 s of CPU. The dacgate bench has not been run again with this divider (pending list).
+   * - 10
+     - CI took 116 minutes against its limit of 120, with the settling run 90 minutes of CPU at tt, and the whole loop costs about 4 s of CPU a simulated nanosecond.
+     - moderate
+     - The settling run's ring, divider and dacgate are one phase model, which makes the divider edge from the ring's integrated phase, so nothing in that run switches at the VCO rate. The loop decks set xtrtol=3 and save only what they measure, the settling run lasts 2.5 µs with the step at 0.5 µs, and the cycles runs left the split bench.
+     - The settling run took 680 s of CPU at tt, against 90 minutes before, but it needs a 50 ps step cap, since ngspice steps over the model's edges without one (with a 1 ns cap it took 556 s and ended 7 to 10% low). Its lock figure is 309 ppm, against 4.0 ppm from the earlier run, with a slow tail after the step whose cause is not found, so the acceptance against the earlier run is not met (pending list). The bench prints the CPU time of each run, and the README gives the time of the whole .ci/run.
+   * - 11
+     - The mean lead in lock was 1.21 ns against (34/32)·Tvco = 1.52 ns, which put the DAC's charge at mid trim near 0.8 of the DN charge a unit, and the divider edge fell within 50 ps of, or after, the reference edge in 3 of 100 cycles.
+     - serious
+     - The DAC stretches its own gate to make up the switch delays, and its unit is set so that a one-period pulse at mid trim carries Icp·Tvco/32 with the pump's extra DN charge included. The behavioural gate of the settling run had ended about 0.2 periods early.
+     - The dac bench, with the gate from dacgate and the pump from the PFD, gives a one-period charge at code 34 and mid trim of 0.985 to 1.038 of 34·Icp·Tvco/32 at 700 and 350 MHz over tt, ss and ff, and 0.958 to 1.020 with the pump's extra charge. The settling run's mean lead is 1428 ps at tt, 0.941 of (34/32)·Tvco.
+   * - 12
+     - The bench decks named the kit by a fixed absolute path.
+     - minor
+     - Every deck takes the kit from $PDK_ROOT, which ngspice expands.
+     - ngspice 45 expands $PDK_ROOT in .lib and .include lines: a scratch deck run with PDK_ROOT pointing elsewhere fails to find the kit, and with it set finds it.
+   * - 13
+     - The logic samples the divider output at the reference edge as its lock window, but the divider holds it high for one VCO period, while the lead in lock reaches 2.06 periods. In the model the loop then restarts its search every 150 cycles or so.
+     - serious
+     - Not fixed yet. The window must be held to about 2.1·Tvco plus 1 ns; dacgate already counts clk edges after div, so a window output held until its third edge is the fix chosen.
+     - In the model with the high time set to three periods (a diagnostic run outside the bench), the loop holds lock and settles in 1.64 µs in band and 7.50 µs across bands, with −43.2 dBc of worst fractional spur. Pending list.

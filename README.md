@@ -2,7 +2,7 @@
 
 ladfrac is a fractional-N clock synthesiser IP for the per-tile clocks of a many-core SoC on SKY130. It makes 350 to 700 MHz from a 50 MHz reference at 1.8 V ±5% over −40 to 125 °C, so that dynamic voltage and frequency scaling can retune a tile within microseconds. A MASH 1-1 modulator dithers a multi-modulus divider, and a current DAC mirrored from the charge pump injects the negated running sum of the modulator's quantization error into the loop filter. Cancelling that error in the charge domain lets the loop run at about 2 MHz of bandwidth.
 
-The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the logic is SystemVerilog, and the measurement code is C++. This release holds every block on transistors and closes the loop at the typical corner by the split run of the plan. The loop model, the rest of the logic, the corners and the layout are later work, listed in `signoff/pending`.
+The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the control logic is SystemVerilog, and the loop model and measurement code are C++. This release adds the control logic (registers, start-up sequencer, band search, lock detector, modulator and sign-LMS), the event-driven loop model around it, a ring whose bands cover the range at every corner, a pump whose Icp·R holds over temperature, and repairs to the sense, pump, DAC and divider, judged at tt, ss and ff. The lock window, the closed loop on transistors, the layout and the jitter estimate are still open, and are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -17,31 +17,37 @@ The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the log
           │               ^ gate      │ q                                  │
           │            DACGATE <──────┼──────────── clkd ──────────────────┤
           │                           v                                    v
-          └───────────────────── modulator logic (SystemVerilog) <── div ── MMD (6..16)
-                                 MASH 1-1, modulus word, DAC code       p[4:0]
- BIAS (beta multiplier, start-up) feeds every analog block.
+          └───────────────────── ladfrac_ctrl (SystemVerilog) <── div ── MMD (6..16)
+                                 registers, sequencer, band search,     p[4:0]
+                                 lock, MASH 1-1, DAC code, sign-LMS
+ BIAS (beta multiplier for the ring, V/R reference for the pump, preset levels)
+ feeds every analog block.
 ```
 
 ## 2. Results
 
-The table gives the figures that this release measures, with the run that made each. All come from schematics with estimated wire loads, at the typical corner (tt, 1.8 V, 27 °C) unless a corner is named. None comes from a layout or from the loop model, which are not built yet. Limits are the specification's.
+The table gives the figures of this release, each with its source and the run that made it. The block figures come from the schematics with estimated wire loads, the loop-dynamics figures from the loop model fitted to those schematics at each corner, and none from a layout. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Limits are the specification's, and the rows marked project are the design's own.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Lock: worse mean frequency error of the two 0.5 µs windows after a preset phase error and a 2% word step | 4.0 ppm (window 1 1.8 ppm, window 2 4.0 ppm) | at most 100 ppm | schematic, loop bench, settling run (section 4.3), tt |
-| Power near 700 MHz (word B, 699.7 MHz) | 2.82 mW | at most 25 mW | schematic, loop bench, cycles run of the whole loop on transistors, tt; the ring is still 1 to 2% below its final frequency there |
-| Divider counts over the cycles run | no error in 9 cycles | every cycle right | schematic, loop bench, cycles run, tt |
-| Correction with the divider 0.5 ns early | vc1 falls 9.1 mV in 9 cycles | falls | schematic, loop bench, cycles run, tt |
-| Band cover: worst spare over 350 to 700 MHz | 13.6% at tt, −1.3% at ss, −11.1% at ff | at least 5% | schematic, vco bench; unmet at ss and ff |
-| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench |
-| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt |
-| Divider with the modulus changed every cycle | no error at tt and ff, 95 of 112 periods wrong at ss | none | schematic, mmd bench; the ss stimulus is timed from tt (section 6) |
-| DAC code settled before its gate | 3.0 ns at tt, ss and ff | at least 50 ps | schematic, dacgate bench |
-| DAC codes loaded wrong | none at tt, ss and ff | none | schematic, dacgate bench |
+| Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.7% ff | at least 5% | schematic, vco bench |
+| Output duty cycle | @DUTY@ | 45 to 55% | schematic, buffer bench |
+| Output duty cycle, 30 fixed-seed mismatch samples | @DUTYMM@ | 45 to 55% | schematic, buffer bench, tt |
+| Closed-loop bandwidth in every band in use | 2.50 to 2.68 MHz tt, 2.45 to 2.62 ss, 2.76 to 2.87 ff | 1.2 to 3.5 MHz | model, model bench; the bench exits non-zero while the loop loses lock (section 6), so the row is open |
+| Phase margin with the sampling delay | 55.9 to 56.4° tt, 54.2 to 55.1° ss, 55.8 to 55.9° ff | at least 45° | model, model bench; open for the same reason |
+| Lock: worse mean frequency error of the two 0.5 µs windows after a phase error and a 2% word step | 309 ppm at tt (windows 309 and 69 ppm) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, settling run at tt run outside sign-off on the loop bench's fit; unmet |
+| Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench |
+| Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench |
+| Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench |
+| Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.42 ns ss, 0.77 ns ff | at most 100 ns | schematic, pump bench |
+| Pump pulse charge against Icp times the lead (project) | 7.4% tt, 7.3% ss, 11.0% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench; unmet |
+| Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench |
+| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.03 to 0.13 LSB | at most 0.25 LSB | schematic, dac bench, tt |
+| Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz |
+| DAC code settled before its gate (project) | 3.0 ns at tt | at least 50 ps | schematic, dacgate bench |
+| DAC codes loaded wrong (project) | 2 of 16 at tt | none | schematic, dacgate bench; unmet (section 6) |
 
-The figures at ss and ff come from the sign-off run's benches at those corners. The bandwidth, phase margin, jitter, spurs, settling times and model agreement need the loop model, and the logic rows need the logic block, so they are not measured yet.
-
-The closed-loop figures come from the split run of the plan, because the whole 4 µs run on transistors takes far more than 30 minutes of CPU a corner (section 4.3).
+Power at 700 MHz, jitter, the fractional and reference spurs, the settling times, the divider-noise shape and the model's agreement with the transistors are not measured in this release, for the reasons in section 6. @CIRUN@
 
 ## 3. Use
 
@@ -49,10 +55,10 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the split run, about 40 minutes on a free machine) |
-| `make setup test` | the logic, measurement and co-simulation tests |
+| `make setup loop` | the closed loop at tt (the split run, about 30 minutes on a free machine) |
+| `make setup test` | the logic, model, measurement and co-simulation tests |
 
-Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the whole loop on transistors (`make loop-full`), the behavioural loop (`make loop-behavioural`), the DAC comparison of the design review (`make loop-dac-compare`) and sign-off (`make signoff`).
+Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
 
 The project needs these tools, which the machine image provides: ngspice 45 with its XSPICE code models and the `vlnggen` script, Verilator 5, Icarus Verilog, g++, and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run signoff/ladfrac.toml` is signed off; this release ends SIGNOFF OPEN, with every open item in `signoff/pending`.
 
@@ -64,59 +70,78 @@ The output is f = (N + F/2^16 + 2^-17)·50 MHz with N from 7 to 14. The modulato
 
 ### 4.2 Blocks
 
-Each block is one subcircuit in `spice/`, with the reason for each size beside the device, and has its own bench in `benches/`. The figures below are from the benches at tt, as run by `signoff sim signoff/ladfrac.toml BENCH --corner tt`.
+Each block is one subcircuit in `spice/`, with the reason for each size beside the device, and has its own bench in `benches/`. The figures below are from the schematics with estimated wire loads, run by `signoff sim signoff/ladfrac.toml BENCH --corner tt` in this release's design work unless the sign-off run is named.
 
 | Block | Bench | Main figures at tt |
 |---|---|---|
-| bias | bias | unit currents 10.07 µA (nb) and 9.95 µA (pb), vpre 0.847 V, 90% of its current 0.87 µs into a 1 µs supply ramp, 57.8 µA |
-| pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone |
-| sense | sense | q = 1 at +1 mV and 0 at −1 mV at the trimmed code 17; offset 1.33 mV at code 16 and −0.08 mV trimmed; trim step 1.44 mV; kickback 3.26 fC |
-| pump | pump | UP 48.69 to 48.94 µA and DN 48.97 to 49.02 µA over 0.45 to 1.25 V at code 16, mismatch at most 0.68%; 24.5 µA at code 8 and 94.5 µA at code 31 |
-| dac | dac | unit 1.515 µA at pump code 16, INL 0.0002 LSB without mismatch over codes 1 to 67, gain 0.729 to 1.237 over the trim, charge of a 1.43 ns gate at code 34 within 0.83% |
-| dacgate | dacgate | gate 1356 ps (0.949 periods) at 700 MHz, 3.0 ns from the last code change to the next gate, no load error at 700 and 350 MHz |
+| bias | bias | beta multiplier for the ring (nb unit 10.07 µA); pump reference ncp as 0.26·vdd over a res_high_po resistor (unit 10.29 µA); preset levels 0.751 and 0.952 V selected by vsel; starts after supply ramps of 1 µs to 1 ms |
+| pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone (previous release) |
+| sense | sense | native-pair preamplifier ahead of a StrongARM; offset after the start-up trim search at most 0.149 mV over 0.45 to 1.25 V with the loop filter on its inputs; trim step 0.25 mV, range ±3.88 mV; peak kick 5.4 to 6.4 fC, 0.18 fC left a cycle on; 158 µW |
+| pump | pump | 50.16 µA (DN) at code 16, UP against DN within 0.70% over 0.45 to 1.25 V; Icp·R 0.467 V; references biased while en is low, so UP, DN and the DAC load are within 1% of final 0.98 ns after en; dump held within 0.16 mV of out; 496 µA of supply |
+| dac | dac | one-period charge at code 34 and mid trim 1.038 (700 MHz) and 1.031 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.713 to 1.340; INL 0.03 to 0.13 LSB over 30 fixed-seed mismatch samples |
+| dacgate | dacgate | gate 0.914 periods at 700 MHz and 0.957 at 350 MHz; 3.0 ns from the last code change to the next gate; 2 of 16 loads wrong (section 6) |
 | filter | filter | R 9.31 kΩ, C1 52.8 pF, C2 3.52 pF, preset of vctrl in 18.5 ns |
-| vco | vco | 16 bands from 302 to 912 MHz, centres at most 7.7% apart, each reaching at least ±16%, 13.4% spare over 350 to 700 MHz, Kvco/f 0.54 to 0.57 per volt at the band centres, 656 µA at 699.7 MHz |
-| divcell, mmd | mmd | counts 6 to 16 right at 1.1 GHz; 40 periods with the modulus changed every cycle through all ordered pairs in 6..9 and 13..16, no error; clock to div 376 ps |
-| outbuf | buffer | duty 50.09% at 700 MHz and 50.10% at worst over 350 MHz to 1.1 GHz, delay 289 ps, 287 µA; 47.9 to 51.1% over 30 fixed-seed mismatch samples |
+| vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
+| divcell, mmd | mmd | word taken on the fourth clk edge after div, leaving the logic 3.57 periods at 1.0 GHz; no error with the modulus changed every cycle through every ordered pair in 6..9 and 13..16; clock to div 391 to 428 ps; div high 0.94 to 1.00 periods |
+| outbuf | buffer | duty 50.09% at 700 MHz, delay 289 ps, 287 µA (previous release) |
 
 The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_tuning.png`.
 
-The modulator logic (`rtl/ladfrac_mash.sv`) holds the MASH 1-1, the modulus word and the DAC code. Its test (`tests/logic/mash_tb.sv`) checks, for nine words including F = 0, 1 and 65535, that the mean of y equals F/2^16 + 2^-17 exactly over 2^18 cycles from reset and within 2^-17 over every 2^17-cycle window, and that e, the code and the modulus stay in range. In the loop decks the logic runs as a Verilator model under ngspice's d_cosim, with a 600 ps clock-to-output delay, and drives the analog blocks through bridges and kit buffers.
+### 4.3 Control logic
 
-### 4.3 Loop
+`rtl/ladfrac_ctrl.sv` is the control logic. It runs on two clocks, the reference and the divider output, and crosses between them with two-flop synchronisers and a request and acknowledge handshake. The registers sit on an APB port clocked by the reference, with 16-bit data and word addresses.
 
-The loop was designed from the measured oscillator gain. In band 13 at tt the ring's Kvco/f is 0.52 per volt near lock (loop fit), not the 0.375 of the plan, so the pump runs at code 11 (34.4 µA) to keep Icp·R·Kvco/N at its planned value. The filter is R 9.3 kΩ, C1 53 pF and C2 3.5 pF as planned.
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] enable, [1] lms_en |
+| 0x01 | NINT | RW | [3:0] N, taken at the next FRAC write |
+| 0x02 | FRAC | RW | [15:0] F; a write commits NINT and FRAC as one word |
+| 0x03 | STATUS | RO | [0] lock, [1] fail, [2] word_error, [7:4] band, [11:8] state |
+| 0x04 | BAND_OVERRIDE | RW | [4] override on, [3:0] band |
+| 0x05 | LMS_STEP | RW | [3:0] step shift |
+| 0x10 to 0x1F | ICP | RW | [4:0] pump code of each band |
+| 0x20 to 0x2F | TRIM | RW | [5:0] DAC trim of each band |
 
-The whole loop on transistors has about 1,700 devices, most of them in the kit flip-flops of the divider and dacgate, and it steps at 25 ps or less. It reached 2.03 µs of the 4 µs run in 133 minutes of CPU at tt (`make loop-full`, stopped there, with other runs sharing the machine), so the run of the plan takes hours a corner. The loop bench therefore applies the split run of the plan:
+A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and is ignored, so the synthesiser keeps its frequency. An access to an unmapped address or a write to STATUS also answers with pslverr. When CTRL.enable is set, the sequencer waits 10 µs for the bias, trims the sense offset by a binary search with the preset open and the pump off, measures every band's gain from divider counts at the two preset levels and fills the ICP table, searches the band, releases the preset and then detects lock. The ICP table is rewritten at every enable. The band search counts divider edges over 80 reference cycles a step against nearest-centre thresholds, and keeps the band for a new word within ±8% of its measured centre or beyond the centre of an end band on its outer side. Lock is set after 64 reference cycles inside the window once 2 µs have passed since the last change, and is cleared when a word is committed. A cycle slip or four window misses in 16 cycles start a new search. In lock the sign-LMS trims the DAC gain per band, and a trim held at an end stop for 1024 updates sets fail and holds the code.
 
-| Run | Circuit | What it shows |
+The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 94 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (7,576 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
+
+### 4.4 Loop model
+
+`model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider delay, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 15 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
+
+The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs cold start to lock, 10% in-band steps at 350 and 700 MHz, a band change, hops, words beyond the end bands, a write during a search, bad words, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, LMS convergence in three bands, a DAC gain outside the trim range and the modulator's mean, 354 checks in all.
+
+### 4.5 Closed loop
+
+The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The filter is R 9.3 kΩ, C1 53 pF and C2 3.5 pF as planned.
+
+The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner.
+
+| Run | Circuit | What it gives |
 |---|---|---|
-| fit | ring, buffers and bias on transistors, three tuning points in band 13 | the behavioural ring's centre and gain, the lock voltages |
-| bias | bias, pump and DAC on transistors, operating point | nb, pb and dacref settled, to preset the cycles run |
-| start | whole loop on transistors, 80 ns, no reference | the first divider edge and the divider delay |
-| settling | phase detector, pump, DAC, filter, bias and sampler on transistors; ring, buffers, divider and dacgate behavioural, fitted above; 4 µs | lock after a preset phase error and a 2% word step (loop.lock_ppm) |
-| cycles | whole loop on transistors, ten reference cycles with the divider 0.5 ns early | the divider's counts, a correction of the right sign, power (loop.power_mw) |
+| bands, fit | ring, buffers and bias on transistors | the band whose range holds both words, and the ring's frequency against vctrl there |
+| ring, divider, start | whole loop on transistors, short runs | the ring's state at the lock voltage, a running divider, the divider's delay |
+| settling | PFD, pump, DAC, filter, bias and sense on transistors; ring, divider and dacgate as one phase model fitted above; 2.5 µs from a lock preset with a phase error, a 2% word step at 0.5 µs | loop.lock_ppm over 1.5 to 2.0 and 2.0 to 2.5 µs |
 
-The settling run makes the dacgate and the buffers behavioural as well as the ring and divider. On transistors they switch at the VCO rate and set the time step, and with them the settling run ran no faster than the whole loop. The ten cycles do not start in lock, because the ring's bias settles over about 200 ns after a cold start (section 6).
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. At tt the settling run took 680 s of CPU and gave 309 ppm in the first window and 69 ppm in the second, against the 4.0 ppm of the earlier 4 µs run with the old behavioural ring. The frequency comes within 0.1% of the new word 0.8 µs after the step and then decays slowly, for a cause not found yet (`doc/failures/loop-settle-tail.md`). The cycles runs on transistors, started in lock, are `make loop-cycles`. Their first run counted the divider right but did not hold lock, so they are out of the split bench and no power figure is printed. The DAC on and off comparison is `make loop-dac-compare`.
 
-The settling run at tt locked with 4.0 ppm of frequency error in the worse window, a mean divider lead of 1.20 ns, 6.1 ps rms of time-interval error at the output (deterministic, from a noiseless run, not random jitter) and 0.58 mV of 50 MHz ripple on vctrl (settling run of the loop bench at tt in this session, lock windows 3.0 to 3.5 and 3.5 to 4.0 µs, the other figures over 3 to 4 µs). Its lock transient is `doc/plots/loop_lock.png`, made by `benches/plot_loop.py` from that run. The first 0.8 µs are an acquisition from the cold start, because the DAC and UP currents share dacref, which settles about 0.6 µs after the pump is enabled, so the 2% step at 1 µs meets the end of that acquisition. The settling run took 65 minutes of CPU on two threads at tt, with other runs on the machine; the loop bench now runs each ngspice on one thread and prints the CPU time of each of its runs (cpu_fit_s, cpu_settle_s, cpu_cycles_s), so the sign-off run records them at every corner. The cycles run took 27 minutes of CPU with its start run.
+### 4.6 Estimated wire loads
 
-The loop bench allows 110 minutes a corner. At ss, band 13 cannot reach the words (the fit puts lock at 1.77 V), and the bench stops there with that reason.
-
-### 4.4 Estimated wire loads
-
-Every net between blocks carries an estimated routing capacitance to ground of 0.15 fF per µm: 20 fF on an ordinary net between blocks, 10 fF for each ring output into a buffer, 30 fF on vctrl and 50 fF on the reference. They are in `spice/ladfrac.spice` and in the benches at each block's ports.
+Every net between blocks carries an estimated routing capacitance to ground of 0.15 fF per µm: 20 fF on an ordinary net between blocks, 10 fF for each ring output into a buffer, 30 fF on vctrl and 50 fF on the reference. They are in `spice/ladfrac.spice` and in the benches at each block's ports. Inside the blocks, each of the ring's stage nodes carries 9 fF (60 µm), the DAC's gg, out and dump nets 38, 38 and 30 fF, and the pump's cell nodes xu and xd 18 and 12 fF.
 
 ## 5. Design notes
 
-Each design failure met on the way is kept in `doc/failures/` as a short note with its cause and fix. The findings of the design review of the plan, and the cases of a second review, are in `doc/design_review.rst` with the run or test that covers each.
+Each design failure met on the way is kept in `doc/failures/` as a short note with its cause and fix. The findings of the design review of the plan, the cases of a second review and the cases from the review of the first loop are in `doc/design_review.rst`, with the run or test that covers each.
 
 ## 6. Open items
 
-`signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet. CI prints it. The main ones are the loop model and its rows, the logic blocks other than the modulator, the corners, the drawn pump and DAC, and the four faults. Among the parts that are built:
+`signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- The ring's bands do not cover 350 to 700 MHz at ss and ff. Its speed moves by about a third each way with the corner, more than 16 binary bands at most 9% apart can span.
-- The mmd bench times its modulus stimulus from the divider at tt and clocks it at 1.1 GHz at every corner, which is above the fastest band at ss. At ss it reports 95 wrong periods, so the divider is not yet judged there.
-- The ten-cycle transistor run does not start in lock. The ring's bias settles over about 200 ns after a cold start, and vctrl sits about 17 mV below vc1 through those cycles, a net current of about 1.8 µA out of vctrl that no block bench shows.
-- The comparison of the loop's phase error with the DAC on and off, which the design review asks for, is not shown yet.
-- The sampler's offset after trim is 3.3 mV at 0.45 V common mode, against 1 mV.
+- The divider's output is high for about one VCO period, and the logic samples it as its lock window, which the plan sets at 2.1·Tvco plus 1 ns. In the model the loop therefore loses lock every 150 cycles or so, so the model bench exits non-zero and its rows are open. With the window at three periods (a diagnostic model run outside the bench) the loop settles in 1.64 µs in band and 7.50 µs across bands, with −43.2 dBc of worst fractional spur. The fix chosen is a window output of dacgate held to its third clk edge.
+- The settling run's lock figure is 309 ppm at tt, and ss and ff have not been run with the new ring. The cycles runs do not yet start in lock, so the power figure and the correction check are not shown.
+- The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
+- The dacgate bench flags 2 of 16 code loads at tt since the divider and DAC changed, although each of its passes run alone loads every code right.
+- The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
+- Several benches run longer than the few minutes aimed at (dacgate, pump, model, vco and mmd).
+- The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the faults in circuits and layout, the crossings and the datasheet are later work.
