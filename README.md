@@ -31,8 +31,8 @@ The table gives the figures of this release, each with its source and the run th
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.7% ff | at least 5% | schematic, vco bench |
-| Output duty cycle | @DUTY@ | 45 to 55% | schematic, buffer bench |
-| Output duty cycle, 30 fixed-seed mismatch samples | @DUTYMM@ | 45 to 55% | schematic, buffer bench, tt |
+| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, sign-off run of the previous release (the buffer is unchanged) |
+| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, sign-off run of the previous release |
 | Closed-loop bandwidth in every band in use | 2.50 to 2.68 MHz tt, 2.45 to 2.62 ss, 2.76 to 2.87 ff | 1.2 to 3.5 MHz | model, model bench; the bench exits non-zero while the loop loses lock (section 6), so the row is open |
 | Phase margin with the sampling delay | 55.9 to 56.4° tt, 54.2 to 55.1° ss, 55.8 to 55.9° ff | at least 45° | model, model bench; open for the same reason |
 | Lock: worse mean frequency error of the two 0.5 µs windows after a phase error and a 2% word step | 309 ppm at tt (windows 309 and 69 ppm) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, settling run at tt run outside sign-off on the loop bench's fit; unmet |
@@ -47,7 +47,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC code settled before its gate (project) | 3.0 ns at tt | at least 50 ps | schematic, dacgate bench |
 | DAC codes loaded wrong (project) | 2 of 16 at tt | none | schematic, dacgate bench; unmet (section 6) |
 
-Power at 700 MHz, jitter, the fractional and reference spurs, the settling times, the divider-noise shape and the model's agreement with the transistors are not measured in this release, for the reasons in section 6. @CIRUN@
+Power at 700 MHz, jitter, the fractional and reference spurs, the settling times, the divider-noise shape and the model's agreement with the transistors are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
