@@ -47,7 +47,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC code settled before its gate (project) | 3.0 ns at tt | at least 50 ps | schematic, dacgate bench |
 | DAC codes loaded wrong (project) | 2 of 16 at tt | none | schematic, dacgate bench; unmet (section 6) |
 
-Power at 700 MHz, jitter, the fractional and reference spurs, the settling times, the divider-noise shape and the model's agreement with the transistors are not measured in this release, for the reasons in section 6.
+Power at 700 MHz, jitter, the fractional and reference spurs, the settling times, the divider-noise shape and the model's agreement with the transistors are not measured in this release, for the reasons in section 6. The whole `.ci/run` on a clean clone took 3207 s (53 minutes) on 8 cores, with 14 of 31 rows met and every miss on the pending list, so sign-off ended SIGNOFF OPEN. In that run the loop bench reproduced 309 ppm at tt, failed in its band sweep at ss and reached its 40-minute limit at ff.
 
 ## 3. Use
 
