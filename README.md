@@ -35,7 +35,7 @@ The table gives the figures of this release, each with its source and the run th
 | Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, sign-off run of the previous release |
 | Closed-loop bandwidth in every band in use | 2.50 to 2.68 MHz tt, 2.45 to 2.62 ss, 2.76 to 2.87 ff | 1.2 to 3.5 MHz | model, model bench; the bench exits non-zero while the loop loses lock (section 6), so the row is open |
 | Phase margin with the sampling delay | 55.9 to 56.4° tt, 54.2 to 55.1° ss, 55.8 to 55.9° ff | at least 45° | model, model bench; open for the same reason |
-| Lock: worse mean frequency error of the two 0.5 µs windows after a phase error and a 2% word step | 309 ppm at tt (windows 309 and 69 ppm) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, settling run at tt run outside sign-off on the loop bench's fit; unmet |
+| Lock: worse mean frequency error of the two 0.5 µs windows after a phase error and a 2% word step | 309 ppm at tt (windows 309 and 69 ppm) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, loop bench at tt in the clean-clone sign-off run; unmet |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench |
