@@ -624,13 +624,13 @@ module ctrl_tb;
         override();
         bad_word_in_run();
 
-        // Ring slower than the plan: the fastest band, never counted
+        // Ring slower than nominal: the fastest band, never counted
         hop(13, 47186, 1'b1, "slow ring, 686 MHz in band 15", 0.62);
         hop(13, 65169, 1'b0, "slow ring, above the fastest band's centre");
         hop(11, 690, 1'b0, "slow ring, 6% below the fastest band's stored centre");
         hop(10, 35389, 1'b1, "slow ring, 10% below the fastest band's stored centre");
 
-        // Ring faster than the plan: below the slowest band
+        // Ring faster than nominal: below the slowest band
         hop(7, 0, 1'b1, "fast ring, 350 MHz in band 0", 1.5);
         hop(7, 4000, 1'b0, "fast ring, below the slowest band's centre");
 
