@@ -22,7 +22,6 @@ main() {
   dir=${SIGNOFF_DIR:?"run through signoff: signoff sim signoff/ladfrac.toml loop"}
   header=${SIGNOFF_HEADER:?}
   netlist=${SIGNOFF_NETLIST:?}
-  kit=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
   vdd=${SIGNOFF_VDD:-1.8}
   level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
@@ -80,19 +79,8 @@ calc() {
 
 # Kit cells that the decks use and the netlist does not define
 kit_cells() {
-  local used defined
-  used=$(cat "$root"/benches/loop*.sp "$root"/benches/loop_stimulus.inc "$root"/spice/*.spice \
-         | grep -ohi 'sky130_fd_sc_hd__[a-z0-9_]*' | tr 'A-Z' 'a-z' | sort -u | tr '\n' ' ')
-  defined=$(awk 'tolower($1) == ".subckt" { print tolower($2) }' "$netlist" | tr '\n' ' ')
-  awk -v cells="$used" -v skip="$defined" '
-    BEGIN {
-      n = split(cells, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1
-      n = split(skip, list, " "); for (i = 1; i <= n; i++) delete want[list[i]]
-    }
-    tolower($1) == ".subckt" { keep = (tolower($2) in want) }
-    keep { print }
-    tolower($1) == ".ends" { keep = 0 }
-  ' "$kit" > "$dir/kit_cells.spice"
+  bash "$root/benches/kit_cells.sh" "$netlist" "$dir/kit_cells.spice" \
+    "$root"/benches/loop*.sp "$root"/benches/loop_stimulus.inc "$root"/spice/*.spice
 }
 
 # compose NAME TEMPLATE [KEY=VALUE ...]: writes $dir/NAME.sp from the template

@@ -96,19 +96,8 @@ fail() {
 
 # Kit cells that the decks use and the netlist does not define
 kit_cells() {
-  local used defined
-  used=$(cat "$root"/benches/model_*.sp "$root"/spice/*.spice \
-         | grep -ohi 'sky130_fd_sc_hd__[a-z0-9_]*' | tr 'A-Z' 'a-z' | sort -u | tr '\n' ' ')
-  defined=$(awk 'tolower($1) == ".subckt" { print tolower($2) }' "$netlist" | tr '\n' ' ')
-  awk -v cells="$used" -v skip="$defined" '
-    BEGIN {
-      n = split(cells, list, " "); for (i = 1; i <= n; i++) want[list[i]] = 1
-      n = split(skip, list, " "); for (i = 1; i <= n; i++) delete want[list[i]]
-    }
-    tolower($1) == ".subckt" { keep = (tolower($2) in want) }
-    keep { print }
-    tolower($1) == ".ends" { keep = 0 }
-  ' "$kit" > "$dir/kit_cells.spice"
+  bash "$root/benches/kit_cells.sh" "$netlist" "$dir/kit_cells.spice" \
+    "$root"/benches/model_*.sp "$root"/spice/*.spice
 }
 
 # Ports of a cell, from the netlist or, for the divider chain, from its file
