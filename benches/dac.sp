@@ -74,7 +74,7 @@ cw_rf  ref 0 20f
 * ------------------------------------------------------------------------------
 
 xgate  vdd 0 clk div 0 vdd 0 0 0 vdd 0
-+      gate gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 dacgate
++      gate gwin gcode6 gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 dacgate
 cw_gt  gate   0 20f
 cw_g6  gcode6 0 20f
 cw_g5  gcode5 0 20f

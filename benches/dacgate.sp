@@ -59,7 +59,7 @@ cn1 next1 0 20f
 cn0 next0 0 20f
 
 Xdut vdd 0 clk div next6 next5 next4 next3 next2 next1 next0
-+    gate code6 code5 code4 code3 code2 code1 code0 dacgate
++    gate win code6 code5 code4 code3 code2 code1 code0 dacgate
 
 * load: the DAC itself, enabled at trim 32, output held at mid-rail
 Xdac  vdd 0 vdd gate code6 code5 code4 code3 code2 code1 code0

@@ -19,7 +19,7 @@ xtop vdd vss ref vss en dacen vss vss
 + @BAND3@ @BAND2@ @BAND1@ @BAND0@ @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
-+ div sq clk_out ladfrac
++ div win sq clk_out ladfrac
 
 * clock tree load of the user
 xload clk_out vss vss vext vext clk_tree sky130_fd_sc_hd__clkbuf_16

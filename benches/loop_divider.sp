@@ -40,7 +40,7 @@ cwclkd clkd vss 20f
 * divider at modulus 13 and dacgate at code 34, the words after reset
 xmmd vdd vss clkd vss vdd vdd vss vdd div mmd
 xgate vdd vss clkd div vss vdd vss vss vss vdd vss
-+ gate code6 code5 code4 code3 code2 code1 code0 dacgate
++ gate win code6 code5 code4 code3 code2 code1 code0 dacgate
 cwdiv div vss 20f
 cwgate gate vss 20f
 cwc6 code6 vss 20f

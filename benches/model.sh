@@ -54,7 +54,7 @@ main() {
   compose model_divider "$root/benches/model_divider.sp" \
     MMD="$(place xmmd mmd vdd=vdd vss=0 clk=clk p4=p4 p3=p3 p2=p2 p1=p1 p0=p0 div=div)" \
     DACGATE="$(place xgate dacgate vdd=vdd vss=0 clk=clk div=div next6=next6 next5=next5 next4=next4 \
-               next3=next3 next2=next2 next1=next1 next0=next0 gate=gate code6=code6 code5=code5 code4=code4 \
+               next3=next3 next2=next2 next1=next1 next0=next0 gate=gate win=win code6=code6 code5=code5 code4=code4 \
                code3=code3 code2=code2 code1=code1 code0=code0)"
   local vsel_high=""
   if has_port bias vsel; then
@@ -203,7 +203,7 @@ write_parameters() {
     FILENAME ~ /model_filter/ && $1 == "vpre_point"   { vpre[$2] = $3 }
     FILENAME ~ /model_filter/ && $1 == "filter_point" { r = $2; c1 = $3; c2 = $4 }
     FILENAME ~ /model_divider/ && $1 == "divider_point" {
-      rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7
+      rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7; whigh = $8; wfall = $9
     }
     FILENAME ~ /model_sense/ && $1 == "sense_point" { th[$2] = $3 }
     FILENAME ~ /model_pfd/ && $1 == "pfd_point"     { reset = $2 }
@@ -215,6 +215,7 @@ write_parameters() {
     END {
       if (failed) exit 1
       need(gend == 1, "the DAC gate lasts " gend " clock periods, not one")
+      need(whigh >= 2 && whigh <= 4, "the lock window lasts " whigh " clock periods")
       need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
       need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
       need(vpre[1] > vpre[0], "the high preset level is not above the low one")
@@ -256,6 +257,8 @@ write_parameters() {
       printf "%-26s= %.6g\n", "div_rise_delay_s", rise > out
       printf "%-26s= %.6g\n", "div_fall_delay_s", fall > out
       printf "%-26s= %d\n", "div_high_periods", high > out
+      printf "%-26s= %.6g\n", "win_fall_delay_s", wfall > out
+      printf "%-26s= %d\n", "win_high_periods", whigh > out
       printf "%-26s=%s\n", "vco_v", volts > out
       n = split(substr(volts, 2), v, " ")
       for (b = 0; b < 16; b++) {

@@ -1,6 +1,6 @@
 model divider: divider and gate delays for the loop model
 * ==============================================================================
-* model_divider.sp    divider output and DAC gate timing at modulus 8
+* model_divider.sp    divider output, DAC gate and lock window timing at modulus 8
 * ==============================================================================
 
 * model.sh puts the corner's models and cells ahead of this deck and fills in
@@ -44,10 +44,11 @@ xpfd  div vdd vdd 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfrtp_1
 
 @DACGATE@
 cgate gate 0 20f
+cwin  win  0 20f
 
 .control
 set num_threads=1
-save clk div gate half
+save clk div gate win half
 tran 20p 46n 0 20p
 let vmid = v(half)[0]
 let period = 1.5385e-9
@@ -59,6 +60,7 @@ meas tran rise1 when v(div)=$&vmid rise=1
 meas tran fall1 when v(div)=$&vmid fall=1 td=$&rise1
 meas tran gon   when v(gate)=$&vmid rise=1 td=$&rise1
 meas tran goff  when v(gate)=$&vmid fall=1 td=$&rise1
+meas tran wfall when v(win)=$&vmid fall=1 td=$&rise1
 meas tran clk0  when v(clk)=$&vmid rise=1
 let edge    = clk0 + period*floor((rise1 - clk0)/period)
 let high    = floor((fall1 - edge)/period)
@@ -67,6 +69,8 @@ let fdelay  = fall1 - edge - high*period
 let gdelay  = gon - edge
 let gend    = floor((goff - edge)/period)
 let gfall   = goff - edge - gend*period
-echo "divider_point $&rdelay $&high $&fdelay $&gdelay $&gend $&gfall"
+let whigh   = floor((wfall - edge)/period)
+let wdelay  = wfall - edge - whigh*period
+echo "divider_point $&rdelay $&high $&fdelay $&gdelay $&gend $&gfall $&whigh $&wdelay"
 .endc
 .end

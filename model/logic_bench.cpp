@@ -165,7 +165,7 @@ public:
             hiding_ = true;
             hidden_pulses--;
         }
-        if (!in.div_clk)
+        if (!in.div_clk && !in.div_sample)
             hiding_ = false;
         div_last_ = in.div_clk;
         if (hiding_)

@@ -188,6 +188,7 @@ void Loop::run_until(double end)
                 count_ = target.phase;
                 targets_.push_back({count_ + 1, Kind::gate_off, par_.gate_off_s});
                 targets_.push_back({count_ + double(par_.div_high_periods), Kind::div_fall, par_.div_fall_s});
+                targets_.push_back({count_ + double(par_.win_high_periods), Kind::win_fall, par_.win_fall_s});
                 targets_.push_back({count_ + 4, Kind::code_load, 0});
                 schedule(time_ + par_.gate_on_s, Kind::gate_on);
             }
@@ -228,7 +229,7 @@ void Loop::handle(Kind kind)
     case Kind::ref_rise:
         ref_edges_++;
         in_.ref_clk = true;
-        in_.div_sample = div_high_;
+        in_.div_sample = win_high_;
         if (apb_phase_ == 2) {
             ApbTransfer& t = transfers_[apb_current_];
             t.read_data = out_.prdata;
@@ -277,6 +278,7 @@ void Loop::handle(Kind kind)
     case Kind::div_rise:
         div_edges_++;
         div_high_ = true;
+        win_high_ = true;
         in_.div_clk = true;
         in_.div_sample = true;
         if (opt_.record)
@@ -295,6 +297,11 @@ void Loop::handle(Kind kind)
     case Kind::div_fall:
         div_high_ = false;
         in_.div_clk = false;
+        evaluate();
+        break;
+
+    case Kind::win_fall:
+        win_high_ = false;
         in_.div_sample = false;
         evaluate();
         break;

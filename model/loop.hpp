@@ -66,7 +66,7 @@ public:
     long div_edges() const { return div_edges_; }
 
 private:
-    enum class Kind { ref_rise, ref_fall, pfd_reset, div_rise, div_fall, gate_on, gate_off, code_load };
+    enum class Kind { ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_fall, gate_on, gate_off, code_load };
     struct Event {
         double time;
         Kind kind;
@@ -112,6 +112,7 @@ private:
     bool up_ = false, dn_ = false, reset_pending_ = false;
     bool gate_ = false;
     bool div_high_ = false;
+    bool win_high_ = false;
     int code_ = 34;
     double count_ = 0;          // phase of the last divider terminal count
     long div_edges_ = 0;

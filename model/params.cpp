@@ -211,6 +211,11 @@ Parameters load_parameters(const std::string& path)
     p.div_high_periods = int(std::lround(high));
     if (p.div_high_periods != high || p.div_high_periods < 1 || p.div_high_periods > 3)
         throw ParameterError(path + ": div_high_periods must be a whole number from 1 to 3");
+    p.win_fall_s = file.number("win_fall_delay_s");
+    const double win = file.number("win_high_periods");
+    p.win_high_periods = int(std::lround(win));
+    if (p.win_high_periods != win || p.win_high_periods < 1 || p.win_high_periods > 4)
+        throw ParameterError(path + ": win_high_periods must be a whole number from 1 to 4");
 
     const std::vector<double> volts = file.list_of_at_least("vco_v", 3);
     p.vco_v = volts;

@@ -67,6 +67,10 @@ struct Parameters {
 
     double div_rise_s, div_fall_s;     // from the clock edges that start and end the high time
     int div_high_periods;
+    // dacgate's lock window: high from the divider edge to this VCO edge after
+    // it, and its fall delay
+    int win_high_periods;
+    double win_fall_s;
 
     // ring frequency f = a0 + a1 v + a2 v^2 per band, fitted to the table
     std::vector<double> vco_v;

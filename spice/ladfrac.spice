@@ -59,13 +59,13 @@ cwsq    sq     vss 20f
 + band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
-+ div sq clk_out
++ div win sq clk_out
 
 xcore   vdd vss ref pd en dacen preset vsel icp4 icp3 icp2 icp1 icp0
 +       trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 +       gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
 xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
-+       gate code6 code5 code4 code3 code2 code1 code0 dacgate
++       gate win code6 code5 code4 code3 code2 code1 code0 dacgate
 xvco    vdd vss en vctrl band3 band2 band1 band0 nb outp outn vco
 xbufo   vdd vss outp outn clk_out outbuf
 xbufd   vdd vss outp outn clkd outbuf
@@ -74,4 +74,5 @@ xmmd    vdd vss clkd p4 p3 p2 p1 p0 div mmd
 cwoutp  outp   vss 20f
 cwoutn  outn   vss 20f
 cwclkd  clkd   vss 20f
+cwwin   win    vss 20f
 .ends ladfrac

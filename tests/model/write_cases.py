@@ -21,7 +21,8 @@ ROWS = [
     ("dac_unit_code16_a", "1.5625e-6"), ("dac_gain_trim0", "0.75"), ("dac_gain_trim32", "1.0"),
     ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
-    ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "2"), None,
+    ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "1"),
+    ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"), None,
     ("vco_v", " ".join(str(v) for v in VOLTS)),
 ]
 
