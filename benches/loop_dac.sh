@@ -3,7 +3,6 @@
 # loop_dac.sh    settled runs with the DAC on and off, sourced by loop.sh
 # ==============================================================================
 
-
 # Each run starts settled at its word: the phase model's first divider edge
 # falls 13 VCO periods and the divider's delay after the start, and the
 # reference (34/32) periods later with the DAC on, where its mean code
