@@ -330,40 +330,42 @@ settle_deck() {
 }
 
 # The settling run starts from the lock preset of word A (686.0 MHz) with
-# the reference 5 ns late, and steps to 699.7 MHz at 0.5 us; lock windows
-# 1.5 to 2.0 and 2.0 to 2.5 us. A cold start under uic stops at about 14 ns
+# the reference 5 ns late, and steps to 699.7 MHz at 1 us; lock windows
+# 3.0 to 3.5 and 3.5 to 4.0 us. The loop's zero at 1/(2 pi R C1), about
+# 320 kHz, leaves a tail of about 300 ppm 1.5 us after the step (model and
+# transistors alike), so the windows start 2 us after it. A cold start under uic stops at about 14 ns
 # with a time step too small while the bias starts, so the supply is at its
 # value from t = 0 and an operating point sets every node but the preset.
 run_settle() {
   local tref0
   tref0=$(calc "printf \"%.6e\", (13 + 34 / 32) / $word_a_hz + $div_delay_ps * 1e-12 + 5e-9")
   echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a v(ph)=0" > "$dir/loop_settle.inc"
-  settle_deck loop_settle 2.5u "$dir/loop_settle.inc" ""
-  with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=0.5u dacen=1 vstart=$vdd"
+  settle_deck loop_settle 4u "$dir/loop_settle.inc" ""
+  with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=1u dacen=1 vstart=$vdd"
   simulate loop_settle
 }
 
 report_settle() {
   local wave=$dir/loop_settle.txt
-  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 1.5e-6 2.0e-6 --window 2.0e-6 2.5e-6
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 1.5e-6 2.5e-6
-  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 1.5e-6 2.5e-6
+  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 3.0e-6 3.5e-6 --window 3.5e-6 4.0e-6
+  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6
+  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 3.0e-6 4.0e-6
 
   # lead against (34/32) VCO periods, the lead at which the DAC's mean code
   # cancels the DN charge
   local lead
-  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 1.5e-6 2.5e-6 \
+  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6 \
     | awk '$1 == "lead_mean_ps" { print -$3 }')
   echo "lead_ratio = $(calc "printf \"%.4f\", $lead * 1e-12 / (34 / 32 / $word_b_hz)")"
 
   # time from the step until the mean frequency over every later 100 ns lies
   # within 0.1% of word B
   local track
-  track=$(ladmeas track "$wave" --phase "v(ph)" --period 100e-9 --window 0.5e-6 2.5e-6)
-  [ "$(echo "$track" | wc -l)" = 20 ] || fail 1 "settle: no frequency track from $wave"
-  echo "$track" | awk -v f="$word_b_hz" 'BEGIN { last = 0.5e-6 }
+  track=$(ladmeas track "$wave" --phase "v(ph)" --period 100e-9 --window 1.0e-6 4.0e-6)
+  [ "$(echo "$track" | wc -l)" = 30 ] || fail 1 "settle: no frequency track from $wave"
+  echo "$track" | awk -v f="$word_b_hz" 'BEGIN { last = 1.0e-6 }
     { e = $2 / f - 1; if (e < 0) e = -e; if (e > 1e-3) last = $1 + 100e-9 }
-    END { printf "settle_0p1pct_us = %.2f\n", (last - 0.5e-6) * 1e6 }'
+    END { printf "settle_0p1pct_us = %.2f\n", (last - 1.0e-6) * 1e6 }'
   echo "cpu_settle_s = $(cpu_of loop_settle)"
 }
 
@@ -375,10 +377,26 @@ report_settle() {
 # 125 ns of the whole loop on transistors do not fit beside the settling run
 # inside the time limit. The cycles mode still runs them.
 run_split() {
+  characterise
   fit
   run_start
   run_settle
   report_settle
+  parameters
+}
+
+# The model bench's characterisation of the blocks at this corner, beside
+# the loop's own runs, for the model's runs of the same cases
+characterise() {
+  bash "$root/benches/model.sh" parameters > "$dir/characterisation.log" 2>&1 &
+  characterisation_pid=$!
+}
+
+parameters() {
+  wait "$characterisation_pid" \
+    || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the model's characterisation failed"; }
+  [ -s "$dir/model.params" ] || fail 1 "no model parameters in $dir/model.params"
+  grep '^cpu_' "$dir/characterisation.log"
 }
 
 # Cycles runs in lock, and settled runs with the DAC on and off

@@ -6,7 +6,8 @@ ladfrac loop bands: ring frequency in every band at 0.90 V
 * The runner prepends the models, cells and kit cells, and fills in the band
 * waveforms and the half-supply level. The ring settles from its cold start
 * in band 15, which it keeps until 225 ns, and then steps down one band every
-* 25 ns. Four periods from 5 ns into each step give the band's frequency.
+* 25 ns. Four periods from 5 ns into each step give the band's frequency;
+* the run ends 25 ns after the last step, since band 0 at ss takes 19 ns.
 .option method=trap
 .options klu
 
@@ -46,7 +47,7 @@ cwclkd clkd vss 20f
 .control
 set num_threads=1
 save v(clkd)
-tran 20p 600n 0 20p uic
+tran 20p 625n 0 20p uic
 let band = 15
 while band >= 0
   let start = 200n + (15 - band)*25n + 5n

@@ -4,11 +4,17 @@
 # ==============================================================================
 set -euo pipefail
 
+# usage: model.sh [figures|parameters]
+#   figures     characterisation, then the model's figures (the default)
+#   parameters  characterisation and the parameter file alone, for the loop
+#               bench, which runs it beside its own runs in the same folder
 # Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml model --corner tt.
 # The whole script is one function, so bash has read all of it before the
 # runs start.
 main() {
+  local mode=${1:-figures}
+  [ "$mode" = figures ] || [ "$mode" = parameters ] || fail 2 "unknown mode $mode"
   root=$(cd "$(dirname "$0")/.." && pwd)
   dir=${SIGNOFF_DIR:?"run through signoff: signoff sim signoff/ladfrac.toml model"}
   header=${SIGNOFF_HEADER:?}
@@ -76,6 +82,7 @@ main() {
   # ----------------------------------------------------------------------------
 
   write_parameters "$dir/model.params"
+  [ "$mode" = figures ] || return 0
   local start end
   start=$(date +%s.%N)
   (cd "$dir" && /usr/bin/time -f "%U %S" -o model_run.cpu \
@@ -96,7 +103,7 @@ fail() {
 
 # Kit cells that the decks use and the netlist does not define
 kit_cells() {
-  bash "$root/benches/kit_cells.sh" "$netlist" "$dir/kit_cells.spice" \
+  bash "$root/benches/kit_cells.sh" "$netlist" "$dir/model_kit_cells.spice" \
     "$root"/benches/model_*.sp "$root"/spice/*.spice
 }
 
@@ -145,7 +152,7 @@ compose() {
   local deck=$dir/$name.sp
   {
     echo "ladfrac $name (composed by model.sh from $(basename "$template"))"
-    echo ".include $dir/kit_cells.spice"
+    echo ".include $dir/model_kit_cells.spice"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/spice/mmd.spice"
