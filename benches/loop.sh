@@ -29,8 +29,8 @@ main() {
   # Run settings
   # ----------------------------------------------------------------------------
 
-  # Pump code 11 (34.4 uA) keeps Icp.R.Kvco/N near its planned value at the
-  # measured Kvco/f of about 0.52 per volt.
+  # The pump code follows the logic's gain rule at the corner (fit below);
+  # LOOP_ICP sets it instead.
   icp=${LOOP_ICP:-11}
   icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
   c1=53e-12
@@ -168,8 +168,9 @@ band_pwl() {
   }'
 }
 
-# Band with its centre nearest the two words, from one sweep of all 16 bands
-# at 0.90 V; the fit below then checks that it reaches both words.
+# Band by the logic's rule, its centre at the search level (the low preset,
+# 0.75 V) nearest word A, from one sweep of all 16 bands; the fit below then
+# checks that it reaches both words.
 choose_band() {
   if [ -n "${LOOP_BAND:-}" ]; then
     band=$LOOP_BAND
@@ -180,15 +181,15 @@ choose_band() {
   simulate loop_bands
   local log=$dir/loop_bands.log
   [ "$(grep -c '^band_point ' "$log")" = 16 ] || fail 1 "bands: band frequencies missing in $log"
-  band=$(awk -v a="$word_a_hz" -v b="$word_b_hz" '$1 == "band_point" {
-      d = $3 / ((a + b) / 2) - 1; if (d < 0) d = -d
+  band=$(awk -v a="$word_a_hz" '$1 == "band_point" {
+      d = log($3 / a); if (d < 0) d = -d
       if (best == "" || d < best) { best = d; choice = $2 }
     } END { print choice }' "$log")
   awk '$1 == "band_point" { printf "band%d_mhz = %.2f\n", $2, $3 / 1e6 }' "$log"
   echo "cpu_bands_s = $(cpu_of loop_bands)"
 }
 
-# Three tuning points about 0.9 V give the behavioural ring's centre and gain
+# Three tuning points about 0.8 V give the behavioural ring's centre and gain
 # and the lock voltages of both words. The ring run settles the ring at the
 # lock voltage of word B, and the divider run starts the divider and the
 # dacgate on it; both states start the runs in lock.
@@ -199,16 +200,32 @@ fit() {
   simulate loop_fit
   local log=$dir/loop_fit.log
   [ "$(grep -c '^fit_point ' "$log")" = 3 ] || fail 1 "fit: tuning points missing in $log"
+  [ "$(grep -c '^gain_point ' "$log")" = 2 ] || fail 1 "fit: gain points missing in $log"
   read -r fcentre kvf < <(awk 'BEGIN { n = 0 } $1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
     END {
       slope = (f[2] - f[0]) / (v[2] - v[0])
       printf "%.6e %.6f\n", f[1], slope / f[1]
     }' "$log")
-  vmid=0.90
+  vmid=0.80
   vlock_a=$(calc "printf \"%.5f\", $vmid + ($word_a_hz / $fcentre - 1) / $kvf")
   vlock_b=$(calc "printf \"%.5f\", $vmid + ($word_b_hz / $fcentre - 1) / $kvf")
   echo "fit_fcentre_mhz = $(calc "printf \"%.3f\", $fcentre / 1e6")"
   echo "fit_kvf_per_v = $kvf"
+
+  # Pump code by the logic's rule: the divider counts at the two preset
+  # levels, c and l, give floor(GAIN_K (c + l) / (512 (c - l)) + 1/2) with
+  # GAIN_K = 293, clamped to 1..31
+  if [ -z "${LOOP_ICP:-}" ]; then
+    icp=$(awk '$1 == "gain_point" { f[$2] = $3 }
+      END {
+        c = f["0.95"]; l = f["0.75"]
+        if (c <= l) { print 31; exit }
+        q = int(293 * (c + l) / (512 * (c - l)) + 0.5)
+        print (q < 1 ? 1 : (q > 31 ? 31 : q))
+      }' "$log")
+    icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
+  fi
+  echo "icp = $icp"
   echo "vlock_a_v = $vlock_a"
   echo "vlock_b_v = $vlock_b"
   echo "cpu_fit_s = $(cpu_of loop_fit)"
@@ -405,4 +422,4 @@ source "$(dirname "$0")/loop_cycles.sh"
 # shellcheck source=benches/loop_dac.sh
 source "$(dirname "$0")/loop_dac.sh"
 
-main "$@"
+main "$@"; exit

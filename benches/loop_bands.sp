@@ -1,4 +1,4 @@
-ladfrac loop bands: ring frequency in every band at 0.90 V
+ladfrac loop bands: ring frequency in every band at 0.75 V
 * ==============================================================================
 * loop_bands.sp    ring frequency of each band for the band choice
 * ==============================================================================
@@ -13,7 +13,7 @@ ladfrac loop bands: ring frequency in every band at 0.90 V
 
 vsup vdd 0 pwl(0 0 10n {vdd})
 vgnd vss 0 0
-vtune tune 0 0.90
+vtune tune 0 0.75
 rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
