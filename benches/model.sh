@@ -278,4 +278,4 @@ write_parameters() {
     "$dir/model_charge.log" "$dir/model_vco.log"
 }
 
-main "$@"
+main "$@"; exit
