@@ -1,15 +1,21 @@
-ladfrac loop divider: divider and dacgate started on the running ring
+ladfrac loop divider: divider, dacgate, detector and sampler on the running ring
 * ==============================================================================
-* loop_divider.sp    divider state and delay for runs started in lock
+* loop_divider.sp    lock state of the VCO-rate blocks for runs in lock
 * ==============================================================================
 
 * The runner prepends the models, cells and kit cells, and fills in the band,
-* the lock voltage and the file names. Every node of the ring run starts at
-* its last value, and the divider at modulus 13 and the dacgate at code 34
-* start from 0 under uic, since from their operating point, all flip-flops
-* low, the divider never starts. The node voltages at 60 ns, after the
-* divider's first edges, go to an ASCII raw file, from which the runner
-* guides the operating point of the runs started in lock.
+* the lock voltage, the half-supply level and the file names. Every node of
+* the ring run starts at its last value. The divider at modulus 13, the
+* dacgate at code 34, the phase detector and the sampler start from 0 under
+* uic, since from their operating point, all flip-flops low, the divider
+* never starts. The reference follows the divider through two kit buffers,
+* so the detector resets in every cycle.
+*
+* The run stops 7.5 clock periods after a divider edge, once the code and
+* the word have been loaded and the detector has reset, so that a run
+* started from this state sees its first divider edge about 8 ns later,
+* after the logic's reset. The node voltages of the step before the stop go
+* to an ASCII raw file.
 .option method=trap
 .options klu
 .include @RINGSTATE@
@@ -20,12 +26,14 @@ vtune tune 0 @VLOCK@
 rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
-* bias as in the core
+* ------------------------------------------------------------------------------
+* Ring, buffers and bias as in the top
+* ------------------------------------------------------------------------------
+
 xbias vdd vss vss vss nb pb vpre ncp bias
 cwnb nb vss 20f
 cwncp ncp vss 20f
 
-* ring and buffers as in the top
 vensrc ensrc 0 {vdd}
 xenbuf ensrc vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xvco vdd vss en vctrl @BAND3@ @BAND2@ @BAND1@ @BAND0@ nb outp outn vco
@@ -37,12 +45,16 @@ xload clk_out vss vss vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_16
 cwload clk_out vss 50f
 cwclkd clkd vss 20f
 
-* divider at modulus 13 and dacgate at code 34, the words after reset
+* ------------------------------------------------------------------------------
+* Divider and dacgate at the words after reset
+* ------------------------------------------------------------------------------
+
 xmmd vdd vss clkd vss vdd vdd vss vdd div mmd
 xgate vdd vss clkd div vss vdd vss vss vss vdd vss
 + gate win code6 code5 code4 code3 code2 code1 code0 dacgate
 cwdiv div vss 20f
 cwgate gate vss 20f
+cwwin win vss 20f
 cwc6 code6 vss 20f
 cwc5 code5 vss 20f
 cwc4 code4 vss 20f
@@ -51,9 +63,51 @@ cwc2 code2 vss 20f
 cwc1 code1 vss 20f
 cwc0 code0 vss 20f
 
+* ------------------------------------------------------------------------------
+* Detector and sampler as in the core, sense trim 16
+* ------------------------------------------------------------------------------
+
+xreftap div vss vss vdd vdd refsrc sky130_fd_sc_hd__buf_2
+xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
+cwref ref vss 50f
+xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__clkinv_2
+cwrefb refb vss 20f
+
+xpfd vdd vss ref div up upb dn dnb pfd
+cwup up vss 20f
+cwupb upb vss 20f
+cwdn dn vss 20f
+cwdnb dnb vss 20f
+
+xsense vdd vss refb vctrl vctrl vdd vss vss vss vss sq sense
+cwsq sq vss 20f
+
 .control
 set num_threads=1
-tran 25p 60n 59.8n 25p uic
+
+* stop on the first divider edge after 45 ns: wait for count2, when div is
+* low again, then for div to rise
+stop when time > 45n when v(xgate.count2) > @LEVEL@
+tran 25p 100n 24n 25p uic
+delete all
+stop when v(div) > @LEVEL@
+resume
+let edge = time[length(time)-1]
+
+* clock over the 13 periods from 25 ns
+meas tran clock0 when v(clkd)=@LEVEL@ rise=1 td=25n
+meas tran clock13 when v(clkd)=@LEVEL@ rise=14 td=25n
+let clock_hz = 13 / (clock13 - clock0)
+let snapshot = edge + 7.5 / clock_hz
+echo "divider_edge_s $&edge"
+echo "divider_clock_hz $&clock_hz"
+delete all
+stop when time > $&snapshot
+resume
+
+* cutout leaves out the last step
+let cut-tstart = time[length(time)-3]
+cutout
 set filetype=ascii
 write @RAW@
 .endc
