@@ -33,7 +33,7 @@ main() {
   # LOOP_ICP sets it instead.
   icp=${LOOP_ICP:-11}
   icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
-  c1=53e-12
+  c1=42.2e-12
   c2=3.5e-12
   cycles=${LOOP_CYCLES:-5}
   offset=0.5e-9
