@@ -1,6 +1,6 @@
 dacgate testbench
 * ==============================================================================
-* dacgate.sp    gate width and code timing at 700 and 350 MHz
+* dacgate.sp    gate, code load and lock window at 700 and 350 MHz
 * ==============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -12,10 +12,13 @@ dacgate testbench
 
 .param vdd    = 1.8
 .param period = {1/700e6}
-.option method=trap
+* KLU and device bypass, which skips the flip-flops that are not switching at
+* a step, together cut the run time by about half.
+.option method=trap klu bypass=1
 
 vdd   vdd  0 {vdd}
 vhalf half 0 {vdd/2}
+vper  per  0 {period}
 
 * clk from a CMOS buffer, shared by the divider and the gate
 vclk    clksrc 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
@@ -76,108 +79,181 @@ cc2 code2 0 20f
 cc1 code1 0 20f
 cc0 code0 0 20f
 
+.save v(half) v(per) v(div) v(gate) v(win)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(next6) v(next5) v(next4) v(next3) v(next2) v(next1) v(next0)
+
 .control
 set num_threads=1
-let worst_setup = 1
-let worst_hold  = 1
-let all_errors  = 0
-let all_checked = 0
-let worst_width = 1
+* The counter's code models would tighten trtol to 1. At 3 the run takes two
+* thirds of the time points and every edge stays within 25 ps of a run at 1.
+set xtrtol=3
+
+let checks       = 8
+let worst_width  = 1
+let worst_setup  = 1
+let worst_hold   = 1
+let worst_margin = 1
+let worst_rise   = 0
+let all_errors   = 0
+let all_checked  = 0
 let pass = 0
 while pass lt 2
+
+  * 700 MHz, then 350 MHz; reset after alterparam reloads the circuit, so
+  * both passes start from power-up
   if pass eq 0
-    tran 100p 80n
+    tran 100p 92n
   else
     alterparam period = 2.857143e-09
     reset
-    tran 100p 150n
+    tran 100p 180n
   end
+  rusage time
   let vmid  = v(half)[0]
-  let tv    = time
-  let gv    = v(gate)
-  let dv    = v(div)
-  let cv    = 64*(v(code6) gt vmid) + 32*(v(code5) gt vmid) + 16*(v(code4) gt vmid) + 8*(v(code3) gt vmid) + 4*(v(code2) gt vmid) + 2*(v(code1) gt vmid) + (v(code0) gt vmid)
-  let nv    = 64*(v(next6) gt vmid) + 32*(v(next5) gt vmid) + 16*(v(next4) gt vmid) + 8*(v(next3) gt vmid) + 4*(v(next2) gt vmid) + 2*(v(next1) gt vmid) + (v(next0) gt vmid)
-  let npts  = length(tv)
-  let nrise = 0
-  let nfall = 0
-  let rise  = 0
-  let lastdiv  = 0
-  let lastcode = 0
-  let lastfall = 0
-  let waiting  = 0
+  let tclk  = v(per)[0]
+  let tstop = time[length(time) - 1]
+
+  * div edges
+  let above = v(div) gt vmid
+  let npts  = length(above)
+  let nrise = mean(above[1,npts-1]*(1 - above[0,npts-2]))*(npts-1)
+  let nedge = floor(nrise + 0.5)
+  let edge  = vector(nedge + 1)*0
+  let k = 1
+  while k le nedge
+    meas tran trise when v(div)=$&vmid rise=$&k
+    let edge[k] = trise
+    let k = k + 1
+  end
+
+  * The divider runs on its power-up word until it takes its own on the fourth
+  * clk edge, and its start-up cycles can be too short for the code load on
+  * that edge (4 and then 2 periods at tt). The checks take the 8 edges from
+  * the first one that ends a cycle of six periods or more.
+  let first = 0
+  let k = 2
+  while k le nedge
+    if first eq 0
+      if edge[k] - edge[k-1] gt 5.5*tclk
+        let first = k
+      end
+    end
+    let k = k + 1
+  end
+  if first eq 0
+    let first = nedge + 1
+  end
+
   let width    = 0
   let delay    = 0
   let setup    = 1
   let hold     = 1
+  let margin   = 1
+  let shortest = 10
   let errors   = 0
-  let i = 1
-  while i lt npts
-    let t0 = tv[i-1]
-    let t1 = tv[i]
+  let checked  = 0
+  let k = first
+  while k le nedge
+    let tdiv = edge[k]
+    if checked lt checks
+      if tdiv + 5*tclk lt tstop
 
-    * div and gate edges; the first two pulses follow start-up and are skipped
-    if dv[i-1] lt vmid
-      if dv[i] ge vmid
-        let lastdiv = t0 + (vmid - dv[i-1])*(t1 - t0)/(dv[i] - dv[i-1])
-      end
-    end
-    if gv[i-1] lt vmid
-      if gv[i] ge vmid
-        let rise = t0 + (vmid - gv[i-1])*(t1 - t0)/(gv[i] - gv[i-1])
-        if nrise gt 1
-          let delay = delay + rise - lastdiv
-          if rise - lastcode lt setup
-            let setup = rise - lastcode
-          end
-          if cv[i] ne nv[i]
+        * gate, window and the previous gate
+        meas tran grise when v(gate)=$&vmid rise=1 td=$&tdiv
+        meas tran gfall when v(gate)=$&vmid fall=1 td=$&grise
+        let tearly = tdiv - tclk/2
+        let tprev  = edge[k-1]
+        meas tran wrise when v(win)=$&vmid rise=1 td=$&tearly
+        meas tran wfall when v(win)=$&vmid fall=1 td=$&tdiv
+        meas tran pfall when v(gate)=$&vmid fall=1 td=$&tprev
+        let width = width + gfall - grise
+        let delay = delay + grise - tdiv
+        let open  = wfall - tdiv
+        if open - 2.1*tclk - 1e-9 lt margin
+          let margin = open - 2.1*tclk - 1e-9
+        end
+        if open lt shortest
+          let shortest = open
+        end
+        if wrise - tdiv gt worst_rise
+          let worst_rise = wrise - tdiv
+        end
+
+        * code against next, and code changes on either side of the gate
+        let tload   = tdiv + 5*tclk
+        let last    = 0
+        let soonest = 1
+        let b = 0
+        while b lt 7
+          meas tran before find v(code$&b) at=$&pfall
+          meas tran atrise find v(code$&b) at=$&grise
+          meas tran atfall find v(code$&b) at=$&gfall
+          meas tran after  find v(code$&b) at=$&tload
+          meas tran wanted find v(next$&b) at=$&grise
+          if (atrise gt vmid) ne (wanted gt vmid)
             let errors = errors + 1
+            echo "dacgate: code bit $&b wrong at the gate of $&tdiv s"
+          end
+          if (atfall gt vmid) ne (atrise gt vmid)
+            let errors = errors + 1
+            echo "dacgate: code bit $&b changed inside the gate of $&tdiv s"
+          end
+          if (before gt vmid) ne (atrise gt vmid)
+            meas tran change when v(code$&b)=$&vmid cross=1 td=$&pfall
+            if change gt last
+              let last = change
+            end
+          end
+          if (after gt vmid) ne (atfall gt vmid)
+            meas tran change when v(code$&b)=$&vmid cross=1 td=$&gfall
+            if change lt soonest
+              let soonest = change
+            end
+          end
+          let b = b + 1
+        end
+        if last gt 0
+          if grise - last lt setup
+            let setup = grise - last
           end
         end
-        let nrise = nrise + 1
-      end
-    end
-    if gv[i-1] ge vmid
-      if gv[i] lt vmid
-        let fall = t0 + (vmid - gv[i-1])*(t1 - t0)/(gv[i] - gv[i-1])
-        if nrise gt 2
-          let width = width + fall - rise
-          let nfall = nfall + 1
-          let lastfall = fall
-          let waiting = 1
+        if soonest lt 1
+          if soonest - gfall lt hold
+            let hold = soonest - gfall
+          end
         end
+        let checked = checked + 1
       end
     end
-
-    * code changes, at sample resolution
-    if cv[i] ne cv[i-1]
-      let lastcode = t1
-      if waiting gt 0
-        if t1 - lastfall lt hold
-          let hold = t1 - lastfall
-        end
-        let waiting = 0
-      end
-    end
-    let i = i + 1
+    let k = k + 1
+  end
+  if checked lt checks
+    let errors = errors + checks - checked
+    echo "dacgate: $&checked div edges checked, $&checks expected"
+  end
+  if checked eq 0
+    let setup  = -1
+    let hold   = -1
+    let margin = -1
   end
 
-  if pass eq 0
-    let tclk = 1/700e6
-  else
-    let tclk = 1/350e6
-  end
-  let width_ps = width/nfall*1e12
-  let width_periods = width/nfall/tclk
-  let delay_ps = delay/(nrise - 2)*1e12
+  * figures of the pass
+  let count         = checked + (checked eq 0)
+  let width_ps      = width/count*1e12
+  let width_periods = width/count/tclk
+  let delay_ps      = delay/count*1e12
+  let open_periods  = shortest/tclk
   if pass eq 0
     echo "gate_width_700mhz_ps = $&width_ps"
     echo "gate_width_700mhz_periods = $&width_periods"
     echo "div_to_gate_700mhz_ps = $&delay_ps"
+    echo "window_700mhz_periods = $&open_periods"
   else
     echo "gate_width_350mhz_ps = $&width_ps"
     echo "gate_width_350mhz_periods = $&width_periods"
     echo "div_to_gate_350mhz_ps = $&delay_ps"
+    echo "window_350mhz_periods = $&open_periods"
   end
   if abs(width_periods - 1) gt abs(worst_width - 1)
     let worst_width = width_periods
@@ -188,16 +264,23 @@ while pass lt 2
   if hold lt worst_hold
     let worst_hold = hold
   end
-  let all_errors = all_errors + errors
-  let all_checked = all_checked + nrise - 2
+  if margin lt worst_margin
+    let worst_margin = margin
+  end
+  let all_errors  = all_errors + errors
+  let all_checked = all_checked + checked
   let pass = pass + 1
 end
 
-let setup_margin_ps = worst_setup*1e12
-let hold_margin_ps = worst_hold*1e12
+let setup_margin_ps  = worst_setup*1e12
+let hold_margin_ps   = worst_hold*1e12
+let window_margin_ps = worst_margin*1e12
+let div_to_win_ps    = worst_rise*1e12
 echo "gate_width_periods = $&worst_width"
 echo "setup_margin_ps = $&setup_margin_ps"
 echo "hold_margin_ps = $&hold_margin_ps"
+echo "window_margin_ps = $&window_margin_ps"
+echo "div_to_win_ps = $&div_to_win_ps"
 echo "load_errors = $&all_errors"
 echo "loads_checked = $&all_checked"
 .endc
