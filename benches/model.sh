@@ -210,7 +210,7 @@ write_parameters() {
     FILENAME ~ /model_filter/ && $1 == "vpre_point"   { vpre[$2] = $3 }
     FILENAME ~ /model_filter/ && $1 == "filter_point" { r = $2; c1 = $3; c2 = $4 }
     FILENAME ~ /model_divider/ && $1 == "divider_point" {
-      rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7; whigh = $8; wfall = $9
+      rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7; whigh = $8; wfall = $9; wrise = $10
     }
     FILENAME ~ /model_sense/ && $1 == "sense_point" { th[$2] = $3 }
     FILENAME ~ /model_pfd/ && $1 == "pfd_point"     { reset = $2 }
@@ -264,6 +264,7 @@ write_parameters() {
       printf "%-26s= %.6g\n", "div_rise_delay_s", rise > out
       printf "%-26s= %.6g\n", "div_fall_delay_s", fall > out
       printf "%-26s= %d\n", "div_high_periods", high > out
+      printf "%-26s= %.6g\n", "win_rise_delay_s", wrise > out
       printf "%-26s= %.6g\n", "win_fall_delay_s", wfall > out
       printf "%-26s= %d\n", "win_high_periods", whigh > out
       printf "%-26s=%s\n", "vco_v", volts > out

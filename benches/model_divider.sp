@@ -60,6 +60,7 @@ meas tran rise1 when v(div)=$&vmid rise=1
 meas tran fall1 when v(div)=$&vmid fall=1 td=$&rise1
 meas tran gon   when v(gate)=$&vmid rise=1 td=$&rise1
 meas tran goff  when v(gate)=$&vmid fall=1 td=$&rise1
+meas tran wrise when v(win)=$&vmid rise=1 td=$&rise1
 meas tran wfall when v(win)=$&vmid fall=1 td=$&rise1
 meas tran clk0  when v(clk)=$&vmid rise=1
 let edge    = clk0 + period*floor((rise1 - clk0)/period)
@@ -71,6 +72,7 @@ let gend    = floor((goff - edge)/period)
 let gfall   = goff - edge - gend*period
 let whigh   = floor((wfall - edge)/period)
 let wdelay  = wfall - edge - whigh*period
-echo "divider_point $&rdelay $&high $&fdelay $&gdelay $&gend $&gfall $&whigh $&wdelay"
+let wrdelay = wrise - rise1
+echo "divider_point $&rdelay $&high $&fdelay $&gdelay $&gend $&gfall $&whigh $&wdelay $&wrdelay"
 .endc
 .end

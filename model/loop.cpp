@@ -278,9 +278,8 @@ void Loop::handle(Kind kind)
     case Kind::div_rise:
         div_edges_++;
         div_high_ = true;
-        win_high_ = true;
         in_.div_clk = true;
-        in_.div_sample = true;
+        schedule(time_ + par_.win_rise_s, Kind::win_rise);
         if (opt_.record)
             div_time.push_back(time_);
         if (charging() && !reset_pending_) {
@@ -297,6 +296,12 @@ void Loop::handle(Kind kind)
     case Kind::div_fall:
         div_high_ = false;
         in_.div_clk = false;
+        evaluate();
+        break;
+
+    case Kind::win_rise:
+        win_high_ = true;
+        in_.div_sample = true;
         evaluate();
         break;
 

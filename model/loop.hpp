@@ -66,7 +66,7 @@ public:
     long div_edges() const { return div_edges_; }
 
 private:
-    enum class Kind { ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_fall, gate_on, gate_off, code_load };
+    enum class Kind { ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_rise, win_fall, gate_on, gate_off, code_load };
     struct Event {
         double time;
         Kind kind;

@@ -211,6 +211,7 @@ Parameters load_parameters(const std::string& path)
     p.div_high_periods = int(std::lround(high));
     if (p.div_high_periods != high || p.div_high_periods < 1 || p.div_high_periods > 3)
         throw ParameterError(path + ": div_high_periods must be a whole number from 1 to 3");
+    p.win_rise_s = file.number("win_rise_delay_s");
     p.win_fall_s = file.number("win_fall_delay_s");
     const double win = file.number("win_high_periods");
     p.win_high_periods = int(std::lround(win));

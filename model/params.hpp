@@ -67,8 +67,9 @@ struct Parameters {
 
     double div_rise_s, div_fall_s;     // from the clock edges that start and end the high time
     int div_high_periods;
-    // dacgate's lock window: high from the divider edge to this VCO edge after
-    // it, and its fall delay
+    // dacgate's lock window: rises this long after the divider edge, and falls
+    // on the VCO edge win_high_periods after it, with its own delay
+    double win_rise_s;
     int win_high_periods;
     double win_fall_s;
 

@@ -22,7 +22,7 @@ ROWS = [
     ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
     ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "1"),
-    ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"), None,
+    ("win_rise_delay_s", "80e-12"), ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"), None,
     ("vco_v", " ".join(str(v) for v in VOLTS)),
 ]
 
