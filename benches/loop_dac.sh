@@ -7,7 +7,11 @@
 # falls 13 VCO periods and the divider's delay after the start, and the
 # reference (34/32) periods later with the DAC on, where its mean code
 # cancels the DN charge, or with it at once with the DAC off, where UP and
-# DN balance. The first 0.2 us are left out.
+# DN balance. The phase detector starts reset, since an operating point
+# left to itself can settle with DN set and pull vctrl down until the first
+# reference edge. The figures are taken from 0.2 to 0.68 us, so that the last
+# reference edge has its divider edge and its swing window, up to 8 ns after
+# it, inside the 0.7 us run.
 compare_decks() {
   local word state
   for word in a b; do
@@ -16,7 +20,10 @@ compare_decks() {
     for state in 1 0; do
       local name=loop_dac${state}_$word tref0
       tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
-      echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0" > "$dir/$name.inc"
+      {
+        echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0"
+        echo ".nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)=$vdd v(xcore.dnb)=$vdd"
+      } > "$dir/$name.inc"
       settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
       with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
     done
@@ -35,24 +42,61 @@ run_compare() {
   done
 }
 
+# The loop model runs the same cycles beside each run: the same word, band,
+# pump code and trim, the DAC on or off, and its first reference edge where
+# the run has it. Its parameters are the model bench's characterisation of
+# the blocks at this corner, in $dir/model.params, made here when no other
+# mode has made them. Each figure of a run is followed by the model's, and
+# the swing ratio is the model's swing at the longest lead over the run's.
 report_compare() {
+  local model=$root/build/model/ladmodel from=0.2e-6 to=0.68e-6
+  if [ -n "${characterisation_pid:-}" ]; then
+    parameters
+  elif [ ! -s "$dir/model.params" ]; then
+    characterise
+    parameters
+  fi
+  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/model_build.log" 2>&1 \
+    || fail 2 "the loop model did not build, see $dir/model_build.log"
+
   local word state
   for word in a b; do
-    local hz=$word_a_hz
-    [ "$word" = a ] || hz=$word_b_hz
+    local hz=$word_a_hz frac=47186
+    [ "$word" = a ] || { hz=$word_b_hz; frac=65169; }
     for state in 1 0; do
-      local name=loop_dac${state}_$word prefix=dac_on_$word
-      [ "$state" = 1 ] || prefix=dac_off_$word
-      local wave=$dir/$name.txt
-      ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 0.2e-6 0.7e-6 \
-        | awk -v p="$prefix" '$1 != "ref_edges" { print p "_" $0 }'
-      ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 0.2e-6 0.7e-6 \
-        | awk -v p="$prefix" '$1 == "ripple_mv" { print p "_" $0 }'
-      ladmeas rate "$wave" --phase "v(ph)" --target-hz "$hz" --window 0.2e-6 0.7e-6 --tie \
-        | awk -v p="$prefix" '$1 == "window1_tie_rms_ps" { print p "_tie_rms_ps = " $3 }'
+      local name=loop_dac${state}_$word prefix=dac_on_$word switch=on
+      [ "$state" = 1 ] || { prefix=dac_off_$word; switch=off; }
+      local wave=$dir/$name.txt figures=$dir/$name.figures
+      ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$from" "$to" \
+        | awk '$1 != "ref_edges"' > "$figures"
+      ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window "$from" "$to" \
+        | awk '$1 == "ripple_mv"' >> "$figures"
+      ladmeas rate "$wave" --phase "v(ph)" --target-hz "$hz" --window "$from" "$to" --tie \
+        | awk '$1 == "window1_tie_rms_ps" { print "tie_rms_ps = " $3 }' >> "$figures"
       ladmeas swing "$wave" --ref "v(ref)" --div "v(div)" --signal "v(vctrl)" --level "$level" \
-        --window 0.2e-6 0.7e-6 | sed "s/^/${prefix}_/"
-      echo "cpu_${prefix}_s = $(cpu_of "$name")"
+        --window "$from" "$to" >> "$figures"
+
+      local first_ref
+      first_ref=$(ladmeas edges "$wave" "v(ref)" --level "$level" | awk 'NR == 1')
+      [ -n "$first_ref" ] || fail 1 "compare: no reference edge in $wave"
+      "$model" "$dir/model.params" compare 13 "$frac" "$band" "$icp" "$switch" "$from" "$to" "$first_ref" \
+        > "$dir/$name.model" 2>&1 \
+        || { tail -5 "$dir/$name.model" >&2; fail 1 "model: $name failed, see $dir/$name.model"; }
+
+      awk -v p="$prefix" -v cpu="$(cpu_of "$name")" '
+        FNR == NR { if ($2 == "=") model[$1] = $3; next }
+        $2 == "=" {
+          print p "_" $0
+          if (!($1 in model)) { print "compare: no " $1 " from the model" > "/dev/stderr"; bad = 1; exit }
+          print "model_" p "_" $1 " = " model[$1]
+          if ($1 == "swing_max_lead_mv") ratio = model[$1] / $3
+        }
+        END {
+          if (bad) exit 1
+          printf "%s_swing_ratio = %.3f\n", p, ratio
+          printf "cpu_%s_s = %s\n", p, cpu
+          printf "cpu_model_%s_s = %.1f\n", p, model["cpu_s"]
+        }' "$dir/$name.model" "$figures" || fail 1 "compare: $name incomplete"
     done
   done
 }

@@ -1,5 +1,5 @@
 // =============================================================================
-// analysis.cpp    linear loop, spectra and spurs
+// analysis.cpp    linear loop, spectra, spurs and waveform figures
 // =============================================================================
 
 #include "analysis.hpp"
@@ -233,6 +233,162 @@ double mash_phase_psd(double f, double fref, int order)
 {
     const double shaping = std::pow(2 * std::sin(pi * f / fref), 2.0 * (order - 1));
     return 4 * pi * pi / (12 * fref) * shaping;
+}
+
+// ----------------------------------------------------------------------------
+// Waveform figures
+// ----------------------------------------------------------------------------
+
+double Trace::at(double t) const
+{
+    const double x = (t - start_s) / step_s;
+    if (x <= 0)
+        return value.front();
+    const size_t k = size_t(x);
+    if (k + 1 >= value.size())
+        return value.back();
+    const double w = x - double(k);
+    return value[k] + w * (value[k + 1] - value[k]);
+}
+
+// Trapezoid rule over [t0, t1], with the ends interpolated in their steps
+template <class Sample>
+static double integral(const Trace& trace, const Sample& y, double t0, double t1)
+{
+    if (t0 < trace.start_s || t1 > trace.end_s() || t1 < t0)
+        throw std::runtime_error("waveform: window outside the samples");
+    const size_t first = std::min(size_t((t0 - trace.start_s) / trace.step_s), trace.value.size() - 2);
+    const size_t last = std::min(size_t((t1 - trace.start_s) / trace.step_s), trace.value.size() - 2);
+    auto time = [&](size_t k) { return trace.start_s + trace.step_s * double(k); };
+    auto at = [&](size_t k, double t) {
+        const double w = (t - time(k)) / trace.step_s;
+        return y(k) + w * (y(k + 1) - y(k));
+    };
+    if (first == last)
+        return 0.5 * (t1 - t0) * (at(first, t0) + at(first, t1));
+    double sum = 0.5 * (time(first + 1) - t0) * (at(first, t0) + y(first + 1));
+    for (size_t k = first + 1; k < last; k++)
+        sum += 0.5 * trace.step_s * (y(k) + y(k + 1));
+    sum += 0.5 * (t1 - time(last)) * (y(last) + at(last, t1));
+    return sum;
+}
+
+PfdPhase pfd_phase(const std::vector<double>& ref_edges, const std::vector<double>& div_edges)
+{
+    if (ref_edges.empty() || div_edges.empty())
+        throw std::runtime_error("pfd phase: no reference or divider edge");
+    std::vector<double> offsets;
+    for (double r : ref_edges) {
+        auto after = std::lower_bound(div_edges.begin(), div_edges.end(), r);
+        double nearest = after != div_edges.end() ? *after - r : INFINITY;
+        if (after != div_edges.begin() && r - *(after - 1) < std::fabs(nearest))
+            nearest = *(after - 1) - r;
+        offsets.push_back(nearest);
+    }
+
+    double mean = 0;
+    for (double x : offsets)
+        mean += x / double(offsets.size());
+    double squares = 0;
+    for (double x : offsets)
+        squares += (x - mean) * (x - mean);
+    return {mean, std::sqrt(squares / double(offsets.size())), offsets.size()};
+}
+
+Ripple ripple(const Trace& signal, double period_s, double t0, double t1)
+{
+    const double periods = std::floor((t1 - t0) / period_s * (1 + 1e-9));
+    if (periods < 1)
+        throw std::runtime_error("ripple: window shorter than one period");
+    const double length = periods * period_s;
+    const double end = std::min(t0 + length, t1);
+    const double omega = 2 * pi / period_s;
+    auto time = [&](size_t k) { return signal.start_s + signal.step_s * double(k); };
+
+    auto in_phase = [&](size_t k) { return signal.value[k] * std::cos(omega * (time(k) - t0)); };
+    auto quadrature = [&](size_t k) { return signal.value[k] * std::sin(omega * (time(k) - t0)); };
+    auto level = [&](size_t k) { return signal.value[k]; };
+
+    const double a = 2 / length * integral(signal, in_phase, t0, end);
+    const double b = 2 / length * integral(signal, quadrature, t0, end);
+    return {std::hypot(a, b), integral(signal, level, t0, end) / length};
+}
+
+double tie_rms_s(const Trace& phase, double hz, double t0, double t1)
+{
+    constexpr size_t points = 4096;
+    const double step = (t1 - t0) / (points - 1);
+    std::vector<double> y(points);
+    double mean = 0;
+    for (size_t k = 0; k < points; k++) {
+        y[k] = phase.at(t0 + step * double(k));
+        mean += y[k] / points;
+    }
+
+    // centred
+    auto x = [&](size_t k) { return step * (double(k) - 0.5 * (points - 1)); };
+    double xy = 0, xx = 0;
+    for (size_t k = 0; k < points; k++) {
+        xy += x(k) * (y[k] - mean);
+        xx += x(k) * x(k);
+    }
+    const double slope = xy / xx;
+
+    double squares = 0;
+    for (size_t k = 0; k < points; k++) {
+        const double r = y[k] - mean - slope * x(k);
+        squares += r * r;
+    }
+    return std::sqrt(squares / points) / hz;
+}
+
+SwingByLead swing_by_lead(const Trace& signal, const std::vector<double>& ref_edges,
+                          const std::vector<double>& div_edges)
+{
+    if (ref_edges.empty() || div_edges.empty())
+        throw std::runtime_error("swing: no reference or divider edge");
+    struct Cycle {
+        double lead;
+        double swing;
+    };
+    std::vector<Cycle> cycles;
+    for (double r : ref_edges) {
+        auto after = std::lower_bound(div_edges.begin(), div_edges.end(), r);
+        double d;
+        if (after == div_edges.end())
+            d = div_edges.back();
+        else if (after == div_edges.begin())
+            d = *after;
+        else
+            d = r - *(after - 1) <= *after - r ? *(after - 1) : *after;
+
+        const double from = d - 1e-9, to = r + 8e-9;
+        if (from < signal.start_s || to > signal.end_s())
+            throw std::runtime_error("swing: a cycle's window lies outside the samples");
+        double low = std::min(signal.at(from), signal.at(to));
+        double high = std::max(signal.at(from), signal.at(to));
+        for (size_t k = size_t(std::ceil((from - signal.start_s) / signal.step_s));
+             k < signal.value.size() && signal.start_s + signal.step_s * double(k) < to; k++) {
+            low = std::min(low, signal.value[k]);
+            high = std::max(high, signal.value[k]);
+        }
+        cycles.push_back({r - d, high - low});
+    }
+
+    std::sort(cycles.begin(), cycles.end(), [](const Cycle& a, const Cycle& b) { return a.lead < b.lead; });
+    const size_t n = cycles.size();
+    const size_t tenth = std::max<size_t>(1, n / 10);
+    auto mean_of = [&](size_t first) {
+        Cycle sum{0, 0};
+        for (size_t k = first; k < first + tenth; k++) {
+            sum.lead += cycles[k].lead / double(tenth);
+            sum.swing += cycles[k].swing / double(tenth);
+        }
+        return sum;
+    };
+    const Cycle top = mean_of(n - tenth);
+    const Cycle median = mean_of(std::min(n - tenth, (n - 1) / 2 - (tenth - 1) / 2));
+    return {top.lead, top.swing, median.lead, median.swing, n};
 }
 
 }  // namespace ladfrac

@@ -10,6 +10,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstring>
+#include <ctime>
 #include <set>
 #include <string>
 
@@ -22,7 +23,9 @@ static void usage()
                  "       ladmodel PARAMETERS lock N F\n"
                  "       ladmodel PARAMETERS trace N F MICROSECONDS\n"
                  "       ladmodel PARAMETERS step N1 F1 N2 F2 BAND\n"
-                 "       ladmodel PARAMETERS spur N F\n");
+                 "       ladmodel PARAMETERS spur N F\n"
+                 "       ladmodel PARAMETERS compare N F BAND ICP on|off FROM_S TO_S [FIRST_REF_S]\n"
+                 "       ladmodel PARAMETERS settle N1 F1 N2 F2 BAND ICP STEP_S LENGTH_S [FIRST_REF_S]\n");
 }
 
 static void figure(const char* name, double value)
@@ -263,6 +266,91 @@ static void settle_figures(const Parameters& par)
 }
 
 // ----------------------------------------------------------------------------
+// Runs of the loop bench
+// ----------------------------------------------------------------------------
+
+// The loop bench's runs with the phase model start settled and are timed on
+// the deck's axis. FIRST_REF_S, when given, puts the first reference edge
+// where the deck's run has it, so that both take the same cycles.
+constexpr double late_start = 5e-9;
+
+struct Deck {
+    Word word;
+    int band;
+    int icp;
+    double first_ref;    // 0 for the nominal place
+};
+
+// lead at which the DAC's mean code of 34 cancels the DN charge
+static double cancelling_lead(double hz) { return 34.0 / 32 / hz; }
+
+static double cpu_seconds(std::clock_t since) { return double(std::clock() - since) / CLOCKS_PER_SEC; }
+
+static std::unique_ptr<SettledRun> settled_run(const Parameters& par, const Deck& deck, bool dac, double lead_s)
+{
+    SettledStart start;
+    start.n = deck.word.n;
+    start.f = deck.word.f;
+    start.band = deck.band;
+    start.icp = deck.icp;
+    start.dac = dac;
+    start.lead_s = lead_s;
+    LoopOptions options;
+    options.force_trim = 32;
+    auto run = std::make_unique<SettledRun>(par, start, options);
+    if (deck.first_ref > 0)
+        run->align(deck.first_ref);
+    std::printf("settled start: N %d F %d (%.3f MHz), band %d, lock at %.4f V, pump code %d, trim 32, DAC %s, "
+                "divider lead %.1f ps at the first reference edge (deck time %.3f ns)\n",
+                start.n, start.f, run->hz / 1e6, start.band, run->lock_v, start.icp, dac ? "on" : "off",
+                run->lead_s * 1e12, run->deck_time(run->first_ref) * 1e9);
+    return run;
+}
+
+// Settled deck with the DAC on or off: lead at the PFD, 50 MHz ripple of
+// vctrl, the ring's TIE and the in-cycle swing of vctrl by lead
+static void compare_deck(const Parameters& par, const Deck& deck, bool dac, double from, double to)
+{
+    const std::clock_t begin = std::clock();
+    const double lead = dac ? cancelling_lead(word_hz(par, deck.word.n, deck.word.f)) : 0;
+    auto run = settled_run(par, deck, dac, lead);
+    const CompareFigures figures = compare_figures(*run, from, to);
+    std::printf("window %.3f to %.3f us on the deck's axis, %zu reference edges\n", from * 1e6, to * 1e6,
+                figures.phase.edges);
+
+    figure("lead_mean_ps", 1e12 * figures.phase.lead_mean_s);
+    figure("phase_rms_ps", 1e12 * figures.phase.rms_s);
+    figure("ripple_mv", 1e3 * figures.ripple.amplitude);
+    figure("mean_v", figures.ripple.mean);
+    figure("tie_rms_ps", 1e12 * figures.tie_rms_s);
+    figure("lead_max_ps", 1e12 * figures.swing.max_lead_s);
+    figure("swing_max_lead_mv", 1e3 * figures.swing.max_swing);
+    figure("lead_median_ps", 1e12 * figures.swing.median_lead_s);
+    figure("swing_median_lead_mv", 1e3 * figures.swing.median_swing);
+    std::printf("swing_cycles = %zu\n", figures.swing.cycles);
+    figure("cpu_s", cpu_seconds(begin));
+}
+
+// Settling deck: the first word from the lock preset with the reference 5 ns
+// late, the second from the first divider edge after the step, DAC on. One
+// line for each reference period over length from the step, its start on the
+// deck's axis and the ring's mean frequency over it, as the bench's frequency
+// track prints them.
+static void settling_deck(const Parameters& par, const Deck& deck, Word to, double step, double length)
+{
+    const std::clock_t begin = std::clock();
+    const double lead = cancelling_lead(word_hz(par, deck.word.n, deck.word.f)) + late_start;
+    auto run = settled_run(par, deck, true, lead);
+    const auto track = step_track(*run, to.n, to.f, step, length);
+    const double hz = word_hz(par, to.n, to.f);
+    std::printf("step to N %d F %d (%.3f MHz, %+.3f MHz) at %.3f us on the deck's axis\n", to.n, to.f, hz / 1e6,
+                (hz - run->hz) / 1e6, step * 1e6);
+    for (const TrackPoint& point : track)
+        std::printf("%.6e %.9e\n", point.deck_s, point.hz);
+    figure("cpu_s", cpu_seconds(begin));
+}
+
+// ----------------------------------------------------------------------------
 // Main
 // ----------------------------------------------------------------------------
 
@@ -323,6 +411,20 @@ int main(int argc, char** argv)
             const int n = std::atoi(argv[3]), f = std::atoi(argv[4]);
             auto s = cold_start(par, n, f, true, options);
             spur_at(par, *s, n, f);
+        } else if (command == "compare" && (argc == 10 || argc == 11)) {
+            const std::string state = argv[7];
+            if (state != "on" && state != "off") {
+                usage();
+                return 2;
+            }
+            const Deck deck{{std::atoi(argv[3]), std::atoi(argv[4])}, std::atoi(argv[5]), std::atoi(argv[6]),
+                            argc == 11 ? std::atof(argv[10]) : 0};
+            compare_deck(par, deck, state == "on", std::atof(argv[8]), std::atof(argv[9]));
+        } else if (command == "settle" && (argc == 11 || argc == 12)) {
+            const Deck deck{{std::atoi(argv[3]), std::atoi(argv[4])}, std::atoi(argv[7]), std::atoi(argv[8]),
+                            argc == 12 ? std::atof(argv[11]) : 0};
+            settling_deck(par, deck, Word{std::atoi(argv[5]), std::atoi(argv[6])}, std::atof(argv[9]),
+                          std::atof(argv[10]));
         } else if (command == "trace" && argc == 6) {
             LoopOptions options;
             Session s(par, make_verilated_logic(), options);

@@ -83,6 +83,186 @@ bool Session::wait_lock(double limit_s)
 }
 
 // ----------------------------------------------------------------------------
+// Settled start
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The ring runs in the fixed band from the first event, with the filter held
+// at the preset, and the divider counts whole moduli of its own until the
+// edge at first_count. The preset opens at the falling reference edge number
+// open_falls, just before that divider edge, and the stand-in sees no divider
+// edge until then, so its modulator starts from reset there.
+class SettledStandIn : public Logic {
+public:
+    SettledStandIn(const SettledStart& start, long first_count, long open_falls)
+        : standin_(make_standin_logic()), start_(start), first_count_(first_count), open_falls_(open_falls)
+    {
+        modulus_ = next_modulus();
+    }
+
+    std::string name() const override { return "stand-in"; }
+
+    void eval(const LogicInputs& in, LogicOutputs& out) override
+    {
+        if (in.div_clk && !last_div_ && !started_) {
+            count_ += modulus_;
+            started_ = count_ == first_count_;
+            if (!started_)
+                modulus_ = next_modulus();
+        }
+        if (!in.ref_clk && last_ref_)
+            falls_++;
+        last_div_ = in.div_clk;
+        last_ref_ = in.ref_clk;
+
+        LogicInputs seen = in;
+        seen.div_clk = in.div_clk && started_;
+        standin_->eval(seen, out);
+
+        const bool open = falls_ >= open_falls_;
+        out.pd = false;
+        out.en = true;
+        out.preset = !open;
+        out.vsel = false;
+        out.dacen = open && start_.dac;
+        out.band = start_.band;
+        out.icp = start_.icp;
+
+        // The deck's code register starts at 0, so its first DAC pulse is
+        // empty; the loop's lowest code is 1.
+        if (!started_) {
+            out.p = int(modulus_);
+            out.next = 0;
+        }
+    }
+
+private:
+    // Whole moduli within 6 to 16 that end exactly on first_count
+    long next_modulus() const
+    {
+        const long remaining = first_count_ - count_;
+        return remaining <= 16 ? remaining : std::min(16L, remaining - 6);
+    }
+
+    std::unique_ptr<Logic> standin_;
+    SettledStart start_;
+    long first_count_, open_falls_;
+    long count_ = 0, modulus_ = 0, falls_ = 0;
+    bool started_ = false, last_div_ = false, last_ref_ = false;
+};
+
+}  // namespace
+
+// The first reference edge with the pump on is the one, from the 32nd on,
+// after which the divider edge at the lead falls nearest a whole count of
+// the ring at the word, so the start needs no fraction of a period. The
+// filter preset takes the lock voltage for the run.
+SettledRun::SettledRun(const Parameters& parameters, const SettledStart& settled, const LoopOptions& options)
+    : start(settled)
+{
+    hz = word_hz(parameters, start.n, start.f);
+    lock_v = parameters.vco_volts_for(start.band, hz);
+    if (!(lock_v >= 0.45 && lock_v <= 1.25))
+        throw std::runtime_error("band " + std::to_string(start.band) + " does not reach the word: lock at " +
+                                 std::to_string(lock_v) + " V");
+    const double tref = 1 / parameters.fref_hz;
+    if (!(start.lead_s >= 0 && start.lead_s < (1 - parameters.ref_duty) * tref))
+        throw std::runtime_error("settled start: the lead must lie within the low half of the reference");
+
+    long best_edge = 0;
+    double best = 1;
+    for (long k = 32; k < 32 + 4096; k++) {
+        const double count = hz * ((0.5 + double(k)) * tref - start.lead_s - parameters.div_rise_s);
+        const double residue = std::fabs(count - std::round(count));
+        if (residue < best) {
+            best = residue;
+            best_edge = k;
+        }
+    }
+    first_ref = (0.5 + double(best_edge)) * tref;
+    const long first_count = std::lround(hz * (first_ref - start.lead_s - parameters.div_rise_s));
+    lead_s = first_ref - (double(first_count) / hz + parameters.div_rise_s);
+    align(13 / hz + parameters.div_rise_s + start.lead_s);
+
+    Parameters held = parameters;
+    held.vpre_low_v = lock_v;
+    LoopOptions o = options;
+    o.record = true;
+    session = std::make_unique<Session>(held, std::make_unique<SettledStandIn>(start, first_count, best_edge), o);
+
+    // the word reaches the stand-in before the divider edge
+    session->loop.set_word(start.n, start.f);
+    session->loop.finish_transfers(first_ref - start.lead_s - 2 * tref);
+}
+
+Traces sample_loop(Loop& loop, double t0, double t1, double step_s)
+{
+    if (loop.time() > t0)
+        throw std::runtime_error("sample: the loop has run past the window");
+    Traces out;
+    out.vctrl.start_s = out.phase.start_s = t0;
+    out.vctrl.step_s = out.phase.step_s = step_s;
+    const size_t count = size_t(std::ceil((t1 - t0) / step_s)) + 1;
+    for (size_t k = 0; k < count; k++) {
+        loop.run_until(t0 + step_s * double(k));
+        out.vctrl.value.push_back(loop.vctrl());
+        out.phase.value.push_back(loop.phase());
+    }
+    return out;
+}
+
+CompareFigures compare_figures(SettledRun& run, double from, double to, double sample_step)
+{
+    // 12 ns either side hold every cycle's swing window
+    Loop& loop = run.session->loop;
+    const double t0 = run.loop_time(from), t1 = run.loop_time(to);
+    loop.run_until(t0 - 12e-9);
+    const Traces traces = sample_loop(loop, t0 - 12e-9, t1 + 12e-9, sample_step);
+
+    std::vector<double> ref;
+    for (double t : loop.ref_time)
+        if (t >= t0 && t <= t1)
+            ref.push_back(t);
+    CompareFigures figures;
+    figures.phase = pfd_phase(ref, loop.div_time);
+    figures.ripple = ripple(traces.vctrl, 1 / run.session->par.fref_hz, t0, t1);
+    figures.tie_rms_s = tie_rms_s(traces.phase, run.hz, t0, t1);
+    figures.swing = swing_by_lead(traces.vctrl, ref, loop.div_time);
+    return figures;
+}
+
+// The stand-in takes a word at the rising reference edge of its write, so the
+// write goes to the last edge before the step, and no divider edge may fall
+// between the two. Session::commit_word's second write ends at the fourth
+// rising edge after its call.
+std::vector<TrackPoint> step_track(SettledRun& run, int n, int f, double deck_step, double length)
+{
+    Session& s = *run.session;
+    const double tref = 1 / s.par.fref_hz;
+    const double step = run.loop_time(deck_step);
+    const double write_edge = (0.5 + std::floor(step / tref - 0.5)) * tref;
+    s.loop.run_until(write_edge - 4 * tref + 1e-9);
+    s.commit_word(n, f);
+    if (std::fabs(s.commit_time - write_edge) > 1e-12)
+        throw std::runtime_error("step: the word was written at " + std::to_string(s.commit_time * 1e6) +
+                                 " us, not at the edge before the step");
+    s.loop.run_until(step);
+    if (s.loop.div_time.back() > s.commit_time)
+        throw std::runtime_error("step: a divider edge fell between the write and the step");
+
+    std::vector<TrackPoint> track;
+    const long periods = std::lround(length / tref);
+    double last = s.loop.phase();
+    for (long k = 1; k <= periods; k++) {
+        s.loop.run_until(step + double(k) * tref);
+        track.push_back({run.deck_time(s.loop.time() - tref), (s.loop.phase() - last) / tref});
+        last = s.loop.phase();
+    }
+    return track;
+}
+
+// ----------------------------------------------------------------------------
 // Phase records
 // ----------------------------------------------------------------------------
 

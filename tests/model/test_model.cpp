@@ -5,6 +5,7 @@
 #include "analysis.hpp"
 #include "runs.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -165,6 +166,78 @@ static void test_cancellation(const Parameters& par)
 }
 
 // ----------------------------------------------------------------------------
+// Settled decks of the loop bench
+// ----------------------------------------------------------------------------
+
+constexpr int deck_n = 13, deck_f = 47186, deck_band = 11;
+constexpr double deck_from = 0.2e-6, deck_to = 0.68e-6;
+
+static std::unique_ptr<SettledRun> settled(const Parameters& par, bool dac, double lead_s)
+{
+    SettledStart start;
+    start.n = deck_n;
+    start.f = deck_f;
+    start.band = deck_band;
+    start.icp = step_icp;
+    start.dac = dac;
+    start.lead_s = lead_s;
+    LoopOptions options;
+    options.force_trim = 32;
+    return std::make_unique<SettledRun>(par, start, options);
+}
+
+// With UP and DN equal, a cycle's swing is the net DN charge over the lead
+// on C2, less the little that R passes to C1 meanwhile.
+static void test_settled_decks(const Parameters& par)
+{
+    const double hz = word_hz(par, deck_n, deck_f);
+    const double icp = par.pump_dn_a(step_icp);
+
+    auto plain = settled(par, false, 0);
+    auto sampled = settled(par, false, 0);
+    plain->session->loop.run_until(plain->loop_time(deck_to + 12e-9));
+    const CompareFigures off = compare_figures(*sampled, deck_from, deck_to);
+    const auto& a = plain->session->loop.div_time;
+    const auto& b = sampled->session->loop.div_time;
+    double moved = a.size() == b.size() ? 0 : 1;
+    for (size_t k = 0; k < std::min(a.size(), b.size()); k++)
+        moved = std::max(moved, std::fabs(a[k] - b[k]));
+    check(moved < 1e-15, "sampling vctrl between events leaves the divider edges in place: " + std::to_string(moved * 1e15) + " fs");
+
+    const double expected = icp * off.swing.max_lead_s / par.c2_f;
+    check(std::fabs(off.swing.max_swing / expected - 1) < 0.05,
+          "DAC off: swing at the longest lead within 5% of Icp lead / C2: " + std::to_string(off.swing.max_swing * 1e3) +
+              " mV against " + std::to_string(expected * 1e3) + " mV");
+    check(std::fabs(off.phase.lead_mean_s * hz) < 0.1,
+          "DAC off: mean lead within 0.1 VCO period of zero: " + std::to_string(off.phase.lead_mean_s * 1e12) + " ps");
+
+    const double cancelling = 34.0 / 32 / hz;
+    auto with_dac = settled(par, true, cancelling);
+    const CompareFigures on = compare_figures(*with_dac, deck_from, deck_to);
+    check(std::fabs(-on.phase.lead_mean_s - cancelling) * hz < 0.1,
+          "DAC on: mean lead within 0.1 VCO period of 34/32 periods: " + std::to_string(-on.phase.lead_mean_s * 1e12) +
+              " ps");
+    check(on.tie_rms_s < 0.5 * off.tie_rms_s, "DAC on: the ring's TIE at most half that with the DAC off: " +
+                                                   std::to_string(on.tie_rms_s * 1e12) + " ps against " +
+                                                   std::to_string(off.tie_rms_s * 1e12) + " ps");
+}
+
+// The settling deck's step: the first reference period after it still runs
+// at the old word, and the loop ends near the new one.
+static void test_settling_deck(const Parameters& par)
+{
+    const double from = word_hz(par, deck_n, deck_f), to = word_hz(par, deck_n, 65169);
+    auto run = settled(par, true, 34.0 / 32 / from + 5e-9);
+    const auto track = step_track(*run, deck_n, 65169, 0.5e-6, 2e-6);
+    check(track.size() == 100 && std::fabs(track.front().deck_s - 0.5e-6) < 1e-15,
+          "settling deck: 100 reference periods from the step on the deck's axis");
+    check(std::fabs(track.front().hz / from - 1) < 2e-3,
+          "settling deck: the period after the step runs at the old word: " + std::to_string(track.front().hz / 1e6) + " MHz");
+    check(std::fabs(track.back().hz / to - 1) < 1e-3,
+          "settling deck: 2 us after the step within 0.1% of the new word: " + std::to_string(track.back().hz / 1e6) + " MHz");
+}
+
+// ----------------------------------------------------------------------------
 // Parameter files
 // ----------------------------------------------------------------------------
 
@@ -202,6 +275,8 @@ int main(int argc, char** argv)
         test_step(par);
         test_divider_noise(par);
         test_cancellation(par);
+        test_settled_decks(par);
+        test_settling_deck(par);
     } catch (const std::exception& error) {
         std::printf("FAIL  %s\n", error.what());
         failed++;
