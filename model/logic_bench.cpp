@@ -422,7 +422,7 @@ void registers(const Parameters& par)
     a = r.access(false, reg::nint);
     check(!a.error && a.data == 10, text("NINT after reset %.0f", a.data));
     a = r.access(false, reg::lms_step);
-    check(!a.error && a.data == 4, text("LMS_STEP after reset %.0f", a.data));
+    check(!a.error && a.data == 6, text("LMS_STEP after reset %.0f", a.data));
     a = r.access(false, reg::status);
     check(!a.error && a.data == 0x0070, text("STATUS after reset %.0f, 112 expected (band 7)", a.data));
 
@@ -887,7 +887,7 @@ void lms(const Parameters& nominal)
             const std::string label = text("DAC unit x%.2f, %.1f MHz", k, hz_of(par, w) / 1e6);
             const double tvco = 1 / hz_of(par, w);
             auto r = cold_start(par, w, true);
-            r->cycles(1 << 14);
+            r->cycles(1 << 16);
             const int band = r->out().band;
             const int table = r->read(reg::trim + band);
             const int trim = r->out().trim;

@@ -120,7 +120,7 @@ private:
     bool enable_ = false, lms_ = false;
     long cycles_ = 0;
     int nint_ = 10, nint_pending_ = 10, frac_ = 0;
-    int override_ = 0x1d, step_ = 4;
+    int override_ = 0x1d, step_ = 6;
     int icp_[16] = {11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11};
     int trim_[16] = {32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32};
     int accumulator_[16] = {32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8,

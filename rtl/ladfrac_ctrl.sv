@@ -145,7 +145,7 @@ module ladfrac_ctrl #(
             word_error    <= 1'b0;
             override_on   <= 1'b0;
             override_band <= 4'd0;
-            lms_step      <= 4'd4;
+            lms_step      <= 4'd6;
         end else begin
             if (write_access)
                 case (paddr)
@@ -613,7 +613,7 @@ module ladfrac_ctrl #(
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             trim_seed         <= 6'd32;
-            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32};
+            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 6'd32};
             setting_req       <= 1'b0;
             setting_ack_sync1 <= 1'b0;
             setting_ack_sync2 <= 1'b0;

@@ -277,7 +277,7 @@ module ctrl_tb;
         read_reg(NINT, data, err);
         check(!err && data == 16'd10, $sformatf("NINT after reset %0d", data));
         read_reg(LMS_STEP, data, err);
-        check(!err && data == 16'd4, $sformatf("LMS_STEP after reset %0d", data));
+        check(!err && data == 16'd6, $sformatf("LMS_STEP after reset %0d", data));
 
         wrong = 0;
         for (int a = 0; a < 64; a++) begin

@@ -98,7 +98,7 @@ The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_t
 | 0x02 | FRAC | RW | [15:0] F; a write commits NINT and FRAC as one word |
 | 0x03 | STATUS | RO | [0] lock, [1] fail, [2] word_error, [7:4] band, [11:8] state |
 | 0x04 | BAND_OVERRIDE | RW | [4] override on, [3:0] band |
-| 0x05 | LMS_STEP | RW | [3:0] step shift |
+| 0x05 | LMS_STEP | RW | [3:0] step shift, 6 after reset |
 | 0x10 to 0x1F | ICP | RW | [4:0] pump code of each band |
 | 0x20 to 0x2F | TRIM | RW | [5:0] DAC trim of each band |
 
