@@ -194,6 +194,11 @@ choose_band() {
 # lock voltage of word B, and the divider run starts the divider and the
 # dacgate on it; both states start the runs in lock.
 fit() {
+  fit_tuning
+  fit_state
+}
+
+fit_tuning() {
   choose_band
   echo "band = $band"
   compose loop_fit "$root/benches/loop_fit.sp"
@@ -235,7 +240,9 @@ fit() {
     awk -v v="$v" 'BEGIN { exit !(v >= 0.45 && v <= 1.25) }' \
       || fail 1 "band $band does not reach the words at this corner: lock at $v V, outside 0.45 to 1.25 V"
   done
+}
 
+fit_state() {
   compose loop_ring "$root/benches/loop_ring.sp" VLOCK="$vlock_b" RAW="$dir/loop_ring.raw"
   simulate loop_ring
   ring_state "$dir/loop_ring.raw" ring > "$dir/ring_state.inc"
@@ -393,13 +400,51 @@ report_settle() {
 # The cycles runs are left out of the bench, because two runs of about
 # 125 ns of the whole loop on transistors do not fit beside the settling run
 # inside the time limit. The cycles mode still runs them.
+# The settling run starts once the ring is fitted, with the divider's delay
+# from the characterisation's divider run, and the cycles and the DAC on and
+# off runs go beside it. A failed side run leaves its figures out, and their
+# rows then fail as not measured, but the lock figure still comes.
 run_split() {
   characterise
-  fit
-  run_start
-  run_settle
+  fit_tuning
+  divider_delay
+  run_settle > "$dir/settle.out" 2>&1 &
+  local settle_pid=$!
+  run_compare > "$dir/compare.out" 2>&1 &
+  local compare_pid=$!
+  { fit_state && cycles_prepare && run_both_cycles; } > "$dir/cycles.out" 2>&1 &
+  local cycles_pid=$!
+
+  wait "$settle_pid" || { cat "$dir/settle.out" >&2; fail 1 "the settling run failed"; }
   report_settle
   parameters
+  if wait "$compare_pid"; then
+    report_compare
+  else
+    tail -5 "$dir/compare.out" >&2
+    echo "loop: the DAC on and off runs failed, their figures are left out" >&2
+  fi
+  if wait "$cycles_pid"; then
+    grep -E '^[a-z_0-9]+ = ' "$dir/cycles.out" || true
+    report_cycles
+  else
+    tail -5 "$dir/cycles.out" >&2
+    echo "loop: the cycles runs failed, their figures are left out" >&2
+  fi
+}
+
+# The divider's delay from its clock edge to div, from the characterisation's
+# divider run, which the model bench runs first
+divider_delay() {
+  local log=$dir/model_divider.log
+  until grep -q '^divider_point ' "$log" 2>/dev/null; do
+    kill -0 "$characterisation_pid" 2>/dev/null || grep -q '^divider_point ' "$log" 2>/dev/null \
+      || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the characterisation ended without its divider run"; }
+    sleep 5
+  done
+  div_delay_ps=$(awk '$1 == "divider_point" { printf "%.1f", $2 * 1e12 }' "$log")
+  [ -n "$div_delay_ps" ] || fail 1 "no divider delay in $log"
+  echo "div_delay_ps = $div_delay_ps"
 }
 
 # The model bench's characterisation of the blocks at this corner, beside
@@ -410,6 +455,8 @@ characterise() {
 }
 
 parameters() {
+  [ -z "${characterised:-}" ] || return 0
+  characterised=1
   wait "$characterisation_pid" \
     || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the model's characterisation failed"; }
   [ -s "$dir/model.params" ] || fail 1 "no model parameters in $dir/model.params"

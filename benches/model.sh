@@ -72,7 +72,8 @@ main() {
     VSEL_HIGH="$vsel_high"
 
   local deck
-  for deck in model_filter model_pfd model_charge model_divider model_sense model_vco; do
+  # The divider run comes first, because the loop bench takes its delay
+  for deck in model_divider model_filter model_pfd model_charge model_sense model_vco; do
     simulate "$deck"
   done
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
