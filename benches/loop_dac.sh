@@ -7,11 +7,12 @@
 # falls 13 VCO periods and the divider's delay after the start, and the
 # reference (34/32) periods later with the DAC on, where its mean code
 # cancels the DN charge, or with it at once with the DAC off, where UP and
-# DN balance. The phase detector starts reset, since an operating point
-# left to itself can settle with DN set and pull vctrl down until the first
-# reference edge. The figures are taken from 0.2 to 0.68 us, so that the last
-# reference edge has its divider edge and its swing window, up to 8 ns after
-# it, inside the 0.7 us run.
+# DN balance. The phase detector is guided to its reset state, since an
+# operating point left to itself can settle with DN set and pull vctrl down
+# until the first reference edge; guiding upb and dnb as well kept one run's
+# operating point from converging. The figures are taken from 0.2 to 0.68 us,
+# so that the last reference edge has its divider edge and its swing window,
+# up to 8 ns after it, inside the 0.7 us run.
 compare_decks() {
   local word state
   for word in a b; do
@@ -22,7 +23,7 @@ compare_decks() {
       tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
       {
         echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0"
-        echo ".nodeset v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)=$vdd v(xcore.dnb)=$vdd"
+        echo ".nodeset v(xcore.up)=0 v(xcore.dn)=0"
       } > "$dir/$name.inc"
       settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
       with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
