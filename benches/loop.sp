@@ -4,8 +4,9 @@ ladfrac closed loop on transistors
 * ==============================================================================
 
 * The runner prepends the models, cells, kit cells and loop_stimulus.inc, and
-* fills in the fields between at signs. A run started in lock takes its ring
-* state from the ring run and the rest from an operating point (@START@).
+* fills in the fields between at signs. A run started in lock holds the
+* VCO-rate blocks at a state from the divider run and takes the rest from an
+* operating point (@START@).
 .option method=trap
 .options klu
 .include @START@
@@ -31,7 +32,20 @@ cwload clk_out vss 50f
 
 ain [div rst_n step] [ddiv drst dstep] bridge_in
 alogic [ddiv drst dstep] [dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0] logic
-aout [dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
+
+* d_cosim holds its outputs low from the operating point until its delay has
+* passed, so the high bits of the reset word (modulus 13, code 34) are held
+* for the first ns, and a run started in lock sees that word from t = 0.
+vholdsrc holdsrc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+ahold [holdsrc] [dhold] bridge_in
+ahp3 [dp3 dhold] dq3 hold_or
+ahp2 [dp2 dhold] dq2 hold_or
+ahp0 [dp0 dhold] dq0 hold_or
+ahn5 [dn5 dhold] dm5 hold_or
+ahn1 [dn1 dhold] dm1 hold_or
+.model hold_or d_or rise_delay=1p fall_delay=1p
+
+aout [dp4 dq3 dq2 dp1 dq0 dn6 dm5 dn4 dn3 dn2 dm1 dn0]
 + [lp4 lp3 lp2 lp1 lp0 ln6 ln5 ln4 ln3 ln2 ln1 ln0] bridge_out
 xdp4 lp4 vss vss vdd vdd p4 sky130_fd_sc_hd__buf_2
 xdp3 lp3 vss vss vdd vdd p3 sky130_fd_sc_hd__buf_2

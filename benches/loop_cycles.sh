@@ -3,6 +3,84 @@
 # loop_cycles.sh    cycles runs in lock, sourced by loop.sh
 # ==============================================================================
 
+# ------------------------------------------------------------------------------
+# Lock state
+# ------------------------------------------------------------------------------
+
+# cycles_state RAW: .ic lines for the last point of the divider run, named as
+# in the top. They hold the ring, its buffers and clock load, the divider,
+# the dacgate, the phase detector and the sampler's comparator and latch,
+# with the nets inside their kit cells. Bias, pump, DAC, filter and the
+# sampler's bias and preamplifier are left to the operating point.
+cycles_state() {
+  awk '
+    /^Variables:/ { vars = 1; next }
+    /^Values:/ { vars = 0; values = 1; next }
+    vars { name[$1] = $2; count = $1 + 1; next }
+    values && NF == 2 { k = 0; value[k++] = $2; next }
+    values && NF == 1 { value[k++] = $1 }
+    END {
+      for (i = 1; i < count; i++) {
+        n = name[i]
+        if (n !~ /^v\(/) continue
+        node = substr(n, 3, length(n) - 3)
+        if (node ~ /#/ && node !~ /\.a_[0-9]+_[0-9]+#$/) continue
+        if (node ~ /^xsense\.((nbias|pbias|nsrc|tail|pa|pb)$|xr)/) continue
+        if (node ~ /^(xload\.|(div|win|sq|clk_out|clk_tree)$)/)
+          top = node
+        else if (node ~ /^(xvco|xbufo|xbufd|xmmd|xgate)\./ || node ~ /^(outp|outn|clkd|gate|code[0-6])$/)
+          top = "xtop." node
+        else if (node ~ /^(xpfd|xsense)\./ || node ~ /^(up|upb|dn|dnb)$/)
+          top = "xtop.xcore." node
+        else
+          continue
+        printf ".ic v(%s)=%s\n", top, value[i]
+      }
+    }' "$1"
+}
+
+# cycles_lock_start NAME VCTRL: start file of a cycles run
+cycles_lock_start() {
+  {
+    echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2"
+    cat "$dir/cycles_state.inc"
+  } > "$dir/$1.inc"
+}
+
+# The state of the divider run and the times measured after it: the ring's
+# frequency, the time from the state to the next divider edge, and the
+# reference buffer's delay. vctrl moves the ring to word B, and the first
+# edge moves with the phase. This replaces loop.sh's run_start for the
+# cycles runs.
+cycles_prepare() {
+  local log=$dir/loop_divider.log part
+  cycles_state "$dir/loop_divider.raw" > "$dir/cycles_state.inc"
+  for part in xtop.xvco. xtop.xmmd. xtop.xgate. xtop.xcore.xpfd. xtop.xcore.xsense.; do
+    grep -q "^\.ic v($part" "$dir/cycles_state.inc" || fail 1 "no ${part%.} nodes in $dir/loop_divider.raw"
+  done
+
+  local clock_hz first error_ppm
+  clock_hz=$(awk '$1 == "divider_clock_hz" { print $2 }' "$log")
+  first=$(awk '$1 == "divider_first_s" { print $2 }' "$log")
+  ref_delay=$(awk '$1 == "reference_delay_s" { print $2 }' "$log")
+  [ -n "$clock_hz" ] && [ -n "$first" ] && [ -n "$ref_delay" ] \
+    || fail 1 "divider: no clock, first edge or reference delay in $log"
+  error_ppm=$(calc "printf \"%.1f\", ($clock_hz / $word_b_hz - 1) * 1e6")
+  cycles_vctrl=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
+  cycles_first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
+
+  # The logic leaves reset at 2 ns, so the first divider edge must come later
+  calc "exit !($cycles_first > 3e-9)" || fail 1 "divider: first edge at $cycles_first s, before the logic's reset ends"
+  echo "divider_error_ppm = $error_ppm"
+  echo "cycles_vctrl_v = $cycles_vctrl"
+  echo "cycles_first_ns = $(calc "printf \"%.4f\", $cycles_first * 1e9")"
+  echo "ref_delay_ps = $(calc "printf \"%.1f\", $ref_delay * 1e12")"
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
 # The DAC's output current: the drain currents of its devices whose drain is
 # out, named as ngspice names the kit transistor inside each instance
 dac_currents() {
@@ -14,19 +92,20 @@ dac_currents() {
   echo "$list"
 }
 
-# run_cycles NAME OFFSET: cycles runs from lock at word B, with the reference
-# OFFSET later than lock puts it, so a positive offset makes the divider lead
-# by that much more and the loop must pull vctrl down. Lock puts the reference
-# (34/32) VCO periods after the first divider edge. An edge before that one
-# gets its reference a period earlier, so no edge waits a whole cycle.
+# run_cycles NAME OFFSET [COUNT]: COUNT cycles from lock at word B, with the
+# reference OFFSET later than lock puts it, so a positive offset makes the
+# divider lead by that much more and the loop must pull vctrl down. Lock
+# puts the reference at the detector (34/32) VCO periods after the first
+# divider edge. The source edge is placed earlier by the reference buffer's
+# delay and half its 100 ps rise.
 run_cycles() {
   local name=$1 shift_s=$2 count=${3:-$cycles}
-  tref0=$(calc "printf \"%.6e\", $first + 34 / 32 / $word_b_hz + $shift_s")
-  local tsource=$tref0
-  (( early_edge == 0 )) || tsource=$(calc "printf \"%.6e\", $tref0 - 20e-9")
-  local tstop code="v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)"
-  tstop=$(calc "printf \"%.6e\", $tref0 + ($count + 1) * 20e-9 + 2e-9")
-  lock_start "$name" "$vctrl_b"
+  local tref0 tsource tstop
+  tref0=$(calc "printf \"%.6e\", $cycles_first + 34 / 32 / $word_b_hz + $shift_s")
+  tsource=$(calc "printf \"%.6e\", $tref0 - $ref_delay - 50e-12")
+  tstop=$(calc "printf \"%.6e\", $tref0 + ($count - 1) * 20e-9 + 8e-9")
+  local code="v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)"
+  cycles_lock_start "$name" "$cycles_vctrl"
   compose "$name" "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
     TSTOP="$tstop" UIC="" START="$dir/$name.inc" \
     SAVE="v(ref) v(div) v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup) v(clk_out) $code $(dac_currents | tr '\n' ' ')"
@@ -36,6 +115,7 @@ run_cycles() {
 }
 
 run_both_cycles() {
+  cycles_prepare
   local early_status=0 late_status=0
   run_cycles loop_early "$offset" > "$dir/early.out" 2>&1 &
   local early_pid=$!
@@ -45,28 +125,103 @@ run_both_cycles() {
   (( late_status == 0 )) || { cat "$dir/late.out" >&2; fail 1 "cycles run with the divider late failed"; }
 }
 
-# Figures of one cycles run over the cycles after the first. The correction
-# is the change of the filter's charge, C1.vc1 + C2.vctrl, in volts on
-# C1 + C2 a cycle. It is taken 7 ns after the reference edges, when the
-# pulses and the code load are over and before the sampler's kickback.
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# cycle_table WAVE: one line for each of the first $cycles reference edges,
+# from the first divider edge on: reference edge, divider edge before it,
+# the code at that edge, and the filter's charge C1.vc1 + C2.vctrl 7 ns after
+# the reference edge, when the pulses and the code load are over and before
+# the sampler's kickback. A first line gives the charge 1 ns before the
+# first divider edge.
+cycle_table() {
+  local wave=$1 refs divs
+  refs=$(ladmeas edges "$wave" "v(ref)" --level "$level" | paste -sd,)
+  divs=$(ladmeas edges "$wave" "v(div)" --level "$level" | paste -sd,)
+  awk -v refs="$refs" -v divs="$divs" -v n="$cycles" -v level="$level" -v c1="$c1" -v c2="$c2" '
+    BEGIN {
+      nr = split(refs, ref, ","); nd = split(divs, div, ",")
+      if (nr < n || nd < 1) exit 1
+      for (i = 1; i <= n; i++) {
+        d = 0
+        for (j = 1; j <= nd; j++) if (div[j] < ref[i]) d = div[j]
+        if (d == 0) exit 1
+        edge[i] = d
+        quiet[i] = ref[i] + 7e-9
+      }
+      quiet[0] = edge[1] - 1e-9
+    }
+    NR == 1 {
+      for (c = 1; c <= NF; c++) col[$c] = c
+      split("v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)", bits, " ")
+      next
+    }
+    {
+      t = $1
+      q = c1 * $col["v(xtop.xcore.vc1)"] + c2 * $col["v(xtop.vctrl)"]
+      for (i = 0; i <= n; i++)
+        if (!(i in charge) && t >= quiet[i] && NR > 2)
+          charge[i] = lastq + (q - lastq) * (quiet[i] - lastt) / (t - lastt)
+      for (i = 1; i <= n; i++)
+        if (!(i in code) && t >= edge[i]) {
+          v = 0
+          for (b = 1; b <= 7; b++) v = 2 * v + ($col[bits[b]] > level)
+          code[i] = v
+        }
+      lastt = t; lastq = q
+    }
+    END {
+      if (!(0 in charge)) exit 1
+      printf "start %.6e %.9e\n", quiet[0], charge[0]
+      for (i = 1; i <= n; i++) {
+        if (!(i in charge) || !(i in code)) exit 1
+        printf "cycle %.6e %.6e %d %.9e\n", ref[i], edge[i], code[i], charge[i]
+      }
+    }' "$wave"
+}
+
+# Figures of one cycles run. The correction is the change of the filter's
+# charge in volts on C1 + C2 a cycle. The lead excess of a cycle is its lead
+# less the code's share of a VCO period, the part of the lead that the DAC
+# does not cancel, so its first value is the offset put in. Once the loop
+# has answered the first cycle it pulls the phase back, and the excess falls
+# from cycle to cycle.
 measure_cycles() {
-  local name=$1 prefix=$2 wave=$dir/$1.txt tref0 t0 t1
-  tref0=$(cat "$dir/$name.tref0")
-  t0=$(calc "printf \"%.6e\", $tref0 + 7e-9")
-  t1=$(calc "printf \"%.6e\", $tref0 + $cycles * 20e-9 + 7e-9")
-  local counted=$cycles
-  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
-    --level "$level" --window "$t0" "$t1" | sed "s/^/${prefix}_/"
-  local dvc1 dvctrl
-  dvc1=$(ladmeas change "$wave" --signal "v(xtop.xcore.vc1)" --window "$t0" "$t1" | awk '{ print $3 }')
-  dvctrl=$(ladmeas change "$wave" --signal "v(xtop.vctrl)" --window "$t0" "$t1" | awk '{ print $3 }')
-  [ -n "$dvc1" ] && [ -n "$dvctrl" ] || fail 1 "$name: no change of vc1 or vctrl"
-  local expected
-  expected=$(calc "printf \"%.6f\", $icp_a * 0.5e-9 / ($c1 + $c2) * 1e3")
-  calc "c = ($c1 * $dvc1 + $c2 * $dvctrl) / ($c1 + $c2) / $counted
-        printf \"${prefix}_correction_mv = %.4f\n${prefix}_correction_ratio = %.3f\n\", c, c / $expected"
+  local name=$1 prefix=$2 wave=$dir/$1.txt table
+  table=$(cycle_table "$wave") || fail 1 "$name: no cycle table from $wave"
+  echo "$table" > "$dir/$name.cycles"
+  local t0 t1
+  t0=$(echo "$table" | awk '$1 == "start" { print $2 }')
+  t1=$(echo "$table" | awk '$1 == "cycle" { t = $2 } END { printf "%.6e", t + 7e-9 }')
+
+  echo "$table" | awk -v p="$prefix" -v icp="$icp_a" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" \
+      -v offset="$offset" -v first="$cycles_first" '
+    $1 == "start" { last = $3 }
+    $1 == "cycle" {
+      n++
+      excess = $2 - $3 - $4 / 32 / f
+      dq = $5 - last
+      if (n == 1) { first_excess = excess; first_dq = dq; first_error = $3 - first }
+      sum_excess += excess; sum_dq += dq; last = $5
+      list = list sprintf("%s%.0f", n > 1 ? "," : "", excess * 1e12)
+    }
+    END {
+      expected = icp * offset
+      printf "%s_first_edge_error_ps = %.1f\n", p, first_error * 1e12
+      printf "%s_lead_excess_ps = %s\n", p, list
+      printf "%s_lead_excess_first_ps = %.1f\n", p, first_excess * 1e12
+      printf "%s_lead_excess_mean_ps = %.1f\n", p, sum_excess / n * 1e12
+      printf "%s_correction_mv = %.4f\n", p, sum_dq / n / c * 1e3
+      printf "%s_correction_ratio = %.3f\n", p, sum_dq / n / expected
+      printf "%s_correction_first_mv = %.4f\n", p, first_dq / c * 1e3
+      printf "%s_correction_first_ratio = %.3f\n", p, first_dq / expected
+      printf "%s_correction_lead_ratio = %.3f\n", p, sum_dq / (-icp * sum_excess)
+    }'
   ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
     | sed "s/^/${prefix}_/"
+  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
+    --level "$level" --window "$t0" "$t1" | sed "s/^/${prefix}_/"
 
   # DAC charge a unit of code against Icp.Tvco/32, the pump's nominal
   # current at this code. ngspice gives a PMOS drain current as the current
@@ -83,27 +238,33 @@ measure_cycles() {
   echo "cpu_cycles_${prefix}_s = $(cpu_of "$name")"
 }
 
+# The divider early must pull the filter's charge down and late push it up.
+# In the first cycle each correction lies within 30% of Icp.0.5 ns/(C1 + C2),
+# and over all cycles within 30% of Icp times the measured lead excess.
 report_cycles() {
-  echo "correction_expected_mv = $(calc "printf \"%.4f\", $icp_a * 0.5e-9 / ($c1 + $c2) * 1e3")"
+  echo "correction_expected_mv = $(calc "printf \"%.4f\", $icp_a * $offset / ($c1 + $c2) * 1e3")"
   measure_cycles loop_early early > "$dir/early.figures"
   measure_cycles loop_late late > "$dir/late.figures"
   cat "$dir/early.figures" "$dir/late.figures"
 
-  # The divider early must pull vc1 down and late push it up, each within
-  # 30% of Icp.0.5 ns/(C1 + C2) a cycle.
-  local early late
-  early=$(value early_correction_ratio "$dir/early.figures")
-  late=$(value late_correction_ratio "$dir/late.figures")
-  echo "correction_ok = $(calc "print (($early < -0.7 && $early > -1.3 && $late > 0.7 && $late < 1.3) ? 1 : 0)")"
+  local early late early_lead late_lead
+  early=$(value early_correction_first_ratio "$dir/early.figures")
+  late=$(value late_correction_first_ratio "$dir/late.figures")
+  early_lead=$(value early_correction_lead_ratio "$dir/early.figures")
+  late_lead=$(value late_correction_lead_ratio "$dir/late.figures")
+  echo "correction_ok = $(calc "print (($early < -0.7 && $early > -1.3 && $late > 0.7 && $late < 1.3 \
+    && $early_lead > 0.7 && $early_lead < 1.3 && $late_lead > 0.7 && $late_lead < 1.3) ? 1 : 0)")"
   echo "cycles = $(value early_cycles "$dir/early.figures")"
   echo "count_errors = $(calc "print $(value early_count_errors "$dir/early.figures") + $(value late_count_errors "$dir/late.figures")")"
+  echo "dac_unit_ratio = $(calc "printf \"%.4f\", ($(value early_dac_unit_ratio "$dir/early.figures") + $(value late_dac_unit_ratio "$dir/late.figures")) / 2")"
   echo "power_mw = $(calc "printf \"%.4f\", ($(value early_power_mw "$dir/early.figures") + $(value late_power_mw "$dir/late.figures")) / 2")"
 }
 
 # The whole loop on transistors, 1.5 us at word B from lock, lock windows
 # over its last microsecond
 run_transistor() {
-  run_cycles loop_transistor 0 74
+  cycles_prepare
+  run_cycles loop_transistor 0 75
   local wave=$dir/loop_transistor.txt tref0
   tref0=$(cat "$dir/loop_transistor.tref0")
   ladmeas lock "$wave" --signal "v(clk_out)" --level "$level" --target-hz "$word_b_hz" \

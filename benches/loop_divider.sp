@@ -15,7 +15,7 @@ ladfrac loop divider: divider, dacgate, detector and sampler on the running ring
 * the word have been loaded and the detector has reset, so that a run
 * started from this state sees its first divider edge about 8 ns later,
 * after the logic's reset. The node voltages of the step before the stop go
-* to an ASCII raw file.
+* to an ASCII raw file, and the run goes on to the next divider edge.
 .option method=trap
 .options klu
 .include @RINGSTATE@
@@ -30,8 +30,12 @@ cwvctrl vctrl vss 30f
 * Ring, buffers and bias as in the top
 * ------------------------------------------------------------------------------
 
-xbias vdd vss vss vss nb pb vpre ncp bias
-cwnb nb vss 20f
+* Under uic the devices' body nodes start away from their bulk, and the kick
+* that follows throws the bias off its point for longer than the run. nb is
+* held on 1 uF at its value from the ring run, so the ring keeps its speed.
+xbias vdd vss vss vss nbias pb vpre ncp bias
+rnb nbias nb 1k
+cnbhold nb vss 1u
 cwncp ncp vss 20f
 
 vensrc ensrc 0 {vdd}
@@ -106,9 +110,24 @@ stop when time > $&snapshot
 resume
 
 * cutout leaves out the last step
+let state = time[length(time)-2]
 let cut-tstart = time[length(time)-3]
 cutout
 set filetype=ascii
 write @RAW@
+
+* on to the next divider edge and the reference behind it: the time from
+* the state to that edge, and the reference buffer's delay
+setplot tran1
+delete all
+stop when time > $&snapshot when v(ref) > @LEVEL@
+resume
+meas tran next_div when v(div)=@LEVEL@ rise=1 td=$&snapshot
+meas tran next_tap when v(refsrc)=@LEVEL@ rise=1 td=$&snapshot
+meas tran next_ref when v(ref)=@LEVEL@ rise=1 td=$&snapshot
+let first = next_div - state
+let ref_delay = next_ref - next_tap
+echo "divider_first_s $&first"
+echo "reference_delay_s $&ref_delay"
 .endc
 .end
