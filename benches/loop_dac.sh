@@ -13,29 +13,42 @@
 # operating point from converging. The figures are taken from 0.2 to 0.68 us,
 # so that the last reference edge has its divider edge and its swing window,
 # up to 8 ns after it, inside the 0.7 us run.
+
+# compare_decks WORD [SEED]: the decks of one word with the DAC on and off.
+# With SEED, a word whose runs are done, each deck's operating point starts
+# from that of the run with the same DAC state, because the operating point
+# with the DAC off at word B found no solution by itself at tt.
 compare_decks() {
-  local word state
-  for word in a b; do
-    local hz vlock tstep
-    if [ "$word" = a ]; then hz=$word_a_hz vlock=$vlock_a tstep=1; else hz=$word_b_hz vlock=$vlock_b tstep=1p; fi
-    for state in 1 0; do
-      local name=loop_dac${state}_$word tref0
-      tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
-      {
-        echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0"
-        echo ".nodeset v(xcore.up)=0 v(xcore.dn)=0"
-      } > "$dir/$name.inc"
-      settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
-      with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
-    done
+  local word=$1 seed=${2:-} state hz vlock tstep
+  if [ "$word" = a ]; then hz=$word_a_hz vlock=$vlock_a tstep=1; else hz=$word_b_hz vlock=$vlock_b tstep=1p; fi
+  for state in 1 0; do
+    local name=loop_dac${state}_$word tref0
+    tref0=$(calc "printf \"%.6e\", (13 + $state * 34 / 32) / $hz + $div_delay_ps * 1e-12")
+    {
+      echo ".ic v(vctrl)=$vlock v(xcore.vc1)=$vlock v(ph)=0"
+      echo ".nodeset v(xcore.up)=0 v(xcore.dn)=0"
+      [ -z "$seed" ] || operating_point "$dir/loop_dac${state}_$seed.log"
+    } > "$dir/$name.inc"
+    settle_deck "$name" "$compare_length" "$dir/$name.inc" ""
+    with_stimulus "$name" ".param tref0=$tref0 ten=1n trst=2n tstep=$tstep dacen=$state vstart=$vdd"
   done
 }
 
-# two at a time
+# operating_point LOG: .nodeset lines for the analog nodes of the DAC, pump,
+# bias and sense from the operating point that ngspice listed in LOG
+operating_point() {
+  local lines
+  lines=$(awk '/^Initial Transient Solution/ { listing = 1; next }
+    listing && NF == 2 && $1 ~ /^xcore\.(xdac|xpump|xbias|xsense)\./ { printf ".nodeset v(%s)=%s\n", $1, $2 }' "$1")
+  [ -n "$lines" ] || fail 1 "compare: no operating point in $1"
+  echo "$lines"
+}
+
+# two at a time, word A first
 run_compare() {
-  compare_decks
   local word
   for word in a b; do
+    if [ "$word" = a ]; then compare_decks a; else compare_decks b a; fi
     simulate "loop_dac1_$word" &
     local pid=$!
     simulate "loop_dac0_$word" || fail 1 "compare: loop_dac0_$word failed"
