@@ -1,10 +1,10 @@
 # Model: the DAC pulse on transistors is later and has edges the model lacks
 
-The DAC on and off runs of the loop bench were compared with the model over the same cycles (stand-in logic, band 12, pump code 11, trim 32, tt parameters of the model bench). With the DAC off the model's swing of vctrl at the longest lead is within 6% of the transistor charge path, and its TIE and rms phase error within 3%. With the DAC on at word B (699.7 MHz) the TIE and phase error still agree within 3%, but the swing at the longest lead is 12.4 mV in the model against 15.7 mV on transistors, 21% low, and the 50 MHz ripple of vctrl is 0.10 mV against 0.88 mV.
+The DAC on and off runs of the loop bench were compared with the model over the same cycles, with this release's blocks at tt (stand-in logic, band 14, pump code 6, trim 32, the parameters of the loop bench's characterisation). With the DAC off the model's swing of vctrl at the longest lead is within 8% of the transistor charge path, and its TIE and rms phase error within 9%. With the DAC on the TIE and the rms phase error still agree within 10%, but the swing at the longest lead is 23% low at word A (5.80 mV against 7.52 mV) and 22% low at word B (6.78 mV against 8.69 mV). The 50 MHz ripple of vctrl is 0.02 to 0.06 mV in the model against 0.84 to 0.89 mV on transistors.
 
 ## Cause
 
-In the model the DAC sources its code for the gate itself, from 186 ps after the divider edge for one period less 99 ps, as the dacgate's gate is characterised. On transistors the DAC current follows the gate through its stretch and steering chain. In the longest-lead cycle at word B it starts about 0.4 ns after the gate rises and ends about 0.5 ns after it falls, and the out switches put a step of about −6 fC on vctrl as they close and a bump of about +12 fC as they open. The rise of vctrl while the DAC outweighs DN is 15.1 mV on transistors against 10.6 mV in the model. On transistors DN also starts about 0.25 ns after the divider edge, where the model starts it at the edge. The mean charge still balances near the same lead, 1.46 ns against 1.40 ns.
+In the model the DAC sources its code for the gate itself, from 186 ps after the divider edge for one period less 99 ps, as the dacgate's gate is characterised. On transistors the DAC current follows the gate through its stretch and steering chain. In the longest-lead cycle at word A it starts about 0.35 ns after the gate rises and ends about 0.45 ns after it falls. The out switches take about 3 fC from vctrl as they close and give about 6 fC as they open, a step of −0.9 mV and a bump of +1.6 mV. The rise of vctrl while the DAC outweighs DN is 7.3 mV on transistors against 5.8 mV in the model. DN also starts about 0.25 ns after the divider edge on transistors, where the model starts it at the edge. The mean charge still balances at nearly the same lead, 1.44 ns against 1.42 ns.
 
 ## Fix
 
