@@ -366,7 +366,31 @@ run_settle() {
   echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a v(ph)=0" > "$dir/loop_settle.inc"
   settle_deck loop_settle 4u "$dir/loop_settle.inc" ""
   with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=1u dacen=1 vstart=$vdd"
+  echo "$tref0" > "$dir/loop_settle.tref0"
   simulate loop_settle
+}
+
+# The model's run of the settling deck, with the same band, pump code and
+# first reference edge: the worst difference of the mean frequency over each
+# reference period of the 2 us after the step, as a share of the step
+model_agreement() {
+  local model=$root/build/model/ladmodel wave=$dir/loop_settle.txt
+  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/model_build.log" 2>&1 \
+    || fail 2 "the loop model did not build, see $dir/model_build.log"
+  "$model" "$dir/model.params" settle 13 47186 13 65169 "$band" "$icp" 1e-6 2e-6 \
+    "$(cat "$dir/loop_settle.tref0")" > "$dir/model_settle.log" 2>&1 \
+    || { tail -5 "$dir/model_settle.log" >&2; fail 1 "the model's settling run failed"; }
+  ladmeas track "$wave" --phase "v(ph)" --period 20e-9 --window 1.0e-6 3.0e-6 > "$dir/settle_track.txt"
+  awk '$1 ~ /^[0-9.]+e[-+][0-9]+$/ && NF == 2' "$dir/model_settle.log" > "$dir/model_track.txt"
+  [ "$(wc -l < "$dir/settle_track.txt")" = 100 ] && [ "$(wc -l < "$dir/model_track.txt")" = 100 ] \
+    || fail 1 "model agreement: 100 periods expected from both runs"
+  paste "$dir/settle_track.txt" "$dir/model_track.txt" | awk -v a="$word_a_hz" -v b="$word_b_hz" '
+    {
+      if ($1 - $3 > 1e-12 || $3 - $1 > 1e-12) { print "loop: model and run periods differ at " $1 > "/dev/stderr"; exit 1 }
+      d = ($4 - $2) / (b - a) * 100; if (d < 0) d = -d
+      if (d > worst) { worst = d; at = $1 }
+    }
+    END { printf "model_error_pct = %.3f\nmodel_error_at_us = %.3f\n", worst, at * 1e6 }'
 }
 
 report_settle() {
@@ -418,6 +442,7 @@ run_split() {
   wait "$settle_pid" || { cat "$dir/settle.out" >&2; fail 1 "the settling run failed"; }
   report_settle
   parameters
+  model_agreement
   if wait "$compare_pid"; then
     report_compare
   else
