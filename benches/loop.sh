@@ -425,37 +425,18 @@ report_settle() {
 # 125 ns of the whole loop on transistors do not fit beside the settling run
 # inside the time limit. The cycles mode still runs them.
 # The settling run starts once the ring is fitted, with the divider's delay
-# from the characterisation's divider run, and the cycles and the DAC on and
-# off runs go beside it. A failed side run leaves its figures out, and their
-# rows then fail as not measured, but the lock figure still comes.
+# from the characterisation's divider run. The cycles runs (about 20 minutes
+# of CPU each) and the DAC on and off runs (4 to 9 minutes each) stay out of
+# the bench, so that the whole sign-off fits its time, and run in the cycles
+# and compare modes.
 run_split() {
   characterise
   fit_tuning
   divider_delay
-  run_settle > "$dir/settle.out" 2>&1 &
-  local settle_pid=$!
-  run_compare > "$dir/compare.out" 2>&1 &
-  local compare_pid=$!
-  { fit_state && cycles_prepare && run_both_cycles; } > "$dir/cycles.out" 2>&1 &
-  local cycles_pid=$!
-
-  wait "$settle_pid" || { cat "$dir/settle.out" >&2; fail 1 "the settling run failed"; }
+  run_settle
   report_settle
   parameters
   model_agreement
-  if wait "$compare_pid"; then
-    report_compare
-  else
-    tail -5 "$dir/compare.out" >&2
-    echo "loop: the DAC on and off runs failed, their figures are left out" >&2
-  fi
-  if wait "$cycles_pid"; then
-    grep -E '^[a-z_0-9]+ = ' "$dir/cycles.out" || true
-    report_cycles
-  else
-    tail -5 "$dir/cycles.out" >&2
-    echo "loop: the cycles runs failed, their figures are left out" >&2
-  fi
 }
 
 # The divider's delay from its clock edge to div, from the characterisation's
