@@ -39,12 +39,34 @@ cycles_state() {
     }' "$1"
 }
 
-# cycles_lock_start NAME VCTRL: start file of a cycles run
+# cycles_lock_start NAME VCTRL [NODESET]: start file of a cycles run
 cycles_lock_start() {
   {
     echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2"
     cat "$dir/cycles_state.inc"
+    [ -z "${3:-}" ] || cat "$3"
   } > "$dir/$1.inc"
+}
+
+# cycles_nodeset RAW: .nodeset lines for the analog top's nodes of the
+# operating point in RAW that the state does not hold
+cycles_nodeset() {
+  awk 'NR == FNR {
+      if ($1 == ".ic") for (i = 2; i <= NF; i++) { split($i, pair, "="); held[pair[1]] = 1 }
+      next
+    }
+    /^Variables:/ { vars = 1; next }
+    /^Values:/ { vars = 0; values = 1; next }
+    vars { name[$1] = $2; count = $1 + 1; next }
+    values && NF == 2 { k = 0; value[k++] = $2; next }
+    values && NF == 1 { value[k++] = $1 }
+    END {
+      for (i = 1; i < count; i++) {
+        n = name[i]
+        if (n !~ /^v\(xtop\./ || n ~ /#/ || n in held) continue
+        printf ".nodeset %s=%s\n", n, value[i]
+      }
+    }' "$dir/cycles_op.inc" "$1"
 }
 
 # The state of the divider run and the times measured after it: the ring's
@@ -66,15 +88,46 @@ cycles_prepare() {
   [ -n "$clock_hz" ] && [ -n "$first" ] && [ -n "$ref_delay" ] \
     || fail 1 "divider: no clock, first edge or reference delay in $log"
   error_ppm=$(calc "printf \"%.1f\", ($clock_hz / $word_b_hz - 1) * 1e6")
-  cycles_vctrl=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
   cycles_first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
+
+  # The ring's gain falls as vctrl rises, by a fifth from 0.8 to 0.9 V at ss,
+  # so the correction takes the slope between the fit's tuning points on
+  # either side of the lock voltage rather than the gain at 0.8 V.
+  local slope
+  slope=$(awk -v v="$vlock_b" '$1 == "fit_point" || $1 == "gain_point" {
+      n++; x[n] = $2; y[n] = $3
+      for (i = n; i > 1 && x[i - 1] > x[i]; i--) {
+        t = x[i]; x[i] = x[i - 1]; x[i - 1] = t; t = y[i]; y[i] = y[i - 1]; y[i - 1] = t
+      }
+    }
+    END {
+      if (n < 2) exit 1
+      for (j = 1; j < n - 1 && x[j + 1] < v; j++) ;
+      printf "%.6e", (y[j + 1] - y[j]) / (x[j + 1] - x[j])
+    }' "$dir/loop_fit.log") || fail 1 "fit: no tuning points in $dir/loop_fit.log"
+  cycles_vctrl=$(calc "printf \"%.5f\", $vlock_b + ($word_b_hz - $clock_hz) / $slope")
 
   # The logic leaves reset at 2 ns, so the first divider edge must come later
   calc "exit !($cycles_first > 3e-9)" || fail 1 "divider: first edge at $cycles_first s, before the logic's reset ends"
   echo "divider_error_ppm = $error_ppm"
+  echo "cycles_slope_mhz_per_v = $(calc "printf \"%.1f\", $slope / 1e6")"
   echo "cycles_vctrl_v = $cycles_vctrl"
   echo "cycles_first_ns = $(calc "printf \"%.4f\", $cycles_first * 1e9")"
   echo "ref_delay_ps = $(calc "printf \"%.1f\", $ref_delay * 1e12")"
+
+  # The operating point with the state held needs minutes of gmin stepping.
+  # It is found once, in a deck that stops after its first step, and the
+  # runs take it as .nodeset, from which theirs converges at once.
+  cycles_lock_start cycles_op "$cycles_vctrl"
+  compose cycles_op "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
+    TSTOP=25p UIC="" START="$dir/cycles_op.inc" SAVE=all
+  with_stimulus cycles_op ".param tref0=1 ten=1n trst=2n tstep=1p dacen=1 vstart=$vdd"
+  sed -i "s|^wrdata .*|let cut-tstart = -1\nlet cut-tstop = time[1] / 2\ncutout\nset filetype=ascii\nwrite $dir/cycles_op.raw|" \
+    "$dir/cycles_op.sp"
+  simulate cycles_op
+  cycles_nodeset "$dir/cycles_op.raw" > "$dir/cycles_nodeset.inc"
+  [ "$(wc -l < "$dir/cycles_nodeset.inc")" -gt 100 ] || fail 1 "too few nodes in $dir/cycles_op.raw"
+  echo "cpu_cycles_op_s = $(cpu_of cycles_op)"
 }
 
 # ------------------------------------------------------------------------------
@@ -105,10 +158,12 @@ run_cycles() {
   tsource=$(calc "printf \"%.6e\", $tref0 - $ref_delay - 50e-12")
   tstop=$(calc "printf \"%.6e\", $tref0 + ($count - 1) * 20e-9 + 8e-9")
   local code="v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)"
-  cycles_lock_start "$name" "$cycles_vctrl"
+  local pump="@m.xtop.xcore.xpump.xp_upo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcore.xpump.xn_dno.msky130_fd_pr__nfet_01v8[id]"
+  pump+=" @m.xtop.xcore.xpump.xp_up.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcore.xpump.xn_dnc.msky130_fd_pr__nfet_01v8[id]"
+  cycles_lock_start "$name" "$cycles_vctrl" "$dir/cycles_nodeset.inc"
   compose "$name" "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
     TSTOP="$tstop" UIC="" START="$dir/$name.inc" \
-    SAVE="v(ref) v(div) v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup) v(clk_out) $code $(dac_currents | tr '\n' ' ')"
+    SAVE="v(ref) v(div) v(xtop.clkd) v(p4) v(p3) v(p2) v(p1) v(p0) v(xtop.vctrl) v(xtop.xcore.vc1) v(vdd) i(vsup) v(clk_out) $code $(dac_currents | tr '\n' ' ') $pump"
   with_stimulus "$name" ".param tref0=$tsource ten=1n trst=2n tstep=1p dacen=1 vstart=$vdd"
   simulate "$name"
   echo "$tref0" > "$dir/$name.tref0"
@@ -131,10 +186,12 @@ run_both_cycles() {
 
 # cycle_table WAVE: one line for each of the first $cycles reference edges,
 # from the first divider edge on: reference edge, divider edge before it,
-# the code at that edge, and the filter's charge C1.vc1 + C2.vctrl 7 ns after
-# the reference edge, when the pulses and the code load are over and before
-# the sampler's kickback. A first line gives the charge 1 ns before the
-# first divider edge.
+# the code at that edge, the charge that the pump and the DAC have put on
+# vctrl since t = 0, and the filter's charge C1.vc1 + C2.vctrl. Both are
+# taken 7 ns after the reference edge, when the pulses and the code load are
+# over and before the sampler's kickback. A first line gives them 1 ns before
+# the first divider edge, and a last line the pump's UP and DN currents,
+# averaged from 0.5 ns to that time while both run into their dump nodes.
 cycle_table() {
   local wave=$1 refs divs
   refs=$(ladmeas edges "$wave" "v(ref)" --level "$level" | paste -sd,)
@@ -152,58 +209,92 @@ cycle_table() {
       }
       quiet[0] = edge[1] - 1e-9
     }
+
+    # Currents into vctrl: every DAC device with its drain on out and the UP
+    # switch source into it, the DN switch sinks from it
     NR == 1 {
-      for (c = 1; c <= NF; c++) col[$c] = c
+      for (c = 1; c <= NF; c++) {
+        col[$c] = c
+        if ($c ~ /^@m\.xtop\.xcore\.xdac\./ || $c ~ /^@m\.xtop\.xcore\.xpump\.xp_upo\./) into[c] = 1
+        if ($c ~ /^@m\.xtop\.xcore\.xpump\.xn_dno\./) into[c] = -1
+        if ($c ~ /^@m\.xtop\.xcore\.xpump\.xp_up\./) up = c
+        if ($c ~ /^@m\.xtop\.xcore\.xpump\.xn_dnc\./) dn = c
+      }
       split("v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)", bits, " ")
+      if (!up || !dn || length(into) < 3) exit 1
       next
     }
     {
       t = $1
       q = c1 * $col["v(xtop.xcore.vc1)"] + c2 * $col["v(xtop.vctrl)"]
+      current = 0
+      for (c in into) current += into[c] * $c
+      if (NR > 2) {
+        injected += (current + lastcurrent) / 2 * (t - lastt)
+        if (lastt >= 0.5e-9 && t <= quiet[0]) {
+          span += t - lastt
+          upsum += ($up + lastup) / 2 * (t - lastt)
+          dnsum += ($dn + lastdn) / 2 * (t - lastt)
+        }
+      }
       for (i = 0; i <= n; i++)
-        if (!(i in charge) && t >= quiet[i] && NR > 2)
-          charge[i] = lastq + (q - lastq) * (quiet[i] - lastt) / (t - lastt)
+        if (!(i in charge) && t >= quiet[i] && NR > 2) {
+          w = (quiet[i] - lastt) / (t - lastt)
+          charge[i] = lastq + (q - lastq) * w
+          put[i] = injected - (1 - w) * (current + lastcurrent) / 2 * (t - lastt)
+        }
       for (i = 1; i <= n; i++)
         if (!(i in code) && t >= edge[i]) {
           v = 0
           for (b = 1; b <= 7; b++) v = 2 * v + ($col[bits[b]] > level)
           code[i] = v
         }
-      lastt = t; lastq = q
+      lastt = t; lastq = q; lastcurrent = current; lastup = $up; lastdn = $dn
     }
     END {
-      if (!(0 in charge)) exit 1
-      printf "start %.6e %.9e\n", quiet[0], charge[0]
+      if (!(0 in charge) || span <= 0) exit 1
+      printf "start %.6e %.9e %.9e\n", quiet[0], put[0], charge[0]
       for (i = 1; i <= n; i++) {
         if (!(i in charge) || !(i in code)) exit 1
-        printf "cycle %.6e %.6e %d %.9e\n", ref[i], edge[i], code[i], charge[i]
+        printf "cycle %.6e %.6e %d %.9e %.9e\n", ref[i], edge[i], code[i], put[i], charge[i]
       }
+      printf "pump %.6e %.6e\n", upsum / span, dnsum / span
     }' "$wave"
 }
 
-# Figures of one cycles run. The correction is the change of the filter's
-# charge in volts on C1 + C2 a cycle. The lead excess of a cycle is its lead
-# less the code's share of a VCO period, the part of the lead that the DAC
-# does not cancel, so its first value is the offset put in. Once the loop
-# has answered the first cycle it pulls the phase back, and the excess falls
-# from cycle to cycle.
+# Figures of one cycles run. The correction of a cycle is the charge that
+# the pump and the DAC put on the filter, in volts on C1 + C2, and Icp is the
+# pump's current measured before the first edge. The lead excess of a cycle
+# is its lead less the code's share of a VCO period, the part of the lead
+# that the DAC does not cancel, so its first value is the offset put in.
+# Once the loop has answered the first cycle it pulls the phase back, and
+# the excess falls from cycle to cycle. The lock offset is the lead excess
+# at which a cycle's charge would be zero. The filter's own charge,
+# C1.vc1 + C2.vctrl, leaves out the charge on the rest of the capacitance at
+# vctrl and vc1 and is printed beside it.
 measure_cycles() {
   local name=$1 prefix=$2 wave=$dir/$1.txt table
   table=$(cycle_table "$wave") || fail 1 "$name: no cycle table from $wave"
   echo "$table" > "$dir/$name.cycles"
-  local t0 t1
+  local t0 t1 icp_measured
   t0=$(echo "$table" | awk '$1 == "start" { print $2 }')
   t1=$(echo "$table" | awk '$1 == "cycle" { t = $2 } END { printf "%.6e", t + 7e-9 }')
+  icp_measured=$(echo "$table" | awk '$1 == "pump" { printf "%.6e", ($2 + $3) / 2 }')
+  echo "${prefix}_pump_up_ua = $(echo "$table" | awk '$1 == "pump" { printf "%.3f", $2 * 1e6 }')"
+  echo "${prefix}_pump_dn_ua = $(echo "$table" | awk '$1 == "pump" { printf "%.3f", $3 * 1e6 }')"
+  echo "${prefix}_pump_ratio = $(calc "printf \"%.4f\", $icp_measured / $icp_a")"
 
-  echo "$table" | awk -v p="$prefix" -v icp="$icp_a" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" \
+  echo "$table" | awk -v p="$prefix" -v icp="$icp_measured" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" \
       -v offset="$offset" -v first="$cycles_first" '
-    $1 == "start" { last = $3 }
+    $1 == "start" { last = $3; lastq = $4 }
     $1 == "cycle" {
       n++
       excess = $2 - $3 - $4 / 32 / f
       dq = $5 - last
       if (n == 1) { first_excess = excess; first_dq = dq; first_error = $3 - first }
-      sum_excess += excess; sum_dq += dq; last = $5
+      sum_excess += excess; sum_dq += dq; sum_lock += excess + dq / icp
+      sum_filter += $6 - lastq
+      last = $5; lastq = $6
       list = list sprintf("%s%.0f", n > 1 ? "," : "", excess * 1e12)
     }
     END {
@@ -217,32 +308,34 @@ measure_cycles() {
       printf "%s_correction_first_mv = %.4f\n", p, first_dq / c * 1e3
       printf "%s_correction_first_ratio = %.3f\n", p, first_dq / expected
       printf "%s_correction_lead_ratio = %.3f\n", p, sum_dq / (-icp * sum_excess)
+      printf "%s_lock_offset_ps = %.1f\n", p, sum_lock / n * 1e12
+      printf "%s_filter_change_mv = %.4f\n", p, sum_filter / n / c * 1e3
     }'
   ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
     | sed "s/^/${prefix}_/"
   ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
     --level "$level" --window "$t0" "$t1" | sed "s/^/${prefix}_/"
 
-  # DAC charge a unit of code against Icp.Tvco/32, the pump's nominal
-  # current at this code. ngspice gives a PMOS drain current as the current
-  # that it sources into the drain, out here.
+  # DAC charge a unit of code against Icp.Tvco/32 with the measured Icp.
+  # ngspice gives a PMOS drain current as the current that it sources into
+  # the drain, out here.
   local unit
   unit=$(ladmeas charge "$wave" --current "$(dac_currents | paste -sd,)" --div "v(div)" \
     --word "v(xtop.code6),v(xtop.code5),v(xtop.code4),v(xtop.code3),v(xtop.code2),v(xtop.code1),v(xtop.code0)" \
     --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1" | awk '$1 == "charge_per_unit_c" { print $3 }')
   [ -n "$unit" ] || fail 1 "$name: no DAC charge"
   echo "${prefix}_dac_unit_fc = $(calc "printf \"%.4f\", $unit * 1e15")"
-  echo "${prefix}_dac_unit_ratio = $(calc "printf \"%.4f\", $unit / ($icp_a / $word_b_hz / 32)")"
+  echo "${prefix}_dac_unit_ratio = $(calc "printf \"%.4f\", $unit / ($icp_measured / $word_b_hz / 32)")"
   ladmeas power "$wave" --voltage "v(vdd)" --current "i(vsup)" --window "$t0" "$t1" \
     | sed "s/^/${prefix}_/"
   echo "cpu_cycles_${prefix}_s = $(cpu_of "$name")"
 }
 
-# The divider early must pull the filter's charge down and late push it up.
-# In the first cycle each correction lies within 30% of Icp.0.5 ns/(C1 + C2),
-# and over all cycles within 30% of Icp times the measured lead excess.
+# The divider early must draw a correction of negative charge and late one of
+# positive charge. In the first cycle each lies within 30% of
+# Icp.0.5 ns/(C1 + C2), and over all cycles within 30% of Icp times the
+# measured lead excess.
 report_cycles() {
-  echo "correction_expected_mv = $(calc "printf \"%.4f\", $icp_a * $offset / ($c1 + $c2) * 1e3")"
   measure_cycles loop_early early > "$dir/early.figures"
   measure_cycles loop_late late > "$dir/late.figures"
   cat "$dir/early.figures" "$dir/late.figures"

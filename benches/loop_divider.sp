@@ -11,9 +11,9 @@ ladfrac loop divider: divider, dacgate, detector and sampler on the running ring
 * never starts. The reference follows the divider through two kit buffers,
 * so the detector resets in every cycle.
 *
-* The run stops 7.5 clock periods after a divider edge, once the code and
+* The run stops 10 clock periods after a divider edge, once the code and
 * the word have been loaded and the detector has reset, so that a run
-* started from this state sees its first divider edge about 8 ns later,
+* started from this state sees its first divider edge about 4.7 ns later,
 * after the logic's reset. The node voltages of the step before the stop go
 * to an ASCII raw file, and the run goes on to the next divider edge.
 .option method=trap
@@ -102,7 +102,7 @@ let edge = time[length(time)-1]
 meas tran clock0 when v(clkd)=@LEVEL@ rise=1 td=25n
 meas tran clock13 when v(clkd)=@LEVEL@ rise=14 td=25n
 let clock_hz = 13 / (clock13 - clock0)
-let snapshot = edge + 7.5 / clock_hz
+let snapshot = edge + 10 / clock_hz
 echo "divider_edge_s $&edge"
 echo "divider_clock_hz $&clock_hz"
 delete all
