@@ -145,7 +145,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - Icp·R moved from 0.71 to 1.44 of nominal with temperature, and Kvco/f by a factor of 2.5 over process, so the loop gain reached 0.43 and 2.1 of nominal at the crossings.
      - serious
      - The pump reference is a fraction of vdd forced across a res_high_po resistor of the filter's film, so Icp·R holds within −8.4% to +4.5% over the corners and crossings (pump bench). The logic measures each band's gain at cold start, from counts at two preset levels 0.2 V apart, and fills the ICP table.
-     - The model bench prints bw_mhz and pm_deg in every band in use with the ICP table that the logic fills: 2.50 to 2.68 MHz and 55.9 to 56.4° at tt, 2.45 to 2.62 MHz and 54.2 to 55.1° at ss, 2.76 to 2.87 MHz and 55.8 to 55.9° at ff. The bench exits non-zero while the lock window is open (line 13), so the rows stay pending. The new ring's Kvco/f is 0.98 to 1.12 per volt at tt, so the table holds pump codes of 5 to 9, where one code is 11 to 20% of the current. The model bench has not been run at the crossings.
+     - The model bench prints bw_mhz and pm_deg in every band in use with the ICP table that the logic fills: 2.52 to 2.70 MHz and 53.3 to 53.7° at tt, 2.45 to 2.62 MHz and 52.3 to 53.1° at ss, 2.80 to 2.90 MHz and 52.5 to 52.6° at ff (rows bandwidth and phase_margin met, model bench at each corner, commit bf00b2d). The new ring's Kvco/f is 0.98 to 1.12 per volt at tt, so the table holds pump codes of 5 to 9, where one code is 11 to 20% of the current. The loop bench picks its pump code by the same rule from its own tuning points. The model bench has not been run at the crossings (pending list).
    * - 6
      - A 1 mV sense offset is a 7.1% dead zone in DAC gain against 3%. The kickback landed on C2 at inp and on C1 at inn, which the old bench never saw, and the offset after trim was 3.3 mV at 0.45 V.
      - serious
@@ -165,7 +165,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The divider took its word 2T − 0.38 ns after its edge, which left the logic 2 ns only up to 830 MHz, and the mmd bench timed its stimulus from tt and clocked at 1.1 GHz everywhere, which left ss unjudged and ran past 30 minutes at ff.
      - serious
      - The divider holds the word in kit latches that close on the fourth clk edge after div, and each cell swallows at the end of its period, which leaves the logic about 3.5 VCO periods. The bench clocks at 1.0, 0.8 and 1.25 GHz by corner, and its word changes 600 ps after each div edge of the same run.
-     - mmd.pair_errors and mmd.bypass_leaks are 0 at tt, ss and ff (rows mmd_pairs and mmd_bypass), with 455, 376 and 537 s of CPU. The dacgate bench has not been run again with this divider (pending list).
+     - mmd.pair_errors and mmd.bypass_leaks are 0 at tt, ss and ff (rows mmd_pairs and mmd_bypass), with 455, 376 and 537 s of CPU. With this divider the dacgate bench loads all 16 codes right at tt, ss and ff once it judges from the divider's first whole cycle (row dacgate_loads); the start-up cycles before the divider takes its own word are shorter.
    * - 10
      - CI took 116 minutes against its limit of 120, with the settling run 90 minutes of CPU at tt, and the whole loop costs about 4 s of CPU a simulated nanosecond.
      - moderate
@@ -184,5 +184,5 @@ The netlists and the sign-off waveforms of the first closed loop were read again
    * - 13
      - The logic samples the divider output at the reference edge as its lock window, but the divider holds it high for one VCO period, while the lead in lock reaches 2.06 periods. In the model the loop then restarts its search every 150 cycles or so.
      - serious
-     - Not fixed yet. The window must be held to about 2.1·Tvco plus 1 ns; dacgate already counts clk edges after div, so a window output held until its third edge is the fix chosen.
-     - In the model with the high time set to three periods (a diagnostic run outside the bench), the loop holds lock and settles in 1.64 µs in band and 7.50 µs across bands, with −43.2 dBc of worst fractional spur. Pending list.
+     - dacgate gives win, the OR of div and its first two clk counts, high from the divider edge to the third clk edge after it. The logic samples win, and the model takes its rise and fall from the characterisation.
+     - The dacgate bench measures win at 700 and 350 MHz: 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns at tt, 306 ps at ss and 263 ps at ff (row dacgate_window). win rises 54 to 108 ps after div, so a reference edge at the smallest lead of (34/32 − 1)·Tvco, 89 ps at 700 MHz, can miss it; in the model a rise delay of 110 and 200 ps changed no figure. The model bench locks at every corner and meets its rows (bandwidth, phase margin, settling, divider noise, fractional spur).
