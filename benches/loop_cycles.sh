@@ -187,7 +187,8 @@ run_both_cycles() {
 # cycle_table WAVE: one line for each of the first $cycles reference edges,
 # from the first divider edge on: reference edge, divider edge before it,
 # the code at that edge, the charge that the pump and the DAC have put on
-# vctrl since t = 0, and the filter's charge C1.vc1 + C2.vctrl. Both are
+# vctrl since t = 0, the filter's charge C1.vc1 + C2.vctrl, and the DAC's
+# share of the first. All are
 # taken 7 ns after the reference edge, when the pulses and the code load are
 # over and before the sampler's kickback. A first line gives them 1 ns before
 # the first divider edge, and a last line the pump's UP and DN currents,
@@ -215,6 +216,7 @@ cycle_table() {
     NR == 1 {
       for (c = 1; c <= NF; c++) {
         col[$c] = c
+        if ($c ~ /^@m\.xtop\.xcore\.xdac\./) dac[c] = 1
         if ($c ~ /^@m\.xtop\.xcore\.xdac\./ || $c ~ /^@m\.xtop\.xcore\.xpump\.xp_upo\./) into[c] = 1
         if ($c ~ /^@m\.xtop\.xcore\.xpump\.xn_dno\./) into[c] = -1
         if ($c ~ /^@m\.xtop\.xcore\.xpump\.xp_up\./) up = c
@@ -227,10 +229,12 @@ cycle_table() {
     {
       t = $1
       q = c1 * $col["v(xtop.xcore.vc1)"] + c2 * $col["v(xtop.vctrl)"]
-      current = 0
+      current = 0; unit = 0
       for (c in into) current += into[c] * $c
+      for (c in dac) unit += $c
       if (NR > 2) {
         injected += (current + lastcurrent) / 2 * (t - lastt)
+        units += (unit + lastunit) / 2 * (t - lastt)
         if (lastt >= 0.5e-9 && t <= quiet[0]) {
           span += t - lastt
           upsum += ($up + lastup) / 2 * (t - lastt)
@@ -242,6 +246,7 @@ cycle_table() {
           w = (quiet[i] - lastt) / (t - lastt)
           charge[i] = lastq + (q - lastq) * w
           put[i] = injected - (1 - w) * (current + lastcurrent) / 2 * (t - lastt)
+          from_dac[i] = units - (1 - w) * (unit + lastunit) / 2 * (t - lastt)
         }
       for (i = 1; i <= n; i++)
         if (!(i in code) && t >= edge[i]) {
@@ -249,14 +254,14 @@ cycle_table() {
           for (b = 1; b <= 7; b++) v = 2 * v + ($col[bits[b]] > level)
           code[i] = v
         }
-      lastt = t; lastq = q; lastcurrent = current; lastup = $up; lastdn = $dn
+      lastt = t; lastq = q; lastcurrent = current; lastunit = unit; lastup = $up; lastdn = $dn
     }
     END {
       if (!(0 in charge) || span <= 0) exit 1
-      printf "start %.6e %.9e %.9e\n", quiet[0], put[0], charge[0]
+      printf "start %.6e %.9e %.9e %.9e\n", quiet[0], put[0], charge[0], from_dac[0]
       for (i = 1; i <= n; i++) {
         if (!(i in charge) || !(i in code)) exit 1
-        printf "cycle %.6e %.6e %d %.9e %.9e\n", ref[i], edge[i], code[i], put[i], charge[i]
+        printf "cycle %.6e %.6e %d %.9e %.9e %.9e\n", ref[i], edge[i], code[i], put[i], charge[i], from_dac[i]
       }
       printf "pump %.6e %.6e\n", upsum / span, dnsum / span
     }' "$wave"
@@ -286,7 +291,7 @@ measure_cycles() {
 
   echo "$table" | awk -v p="$prefix" -v icp="$icp_measured" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" \
       -v offset="$offset" -v first="$cycles_first" '
-    $1 == "start" { last = $3; lastq = $4 }
+    $1 == "start" { last = $3; lastq = $4; lastdac = $5 }
     $1 == "cycle" {
       n++
       excess = $2 - $3 - $4 / 32 / f
@@ -294,7 +299,8 @@ measure_cycles() {
       if (n == 1) { first_excess = excess; first_dq = dq; first_error = $3 - first }
       sum_excess += excess; sum_dq += dq; sum_lock += excess + dq / icp
       sum_filter += $6 - lastq
-      last = $5; lastq = $6
+      units = units sprintf("%s%.3f", n > 1 ? "," : "", ($7 - lastdac) / $4 / (icp / f / 32))
+      last = $5; lastq = $6; lastdac = $7
       list = list sprintf("%s%.0f", n > 1 ? "," : "", excess * 1e12)
     }
     END {
@@ -310,6 +316,7 @@ measure_cycles() {
       printf "%s_correction_lead_ratio = %.3f\n", p, sum_dq / (-icp * sum_excess)
       printf "%s_lock_offset_ps = %.1f\n", p, sum_lock / n * 1e12
       printf "%s_filter_change_mv = %.4f\n", p, sum_filter / n / c * 1e3
+      printf "%s_dac_unit_ratio_cycles = %s\n", p, units
     }'
   ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
     | sed "s/^/${prefix}_/"

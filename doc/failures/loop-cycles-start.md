@@ -19,18 +19,24 @@ With about 900 nodes held, ngspice needs minutes of gmin stepping for the operat
 
 ## Result
 
-The runs below come from `LOOP_MODE=cycles signoff sim signoff/ladfrac.toml loop --corner tt -j 1 --out build/signoff-cycles` on the schematic at tt (band 14, pump code 6). Before the first divider edge vctrl moved by 3.4 µV and vc1 by 0.03 µV, and the pump's current measured there was 18.8 µA, 1.003 of its code. The figures of the two runs are given in the table below.
+The runs below come from `LOOP_MODE=cycles signoff sim signoff/ladfrac.toml loop --corner CORNER -j 1`, on the schematic, with `--out build/signoff-cycles` at tt and `build/signoff-cycles-ss` and `build/signoff-cycles-ff` at the other corners. The band and pump code are the bench's own: band 14 and code 6 at tt, band 15 and code 9 at ss, band 11 and code 4 at ff. Before the first divider edge vctrl moved by at most 10 µV. Icp is the pump's current measured before that edge, 1.003 of its code at tt, 0.809 at ss and 1.254 at ff. The figures of each run are given in the table below.
 
-| Figure | Divider early | Divider late |
-|---|---|---|
-| first divider edge against prediction | 5.0 ps | 5.0 ps |
-| lead excess, cycles 0 to 4 | 506, 501, 364, 297, 139 ps | −494, −425, −412, −312, −301 ps |
-| correction in cycle 0, share of Icp·0.5 ns/(C1 + C2) | −1.08 | 0.86 |
-| correction over five cycles, share of Icp times the lead excess | 1.18 | 0.77 |
-| mean correction over five cycles, share of Icp·0.5 ns/(C1 + C2) | −0.86 | 0.60 |
-| lock offset | −66 ps | −90 ps |
-| DAC charge a unit, share of Icp·Tvco/32 | 1.008 | 1.003 |
-| supply power | 4.60 mW | 4.63 mW |
-| CPU | 260 s | 254 s |
+| Figure | tt early | tt late | ss early | ss late | ff early | ff late |
+|---|---|---|---|---|---|---|
+| first divider edge against prediction, ps | 5.0 | 5.0 | 7.9 | 7.9 | −1.7 | −1.7 |
+| lead excess in cycle 0, ps | 506 | −494 | 500 | −500 | 513 | −488 |
+| lead excess in cycle 4, ps | 139 | −301 | 321 | −383 | 40 | −344 |
+| correction a cycle, mV | −0.176 | 0.123 | −0.230 | 0.200 | −0.134 | 0.098 |
+| correction in cycle 0, share of Icp·0.5 ns/(C1 + C2) | −1.08 | 0.86 | −1.04 | 0.92 | −1.11 | 0.82 |
+| correction over five cycles, share of Icp times the lead excess | 1.18 | 0.77 | 1.05 | 0.93 | 1.26 | 0.71 |
+| mean correction over five cycles, share of Icp·0.5 ns/(C1 + C2) | −0.86 | 0.60 | −0.93 | 0.81 | −0.78 | 0.57 |
+| lock offset, ps | −66 | −90 | −22 | −32 | −81 | −119 |
+| DAC charge a unit, share of Icp·Tvco/32 | 1.008 | 1.003 | 1.046 | 1.046 | 0.985 | 0.972 |
+| supply power, mW | 4.60 | 4.63 | 4.19 | 4.21 | 5.45 | 5.48 |
+| CPU, s | 260 | 254 | 247 | 245 | 422 | 421 |
 
-Every divider period matched its modulus. The operating point took 376 s of CPU once, and of each run's CPU about 100 s goes to reading the deck. The lock offset says that at mid trim the charges balance with the lead about 80 ps shorter than (34/32 − e) VCO periods, about 1.5 fC a cycle more DN than the DAC cancels. It is a fixed phase offset in lock and leaves the check with less margin for the divider late.
+Every divider period matched its modulus, and in every cycle the DAC's charge a unit lay within 3% of the run's mean. The operating point took 376 s of CPU once at tt, 535 s at ss and 521 s at ff, and of each run's CPU about 100 s goes to reading the deck. The CPU times grow with the machine's load, which was about 10 during the ff runs.
+
+The lock offset is the lead excess at which a cycle's charge would be zero. At mid trim the charges balance with the lead 22 to 119 ps shorter than (34/32 − e) VCO periods. Part of it is the DAC's charge a unit at mid trim. The rest, 1 to 2 fC a cycle of DN charge beyond Icp times the lead, has not been traced to the pump or the detector yet. It is a fixed phase offset in lock. It leaves the check with the least margin for the divider late at ff, where the correction over five cycles came to 0.71 of Icp times the lead excess.
+
+At ss the MIM capacitors sit at their high corner, so the filter's own charge taken with the nominal C1 and C2 falls 11 to 15% short of the charge that the pump and the DAC put in.
