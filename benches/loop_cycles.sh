@@ -90,9 +90,9 @@ cycles_prepare() {
   error_ppm=$(calc "printf \"%.1f\", ($clock_hz / $word_b_hz - 1) * 1e6")
   cycles_first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
 
-  # The ring's gain falls as vctrl rises, by a fifth from 0.8 to 0.9 V at ss,
-  # so the correction takes the slope between the fit's tuning points on
-  # either side of the lock voltage rather than the gain at 0.8 V.
+  # The ring's gain falls as vctrl rises, by 15% above 0.84 V at ss, so the
+  # correction takes the slope between the fit's tuning points on either
+  # side of the lock voltage rather than the gain at 0.8 V.
   local slope
   slope=$(awk -v v="$vlock_b" '$1 == "fit_point" || $1 == "gain_point" {
       n++; x[n] = $2; y[n] = $3
@@ -188,11 +188,11 @@ run_both_cycles() {
 # from the first divider edge on: reference edge, divider edge before it,
 # the code at that edge, the charge that the pump and the DAC have put on
 # vctrl since t = 0, the filter's charge C1.vc1 + C2.vctrl, and the DAC's
-# share of the first. All are
-# taken 7 ns after the reference edge, when the pulses and the code load are
-# over and before the sampler's kickback. A first line gives them 1 ns before
-# the first divider edge, and a last line the pump's UP and DN currents,
-# averaged from 0.5 ns to that time while both run into their dump nodes.
+# share of the first. All are taken 7 ns after the reference edge, when the
+# pulses and the code load are over and before the sampler's kickback. A
+# first line gives them 1 ns before the first divider edge, and a last line
+# the pump's UP and DN currents, averaged from 0.5 ns to that time while
+# both run into their dump nodes.
 cycle_table() {
   local wave=$1 refs divs
   refs=$(ladmeas edges "$wave" "v(ref)" --level "$level" | paste -sd,)

@@ -33,9 +33,9 @@ The runs below come from `LOOP_MODE=cycles signoff sim signoff/ladfrac.toml loop
 | lock offset, ps | −66 | −90 | −22 | −32 | −81 | −119 |
 | DAC charge a unit, share of Icp·Tvco/32 | 1.008 | 1.003 | 1.046 | 1.046 | 0.985 | 0.972 |
 | supply power, mW | 4.60 | 4.63 | 4.19 | 4.21 | 5.45 | 5.48 |
-| CPU, s | 260 | 254 | 247 | 245 | 422 | 421 |
+| CPU, s | 236 | 225 | 247 | 245 | 422 | 421 |
 
-Every divider period matched its modulus, and in every cycle the DAC's charge a unit lay within 3% of the run's mean. The operating point took 376 s of CPU once at tt, 535 s at ss and 521 s at ff, and of each run's CPU about 100 s goes to reading the deck. The CPU times grow with the machine's load, which was about 10 during the ff runs.
+Every divider period matched its modulus, and in every cycle the DAC's charge a unit lay within 3% of the run's mean. The operating point took 404 s of CPU once at tt, 535 s at ss and 521 s at ff, and of each run's CPU about 100 s goes to reading the deck. The CPU times grow with the machine's load, which was about 10 during the ff runs.
 
 The lock offset is the lead excess at which a cycle's charge would be zero. At mid trim the charges balance with the lead 22 to 119 ps shorter than (34/32 − e) VCO periods. Part of it is the DAC's charge a unit at mid trim. The rest, 1 to 2 fC a cycle of DN charge beyond Icp times the lead, has not been traced to the pump or the detector yet. It is a fixed phase offset in lock. It leaves the check with the least margin for the divider late at ff, where the correction over five cycles came to 0.71 of Icp times the lead excess.
 
