@@ -13,7 +13,7 @@ ladfrac loop divider: divider, dacgate, detector and sampler on the running ring
 *
 * The run stops 10 clock periods after a divider edge, once the code and
 * the word have been loaded and the detector has reset, so that a run
-* started from this state sees its first divider edge about 4.7 ns later,
+* started from this state sees its first divider edge about 4.3 ns later,
 * after the logic's reset. The node voltages of the step before the stop go
 * to an ASCII raw file, and the run goes on to the next divider edge.
 .option method=trap

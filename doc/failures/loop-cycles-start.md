@@ -1,6 +1,6 @@
 # Loop: the transistor cycles runs did not start in lock
 
-The cycles runs hold the ring, its buffers and clock load, the divider, the dacgate, the phase detector and the sampler's comparator and latch at a state taken from the divider run, with every net inside their kit cells. An operating point with the supply at its value and vctrl and vc1 preset sets the rest: bias, pump and DAC references, dump nodes, filter and the sampler's preamplifier. Before the first divider edge, about 4.7 ns after t = 0, vctrl, vc1, dacref and the DAC's trim reference stay within 10 µV.
+The cycles runs hold the ring, its buffers and clock load, the divider, the dacgate, the phase detector and the sampler's comparator and latch at a state taken from the divider run, with every net inside their kit cells. An operating point with the supply at its value and vctrl and vc1 preset sets the rest: bias, pump and DAC references, dump nodes, filter and the sampler's preamplifier. Before the first divider edge, about 4.3 ns after t = 0, vctrl, vc1, dacref and the DAC's trim reference stay within 10 µV.
 
 ## Causes
 
