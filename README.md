@@ -54,7 +54,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench (D) |
 | Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench (D) |
 
-Runs named (M) are the model bench, `signoff sim signoff/ladfrac.toml model --corner C -j 1`, at each corner on commit bf00b2d; (D) the dacgate bench on commit 2229cd3; (L) the settling deck that the loop bench composed at ff, run by ngspice alone with the bench's settings (591 s of CPU), measured as the bench measures it. Power at 700 MHz, jitter, the reference spur, and lock at tt and ss are not measured in sign-off in this release, for the reasons in section 6. The last clean-clone CI run of the previous release took 53 minutes.
+Runs named (M) are the model bench, `signoff sim signoff/ladfrac.toml model --corner C -j 1`, at each corner on commit bf00b2d; (D) the dacgate bench on commit 2229cd3; (L) the settling deck that the loop bench composed at ff, run by ngspice alone with the bench's settings (591 s of CPU), measured as the bench measures it. Power at 700 MHz, jitter, the reference spur, and lock at tt and ss are not measured in sign-off in this release, for the reasons in section 6. The whole `.ci/run` on a clean clone of commit fe73361 took about 63 minutes on 8 cores (sign-off 2788 s for its rows and 735 s for the three planted faults), against the 60 aimed at, and ended SIGNOFF OPEN with 22 of 32 rows met, every miss on the pending list and all three faults caught. In that run the loop bench gave 13.03 ppm and 9.47% of model agreement at ff and reached its 45-minute limit at tt and ss. Commits after it touch only the cycles runs' decks and scripts, which the sign-off bench does not run, and these notes.
 
 ## 3. Use
 
@@ -148,7 +148,7 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
 - The settling run at tt and ss takes more than 35 minutes of CPU, so lock and the model's agreement are measured at ff only.
-- The cycles runs are out of the sign-off bench for their time, so the power figure is not printed.
+- The cycles runs start in lock at tt, ss and ff (`make loop-cycles`: first-cycle correction −1.08 and 0.86 of Icp·0.5 ns/(C1 + C2) at tt, 4.6 mW at tt, 4.2 at ss and 5.5 at ff), but they are out of the sign-off bench for its time, so loop.power_mw is not printed in sign-off (`doc/failures/loop-cycles-start.md`).
 - The model's DAC pulse is rectangular, so its in-cycle swing of vctrl is 22% low with the DAC on (`doc/failures/model-dac-pulse-shape.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
