@@ -421,14 +421,11 @@ report_settle() {
 # The bench
 # ------------------------------------------------------------------------------
 
-# The cycles runs are left out of the bench, because two runs of about
-# 125 ns of the whole loop on transistors do not fit beside the settling run
-# inside the time limit. The cycles mode still runs them.
 # The settling run starts once the ring is fitted, with the divider's delay
-# from the characterisation's divider run. The cycles runs (about 20 minutes
-# of CPU each) and the DAC on and off runs (4 to 9 minutes each) stay out of
-# the bench, so that the whole sign-off fits its time, and run in the cycles
-# and compare modes.
+# from the characterisation's divider run. The cycles runs (4 to 7 minutes of
+# CPU each after an operating point of 7 to 9 minutes a corner) and the DAC on
+# and off runs (4 to 9 minutes each) stay out of the bench, so that the whole
+# sign-off fits its time, and run in the cycles and compare modes.
 run_split() {
   characterise
   fit_tuning
