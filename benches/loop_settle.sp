@@ -11,7 +11,13 @@ ladfrac settling run, charge path on transistors, phase divider
 .include @START@
 
 .option method=trap
-.options klu
+* rshunt puts 1 TOhm from every node to ground: 1 pA a volt against the
+* microamperes of the pump and DAC, and 3 nA on the phase node (2,800 V
+* after 4 us) against its 0.7 A. Without it Newton took about 35 iterations
+* a step at tt and ss against 3 at ff. The nodes that the shunt moved at
+* the operating point are the inner nodes of the DAC's NAND stacks, held
+* only by two off devices (doc/failures/loop-settle-newton.md).
+.options klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Charge path on transistors
