@@ -5,7 +5,8 @@
 set -euo pipefail
 
 # usage: loop.sh split|settle|cycles|compare|transistor
-#   split       band choice and fit, the start run, then the settling run
+#   split       the bench: band choice and fit, the settling run, the runs
+#               with the DAC on and off and the two cycles runs
 #   settle      the settling run alone
 #   cycles      the two cycles runs alone
 #   compare     the settled runs with the DAC on and off alone
@@ -52,10 +53,10 @@ main() {
 
   case $mode in
     split)      run_split ;;
-    settle)     fit; run_start; run_settle; report_settle ;;
-    cycles)     fit; run_start; run_both_cycles; report_cycles ;;
-    compare)    fit; run_start; run_compare; report_compare ;;
-    transistor) fit; run_start; run_transistor ;;
+    settle)     characterise; fit_tuning; divider_delay; run_settle; report_settle; parameters; model_agreement ;;
+    cycles)     fit; run_both_cycles; report_cycles ;;
+    compare)    characterise; fit_tuning; divider_delay; run_compare; report_compare ;;
+    transistor) fit; run_transistor ;;
     *)          fail 2 "unknown mode $mode" ;;
   esac
 }
@@ -245,96 +246,36 @@ fit_tuning() {
 fit_state() {
   compose loop_ring "$root/benches/loop_ring.sp" VLOCK="$vlock_b" RAW="$dir/loop_ring.raw"
   simulate loop_ring
-  ring_state "$dir/loop_ring.raw" ring > "$dir/ring_state.inc"
+  ring_state "$dir/loop_ring.raw" > "$dir/ring_state.inc"
   [ "$(wc -l < "$dir/ring_state.inc")" -gt 50 ] || fail 1 "ring: too few nodes in $dir/loop_ring.raw"
   compose loop_divider "$root/benches/loop_divider.sp" VLOCK="$vlock_b" RAW="$dir/loop_divider.raw" \
     RINGSTATE="$dir/ring_state.inc"
   simulate loop_divider
-  { ring_state "$dir/loop_ring.raw" top-ring; ring_state "$dir/loop_divider.raw" top-divider; } \
-    > "$dir/lock_state.inc"
-  [ "$(grep -c xmmd "$dir/lock_state.inc")" -gt 20 ] || fail 1 "divider: too few nodes in $dir/loop_divider.raw"
   echo "cpu_ring_s = $(cpu_of loop_ring)"
   echo "cpu_divider_s = $(cpu_of loop_divider)"
 }
 
-# ring_state RAW ring|top-ring|top-divider: lines for the last point of RAW.
-# ring gives .ic for every node that no source drives, under its own name,
-# for the divider run. top-ring gives .ic for the ring, its buffers and the
-# clock load, and top-divider .nodeset for the divider and the dacgate, named
-# as in the top.
-ring_state() {
-  awk -v use="$2" '
+# raw_values RAW: "name value" for every vector but time at the last point
+# of the ASCII raw file RAW
+raw_values() {
+  awk '
     /^Variables:/ { vars = 1; next }
     /^Values:/ { vars = 0; values = 1; next }
     vars { name[$1] = $2; count = $1 + 1; next }
     values && NF == 2 { k = 0; value[k++] = $2; next }
     values && NF == 1 { value[k++] = $1 }
-    END {
-      for (i = 1; i < count; i++) {
-        n = name[i]
-        if (n !~ /^v\(/ || n ~ /#/) continue
-        node = substr(n, 3, length(n) - 3)
-        top = (node ~ /^(xload\.|clk_out$|div$)/ ? "" : "xtop.") node
-        if (use == "ring" && node !~ /^(vdd|vss|tune|ensrc)$/)
-          printf ".ic v(%s)=%s\n", node, value[i]
-        else if (use == "top-ring" && (node ~ /^(xvco|xbufo|xbufd|xload)\./ || node ~ /^(outp|outn|clkd|clk_out)$/))
-          printf ".ic v(%s)=%s\n", top, value[i]
-        else if (use == "top-divider" && (node ~ /^(xmmd|xgate)\./ || node ~ /^(div|gate|code[0-6])$/))
-          printf ".nodeset v(%s)=%s\n", top, value[i]
-      }
-    }' "$1"
+    END { for (i = 1; i < count; i++) print name[i], value[i] }' "$1"
 }
 
-# ------------------------------------------------------------------------------
-# Runs started in lock
-# ------------------------------------------------------------------------------
-
-# lock_start NAME VCTRL: start file of a transistor run in lock. The ring
-# takes its state from the ring run, and an operating point sets the rest,
-# guided to a running state of the divider and dacgate from the divider run
-# and to a reset phase detector.
-lock_start() {
-  {
-    echo ".ic v(xtop.vctrl)=$2 v(xtop.xcore.vc1)=$2"
-    cat "$dir/lock_state.inc"
-    echo ".nodeset v(xtop.xcore.up)=0 v(xtop.xcore.dn)=0 v(xtop.xcore.upb)=$vdd v(xtop.xcore.dnb)=$vdd"
-  } > "$dir/$1.inc"
-}
-
-# The start run: the whole loop on transistors started in lock at word B,
-# 30 ns, with the reference taken from the divider through a kit buffer so
-# that the pump stays balanced, and the DAC off. It gives the first divider
-# edge after the logic's reset, the divider's delay from its clock edge, and
-# the ring's frequency error, from which the runs in lock correct vctrl.
-run_start() {
-  lock_start loop_start "$vlock_b"
-  compose loop_start "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
-    TSTOP=30n UIC="" START="$dir/loop_start.inc" \
-    SAVE="v(ref) v(div) v(xtop.clkd) v(xtop.vctrl)"
-  with_stimulus loop_start ".param tref0=1 ten=1n trst=2n tstep=1p dacen=0 vstart=$vdd"
-  sed -i 's/^vref refsrc 0 .*/xreftap div vss vss vext vext refsrc sky130_fd_sc_hd__buf_2/' "$dir/loop_start.sp"
-  simulate loop_start
-
-  local wave=$dir/loop_start.txt edges
-  edges=$(ladmeas edges "$wave" "v(div)" --level "$level")
-  first=$(echo "$edges" | awk '$1 > 3e-9 { print; exit }')
-  [ -n "$first" ] || fail 1 "start: no divider edge after the reset"
-  early_edge=$(echo "$edges" | awk -v t="$first" '$1 < t { n++ } END { print n + 0 }')
-  div_delay_ps=$(ladmeas edges "$wave" "v(xtop.clkd)" --level "$level" \
-    | awk -v t="$first" '$1 < t { last = $1 } END { if (last != "") printf "%.1f", (t - last) * 1e12 }')
-  [ -n "$div_delay_ps" ] || fail 1 "start: no clock edge before the divider edge"
-  local error_ppm
-  error_ppm=$(ladmeas lock "$wave" --signal "v(xtop.clkd)" --level "$level" --target-hz "$word_b_hz" \
-    --window 5e-9 29e-9 | awk '$1 == "window1_ppm" { print $3 }')
-  [ -n "$error_ppm" ] || fail 1 "start: no frequency from the clock"
-
-  # vctrl moves the ring to word B, and the first edge moves with the phase
-  vctrl_b=$(calc "printf \"%.5f\", $vlock_b - $error_ppm * 1e-6 / $kvf")
-  first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
-  echo "start_error_ppm = $error_ppm"
-  echo "div_delay_ps = $div_delay_ps"
-  echo "cycles_vctrl_v = $vctrl_b"
-  echo "cpu_start_s = $(cpu_of loop_start)"
+# ring_state RAW: .ic lines for every node of the ring run that no source
+# drives, at its last point, for the divider run
+ring_state() {
+  raw_values "$1" | awk '
+    $1 !~ /^v\(/ || $1 ~ /#/ { next }
+    {
+      node = substr($1, 3, length($1) - 3)
+      if (node !~ /^(vdd|vss|tune|ensrc)$/) printf ".ic v(%s)=%s\n", node, $2
+    }'
 }
 
 # ------------------------------------------------------------------------------
@@ -343,7 +284,7 @@ run_start() {
 
 # settle_deck NAME TSTOP START UIC: the charge path on transistors with the
 # ring, divider and dacgate as one phase model fitted above. The divider's
-# delay from the start run is split into the model's part and the kit
+# delay from the characterisation's divider run is split into the model's part and the kit
 # buffer's, about 150 ps, that drives div.
 settle_deck() {
   local delay
@@ -375,8 +316,7 @@ run_settle() {
 # reference period of the 2 us after the step, as a share of the step
 model_agreement() {
   local model=$root/build/model/ladmodel wave=$dir/loop_settle.txt
-  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/model_build.log" 2>&1 \
-    || fail 2 "the loop model did not build, see $dir/model_build.log"
+  model_binary
   "$model" "$dir/model.params" settle 13 47186 13 65169 "$band" "$icp" 1e-6 2e-6 \
     "$(cat "$dir/loop_settle.tref0")" > "$dir/model_settle.log" 2>&1 \
     || { tail -5 "$dir/model_settle.log" >&2; fail 1 "the model's settling run failed"; }
@@ -422,18 +362,39 @@ report_settle() {
 # ------------------------------------------------------------------------------
 
 # The settling run starts once the ring is fitted, with the divider's delay
-# from the characterisation's divider run. The cycles runs (4 to 7 minutes of
-# CPU each after an operating point of 7 to 9 minutes a corner) and the DAC on
-# and off runs (4 to 9 minutes each) stay out of the bench, so that the whole
-# sign-off fits its time, and run in the cycles and compare modes.
+# from the characterisation's divider run, and the four runs with the DAC on
+# and off follow it, two at a time. The cycles runs, with the ring and
+# divider runs that give their start, go beside them in a lane of their own.
 run_split() {
   characterise
   fit_tuning
+  cycles_lane
   divider_delay
   run_settle
   report_settle
+  run_compare
   parameters
   model_agreement
+  report_compare
+  cycles_report
+}
+
+cycles_lane() {
+  (fit_state; run_both_cycles; report_cycles) > "$dir/cycles_lane.out" 2> "$dir/cycles_lane.err" &
+  cycles_pid=$!
+}
+
+cycles_report() {
+  wait "$cycles_pid" || { tail -20 "$dir/cycles_lane.err" >&2; fail 1 "the cycles runs failed, see $dir/cycles_lane.err"; }
+  cat "$dir/cycles_lane.out"
+}
+
+# The loop model, built once under the lock that the model bench shares
+model_binary() {
+  [ -z "${model_built:-}" ] || return 0
+  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/model_build.log" 2>&1 \
+    || fail 2 "the loop model did not build, see $dir/model_build.log"
+  model_built=1
 }
 
 # The divider's delay from its clock edge to div, from the characterisation's

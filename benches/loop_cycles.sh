@@ -13,30 +13,22 @@
 # with the nets inside their kit cells. Bias, pump, DAC, filter and the
 # sampler's bias and preamplifier are left to the operating point.
 cycles_state() {
-  awk '
-    /^Variables:/ { vars = 1; next }
-    /^Values:/ { vars = 0; values = 1; next }
-    vars { name[$1] = $2; count = $1 + 1; next }
-    values && NF == 2 { k = 0; value[k++] = $2; next }
-    values && NF == 1 { value[k++] = $1 }
-    END {
-      for (i = 1; i < count; i++) {
-        n = name[i]
-        if (n !~ /^v\(/) continue
-        node = substr(n, 3, length(n) - 3)
-        if (node ~ /#/ && node !~ /\.a_[0-9]+_[0-9]+#$/) continue
-        if (node ~ /^xsense\.((nbias|pbias|nsrc|tail|pa|pb)$|xr)/) continue
-        if (node ~ /^(xload\.|(div|win|sq|clk_out|clk_tree)$)/)
-          top = node
-        else if (node ~ /^(xvco|xbufo|xbufd|xmmd|xgate)\./ || node ~ /^(outp|outn|clkd|gate|code[0-6])$/)
-          top = "xtop." node
-        else if (node ~ /^(xpfd|xsense)\./ || node ~ /^(up|upb|dn|dnb)$/)
-          top = "xtop.xcore." node
-        else
-          continue
-        printf ".ic v(%s)=%s\n", top, value[i]
-      }
-    }' "$1"
+  raw_values "$1" | awk '
+    $1 !~ /^v\(/ { next }
+    {
+      node = substr($1, 3, length($1) - 3)
+      if (node ~ /#/ && node !~ /\.a_[0-9]+_[0-9]+#$/) next
+      if (node ~ /^xsense\.((nbias|pbias|nsrc|tail|pa|pb)$|xr)/) next
+      if (node ~ /^(xload\.|(div|win|sq|clk_out|clk_tree)$)/)
+        top = node
+      else if (node ~ /^(xvco|xbufo|xbufd|xmmd|xgate)\./ || node ~ /^(outp|outn|clkd|gate|code[0-6])$/)
+        top = "xtop." node
+      else if (node ~ /^(xpfd|xsense)\./ || node ~ /^(up|upb|dn|dnb)$/)
+        top = "xtop.xcore." node
+      else
+        next
+      printf ".ic v(%s)=%s\n", top, $2
+    }'
 }
 
 # cycles_lock_start NAME VCTRL [NODESET]: start file of a cycles run
@@ -55,18 +47,8 @@ cycles_nodeset() {
       if ($1 == ".ic") for (i = 2; i <= NF; i++) { split($i, pair, "="); held[pair[1]] = 1 }
       next
     }
-    /^Variables:/ { vars = 1; next }
-    /^Values:/ { vars = 0; values = 1; next }
-    vars { name[$1] = $2; count = $1 + 1; next }
-    values && NF == 2 { k = 0; value[k++] = $2; next }
-    values && NF == 1 { value[k++] = $1 }
-    END {
-      for (i = 1; i < count; i++) {
-        n = name[i]
-        if (n !~ /^v\(xtop\./ || n ~ /#/ || n in held) continue
-        printf ".nodeset %s=%s\n", n, value[i]
-      }
-    }' "$dir/cycles_op.inc" "$1"
+    $1 ~ /^v\(xtop\./ && $1 !~ /#/ && !($1 in held) { printf ".nodeset %s=%s\n", $1, $2 }' \
+    "$dir/cycles_op.inc" <(raw_values "$1")
 }
 
 # The state of the divider run and the times measured after it: the ring's

@@ -70,8 +70,7 @@ report_compare() {
     characterise
     parameters
   fi
-  flock "$root/build/model.lock" make -s -C "$root" build/model/ladmodel > "$dir/model_build.log" 2>&1 \
-    || fail 2 "the loop model did not build, see $dir/model_build.log"
+  model_binary
 
   local word state
   for word in a b; do
