@@ -57,14 +57,26 @@ set num_threads=1
 save outp outn half
 op
 setplot const
-let vhigh = 2*op1.half
-let fnow  = 0
-let tguess = 0
-let tper  = 0
+let vhigh  = 2*op1.half
+let tlong  = 400e-9
+let fnow   = 0
+let tper   = 0
+let tstop  = 0
+let tmax   = 0
+let rises  = 0
+let last   = 0
+let before = 0
+let short  = 0
+let swing  = 0
 
 * Frequency is the mean of three periods of outp - outn after 3 ns, at 40
 * steps a period. The run length follows the period of the band's previous
-* point.
+* point. A run with fewer than four rising crossings is repeated at twice the
+* length, up to tlong, with its step set from the crossings it did see,
+* because the slowest bands at ss and -40 C need over 40 ns at the lowest
+* vctrl. A ring still short of four crossings at tlong gives no tuning point
+* but a vco_stopped line with its crossings and its swing over the last
+* 100 ns.
 let band = 0
 while band < 16
   let rest = band
@@ -85,16 +97,55 @@ while band < 16
 
   let tper = 6e-9
   foreach vc @VOLTS@
+    alter vctl dc = $vc
     let tstop = 3.3e-9 + 4.6*tper
     let tmax  = tper/40
-    alter vctl dc = $vc
-    tran $&tmax $&tstop 0 $&tmax
-    let vd = v(outp) - v(outn)
-    meas tran ta when vd=0 rise=1 td=3n
-    meas tran tb when vd=0 rise=4 td=3n
-    let fnow = 3/(tb - ta)
-    let tper = 1.1/fnow
-    echo "vco_point $&band $vc $&fnow"
+    let short = 1
+    while short > 0
+      tran $&tmax $&tstop 0 $&tmax
+
+      * rising crossings after 3 ns
+      let vd     = v(outp) - v(outn)
+      let last   = length(vd) - 1
+      let before = last - 1
+      let now    = vd[1,$&last] gt 0
+      let was    = vd[0,$&before] gt 0
+      let late   = time[1,$&last] gt 3e-9
+      let rises  = floor(mean((now gt was)*late)*last + 0.5)
+
+      if rises >= 4
+        let short = 0
+      else
+        if tstop >= tlong
+          let short = 0
+        else
+          if rises >= 2
+            meas tran tfirst when vd=0 rise=1 td=3n
+            meas tran tsecond when vd=0 rise=2 td=3n
+            let tmax = (tsecond - tfirst)/40
+          end
+          let tstop = 2*tstop
+          if tstop > tlong
+            let tstop = tlong
+          end
+          destroy all
+        end
+      end
+    end
+
+    if rises >= 4
+      meas tran ta when vd=0 rise=1 td=3n
+      meas tran tb when vd=0 rise=4 td=3n
+      let fnow = 3/(tb - ta)
+      let tper = 1.1/fnow
+      echo "vco_point $&band $vc $&fnow"
+    else
+      let from = tstop - 100e-9
+      meas tran vdtop max vd from=$&from to=$&tstop
+      meas tran vdbottom min vd from=$&from to=$&tstop
+      let swing = vdtop - vdbottom
+      echo "vco_stopped $&band $vc rises $&rises swing $&swing"
+    end
     destroy all
   end
   let band = band + 1
