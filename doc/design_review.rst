@@ -125,7 +125,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The ten-cycle transistor run did not start in lock. The supply ramped from 0 under uic, so the preset dacref and pb rode up to 2.4 and 2.0 V, pc and the DAC's tb were not preset, and UP and DAC current stayed at zero for about 400 ns. A correction check of sign alone would have passed with the PFD disconnected.
      - serious
      - The cycles runs start from the ring's state at the lock voltage (a ring run written out as a full .ic list), a short divider run that leaves the divider and dacgate running, and an operating point of the rest with the supply at its value from t = 0. They run twice, with the divider 0.5 ns early and 0.5 ns late.
-     - Not shown yet. The early run (make loop-cycles, tt) counts the divider right and its DAC gives 0.987 of Icp·Tvco/32 a unit, but it does not start in lock: its correction is +1.90 mV a cycle, 6.3 times the expected size and of the wrong sign. The cycles runs stay out of the split bench until they hold lock, so loop.power_mw is not printed (pending list).
+     - The loop bench runs both cycles runs at tt, ss and ff. The first cycle's correction is −1.08 and 0.86 of Icp·0.5 ns/(C1 + C2) at tt, −1.04 and 0.92 at ss and −1.11 and 0.82 at ff, and over all cycles 0.71 to 1.26 of Icp times the measured lead (project row loop_correction). The DAC gives 1.006, 1.046 and 0.979 of Icp·Tvco/32 a unit (project row loop_dac_unit), and loop.power_mw is 4.61, 4.20 and 5.46 mW (row power). Loop bench, commit 5832080.
    * - 2
      - While en was low the pump pulled pc and dacref to vdd, so after each enable DN returned in about 0.3 µs and UP and the DAC in about 0.6 µs.
      - moderate
@@ -135,7 +135,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - Cancellation was not shown, because the DAC on and off runs were still acquiring. In lock, vctrl swung 12.5 to 14.7 mV within the cycles of longest lead against a 4 mV median, an in-cycle dipole that grows with |e|. Two runs of the same lock also disagreed (−0.5 and 18.2 ppm against 1.8 and 4.0 ppm).
      - serious
      - Settling runs from a settled start with the DAC on and off at both words, and a model that carries each pulse's timing, so that its fractional spur includes the dipole.
-     - Not shown yet. The settled runs with the DAC on and off at both words are in make loop-dac-compare and have not run with this release's blocks. The model carries each pulse's timing (gate start and width from their clock edges), and its fractional-spur sweep waits on the lock window (line 13). Pending list.
+     - The loop bench runs the four settled runs at every corner and prints the phase error at the PFD, the 50 MHz ripple, the TIE and the in-cycle swing of each, with the model's figure for the same cycles beside it. At tt the TIE is 13.1 ps with the DAC on against 30.5 ps off at word A, and 13.0 against 47.9 ps at word B (model 16.2, 32.3, 15.5 and 52.9 ps). The model's swing with the DAC on is 0.78 of the transistors' at tt and ff and 0.61 at ss, outside the 20% aimed at, because its DAC pulse is rectangular (pending list). The two lock windows of the settling run give 23.0 ppm at tt, 50.1 at ss and 27.0 at ff (rows lock and lock_typical).
    * - 4
      - Band cover missed at ss (−1.3%) and ff (−11.1%), and at the extreme corners the ends of the range lay up to 11% beyond the end bands' centres.
      - serious
@@ -145,7 +145,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - Icp·R moved from 0.71 to 1.44 of nominal with temperature, and Kvco/f by a factor of 2.5 over process, so the loop gain reached 0.43 and 2.1 of nominal at the crossings.
      - serious
      - The pump reference is a fraction of vdd forced across a res_high_po resistor of the filter's film, so Icp·R holds within −8.4% to +4.5% over the corners and crossings (pump bench). The logic measures each band's gain at cold start, from counts at two preset levels 0.2 V apart, and fills the ICP table.
-     - The model bench prints bw_mhz and pm_deg in every band in use with the ICP table that the logic fills: 2.52 to 2.70 MHz and 53.3 to 53.7° at tt, 2.45 to 2.62 MHz and 52.3 to 53.1° at ss, 2.80 to 2.90 MHz and 52.5 to 52.6° at ff (rows bandwidth and phase_margin met, model bench at each corner, commit bf00b2d). The new ring's Kvco/f is 0.98 to 1.12 per volt at tt, so the table holds pump codes of 5 to 9, where one code is 11 to 20% of the current. The loop bench picks its pump code by the same rule from its own tuning points. The model bench has not been run at the crossings (pending list).
+     - The model bench prints bw_mhz and pm_deg in every band in use with the ICP table that the logic fills: 2.52 to 2.70 MHz and 53.3 to 53.7° at tt, 2.45 to 2.62 MHz and 52.3 to 53.1° at ss, 2.80 to 2.90 MHz and 52.5 to 52.6° at ff (rows bandwidth and phase_margin met, model bench at each corner, commit bf00b2d). The new ring's Kvco/f is 0.98 to 1.12 per volt at tt, so the table holds pump codes of 5 to 9, where one code is 11 to 20% of the current. The loop bench picks its pump code by the same rule from its own tuning points. The model bench, run once outside CI at the crossings, gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V in every band. Its lock-dependent rows at the crossings are open (pending list).
    * - 6
      - A 1 mV sense offset is a 7.1% dead zone in DAC gain against 3%. The kickback landed on C2 at inp and on C1 at inn, which the old bench never saw, and the offset after trim was 3.3 mV at 0.45 V.
      - serious
@@ -170,12 +170,12 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - CI took 116 minutes against its limit of 120, with the settling run 90 minutes of CPU at tt, and the whole loop costs about 4 s of CPU a simulated nanosecond.
      - moderate
      - The settling run's ring, divider and dacgate are one phase model, which makes the divider edge from the ring's integrated phase, so nothing in that run switches at the VCO rate. The loop decks set xtrtol=3 and save only what they measure, the settling run lasts 2.5 µs with the step at 0.5 µs, and the cycles runs left the split bench.
-     - The settling run took 680 s of CPU at tt, against 90 minutes before, but it needs a 50 ps step cap, since ngspice steps over the model's edges without one (with a 1 ns cap it took 556 s and ended 7 to 10% low). Its lock figure is 309 ppm, against 4.0 ppm from the earlier run, with a slow tail after the step whose cause is not found, so the acceptance against the earlier run is not met (pending list). The bench prints the CPU time of each run, and the README gives the time of the whole .ci/run.
+     - The settling run lasts 4 µs with the step at 1 µs, since lock judged 1 to 2 µs after the step fell in the tail of the loop's zero. With 1 TΩ from every node to ground, which ended about 35 Newton iterations a step at tt and ss, it takes 608, 512 and 668 s of CPU at tt, ss and ff, and the settling run, the DAC on and off runs and the cycles runs all fit the bench in 20 to 26 minutes a corner (loop bench, commit 5832080). The acceptance against the earlier settling run (the same lock figure and step response within 5% at tt) was not made, because that run was replaced before the comparison, and it stays on the pending list. The bench prints the CPU time of each run, and the README gives the time of the whole .ci/run.
    * - 11
      - The mean lead in lock was 1.21 ns against (34/32)·Tvco = 1.52 ns, which put the DAC's charge at mid trim near 0.8 of the DN charge a unit, and the divider edge fell within 50 ps of, or after, the reference edge in 3 of 100 cycles.
      - serious
      - The DAC stretches its own gate to make up the switch delays, and its unit is set so that a one-period pulse at mid trim carries Icp·Tvco/32 with the pump's extra DN charge included. The behavioural gate of the settling run had ended about 0.2 periods early.
-     - The dac bench, with the gate from dacgate and the pump from the PFD, gives a one-period charge at code 34 and mid trim of 0.985 to 1.038 of 34·Icp·Tvco/32 at 700 and 350 MHz over tt, ss and ff, and 0.958 to 1.020 with the pump's extra charge. The settling run's mean lead is 1428 ps at tt, 0.941 of (34/32)·Tvco.
+     - The dac bench, with the gate from dacgate and the pump from the PFD, gives a one-period charge at code 34 and mid trim of 0.985 to 1.038 of 34·Icp·Tvco/32 at 700 and 350 MHz over tt, ss and ff, and 0.958 to 1.020 with the pump's extra charge. The cycles runs give 1.006, 1.046 and 0.979 of Icp·Tvco/32 a unit at tt, ss and ff, and the settling run's mean lead is 0.98, 1.04 and 0.96 of (34/32)·Tvco (loop bench, commit 5832080).
    * - 12
      - The bench decks named the kit by a fixed absolute path.
      - minor

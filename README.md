@@ -39,9 +39,12 @@ The table gives the figures of this release, each with its source and the run th
 | Settling to 0.1% from 700 to 385 MHz and back, search included | 7.66 µs tt, 8.60 µs ss, 7.84 µs ff | at most 10 µs | model, model bench (M) |
 | Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.63 dB tt, 0.42 dB ss, 0.58 dB ff | at most 1 dB | model, model bench (M) |
 | Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −42.2 dBc tt, −40.2 dBc ss, −35.4 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, model bench (M) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 13.0 ppm at ff (windows 13.0 and 7.0 ppm); tt and ss not measured in time | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, the loop bench's settling deck at ff run on its own (L); open at tt and ss |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 9.5% of the step at ff | at most 20% | model and the same deck (L); open at tt and ss |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | 17.4 against 30.8 ps (A), 17.1 against 48.8 ps (B); model 16.2 against 32.3 ps and 15.5 against 52.9 ps | none | schematic charge path with the phase model, `make loop-dac-compare` at tt, and the model's runs of the same cycles |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 23.0 ppm tt, 50.1 ppm ss, 27.0 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, loop bench (B) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.3% tt, 16.1% ss, 9.5% ff of the step | at most 20% | model and the same run, loop bench (B) |
+| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.61 mW tt, 4.20 mW ss, 5.46 mW ff | at most 25 mW | schematic, whole loop on transistors, loop bench (B) |
+| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.08 and 0.86 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.92 ss, −1.11 and 0.82 ff; over all cycles 0.71 to 1.26 of Icp times the measured lead | signs opposite, within 30% | schematic, whole loop on transistors, loop bench (B) |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.006 tt, 1.046 ss, 0.979 ff | 0.95 to 1.05 | schematic, whole loop on transistors, loop bench (B) |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 13.1 against 30.5 ps (A), 13.0 against 47.9 ps (B); model 16.2 against 32.3 ps and 15.5 against 52.9 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, loop bench (B); the model's swing is 0.61 to 0.79 of the transistors' with the DAC on |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench |
@@ -54,7 +57,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench (D) |
 | Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench (D) |
 
-Runs named (M) are the model bench, `signoff sim signoff/ladfrac.toml model --corner C -j 1`, at each corner on commit bf00b2d; (D) the dacgate bench on commit 2229cd3; (L) the settling deck that the loop bench composed at ff, run by ngspice alone with the bench's settings (591 s of CPU), measured as the bench measures it. Power at 700 MHz, jitter, the reference spur, and lock at tt and ss are not measured in sign-off in this release, for the reasons in section 6. The whole `.ci/run` on a clean clone of commit fe73361 took about 63 minutes on 8 cores (sign-off 2788 s for its rows and 735 s for the three planted faults), against the 60 aimed at, and ended SIGNOFF OPEN with 22 of 32 rows met, every miss on the pending list and all three faults caught. In that run the loop bench gave 13.03 ppm and 9.47% of model agreement at ff and reached its 45-minute limit at tt and ss. Commits after it touch only the cycles runs' decks and scripts, which the sign-off bench does not run, and these notes.
+Runs named (M) are the model bench, `signoff sim signoff/ladfrac.toml model --corner C -j 1`, at each corner on commit bf00b2d; (D) the dacgate bench on commit 2229cd3; (B) the loop bench, `signoff sim signoff/ladfrac.toml loop --corner C -j 1`, at tt on commit 5832080 and at ss and ff from the same commit while uncommitted edits to the model bench's characterisation decks were in the checkout. The loop bench took 20, 20 and 26 minutes (tt, ss, ff) with the machine shared. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -62,7 +65,7 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the split run, about 30 minutes on a free machine) |
+| `make setup loop` | the closed loop at tt (the loop bench, about 20 minutes) |
 | `make setup test` | the logic, model, measurement and co-simulation tests |
 
 Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
@@ -121,9 +124,9 @@ The `logic` bench closes the control logic's loops around the model with nominal
 
 ### 4.5 Closed loop
 
-The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
+The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). Its other rows at the crossings wait on the lock window (section 6). The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
 
-The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner.
+The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these, with the settling run and then the DAC on and off runs in one lane, the ring, divider and cycles runs in a second and the characterisation in a third.
 
 | Run | Circuit | What it gives |
 |---|---|---|
@@ -133,7 +136,7 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early | the correction per cycle against Icp·0.5 ns/(C1 + C2), the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At ff it gives 13.0 ppm, settles to 0.1% 0.70 µs after the step with a mean lead of 0.96 of (34/32)·Tvco, and agrees with the model within 9.5% of the step. At tt and ss the same deck took more than 35 minutes of CPU, so those corners do not finish inside the bench's time. The cycles runs on transistors, started in lock (`make loop-cycles`), and the DAC on and off runs (`make loop-dac-compare`) stay out of the sign-off bench for their time.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.98, 1.04 and 0.96 of (34/32)·Tvco. The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each.
 
 ### 4.6 Estimated wire loads
 
@@ -147,10 +150,9 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- The settling run at tt and ss takes more than 35 minutes of CPU, so lock and the model's agreement are measured at ff only.
-- The cycles runs start in lock at tt, ss and ff (`make loop-cycles`: first-cycle correction −1.08 and 0.86 of Icp·0.5 ns/(C1 + C2) at tt, 4.6 mW at tt, 4.2 at ss and 5.5 at ff), but they are out of the sign-off bench for its time, so loop.power_mw is not printed in sign-off (`doc/failures/loop-cycles-start.md`).
-- The model's DAC pulse is rectangular, so its in-cycle swing of vctrl is 22% low with the DAC on (`doc/failures/model-dac-pulse-shape.md`).
+- The model's DAC pulse is rectangular, so its in-cycle swing of vctrl is 21 to 39% low with the DAC on (`doc/failures/model-dac-pulse-shape.md`).
+- The lock window opens 0.22 to 0.33 ns after the divider edge, later than the smallest lead in lock, and at ss and −40 °C the model lost lock in its fractional-spur sweep (`doc/failures/crossing-window-small-lead.md`). The model bench's divider deck timed the window from a power-up pulse at ss (`doc/failures/crossing-window-start-pulse.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
-- The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the layout fault, the crossings and the datasheet are later work. Two circuit faults are planted (the bias start-up sense on pb, caught by bias_starts, and the filter resistor drawn narrow, caught by phase_margin) beside the logic fault.
+- The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the layout fault, the other blocks' benches at the crossings and the datasheet are later work. Two circuit faults are planted (the bias start-up sense on pb, caught by bias_starts, and the filter resistor drawn narrow, caught by phase_margin) beside the logic fault.
