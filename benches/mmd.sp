@@ -50,7 +50,10 @@ cdiv div 0 20f
 .save v(clk) v(div) v(p4) v(p3) v(p2) v(p1) v(p0) v(half) v(per) v(nwords) v(nlead)
 + v(xdut.use2) v(xdut.q4) v(xdut.f2) v(xdut.f3)
 + v(xdut.xcell2.swallow) v(xdut.xcell2.held) v(xdut.xcell3.swallow) v(xdut.xcell3.held)
-.tran 100p {stop_periods*period}
+* The 20 ps cap holds the div edges' timing to a fraction of a picosecond.
+* With the default cap of 100 ps the measured clock-to-div delay moved by
+* 37 ps from edge to edge, all of it interpolation between time points.
+.tran 100p {stop_periods*period} 0 20p
 
 .control
 set num_threads=1

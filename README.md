@@ -92,7 +92,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | dacgate | dacgate | gate 0.922 periods at 700 MHz and 0.960 at 350 MHz; 3.11 ns from the last code change to the next gate; lock window win (div or the two clk counts after it) of 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns, rising 73 ps after div (dacgate bench, commit 2229cd3) |
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
-| divcell, mmd | mmd | word taken on the fourth clk edge after div, leaving the logic 3.57 periods at 1.0 GHz; no error with the modulus changed every cycle through every ordered pair in 6..9 and 13..16; clock to div 391 to 428 ps; div high 0.94 to 1.00 periods |
+| divcell, mmd | mmd | word taken on the fourth clk edge after div, leaving the logic 3.57 periods at 1.0 GHz; no error with the modulus changed every cycle through every ordered pair in 6..9 and 13..16; clock to div 389.1 to 389.2 ps over every edge of the run, with a 20 ps step cap (`doc/failures/mmd-delay-spread.md`); div high 0.94 to 1.00 periods |
 | outbuf | buffer | duty 50.09% at 700 MHz, delay 289 ps, 287 µA (previous release) |
 
 The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_tuning.png`.
