@@ -200,10 +200,13 @@ write_parameters() {
   [ "$(grep -c '^divider_point ' "$divider")" = 1 ] || fail 1 "divider timing missing in $divider"
   [ "$(grep -c '^sense_point ' "$sense")" = 2 ] || fail 1 "sense thresholds missing in $sense"
   [ "$(grep -c '^pfd_point ' "$pfd")" = 1 ] || fail 1 "PFD reset delay missing in $pfd"
+  [ "$(grep -c '^pump_delay ' "$pfd")" = 1 ] || fail 1 "pump delays missing in $pfd"
+  [ "$(grep -c '^pump_cycle ' "$pfd")" = 1 ] || fail 1 "pump cycle charge missing in $pfd"
   [ "$(grep -c '^pump_up ' "$charge")" = 1 ] || fail 1 "pump UP current missing in $charge"
   [ "$(grep -c '^pump_dn ' "$charge")" = 1 ] || fail 1 "pump DN current missing in $charge"
   [ "$(grep -c '^dac_trim ' "$charge")" = 3 ] || fail 1 "DAC trim points missing in $charge"
   [ "$(grep -c '^dac_code ' "$charge")" = 18 ] || fail 1 "DAC codes missing in $charge"
+  [ "$(grep -c '^dac_pulse ' "$charge")" = 4 ] || fail 1 "DAC pulse edges missing in $charge"
   [ "$(grep -c '^vco_point ' "$vco")" = 48 ] || fail 1 "ring points missing in $vco"
 
   awk -v out="$out" -v corner="${SIGNOFF_CORNER:-?}" '
@@ -215,10 +218,20 @@ write_parameters() {
     }
     FILENAME ~ /model_sense/ && $1 == "sense_point" { th[$2] = $3 }
     FILENAME ~ /model_pfd/ && $1 == "pfd_point"     { reset = $2 }
+    FILENAME ~ /model_pfd/ && $1 == "pump_delay"    { updelay = $2; dndelay = $3 }
+    FILENAME ~ /model_pfd/ && $1 == "pump_cycle"    { lead = $2; qcycle = $3 }
     FILENAME ~ /model_charge/ && $1 == "pump_up"    { up[$2] = $3 }
     FILENAME ~ /model_charge/ && $1 == "pump_dn"    { dn[$2] = $3 }
     FILENAME ~ /model_charge/ && $1 == "dac_trim"   { trim[$2] = $3 }
     FILENAME ~ /model_charge/ && $1 == "dac_code"   { code[$2] = $3 }
+    FILENAME ~ /model_charge/ && $1 == "dac_pulse"  {
+      levels = levels sprintf(" %g", $2)
+      ondelay = ondelay sprintf(" %.6g", $3)
+      offdelay = offdelay sprintf(" %.6g", $4)
+      qclose = qclose sprintf(" %.6g", $5)
+      qopen = qopen sprintf(" %.6g", $6)
+      if (!($3 > 0 && $3 < 2e-9 && $4 > 0 && $4 < 2e-9)) late = 1
+    }
     FILENAME ~ /model_vco/ && $1 == "vco_point"     { f[$2, $3] = $4; if (!($3 in seen)) { seen[$3] = 1; volts = volts " " $3 } }
     END {
       if (failed) exit 1
@@ -227,6 +240,9 @@ write_parameters() {
       need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
       need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
       need(vpre[1] > vpre[0], "the high preset level is not above the low one")
+      need(updelay > 0 && updelay < 2e-9 && dndelay > 0 && dndelay < 2e-9,
+           "pump delays of " updelay " and " dndelay " s, outside 0 to 2 ns")
+      need(!late, "DAC current delays outside 0 to 2 ns:" ondelay " and" offdelay " s")
       unit = trim[32] / 34
       need(unit > 0, "DAC current not positive")
       printf "# Loop model parameters at corner %s, written by benches/model.sh from its\n", corner > out
@@ -241,6 +257,11 @@ write_parameters() {
       printf "%-26s= %.6g\n", "pfd_reset_delay_s", reset > out
       printf "%-26s= %.6g\n", "pump_up_code16_a", up[16] > out
       printf "%-26s= %.6g\n", "pump_dn_code16_a", dn[16] > out
+      printf "%-26s= %.6g\n", "pump_up_delay_s", updelay > out
+      printf "%-26s= %.6g\n", "pump_dn_delay_s", dndelay > out
+      # charge of the PFD bench cycle beyond the UP and DN pulses of the static currents
+      edge = qcycle - (up[16] * reset - dn[16] * (lead + reset))
+      printf "%-26s= %.6g\n", "pump_edge_charge_code16_c", edge > out
       printf "%-26s= %.6g\n", "dac_unit_code16_a", unit > out
       printf "%-26s= %.6g\n", "dac_gain_trim0", trim[0] / trim[32] > out
       printf "%-26s= %.6g\n", "dac_gain_trim32", 1 > out
@@ -260,6 +281,11 @@ write_parameters() {
       printf "%-26s=%s\n", "dac_inl_lsb", line > out
       printf "%-26s= %.6g\n", "dac_gate_on_delay_s", gon > out
       printf "%-26s= %.6g\n", "dac_gate_off_delay_s", goff > out
+      printf "%-26s=%s\n", "dac_pulse_v", levels > out
+      printf "%-26s=%s\n", "dac_current_on_delay_s", ondelay > out
+      printf "%-26s=%s\n", "dac_current_off_delay_s", offdelay > out
+      printf "%-26s=%s\n", "dac_close_charge_code34_c", qclose > out
+      printf "%-26s=%s\n", "dac_open_charge_code34_c", qopen > out
       printf "%-26s= %.6g\n", "sense_threshold_code16_v", th[16] > out
       printf "%-26s= %.6g\n", "sense_trim_step_v", (th[16] - th[20]) / 4 > out
       printf "%-26s= %.6g\n", "div_rise_delay_s", rise > out

@@ -1,4 +1,4 @@
-model charge: pump currents, DAC unit, trim gain and INL
+model charge: pump currents, DAC unit, trim gain, INL and pulse edges
 * ==============================================================================
 * model_charge.sp    pump and DAC currents for the loop model
 * ==============================================================================
@@ -82,8 +82,11 @@ cwref dacref 0 20f
 * DAC on the pump's reference, gate, code and trim through kit buffers
 * ------------------------------------------------------------------------------
 
+* The pulse source is at zero for the operating points, and gives the pulse
+* measurement two gates 1.36 ns wide, a reference period apart.
 vgate gates 0 0
-xgate gates 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_4
+vgpul gatep gates pulse(0 @VDD@ 5n 100p 100p 1.25n 20n)
+xgate gatep 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_4
 cwgt  gate 0 20f
 vcnum cnum 0 34
 vtnum tnum 0 32
@@ -134,7 +137,7 @@ cwdout dout 0 30f
 
 .control
 set num_threads=1
-save vq#branch vqd#branch
+save vq#branch vqd#branch gate half
 
 * ------------------------------------------------------------------------------
 * Pump currents at code 16
@@ -162,13 +165,14 @@ alter vdnb dc = @VDD@
 
 alter vinum dc = 16
 alter vgate dc = @VDD@
-foreach trim 0 32 63
+foreach trim 0 63 32
   alter vtnum dc = $trim
   alter vcnum dc = 34
   op
   let idac = i(vqd)
   echo "dac_trim $trim $&idac"
 end
+set i34 = $&idac
 * Codes at the ends, about the carries at 32 and 64 and spread between; the
 * model interpolates the rest. Each operating point here costs a few seconds
 * of gmin stepping, so the sweep is kept short.
@@ -178,6 +182,45 @@ foreach code 1 2 4 8 12 16 24 31 32 33 34 40 48 56 63 64 65 67
   op
   let idac = i(vqd)
   echo "dac_code $code $&idac"
+end
+
+* ------------------------------------------------------------------------------
+* DAC pulse edges at code 34, mid trim, pump code 16
+* ------------------------------------------------------------------------------
+* The out switches' charge grows several-fold from 0.55 to 0.85 V at out, so
+* the edges are measured at four levels. The second gate is measured, since
+* dump has then recovered from the first as it does in the loop. Each delay
+* runs from the gate's mid level to where the current passes half its static
+* value. Each edge's charge is what the current carries beyond that
+* rectangle on its side of the pulse's middle: the out switches' channel
+* charge and feedthrough, and any difference of the edge's shape from a
+* step. The switch spikes last 20 to 30 ps, and the edge charges move by
+* about 0.4 fC between a 10 ps and a 5 ps step limit. That is their accuracy
+* here, since a 5 ps limit would double the cost of the four transients.
+
+alter vgate dc = 0
+alter vtnum dc = 32
+alter vcnum dc = 34
+foreach level 0.55 0.7 0.85 1.0
+  alter vdhold dc = $level
+  tran 5p 31n 0 10p
+  let vmid = v(half)[0]
+  let istatic = $i34
+  let ihalf = istatic/2
+  meas tran grise when v(gate)=$&vmid rise=2
+  meas tran gfall when v(gate)=$&vmid fall=2
+  meas tran ion   when i(vqd)=$&ihalf rise=1 td=$&grise
+  meas tran ioff  when i(vqd)=$&ihalf fall=1 td=$&gfall
+  let middle = (ion + gfall)/2
+  let before = grise - 1e-9
+  let after  = ioff + 3e-9
+  meas tran qclose integ i(vqd) from=$&before to=$&middle
+  meas tran qopen  integ i(vqd) from=$&middle to=$&after
+  let ondelay  = ion - grise
+  let offdelay = ioff - gfall
+  let close    = qclose - istatic*(middle - ion)
+  let open     = qopen - istatic*(ioff - middle)
+  echo "dac_pulse $level $&ondelay $&offdelay $&close $&open"
 end
 .endc
 .end

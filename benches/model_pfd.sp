@@ -1,6 +1,6 @@
-model pfd: reset delay of the phase detector on the pump's inputs
+model pfd: reset delay of the phase detector and the pump's delays behind it
 * ==============================================================================
-* model_pfd.sp    PFD reset delay for the loop model
+* model_pfd.sp    PFD reset and pump delays for the loop model
 * ==============================================================================
 
 * model.sh puts the corner's models and cells ahead of this deck and fills in
@@ -51,12 +51,32 @@ vdref dref 0 0.7
 
 .control
 set num_threads=1
-save up half
+save up half ref div vhold#branch
 tran 20p 19n 0 20p
 let vmid = v(half)[0]
 meas tran upon  when v(up)=$&vmid rise=1 td=12n
 meas tran upoff when v(up)=$&vmid fall=1 td=12n
 let reset = upoff - upon
 echo "pfd_point $&reset"
+
+* The pump's current at vhold passes half of DN alone (taken 0.1 ns before
+* the reference edge) this long after the divider edge as DN starts, and
+* after the reference edge as UP starts. The cycle's charge, from 1 ns
+* before the divider edge to 3 ns after the reference edge, goes with the
+* lead to model.sh, which takes off the pulses of the static currents.
+meas tran divedge when v(div)=$&vmid rise=1 td=12n
+meas tran refedge when v(ref)=$&vmid rise=1 td=12n
+meas tran idn find i(vhold) at=14.9n
+let ihalf = idn/2
+meas tran dnstart when i(vhold)=$&ihalf fall=1 td=$&divedge
+meas tran upstart when i(vhold)=$&ihalf rise=1 td=$&refedge
+let dndelay = dnstart - divedge
+let updelay = upstart - refedge
+echo "pump_delay $&updelay $&dndelay"
+let before = divedge - 1e-9
+let after = refedge + 3e-9
+meas tran qcycle integ i(vhold) from=$&before to=$&after
+let lead = refedge - divedge
+echo "pump_cycle $&lead $&qcycle"
 .endc
 .end

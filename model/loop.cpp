@@ -50,24 +50,37 @@ void Loop::preset_filter()
     across_ = 0;
 }
 
-// Charge into vctrl: UP sources, DN sinks, and the DAC sources its code for
-// the gate time.
+// Charge into vctrl: UP sources and DN sinks, each a delay behind its PFD
+// output, and the DAC sources its code from a delay after the gate opens to
+// a delay after it closes.
 double Loop::current() const
 {
     if (!charging())
         return 0;
     const int icp = out_.icp;
     double i = 0;
-    if (up_)
+    if (up_on_)
         i += opt_.pump_sign * par_.pump_up_a(icp);
-    if (dn_)
+    if (dn_on_)
         i -= opt_.pump_sign * par_.pump_dn_a(icp);
-    if (gate_ && out_.dacen && opt_.dac) {
-        const int trim = opt_.force_trim >= 0 ? opt_.force_trim : out_.trim;
-        const double unit = par_.dac_unit16_a * par_.pump_dn_a(icp) / par_.dn16_a * par_.dac_gain(trim);
-        i += unit * (code_ + par_.dac_inl_lsb[code_ - 1]);
-    }
+    if (dac_on_ && dac_active())
+        i += dac_current();
     return opt_.icp_scale * i;
+}
+
+double Loop::dac_current() const
+{
+    const int trim = opt_.force_trim >= 0 ? opt_.force_trim : out_.trim;
+    const double unit = par_.dac_unit16_a * par_.pump_dn_a(out_.icp) / par_.dn16_a * par_.dac_gain(trim);
+    return unit * (code_ + par_.dac_inl_lsb[code_ - 1]);
+}
+
+// A switch edge's charge lands on C2 at once, since R passes none of it to C1
+// in that instant.
+void Loop::inject(double charge)
+{
+    charge_ += charge;
+    across_ += charge / par_.c2_f;
 }
 
 // With a constant current I into vctrl, vctrl - vc1 relaxes with tau towards
@@ -244,6 +257,7 @@ void Loop::handle(Kind kind)
         }
         if (charging() && !reset_pending_) {
             up_ = true;
+            schedule(time_ + par_.up_delay_s, Kind::up_start);
             if (dn_) {
                 reset_pending_ = true;
                 schedule(time_ + par_.pfd_reset_s, Kind::pfd_reset);
@@ -273,6 +287,26 @@ void Loop::handle(Kind kind)
     case Kind::pfd_reset:
         up_ = dn_ = false;
         reset_pending_ = false;
+        schedule(time_ + par_.up_delay_s, Kind::up_stop);
+        schedule(time_ + par_.dn_delay_s, Kind::dn_stop);
+        break;
+
+    case Kind::up_start:
+        up_on_ = true;
+        break;
+
+    case Kind::up_stop:
+        up_on_ = false;
+        break;
+
+    case Kind::dn_start:
+        dn_on_ = true;
+        if (charging())
+            inject(opt_.pump_sign * opt_.icp_scale * par_.pump_edge16_c * out_.icp / 16.0);
+        break;
+
+    case Kind::dn_stop:
+        dn_on_ = false;
         break;
 
     case Kind::div_rise:
@@ -284,6 +318,7 @@ void Loop::handle(Kind kind)
             div_time.push_back(time_);
         if (charging() && !reset_pending_) {
             dn_ = true;
+            schedule(time_ + par_.dn_delay_s, Kind::dn_start);
             if (up_) {
                 reset_pending_ = true;
                 schedule(time_ + par_.pfd_reset_s, Kind::pfd_reset);
@@ -312,11 +347,25 @@ void Loop::handle(Kind kind)
         break;
 
     case Kind::gate_on:
-        gate_ = true;
+        schedule(time_ + par_.dac_pulse_at(par_.dac_on_s, vctrl()), Kind::dac_start);
         break;
 
     case Kind::gate_off:
-        gate_ = false;
+        schedule(time_ + par_.dac_pulse_at(par_.dac_off_s, vctrl()), Kind::dac_stop);
+        break;
+
+    // The out switches' charge goes with the code, as only the selected
+    // groups' switches move.
+    case Kind::dac_start:
+        dac_on_ = true;
+        if (dac_active())
+            inject(opt_.icp_scale * par_.dac_pulse_at(par_.dac_close34_c, vctrl()) * code_ / 34.0);
+        break;
+
+    case Kind::dac_stop:
+        dac_on_ = false;
+        if (dac_active())
+            inject(opt_.icp_scale * par_.dac_pulse_at(par_.dac_open34_c, vctrl()) * code_ / 34.0);
         break;
 
     case Kind::code_load:

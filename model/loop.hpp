@@ -20,7 +20,7 @@ struct LoopOptions {
     bool dac = true;            // false leaves the DAC out
     bool record = false;        // keep the reference-edge samples
     int pump_sign = 1;          // -1 swaps UP and DN
-    double icp_scale = 1;       // scales UP, DN and the DAC together
+    double icp_scale = 1;       // scales the pump's and the DAC's charge together
     int force_trim = -1;        // 0..63 holds the DAC trim there
 };
 
@@ -66,7 +66,10 @@ public:
     long div_edges() const { return div_edges_; }
 
 private:
-    enum class Kind { ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_rise, win_fall, gate_on, gate_off, code_load };
+    enum class Kind {
+        ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_rise, win_fall, gate_on, gate_off, code_load,
+        up_start, up_stop, dn_start, dn_stop, dac_start, dac_stop
+    };
     struct Event {
         double time;
         Kind kind;
@@ -87,6 +90,9 @@ private:
     double time_to_phase(double target) const;
     double phase_increment(double dt) const;
     double current() const;
+    double dac_current() const;
+    bool dac_active() const { return charging() && out_.dacen && opt_.dac; }
+    void inject(double charge);
     bool charging() const { return out_.en && !out_.pd && !out_.preset; }
     void preset_filter();
     void handle(Kind kind);
@@ -110,7 +116,7 @@ private:
     uint64_t order_ = 0;
 
     bool up_ = false, dn_ = false, reset_pending_ = false;
-    bool gate_ = false;
+    bool up_on_ = false, dn_on_ = false, dac_on_ = false;   // currents into vctrl
     bool div_high_ = false;
     bool win_high_ = false;
     int code_ = 34;

@@ -116,6 +116,20 @@ double Parameters::dac_gain(int trim) const
     return dac_gain32 + (dac_gain63 - dac_gain32) * (trim - 32) / 31.0;
 }
 
+double Parameters::dac_pulse_at(const std::vector<double>& figure, double v) const
+{
+    const std::vector<double>& level = dac_pulse_v;
+    if (v <= level.front())
+        return figure.front();
+    if (v >= level.back())
+        return figure.back();
+    size_t k = 1;
+    while (level[k] < v)
+        k++;
+    const double w = (v - level[k - 1]) / (level[k] - level[k - 1]);
+    return figure[k - 1] + w * (figure[k] - figure[k - 1]);
+}
+
 double Parameters::vco_hz_at(int band, double v) const
 {
     const double* a = vco_fit[band];
@@ -193,6 +207,9 @@ Parameters load_parameters(const std::string& path)
 
     p.up16_a = file.number("pump_up_code16_a");
     p.dn16_a = file.number("pump_dn_code16_a");
+    p.up_delay_s = file.number("pump_up_delay_s");
+    p.dn_delay_s = file.number("pump_dn_delay_s");
+    p.pump_edge16_c = file.number("pump_edge_charge_code16_c");
 
     p.dac_unit16_a = file.number("dac_unit_code16_a");
     p.dac_gain0 = file.number("dac_gain_trim0");
@@ -201,6 +218,12 @@ Parameters load_parameters(const std::string& path)
     p.dac_inl_lsb = file.list("dac_inl_lsb", dac_codes);
     p.gate_on_s = file.number("dac_gate_on_delay_s");
     p.gate_off_s = file.number("dac_gate_off_delay_s");
+    p.dac_pulse_v = file.list_of_at_least("dac_pulse_v", 2);
+    const size_t levels = p.dac_pulse_v.size();
+    p.dac_on_s = file.list("dac_current_on_delay_s", levels);
+    p.dac_off_s = file.list("dac_current_off_delay_s", levels);
+    p.dac_close34_c = file.list("dac_close_charge_code34_c", levels);
+    p.dac_open34_c = file.list("dac_open_charge_code34_c", levels);
 
     p.sense_threshold16_v = file.number("sense_threshold_code16_v");
     p.sense_step_v = file.number("sense_trim_step_v");
@@ -243,6 +266,25 @@ Parameters load_parameters(const std::string& path)
     positive(p.dac_unit16_a, "dac_unit_code16_a");
     if (!(p.ref_duty > 0.3 && p.ref_duty < 0.7))
         throw ParameterError(path + ": ref_duty must lie between 0.3 and 0.7");
+
+    auto delay = [&](double x, const char* key) {
+        if (!(x >= 0 && x < 2e-9))
+            throw ParameterError(path + ": " + key + " must lie between 0 and 2 ns");
+    };
+    delay(p.up_delay_s, "pump_up_delay_s");
+    delay(p.dn_delay_s, "pump_dn_delay_s");
+
+    // The DAC pulse must end after it starts, also on the gate of about
+    // 1.3 ns at 700 MHz.
+    for (size_t k = 0; k < levels; k++) {
+        if (k > 0 && !(p.dac_pulse_v[k] > p.dac_pulse_v[k - 1]))
+            throw ParameterError(path + ": dac_pulse_v must rise");
+        delay(p.dac_on_s[k], "dac_current_on_delay_s");
+        delay(p.dac_off_s[k], "dac_current_off_delay_s");
+        if (!(p.dac_on_s[k] - p.dac_off_s[k] < 1e-9))
+            throw ParameterError(path + ": the DAC current's delays shorten its pulse by 1 ns or more");
+    }
+
     for (int band = 0; band < bands; band++)
         for (double v : p.vco_v)
             if (!(p.vco_hz_at(band, v) > 0 && p.vco_gain(band, v) > 0))

@@ -55,12 +55,23 @@ struct Parameters {
     // pump current at code 16, in proportion to the code
     double up16_a;
     double dn16_a;
+    // Each pump current follows its PFD output, on and off, this much later
+    // (UP after the reference edge, DN after the divider edge). The switches
+    // add a charge at code 16, in proportion to the code, as DN starts.
+    double up_delay_s, dn_delay_s;
+    double pump_edge16_c;
 
     // DAC unit at pump code 16 and trim 32, gain at trims 0, 32 and 63
     double dac_unit16_a;
     double dac_gain0, dac_gain32, dac_gain63;
     std::vector<double> dac_inl_lsb;   // codes 1 to 67
     double gate_on_s, gate_off_s;      // from the clock edges at the divider edge and one after
+    // DAC current after the gate's rise and fall, and the charge into vctrl
+    // of the out switches as they close and open, at code 34 and in
+    // proportion to the code, each at the levels of vctrl in dac_pulse_v
+    std::vector<double> dac_pulse_v;
+    std::vector<double> dac_on_s, dac_off_s;
+    std::vector<double> dac_close34_c, dac_open34_c;
 
     double sense_threshold16_v;
     double sense_step_v;
@@ -82,6 +93,7 @@ struct Parameters {
     double pump_up_a(int code) const;
     double pump_dn_a(int code) const;
     double dac_gain(int trim) const;
+    double dac_pulse_at(const std::vector<double>& figure, double v) const;   // held beyond the levels
     double vco_hz_at(int band, double v) const;
     double vco_gain(int band, double v) const;   // Hz per volt
     double vco_volts_for(int band, double hz) const;

@@ -166,6 +166,102 @@ static void test_cancellation(const Parameters& par)
 }
 
 // ----------------------------------------------------------------------------
+// DAC pulse
+// ----------------------------------------------------------------------------
+
+// Charge on the filter per divider edge, with the pump all but off, the ring
+// held at 700 MHz and the DAC held at code 34. Each end of the window lies
+// 5 ns after a divider edge, when that edge's pulse is over and the next is
+// some 13 ns away.
+static double charge_per_pulse(const Parameters& par)
+{
+    LoopOptions o;
+    o.cancellation = false;
+    o.force_trim = 32;
+    o.record = true;
+    Session s(par, make_standin_logic(), o);
+    s.start(step_n, step_f, false, step_band, step_icp);
+
+    auto settle = [&](double t) {
+        s.loop.run_until(t);
+        s.loop.run_until(std::max(t, s.loop.div_time.back() + 5e-9));
+        return std::make_pair(par.c1_f * s.loop.vc1() + par.c2_f * s.loop.vctrl(), s.loop.div_edges());
+    };
+    const auto first = settle(2e-6);
+    const auto last = settle(4e-6);
+    return (last.first - first.first) / double(last.second - first.second);
+}
+
+static void test_dac_pulse(const Parameters& nominal)
+{
+    Parameters par = nominal;
+    par.up16_a = par.dn16_a = 1e-12;
+    par.dac_pulse_v = {0.5, 1.2};
+    par.dac_on_s = {350e-12, 350e-12};
+    par.dac_off_s = {450e-12, 450e-12};
+    par.dac_close34_c = {-5e-15, -5e-15};
+    par.dac_open34_c = {6e-15, 6e-15};
+    const double hz = 700e6;
+    par.vco_fit[step_band][0] = hz;
+    par.vco_fit[step_band][1] = 1e-6;
+    par.vco_fit[step_band][2] = 0;
+
+    // The DAC's unit follows the pump's code, not its current.
+    const double current = nominal.dac_unit16_a * step_icp / 16.0 * (34 + par.dac_inl_lsb[33]);
+    const double width = 1 / hz + par.gate_off_s - par.gate_on_s + par.dac_off_s[0] - par.dac_on_s[0];
+    const double expected = current * width + par.dac_close34_c[0] + par.dac_open34_c[0];
+    const double got = charge_per_pulse(par);
+    check(std::fabs(got / expected - 1) < 1e-3,
+          "DAC pulse: code 34 over the gate with the current's delays, plus both switch charges: " +
+              std::to_string(got * 1e15) + " fC against " + std::to_string(expected * 1e15) + " fC");
+
+    par.dac_pulse_v = {0.55, 0.85, 1.15};
+    const std::vector<double> close = {-1e-15, -5e-15, -12e-15};
+    const double between = par.dac_pulse_at(close, 0.7), below = par.dac_pulse_at(close, 0.3),
+                 above = par.dac_pulse_at(close, 1.4);
+    check(std::fabs(between - 0.5 * (close[0] + close[1])) < 1e-21 && below == close.front() && above == close.back(),
+          "DAC pulse: switch charge linear in vctrl between the levels and held beyond them");
+}
+
+// ----------------------------------------------------------------------------
+// Pump delays and edge charge
+// ----------------------------------------------------------------------------
+
+// Mean lead in lock with the DAC off. The delays shift each pump current and
+// keep its width, so they leave the balance alone; a DN edge charge q at
+// code 16 is balanced with UP time, and moves the lead by q over the DN
+// current at code 16.
+static double mean_lead(const Parameters& par)
+{
+    LoopOptions off;
+    off.dac = false;
+    auto s = locked(par, off);
+    const size_t from = s->loop.ref_time.size();
+    s->loop.run_cycles(4096);
+    const std::vector<double> ref(s->loop.ref_time.begin() + long(from), s->loop.ref_time.end());
+    return pfd_phase(ref, s->loop.div_time).lead_mean_s;
+}
+
+static void test_pump(const Parameters& nominal)
+{
+    const double base = mean_lead(nominal);
+
+    Parameters delayed = nominal;
+    delayed.up_delay_s = 570e-12;
+    delayed.dn_delay_s = 550e-12;
+    const double shift = mean_lead(delayed) - base;
+    check(std::fabs(shift) < 2e-12, "pump delays leave the mean lead in place: " + std::to_string(shift * 1e12) + " ps");
+
+    Parameters charged = nominal;
+    charged.pump_edge16_c = -2e-15;
+    const double moved = mean_lead(charged) - base;
+    const double expected = -charged.pump_edge16_c / charged.dn16_a;
+    check(std::fabs(moved / expected - 1) < 0.1, "pump edge charge: mean lead moves by q / Idn: " +
+                                                     std::to_string(moved * 1e12) + " ps against " +
+                                                     std::to_string(expected * 1e12) + " ps");
+}
+
+// ----------------------------------------------------------------------------
 // Settled decks of the loop bench
 // ----------------------------------------------------------------------------
 
@@ -260,6 +356,9 @@ static void test_parameter_files()
     expect_refused("short_list.params", "dac_inl_lsb needs 67 values");
     expect_refused("no_equals.params", "expected 'key = value'");
     expect_refused("twice.params", "given twice");
+    expect_refused("missing_pump_delay.params", "missing parameter pump_up_delay_s");
+    expect_refused("missing_dac_pulse.params", "missing parameter dac_pulse_v");
+    expect_refused("short_dac_pulse.params", "shorten its pulse");
 }
 
 int main(int argc, char** argv)
@@ -275,6 +374,8 @@ int main(int argc, char** argv)
         test_step(par);
         test_divider_noise(par);
         test_cancellation(par);
+        test_dac_pulse(par);
+        test_pump(par);
         test_settled_decks(par);
         test_settling_deck(par);
     } catch (const std::exception& error) {

@@ -11,15 +11,21 @@ CASES = pathlib.Path(__file__).resolve().parents[1] / "cases" / "model"
 VOLTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 
 # Block figures of the typical corner and sixteen even ring bands from 302 to
-# 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there
+# 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there. The pump and
+# the DAC follow the PFD and the gate at once and carry no edge charge, so
+# that the loop matches the closed forms; the tests of those figures set
+# their own.
 ROWS = [
     ("fref_hz", "50e6"), ("ref_duty", "0.5"), None,
     ("filter_r_ohm", "9.3e3"), ("filter_c1_f", "53e-12"), ("filter_c2_f", "3.5e-12"),
     ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"), None,
     ("pfd_reset_delay_s", "456e-12"), None,
-    ("pump_up_code16_a", "50.0e-6"), ("pump_dn_code16_a", "50.0e-6"), None,
+    ("pump_up_code16_a", "50.0e-6"), ("pump_dn_code16_a", "50.0e-6"),
+    ("pump_up_delay_s", "0"), ("pump_dn_delay_s", "0"), ("pump_edge_charge_code16_c", "0"), None,
     ("dac_unit_code16_a", "1.5625e-6"), ("dac_gain_trim0", "0.75"), ("dac_gain_trim32", "1.0"),
-    ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"), None,
+    ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"),
+    ("dac_pulse_v", "0.55 0.85 1.15"), ("dac_current_on_delay_s", "0 0 0"), ("dac_current_off_delay_s", "0 0 0"),
+    ("dac_close_charge_code34_c", "0 0 0"), ("dac_open_charge_code34_c", "0 0 0"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
     ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "1"),
     ("win_rise_delay_s", "80e-12"), ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"), None,
@@ -68,6 +74,13 @@ def main():
           lambda k, t: t.replace("= ", "") if k == "pfd_reset_delay_s" else t)
     write("twice.params", "Refused: a key given twice",
           extra=[f"{'filter_c1_f':26s}= 53e-12"])
+    write("missing_pump_delay.params", "Refused: the pump's delays and edge charge left out",
+          lambda k, t: None if k.startswith("pump_") and k.endswith(("_delay_s", "_charge_code16_c")) else t)
+    write("missing_dac_pulse.params", "Refused: the DAC current's delays and switch charges left out",
+          lambda k, t: None if k.startswith(("dac_pulse_", "dac_current_", "dac_close_", "dac_open_")) else t)
+    write("short_dac_pulse.params", "Refused: DAC current delays that take 1.2 ns off the pulse at 1.15 V",
+          lambda k, t: f"{k:26s}= 0.4e-9 0.4e-9 1.5e-9" if k == "dac_current_on_delay_s" else
+                       f"{k:26s}= 0.4e-9 0.4e-9 0.3e-9" if k == "dac_current_off_delay_s" else t)
 
 
 if __name__ == "__main__":
