@@ -49,30 +49,53 @@ cwin  win  0 20f
 .control
 set num_threads=1
 save clk div gate win half
-tran 20p 46n 0 20p
-let vmid = v(half)[0]
+tran 20p 40n 0 20p
+let vmid   = v(half)[0]
 let period = 1.5385e-9
 
-* The first divider pulse after the count from reset (about 24 clock
-* periods), timed from the clock edges that start and end it. The counts
+* The operating point can start the run with div, gate and win high, or with
+* a modulus of 4, and the first pulses then follow short counts. The pulse
+* timed is the first of four that comes 8 clock periods after the one before
+* it, with win low at its edge. The run stops if there is none, because a
+* start-up pulse would be paired with the next pulse's window. The counts
 * themselves are the mmd bench's.
-meas tran rise1 when v(div)=$&vmid rise=1
-meas tran fall1 when v(div)=$&vmid fall=1 td=$&rise1
-meas tran gon   when v(gate)=$&vmid rise=1 td=$&rise1
-meas tran goff  when v(gate)=$&vmid fall=1 td=$&rise1
-meas tran wrise when v(win)=$&vmid rise=1 td=$&rise1
-meas tran wfall when v(win)=$&vmid fall=1 td=$&rise1
+let pulse = 1
+let count = 0
+meas tran onset when v(div)=$&vmid rise=1
+while abs(count - 8) > 0.25
+  let pulse = pulse + 1
+  if pulse > 4
+    echo "divider_error: no divider pulse 8 clock periods after the one before it among the first four"
+    quit 1
+  end
+  let before = onset
+  meas tran onset when v(div)=$&vmid rise=$&pulse
+  let count = (onset - before)/period
+end
+meas tran winlevel find v(win) at=$&onset
+if winlevel > vmid
+  echo "divider_error: win at $&winlevel V at the edge of divider pulse $&pulse"
+  quit 1
+end
+
+* Delays from the clock edges that start and end the pulse
+meas tran fall  when v(div)=$&vmid fall=1 td=$&onset
+meas tran gon   when v(gate)=$&vmid rise=1 td=$&onset
+meas tran goff  when v(gate)=$&vmid fall=1 td=$&onset
+meas tran wrise when v(win)=$&vmid rise=1 td=$&onset
+meas tran wfall when v(win)=$&vmid fall=1 td=$&onset
 meas tran clk0  when v(clk)=$&vmid rise=1
-let edge    = clk0 + period*floor((rise1 - clk0)/period)
-let high    = floor((fall1 - edge)/period)
-let rdelay  = rise1 - edge
-let fdelay  = fall1 - edge - high*period
+let edge    = clk0 + period*floor((onset - clk0)/period)
+let high    = floor((fall - edge)/period)
+let rdelay  = onset - edge
+let fdelay  = fall - edge - high*period
 let gdelay  = gon - edge
 let gend    = floor((goff - edge)/period)
 let gfall   = goff - edge - gend*period
 let whigh   = floor((wfall - edge)/period)
 let wdelay  = wfall - edge - whigh*period
-let wrdelay = wrise - rise1
+let wrdelay = wrise - onset
+echo "divider_pulse $&pulse $&count"
 echo "divider_point $&rdelay $&high $&fdelay $&gdelay $&gend $&gfall $&whigh $&wdelay $&wrdelay"
 .endc
 .end
