@@ -62,6 +62,8 @@ main() {
     DACGATE="$(place xgate dacgate vdd=vdd vss=0 clk=clk div=div next6=next6 next5=next5 next4=next4 \
                next3=next3 next2=next2 next1=next1 next0=next0 gate=gate win=win code6=code6 code5=code5 code4=code4 \
                code3=code3 code2=code2 code1=code1 code0=code0)"
+  compose model_window "$root/benches/model_window.sp" TOP="$root/spice/ladfrac.spice" \
+    WINSAMPLE="$(place xwin winsample vdd=vdd vss=0 ref=ref win=win q=q)"
   local vsel_high=""
   if has_port bias vsel; then
     vsel_high="alter vvs dc = $vdd\\nop\\nlet vhigh = v(vpre)\\necho \"vpre_point 1 \$\&vhigh\"\\nalter vvs dc = 0"
@@ -73,7 +75,7 @@ main() {
 
   local deck
   # The divider run comes first, because the loop bench takes its delay
-  for deck in model_divider model_filter model_pfd model_charge model_sense model_vco; do
+  for deck in model_divider model_window model_filter model_pfd model_charge model_sense model_vco; do
     simulate "$deck"
   done
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
@@ -108,10 +110,12 @@ kit_cells() {
     "$root"/benches/model_*.sp "$root"/spice/*.spice
 }
 
-# Ports of a cell, from the netlist or, for the divider chain, from its file
+# Ports of a cell, from the netlist or, for the divider chain and the window
+# sampler, from their files
 ports() {
   local source=$netlist
   [ "$1" = mmd ] && source=$root/spice/mmd.spice
+  [ "$1" = winsample ] && source=$root/spice/ladfrac.spice
   awk -v cell="$1" '
     tolower($1) == ".subckt" && tolower($2) == cell { on = 1; for (i = 3; i <= NF; i++) print $i; next }
     on && $1 == "+" { for (i = 2; i <= NF; i++) print $i; next }
@@ -192,12 +196,14 @@ simulate() {
 write_parameters() {
   local out=$1
   local filter=$dir/model_filter.log divider=$dir/model_divider.log sense=$dir/model_sense.log
+  local window=$dir/model_window.log
   local charge=$dir/model_charge.log vco=$dir/model_vco.log pfd=$dir/model_pfd.log
 
   has_port bias vsel || fail 1 "bias has no vsel port, so the two preset levels of the gain measurement are not in the netlist"
   [ "$(grep -c '^vpre_point ' "$filter")" = 2 ] || fail 1 "preset levels missing in $filter"
   [ "$(grep -c '^filter_point ' "$filter")" = 1 ] || fail 1 "filter values missing in $filter"
   [ "$(grep -c '^divider_point ' "$divider")" = 1 ] || fail 1 "divider timing missing in $divider"
+  [ "$(grep -c '^window_point ' "$window")" = 1 ] || fail 1 "window sampler delay missing in $window"
   [ "$(grep -c '^sense_point ' "$sense")" = 2 ] || fail 1 "sense thresholds missing in $sense"
   [ "$(grep -c '^pfd_point ' "$pfd")" = 1 ] || fail 1 "PFD reset delay missing in $pfd"
   [ "$(grep -c '^pump_delay ' "$pfd")" = 1 ] || fail 1 "pump delays missing in $pfd"
@@ -216,6 +222,7 @@ write_parameters() {
     FILENAME ~ /model_divider/ && $1 == "divider_point" {
       rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7; whigh = $8; wfall = $9; wrise = $10
     }
+    FILENAME ~ /model_window/ && $1 == "window_point" { wsample = $2 }
     FILENAME ~ /model_sense/ && $1 == "sense_point" { th[$2] = $3 }
     FILENAME ~ /model_pfd/ && $1 == "pfd_point"     { reset = $2 }
     FILENAME ~ /model_pfd/ && $1 == "pump_delay"    { updelay = $2; dndelay = $3 }
@@ -237,6 +244,8 @@ write_parameters() {
       if (failed) exit 1
       need(gend == 1, "the DAC gate lasts " gend " clock periods, not one")
       need(whigh >= 2 && whigh <= 4, "the lock window lasts " whigh " clock periods")
+      need(wrise > 0 && wrise < 2e-9, "the lock window rises " wrise " s after the divider edge, outside 0 to 2 ns")
+      need(wsample > 0 && wsample < 2e-9, "the window sampler delay of " wsample " s, outside 0 to 2 ns")
       need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
       need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
       need(vpre[1] > vpre[0], "the high preset level is not above the low one")
@@ -294,6 +303,7 @@ write_parameters() {
       printf "%-26s= %.6g\n", "win_rise_delay_s", wrise > out
       printf "%-26s= %.6g\n", "win_fall_delay_s", wfall > out
       printf "%-26s= %d\n", "win_high_periods", whigh > out
+      printf "%-26s= %.6g\n", "win_sample_delay_s", wsample > out
       printf "%-26s=%s\n", "vco_v", volts > out
       n = split(substr(volts, 2), v, " ")
       for (b = 0; b < 16; b++) {
@@ -302,7 +312,8 @@ write_parameters() {
         printf "%-26s=%s\n", "vco_band" b "_hz", line > out
       }
     }
-  ' "$dir/model_filter.log" "$dir/model_pfd.log" "$dir/model_divider.log" "$dir/model_sense.log" \
+  ' "$dir/model_filter.log" "$dir/model_pfd.log" "$dir/model_divider.log" "$dir/model_window.log" \
+    "$dir/model_sense.log" \
     "$dir/model_charge.log" "$dir/model_vco.log"
 }
 

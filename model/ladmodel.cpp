@@ -164,6 +164,7 @@ static double spur_at(const Parameters& par, Session& s, int n, int f)
     s.loop.run_cycles(converge);
     const int trim_before = s.loop.outputs().trim;
     const long edges_before = s.loop.div_edges();
+    const long samples_before = s.loop.window_samples(), misses_before = s.loop.window_misses();
     const size_t from = s.loop.ref_time.size();
     s.loop.run_cycles(transform);
     const int trim_after = s.loop.outputs().trim;
@@ -175,8 +176,9 @@ static double spur_at(const Parameters& par, Session& s, int n, int f)
     const auto theta = output_phase(s.loop, hz, from);
     double at = 0;
     const double spur = fractional_spur_dbc(theta, transform, hz / par.fref_hz - n, 8, &at);
-    std::printf("spur N %2d F %5d  band %2d  trim %2d to %2d  %7.2f dBc at %8.1f kHz\n", n, f,
-                s.loop.outputs().band, trim_before, trim_after, spur, at * par.fref_hz / 1e3);
+    std::printf("spur N %2d F %5d  band %2d  trim %2d to %2d  %7.2f dBc at %8.1f kHz  window missed %ld of %ld\n", n,
+                f, s.loop.outputs().band, trim_before, trim_after, spur, at * par.fref_hz / 1e3,
+                s.loop.window_misses() - misses_before, s.loop.window_samples() - samples_before);
     return spur;
 }
 

@@ -160,24 +160,30 @@ public:
     {
         LogicInputs seen = in;
 
-        // Divider pulses hidden
+        // Divider pulses hidden. The top samples the pulse's window on the
+        // delayed reference edge, so the logic takes that sample on the
+        // second reference edge after the pulse, and only that one is hidden.
+        const bool ref_edge = in.ref_clk && !ref_last_;
         if (in.div_clk && !div_last_ && hidden_pulses > 0) {
             hiding_ = true;
             hidden_pulses--;
+            hidden_windows_ = 2;
         }
-        if (!in.div_clk && !in.div_sample)
+        if (!in.div_clk)
             hiding_ = false;
         div_last_ = in.div_clk;
         if (hiding_)
-            seen.div_clk = seen.div_sample = false;
+            seen.div_clk = false;
+        if (ref_edge && hidden_windows_ > 0 && --hidden_windows_ == 0)
+            seen.div_sample = false;
 
         // Window samples blinded
         if (blind_edges > 0) {
             seen.div_sample = false;
-            if (in.ref_clk && !ref_last_)
+            if (ref_edge)
                 blind_edges--;
         }
-        if (in.ref_clk && !ref_last_ && out.lock) {
+        if (ref_edge && out.lock) {
             window_samples++;
             window_misses += !in.div_sample;
         }
@@ -197,6 +203,7 @@ public:
 private:
     std::unique_ptr<Logic> inner_;
     bool div_last_ = false, ref_last_ = false, hiding_ = false;
+    int hidden_windows_ = 0;
 };
 
 using Test = std::function<bool(const LogicOutputs&)>;

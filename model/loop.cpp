@@ -242,7 +242,11 @@ void Loop::handle(Kind kind)
     case Kind::ref_rise:
         ref_edges_++;
         in_.ref_clk = true;
-        in_.div_sample = win_high_;
+        schedule(time_ + par_.win_sample_s, Kind::win_sample);
+        if (out_.lock) {
+            window_samples_++;
+            window_misses_ += !in_.div_sample;
+        }
         if (apb_phase_ == 2) {
             ApbTransfer& t = transfers_[apb_current_];
             t.read_data = out_.prdata;
@@ -336,13 +340,14 @@ void Loop::handle(Kind kind)
 
     case Kind::win_rise:
         win_high_ = true;
-        in_.div_sample = true;
-        evaluate();
         break;
 
     case Kind::win_fall:
         win_high_ = false;
-        in_.div_sample = false;
+        break;
+
+    case Kind::win_sample:
+        in_.div_sample = win_high_;
         evaluate();
         break;
 

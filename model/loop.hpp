@@ -65,9 +65,13 @@ public:
 
     long div_edges() const { return div_edges_; }
 
+    // reference edges in lock, and those at which the logic took win low
+    long window_samples() const { return window_samples_; }
+    long window_misses() const { return window_misses_; }
+
 private:
     enum class Kind {
-        ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_rise, win_fall, gate_on, gate_off, code_load,
+        ref_rise, ref_fall, pfd_reset, div_rise, div_fall, win_rise, win_fall, win_sample, gate_on, gate_off, code_load,
         up_start, up_stop, dn_start, dn_stop, dac_start, dac_stop
     };
     struct Event {
@@ -123,6 +127,7 @@ private:
     double count_ = 0;          // phase of the last divider terminal count
     long div_edges_ = 0;
     long ref_edges_ = 0;
+    long window_samples_ = 0, window_misses_ = 0;
 
     std::deque<size_t> pending_;
     std::vector<ApbTransfer> transfers_;

@@ -240,6 +240,9 @@ Parameters load_parameters(const std::string& path)
     p.win_high_periods = int(std::lround(win));
     if (p.win_high_periods != win || p.win_high_periods < 1 || p.win_high_periods > 4)
         throw ParameterError(path + ": win_high_periods must be a whole number from 1 to 4");
+    p.win_sample_s = file.number("win_sample_delay_s");
+    if (!(p.win_sample_s >= 0 && p.win_sample_s < 0.5 / p.fref_hz))
+        throw ParameterError(path + ": win_sample_delay_s must lie within the first half of the reference period");
 
     const std::vector<double> volts = file.list_of_at_least("vco_v", 3);
     p.vco_v = volts;

@@ -83,6 +83,9 @@ struct Parameters {
     double win_rise_s;
     int win_high_periods;
     double win_fall_s;
+    // The top samples win on the reference edge delayed this long, and the
+    // logic takes that sample on the next reference edge.
+    double win_sample_s;
 
     // ring frequency f = a0 + a1 v + a2 v^2 per band, fitted to the table
     std::vector<double> vco_v;

@@ -52,6 +52,25 @@ cwsq    sq     vss 20f
 .ends ladfrac_core
 
 * ------------------------------------------------------------------------------
+* Lock window sampler
+* ------------------------------------------------------------------------------
+
+* win rises up to 0.33 ns after the divider edge, while in lock that edge can
+* lead the reference by only 0.07 ns. The flop therefore samples win on the
+* reference delayed by 0.47 to 0.86 ns, and the logic takes its Q on the next
+* reference edge. The delay stays short of the window's close at the largest
+* lead (about 34/32 + 1 VCO periods) at 700 MHz in every corner.
+* dlygate4sd3 is avoided because its long hvt PMOS falls on a kit model bin
+* that fails the BSIM parameter check at ss.
+.subckt winsample vdd vss ref win q
+xdly1   ref    vss vss vdd vdd refd1 sky130_fd_sc_hd__dlymetal6s6s_1
+xdly2   refd1  vss vss vdd vdd refd2 sky130_fd_sc_hd__dlymetal6s6s_1
+xdly3   refd2  vss vss vdd vdd refd3 sky130_fd_sc_hd__dlymetal6s6s_1
+xdly4   refd3  vss vss vdd vdd refd  sky130_fd_sc_hd__dlymetal6s6s_1
+xsample refd   win vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+.ends winsample
+
+* ------------------------------------------------------------------------------
 * Whole analog top
 * ------------------------------------------------------------------------------
 
@@ -65,7 +84,8 @@ xcore   vdd vss ref pd en dacen preset vsel icp4 icp3 icp2 icp1 icp0
 +       trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 +       gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
 xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0
-+       gate win code6 code5 code4 code3 code2 code1 code0 dacgate
++       gate winraw code6 code5 code4 code3 code2 code1 code0 dacgate
+xwin    vdd vss ref winraw win winsample
 xvco    vdd vss en vctrl band3 band2 band1 band0 nb outp outn vco
 xbufo   vdd vss outp outn clk_out outbuf
 xbufd   vdd vss outp outn clkd outbuf
@@ -74,5 +94,6 @@ xmmd    vdd vss clkd p4 p3 p2 p1 p0 div mmd
 cwoutp  outp   vss 20f
 cwoutn  outn   vss 20f
 cwclkd  clkd   vss 20f
+cwwinr  winraw vss 20f
 cwwin   win    vss 20f
 .ends ladfrac

@@ -262,6 +262,94 @@ static void test_pump(const Parameters& nominal)
 }
 
 // ----------------------------------------------------------------------------
+// Lock window sampler
+// ----------------------------------------------------------------------------
+
+// Counts the window samples that the logic takes at its reference edges, and
+// the time of each change of that input after the reference edge before it
+class WindowProbe : public Logic {
+public:
+    explicit WindowProbe(std::unique_ptr<Logic> inner) : inner_(std::move(inner)) {}
+
+    std::string name() const override { return inner_->name(); }
+
+    void eval(const LogicInputs& in, LogicOutputs& out) override
+    {
+        const double now = loop ? loop->time() : 0;
+        if (in.ref_clk && !ref_last_) {
+            last_ref_ = now;
+            if (counting) {
+                samples++;
+                misses += !in.div_sample;
+            }
+        }
+        if (in.div_sample != sample_last_ && counting) {
+            latest_change = std::max(latest_change, now - last_ref_);
+            earliest_change = std::min(earliest_change, now - last_ref_);
+        }
+        ref_last_ = in.ref_clk;
+        sample_last_ = in.div_sample;
+        inner_->eval(in, out);
+    }
+
+    const Loop* loop = nullptr;
+    bool counting = false;
+    long samples = 0, misses = 0;
+    double earliest_change = 1, latest_change = -1;
+
+private:
+    std::unique_ptr<Logic> inner_;
+    bool ref_last_ = false, sample_last_ = false;
+    double last_ref_ = 0;
+};
+
+struct WindowCount {
+    long samples, misses;
+    double earliest_change, latest_change;
+};
+
+static WindowCount window_count(const Parameters& par)
+{
+    auto probe = std::make_unique<WindowProbe>(make_standin_logic());
+    WindowProbe* seen = probe.get();
+    Session s(par, std::move(probe), LoopOptions{});
+    seen->loop = &s.loop;
+    s.start(noise_n, noise_f, false, step_band, step_icp);
+    s.loop.run_until(10e-6);
+    seen->counting = true;
+    s.loop.run_cycles(4096);
+    return {seen->samples, seen->misses, seen->earliest_change, seen->latest_change};
+}
+
+// The window opens 0.5 ns after the divider edge, later than many leads in
+// lock, and the sampler's delay of 0.62 ns covers it.
+static void test_window(const Parameters& nominal)
+{
+    Parameters late = nominal;
+    late.win_rise_s = 0.5e-9;
+    late.win_sample_s = 0;
+    const WindowCount at_edge = window_count(late);
+    check(at_edge.misses > 0, "window sampled at the reference edge misses small leads: " +
+                                  std::to_string(at_edge.misses) + " of " + std::to_string(at_edge.samples));
+
+    late.win_sample_s = 0.62e-9;
+    const WindowCount delayed = window_count(late);
+    check(delayed.samples == 4096 && delayed.misses == 0,
+          "window sampled 0.62 ns after the reference edge: " + std::to_string(delayed.misses) + " misses in " +
+              std::to_string(delayed.samples));
+
+    // The logic's input changes only at the sampler's edge, so the sample the
+    // logic takes is the one of the reference edge before.
+    late.win_sample_s = 0.2e-9;
+    const WindowCount changes = window_count(late);
+    const double error = std::max(std::fabs(changes.earliest_change - late.win_sample_s),
+                                  std::fabs(changes.latest_change - late.win_sample_s));
+    check(changes.misses > 0 && changes.latest_change >= 0 && error < 1e-15,
+          "window input changes only 0.2 ns after the reference edge: " + std::to_string(error * 1e12) + " ps off, " +
+              std::to_string(changes.misses) + " misses");
+}
+
+// ----------------------------------------------------------------------------
 // Settled decks of the loop bench
 // ----------------------------------------------------------------------------
 
@@ -376,6 +464,7 @@ int main(int argc, char** argv)
         test_cancellation(par);
         test_dac_pulse(par);
         test_pump(par);
+        test_window(par);
         test_settled_decks(par);
         test_settling_deck(par);
     } catch (const std::exception& error) {

@@ -28,7 +28,8 @@ ROWS = [
     ("dac_close_charge_code34_c", "0 0 0"), ("dac_open_charge_code34_c", "0 0 0"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
     ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "1"),
-    ("win_rise_delay_s", "80e-12"), ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"), None,
+    ("win_rise_delay_s", "80e-12"), ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"),
+    ("win_sample_delay_s", "620e-12"), None,
     ("vco_v", " ".join(str(v) for v in VOLTS)),
 ]
 
