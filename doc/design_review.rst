@@ -185,4 +185,4 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The logic samples the divider output at the reference edge as its lock window, but the divider holds it high for one VCO period, while the lead in lock reaches 2.06 periods. In the model the loop then restarts its search every 150 cycles or so.
      - serious
      - dacgate gives win, the OR of div and its first two clk counts, high from the divider edge to the third clk edge after it. The logic samples win, and the model takes its rise and fall from the characterisation.
-     - The dacgate bench measures win at 700 and 350 MHz: 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns at tt, 306 ps at ss and 263 ps at ff (row dacgate_window). win rises 54 to 108 ps after div, so a reference edge at the smallest lead of (34/32 − 1)·Tvco, 89 ps at 700 MHz, can miss it; in the model a rise delay of 110 and 200 ps changed no figure. The model bench locks at every corner and meets its rows (bandwidth, phase margin, settling, divider noise, fractional spur).
+     - The dacgate bench measures win at 700 and 350 MHz: 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns at tt, 306 ps at ss and 263 ps at ff (row dacgate_window). win rises 0.19 to 0.33 ns after div over the corners (model bench), later than the smallest lead in lock, so the top samples it on the reference delayed through four kit delay cells, 0.47 to 0.86 ns, and the logic takes that sample on the next edge. The model takes the delay from the model bench and counts no window miss in lock over the fractional-spur sweep at tt, ss and ss at −40 °C, against 6958 in 2129920 at tt with win sampled at the reference edge. The model bench, which had lost lock in that sweep at ss, now holds it at tt, ss, ff and ss at −40 °C (failure note "Logic: lock window opens after the smallest lock lead", model bench runs on commit f96267e).

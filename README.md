@@ -118,7 +118,7 @@ The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 94 checks), a r
 
 ### 4.4 Loop model
 
-`model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The logic samples the lock window from dacgate, which rises with its measured delay after the divider edge and falls on the third VCO edge after it. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider delay, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 23 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
+`model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The lock window from dacgate rises with its measured delay after the divider edge and falls on the third VCO edge after it. The top samples it on the reference edge delayed through four kit delay cells (0.47 to 0.86 ns over the corners), later than its rise at the smallest lead in lock, and the logic takes that sample on the next reference edge. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider and window sampler delays, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 33 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
 
 The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs cold start to lock, 10% in-band steps at 350 and 700 MHz, a band change, hops, words beyond the end bands, a write during a search, bad words, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, LMS convergence in three bands, a DAC gain outside the trim range and the modulator's mean, 354 checks in all.
 
