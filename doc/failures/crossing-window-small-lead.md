@@ -38,3 +38,5 @@ The table gives the model bench's figures (schematic, `signoff sim signoff/ladfr
 Bandwidth and phase margin are unchanged at 2.52 to 2.70 MHz and 53.3 to 53.7 degrees at tt, 2.45 to 2.62 MHz and 52.3 to 53.1 degrees at ss and 2.80 to 2.90 MHz and 52.5 to 52.6 degrees at ff. At ss and -40 C they are 2.49 to 2.59 MHz and 53.0 to 53.4 degrees. The loop now holds lock through the whole fractional-spur sweep at every corner run. At ss, at both temperatures, the worst spur meets the specification's limit but not its stretch goal of -38 dBc, a margin that moves by several decibels with picosecond changes of the gate delays (see the note on the window's start pulse). At ff the worst spur and the divider noise miss their limits by the same figures as before this fix (see the note on the window's start pulse).
 
 The model counts the reference edges in lock at which the logic takes win low. Over the whole fractional-spur sweep at tt it counted 6958 misses in 2129920 samples with the window sampled at the reference edge, 87 of 16384 at N = 13, F = 47186, and none with the delayed sample. The sweeps at ss and at ss and -40 C counted none in 2129920 samples each, the latter in the bench run itself. The other counts are model runs of the tt and ss parameter files above outside the bench (build/window-dev/miss), the earlier count with the model of commit 173d756 and only the counter added.
+
+The loop bench's decks take the new top unchanged. Its cycles runs at tt (`LOOP_MODE=cycles signoff sim signoff/ladfrac.toml loop --corner tt -j 1 --out build/signoff-window-loop`, schematic) give a first-cycle correction of -1.086 and 0.854 of Icp times 0.5 ns over C1 + C2, a DAC unit of 1.007 of Icp·Tvco/32 and 4.63 mW, against -1.078, 0.856, 1.006 and 4.61 mW before (build/signoff-cycles), with no count error.
