@@ -283,15 +283,17 @@ ring_state() {
 # ------------------------------------------------------------------------------
 
 # settle_deck NAME TSTOP START UIC: the charge path on transistors with the
-# ring, divider and dacgate as one phase model fitted above. The divider's
-# delay from the characterisation's divider run is split into the model's part and the kit
-# buffer's, about 150 ps, that drives div.
+# ring, divider and dacgate as one phase model fitted above, with the gate's
+# delays from the characterisation's divider run. The divider's delay from
+# the same run is split into the model's part and the kit buffer's, about
+# 150 ps, that drives div.
 settle_deck() {
   local delay
   delay=$(calc "d = $div_delay_ps - 150; if (d < 1) d = 1; printf \"%.1fp\", d")
   compose "$1" "$root/benches/loop_settle.sp" LIB="$root/build/logic/behav/loop_behav.so" \
     TSTOP="$2" START="$3" UIC="$4" TMAX="$settle_tmax" \
-    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay" BUFDELAY=150p
+    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay" BUFDELAY=150p \
+    GATEON="${gate_on_ps}p" GATEPERIODS="$gate_periods" GATEOFF="${gate_off_ps}p"
 }
 
 # The settling run starts from the lock preset of word A (686.0 MHz) with
@@ -397,8 +399,9 @@ model_binary() {
   model_built=1
 }
 
-# The divider's delay from its clock edge to div, from the characterisation's
-# divider run, which the model bench runs first
+# The divider's delay from its clock edge to div, and the gate's from the
+# clock edges that start and end it, from the characterisation's divider
+# run, which the model bench runs first
 divider_delay() {
   local log=$dir/model_divider.log
   until grep -q '^divider_point ' "$log" 2>/dev/null; do
@@ -406,9 +409,12 @@ divider_delay() {
       || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the characterisation ended without its divider run"; }
     sleep 5
   done
-  div_delay_ps=$(awk '$1 == "divider_point" { printf "%.1f", $2 * 1e12 }' "$log")
-  [ -n "$div_delay_ps" ] || fail 1 "no divider delay in $log"
+  read -r div_delay_ps gate_on_ps gate_periods gate_off_ps < <(awk '$1 == "divider_point" {
+      printf "%.1f %.1f %d %.1f\n", $2 * 1e12, $5 * 1e12, $6, $7 * 1e12 }' "$log") || true
+  [ -n "$gate_off_ps" ] || fail 1 "no divider and gate delays in $log"
   echo "div_delay_ps = $div_delay_ps"
+  echo "gate_on_ps = $gate_on_ps"
+  echo "gate_off_ps = $gate_off_ps"
 }
 
 # The model bench's characterisation of the blocks at this corner, beside

@@ -4,13 +4,14 @@
 
 * The ring's phase ph counts VCO periods, and t12..t0 give the VCO period at
 * which the next divider edge falls. ldiv rises a delay after that period
-* begins, into the kit buffer that drives div. gate opens as div rises and
-* closes 85 ps short of one period (1/f at that moment) later, and load rises
-* on the fourth VCO edge after the divider edge. No node switches at the VCO
-* rate.
+* begins, into the kit buffer that drives div. gate opens and closes at the
+* dacgate's measured delays from the VCO edges that start and end it, and
+* load rises on the fourth VCO edge after the divider edge. No node switches
+* at the VCO rate.
 .subckt phase_b vdd vss en vctrl ldiv gate load ph
 + t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ fcentre=700e6 kvf=0.52 vmid=0.90 delay=300p buffer=150p edge=30p short=85p
++ fcentre=700e6 kvf=0.52 vmid=0.90 delay=300p buffer=150p edge=30p
++ gateon=590p gateperiods=1 gateoff=490p
 
 * tuning law in GHz
 bfreq fg vss v = fcentre*1e-9*(1 + kvf*(v(vctrl) - vmid))
@@ -27,11 +28,8 @@ btarget target vss v = v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5)
 bsince since vss v = (v(ph) - v(target))/v(fg)
 
 * edges
-* The gate closes 85 ps before a full period, as the transistor dacgate's
-* gate measures 0.940 T at 700 MHz and 0.969 T at 350 MHz, so the DAC
-* charge a cycle matches the transistor loop's.
 bldiv ldiv vss v = v(vdd)*0.5*(1 + tanh((v(since) - delay*1e9)/(edge*1e9)))
-bgate gate vss v = v(vdd)*0.25*(1 + tanh((v(since) - (delay + buffer)*1e9)/(edge*1e9)))
-+ *(1 + tanh(((delay + buffer - short)*1e9 + 1/v(fg) - v(since))/(edge*1e9)))
+bgate gate vss v = v(vdd)*0.25*(1 + tanh((v(since) - gateon*1e9)/(edge*1e9)))
++ *(1 + tanh((gateperiods/v(fg) + gateoff*1e9 - v(since))/(edge*1e9)))
 bload load vss v = v(vdd)*0.5*(1 + tanh((v(since) - 4/v(fg))/(edge*1e9)))
 .ends phase_b
