@@ -124,7 +124,7 @@ The `logic` bench closes the control logic's loops around the model with nominal
 
 ### 4.5 Closed loop
 
-The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V the spur is −32.91 dBc and the divider noise shape 1.028 dB, outside its 1 dB (run before the window was sampled late, which moved no ff figure). The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
+The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V the spur is −32.91 dBc and the divider noise shape 1.028 dB, outside its 1 dB (run before the window was sampled late, a change that moved no figure of the ff corner). The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
 
 The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these, with the settling run and then the DAC on and off runs in one lane, the ring, divider and cycles runs in a second and the characterisation in a third.
 
