@@ -170,7 +170,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - CI took 116 minutes against its limit of 120, with the settling run 90 minutes of CPU at tt, and the whole loop costs about 4 s of CPU a simulated nanosecond.
      - moderate
      - The settling run's ring, divider and dacgate are one phase model, which makes the divider edge from the ring's integrated phase, so nothing in that run switches at the VCO rate. The loop decks set xtrtol=3 and save only what they measure, the settling run lasts 2.5 µs with the step at 0.5 µs, and the cycles runs left the split bench.
-     - The settling run lasts 4 µs with the step at 1 µs, since lock judged 1 to 2 µs after the step fell in the tail of the loop's zero. With 1 TΩ from every node to ground, which ended about 35 Newton iterations a step at tt and ss, it takes 608, 512 and 668 s of CPU at tt, ss and ff, and the settling run, the DAC on and off runs and the cycles runs all fit the bench in 20 to 26 minutes a corner (loop bench, commit 5832080). The acceptance against the earlier settling run (the same lock figure and step response within 5% at tt) was not made, because that run was replaced before the comparison, and it stays on the pending list. The bench prints the CPU time of each run, and the README gives the time of the whole .ci/run.
+     - The settling run lasts 4 µs with the step at 1 µs, since lock judged 1 to 2 µs after the step fell in the tail of the loop's zero. With 1 TΩ from every node to ground, which ended about 35 Newton iterations a step at tt and ss, it takes 608, 512 and 668 s of CPU at tt, ss and ff, and the settling run, the DAC on and off runs and the cycles runs all fit the bench in 20 to 26 minutes a corner with the machine lightly shared (loop bench, commit 5832080). In the clean-clone CI run of commit 212cb14, with the machine at a load of 13 to 14, the ff corner ran past the bench's 45-minute limit in its cycles runs; the limit is now 60 minutes, which no CI run has tried yet (pending list). The acceptance against the earlier settling run (the same lock figure and step response within 5% at tt) was not made, because that run was replaced before the comparison, and it stays on the pending list. The bench prints the CPU time of each run, and the README gives the time of the whole .ci/run.
    * - 11
      - The mean lead in lock was 1.21 ns against (34/32)·Tvco = 1.52 ns, which put the DAC's charge at mid trim near 0.8 of the DN charge a unit, and the divider edge fell within 50 ps of, or after, the reference edge in 3 of 100 cycles.
      - serious

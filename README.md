@@ -33,18 +33,18 @@ The table gives the figures of this release, each with its source and the run th
 | Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.7% ff | at least 5% | schematic, vco bench |
 | Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, sign-off run of the previous release (the buffer is unchanged) |
 | Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, sign-off run of the previous release |
-| Closed-loop bandwidth in every band in use | 2.52 to 2.70 MHz tt, 2.45 to 2.62 ss, 2.80 to 2.90 ff | 1.2 to 3.5 MHz | model, model bench (M) |
-| Phase margin with the sampling delay | 53.3 to 53.7° tt, 52.3 to 53.1° ss, 52.5 to 52.6° ff | at least 45° | model, model bench (M) |
-| Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.36 µs tt, 1.78 µs ss, 1.04 µs ff | at most 2 µs | model, model bench (M) |
-| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.66 µs tt, 8.60 µs ss, 7.84 µs ff | at most 10 µs | model, model bench (M) |
-| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.63 dB tt, 0.42 dB ss, 0.58 dB ff | at most 1 dB | model, model bench (M) |
-| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −42.2 dBc tt, −40.2 dBc ss, −35.4 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, model bench (M) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 23.0 ppm tt, 50.1 ppm ss, 27.0 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, loop bench (B) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.3% tt, 16.1% ss, 9.5% ff of the step | at most 20% | model and the same run, loop bench (B) |
-| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.61 mW tt, 4.20 mW ss, 5.46 mW ff | at most 25 mW | schematic, whole loop on transistors, loop bench (B) |
-| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.08 and 0.86 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.92 ss, −1.11 and 0.82 ff; over all cycles 0.71 to 1.26 of Icp times the measured lead | signs opposite, within 30% | schematic, whole loop on transistors, loop bench (B) |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.006 tt, 1.046 ss, 0.979 ff | 0.95 to 1.05 | schematic, whole loop on transistors, loop bench (B) |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 13.1 against 30.5 ps (A), 13.0 against 47.9 ps (B); model 16.2 against 32.3 ps and 15.5 against 52.9 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, loop bench (B); the model's swing is 0.61 to 0.79 of the transistors' with the DAC on |
+| Closed-loop bandwidth in every band in use | 2.52 to 2.70 MHz tt, 2.45 to 2.62 ss, 2.80 to 2.90 ff | 1.2 to 3.5 MHz | model, CI run (C) |
+| Phase margin with the sampling delay | 53.3 to 53.7° tt, 52.3 to 53.1° ss, 52.5 to 52.6° ff | at least 45° | model, CI run (C) |
+| Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.36 µs tt, 1.76 µs ss, 1.04 µs ff | at most 2 µs | model, CI run (C) |
+| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.58 µs ss, 7.80 µs ff | at most 10 µs | model, CI run (C) |
+| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.97 dB tt, 0.55 dB ss, 1.05 dB ff | at most 1 dB (missed at ff) | model, CI run (C) |
+| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.3 dBc tt, −36.2 dBc ss, −31.8 dBc ff | at most −32 dBc (missed at ff; stretch −38, missed at ss and ff) | model, CI run (C) |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 26.3 ppm tt, 30.2 ppm ss; 43.2 ppm ff printed, but the bench ran past its time limit in its cycles runs | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 4.8% tt, 15.0% ss of the step; 8.7% ff printed, bench past its time limit | at most 20% | model and the same run, CI run (C) |
+| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.63 mW tt (4.21 mW ss) | at most 25 mW | schematic, whole loop on transistors, CI run (C) |
+| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.09 and 0.85 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.91 ss; over all cycles 0.77 to 1.18 of Icp times the measured lead; ff −1.11 and 0.82, 0.71 to 1.26, loop bench (B) | signs opposite, within 30% | schematic, whole loop on transistors, CI run (C) at tt and ss |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.007 tt, 1.045 ss; 0.979 ff, loop bench (B) | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) at tt and ss |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 15.3 against 30.2 ps (A), 10.3 against 48.1 ps (B); model 17.9 against 31.1 ps and 16.8 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 1.14 to 1.19 of the transistors' with the DAC on |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench |
@@ -57,7 +57,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench (D) |
 | Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench (D) |
 
-Runs named (M) are the model bench, `signoff sim signoff/ladfrac.toml model --corner C -j 1`, at each corner on commit bf00b2d; (D) the dacgate bench on commit 2229cd3; (B) the loop bench, `signoff sim signoff/ladfrac.toml loop --corner C -j 1`, at tt on commit 5832080 and at ss and ff from the same commit while uncommitted edits to the model bench's characterisation decks were in the checkout. The loop bench took 20, 20 and 26 minutes (tt, ss, ff) with the machine shared. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 212cb14 with an empty HOME; (B) the loop bench, `signoff sim signoff/ladfrac.toml loop --corner C -j 1`, at ff on commit 5832080; (D) the dacgate bench on commit 2229cd3. In run (C) the loop bench at ff ran past its limit of 45 minutes in its cycles runs (the machine at a load of 13 to 14), so its rows have no value at ff there and that CI ended SIGNOFF FAIL; the limit is now 60 minutes, which no CI run has tried yet. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
