@@ -54,8 +54,7 @@ cycles_nodeset() {
 # The state of the divider run and the times measured after it: the ring's
 # frequency, the time from the state to the next divider edge, and the
 # reference buffer's delay. vctrl moves the ring to word B, and the first
-# edge moves with the phase. This replaces loop.sh's run_start for the
-# cycles runs.
+# edge moves with the phase.
 cycles_prepare() {
   local log=$dir/loop_divider.log part
   cycles_state "$dir/loop_divider.raw" > "$dir/cycles_state.inc"
