@@ -41,13 +41,18 @@ cycles_lock_start() {
 }
 
 # cycles_nodeset RAW: .nodeset lines for the analog top's nodes of the
-# operating point in RAW that the state does not hold
+# operating point in RAW that the state does not hold, the nets inside kit
+# cells included. The window sampler's flop is not in the divider run, so
+# the state does not hold it; left out of the nodeset as well, its latch
+# cost each cycles run about 500 s of gmin stepping at ff.
 cycles_nodeset() {
   awk 'NR == FNR {
       if ($1 == ".ic") for (i = 2; i <= NF; i++) { split($i, pair, "="); held[pair[1]] = 1 }
       next
     }
-    $1 ~ /^v\(xtop\./ && $1 !~ /#/ && !($1 in held) { printf ".nodeset %s=%s\n", $1, $2 }' \
+    $1 ~ /^v\(xtop\./ && ($1 !~ /#/ || $1 ~ /\.a_[0-9]+_[0-9]+#\)$/) && !($1 in held) {
+      printf ".nodeset %s=%s\n", $1, $2
+    }' \
     "$dir/cycles_op.inc" <(raw_values "$1")
 }
 

@@ -35,12 +35,17 @@ main() {
   # Characterisation, one ngspice at a time
   # ----------------------------------------------------------------------------
 
-  compose model_vco "$root/benches/model_vco.sp" VOLTS="0.55 0.85 1.15" \
-    BIAS="$(place xbias bias vdd=vdda vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
-    VCO="$(place xdut vco vdd=vdd vss=0 en=en vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 \
-           nb=nb outp=outp outn=outn)" \
-    OUTBUF_O="$(place xbufo outbuf vdd=vdda vss=0 inp=outp inn=outn out=clko)" \
-    OUTBUF_D="$(place xbufd outbuf vdd=vdda vss=0 inp=outp inn=outn out=clkd)"
+  # The ring's sixteen bands are split between two decks, even and odd, so
+  # that the slowest deck takes about half the time.
+  local half
+  for half in 0 1; do
+    compose "model_vco_$half" "$root/benches/model_vco.sp" VOLTS="0.55 0.85 1.15" BANDFIRST="$half" BANDSTEP=2 \
+      BIAS="$(place xbias bias vdd=vdda vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+      VCO="$(place xdut vco vdd=vdd vss=0 en=en vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 \
+             nb=nb outp=outp outn=outn)" \
+      OUTBUF_O="$(place xbufo outbuf vdd=vdda vss=0 inp=outp inn=outn out=clko)" \
+      OUTBUF_D="$(place xbufd outbuf vdd=vdda vss=0 inp=outp inn=outn out=clkd)"
+  done
   compose model_pfd "$root/benches/model_pfd.sp" \
     BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
     PFD="$(place xpfd pfd vdd=vdd vss=0 ref=ref div=div up=up upb=upb dn=dn dnb=dnb)" \
@@ -73,11 +78,22 @@ main() {
     FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
     VSEL_HIGH="$vsel_high"
 
-  local deck
-  # The divider run comes first, because the loop bench takes its delay
-  for deck in model_divider model_window model_filter model_pfd model_charge model_sense model_vco; do
-    simulate "$deck"
+  # Four lanes of one ngspice each. The divider run comes first in its lane,
+  # because the loop bench takes its delay from it.
+  local pids=() pid status=0
+  lane model_divider model_window model_filter model_pfd model_sense &
+  pids+=($!)
+  lane model_charge &
+  pids+=($!)
+  lane model_vco_0 &
+  pids+=($!)
+  lane model_vco_1 &
+  pids+=($!)
+  for pid in "${pids[@]}"; do
+    wait "$pid" || status=1
   done
+  (( status == 0 )) || fail 1 "a characterisation run failed"
+  cat "$dir/model_vco_0.log" "$dir/model_vco_1.log" > "$dir/model_vco.log"
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
 
   # ----------------------------------------------------------------------------
@@ -175,6 +191,14 @@ compose() {
   if grep -q "@[A-Z_0-9]*@" "$deck"; then
     fail 2 "unfilled field in $deck: $(grep -o '@[A-Z_0-9]*@' "$deck" | sort -u | tr '\n' ' ')"
   fi
+}
+
+# lane NAME ...: the decks one after another, stopping at the first failure
+lane() {
+  local deck
+  for deck in "$@"; do
+    simulate "$deck"
+  done
 }
 
 # simulate NAME: runs $dir/NAME.sp, records its CPU time, and fails on any

@@ -4,7 +4,8 @@ model vco: ring frequency per band and control voltage
 * ==============================================================================
 
 * model.sh puts the corner's models and cells ahead of this deck and fills in
-* the instances and the supply.
+* the instances, the supply and the bands that this deck runs: from
+* BANDFIRST, every BANDSTEP-th up to band 15.
 .option method=trap
 .options klu itl1=400 itl2=200
 
@@ -77,7 +78,7 @@ let swing  = 0
 * vctrl. A ring still short of four crossings at tlong gives no tuning point
 * but a vco_stopped line with its crossings and its swing over the last
 * 100 ns.
-let band = 0
+let band = @BANDFIRST@
 while band < 16
   let rest = band
   let bit3 = floor(rest/8)
@@ -148,7 +149,7 @@ while band < 16
     end
     destroy all
   end
-  let band = band + 1
+  let band = band + @BANDSTEP@
 end
 .endc
 .end
