@@ -53,7 +53,29 @@ cycles_nodeset() {
     $1 ~ /^v\(xtop\./ && ($1 !~ /#/ || $1 ~ /\.a_[0-9]+_[0-9]+#\)$/) && !($1 in held) {
       printf ".nodeset %s=%s\n", $1, $2
     }' \
-    "$dir/cycles_op.inc" <(raw_values "$1")
+    "$dir/cycles_held.inc" <(raw_values "$1")
+}
+
+# held_to_nodeset FILE: the start file of the held-state operating point.
+# ngspice applies each .ic again at every Newton iteration of an operating
+# point, by a search over all nodes, which took 0.4 s an iteration with the
+# whole state held (1200 iterations of gmin stepping, 490 s at ff). Only the
+# nets that drive the analog blocks stay held, the PFD's outputs, the gate,
+# the code and the sampler's latch, and the rest of the state is a .nodeset.
+# At ff this took 102 s, and every node of the resulting nodeset was within
+# 10 mV of the one found with the whole state held.
+held_to_nodeset() {
+  awk '$1 == ".ic" {
+      for (i = 2; i <= NF; i++) {
+        split($i, pair, "=")
+        if (pair[1] ~ /^v\(xtop\.(vctrl|xcore\.(vc1|up|upb|dn|dnb|xsense\..*)|gate|code[0-6])\)$/)
+          print ".ic " $i
+        else
+          print ".nodeset " $i
+      }
+      next
+    }
+    { print }' "$1"
 }
 
 # The state of the divider run and the times measured after it: the ring's
@@ -104,7 +126,8 @@ cycles_prepare() {
   # The operating point with the state held needs minutes of gmin stepping.
   # It is found once, in a deck that stops after its first step, and the
   # runs take it as .nodeset, from which theirs converges at once.
-  cycles_lock_start cycles_op "$cycles_vctrl"
+  cycles_lock_start cycles_held "$cycles_vctrl"
+  held_to_nodeset "$dir/cycles_held.inc" > "$dir/cycles_op.inc"
   compose cycles_op "$root/benches/loop.sp" LIB="$root/build/logic/loop/loop_logic.so" \
     TSTOP=25p UIC="" START="$dir/cycles_op.inc" SAVE=all
   with_stimulus cycles_op ".param tref0=1 ten=1n trst=2n tstep=1p dacen=1 vstart=$vdd"

@@ -32,7 +32,7 @@ main() {
   kit_cells
 
   # ----------------------------------------------------------------------------
-  # Characterisation, one ngspice at a time
+  # Characterisation
   # ----------------------------------------------------------------------------
 
   # The ring's sixteen bands are split between two decks, even and odd, so
@@ -78,22 +78,27 @@ main() {
     FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
     VSEL_HIGH="$vsel_high"
 
-  # Four lanes of one ngspice each. The divider run comes first in its lane,
-  # because the loop bench takes its delay from it.
-  local pids=() pid status=0
-  lane model_divider model_window model_filter model_pfd model_sense &
-  pids+=($!)
-  lane model_charge &
-  pids+=($!)
-  lane model_vco_0 &
-  pids+=($!)
-  lane model_vco_1 &
-  pids+=($!)
-  for pid in "${pids[@]}"; do
-    wait "$pid" || status=1
-  done
-  (( status == 0 )) || fail 1 "a characterisation run failed"
-  cat "$dir/model_vco_0.log" "$dir/model_vco_1.log" > "$dir/model_vco.log"
+  # The model and loop benches at one corner run these decks on the same
+  # netlist, so the first to start runs them and the other takes its logs.
+  local key store
+  key=$(deck_key)
+  store=$root/build/characterisation/$key
+  mkdir -p "$root/build/characterisation"
+  exec 8> "$store.lock"
+  flock 8
+  if [ -f "$store/complete" ]; then
+    cp "$store"/model_*.log "$store"/model_*.cpu "$dir"/
+    echo "characterisation: the logs of the same runs in $(cat "$store/complete")"
+  else
+    run_decks
+    rm -rf "$store.part"
+    mkdir -p "$store.part"
+    cp "$dir"/model_*.log "$dir"/model_*.cpu "$store.part"/
+    echo "$dir" > "$store.part/complete"
+    rm -rf "$store"
+    mv "$store.part" "$store"
+  fi
+  flock -u 8
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
 
   # ----------------------------------------------------------------------------
@@ -191,6 +196,40 @@ compose() {
   if grep -q "@[A-Z_0-9]*@" "$deck"; then
     fail 2 "unfilled field in $deck: $(grep -o '@[A-Z_0-9]*@' "$deck" | sort -u | tr '\n' ' ')"
   fi
+}
+
+# Four lanes of one ngspice each. The divider run comes first in its lane,
+# because the loop bench takes its delay from it.
+run_decks() {
+  local pids=() pid status=0
+  lane model_divider model_window model_filter model_pfd model_sense &
+  pids+=($!)
+  lane model_charge &
+  pids+=($!)
+  lane model_vco_0 &
+  pids+=($!)
+  lane model_vco_1 &
+  pids+=($!)
+  for pid in "${pids[@]}"; do
+    wait "$pid" || status=1
+  done
+  (( status == 0 )) || fail 1 "a characterisation run failed"
+  cat "$dir/model_vco_0.log" "$dir/model_vco_1.log" > "$dir/model_vco.log"
+}
+
+# deck_key: a hash of all that the characterisation's runs read, with the
+# paths of the run folder and the checkout left out: the composed decks, the
+# corner's header, the netlist but its comments, the kit cells and the
+# project's own netlists
+deck_key() {
+  {
+    local deck
+    for deck in model_divider model_window model_filter model_pfd model_sense model_charge model_vco_0 model_vco_1; do
+      sed -e "s|$dir|@DIR@|g" -e "s|$root|@ROOT@|g" "$dir/$deck.sp"
+    done
+    cat "$header" "$dir/model_kit_cells.spice" "$root/spice/mmd.spice" "$root/spice/ladfrac.spice"
+    grep -v '^\*' "$netlist"
+  } | sha256sum | cut -c1-20
 }
 
 # lane NAME ...: the decks one after another, stopping at the first failure
