@@ -4,10 +4,12 @@
 # ==============================================================================
 set -euo pipefail
 
-# usage: loop.sh split|settle|cycles|compare|transistor
+# usage: loop.sh split|settle|accept|cycles|compare|transistor
 #   split       the bench: band choice and fit, the settling run, the runs
 #               with the DAC on and off and the two cycles runs
 #   settle      the settling run alone
+#   accept      the settling run beside the same case with the ring, divider
+#               and dacgate clocked at the VCO rate
 #   cycles      the two cycles runs alone
 #   compare     the settled runs with the DAC on and off alone
 #   transistor  the whole loop on transistors, 1.5 us at word B from lock
@@ -54,6 +56,7 @@ main() {
   case $mode in
     split)      run_split ;;
     settle)     characterise; fit_tuning; divider_delay; run_settle; report_settle; parameters; model_agreement ;;
+    accept)     run_accept; report_accept ;;
     cycles)     fit; run_both_cycles; report_cycles ;;
     compare)    characterise; fit_tuning; divider_delay; run_compare; report_compare ;;
     transistor) fit; run_transistor ;;
@@ -438,5 +441,8 @@ parameters() {
 source "$(dirname "$0")/loop_cycles.sh"
 # shellcheck source=benches/loop_dac.sh
 source "$(dirname "$0")/loop_dac.sh"
+# Phase model against the VCO-rate blocks
+# shellcheck source=benches/loop_accept.sh
+source "$(dirname "$0")/loop_accept.sh"
 
 main "$@"; exit
