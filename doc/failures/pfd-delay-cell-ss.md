@@ -18,8 +18,12 @@ Kit delay cells whose devices are all of l=0.15 have valid models at every corne
 | dlymetal6s4s_1 and dlymetal6s4s_1 | 397 ps | 566 ps | 289 ps |
 | dlymetal6s6s_1 and dlymetal6s2s_1 | 389 ps | 555 ps | 283 ps |
 
-With valid models the delay spreads by a factor of 1.95 from ff to ss, so a gate delay meets the plan's 0.3 to 0.6 ns only if it lies within 0.41 to 0.43 ns at tt, with no margin left. The gain at a 10 ps lead stayed at 102.6 to 105.3% in every case, so none of them has a dead zone.
+With valid models the delay spreads by a factor of 1.95 from ff to ss, so a gate delay meets the plan's 0.3 to 0.6 ns only if it lies within 0.41 to 0.43 ns at tt, with no margin left.
+
+A delay set mostly by a resistor and a capacitor did no better. An inverter drove a res_high_po resistor (w=0.69 l=17) into a MIM capacitor of 3.9 by 3.9 µm, and a second inverter squared the ramp. The reset delay was 487 ps at tt, 706 ps at ss and 338 ps at ff, a spread of 2.09, because the resistor and the capacitor are both high at ss and both low at ff. With l=30 it was 651 ps at tt.
+
+The gain at a 10 ps lead stayed at 101.7 to 105.3% in every case, so none of them has a dead zone.
 
 ## Next step
 
-The design is unchanged. The next attempt is a reset delay set mostly by a poly resistor and a MIM capacitor between two inverters, whose spread follows the resistor and capacitor corners rather than the transistors, aimed at 0.42 ns at tt. It changes the pump's pulse widths at every corner, so the pump, model and loop benches must run again with it.
+The design is unchanged. A delay whose current follows the corners against the gates, such as a current-starved stage fed from the ring's beta multiplier, is the next attempt. Any change moves the pump's pulse widths at every corner, so the pump, model and loop benches must run again with it.
