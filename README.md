@@ -131,7 +131,7 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | Run | Circuit | What it gives |
 |---|---|---|
 | bands, fit | ring, buffers and bias on transistors | the band by the logic's rule (centre at the low preset level nearest word A), the pump code by the logic's gain rule from the frequencies at 0.75 and 0.95 V, and the ring's frequency against vctrl about 0.8 V |
-| characterisation | the model bench's block runs at the corner | the model's parameter file, and the divider's delay for the phase model |
+| characterisation | the model bench's block runs at the corner, in four lanes; the logs of the model bench's runs at the same corner when those ran first on the same netlist | the model's parameter file, and the divider's delay for the phase model |
 | settling | PFD, pump, DAC, filter, bias and sense on transistors; ring, divider and dacgate as one phase model fitted above; 4 µs from a lock preset with the reference 5 ns late, a 2% word step at 1 µs | loop.lock_ppm over 3.0 to 3.5 and 3.5 to 4.0 µs; loop.model_error_pct against the model's run of the same deck over the 2 µs after the step |
 | DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early | the correction per cycle against Icp·0.5 ns/(C1 + C2), the DAC charge per unit, loop.power_mw |
@@ -152,7 +152,7 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 - The model now takes the DAC's measured pulse delays and out-switch charge and the pump's DN edge charge. The out-switch charge depends on vctrl, so the DAC charge is no longer linear in the code, and at ff the worst fractional spur (−31.83 dBc against −32) and the divider noise shape (1.055 dB against 1) are missed (`doc/failures/model-dac-pulse-shape.md`, `doc/failures/model-pump-edge-charge.md`).
 - With the DAC on, the model's TIE in the DAC on and off runs is up to 64% above the transistors', its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
-- The PFD's reset delay cells fail the kit model's parameter check at ss, and their delay at ss measured below tt in a scratch deck, so the reset delay at ss is suspect.
+- The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
