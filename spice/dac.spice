@@ -141,6 +141,12 @@ xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * that is not selected stays on dump, so its out switch never toggles. The
 * NANDs are three times minimum width because the out switch turns on at a
 * gate level that follows out, and slow edges make the charge depend on out.
+* The out switches take channel charge from out as they close and return it
+* as they open, several-fold more at 1 V than at 0.55 V. A dummy for every
+* two of them, shorted on out and gated from the dump side, gives that charge
+* back at each edge. The dummies are 0.6 um wide rather than 0.5, because
+* the out switch also opens later the higher out is, and their extra channel
+* charge offsets what that adds to the pulse.
 
 xp_u6    x6     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32
 xp_na6   gb6    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
@@ -151,6 +157,7 @@ xp_i6    gd6    gb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i6    gd6    gb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32  mult=32
 xp_o6    out    gb6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32  $ lvt: on with out at 0.45 V
 xp_d6    dump   gd6    x6     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
+xp_dm6   out    gd6    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78  m=16  mult=16  $ one per two out switches, 1.2 times as wide
 
 xp_u5    x5     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32
 xp_na5   gb5    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=32  mult=32
@@ -161,6 +168,7 @@ xp_i5    gd5    gb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i5    gd5    gb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32  mult=32
 xp_o5    out    gb5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
 xp_d5    dump   gd5    x5     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=32  mult=32
+xp_dm5   out    gd5    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78  m=16  mult=16
 
 xp_u4    x4     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=16  mult=16
 xp_na4   gb4    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=16  mult=16
@@ -171,6 +179,7 @@ xp_i4    gd4    gb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i4    gd4    gb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16  mult=16
 xp_o4    out    gb4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
 xp_d4    dump   gd4    x4     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=16  mult=16
+xp_dm4   out    gd4    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78  m=8   mult=8
 
 xp_u3    x3     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8
 xp_na3   gb3    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=8   mult=8
@@ -181,6 +190,7 @@ xp_i3    gd3    gb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i3    gd3    gb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8   mult=8
 xp_o3    out    gb3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
 xp_d3    dump   gd3    x3     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=8   mult=8
+xp_dm3   out    gd3    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78  m=4   mult=4
 
 xp_u2    x2     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=4   mult=4
 xp_na2   gb2    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=4   mult=4
@@ -191,6 +201,7 @@ xp_i2    gd2    gb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i2    gd2    gb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
 xp_o2    out    gb2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
 xp_d2    dump   gd2    x2     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=4   mult=4
+xp_dm2   out    gd2    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78  m=2   mult=2
 
 xp_u1    x1     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2
 xp_na1   gb1    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   m=2   mult=2
@@ -201,6 +212,7 @@ xp_i1    gd1    gb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i1    gd1    gb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
 xp_o1    out    gb1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
 xp_d1    dump   gd1    x1     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58  m=2   mult=2
+xp_dm1   out    gd1    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174  as=0.174  pd=1.78  ps=1.78
 
 xp_u0    x0     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58
 xp_na0   gb0    gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
@@ -211,6 +223,7 @@ xp_i0    gd0    gb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xn_i0    gd0    gb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_o0    out    gb0    x0     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58
 xp_d0    dump   gd0    x0     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp_dm0   out    gd0    out    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 $ narrowest lvt, 1.4 times the others' share
 
 * ------------------------------------------------------------------------------
 * Dump buffer
