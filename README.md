@@ -88,7 +88,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone (previous release) |
 | sense | sense | native-pair preamplifier ahead of a StrongARM; offset after the start-up trim search at most 0.149 mV over 0.45 to 1.25 V with the loop filter on its inputs; trim step 0.25 mV, range ±3.88 mV; peak kick 5.4 to 6.4 fC, 0.18 fC left a cycle on; 158 µW |
 | pump | pump | 50.16 µA (DN) at code 16, UP against DN within 0.70% over 0.45 to 1.25 V; Icp·R 0.467 V; references biased while en is low, so UP, DN and the DAC load are within 1% of final 0.98 ns after en; dump held within 0.16 mV of out; 496 µA of supply |
-| dac | dac | one-period charge at code 34 and mid trim 1.038 (700 MHz) and 1.031 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.713 to 1.340; INL 0.03 to 0.13 LSB over 30 fixed-seed mismatch samples |
+| dac | dac | one-period charge at code 34 and mid trim 1.031 (700 MHz) and 1.032 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.708 to 1.340; a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.16 LSB over 30 fixed-seed mismatch samples |
 | dacgate | dacgate | gate 0.922 periods at 700 MHz and 0.960 at 350 MHz; 3.11 ns from the last code change to the next gate; lock window win (div or the two clk counts after it) of 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns, rising 73 ps after div (dacgate bench, commit 2229cd3) |
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
@@ -150,7 +150,8 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- The model now takes the DAC's measured pulse delays and out-switch charge and the pump's DN edge charge. The out-switch charge depends on vctrl, so the DAC charge is no longer linear in the code, and at ff the worst fractional spur (−31.83 dBc against −32) and the divider noise shape (1.055 dB against 1) are missed (`doc/failures/model-dac-pulse-shape.md`, `doc/failures/model-pump-edge-charge.md`).
+- At ff the cycles runs' correction over all cycles is 1.31 and 0.66 of Icp times the lead excess against 0.7 to 1.3, because the loop at mid trim holds a static offset of about −100 to −140 ps there, which the lead excess counted from zero takes in. The first cycle's correction is within 30% in both runs. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits (`doc/failures/dac-out-switch-charge.md`), take about 1% off its charge at ff, and a DN-side charge of 1.2 to 1.5 fC a cycle that no block bench accounts for makes the rest of the offset.
+- The settling run's phase model agrees with a run of VCO-rate behavioural blocks within 0.8% of the step, but their lock figures are 16.5 and 6.3 ppm, about 5 ps of ring phase, so the acceptance of the plan is not met as worded (`doc/failures/loop-phase-model-acceptance.md`).
 - With the DAC on, the model's TIE in the DAC on and off runs is up to 64% above the transistors', its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
 - The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
