@@ -55,7 +55,7 @@ The dac bench was run on the kept design at tt, ss and ff without mismatch (`sig
 | Charge at trim 63, lowest | 1.340 | 1.340 | 1.309 | 1.306 | 1.277 | 1.266 |
 | Supply current | 146.5 µA | 146.5 µA | 120.3 µA | 120.3 µA | 182.0 µA | 182.0 µA |
 
-INL and DNL without mismatch stay below 10⁻⁹ LSB. The dummies take about 1% off the one-period charge at ff and 700 MHz, which narrows the margin of the trim's upper end from 0.027 to 0.016 above 1.25. With 30 fixed-seed mismatch samples at tt (`signoff sim signoff/ladfrac.toml dac --corner tt -j 2 --out build/signoff-dacswitch-2-mismatch`, schematic) the INL lies between 0.019 and 0.160 LSB, against 0.25 LSB (project row dac_inl_mismatch). The dummies carry no current, but they take mismatch draws of their own, so the devices after them in the netlist draw other values in each sample than before.
+INL and DNL without mismatch stay below 10⁻⁹ LSB. The dummies take about 1% off the one-period charge at ff and 700 MHz, which narrows the margin of the trim's upper end from 0.027 to 0.016 above 1.25. With 30 fixed-seed mismatch samples at tt (`signoff sim signoff/ladfrac.toml dac --corner tt -j 2 --out build/signoff-dacswitch-2-mismatch`, schematic) the INL lies between 0.019 and 0.160 LSB, against 0.25 LSB (project row dac_inl_mismatch). The original gave 0.032 to 0.118 LSB in the same way (/tmp/dacswitch-base/build/signoff-dacswitch-base-mismatch). The dummies take mismatch draws of their own, so every device after them in the netlist draws other values in each sample. The kept design with the dummies' gates tied to vdd, so that they never switch, gave the same 30 figures as the kept design to the last digit (/tmp/dacswitch-inert/build/signoff-dacswitch-inert-mismatch), so the wider spread comes from the new draws and not from the dummies.
 
 ## 4. Open
 
