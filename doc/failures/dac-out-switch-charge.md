@@ -44,6 +44,8 @@ The kept design was run with the model bench at tt and ss as well (`--out build/
 | frac_spur | −41.27 dBc | −41.82 dBc | −36.25 dBc | −42.37 dBc | −31.83 dBc | −34.89 dBc | at most −32 |
 | divider_noise_shape | 0.966 dB | 0.906 dB | 0.549 dB | 0.497 dB | 1.055 dB | 0.908 dB | at most 1 |
 
+At the crossing of ff, 125 °C and 1.71 V (`signoff sim signoff/ladfrac.toml model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out build/signoff-dacswitch-model-ff-hot-2`, schematic) the kept design gives −35.88 dBc and 0.844 dB. The last run there (build/signoff-divwin-ff-hot) was on an earlier commit, before the lock window was sampled late, and gave −32.91 dBc and 1.028 dB.
+
 The dac bench was run on the kept design at tt, ss and ff without mismatch (`signoff sim signoff/ladfrac.toml dac --corner C -j 1 --samples 0`, into build/signoff-dacswitch-2, build/signoff-dacswitch-2-ss and build/signoff-dacswitch-2-ff). The original was run in the same way at tt (build/signoff-dacswitch-0), and at ss and ff from a copy of the checkout with the previous dac.spice (/tmp/dacswitch-base/build/signoff-dacswitch-base-ss and -ff). The table gives the figures that the DAC's requirements bear on (schematic).
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
