@@ -30,34 +30,34 @@ The table gives the figures of this release, each with its source and the run th
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.7% ff | at least 5% | schematic, vco bench |
-| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, sign-off run of the previous release (the buffer is unchanged) |
-| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, sign-off run of the previous release |
+| Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.6% ff | at least 5% | schematic, vco bench, CI run (C) |
+| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, CI run (C) |
+| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, CI run (C) |
 | Closed-loop bandwidth in every band in use | 2.52 to 2.70 MHz tt, 2.45 to 2.62 ss, 2.80 to 2.90 ff | 1.2 to 3.5 MHz | model, CI run (C) |
 | Phase margin with the sampling delay | 53.3 to 53.7° tt, 52.3 to 53.1° ss, 52.5 to 52.6° ff | at least 45° | model, CI run (C) |
 | Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.36 µs tt, 1.76 µs ss, 1.04 µs ff | at most 2 µs | model, CI run (C) |
-| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.58 µs ss, 7.80 µs ff | at most 10 µs | model, CI run (C) |
-| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.97 dB tt, 0.55 dB ss, 1.05 dB ff | at most 1 dB (missed at ff) | model, CI run (C) |
-| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.3 dBc tt, −36.2 dBc ss, −31.8 dBc ff | at most −32 dBc (missed at ff; stretch −38, missed at ss and ff) | model, CI run (C) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 26.3 ppm tt, 30.2 ppm ss; 43.2 ppm ff printed, but the bench ran past its time limit in its cycles runs | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 4.8% tt, 15.0% ss of the step; 8.7% ff printed, bench past its time limit | at most 20% | model and the same run, CI run (C) |
-| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.63 mW tt (4.21 mW ss) | at most 25 mW | schematic, whole loop on transistors, CI run (C) |
-| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.09 and 0.85 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.91 ss; over all cycles 0.77 to 1.18 of Icp times the measured lead; ff −1.11 and 0.82, 0.71 to 1.26, loop bench (B) | signs opposite, within 30% | schematic, whole loop on transistors, CI run (C) at tt and ss |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.007 tt, 1.045 ss; 0.979 ff, loop bench (B) | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) at tt and ss |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 15.3 against 30.2 ps (A), 10.3 against 48.1 ps (B); model 17.9 against 31.1 ps and 16.8 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 1.14 to 1.19 of the transistors' with the DAC on |
-| Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench |
-| Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench |
-| Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench |
-| Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.42 ns ss, 0.77 ns ff | at most 100 ns | schematic, pump bench |
-| Pump pulse charge against Icp times the lead (project) | 7.4% tt, 7.3% ss, 11.0% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench; unmet |
-| Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench |
-| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.03 to 0.13 LSB | at most 0.25 LSB | schematic, dac bench, tt |
-| Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz |
-| DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.06 ns ff | at least 50 ps | schematic, dacgate bench (D) |
-| DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench (D) |
-| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench (D) |
+| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.60 µs ss, 7.84 µs ff | at most 10 µs | model, CI run (C) |
+| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.91 dB tt, 0.50 dB ss, 0.91 dB ff | at most 1 dB | model, CI run (C) |
+| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.8 dBc tt, −42.4 dBc ss, −34.9 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, CI run (C) |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 16.5 ppm tt, 21.5 ppm ss, 12.6 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.0% tt, 14.8% ss, 7.6% ff of the step | at most 20% | model and the same run, CI run (C) |
+| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.63 mW tt (4.21 mW ss, 5.48 mW ff) | at most 25 mW | schematic, whole loop on transistors, CI run (C) |
+| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.10 and 0.83 of Icp·0.5 ns/(C1 + C2) tt, −1.08 and 0.87 ss, −1.14 and 0.77 ff; over all cycles 0.72 to 1.23 of Icp times the measured lead excess tt, 0.85 to 1.13 ss, 0.66 to 1.31 ff | signs opposite, within 30% (missed at ff) | schematic, whole loop on transistors, CI run (C) |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 0.996 tt, 1.027 ss, 0.969 ff | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 13.3 against 30.2 ps (A), 11.6 against 47.6 ps (B); model 14.0 against 31.1 ps and 13.1 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 0.76 to 0.88 of the transistors' with the DAC on over the corners |
+| Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
+| Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench, CI run (C) |
+| Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench, CI run (C) |
+| Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.35 ns ss, 0.82 ns ff | at most 100 ns | schematic, pump bench, CI run (C) |
+| Pump pulse charge against Icp times the lead (project) | 7.6% tt, 7.5% ss, 11.5% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench, CI run (C); unmet |
+| Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench, CI run (C) |
+| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.16 LSB | at most 0.25 LSB | schematic, dac bench, tt, CI run (C) |
+| Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz, CI run (C) |
+| DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.07 ns ff | at least 50 ps | schematic, dacgate bench, CI run (C) |
+| DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench, CI run (C) |
+| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 212cb14 with an empty HOME; (B) the loop bench, `signoff sim signoff/ladfrac.toml loop --corner C -j 1`, at ff on commit 5832080; (D) the dacgate bench on commit 2229cd3. In run (C) the loop bench at ff ran past its limit of 45 minutes in its cycles runs (the machine at a load of 13 to 14), so its rows have no value at ff there and that CI ended SIGNOFF FAIL; the limit is now 60 minutes, which no CI run has tried yet. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit b39bd36 with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 42.5 minutes on 8 cores. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -124,7 +124,7 @@ The `logic` bench closes the control logic's loops around the model with nominal
 
 ### 4.5 Closed loop
 
-The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V the spur is −32.91 dBc and the divider noise shape 1.028 dB, outside its 1 dB (run before the window was sampled late, a change that moved no figure of the ff corner). The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
+The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V, with the DAC's dummy out switches, the spur is −35.88 dBc and the divider noise shape 0.844 dB (model bench, `build/signoff-dacswitch-model-ff-hot-2`); before the dummies they were −32.91 dBc and 1.028 dB. The ss −40 °C run was made before the dummies. The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
 
 The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these, with the settling run and then the DAC on and off runs in one lane, the ring, divider and cycles runs in a second and the characterisation in a third.
 
@@ -136,7 +136,7 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early | the correction per cycle against Icp·0.5 ns/(C1 + C2), the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.98, 1.04 and 0.96 of (34/32)·Tvco. The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.97, 1.00 and 0.95 of (34/32)·Tvco (CI run (C)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each. The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). In run (C) each cycles run took 300 to 340 s of CPU and the loop bench 27 to 28 minutes a corner.
 
 ### 4.6 Estimated wire loads
 
@@ -152,7 +152,7 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 - At ff the cycles runs' correction over all cycles is 1.31 and 0.66 of Icp times the lead excess against 0.7 to 1.3, because the loop at mid trim holds a static offset of about −100 to −140 ps there, which the lead excess counted from zero takes in. The first cycle's correction is within 30% in both runs. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits (`doc/failures/dac-out-switch-charge.md`), take about 1% off its charge at ff, and a DN-side charge of 1.2 to 1.5 fC a cycle that no block bench accounts for makes the rest of the offset.
 - The settling run's phase model agrees with a run of VCO-rate behavioural blocks within 0.8% of the step, but their lock figures are 16.5 and 6.3 ppm, about 5 ps of ring phase, so the acceptance of the plan is not met as worded (`doc/failures/loop-phase-model-acceptance.md`).
-- With the DAC on, the model's TIE in the DAC on and off runs is up to 64% above the transistors', its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
+- With the DAC on, the model's in-cycle swing of vctrl is 0.76 to 0.88 of the transistors' (outside 20% at ss), and its TIE is 75% high at ss, word A. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs. The phase model's DAC gate also pulses for about 1.2 ps at each load of its target.
 - The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
