@@ -72,8 +72,8 @@ xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=
 * Trim reference
 * ------------------------------------------------------------------------------
 
-* The leg sums 8.6 fixed dacref units (8 whole, a stack of two and a stack of
-* eight), whole units for trim5..trim3 and stacks of eight for trim2..trim0.
+* The leg sums 8.8 fixed dacref units (8 whole and stacks of two, eight and
+* five), whole units for trim5..trim3 and stacks of eight for trim2..trim0.
 * A stack keeps the unit's width, so its 1/8 ratio (0.117 here) holds over
 * the corners where a narrow cell did not.
 
@@ -88,6 +88,11 @@ xp_tfe5  tfe5   dacref tfe4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=
 xp_tfe6  tfe6   dacref tfe5   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe7  tfe7   dacref tfe6   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe8  tsum   dacref tfe7   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfg1  tfg1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1.6% more at mid trim: the dummy out switches took 1% off the charge at ff
+xp_tfg2  tfg2   dacref tfg1   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfg3  tfg3   dacref tfg2   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfg4  tfg4   dacref tfg3   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfg5  tsum   dacref tfg4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t5    t5     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
 xp_t4    t4     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xp_t3    t3     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
