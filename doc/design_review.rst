@@ -55,7 +55,7 @@ A review of the plan, by reviewers with no part in it, worked concrete cases thr
      - The INL limit allowed a 1 LSB step at the carry from 31 to 32, which gave −29.9 dBc of fractional spur.
      - serious
      - INL within 0.25 LSB over codes 1 to 67, from matched unit cells.
-     - The dac bench gives at most 0.16 LSB of INL over codes 1 to 67 in each of 30 fixed-seed mismatch samples at tt (project row dac_inl_mismatch, CI run of commit b39bd36). The fractional-spur row with the measured INL spread is not run yet and stays pending.
+     - The dac bench gives at most 0.12 LSB of INL over codes 1 to 67 in each of 30 fixed-seed mismatch samples at tt (project row dac_inl_mismatch, CI run of commit 1c6895d). The fractional-spur row with the measured INL spread is not run yet and stays pending.
    * - 9
      - The transistor loop would overrun CI's 30 minutes: about 750 devices and 290k time points after 7 minutes of characterisation in the same lane.
      - moderate
@@ -125,7 +125,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The ten-cycle transistor run did not start in lock. The supply ramped from 0 under uic, so the preset dacref and pb rode up to 2.4 and 2.0 V, pc and the DAC's tb were not preset, and UP and DAC current stayed at zero for about 400 ns. A correction check of sign alone would have passed with the PFD disconnected.
      - serious
      - The cycles runs start from the ring's state at the lock voltage (a ring run written out as a full .ic list), a short divider run that leaves the divider and dacgate running, and an operating point of the rest with the supply at its value from t = 0. They run twice, with the divider 0.5 ns early and 0.5 ns late.
-     - The loop bench runs both cycles runs at tt, ss and ff. The first cycle's correction is −1.10 and 0.83 of Icp·0.5 ns/(C1 + C2) at tt, −1.08 and 0.87 at ss and −1.14 and 0.77 at ff. Over all cycles it is 0.72 to 1.23 of Icp times the measured lead excess at tt and 0.85 to 1.13 at ss, but 0.66 to 1.31 at ff, where the loop at mid trim holds a static offset of −96 and −138 ps, so project row loop_correction is missed at ff and stands on the pending list. The DAC gives 0.996, 1.027 and 0.969 of Icp·Tvco/32 a unit (project row loop_dac_unit), and loop.power_mw is 4.63, 4.21 and 5.48 mW (row power). CI run of commit b39bd36.
+     - The loop bench runs both cycles runs at tt, ss and ff. The first cycle's correction is −1.06 and 0.88 of Icp·0.5 ns/(C1 + C2) at tt, −1.04 and 0.91 at ss and −1.09 and 0.82 at ff, and over all cycles 0.79 to 1.15, 0.90 to 1.07 and 0.72 to 1.23 of Icp times the measured lead excess (project row loop_correction). The DAC gives 1.011, 1.042 and 0.983 of Icp·Tvco/32 a unit (project row loop_dac_unit), and loop.power_mw is 4.63, 4.21 and 5.48 mW (row power). CI run of commit 1c6895d. The loop at mid trim holds a static offset of about −70 to −110 ps at ff, which put the all-cycles figure at ff outside 30% when the DAC's dummy out switches took 1% off its charge, until a fixed trim stack restored it (failure note on the cycles-run correction).
    * - 2
      - While en was low the pump pulled pc and dacref to vdd, so after each enable DN returned in about 0.3 µs and UP and the DAC in about 0.6 µs.
      - moderate
@@ -135,7 +135,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - Cancellation was not shown, because the DAC on and off runs were still acquiring. In lock, vctrl swung 12.5 to 14.7 mV within the cycles of longest lead against a 4 mV median, an in-cycle dipole that grows with |e|. Two runs of the same lock also disagreed (−0.5 and 18.2 ppm against 1.8 and 4.0 ppm).
      - serious
      - Settling runs from a settled start with the DAC on and off at both words, and a model that carries each pulse's timing, so that its fractional spur includes the dipole.
-     - The loop bench runs the four settled runs at every corner and prints the phase error at the PFD, the 50 MHz ripple, the TIE and the in-cycle swing of each, with the model's figure for the same cycles beside it. At tt the TIE is 13.3 ps with the DAC on against 30.2 ps off at word A, and 11.6 against 47.6 ps at word B (model 14.0, 31.1, 13.1 and 131.8 ps). The model takes the DAC's measured pulse delays and edge charges. Its swing with the DAC on is 0.88 of the transistors' at tt, 0.84 to 0.85 at ff and 0.76 to 0.77 at ss, outside the 20% aimed at there, and its 50 MHz ripple is far below theirs (pending list). With the DAC's dummy out switches the model's worst fractional spur is −41.8, −42.4 and −34.9 dBc at tt, ss and ff (row frac_spur). The two lock windows of the settling run give 16.5 ppm at tt, 21.5 at ss and 12.6 at ff (rows lock and lock_typical). CI run of commit b39bd36.
+     - The loop bench runs the four settled runs at every corner and prints the phase error at the PFD, the 50 MHz ripple, the TIE and the in-cycle swing of each, with the model's figure for the same cycles beside it. At tt the TIE is 14.2 ps with the DAC on against 30.2 ps off at word A, and 16.7 against 47.6 ps at word B (model 14.7, 31.1, 13.7 and 131.8 ps). The model takes the DAC's measured pulse delays and edge charges. Its swing with the DAC on is 0.88 to 0.89 of the transistors' at tt, 0.85 at ff and 0.77 to 0.78 at ss, outside the 20% aimed at there, and its 50 MHz ripple is far below theirs (pending list). With the DAC's dummy out switches the model's worst fractional spur is −41.7, −42.4 and −35.9 dBc at tt, ss and ff (row frac_spur). The two lock windows of the settling run give 27.8 ppm at tt, 9.3 at ss and 8.5 at ff (rows lock and lock_typical). CI run of commit 1c6895d.
    * - 4
      - Band cover missed at ss (−1.3%) and ff (−11.1%), and at the extreme corners the ends of the range lay up to 11% beyond the end bands' centres.
      - serious
@@ -160,7 +160,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The DAC's trim topped out at 1.237, its INL was judged without mismatch, and its gg, out and dump nets and the pump's xu and xd nets carried no wire load.
      - moderate
      - Units of w=8 l=8, a trim mirror of one array unit per 12, and estimated routes on gg, out and dump (38, 38 and 30 fF) and on the pump's xu and xd (18 and 12 fF).
-     - The trim's charge runs from 0.69 to 1.34 at every corner. INL is at most 0.16 LSB in each of 30 fixed-seed mismatch samples (project row dac_inl_mismatch, CI run of commit b39bd36). The model's fractional spur with that spread is not run yet.
+     - The trim's charge runs from 0.69 to 1.34 at every corner. INL is at most 0.12 LSB in each of 30 fixed-seed mismatch samples (project row dac_inl_mismatch, CI run of commit 1c6895d). The model's fractional spur with that spread is not run yet.
    * - 9
      - The divider took its word 2T − 0.38 ns after its edge, which left the logic 2 ns only up to 830 MHz, and the mmd bench timed its stimulus from tt and clocked at 1.1 GHz everywhere, which left ss unjudged and ran past 30 minutes at ff.
      - serious
@@ -170,12 +170,12 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - CI took 116 minutes against its limit of 120, with the settling run 90 minutes of CPU at tt, and the whole loop costs about 4 s of CPU a simulated nanosecond.
      - moderate
      - The settling run's ring, divider and dacgate are one phase model, which makes the divider edge from the ring's integrated phase, so nothing in that run switches at the VCO rate. The loop decks set xtrtol=3 and save only what they measure, the settling run lasts 2.5 µs with the step at 0.5 µs, and the cycles runs left the split bench.
-     - The settling run lasts 4 µs with the step at 1 µs, since lock judged 1 to 2 µs after the step fell in the tail of the loop's zero. With 1 TΩ from every node to ground, which ended about 35 Newton iterations a step at tt and ss, it takes 705, 646 and 716 s of CPU at tt, ss and ff. The cycles runs' held-state operating point holds only the nets that drive the analog blocks, because ngspice applies every .ic again at each Newton iteration, and the cycles runs take the window sampler's nets into their nodeset; each cycles run then took 300 to 340 s of CPU against up to 920 s. The model bench runs its characterisation in four lanes, and the loop bench takes the model bench's logs of the same runs at the same corner. The clean-clone .ci/run of commit b39bd36 with an empty HOME took 42.5 minutes on 8 cores and ended SIGNOFF OPEN, with the loop bench 27 to 28 minutes a corner. The acceptance against a settling run with the ring, divider and dacgate clocked at the VCO rate gives the step response within 0.80% of the step at tt, but lock figures of 16.5 and 6.3 ppm, so it is not met as worded and stays on the pending list (loop bench, accept mode). The bench prints the CPU time of each run.
+     - The settling run lasts 4 µs with the step at 1 µs, since lock judged 1 to 2 µs after the step fell in the tail of the loop's zero. With 1 TΩ from every node to ground, which ended about 35 Newton iterations a step at tt and ss, it takes 812, 785 and 716 s of CPU at tt, ss and ff in the CI run of commit 1c6895d. The cycles runs' held-state operating point holds only the nets that drive the analog blocks, because ngspice applies every .ic again at each Newton iteration, and the cycles runs take the window sampler's nets into their nodeset; each cycles run then took 310 to 370 s of CPU against up to 920 s. The model bench runs its characterisation in four lanes, and the loop bench takes the model bench's logs of the same runs at the same corner. The clean-clone .ci/run of commit 1c6895d with an empty HOME took 46.0 minutes on 8 cores and ended SIGNOFF OPEN, with the loop bench 32 to 33 minutes a corner. The acceptance against a settling run with the ring, divider and dacgate clocked at the VCO rate gives the step response within 0.80% of the step at tt, but lock figures of 16.5 and 6.3 ppm, so it is not met as worded and stays on the pending list (loop bench, accept mode). The bench prints the CPU time of each run.
    * - 11
      - The mean lead in lock was 1.21 ns against (34/32)·Tvco = 1.52 ns, which put the DAC's charge at mid trim near 0.8 of the DN charge a unit, and the divider edge fell within 50 ps of, or after, the reference edge in 3 of 100 cycles.
      - serious
      - The DAC stretches its own gate to make up the switch delays, and its unit is set so that a one-period pulse at mid trim carries Icp·Tvco/32 with the pump's extra DN charge included. The behavioural gate of the settling run had ended about 0.2 periods early.
-     - The dac bench, with the gate from dacgate and the pump from the PFD, gives a one-period charge at code 34 and mid trim of 0.975 to 1.032 of 34·Icp·Tvco/32 at 700 and 350 MHz over tt, ss and ff, and 0.957 to 1.025 with the pump's extra charge (dac bench on commit 7913c45, with the dummy out switches). The cycles runs give 0.996, 1.027 and 0.969 of Icp·Tvco/32 a unit at tt, ss and ff, and the settling run's mean lead is 0.97, 1.00 and 0.95 of (34/32)·Tvco (CI run of commit b39bd36).
+     - The dac bench, with the gate from dacgate and the pump from the PFD, gives a one-period charge at code 34 and mid trim of 0.975 to 1.032 of 34·Icp·Tvco/32 at 700 and 350 MHz over tt, ss and ff, and 0.957 to 1.025 with the pump's extra charge (dac bench on commit 7913c45, with the dummy out switches); the fixed trim stack added after it raises the charge at mid trim by about 1.6%, to 1.048 and 1.049 at tt (dac bench on commit 1c6895d). The cycles runs give 1.011, 1.042 and 0.983 of Icp·Tvco/32 a unit at tt, ss and ff, and the settling run's mean lead is 0.99, 1.02 and 0.97 of (34/32)·Tvco (CI run of commit 1c6895d).
    * - 12
      - The bench decks named the kit by a fixed absolute path.
      - minor

@@ -36,28 +36,28 @@ The table gives the figures of this release, each with its source and the run th
 | Closed-loop bandwidth in every band in use | 2.52 to 2.70 MHz tt, 2.45 to 2.62 ss, 2.80 to 2.90 ff | 1.2 to 3.5 MHz | model, CI run (C) |
 | Phase margin with the sampling delay | 53.3 to 53.7° tt, 52.3 to 53.1° ss, 52.5 to 52.6° ff | at least 45° | model, CI run (C) |
 | Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.36 µs tt, 1.76 µs ss, 1.04 µs ff | at most 2 µs | model, CI run (C) |
-| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.60 µs ss, 7.84 µs ff | at most 10 µs | model, CI run (C) |
+| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.58 µs ss, 7.84 µs ff | at most 10 µs | model, CI run (C) |
 | Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.91 dB tt, 0.50 dB ss, 0.91 dB ff | at most 1 dB | model, CI run (C) |
-| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.8 dBc tt, −42.4 dBc ss, −34.9 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, CI run (C) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 16.5 ppm tt, 21.5 ppm ss, 12.6 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.0% tt, 14.8% ss, 7.6% ff of the step | at most 20% | model and the same run, CI run (C) |
+| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.7 dBc tt, −42.4 dBc ss, −35.9 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, CI run (C) |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 27.8 ppm tt, 9.3 ppm ss, 8.5 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.1% tt, 15.6% ss, 7.6% ff of the step | at most 20% | model and the same run, CI run (C) |
 | Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.63 mW tt (4.21 mW ss, 5.48 mW ff) | at most 25 mW | schematic, whole loop on transistors, CI run (C) |
-| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.10 and 0.83 of Icp·0.5 ns/(C1 + C2) tt, −1.08 and 0.87 ss, −1.14 and 0.77 ff; over all cycles 0.72 to 1.23 of Icp times the measured lead excess tt, 0.85 to 1.13 ss, 0.66 to 1.31 ff | signs opposite, within 30% (missed at ff) | schematic, whole loop on transistors, CI run (C) |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 0.996 tt, 1.027 ss, 0.969 ff | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 13.3 against 30.2 ps (A), 11.6 against 47.6 ps (B); model 14.0 against 31.1 ps and 13.1 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 0.76 to 0.88 of the transistors' with the DAC on over the corners |
+| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.06 and 0.88 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.91 ss, −1.09 and 0.82 ff; over all cycles 0.79 to 1.15 of Icp times the measured lead excess tt, 0.90 to 1.07 ss, 0.72 to 1.23 ff | signs opposite, within 30% | schematic, whole loop on transistors, CI run (C) |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.011 tt, 1.042 ss, 0.983 ff | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 14.2 against 30.2 ps (A), 16.7 against 47.6 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 0.77 to 0.89 of the transistors' with the DAC on over the corners |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench, CI run (C) |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench, CI run (C) |
 | Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.35 ns ss, 0.82 ns ff | at most 100 ns | schematic, pump bench, CI run (C) |
 | Pump pulse charge against Icp times the lead (project) | 7.6% tt, 7.5% ss, 11.5% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench, CI run (C); unmet |
 | Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench, CI run (C) |
-| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.16 LSB | at most 0.25 LSB | schematic, dac bench, tt, CI run (C) |
+| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.12 LSB | at most 0.25 LSB | schematic, dac bench, tt, CI run (C) |
 | Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz, CI run (C) |
 | DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.07 ns ff | at least 50 ps | schematic, dacgate bench, CI run (C) |
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench, CI run (C) |
-| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 265 ps tt, 306 ps ss, 263 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
+| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 264 ps tt, 305 ps ss, 261 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit b39bd36 with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 42.5 minutes on 8 cores. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -88,7 +88,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone (previous release) |
 | sense | sense | native-pair preamplifier ahead of a StrongARM; offset after the start-up trim search at most 0.149 mV over 0.45 to 1.25 V with the loop filter on its inputs; trim step 0.25 mV, range ±3.88 mV; peak kick 5.4 to 6.4 fC, 0.18 fC left a cycle on; 158 µW |
 | pump | pump | 50.16 µA (DN) at code 16, UP against DN within 0.70% over 0.45 to 1.25 V; Icp·R 0.467 V; references biased while en is low, so UP, DN and the DAC load are within 1% of final 0.98 ns after en; dump held within 0.16 mV of out; 496 µA of supply |
-| dac | dac | one-period charge at code 34 and mid trim 1.031 (700 MHz) and 1.032 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.708 to 1.340; a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.16 LSB over 30 fixed-seed mismatch samples |
+| dac | dac | one-period charge at code 34 and mid trim 1.048 (700 MHz) and 1.049 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.725 to 1.357 (dac bench on commit 1c6895d); a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.12 LSB over 30 fixed-seed mismatch samples (CI run (C)) |
 | dacgate | dacgate | gate 0.922 periods at 700 MHz and 0.960 at 350 MHz; 3.11 ns from the last code change to the next gate; lock window win (div or the two clk counts after it) of 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns, rising 73 ps after div (dacgate bench, commit 2229cd3) |
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
@@ -136,7 +136,7 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early | the correction per cycle against Icp·0.5 ns/(C1 + C2), the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.97, 1.00 and 0.95 of (34/32)·Tvco (CI run (C)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each. The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). In run (C) each cycles run took 300 to 340 s of CPU and the loop bench 27 to 28 minutes a corner.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.99, 1.02 and 0.97 of (34/32)·Tvco (CI run (C)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each. The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). In run (C) each cycles run took 310 to 370 s of CPU.
 
 ### 4.6 Estimated wire loads
 
@@ -150,9 +150,9 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- At ff the cycles runs' correction over all cycles is 1.31 and 0.66 of Icp times the lead excess against 0.7 to 1.3, because the loop at mid trim holds a static offset of about −100 to −140 ps there, which the lead excess counted from zero takes in. The first cycle's correction is within 30% in both runs. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits (`doc/failures/dac-out-switch-charge.md`), take about 1% off its charge at ff, and a DN-side charge of 1.2 to 1.5 fC a cycle that no block bench accounts for makes the rest of the offset.
+- At mid trim the loop holds a static offset of about −70 to −110 ps at ff, of which a DN-side charge of 1.2 to 1.5 fC a cycle is not accounted for by any block bench. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits, took 1% off its charge at ff and put the cycles runs' correction at ff outside 30%; a fixed trim stack of 1.6% restored it (`doc/failures/dac-out-switch-charge.md`, `doc/failures/loop-correction-static-offset.md`).
 - The settling run's phase model agrees with a run of VCO-rate behavioural blocks within 0.8% of the step, but their lock figures are 16.5 and 6.3 ppm, about 5 ps of ring phase, so the acceptance of the plan is not met as worded (`doc/failures/loop-phase-model-acceptance.md`).
-- With the DAC on, the model's in-cycle swing of vctrl is 0.76 to 0.88 of the transistors' (outside 20% at ss), and its TIE is 75% high at ss, word A. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs. The phase model's DAC gate also pulses for about 1.2 ps at each load of its target.
+- With the DAC on, the model's in-cycle swing of vctrl is 0.76 to 0.88 of the transistors' (outside 20% at ss), and its TIE is 46% high at ss, word A, and 54% high at ff, word B. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs. The phase model's DAC gate also pulses for about 1.2 ps at each load of its target.
 - The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
