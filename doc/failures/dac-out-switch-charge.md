@@ -62,3 +62,7 @@ INL and DNL without mismatch stay below 10⁻⁹ LSB. The dummies take about 1% 
 ## 4. Open
 
 The edge charges left are at most about 2 fC at each level, against 10 fC before, and the off delay still grows by 26 ps from 0.55 to 1.00 V at ff. Run by hand on the original ff parameter file (build/signoff-window-ff) with both switch charges set to zero, the model gives 0.88 dB, so most of what remains in the divider noise does not come from the DAC's switches. The charges left are a few times the charge deck's stated accuracy of about 0.4 fC.
+
+## 5. Trim stack added after
+
+The dummies took about 1% off the charge at ff, which put the cycles runs' correction over all cycles at ff outside 30% (loop bench). A fixed stack of five series units in the trim leg now adds about 1.6% at mid trim at every corner, for a one-period charge at tt of 1.048 (700 MHz) and 1.049 (350 MHz) and a trim charge of 0.725 to 1.357 (dac bench at tt on commit 1c6895d). The failure note on the cycles-run correction gives the loop figures.
