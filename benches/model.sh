@@ -223,10 +223,7 @@ run_decks() {
 # project's own netlists
 deck_key() {
   {
-    local deck
-    for deck in model_divider model_window model_filter model_pfd model_sense model_charge model_vco_0 model_vco_1; do
-      sed -e "s|$dir|@DIR@|g" -e "s|$root|@ROOT@|g" "$dir/$deck.sp"
-    done
+    sed -e "s|$dir|@DIR@|g" -e "s|$root|@ROOT@|g" "$dir"/model_*.sp
     cat "$header" "$dir/model_kit_cells.spice" "$root/spice/mmd.spice" "$root/spice/ladfrac.spice"
     grep -v '^\*' "$netlist"
   } | sha256sum | cut -c1-20
