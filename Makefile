@@ -62,6 +62,10 @@ $(BUILD)/logic/loop/loop_logic.so: $(LOGIC_SOURCES)
 $(BUILD)/logic/behav/loop_behav.so: $(BEHAV_SOURCES)
 	$(call verilate,ladfrac_loop_behav)
 
+# divider and modulator at the VCO rate, for the loop bench's accept mode
+$(BUILD)/logic/vco/loop_vco.so: $(LOGIC_SOURCES) spice/behavioural/divider_b.sv
+	$(call verilate,ladfrac_loop_vco)
+
 # Control logic checks: Icarus testbench, lint and synthesis
 .PHONY: test-ctrl lint-ctrl synth-ctrl
 

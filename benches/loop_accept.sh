@@ -13,28 +13,12 @@ vco_tmax=10p
 # VCO-rate logic and deck
 # ------------------------------------------------------------------------------
 
-# The divider and modulator in one Verilator model, built as the Makefile
-# builds the logic's, under a lock so that two corners build it once
+# The divider and modulator in one Verilator model, from the Makefile, under
+# a lock so that two corners build it once
 vco_logic() {
-  local out=$root/build/logic/vco sources
-  sources=("$root/rtl/ladfrac_mash.sv" "$root/benches/loop_logic.sv" "$root/spice/behavioural/divider_b.sv")
   mkdir -p "$root/build/logic"
-  (
-    flock 9
-    local source fresh=1
-    [ -f "$out/loop_vco.so" ] || fresh=0
-    for source in "${sources[@]}"; do
-      [ "$fresh" = 0 ] || [ "$source" -ot "$out/loop_vco.so" ] || fresh=0
-    done
-    [ "$fresh" = 1 ] && exit 0
-    rm -rf "$out" && mkdir -p "$out"
-    cat "${sources[@]}" > "$out/loop_vco.v"
-    local vlnggen
-    vlnggen=$(dirname "$(command -v ngspice)")/../share/ngspice/scripts/vlnggen
-    (cd "$out" && POSIXLY_CORRECT=1 ngspice "$vlnggen" --no-timing -Wno-fatal -Wno-lint \
-      --top-module ladfrac_loop_vco loop_vco.v > vlnggen.log 2>&1) || true
-    [ -f "$out/loop_vco.so" ] || { tail -20 "$out/vlnggen.log" >&2; exit 1; }
-  ) 9> "$root/build/logic/vco.lock" || fail 2 "the VCO-rate logic did not build, see $out/vlnggen.log"
+  flock "$root/build/logic/vco.lock" make -s -C "$root" build/logic/vco/loop_vco.so > "$dir/vco_logic.log" 2>&1 \
+    || { tail -20 "$dir/vco_logic.log" >&2; fail 2 "the VCO-rate logic did not build, see $dir/vco_logic.log"; }
 }
 
 # vco_deck NAME TSTOP START UIC: the settling deck's case with the VCO-rate
