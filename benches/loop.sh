@@ -404,7 +404,7 @@ model_binary() {
 
 # The divider's delay from its clock edge to div, and the gate's from the
 # clock edges that start and end it, from the characterisation's divider
-# run, which the model bench runs first
+# run, the first of its lane
 divider_delay() {
   local log=$dir/model_divider.log
   until grep -q '^divider_point ' "$log" 2>/dev/null; do
@@ -420,8 +420,8 @@ divider_delay() {
   echo "gate_off_ps = $gate_off_ps"
 }
 
-# The model bench's characterisation of the blocks at this corner, beside
-# the loop's own runs, for the model's runs of the same cases
+# The model bench's characterisation decks, run again in this bench's own
+# folder beside the loop's runs, for the model's runs of the same cases
 characterise() {
   bash "$root/benches/model.sh" parameters > "$dir/characterisation.log" 2>&1 &
   characterisation_pid=$!

@@ -7,7 +7,7 @@ set -euo pipefail
 # usage: model.sh [figures|parameters]
 #   figures     characterisation, then the model's figures (the default)
 #   parameters  characterisation and the parameter file alone, for the loop
-#               bench, which runs it beside its own runs in the same folder
+#               bench, which runs it beside its own runs in its own folder
 # Run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and
 # SIGNOFF_NETLIST: signoff sim signoff/ladfrac.toml model --corner tt.
 # The whole script is one function, so bash has read all of it before the
@@ -78,27 +78,7 @@ main() {
     FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
     VSEL_HIGH="$vsel_high"
 
-  # The model and loop benches at one corner run these decks on the same
-  # netlist, so the first to start runs them and the other takes its logs.
-  local key store
-  key=$(deck_key)
-  store=$root/build/characterisation/$key
-  mkdir -p "$root/build/characterisation"
-  exec 8> "$store.lock"
-  flock 8
-  if [ -f "$store/complete" ]; then
-    cp "$store"/model_*.log "$store"/model_*.cpu "$dir"/
-    echo "characterisation: the logs of the same runs in $(cat "$store/complete")"
-  else
-    run_decks
-    rm -rf "$store.part"
-    mkdir -p "$store.part"
-    cp "$dir"/model_*.log "$dir"/model_*.cpu "$store.part"/
-    echo "$dir" > "$store.part/complete"
-    rm -rf "$store"
-    mv "$store.part" "$store"
-  fi
-  flock -u 8
+  run_decks
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
 
   # ----------------------------------------------------------------------------
@@ -215,18 +195,6 @@ run_decks() {
   done
   (( status == 0 )) || fail 1 "a characterisation run failed"
   cat "$dir/model_vco_0.log" "$dir/model_vco_1.log" > "$dir/model_vco.log"
-}
-
-# deck_key: a hash of all that the characterisation's runs read, with the
-# paths of the run folder and the checkout left out: the composed decks, the
-# corner's header, the netlist but its comments, the kit cells and the
-# project's own netlists
-deck_key() {
-  {
-    sed -e "s|$dir|@DIR@|g" -e "s|$root|@ROOT@|g" "$dir"/model_*.sp
-    cat "$header" "$dir/model_kit_cells.spice" "$root/spice/mmd.spice" "$root/spice/ladfrac.spice"
-    grep -v '^\*' "$netlist"
-  } | sha256sum | cut -c1-20
 }
 
 # lane NAME ...: the decks one after another, stopping at the first failure
