@@ -28,21 +28,24 @@ vhalf  half     0 {vdd/2}
 * pd low through start-up, high from 20 to 22 us to check the release
 vpd    pd_src   0 pwl(0 0 20u 0 20.1u {vdd} 22u {vdd} 22.1u 0)
 xpd    pd_src   0 0 vdd_aux vdd_aux pd sky130_fd_sc_hd__clkbuf_4
-vvsel  vsel_src 0 0
-xvsel  vsel_src 0 0 vdd_aux vdd_aux vsel sky130_fd_sc_hd__clkbuf_4
+vvsel1 vsel1_src 0 0
+xvsel1 vsel1_src 0 0 vdd_aux vdd_aux vsel1 sky130_fd_sc_hd__clkbuf_4
+vvsel0 vsel0_src 0 0
+xvsel0 vsel0_src 0 0 vdd_aux vdd_aux vsel0 sky130_fd_sc_hd__clkbuf_4
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 
-xdut   vdd_bias 0 pd vsel nb pb vpre ncp bias
+xdut   vdd_bias 0 pd vsel1 vsel0 nb pb vpre ncp bias
 
 cw_nb   nb   0 20f
 cw_pb   pb   0 20f
 cw_vpre vpre 0 20f
 cw_ncp  ncp  0 20f
 cw_pd   pd   0 20f
-cw_vsel vsel 0 20f
+cw_vsel1 vsel1 0 20f
+cw_vsel0 vsel0 0 20f
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -136,13 +139,18 @@ set incpopv = $&incpop
 let r_kohm = rf/1000
 let icpr = 5*abs(i(vmc))*rf
 let vref = v(xdut.vref)
-let vpre_lo = v(vpre)
+let vpre_search = v(vpre)
 echo "r_filter_kohm = $&r_kohm"
 echo "icp_r_v = $&icpr"
 echo "vref_v = $&vref"
+echo "vpre_search_v = $&vpre_search"
+alter vvsel0 dc = $vfull
+op
+let vpre_lo = v(vpre)
 echo "vpre_lo_v = $&vpre_lo"
 set vlo = $&vpre_lo
-alter vvsel dc = $vfull
+alter vvsel0 dc = 0
+alter vvsel1 dc = $vfull
 op
 let vpre_hi = v(vpre)
 let vpre_step = vpre_hi - $vlo
@@ -157,7 +165,7 @@ echo "vpre_step_v = $&vpre_step"
 * currents lie within 15% of their operating-point values. The 1 us ramp
 * is the first run above.
 
-alter vvsel dc = 0
+alter vvsel1 dc = 0
 alter @vpd[pwl] = [ 0 0 1 0 ]
 alter @vdrain[pwl] = [ 0 0 1u $vhalfv ]
 set nstart = 0

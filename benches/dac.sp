@@ -26,7 +26,7 @@ vhalf  half 0 {vdd/2}
 vpd    pd   0 0
 vmm    mmflag 0 {MC_MM_SWITCH}
 vsel   vsel 0 0
-xbias  vdd 0 pd vsel nb pb vpre ncp bias
+xbias  vdd 0 pd vsel vsel nb pb vpre ncp bias
 cw_nb  nb   0 20f
 cw_ncp ncp  0 20f
 

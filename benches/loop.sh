@@ -172,8 +172,8 @@ band_pwl() {
   }'
 }
 
-# Band by the logic's rule, its centre at the search level (the low preset,
-# 0.75 V) nearest word A, from one sweep of all 16 bands; the fit below then
+# Band by the logic's rule, its centre at the search level (the middle
+# preset level, 0.85 V) nearest word A, from one sweep of all 16 bands; the fit below then
 # checks that it reaches both words.
 choose_band() {
   if [ -n "${LOOP_BAND:-}" ]; then

@@ -16,7 +16,7 @@ ladfrac closed loop on transistors
 * ------------------------------------------------------------------------------
 
 * band and pump code from the runner; DAC trim 32, sense trim 16, preset off
-xtop vdd vss ref vss en dacen vss vss
+xtop vdd vss ref vss en dacen vss vss vss
 + @BAND3@ @BAND2@ @BAND1@ @BAND0@ @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0

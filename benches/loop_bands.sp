@@ -1,4 +1,4 @@
-ladfrac loop bands: ring frequency in every band at 0.75 V
+ladfrac loop bands: ring frequency in every band at the search level, 0.85 V
 * ==============================================================================
 * loop_bands.sp    ring frequency of each band for the band choice
 * ==============================================================================
@@ -13,12 +13,12 @@ ladfrac loop bands: ring frequency in every band at 0.75 V
 
 vsup vdd 0 pwl(0 0 10n {vdd})
 vgnd vss 0 0
-vtune tune 0 0.75
+vtune tune 0 0.85
 rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
 * bias as in the core
-xbias vdd vss vss vss nb pb vpre ncp bias
+xbias vdd vss vss vss vss nb pb vpre ncp bias
 cwnb nb vss 20f
 cwncp ncp vss 20f
 

@@ -33,7 +33,7 @@ cwvctrl vctrl vss 30f
 * Under uic the devices' body nodes start away from their bulk, and the kick
 * that follows throws the bias off its point for longer than the run. nb is
 * held on 1 uF at its value from the ring run, so the ring keeps its speed.
-xbias vdd vss vss vss nbias pb vpre ncp bias
+xbias vdd vss vss vss vss nbias pb vpre ncp bias
 rnb nbias nb 1k
 cnbhold nb vss 1u
 cwncp ncp vss 20f

@@ -23,7 +23,7 @@ ladfrac settling run, charge path on transistors, phase divider
 * Charge path on transistors
 * ------------------------------------------------------------------------------
 
-xcore vdd vss ref vss en dacen vss vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
+xcore vdd vss ref vss en dacen vss vss vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 + vdd vss vss vss vss vss vdd vss vss vss vss
 + gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
 

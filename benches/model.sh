@@ -40,19 +40,19 @@ main() {
   local half
   for half in 0 1; do
     compose "model_vco_$half" "$root/benches/model_vco.sp" VOLTS="0.55 0.85 1.15" BANDFIRST="$half" BANDSTEP=2 \
-      BIAS="$(place xbias bias vdd=vdda vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+      BIAS="$(place xbias bias vdd=vdda vss=0 pd=pd vsel1=0 vsel0=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
       VCO="$(place xdut vco vdd=vdd vss=0 en=en vctrl=vctrl band3=band3 band2=band2 band1=band1 band0=band0 \
              nb=nb outp=outp outn=outn)" \
       OUTBUF_O="$(place xbufo outbuf vdd=vdda vss=0 inp=outp inn=outn out=clko)" \
       OUTBUF_D="$(place xbufd outbuf vdd=vdda vss=0 inp=outp inn=outn out=clkd)"
   done
   compose model_pfd "$root/benches/model_pfd.sp" \
-    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel1=0 vsel0=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
     PFD="$(place xpfd pfd vdd=vdd vss=0 ref=ref div=div up=up upb=upb dn=dn dnb=dnb)" \
     PUMP="$(place xpump pump vdd=vdd vss=0 en=en up=up upb=upb dn=dn dnb=dnb icp4=icp4 icp3=icp3 icp2=icp2 \
             icp1=icp1 icp0=icp0 nb=nb ncp=ncp out=pout dacref=dacref)"
   compose model_charge "$root/benches/model_charge.sp" \
-    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel1=0 vsel0=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
     PUMP="$(place xpump pump vdd=vdd vss=0 en=en up=up upb=upb dn=dn dnb=dnb icp4=icp4 icp3=icp3 icp2=icp2 \
             icp1=icp1 icp0=icp0 nb=nb ncp=ncp out=pout dacref=dacref)" \
     DAC="$(place xdac dac vdd=vdd vss=0 en=en gate=gate code6=code6 code5=code5 code4=code4 code3=code3 \
@@ -69,14 +69,9 @@ main() {
                code3=code3 code2=code2 code1=code1 code0=code0)"
   compose model_window "$root/benches/model_window.sp" TOP="$root/spice/ladfrac.spice" \
     WINSAMPLE="$(place xwin winsample vdd=vdd vss=0 ref=ref win=win q=q)"
-  local vsel_high=""
-  if has_port bias vsel; then
-    vsel_high="alter vvs dc = $vdd\\nop\\nlet vhigh = v(vpre)\\necho \"vpre_point 1 \$\&vhigh\"\\nalter vvs dc = 0"
-  fi
   compose model_filter "$root/benches/model_filter.sp" \
-    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=vsel nb=nb pb=pb vpre=vpre ncp=ncp)" \
-    FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)" \
-    VSEL_HIGH="$vsel_high"
+    BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel1=vsel1 vsel0=vsel0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
+    FILTER="$(place xfilt filter vss=0 vctrl=vctrl vc1=vc1 vpre=vpre preset=preset)"
 
   run_decks
   echo "cpu_characterisation_s = $(awk '{ s += $1 + $2 } END { printf "%.1f", s }' "$dir"/model_*.cpu)"
@@ -227,8 +222,7 @@ write_parameters() {
   local window=$dir/model_window.log
   local charge=$dir/model_charge.log vco=$dir/model_vco.log pfd=$dir/model_pfd.log
 
-  has_port bias vsel || fail 1 "bias has no vsel port, so the two preset levels of the gain measurement are not in the netlist"
-  [ "$(grep -c '^vpre_point ' "$filter")" = 2 ] || fail 1 "preset levels missing in $filter"
+  [ "$(grep -c '^vpre_point ' "$filter")" = 3 ] || fail 1 "preset levels missing in $filter"
   [ "$(grep -c '^filter_point ' "$filter")" = 1 ] || fail 1 "filter values missing in $filter"
   [ "$(grep -c '^divider_point ' "$divider")" = 1 ] || fail 1 "divider timing missing in $divider"
   [ "$(grep -c '^window_point ' "$window")" = 1 ] || fail 1 "window sampler delay missing in $window"
@@ -276,7 +270,7 @@ write_parameters() {
       need(wsample > 0 && wsample < 2e-9, "the window sampler delay of " wsample " s, outside 0 to 2 ns")
       need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
       need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
-      need(vpre[1] > vpre[0], "the high preset level is not above the low one")
+      need(vpre["high"] > vpre["search"] && vpre["search"] > vpre["low"], "the preset levels are not in order")
       need(updelay > 0 && updelay < 2e-9 && dndelay > 0 && dndelay < 2e-9,
            "pump delays of " updelay " and " dndelay " s, outside 0 to 2 ns")
       need(!late, "DAC current delays outside 0 to 2 ns:" ondelay " and" offdelay " s")
@@ -289,8 +283,9 @@ write_parameters() {
       printf "%-26s= %.6g\n", "filter_r_ohm", r > out
       printf "%-26s= %.6g\n", "filter_c1_f", c1 > out
       printf "%-26s= %.6g\n", "filter_c2_f", c2 > out
-      printf "%-26s= %.6g\n", "vpre_low_v", vpre[0] > out
-      printf "%-26s= %.6g\n", "vpre_high_v", vpre[1] > out
+      printf "%-26s= %.6g\n", "vpre_search_v", vpre["search"] > out
+      printf "%-26s= %.6g\n", "vpre_low_v", vpre["low"] > out
+      printf "%-26s= %.6g\n", "vpre_high_v", vpre["high"] > out
       printf "%-26s= %.6g\n", "pfd_reset_delay_s", reset > out
       printf "%-26s= %.6g\n", "pump_up_code16_a", up[16] > out
       printf "%-26s= %.6g\n", "pump_dn_code16_a", dn[16] > out

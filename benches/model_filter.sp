@@ -9,8 +9,10 @@ model filter: loop filter values and the preset levels
 vsup  vdd  0 @VDD@
 vpd   pdset 0 0
 xpd   pdset 0 0 vdd vdd pd sky130_fd_sc_hd__clkbuf_4
-vvs   vselset 0 0
-xvs   vselset 0 0 vdd vdd vsel sky130_fd_sc_hd__clkbuf_4
+vvs1  vsel1set 0 0
+xvs1  vsel1set 0 0 vdd vdd vsel1 sky130_fd_sc_hd__clkbuf_4
+vvs0  vsel0set 0 0
+xvs0  vsel0set 0 0 vdd vdd vsel0 sky130_fd_sc_hd__clkbuf_4
 @BIAS@
 cwnb  nb   0 20f
 cwpb  pb   0 20f
@@ -29,9 +31,18 @@ cwvc1 vc1   0 20f
 .control
 set num_threads=1
 op
+let vsearch = v(vpre)
+echo "vpre_point search $&vsearch"
+alter vvs0 dc = @VDD@
+op
 let vlow = v(vpre)
-echo "vpre_point 0 $&vlow"
-@VSEL_HIGH@
+echo "vpre_point low $&vlow"
+alter vvs0 dc = 0
+alter vvs1 dc = @VDD@
+op
+let vhigh = v(vpre)
+echo "vpre_point high $&vhigh"
+alter vvs1 dc = 0
 ac dec 10 1k 10g
 meas ac zlow  find vm(vctrl) at=10e3
 meas ac zhigh find vm(vctrl) at=10e9

@@ -39,7 +39,7 @@ cdn   dn    0 20f
 cdnb  dnb   0 20f
 
 vpd   pd    0 0
-xbias vdd 0 pd pd nb pb vpre ncp bias
+xbias vdd 0 pd 0 0 nb pb vpre ncp bias
 cnb   nb    0 20f
 cncp  ncp   0 20f
 xpump vdd 0 vdd up upb dn dnb vdd 0 0 0 0 ncp pout dacref pump

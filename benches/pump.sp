@@ -21,7 +21,7 @@ vsup   vdd  0 {vdd}
 vpump  vddp 0 {vdd}
 vhalf  half 0 {vdd/2}
 vpd    pd   0 0
-xbias  vdd 0 pd vsel nb pb vpre ncp bias
+xbias  vdd 0 pd vsel vsel nb pb vpre ncp bias
 cw_nb  nb   0 20f
 cw_ncp ncp  0 20f
 cw_pd  pd   0 20f

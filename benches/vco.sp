@@ -25,7 +25,7 @@ vhalf half  0 {vdd/2}
 * Bias and control voltage
 * ------------------------------------------------------------------------------
 
-xbias vdda  0 pd vsel nb pb vpre ncp bias
+xbias vdda  0 pd vsel vsel nb pb vpre ncp bias
 cwnb  nb    0 20f
 cwncp ncp   0 20f
 

@@ -86,7 +86,7 @@ static void loop_figures(const Parameters& par)
 
     double centre[bands];
     for (int b = 0; b < bands; b++)
-        centre[b] = par.vco_hz_at(b, par.vpre_low_v);
+        centre[b] = par.vco_hz_at(b, par.vpre_search_v);
     std::set<int> used;
     for (double f = 350e6; f <= 700e6; f += 1e6) {
         int best = 0;

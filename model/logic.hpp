@@ -30,7 +30,7 @@ struct LogicOutputs {
     bool en = false;
     bool dacen = false;
     bool preset = true;
-    bool vsel = false;
+    int vsel = 0;      // bit 1 high gain point, bit 0 low gain point, else search level
     int band = 0;
     int icp = 0;
     int trim = 32;

@@ -84,7 +84,7 @@ Word word_for(const Parameters& par, double hz)
 
 double hz_of(const Parameters& par, Word w) { return word_hz(par, w.n, w.f); }
 
-double centre(const Parameters& par, int band) { return par.vco_hz_at(band, par.vpre_low_v); }
+double centre(const Parameters& par, int band) { return par.vco_hz_at(band, par.vpre_search_v); }
 
 int nearest_band(const Parameters& par, double hz)
 {
@@ -538,10 +538,10 @@ void cold_start_case(const Parameters& par)
     bool high = false;
     for (const Change& c : r.watch->log) {
         if (c.time > gain && c.time < search)
-            rises += c.out.vsel && !high;
-        high = c.out.vsel;
+            rises += (c.out.vsel & 2) && !high;
+        high = c.out.vsel & 2;
     }
-    check(rises == 16, text("gain measurement raises vsel %.0f times, 16 expected", rises));
+    check(rises == 16, text("gain measurement selects the high level %.0f times, 16 expected", rises));
     const double gain_cycles_taken = (search - gain) / tref;
     check(gain_cycles_taken >= 16 * 2 * 537 && gain_cycles_taken <= 16 * 2 * 537 + 16 * 40,
           text("gain measurement %.0f cycles", gain_cycles_taken));
@@ -562,7 +562,7 @@ void cold_start_case(const Parameters& par)
     const double search_cycles = (run - search) / tref;
     check(search_cycles >= 335 && search_cycles <= 350, text("band search %.1f cycles, 4 counts of 80", search_cycles));
     check(!r.any(search, run - tref, [](const LogicOutputs& o) { return o.vsel || o.dacen || !o.preset || !o.en; }),
-          "band search with the ring on, preset closed at the low level and DAC off");
+          "band search with the ring on, preset closed at the search level and DAC off");
     const int band = r.out().band;
     check(near_enough(par, band, hz), text("band %.0f, nearest centre is band %.0f", band, nearest_band(par, hz)));
 

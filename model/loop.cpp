@@ -45,7 +45,7 @@ double Loop::frequency() const
 
 void Loop::preset_filter()
 {
-    const double v = out_.vsel ? par_.vpre_high_v : par_.vpre_low_v;
+    const double v = (out_.vsel & 2) ? par_.vpre_high_v : (out_.vsel & 1) ? par_.vpre_low_v : par_.vpre_search_v;
     charge_ = total_c_ * v;
     across_ = 0;
 }

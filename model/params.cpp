@@ -200,6 +200,7 @@ Parameters load_parameters(const std::string& path)
     p.r_ohm = file.number("filter_r_ohm");
     p.c1_f = file.number("filter_c1_f");
     p.c2_f = file.number("filter_c2_f");
+    p.vpre_search_v = file.number("vpre_search_v");
     p.vpre_low_v = file.number("vpre_low_v");
     p.vpre_high_v = file.number("vpre_high_v");
 

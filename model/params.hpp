@@ -47,6 +47,7 @@ struct Parameters {
     double r_ohm;
     double c1_f;
     double c2_f;
+    double vpre_search_v;
     double vpre_low_v;
     double vpre_high_v;
 

@@ -124,7 +124,7 @@ public:
         out.pd = false;
         out.en = true;
         out.preset = !open;
-        out.vsel = false;
+        out.vsel = 0;
         out.dacen = open && start_.dac;
         out.band = start_.band;
         out.icp = start_.icp;
@@ -186,7 +186,7 @@ SettledRun::SettledRun(const Parameters& parameters, const SettledStart& settled
     align(13 / hz + parameters.div_rise_s + start.lead_s);
 
     Parameters held = parameters;
-    held.vpre_low_v = lock_v;
+    held.vpre_search_v = lock_v;
     LoopOptions o = options;
     o.record = true;
     session = std::make_unique<Session>(held, std::make_unique<SettledStandIn>(start, first_count, best_edge), o);

@@ -35,7 +35,7 @@ public:
         out.en = enable_;
         out.preset = !enable_ || cycles_ < 20;
         out.dacen = enable_ && cycles_ >= 20;
-        out.vsel = false;
+        out.vsel = 0;
         out.band = override_ & 15;
         out.icp = icp_[out.band];
         out.trim = trim_[out.band];

@@ -39,7 +39,7 @@ module ladfrac_ctrl #(
     output logic        en,
     output logic        dacen,
     output logic        preset,
-    output logic        vsel,
+    output logic [1:0]  vsel,
     output logic [3:0]  band,
     output logic [4:0]  icp,
     output logic [5:0]  trim,
@@ -281,12 +281,17 @@ module ladfrac_ctrl #(
     // divider edges and so the finest count.
     localparam logic [3:0] GAIN_MODULUS = 4'd7;
 
+    // Preset levels
+    localparam logic [1:0] VSEL_SEARCH = 2'b00;
+    localparam logic [1:0] VSEL_LOW    = 2'b01;
+    localparam logic [1:0] VSEL_HIGH   = 2'b10;
+
     logic [1:0]  phase;
     logic [15:0] timer;
     logic [2:0]  bit_index;
     logic [3:0]  band_reg, search_result;
     logic [4:0]  strim_reg;
-    logic        vsel_reg;
+    logic [1:0]  vsel_reg;
     logic [3:0]  measure_n;
     logic [11:0] count_start, low_count, count;
     logic [6:0]  ones;
@@ -368,7 +373,7 @@ module ladfrac_ctrl #(
             band_reg      <= 4'd7;
             search_result <= '0;
             strim_reg     <= 5'd16;
-            vsel_reg      <= 1'b0;
+            vsel_reg      <= VSEL_SEARCH;
             measure_n     <= 4'd10;
             count_start   <= '0;
             low_count     <= '0;
@@ -381,7 +386,7 @@ module ladfrac_ctrl #(
                 centre[b] <= '0;
         end else if (!ctrl_enable) begin
             state    <= S_OFF;
-            vsel_reg <= 1'b0;
+            vsel_reg <= VSEL_SEARCH;
         end else if (search_start) begin
             state         <= S_SEARCH;
             phase         <= PH_SETTLE;
@@ -389,7 +394,7 @@ module ladfrac_ctrl #(
             bit_index     <= 3'd3;
             search_result <= '0;
             band_reg      <= 4'd7;
-            vsel_reg      <= 1'b0;
+            vsel_reg      <= VSEL_SEARCH;
             measure_n     <= word_commit ? nint_reg : word_n;
         end else begin
             case (state)
@@ -432,7 +437,7 @@ module ladfrac_ctrl #(
                             phase     <= PH_SETTLE;
                             timer     <= 16'(GAIN_SETTLE);
                             band_reg  <= 4'd0;
-                            vsel_reg  <= 1'b0;
+                            vsel_reg  <= VSEL_LOW;
                             measure_n <= GAIN_MODULUS;
                         end else begin
                             strim_reg[bit_index - 3'd1] <= 1'b1;
@@ -456,9 +461,9 @@ module ladfrac_ctrl #(
                         PH_COUNT:
                             if (!timer_done) begin
                                 timer <= timer - 16'd1;
-                            end else if (!vsel_reg) begin
+                            end else if (vsel_reg == VSEL_LOW) begin
                                 low_count <= count;
-                                vsel_reg  <= 1'b1;
+                                vsel_reg  <= VSEL_HIGH;
                                 phase     <= PH_SETTLE;
                                 timer     <= 16'(GAIN_SETTLE);
                             end else begin
@@ -473,7 +478,7 @@ module ladfrac_ctrl #(
                                 remainder <= remainder - divisor;
                                 quotient  <= quotient + 5'd1;
                             end else if (band_reg == 4'd15) begin
-                                vsel_reg <= 1'b0;
+                                vsel_reg <= VSEL_SEARCH;
                                 if (override_on) begin
                                     state <= S_RUN;
                                 end else begin
@@ -487,7 +492,7 @@ module ladfrac_ctrl #(
                                 end
                             end else begin
                                 band_reg <= band_reg + 4'd1;
-                                vsel_reg <= 1'b0;
+                                vsel_reg <= VSEL_LOW;
                                 phase    <= PH_SETTLE;
                                 timer    <= 16'(GAIN_SETTLE);
                             end
@@ -810,7 +815,7 @@ module ladfrac_ctrl #(
             en     <= 1'b0;
             dacen  <= 1'b0;
             preset <= 1'b1;
-            vsel   <= 1'b0;
+            vsel   <= VSEL_SEARCH;
             band   <= 4'd7;
             icp    <= 5'd11;
             trim   <= 6'd32;

@@ -2,7 +2,7 @@
 * bias.spice   unit currents, pump reference and preset levels
 * ==============================================================================
 
-.subckt bias vdd vss pd vsel nb pb vpre ncp
+.subckt bias vdd vss pd vsel1 vsel0 nb pb vpre ncp
 
 * ------------------------------------------------------------------------------
 * Core
@@ -50,13 +50,14 @@ xc_pb    vdd    pb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * ------------------------------------------------------------------------------
 
 * One string of 45 equal parts gives the pump reference at 12/45 vdd and the
-* two preset levels at 19/45 and 24/45 vdd. Icp and the preset step both
+* preset levels at 19/45, 21.5/45 and 24/45 vdd. Icp and the preset step both
 * scale with vdd, so the loop gain that the gain measurement sets with its
 * pump code does not depend on the supply. 2.4 kOhm a part, 17 uA in all.
 
 xp_div   dtop   pd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ cuts the divider in power-down
 xr_d1    dtop   vhi    vss         sky130_fd_pr__res_high_po w=0.69 l=106    $ 21 parts
-xr_d2    vhi    vlo    vss         sky130_fd_pr__res_high_po w=0.69 l=25.2   $ 5 parts
+xr_d2a   vhi    vmid   vss         sky130_fd_pr__res_high_po w=0.69 l=12.6   $ 2.5 parts
+xr_d2b   vmid   vlo    vss         sky130_fd_pr__res_high_po w=0.69 l=12.6   $ 2.5 parts
 xr_d3    vlo    vref   vss         sky130_fd_pr__res_high_po w=0.69 l=35.3   $ 7 parts
 xr_d4    vref   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=60.6   $ 12 parts
 xc_vref  vref   vss                sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF: the preset's steps reach vref through the string
@@ -65,15 +66,25 @@ xc_vref  vref   vss                sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * Preset level
 * ------------------------------------------------------------------------------
 
-* vsel picks 0.96 V (high) or 0.76 V (low) at 1.8 V. Either tap drives the
-* 57 pF preset load through about 27 kOhm.
+* Two 2:1 multiplexers: vsel0 picks the low gain point over the search
+* level, and vsel1 the high gain point over both. At 1.8 V the levels are
+* 0.86 V (search), 0.76 V (low) and 0.96 V (high). Each tap drives the 57 pF
+* preset load through about 27 kOhm.
 
-xp_sinv  vselb  vsel   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_sinv  vselb  vsel   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xn_thi   vhi    vsel   vpre   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xp_thi   vhi    vselb  vpre   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xn_tlo   vlo    vselb  vpre   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xp_tlo   vlo    vsel   vpre   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xp_s1inv vsel1b vsel1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_s1inv vsel1b vsel1  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_s0inv vsel0b vsel0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xn_s0inv vsel0b vsel0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+xn_tlo   vlo    vsel0  vlm    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_tlo   vlo    vsel0b vlm    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_tmid  vmid   vsel0b vlm    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_tmid  vmid   vsel0  vlm    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+xn_thi   vhi    vsel1  vpre   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_thi   vhi    vsel1b vpre   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_tlm   vlm    vsel1b vpre   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xp_tlm   vlm    vsel1  vpre   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Pump reference

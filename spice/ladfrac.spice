@@ -12,13 +12,13 @@
 * The blocks clocked at the VCO rate (ring, buffers, divider and dacgate) sit
 * outside the core, so the settling run can put behavioural ones in their
 * place.
-.subckt ladfrac_core vdd vss ref pd en dacen preset vsel
+.subckt ladfrac_core vdd vss ref pd en dacen preset vsel1 vsel0
 + icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 + gate code6 code5 code4 code3 code2 code1 code0
 + div nb vctrl sq
 
-xbias   vdd vss pd vsel nb pb vpre ncp bias
+xbias   vdd vss pd vsel1 vsel0 nb pb vpre ncp bias
 xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__clkinv_2
 xpfd    vdd vss ref div up upb dn dnb pfd
 xsense  vdd vss refb vctrl vc1 strim4 strim3 strim2 strim1 strim0 sq sense
@@ -74,13 +74,13 @@ xsample refd   win vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
 * Whole analog top
 * ------------------------------------------------------------------------------
 
-.subckt ladfrac vdd vss ref pd en dacen preset vsel
+.subckt ladfrac vdd vss ref pd en dacen preset vsel1 vsel0
 + band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0
 + trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 + p4 p3 p2 p1 p0 next6 next5 next4 next3 next2 next1 next0
 + div win sq clk_out
 
-xcore   vdd vss ref pd en dacen preset vsel icp4 icp3 icp2 icp1 icp0
+xcore   vdd vss ref pd en dacen preset vsel1 vsel0 icp4 icp3 icp2 icp1 icp0
 +       trim5 trim4 trim3 trim2 trim1 trim0 strim4 strim3 strim2 strim1 strim0
 +       gate code6 code5 code4 code3 code2 code1 code0 div nb vctrl sq ladfrac_core
 xgate   vdd vss clkd div next6 next5 next4 next3 next2 next1 next0

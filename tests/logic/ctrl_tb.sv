@@ -35,7 +35,8 @@ module ctrl_tb;
 
     logic [15:0] prdata;
     logic        pready, pslverr;
-    logic        pd, en, dacen, preset, vsel, lock, fail;
+    logic        pd, en, dacen, preset, lock, fail;
+    logic [1:0]  vsel;
     logic [3:0]  band;
     logic [4:0]  icp, strim, p;
     logic [5:0]  trim;
@@ -61,9 +62,11 @@ module ctrl_tb;
     // Behavioural ring
     // -------------------------------------------------------------------------
 
-    // Band centres are geometric with the logic's nominal step. vsel raises
-    // the ring by gain_rise. Band 7's rise of 0.1097 is a Kvco/f of 0.52 per
-    // volt about the mean of the two levels over a 200 mV step.
+    // Band centres are geometric with the logic's nominal step and lie at
+    // the search level, midway between the two gain points. The high gain
+    // point raises the ring by gain_rise over the low one. Band 7's rise of
+    // 0.1097 is a Kvco/f of 0.52 per volt about the mean of the two levels
+    // over a 200 mV step.
     real ring_scale = 1.0;
     real gain_rise [16];
 
@@ -71,8 +74,14 @@ module ctrl_tb;
         return RING_BASE * ring_scale * ((1.0 + BAND_STEP) ** b);
     endfunction
 
-    function automatic real ring_mhz(input int b, input bit high);
-        return centre_mhz(b) * (high ? 1.0 + gain_rise[b] : 1.0);
+    function automatic real ring_mhz(input int b, input logic [1:0] level);
+        real low;
+        low = centre_mhz(b) / (1.0 + gain_rise[b] / 2);
+        if (level[1])
+            return low * (1.0 + gain_rise[b]);
+        if (level[0])
+            return low;
+        return centre_mhz(b);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -361,8 +370,8 @@ module ctrl_tb;
         wrong = 0;
         for (int b = 0; b < 16; b++) begin
             real c_low, c_high;
-            c_low  = 512.0 * ring_mhz(b, 1'b0) / (7 * REF_MHZ);
-            c_high = 512.0 * ring_mhz(b, 1'b1) / (7 * REF_MHZ);
+            c_low  = 512.0 * ring_mhz(b, 2'b01) / (7 * REF_MHZ);
+            c_high = 512.0 * ring_mhz(b, 2'b10) / (7 * REF_MHZ);
             icp_low  = 293.0 / 512.0 * (c_low + c_high - 2) / (c_high - c_low + 2);
             icp_high = 293.0 / 512.0 * (c_low + c_high + 2) / (c_high - c_low - 2);
             read_reg(ICP_BASE + 6'(b), data, err);

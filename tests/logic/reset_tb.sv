@@ -19,7 +19,8 @@ module reset_tb;
 
     logic [15:0] prdata;
     logic        pready, pslverr;
-    logic        pd, en, dacen, preset, vsel, lock, fail;
+    logic        pd, en, dacen, preset, lock, fail;
+    logic [1:0]  vsel;
     logic [3:0]  band;
     logic [4:0]  icp, strim, p;
     logic [5:0]  trim;

@@ -18,7 +18,7 @@ VOLTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 ROWS = [
     ("fref_hz", "50e6"), ("ref_duty", "0.5"), None,
     ("filter_r_ohm", "9.3e3"), ("filter_c1_f", "53e-12"), ("filter_c2_f", "3.5e-12"),
-    ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"), None,
+    ("vpre_search_v", "0.85"), ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"), None,
     ("pfd_reset_delay_s", "456e-12"), None,
     ("pump_up_code16_a", "50.0e-6"), ("pump_dn_code16_a", "50.0e-6"),
     ("pump_up_delay_s", "0"), ("pump_dn_delay_s", "0"), ("pump_edge_charge_code16_c", "0"), None,
