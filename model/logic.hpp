@@ -58,6 +58,7 @@ constexpr uint8_t frac = 0x02;
 constexpr uint8_t status = 0x03;
 constexpr uint8_t band_override = 0x04;
 constexpr uint8_t lms_step = 0x05;
+constexpr uint8_t fail = 0x06;
 constexpr uint8_t icp = 0x10;
 constexpr uint8_t trim = 0x20;
 }  // namespace reg

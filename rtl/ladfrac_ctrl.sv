@@ -5,17 +5,20 @@
 `timescale 1ns/1ps
 
 module ladfrac_ctrl #(
-    parameter int           BIAS_CYCLES     = 500,
-    parameter int           TRIM_SETTLE     = 16,
+    // Waits, in reference cycles
+    parameter int           BIAS_CYCLES     = 500,     // ncp within 10% 5.5 us after a 1 us supply ramp (ss)
+    parameter int           TRIM_SETTLE     = 16,      // ten time constants of R with C2 after the preset opens
+    parameter int           PRESET_CYCLES   = 25,      // vpre within 1 mV 0.5 us after its largest step
+    parameter int           SETTLE_CYCLES   = 100,     // 2 us, the loop's settling rows
+    parameter int           BLANK_CYCLES    = 128,     // window misses while a 10% in-band step settles
+
+    // Counts
     parameter int           SENSE_CYCLES    = 64,
-    parameter int           GAIN_SETTLE     = 25,
     parameter int           GAIN_CYCLES     = 512,
     parameter int           GAIN_K_Q8       = 293,
     parameter int           SEARCH_CYCLES   = 80,
     parameter logic [159:0] BAND_STEPS_Q10  = {16{10'd78}},
-    parameter int           SETTLE_CYCLES   = 100,
     parameter int           LOCK_CYCLES     = 64,
-    parameter int           BLANK_CYCLES    = 128,
     parameter int           ENDSTOP_UPDATES = 1024,
     parameter int           LMS_BASE_SHIFT  = 8
 ) (
@@ -78,6 +81,11 @@ module ladfrac_ctrl #(
     localparam logic [5:0] ADDR_STATUS   = 6'h03;
     localparam logic [5:0] ADDR_OVERRIDE = 6'h04;
     localparam logic [5:0] ADDR_LMS_STEP = 6'h05;
+    localparam logic [5:0] ADDR_FAIL     = 6'h06;
+
+    // Each update is err >>> (LMS_BASE_SHIFT + step) with |err| below 2^17,
+    // so a larger step would round every update to zero.
+    localparam logic [3:0] LMS_STEP_MAX = 4'(17 - LMS_BASE_SHIFT);
 
     logic        ctrl_enable, ctrl_lms_en;
     logic [3:0]  nint_reg;
@@ -89,31 +97,35 @@ module ladfrac_ctrl #(
     logic [3:0]  lms_step;
     logic [4:0]  icp_table  [16];
     logic [5:0]  trim_table [16];
+    logic [15:0] fail_bands;
 
     logic        access, write_access;
     logic [3:0]  table_index;
-    logic        addr_icp, addr_trim, addr_mapped;
-    logic        word_good, word_commit, word_reject;
+    logic        addr_icp, addr_trim, addr_mapped, addr_read_only;
+    logic        word_good, word_commit, word_reject, step_reject;
     logic [3:0]  state;
 
-    assign access       = psel && penable;
-    assign write_access = access && pwrite;
-    assign table_index  = paddr[3:0];
-    assign addr_icp     = paddr[5:4] == 2'b01;
-    assign addr_trim    = paddr[5:4] == 2'b10;
-    assign addr_mapped  = addr_icp || addr_trim || paddr <= ADDR_LMS_STEP;
+    assign access         = psel && penable;
+    assign write_access   = access && pwrite;
+    assign table_index    = paddr[3:0];
+    assign addr_icp       = paddr[5:4] == 2'b01;
+    assign addr_trim      = paddr[5:4] == 2'b10;
+    assign addr_mapped    = addr_icp || addr_trim || paddr <= ADDR_FAIL;
+    assign addr_read_only = paddr == ADDR_STATUS || paddr == ADDR_FAIL;
 
-    // Word check
+    // Word and step checks
     assign word_good   = (nint_reg >= 4'd7 && nint_reg <= 4'd13) ||
                          (nint_reg == 4'd14 && pwdata == 16'd0);
     assign word_commit = write_access && paddr == ADDR_FRAC && word_good;
     assign word_reject = write_access && paddr == ADDR_FRAC && !word_good;
+    assign step_reject = write_access && paddr == ADDR_LMS_STEP && pwdata[3:0] > LMS_STEP_MAX;
 
     assign pready  = 1'b1;
-    assign pslverr = access && (!addr_mapped || (pwrite && paddr == ADDR_STATUS) || word_reject);
+    assign pslverr = access && (!addr_mapped || (pwrite && addr_read_only) || word_reject || step_reject);
 
     // Read data is forced low outside a selected transfer, so an unknown
-    // address on an idle bus never reaches prdata.
+    // address on an idle bus never reaches prdata. NINT and FRAC read the
+    // word in use, not the N waiting for the next FRAC write.
     always_comb begin
         prdata = '0;
         if (psel) begin
@@ -124,17 +136,19 @@ module ladfrac_ctrl #(
             else
                 case (paddr)
                     ADDR_CTRL:     prdata = {14'd0, ctrl_lms_en, ctrl_enable};
-                    ADDR_NINT:     prdata = {12'd0, nint_reg};
+                    ADDR_NINT:     prdata = {12'd0, word_n};
                     ADDR_FRAC:     prdata = word_f;
                     ADDR_STATUS:   prdata = {4'd0, state, band, 1'b0, word_error, fail, lock};
                     ADDR_OVERRIDE: prdata = {11'd0, override_on, override_band};
                     ADDR_LMS_STEP: prdata = {12'd0, lms_step};
+                    ADDR_FAIL:     prdata = fail_bands;
                     default:       prdata = '0;
                 endcase
         end
     end
 
-    // Register writes
+    // Register writes. A rejected word leaves the word in use, and the N
+    // for the next FRAC write returns to it.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             ctrl_enable   <= 1'b0;
@@ -152,7 +166,7 @@ module ladfrac_ctrl #(
                     ADDR_CTRL:     {ctrl_lms_en, ctrl_enable} <= pwdata[1:0];
                     ADDR_NINT:     nint_reg <= pwdata[3:0];
                     ADDR_OVERRIDE: {override_on, override_band} <= pwdata[4:0];
-                    ADDR_LMS_STEP: lms_step <= pwdata[3:0];
+                    ADDR_LMS_STEP: if (!step_reject) lms_step <= pwdata[3:0];
                     default:       ;
                 endcase
             if (word_commit) begin
@@ -160,8 +174,10 @@ module ladfrac_ctrl #(
                 word_f     <= pwdata;
                 word_error <= 1'b0;
             end
-            if (word_reject)
+            if (word_reject) begin
+                nint_reg   <= word_n;
                 word_error <= 1'b1;
+            end
         end
     end
 
@@ -229,8 +245,9 @@ module ladfrac_ctrl #(
     // Reference-side samples
     // -------------------------------------------------------------------------
 
-    logic window_sample, in_window, slip_seen, sense_ref;
-    logic endstop_toggle, endstop_sync1, endstop_sync2, endstop_last;
+    logic       window_sample, in_window, slip_seen, sense_ref;
+    logic       endstop_toggle, endstop_sync1, endstop_sync2, endstop_last;
+    logic [3:0] endstop_band;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -241,7 +258,6 @@ module ladfrac_ctrl #(
             endstop_sync1 <= 1'b0;
             endstop_sync2 <= 1'b0;
             endstop_last  <= 1'b0;
-            fail          <= 1'b0;
         end else begin
             window_sample <= div_sample;
             in_window     <= window_sample;
@@ -250,10 +266,22 @@ module ladfrac_ctrl #(
             endstop_sync1 <= endstop_toggle;
             endstop_sync2 <= endstop_sync1;
             endstop_last  <= endstop_sync2;
-            if (!ctrl_enable)
-                fail <= 1'b0;
-            else if (endstop_sync2 != endstop_last)
-                fail <= 1'b1;
+        end
+
+    // Fail of each band. endstop_band changes only with the toggle, more
+    // than 1024 divider cycles apart, so it is steady when the toggle has
+    // crossed. Disable clears every band, and a write to a band's TRIM
+    // clears that band so that its trim runs again from the value written.
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
+            fail_bands <= '0;
+        end else if (!ctrl_enable) begin
+            fail_bands <= '0;
+        end else begin
+            if (endstop_sync2 != endstop_last)
+                fail_bands[endstop_band] <= 1'b1;
+            if (write_access && addr_trim)
+                fail_bands[table_index] <= 1'b0;
         end
 
     // -------------------------------------------------------------------------
@@ -271,11 +299,14 @@ module ladfrac_ctrl #(
     localparam logic [1:0] PH_COUNT  = 2'd1;
     localparam logic [1:0] PH_DIVIDE = 2'd2;
 
-    // The first guard of a search covers the crossing of the integer
-    // modulus to the divider, up to two handshakes of the setting word.
-    localparam int SEARCH_FIRST_GUARD = 12;
-    localparam int SEARCH_GUARD       = 3;
-    localparam int TRIM_GUARD         = 2;
+    // vsel and preset reach the bias a cycle after they are set, and the
+    // edge count lags the divider by two synchroniser stages, so a count
+    // started PRESET_WAIT cycles after a preset step counts only edges from
+    // PRESET_CYCLES after the step on.
+    localparam int PRESET_WAIT = PRESET_CYCLES + 2;
+
+    // The sense kick dies out within 9 ns of a decision.
+    localparam int TRIM_GUARD = 2;
 
     // The gain is counted at the smallest modulus, which gives the most
     // divider edges and so the finest count.
@@ -300,14 +331,18 @@ module ladfrac_ctrl #(
     logic [15:0] centre [16];
     logic [15:0] centre_valid;
 
-    logic        timer_done;
+    logic        timer_done, setting_acked, count_ready;
     logic        search_start, run_restart, loss;
     logic        keep_band, override_write, override_request;
     logic        icp_write;
     logic [4:0]  icp_value;
 
-    assign timer_done = timer == 16'd0;
-    assign count      = edges - count_start;
+    // A count starts once the divider domain has acknowledged the setting
+    // word that carries its band and modulus, since the divider clock can
+    // run at half the reference at the slowest band and corner.
+    assign timer_done  = timer == 16'd0;
+    assign count_ready = timer_done && setting_acked;
+    assign count       = edges - count_start;
 
     // Measured centres are counts times the modulus, in units of fref/80.
     logic [15:0] count_centre;
@@ -390,7 +425,7 @@ module ladfrac_ctrl #(
         end else if (search_start) begin
             state         <= S_SEARCH;
             phase         <= PH_SETTLE;
-            timer         <= 16'(SEARCH_FIRST_GUARD);
+            timer         <= 16'(PRESET_WAIT);
             bit_index     <= 3'd3;
             search_result <= '0;
             band_reg      <= 4'd7;
@@ -435,7 +470,7 @@ module ladfrac_ctrl #(
                         if (bit_index == 3'd0) begin
                             state     <= S_GAIN;
                             phase     <= PH_SETTLE;
-                            timer     <= 16'(GAIN_SETTLE);
+                            timer     <= 16'(PRESET_WAIT);
                             band_reg  <= 4'd0;
                             vsel_reg  <= VSEL_LOW;
                             measure_n <= GAIN_MODULUS;
@@ -451,11 +486,11 @@ module ladfrac_ctrl #(
                 S_GAIN:
                     case (phase)
                         PH_SETTLE:
-                            if (timer_done) begin
+                            if (count_ready) begin
                                 phase       <= PH_COUNT;
                                 timer       <= 16'(GAIN_CYCLES - 1);
                                 count_start <= edges;
-                            end else begin
+                            end else if (!timer_done) begin
                                 timer <= timer - 16'd1;
                             end
                         PH_COUNT:
@@ -465,7 +500,7 @@ module ladfrac_ctrl #(
                                 low_count <= count;
                                 vsel_reg  <= VSEL_HIGH;
                                 phase     <= PH_SETTLE;
-                                timer     <= 16'(GAIN_SETTLE);
+                                timer     <= 16'(PRESET_WAIT);
                             end else begin
                                 phase     <= PH_DIVIDE;
                                 quotient  <= count > low_count ? 5'd0 : 5'd31;
@@ -484,7 +519,7 @@ module ladfrac_ctrl #(
                                 end else begin
                                     state         <= S_SEARCH;
                                     phase         <= PH_SETTLE;
-                                    timer         <= 16'(SEARCH_FIRST_GUARD);
+                                    timer         <= 16'(PRESET_WAIT);
                                     bit_index     <= 3'd3;
                                     search_result <= '0;
                                     band_reg      <= 4'd7;
@@ -494,18 +529,18 @@ module ladfrac_ctrl #(
                                 band_reg <= band_reg + 4'd1;
                                 vsel_reg <= VSEL_LOW;
                                 phase    <= PH_SETTLE;
-                                timer    <= 16'(GAIN_SETTLE);
+                                timer    <= 16'(PRESET_WAIT);
                             end
                     endcase
 
                 // Binary band search
                 S_SEARCH:
                     if (phase == PH_SETTLE) begin
-                        if (timer_done) begin
+                        if (count_ready) begin
                             phase       <= PH_COUNT;
                             timer       <= 16'(SEARCH_CYCLES - 1);
                             count_start <= edges;
-                        end else begin
+                        end else if (!timer_done) begin
                             timer <= timer - 16'd1;
                         end
                     end else if (!timer_done) begin
@@ -528,7 +563,7 @@ module ladfrac_ctrl #(
                             band_reg  <= (go_up ? result_up : search_result) +
                                          4'((1 << (bit_index - 3'd1)) - 1);
                             phase     <= PH_SETTLE;
-                            timer     <= 16'(SEARCH_GUARD);
+                            timer     <= '0;
                         end
                     end
 
@@ -598,33 +633,46 @@ module ladfrac_ctrl #(
     // Settings to the divider domain
     // -------------------------------------------------------------------------
 
-    localparam int SETTING_BITS = 36;
+    localparam int SETTING_BITS = 40;
 
     logic [3:0]              band_select;
-    logic [5:0]              trim_seed;
-    logic                    lms_active;
+    logic [5:0]              trim_seed, trim_seed_held;
+    logic                    lms_allowed, lms_armed, lms_active;
     logic [SETTING_BITS-1:0] setting_now, setting_sent;
     logic                    setting_req, setting_ack_sync1, setting_ack_sync2, setting_ack;
 
     assign band_select = state == S_GAIN || state == S_SEARCH || !override_on ? band_reg
                                                                               : override_band;
-    assign lms_active  = state == S_RUN && lock && ctrl_lms_en && !fail;
+
+    // The LMS starts a cycle after it is allowed, so that a seed written to
+    // TRIM in the cycle that clears the band's fail is the one held. It
+    // stops at once.
+    assign lms_allowed = state == S_RUN && lock && ctrl_lms_en && !fail_bands[band_select];
+    assign lms_active  = lms_allowed && lms_armed;
+    assign trim_seed   = lms_active ? trim_seed_held : trim_table[band_select];
+
+    // The seed sits in the low bits, where the divider domain can take it
+    // in the edge that starts the LMS.
     assign setting_now = {state != S_RUN, measure_n, word_n, word_f,
-                          lms_active, lms_step, trim_seed};
+                          lms_active, lms_step, band_select, trim_seed};
+
+    assign setting_acked = setting_ack_sync2 == setting_req && setting_now == setting_sent;
 
     // The divider domain copies setting_sent only after the request toggle
     // has crossed, and a new value is sent only after the acknowledge has
     // come back, so the word crosses whole.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            trim_seed         <= 6'd32;
-            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 6'd32};
+            lms_armed         <= 1'b0;
+            trim_seed_held    <= 6'd32;
+            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 6'd32};
             setting_req       <= 1'b0;
             setting_ack_sync1 <= 1'b0;
             setting_ack_sync2 <= 1'b0;
         end else begin
+            lms_armed <= lms_allowed;
             if (!lms_active)
-                trim_seed <= trim_table[band_select];
+                trim_seed_held <= trim_table[band_select];
             setting_ack_sync1 <= setting_ack;
             setting_ack_sync2 <= setting_ack_sync1;
             if (setting_ack_sync2 == setting_req && setting_now != setting_sent) begin
@@ -634,11 +682,14 @@ module ladfrac_ctrl #(
         end
     end
 
-    logic        setting_req_sync1, setting_req_sync2;
+    logic        setting_req_sync1, setting_req_sync2, setting_take;
     logic        hold_div, lms_run_div;
-    logic [3:0]  hold_n_div, nint_div, lms_step_div;
+    logic [3:0]  hold_n_div, nint_div, lms_step_div, band_div;
     logic [15:0] frac_div;
-    logic [5:0]  seed_div;
+    logic [5:0]  seed_div, seed_next;
+
+    assign setting_take = setting_req_sync2 != setting_ack;
+    assign seed_next    = setting_take ? setting_sent[5:0] : seed_div;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -646,14 +697,14 @@ module ladfrac_ctrl #(
             setting_req_sync2 <= 1'b0;
             setting_ack       <= 1'b0;
             {hold_div, hold_n_div, nint_div, frac_div,
-             lms_run_div, lms_step_div, seed_div}
-                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd4, 6'd32};
+             lms_run_div, lms_step_div, band_div, seed_div}
+                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 6'd32};
         end else begin
             setting_req_sync1 <= setting_req;
             setting_req_sync2 <= setting_req_sync1;
-            if (setting_req_sync2 != setting_ack) begin
+            if (setting_take) begin
                 {hold_div, hold_n_div, nint_div, frac_div,
-                 lms_run_div, lms_step_div, seed_div} <= setting_sent;
+                 lms_run_div, lms_step_div, band_div, seed_div} <= setting_sent;
                 setting_ack <= setting_req_sync2;
             end
         end
@@ -683,15 +734,30 @@ module ladfrac_ctrl #(
     // the pair is updated together at edge m + 3.
     localparam int ENDSTOP_WIDTH = $clog2(ENDSTOP_UPDATES);
 
+    // The accumulator runs up to four codes beyond either end of the trim,
+    // where the code it gives stays at its end. The LMS dithers about the
+    // boundary between the last code whose updates push up and the first
+    // that pushes down, which can lie next to an end code, so a code at its
+    // end proves nothing. When the cancelling gain lies beyond the last
+    // code nothing pushes back, and the accumulator runs on past it. The
+    // end stop therefore counts updates that leave the accumulator more
+    // than a code beyond the trim's range, and one back within restarts
+    // the count.
+    localparam logic signed [15:0] ACC_LOW     = -16'sd1024;
+    localparam logic signed [15:0] ACC_HIGH    = 16'sd17407;
+    localparam logic signed [15:0] BEYOND_LOW  = -16'sd256;
+    localparam logic signed [15:0] BEYOND_HIGH = 16'sd16639;
+
     logic                     sense_div1, sense_div2;
     logic signed [17:0]       err_d1, err_d2, err_d3;
-    logic        [13:0]       lms_acc;
+    logic signed [15:0]       lms_acc, lms_next;
+    logic        [5:0]        lms_code;
     logic [ENDSTOP_WIDTH-1:0] endstop_count;
-    logic                     at_stop, lms_held;
+    logic                     beyond, lms_held;
 
-    // The end stop is reported as a toggle, and fail lives on the reference
-    // side, because the divider clock stops while the synthesiser is
-    // disabled and could not clear a flag kept there.
+    // The end stop is reported as a toggle with its band, and fail lives on
+    // the reference side, because the divider clock stops while the
+    // synthesiser is disabled and could not clear a flag kept there.
 
     // Sign of the update. A positive sense bit with e < 0 means the DAC
     // charge was too large, so the trim rises with sign(s) * e.
@@ -704,20 +770,24 @@ module ladfrac_ctrl #(
 
     assign lms_shift   = 5'(LMS_BASE_SHIFT) + {1'b0, lms_step_div};
     assign lms_rounded = (26'(lms_correction) + (26'sd1 <<< (lms_shift - 5'd1))) >>> lms_shift;
-    assign lms_sum     = $signed({12'd0, lms_acc}) + lms_rounded;
-    assign at_stop     = lms_acc[13:8] == 6'd0 || lms_acc[13:8] == 6'd63;
+    assign lms_sum     = 26'(lms_acc) + lms_rounded;
+    assign lms_next    = lms_sum < 26'(ACC_LOW)  ? ACC_LOW  :
+                         lms_sum > 26'(ACC_HIGH) ? ACC_HIGH : 16'(lms_sum);
+    assign beyond      = lms_next < BEYOND_LOW || lms_next > BEYOND_HIGH;
+    assign lms_code    = lms_acc < 0 ? 6'd0 : lms_acc > 16'sd16383 ? 6'd63 : lms_acc[13:8];
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            sense_div1    <= 1'b0;
-            sense_div2    <= 1'b0;
-            err_d1        <= '0;
-            err_d2        <= '0;
-            err_d3        <= '0;
-            lms_acc       <= {6'd32, 8'h80};
+            sense_div1     <= 1'b0;
+            sense_div2     <= 1'b0;
+            err_d1         <= '0;
+            err_d2         <= '0;
+            err_d3         <= '0;
+            lms_acc        <= {2'b00, 6'd32, 8'h80};
             endstop_count  <= '0;
             lms_held       <= 1'b0;
             endstop_toggle <= 1'b0;
+            endstop_band   <= 4'd0;
         end else begin
             sense_div1 <= sense_q;
             sense_div2 <= sense_div1;
@@ -726,23 +796,20 @@ module ladfrac_ctrl #(
             err_d3     <= err_d2;
 
             if (!lms_run_div) begin
-                lms_acc       <= {seed_div, 8'h80};
+                lms_acc       <= {2'b00, seed_next, 8'h80};
                 endstop_count <= '0;
                 lms_held      <= 1'b0;
             end else if (!lms_held) begin
-                if (lms_sum < 0)
-                    lms_acc <= '0;
-                else if (lms_sum > 26'sd16383)
-                    lms_acc <= 14'd16383;
-                else
-                    lms_acc <= 14'(lms_sum);
-                if (!at_stop)
+                lms_acc <= lms_next;
+                if (!beyond) begin
                     endstop_count <= '0;
-                else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1)) begin
+                end else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1)) begin
                     lms_held       <= 1'b1;
                     endstop_toggle <= !endstop_toggle;
-                end else
+                    endstop_band   <= band_div;
+                end else begin
                     endstop_count <= endstop_count + 1'b1;
+                end
             end
         end
     end
@@ -764,8 +831,8 @@ module ladfrac_ctrl #(
         end else begin
             trim_ack_sync1 <= trim_ack;
             trim_ack_sync2 <= trim_ack_sync1;
-            if (trim_ack_sync2 == trim_req && trim_snap != lms_acc[13:8]) begin
-                trim_snap <= lms_acc[13:8];
+            if (trim_ack_sync2 == trim_req && trim_snap != lms_code) begin
+                trim_snap <= lms_code;
                 trim_req  <= !trim_req;
             end
         end
@@ -820,6 +887,7 @@ module ladfrac_ctrl #(
             icp    <= 5'd11;
             trim   <= 6'd32;
             strim  <= 5'd16;
+            fail   <= 1'b0;
         end else begin
             pd     <= state == S_OFF;
             en     <= state == S_GAIN || state == S_SEARCH || state == S_RUN;
@@ -830,6 +898,7 @@ module ladfrac_ctrl #(
             icp    <= icp_table[band_select];
             trim   <= trim_table[band_select];
             strim  <= strim_reg;
+            fail   <= fail_bands[band_select];
         end
     end
 

@@ -17,11 +17,15 @@ module ctrl_tb;
     localparam logic [5:0] STATUS    = 6'h03;
     localparam logic [5:0] OVERRIDE  = 6'h04;
     localparam logic [5:0] LMS_STEP  = 6'h05;
+    localparam logic [5:0] FAIL      = 6'h06;
     localparam logic [5:0] ICP_BASE  = 6'h10;
     localparam logic [5:0] TRIM_BASE = 6'h20;
 
+    localparam int S_GAIN   = 3;
     localparam int S_SEARCH = 4;
     localparam int S_RUN    = 5;
+
+    localparam int PRESET_CYCLES = 25;
 
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b1;
@@ -98,6 +102,7 @@ module ctrl_tb;
     bit  miss_next  = 1'b0;
     bit  slip_next  = 1'b0;
     bit  skip_next  = 1'b0;
+    bit  div_held   = 1'b0;
 
     function automatic bit loop_locked();
         real ratio;
@@ -126,7 +131,7 @@ module ctrl_tb;
     initial begin
         real vco_mhz;
         forever begin
-            if (en && !loop_locked()) begin
+            if (en && !loop_locked() && !div_held) begin
                 vco_mhz = free_mhz();
                 fork divider_pulse(vco_mhz); join_none
                 #1;
@@ -155,6 +160,32 @@ module ctrl_tb;
             fork begin #(16.0); divider_pulse(2000.0); end join_none
         end
     end
+
+    // -------------------------------------------------------------------------
+    // Count starts
+    // -------------------------------------------------------------------------
+
+    // A gain or search count takes count_start at the edge where it starts,
+    // from edges synchronised two cycles earlier. That sample must come
+    // PRESET_CYCLES after the last step of vsel or preset on the ports, and
+    // after the last divider edge held back.
+    realtime level_changed = 0, div_released = 0;
+    real     preset_margin = 1.0e9, release_margin = 1.0e9;
+    int      count_starts = 0, held_starts = 0;
+
+    always @(vsel or preset) level_changed = $realtime;
+    always @(negedge div_held) div_released = $realtime;
+
+    always @(posedge ref_clk)
+        if ((dut.state == 4'(S_GAIN) || dut.state == 4'(S_SEARCH)) && dut.phase == 2'd0 && dut.count_ready) begin
+            count_starts++;
+            if (div_held)
+                held_starts++;
+            if ($realtime - 40.0 - level_changed < preset_margin)
+                preset_margin = $realtime - 40.0 - level_changed;
+            if (div_released > 0 && $realtime - 40.0 - div_released < release_margin)
+                release_margin = $realtime - 40.0 - div_released;
+        end
 
     // -------------------------------------------------------------------------
     // Sense flop
@@ -274,11 +305,13 @@ module ctrl_tb;
         check(data[2], $sformatf("word N=%0d F=%0d sets word_error", n, f));
         read_reg(FRAC, data, err);
         check(data == 16'd47186, $sformatf("word N=%0d F=%0d ignored, FRAC %0d", n, f, data));
+        read_reg(NINT, data, err);
+        check(data == 16'd13, $sformatf("word N=%0d F=%0d ignored, NINT %0d", n, f, data));
     endtask
 
     task automatic registers();
         logic [15:0] data;
-        bit          err;
+        bit          err, e2;
         int          wrong;
 
         read_reg(CTRL, data, err);
@@ -291,7 +324,7 @@ module ctrl_tb;
         wrong = 0;
         for (int a = 0; a < 64; a++) begin
             bit mapped;
-            mapped = a <= 5 || (a >= 16 && a < 48);
+            mapped = a <= 6 || (a >= 16 && a < 48);
             read_reg(6'(a), data, err);
             if (err == mapped) begin
                 $display("read of address %02h answers pslverr %0d", a, err);
@@ -299,8 +332,11 @@ module ctrl_tb;
             end
         end
         check(wrong == 0, "pslverr on reads of every unmapped address and none on mapped ones");
-        write_reg(6'h06, 16'h1234, err);
-        check(err, "write to unmapped 06 answers pslverr");
+        write_reg(6'h07, 16'h1234, err);
+        check(err, "write to unmapped 07 answers pslverr");
+        write_reg(FAIL, 16'hFFFF, err);
+        read_reg(FAIL, data, err);
+        check(data == 16'h0000, "FAIL reads 0 after reset and after its write");
         write_reg(6'h3F, 16'h1234, err);
         check(err, "write to unmapped 3F answers pslverr");
         write_reg(STATUS, 16'h0001, err);
@@ -318,15 +354,33 @@ module ctrl_tb;
         write_reg(LMS_STEP, 16'h0003, err);
         read_reg(LMS_STEP, data, err);
         check(!err && data == 16'd3, "LMS_STEP reads back");
+        wrong = 0;
+        for (int step = 10; step < 16; step++) begin
+            write_reg(LMS_STEP, 16'(step), err);
+            read_reg(LMS_STEP, data, e2);
+            if (!err || data != 16'd3) wrong++;
+        end
+        check(wrong == 0, $sformatf("LMS_STEP 10 to 15: %0d writes without pslverr or taken", wrong));
+        write_reg(LMS_STEP, 16'h0009, err);
+        read_reg(LMS_STEP, data, e2);
+        check(!err && data == 16'd9, "LMS_STEP 9 accepted");
         write_reg(LMS_STEP, 16'h0004, err);
 
-        // Words
-        write_word(13, 47186, err);
+        // Words. NINT and FRAC read the word in use.
+        write_reg(NINT, 16'd13, err);
+        read_reg(NINT, data, err);
+        check(data == 16'd10, $sformatf("NINT reads %0d before FRAC, 10 in use", data));
+        write_reg(FRAC, 16'd47186, err);
         check(!err, "word 13 + 47186/2^16 accepted");
+        read_reg(NINT, data, err);
+        check(data == 16'd13, $sformatf("NINT reads %0d after FRAC", data));
         bad_word(6, 0);
         bad_word(14, 1);
         bad_word(15, 0);
         bad_word(0, 100);
+        write_reg(FRAC, 16'd47186, err);
+        read_reg(NINT, data, e2);
+        check(!err && data == 16'd13, $sformatf("FRAC alone after a bad word commits N %0d, the N in use", data));
         write_word(14, 0, err);
         read_reg(STATUS, data, err);
         check(!data[2], "word 14 + 0 accepted and clears word_error");
@@ -519,6 +573,26 @@ module ctrl_tb;
         wait_lock(400);
     endtask
 
+    // A search whose divider stands still for 150 cycles from the commit:
+    // no count may start before the divider runs again.
+    task automatic held_divider_search();
+        bit err;
+        int waited, expected, starts;
+        starts = count_starts;
+        write_word(9, 0, err);
+        target_mhz = word_mhz(9, 0);
+        div_held = 1'b1;
+        cycles(150);
+        check(count_starts == starts, $sformatf("divider held: %0d counts started", count_starts - starts));
+        div_held = 1'b0;
+        wait_run(1000, waited);
+        expected = nearest_band(target_mhz);
+        check(band == 4'(expected) && waited >= 4 * 80,
+              $sformatf("divider held: band %0d, expected %0d, search ended %0d cycles after the release",
+                        band, expected, waited));
+        wait_lock(400);
+    endtask
+
     task automatic write_during_search();
         bit  err;
         int  waited, expected;
@@ -569,27 +643,52 @@ module ctrl_tb;
               $sformatf("bad word in run leaves lock %0d state %0d band %0d", lock, state, band));
     endtask
 
+    // Fail comes 1024 updates after the accumulator passes a code beyond
+    // the trim's range, which it reaches about two codes' crossing after the
+    // code comes to 63. Fail holds that band's code alone, and a TRIM write
+    // clears it.
     task automatic fail_at_end_stop();
         logic [15:0] data;
         bit          err;
-        int          stop_cycles;
+        int          stop_cycles, crossing;
+        logic [3:0]  failed;
         dac_gain = 0.7;
-        wait (trim == 6'd63);
+        wait (trim == 6'd62);
+        crossing = 0;
+        while (trim == 6'd62) begin
+            @(posedge ref_clk);
+            #1;
+            crossing++;
+        end
+        check(trim == 6'd63, $sformatf("trim %0d after 62", trim));
         stop_cycles = 0;
-        while (!fail && stop_cycles < 3000 && trim == 6'd63) begin
+        while (!fail && stop_cycles < 4000 && trim == 6'd63) begin
             @(posedge ref_clk);
             #1;
             stop_cycles++;
         end
         check(trim == 6'd63, $sformatf("trim %0d at the end stop", trim));
-        check(fail && stop_cycles >= 1010 && stop_cycles <= 1030,
-              $sformatf("fail %0d after %0d cycles at the end stop, expected 1010 to 1030",
-                        fail, stop_cycles));
+        check(fail && stop_cycles >= 1024 + crossing && stop_cycles <= 1024 + 3 * crossing + 10,
+              $sformatf("fail %0d after %0d cycles at the end stop, expected %0d to %0d",
+                        fail, stop_cycles, 1024 + crossing, 1024 + 3 * crossing + 10));
+        failed = band;
         read_reg(STATUS, data, err);
         check(data[1], "STATUS.fail set");
+        read_reg(FAIL, data, err);
+        check(data == 16'(1 << failed), $sformatf("FAIL reads %h, band %0d alone", data, failed));
         dac_gain = 1.3;
         cycles(2000);
         check(trim == 6'd63 && fail, $sformatf("code held after fail: trim %0d", trim));
+
+        // A TRIM write clears the band's fail, and the LMS runs from it
+        write_reg(TRIM_BASE + 6'(failed), 16'd32, err);
+        cycles(3);
+        check(!fail && trim == 6'd32, $sformatf("TRIM write: fail %0d, trim %0d", fail, trim));
+        read_reg(FAIL, data, err);
+        check(data == 16'h0000, $sformatf("FAIL reads %h after the TRIM write", data));
+        cycles(6000);
+        check(!fail && trim != 6'd32, $sformatf("trim runs again from 32, now %0d", trim));
+
         write_reg(CTRL, 16'h0000, err);
         cycles(10);
         check(!fail && pd && !en && !dacen && preset && !lock,
@@ -627,6 +726,8 @@ module ctrl_tb;
         wait_lock(2000);
         hop(12, 20000, 1'b1, "hop 686 to 615 MHz");
         hop(12, 40000, 1'b0, "hop within 8%");
+        hop(13, 47186, 1'b1, "back to 686 MHz");
+        held_divider_search();
         write_during_search();
         blanking();
         wait_lock(400);
@@ -645,6 +746,13 @@ module ctrl_tb;
 
         hop(13, 47186, 1'b1, "back to 686 MHz", 1.0);
         fail_at_end_stop();
+
+        check(count_starts > 60 && preset_margin >= PRESET_CYCLES * 20.0,
+              $sformatf("%0d counts, the earliest %.1f ns after a preset step, %0d ns at least",
+                        count_starts, preset_margin, PRESET_CYCLES * 20));
+        check(held_starts == 0 && release_margin > 0.0,
+              $sformatf("%0d counts while the divider was held, the first after it %.0f ns after its release",
+                        held_starts, release_margin));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
