@@ -67,6 +67,8 @@ std::string text(const char* format, double a, double b = 0, double c = 0, doubl
 constexpr double gain_k = 293.0 / 256;
 constexpr int gain_modulus = 7;
 constexpr int gain_cycles = 512;
+constexpr int search_cycles = 80;
+constexpr int preset_cycles = 25;
 constexpr int settle_cycles = 100;
 constexpr int endstop_updates = 1024;
 
@@ -168,6 +170,7 @@ public:
             hiding_ = true;
             hidden_pulses--;
             hidden_windows_ = 2;
+            last_hidden = loop ? loop->time() : 0;
         }
         if (!in.div_clk)
             hiding_ = false;
@@ -189,6 +192,19 @@ public:
         }
         ref_last_ = in.ref_clk;
 
+        // Sense bit against the DAC code of the same pulse. Before a divider
+        // edge's evaluation next holds the code of the pulse that the edge
+        // starts, and the sense bit of the pulse before it has been taken at
+        // the reference fall between the two edges.
+        if (in.div_clk && !div_seen_) {
+            if (pairing && code_last_ > 0) {
+                correlation += (in.sense_q ? 1 : -1) * (34 - code_last_) / 32.0;
+                pairs++;
+            }
+            code_last_ = out.next;
+        }
+        div_seen_ = in.div_clk;
+
         inner_->eval(seen, out);
         if (log.empty() || !same(log.back().out, out))
             log.push_back({loop ? loop->time() : 0, out});
@@ -196,13 +212,20 @@ public:
 
     const Loop* loop = nullptr;
     int hidden_pulses = 0;
+    double last_hidden = -1;   // time of the last pulse hidden
     int blind_edges = 0;
     long window_samples = 0, window_misses = 0;   // in lock, as the loop drives them
     std::vector<Change> log;
 
+    // Sum of sign(s) e over the pulses, e taken from the code, while pairing
+    bool pairing = false;
+    double correlation = 0;
+    long pairs = 0;
+
 private:
     std::unique_ptr<Logic> inner_;
-    bool div_last_ = false, ref_last_ = false, hiding_ = false;
+    bool div_last_ = false, ref_last_ = false, hiding_ = false, div_seen_ = false;
+    int code_last_ = 0;
     int hidden_windows_ = 0;
 };
 
@@ -433,20 +456,46 @@ void registers(const Parameters& par)
     a = r.access(false, reg::status);
     check(!a.error && a.data == 0x0070, text("STATUS after reset %.0f, 112 expected (band 7)", a.data));
 
+    a = r.access(false, reg::fail);
+    check(!a.error && a.data == 0, text("FAIL after reset %.0f", a.data));
+
     int wrong = 0;
     for (int address = 0; address < 64; address++) {
-        const bool mapped = address <= 5 || (address >= 0x10 && address <= 0x2f);
+        const bool mapped = address <= 6 || (address >= 0x10 && address <= 0x2f);
         wrong += r.access(false, uint8_t(address)).error == mapped;
     }
     check(wrong == 0, text("%.0f addresses with pslverr on reads other than the unmapped ones", wrong));
-    check(r.access(true, 0x06, 1).error, "write to unmapped 0x06 answers pslverr");
+    check(r.access(true, 0x07, 1).error, "write to unmapped 0x07 answers pslverr");
     check(r.access(true, 0x3f, 1).error, "write to unmapped 0x3F answers pslverr");
     check(r.access(true, reg::status, 0xffff).error, "write to STATUS answers pslverr");
     check((r.read(reg::status) & 7) == 0, "STATUS unchanged by its write");
+    check(r.access(true, reg::fail, 0xffff).error, "write to FAIL answers pslverr");
+    check(r.read(reg::fail) == 0, "FAIL unchanged by its write");
 
     check(!r.access(true, reg::icp + 5, 0x17).error && r.read(reg::icp + 5) == 0x17, "ICP[5] written and read");
     check(!r.access(true, reg::trim + 9, 0x25).error && r.read(reg::trim + 9) == 0x25, "TRIM[9] written and read");
+
+    // LMS_STEP takes 0 to 9, since every update rounds to zero beyond
     check(!r.access(true, reg::lms_step, 3).error && r.read(reg::lms_step) == 3, "LMS_STEP written and read");
+    int taken = 0;
+    for (int step = 10; step <= 15; step++)
+        taken += !r.access(true, reg::lms_step, uint16_t(step)).error || r.read(reg::lms_step) != 3;
+    check(taken == 0, text("LMS_STEP 10 to 15: %.0f writes without pslverr or taken", taken));
+    check(!r.access(true, reg::lms_step, 9).error && r.read(reg::lms_step) == 9, "LMS_STEP 9 accepted");
+    check(!r.access(true, reg::lms_step, 0).error && r.read(reg::lms_step) == 0, "LMS_STEP 0 accepted");
+
+    // NINT and FRAC read the word in use
+    check(!r.access(true, reg::nint, 12).error && r.read(reg::nint) == 10, "NINT reads 10, the N in use, before FRAC");
+    check(!r.access(true, reg::frac, 0).error && r.read(reg::nint) == 12 && r.read(reg::frac) == 0,
+          "NINT reads 12 once FRAC commits it");
+    r.access(true, reg::nint, 15);
+    a = r.access(true, reg::frac, 0);
+    check(a.error && r.read(reg::nint) == 12 && r.read(reg::frac) == 0,
+          text("N 15 answers pslverr and NINT reads %.0f, the N in use", r.read(reg::nint)));
+    a = r.access(true, reg::frac, 5);
+    check(!a.error && r.read(reg::nint) == 12 && r.read(reg::frac) == 5 && !(r.read(reg::status) & 4),
+          "FRAC alone after a rejected word commits N 12 F 5, the N in use");
+
     check(r.out().pd && !r.out().en && r.out().preset && !r.out().dacen && !r.out().lock,
           "outputs off while CTRL.enable is low");
 }
@@ -495,6 +544,28 @@ Steps sequencer_steps(const Rig& r, double enabled)
     return s;
 }
 
+// Runs of one port value between two times: value and length in cycles
+struct Run {
+    int value;
+    double cycles;
+};
+
+std::vector<Run> runs_of(const Rig& r, double from, double to, const std::function<int(const LogicOutputs&)>& value)
+{
+    std::vector<Run> runs;
+    double start = from;
+    int current = value(r.at(from));
+    for (const Change& c : r.watch->log) {
+        if (c.time <= from || c.time >= to || value(c.out) == current)
+            continue;
+        runs.push_back({current, (c.time - start) / r.tref});
+        start = c.time;
+        current = value(c.out);
+    }
+    runs.push_back({current, (to - start) / r.tref});
+    return runs;
+}
+
 // Bands on the port between two times, in order
 std::vector<int> bands_shown(const Rig& r, double from, double to)
 {
@@ -503,6 +574,27 @@ std::vector<int> bands_shown(const Rig& r, double from, double to)
         if (c.time >= from && c.time < to && (shown.empty() || shown.back() != c.out.band))
             shown.push_back(c.out.band);
     return shown;
+}
+
+// A search lasts its four counts, the preset's settling before the first,
+// and the divider's acknowledgements and sequencing within the band-crossing
+// budget: 0.5 us of preset, 6.4 us of counts, 0.3 us of acknowledgements and
+// 0.2 us of sequencing. The first band is held for the preset's settling and
+// a count from the step.
+void check_search(const Rig& r, double from, double to, const std::string& label)
+{
+    const double length = (to - from) / r.tref;
+    check(length >= preset_cycles + 4 * search_cycles && length <= 370,
+          label + text(": search %.1f cycles, 4 counts of %.0f after %.0f of preset settling, 370 at most", length,
+                       search_cycles, preset_cycles));
+    const std::vector<Run> steps = runs_of(r, from, to, [](const LogicOutputs& o) { return o.band; });
+    check(!steps.empty() && steps[0].cycles >= preset_cycles + search_cycles,
+          label + text(": first band of the search held %.1f cycles from the preset step, %.0f at least",
+                       steps.empty() ? 0.0 : steps[0].cycles, preset_cycles + search_cycles));
+    std::printf("  %s: search %.1f cycles, bands", label.c_str(), length);
+    for (const Run& step : steps)
+        std::printf(" %d for %.1f", step.value, step.cycles);
+    std::printf("\n");
 }
 
 void cold_start_case(const Parameters& par)
@@ -543,8 +635,22 @@ void cold_start_case(const Parameters& par)
     }
     check(rises == 16, text("gain measurement selects the high level %.0f times, 16 expected", rises));
     const double gain_cycles_taken = (search - gain) / tref;
-    check(gain_cycles_taken >= 16 * 2 * 537 && gain_cycles_taken <= 16 * 2 * 537 + 16 * 40,
+    const double level_cycles = preset_cycles + gain_cycles;
+    check(gain_cycles_taken >= 16 * 2 * level_cycles && gain_cycles_taken <= 16 * 2 * level_cycles + 16 * 48,
           text("gain measurement %.0f cycles", gain_cycles_taken));
+
+    // A count starts only once vctrl has settled on the level that the port
+    // shows, so each level lasts the preset's settling and a whole count. The
+    // low level holds nothing else, and the high one adds the division.
+    int short_levels = 0, long_low = 0;
+    const std::vector<Run> levels = runs_of(r, gain, search, [](const LogicOutputs& o) { return o.vsel; });
+    for (const Run& level : levels) {
+        short_levels += level.cycles < level_cycles;
+        long_low += level.value == 1 && level.cycles > level_cycles + 8;
+    }
+    check(levels.size() == 32 && short_levels == 0 && long_low == 0,
+          text("%.0f gain levels, %.0f shorter than %.0f cycles, %.0f low ones longer than 8 more", levels.size(),
+               short_levels, level_cycles, long_low));
     int wrong = 0;
     std::printf("  icp table:");
     for (int b = 0; b < bands; b++) {
@@ -559,8 +665,7 @@ void cold_start_case(const Parameters& par)
     const std::vector<int> tested = bands_shown(r, search, run);
     check(tested.size() == 4 && tested[0] == 7, text("search counts %.0f bands starting at band %.0f, 4 from band 7",
                                                      tested.size(), tested.empty() ? -1 : tested[0]));
-    const double search_cycles = (run - search) / tref;
-    check(search_cycles >= 335 && search_cycles <= 350, text("band search %.1f cycles, 4 counts of 80", search_cycles));
+    check_search(r, search, run, "cold start");
     check(!r.any(search, run - tref, [](const LogicOutputs& o) { return o.vsel || o.dacen || !o.preset || !o.en; }),
           "band search with the ring on, preset closed at the search level and DAC off");
     const int band = r.out().band;
@@ -632,10 +737,37 @@ void band_change(const Parameters& par)
     auto r = cold_start(par, low, true);
     r->cycles(1 << 11);
     const Followed up = follow(*r, high, "385 to 686 MHz", true);
-    const double length = (up.search_end - up.commit) / r->tref;
-    check(length >= 335 && length <= 350, text("search %.1f cycles", length));
+    check_search(*r, r->first(up.commit, out_of_run), up.search_end, "385 to 686 MHz");
     r->cycles(1 << 11);
-    follow(*r, low, "686 to 385 MHz", true);
+    const Followed down = follow(*r, low, "686 to 385 MHz", true);
+    check_search(*r, r->first(down.commit, out_of_run), down.search_end, "686 to 385 MHz");
+    r->cycles(1 << 11);
+
+    // The divider's edges held from the logic for 200 edges from the commit,
+    // longer than the preset's settling: the first count waits for the
+    // divider domain to take the search's modulus.
+    const double commit = r->word(high).time;
+    Watch& w = *r->watch;
+    w.hidden_pulses = 200;
+    r->cycles(4);
+    const double end = r->wait(in_run, 40e-6);
+    const double from = r->first(commit, out_of_run);
+    const std::vector<Run> steps = runs_of(*r, from, end, [](const LogicOutputs& o) { return o.band; });
+    const double held = (w.last_hidden - from) / r->tref;
+    check(w.hidden_pulses == 0 && held > preset_cycles,
+          text("divider held %.1f cycles after the preset step, longer than its settling", held));
+    check(end > 0 && !steps.empty() && steps[0].cycles >= held + search_cycles,
+          text("first band held %.1f cycles, the divider's %.1f and a count of 80", steps.empty() ? 0.0 : steps[0].cycles,
+               held));
+    check(r->wait_lock(50e-6) > 0, "divider held at the search: lock regained");
+    r->run(4e-6);
+    const double hz = hz_of(par, high);
+    check(near_enough(par, r->out().band, hz), text("divider held at the search: band %.0f, nearest %.0f",
+                                                    r->out().band, nearest_band(par, hz)));
+    const double error = r->mean_hz(100) / hz - 1;
+    check(std::fabs(error) < 1e-3, text("divider held at the search: frequency off by %.4f%%", 100 * error));
+    std::printf("  divider held %.1f cycles: first band held %.1f cycles, search %.1f cycles\n", held,
+                steps.empty() ? 0.0 : steps[0].cycles, (end - from) / r->tref);
 }
 
 // A hop near the next band's centre keeps the band, and the window is taken
@@ -696,7 +828,7 @@ void write_during_search(const Parameters& par)
     check(!a.error && !b.error, "both words accepted");
     const double end = r->wait(in_run, 40e-6);
     const double length = (end - b.time) / r->tref;
-    check(end > 0 && length >= 335 && length <= 350,
+    check(end > 0 && length >= preset_cycles + 4 * search_cycles && length <= 370,
           text("search ends %.1f cycles after the second word, a full search", length));
     const double lock = r->wait_lock(50e-6);
     check(lock > 0, "lock after the restarted search");
@@ -764,13 +896,26 @@ void bad_words(const Parameters& par)
         const Access a = r.word(w);
         check(a.error, label + ": pslverr");
         check(r.read(reg::status) & 4, label + ": word_error set");
-        check(r.read(reg::frac) == good.f, label + ": FRAC keeps the old word");
+        check(r.read(reg::frac) == good.f && r.read(reg::nint) == good.n,
+              label + text(": NINT and FRAC read the word in use, N %.0f", r.read(reg::nint)));
         r.cycles(200);
         check(!r.any(start, r.now(), is_unlocked) && !r.any(start, r.now(), out_of_run) && r.out().band == band,
               label + ": lock, run and band kept");
         const double error = r.mean_hz(150) / hz - 1;
         check(std::fabs(error) < 1e-4, label + text(": frequency kept, off by %.5f%%", 100 * error));
     }
+
+    // FRAC alone after a rejected word takes the N in use
+    const Word nearby{good.n, good.f + 64};
+    r.word(Word{15, 0});
+    const Access a = r.access(true, reg::frac, uint16_t(nearby.f));
+    check(!a.error && r.read(reg::nint) == nearby.n && r.read(reg::frac) == nearby.f,
+          text("FRAC alone after N 15 commits N %.0f F %.0f", r.read(reg::nint), r.read(reg::frac)));
+    check(r.wait_lock(50e-6) > 0 && r.out().band == band, "FRAC alone: lock in the same band");
+    r.run(2e-6);
+    const double error = r.mean_hz(100) / hz_of(par, nearby) - 1;
+    check(std::fabs(error) < 1e-4, text("FRAC alone: frequency off N %.0f F %.0f by %.5f%%", nearby.n, nearby.f,
+                                        100 * error));
 
     const Word edge[] = {{14, 0}, {7, 0}};
     for (const Word w : edge) {
@@ -877,9 +1022,75 @@ void fractional_lock(const Parameters& par)
 // LMS
 // ----------------------------------------------------------------------------
 
-// The LMS settles above the cancelling gain by about 0.56 Tvco/tau, as the
-// resistor weights the DN and DAC charges by their age; the bound allows half
-// as much again, one trim code below, and the dead zone of the sense offset
+// Mean of sign(s) e over count divider cycles with the trim held at trim by
+// its TRIM register and the LMS off. The LMS integrates this sum, so it
+// pushes the trim up where the mean is positive.
+double correlation_at(Rig& r, int band, int trim, long count)
+{
+    r.access(true, reg::trim + band, uint16_t(trim));
+    r.cycles(256);
+    Watch& w = *r.watch;
+    w.correlation = 0;
+    w.pairs = 0;
+    w.pairing = true;
+    r.cycles(count);
+    w.pairing = false;
+    return w.pairs > 0 ? w.correlation / w.pairs : 0;
+}
+
+// Trim at which the model's sign(s) e changes sign, found by walking from
+// start and interpolating between the codes either side. It is -1 when no
+// change lies within four codes.
+// A word near a simple fraction repeats its pattern of e only over 2^17
+// cycles, so each mean is taken over that many.
+double model_equilibrium(Rig& r, int band, int start)
+{
+    const long count = 1 << 17;
+    int low = std::clamp(start, 0, 63);
+    double c_low = correlation_at(r, band, low, count);
+    const int step = c_low > 0 ? 1 : -1;
+    for (int k = 0; k < 4; k++) {
+        const int next = low + step;
+        if (next < 0 || next > 63)
+            return -1;
+        const double c_next = correlation_at(r, band, next, count);
+        if ((c_next > 0) != (c_low > 0)) {
+            const int below = std::min(low, next);
+            const double c_below = below == low ? c_low : c_next, c_above = below == low ? c_next : c_low;
+            return below + c_below / (c_below - c_above);
+        }
+        low = next;
+        c_low = c_next;
+    }
+    return -1;
+}
+
+double dac_gain_at(const Parameters& par, double trim)
+{
+    const int below = std::clamp(int(std::floor(trim)), 0, 62);
+    return par.dac_gain(below) + (trim - below) * (par.dac_gain(below + 1) - par.dac_gain(below));
+}
+
+// Mean DAC trim on the port over the last count reference cycles
+double mean_trim(Rig& r, long count)
+{
+    const size_t from = r.loop().trim_at_ref.size();
+    r.cycles(count);
+    const auto& t = r.loop().trim_at_ref;
+    double sum = 0;
+    for (size_t k = from; k < t.size(); k++)
+        sum += t[k];
+    return t.size() > from ? sum / double(t.size() - from) : -1;
+}
+
+// The LMS settles where the model's sign(s) e averages zero, which lies
+// above the cancelling gain by about 0.56 Tvco/tau, as the resistor weights
+// the DN and DAC charges by their age. That figure is a first-order one: at
+// 385 MHz the model's equilibrium lies 6.3% above the cancelling gain, not
+// 4.8%. The equilibrium is therefore measured with the LMS off and the trim
+// held code by code, and the mean trim of the LMS must lie within a code
+// of it. The bound on the gain error allows half as much again as
+// 0.56 Tvco/tau, one trim code below, and the dead zone of the sense offset
 // left by the start-up trim.
 void lms(const Parameters& nominal)
 {
@@ -893,31 +1104,40 @@ void lms(const Parameters& nominal)
         for (const Word w : words) {
             const std::string label = text("DAC unit x%.2f, %.1f MHz", k, hz_of(par, w) / 1e6);
             const double tvco = 1 / hz_of(par, w);
-            auto r = cold_start(par, w, true);
-            r->cycles(1 << 16);
-            const int band = r->out().band;
-            const int table = r->read(reg::trim + band);
-            const int trim = r->out().trim;
-            r->cycles(1 << 12);
-            const int later = r->out().trim;
+            auto rig = cold_start(par, w, true);
+            Rig& r = *rig;
+            r.cycles(1 << 16);
+            const int band = r.out().band;
+            const int table = r.read(reg::trim + band);
+            const int trim = r.out().trim;
+            r.cycles(1 << 12);
+            const int later = r.out().trim;
+            const double mean = mean_trim(r, 1 << 15);
+            check(!r.out().fail && r.out().lock, label + ": locked, no fail");
 
-            const double offset = par.sense_threshold16_v - (r->out().strim - 16) * par.sense_step_v;
-            const double icp = par.pump_dn_a(r->out().icp);
+            r.access(true, reg::ctrl, 1);
+            const double equilibrium = model_equilibrium(r, band, int(std::lround(mean)));
+
+            const double offset = par.sense_threshold16_v - (r.out().strim - 16) * par.sense_step_v;
+            const double icp = par.pump_dn_a(r.out().icp);
             const double dead = std::fabs(offset) / (0.78 * icp * tvco / par.c2_f);
             const double bias = 0.56 * tvco / tau;
-            const double target = trim_for(par, needed * (1 + bias));
             const double error = par.dac_gain(trim) / needed - 1;
-            std::printf("  %-30s band %2d  trim %2d, 2^12 later %2d, cancelling %.1f, expected %.1f, gain error "
-                        "%+.2f%%, bias %.2f%%, dead zone %.2f%%\n",
-                        label.c_str(), band, trim, later, trim_for(par, needed), target, 100 * error, 100 * bias,
-                        100 * dead);
+            const double model_bias = equilibrium >= 0 ? dac_gain_at(par, equilibrium) / needed - 1 : 0;
+            std::printf("  %-30s band %2d  trim %2d, 2^12 later %2d, mean %.2f; model's equilibrium %.2f, cancelling "
+                        "%.1f; gain error %+.2f%%, model's bias %+.2f%%, 0.56 Tvco/tau %.2f%%, dead zone %.2f%%\n",
+                        label.c_str(), band, trim, later, mean, equilibrium, trim_for(par, needed), 100 * error,
+                        100 * model_bias, 100 * bias, 100 * dead);
+            check(equilibrium >= 0, label + ": the model's sign(s) e changes sign within four codes of the trim");
+            check(equilibrium >= 0 && std::fabs(mean - equilibrium) <= 1,
+                  label + text(": mean trim %.2f within a code of the model's equilibrium %.2f", mean, equilibrium));
             check(error >= -code - dead && error <= 1.5 * bias + code + dead,
                   label + text(": trim %.0f leaves %+.2f%% of gain error", trim, 100 * error));
-            check((trim - 32) * (target - 32) > 0 && std::fabs(trim - 32) >= 0.5 * std::fabs(target - 32),
-                  label + text(": trim %.0f moved at least half way from 32 to %.1f", trim, target));
+            check(equilibrium >= 0 && (trim - 32) * (equilibrium - 32) > 0 &&
+                      std::fabs(trim - 32) >= 0.5 * std::fabs(equilibrium - 32),
+                  label + text(": trim %.0f moved at least half way from 32 to %.2f", trim, equilibrium));
             check(std::abs(table - trim) <= 1, label + text(": TRIM[%.0f] reads %.0f", band, table));
             check(std::abs(later - trim) <= 2, label + text(": trim settled, %.0f then %.0f", trim, later));
-            check(!r->out().fail && r->out().lock, label + ": locked, no fail");
         }
     }
 }
@@ -929,7 +1149,8 @@ void trim_range(const Parameters& nominal)
     const struct {
         double k;
         int stop;
-    } cases[] = {{0.60, 63}, {1.46, 0}};
+        bool far;
+    } cases[] = {{0.60, 63, true}, {1.46, 0, false}};
     const Group g = Group::trim_range;
     for (const auto& c : cases) {
         const Parameters par = dac_scaled(nominal, c.k);
@@ -940,15 +1161,27 @@ void trim_range(const Parameters& nominal)
         const double fail = r.wait(has_fail, 400e-6);
         const int stop = c.stop;
         const double reached = r.first(locked - 4e-6, [stop](const LogicOutputs& o) { return o.trim == stop; });
+
+        // Fail comes 1024 updates after the accumulator last passed a code
+        // beyond the trim's range. Far beyond, it crosses the last code and
+        // the one after about as fast as the one before. Near, it returns
+        // within now and then, and each return restarts the count.
+        const int before = stop == 63 ? 62 : 1;
+        const std::vector<Run> codes = runs_of(r, locked - 4e-6, reached, [](const LogicOutputs& o) { return o.trim; });
+        double crossing = 0;
+        for (const Run& code : codes)
+            if (code.value == before)
+                crossing = code.cycles;
+        const double limit = c.far ? endstop_updates + 2 * crossing + 40 : 4 * endstop_updates;
         check(reached > 0, label + text(": trim reaches %.0f", c.stop), g);
         check(fail > 0, label + ": fail set", g);
         const double after = (fail - reached) / r.tref;
         const double last_move = r.first(reached, [stop](const LogicOutputs& o) { return o.trim == stop; }, true);
         const double held = (fail - last_move) / r.tref;
         check(reached > 0 && fail > 0 && after >= endstop_updates - 24 && held >= endstop_updates - 24 &&
-                  held <= endstop_updates + 40,
-              label + text(": fail %.1f cycles after the trim last came to the stop, %.0f updates", held,
-                           endstop_updates), g);
+                  held <= limit,
+              label + text(": fail %.1f cycles after the trim last came to the stop, %.0f to %.0f", held,
+                           endstop_updates, limit), g);
         check(r.read(reg::status) & 2, label + ": STATUS.fail", g);
 
         const int band = r.out().band;
@@ -963,9 +1196,166 @@ void trim_range(const Parameters& nominal)
         r.access(true, reg::ctrl, 0);
         r.cycles(8);
         check(!r.out().fail && !(r.read(reg::status) & 2) && r.out().pd, label + ": disable clears fail", g);
-        std::printf("  %-16s band %2d  stop reached %.2f us after lock, fail %.1f cycles later\n", label.c_str(), band,
-                    (reached - locked) * 1e6, after);
+        std::printf("  %-16s band %2d  stop reached %.2f us after lock, fail %.1f cycles later, %.1f after the code "
+                    "last came to the stop; code %d held %.1f cycles\n",
+                    label.c_str(), band, (reached - locked) * 1e6, after, held, before, crossing);
     }
+}
+
+// LMS_STEP 9, the largest that the register takes, still moves the trim: its
+// updates are the sign of e where |e| reaches half a VCO period.
+void lms_step(const Parameters& nominal)
+{
+    const Parameters par = dac_scaled(nominal, 1.10);
+    const Word w{13, 47186};
+    Rig r(par);
+    r.access(true, reg::lms_step, 9);
+    r.session->start(w.n, w.f, true);
+    check(r.wait_lock(1e-3) > 0, "LMS_STEP 9: lock from a cold start");
+    const Access a = r.access(true, reg::lms_step, 10);
+    check(a.error && r.read(reg::lms_step) == 9, "LMS_STEP 10 in lock answers pslverr and 9 is kept");
+    r.cycles(1 << 16);
+    const int band = r.out().band;
+    const double mean = mean_trim(r, 1 << 14);
+    r.access(true, reg::ctrl, 1);
+    const double equilibrium = model_equilibrium(r, band, int(std::lround(mean)));
+    check(equilibrium >= 0 && (mean - 32) * (equilibrium - 32) > 0 &&
+              std::fabs(mean - 32) >= 0.5 * std::fabs(equilibrium - 32),
+          text("LMS_STEP 9: mean trim %.2f moved at least half way from 32 to %.2f", mean, equilibrium));
+    std::printf("  LMS_STEP 9, DAC unit x1.10, %.1f MHz: mean trim %.2f after 2^16 cycles, model's equilibrium %.2f\n",
+                hz_of(par, w) / 1e6, mean, equilibrium);
+}
+
+// The trim's accumulator settles on the boundary between the last code
+// whose sign(s) e pushes up and the first that pushes down. With the DAC
+// unit at x0.843 that boundary lies between trims 62 and 63 at 686 MHz,
+// from the bias measured at x0.88 (2.9%), so the code rests on 63 for long
+// runs while the accumulator stays within the trim's range, and no fail
+// must follow. The premise is measured afterwards with the LMS off.
+void end_stop_inside(const Parameters& nominal)
+{
+    const Parameters par = dac_scaled(nominal, 0.843);
+    auto rig = cold_start(par, Word{13, 47186}, true);
+    Rig& r = *rig;
+    const double locked = r.now();
+    r.cycles(1 << 16);
+    const double from = r.now();
+    r.cycles(1 << 17);
+    const int band = r.out().band;
+    const std::vector<Run> codes = runs_of(r, from, r.now(), [](const LogicOutputs& o) { return o.trim; });
+    int low = 63;
+    double longest = 0, on_top = 0;
+    for (const Run& code : codes) {
+        low = std::min(low, code.value);
+        if (code.value == 63) {
+            longest = std::max(longest, code.cycles);
+            on_top += code.cycles;
+        }
+    }
+    const double share = on_top / ((r.now() - from) / r.tref);
+    check(!r.any(locked, r.now(), has_fail) && r.read(reg::fail) == 0 && !(r.read(reg::status) & 2),
+          text("no fail over 2^17 cycles with the trim on 63 for %.0f%% of them, %.0f at a time at most", 100 * share,
+               longest));
+    check(low >= 61 && share > 0.2 && longest > endstop_updates && r.out().lock,
+          text("trim within %.0f to 63 in lock, and on 63 for runs longer than %.0f updates", low, endstop_updates));
+
+    r.access(true, reg::ctrl, 1);
+    const double c62 = correlation_at(r, band, 62, 1 << 17), c63 = correlation_at(r, band, 63, 1 << 17);
+    const double equilibrium = c62 > c63 ? 62 + c62 / (c62 - c63) : -1;
+    check(c62 > 0 && c63 < 0, text("model's sign(s) e %+.4f at trim 62 and %+.4f at 63, changing sign between", c62,
+                                   c63));
+    std::printf("  DAC unit x0.843, 686.0 MHz: trim %d to 63 over 2^17 cycles, on 63 for %.0f%%, %.0f cycles at "
+                "most; sign(s) e %+.4f at 62, %+.4f at 63, equilibrium %.2f\n",
+                low, 100 * share, longest, c62, c63, equilibrium);
+}
+
+// Fail is kept per band: a band whose trim failed holds its code while the
+// LMS runs in the others, and a TRIM write starts it again.
+void fail_per_band(const Parameters& nominal)
+{
+    const Word high{13, 47186}, low{7, 45875};
+    auto rig = cold_start(dac_scaled(nominal, 0.60), high, true);
+    Rig& r = *rig;
+    const int failed = r.out().band;
+    check(r.wait(has_fail, 400e-6) > 0, text("fail in band %.0f", failed));
+    check(r.read(reg::fail) == 1 << failed && (r.read(reg::status) & 2),
+          text("FAIL reads %.0f, band %.0f's bit alone, and STATUS.fail is set", r.read(reg::fail), failed));
+
+    // Another band with the DAC back in range
+    r.par().dac_unit16_a = nominal.dac_unit16_a;
+    r.cycles(1 << 10);
+    follow(r, low, "to 385 MHz with band " + std::to_string(failed) + " failed", true);
+    const int other = r.out().band;
+    const double locked = r.now();
+    r.cycles(1 << 15);
+    const int trim = r.out().trim;
+    check(other != failed && !r.any(locked, r.now(), has_fail) && !(r.read(reg::status) & 2) &&
+              r.read(reg::fail) == 1 << failed,
+          text("band %.0f: no fail, STATUS.fail clear, FAIL %.0f", other, r.read(reg::fail)));
+    check(trim >= 35, text("band %.0f trims from 32 to %.0f, 35 at least", other, trim));
+
+    // Back to the failed band, whose code is held
+    follow(r, high, "back to 686 MHz", true);
+    const double back = r.now();
+    r.cycles(1 << 12);
+    check(r.out().trim == 63 && !r.any(back, r.now(), [](const LogicOutputs& o) { return o.trim != 63; }),
+          text("band %.0f holds trim 63", failed));
+    check(r.out().fail && (r.read(reg::status) & 2) && r.read(reg::trim + other) == trim,
+          "STATUS.fail set again in the failed band, the other band's TRIM kept");
+
+    // A TRIM write clears the band's fail and the LMS starts from its value
+    const double written = r.access(true, reg::trim + failed, 32).time;
+    r.cycles(8);
+    check(!r.out().fail && !(r.read(reg::status) & 2) && r.read(reg::fail) == 0,
+          text("TRIM[%.0f] write clears its fail", failed));
+    const int first = r.at(written + 3 * r.tref).trim;
+    r.cycles(1 << 15);
+    check(first == 32 && r.out().trim >= 35 && !r.out().fail && r.out().lock,
+          text("the LMS starts again from 32 (trim %.0f after the write) and reaches %.0f", first, r.out().trim));
+    std::printf("  band %d failed; band %d trims to %d; band %d from 32 to %d after its TRIM write\n", failed, other,
+                trim, failed, r.out().trim);
+}
+
+// Disable in lock stops everything at once and keeps the tables. Enable runs
+// the whole start-up again, and the LMS resumes from the trim it left.
+void disable_in_lock(const Parameters& par)
+{
+    const Word w{13, 47186};
+    auto rig = cold_start(par, w, true);
+    Rig& r = *rig;
+    r.cycles(1 << 15);
+    const int band = r.out().band;
+    const int trim = r.read(reg::trim + band);
+    std::vector<int> icp(bands);
+    for (int b = 0; b < bands; b++)
+        icp[b] = r.read(reg::icp + b);
+
+    r.access(true, reg::ctrl, 0);
+    r.cycles(3);
+    check(r.out().pd && !r.out().en && r.out().preset && !r.out().dacen && !r.out().lock && r.state() == 0,
+          "disable in lock: pd, ring and DAC off, preset closed, lock cleared, state 0");
+    r.run(20e-6);
+    check(r.read(reg::trim + band) == trim && r.read(reg::nint) == w.n && r.read(reg::frac) == w.f,
+          "TRIM and the word kept while disabled");
+
+    const double enabled = r.access(true, reg::ctrl, 3).time;
+    const double lock = r.wait_lock(1e-3);
+    check(lock > 0, "lock after enable");
+    const Steps steps = sequencer_steps(r, enabled);
+    const double bias_cycles = (steps.trim - steps.bias) / r.tref;
+    check(steps.bias >= 0 && steps.trim > steps.bias && steps.gain > steps.trim && steps.search > steps.gain &&
+              steps.run > steps.search && lock > steps.run && bias_cycles >= 499 && bias_cycles <= 503,
+          text("enable repeats bias settle (%.1f cycles), sense trim, gain, search and run in order", bias_cycles));
+    int changed = 0;
+    for (int b = 0; b < bands; b++)
+        changed += std::abs(r.read(reg::icp + b) - icp[b]) > 1;
+    check(changed == 0, text("gain measurement again: %.0f pump codes more than one count's code apart", changed));
+    check(r.out().band == band && r.at(lock).trim == trim,
+          text("band %.0f and trim %.0f at lock, %.0f and %.0f before", r.out().band, r.at(lock).trim, band, trim));
+    r.run(2e-6);
+    const double error = r.mean_hz(100) / hz_of(par, w) - 1;
+    check(std::fabs(error) < 1e-3, text("enable again: frequency off by %.4f%%", 100 * error));
+    std::printf("  enable to lock %.2f us, band %d, trim %d\n", (lock - enabled) * 1e6, band, trim);
 }
 
 // ----------------------------------------------------------------------------
@@ -984,7 +1374,7 @@ public:
         logic_->eval(in_, out_);
         in_.ref_clk = false;
         logic_->eval(in_, out_);
-        if (!divider)
+        if (!out_.en)
             return;
         in_.div_clk = in_.div_sample = true;
         logic_->eval(in_, out_);
@@ -1025,7 +1415,6 @@ public:
 
     const LogicOutputs& out() const { return out_; }
 
-    bool divider = true;
     bool recording = false;
     std::vector<int> moduli;
 
@@ -1079,16 +1468,14 @@ void modulator_mean()
     const long length = (1 << 18) + (1 << 17) + 64;
     Clocked c;
 
-    // The divider clock starts only in run, so the modulator leaves reset
-    // with the reset word N 10, F 0 and its moduli count from there.
-    c.divider = false;
+    // The divider clock runs while the ring is enabled, from the gain
+    // measurement on, and the modulator runs on the reset word N 10, F 0.
     c.reset();
     c.write(reg::band_override, 0x17);
     c.write(reg::ctrl, 1);
     for (int k = 0; k < 40000 && !c.out().dacen; k++)
         c.cycle();
     check(c.out().dacen, "sequencer reaches run with BAND_OVERRIDE on", Group::mean);
-    c.divider = true;
     c.recording = true;
     while (long(c.moduli.size()) < length)
         c.cycle();
@@ -1139,8 +1526,12 @@ int main(int argc, char** argv)
             {"bad words", [&] { bad_words(par); }},
             {"slips", [&] { slips(par); }},
             {"fractional lock", [&] { fractional_lock(par); }},
+            {"disable in lock", [&] { disable_in_lock(par); }},
             {"lms", [&] { lms(par); }},
+            {"lms step", [&] { lms_step(par); }},
+            {"end stop inside the last code", [&] { end_stop_inside(par); }},
             {"trim range", [&] { trim_range(par); }},
+            {"fail per band", [&] { fail_per_band(par); }},
             {"modulator mean", [&] { modulator_mean(); }},
         };
         for (const auto& c : cases) {
