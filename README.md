@@ -104,23 +104,28 @@ The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_t
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0x00 | CTRL | RW | [0] enable, [1] lms_en |
-| 0x01 | NINT | RW | [3:0] N, taken at the next FRAC write |
-| 0x02 | FRAC | RW | [15:0] F; a write commits NINT and FRAC as one word |
-| 0x03 | STATUS | RO | [0] lock, [1] fail, [2] word_error, [7:4] band, [11:8] state |
+| 0x01 | NINT | RW | [3:0] N; a write holds N for the next FRAC write, a read returns the N in use |
+| 0x02 | FRAC | RW | [15:0] F; a write commits the held N and F as one word, a read returns the F in use |
+| 0x03 | STATUS | RO | [0] lock, [1] fail of the band in use, [2] word_error, [7:4] band, [11:8] state |
 | 0x04 | BAND_OVERRIDE | RW | [4] override on, [3:0] band |
-| 0x05 | LMS_STEP | RW | [3:0] step shift, 6 after reset |
+| 0x05 | LMS_STEP | RW | [3:0] step shift, 0 to 9, 6 after reset |
+| 0x06 | FAIL | RO | [15:0] fail of each band |
 | 0x10 to 0x1F | ICP | RW | [4:0] pump code of each band |
-| 0x20 to 0x2F | TRIM | RW | [5:0] DAC trim of each band |
+| 0x20 to 0x2F | TRIM | RW | [5:0] DAC trim of each band; a write clears that band's fail |
 
-A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and is ignored, so the synthesiser keeps its frequency. An access to an unmapped address or a write to STATUS also answers with pslverr. When CTRL.enable is set, the sequencer waits 10 µs for the bias, trims the sense offset by a binary search with the preset open and the pump off, measures every band's gain from divider counts at the two preset levels and fills the ICP table, searches the band, releases the preset and then detects lock. The ICP table is rewritten at every enable. The band search counts divider edges over 80 reference cycles a step against nearest-centre thresholds, and keeps the band for a new word within ±8% of its measured centre or beyond the centre of an end band on its outer side. Lock is set after 64 reference cycles inside the window once 2 µs have passed since the last change, and is cleared when a word is committed. A cycle slip or four window misses in 16 cycles start a new search. In lock the sign-LMS trims the DAC gain per band, and a trim held at an end stop for 1024 updates sets fail and holds the code.
+A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and is ignored, so the synthesiser keeps its frequency. The held N then returns to the N in use, so NINT and FRAC read the word that the synthesiser runs on, and a later FRAC write alone changes F only. A write of 10 to 15 to LMS_STEP answers with pslverr and leaves the step unchanged, because every update would then round to zero. An access to an unmapped address or a write to STATUS or FAIL also answers with pslverr. When CTRL.enable is set, the sequencer waits 10 µs for the bias, trims the sense offset by a binary search with the preset open and the pump off, measures every band's gain from divider counts at the two preset levels and fills the ICP table, searches the band, releases the preset and then detects lock. The ICP table is rewritten at every enable. The band search counts divider edges over 80 reference cycles a step against nearest-centre thresholds, and keeps the band for a new word within ±8% of its measured centre or beyond the centre of an end band on its outer side. Lock is set after 64 reference cycles inside the window once 2 µs have passed since the last change, and is cleared when a word is committed. A cycle slip or four window misses in 16 cycles start a new search.
 
-The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 94 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (7,576 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
+Every gain and search count waits for vctrl to settle on the preset level and for the divider domain to take its setting. A count starts at least 25 reference cycles (0.5 µs, the settling of vpre within 1 mV after its largest step into the filter) after the last change of vsel or preset, and only once the divider domain has acknowledged the setting word that carries the band and the modulus, since the divider clock can run at half the reference at the slowest band and corner. A search entered from lock then takes 366 reference cycles (7.3 µs) in the logic bench: the preset's settling, four counts of 80 cycles, three acknowledgements and the sequencing.
+
+In lock the sign-LMS trims the DAC gain per band. Its accumulator runs up to four codes beyond either end of the trim while the code stays at the end. When it has stayed more than one code beyond for 1024 consecutive updates, the band's fail flag is set and its code is held, while the LMS goes on in the other bands. STATUS.fail shows the flag of the band in use, and FAIL the flags of every band. Clearing CTRL.enable clears every flag, and a write to a band's TRIM clears its flag and restarts its trim from the value written.
+
+The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 117 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,155 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
 
 ### 4.4 Loop model
 
 `model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The lock window from dacgate rises with its measured delay after the divider edge and falls on the third VCO edge after it. The top samples it on the reference edge delayed through four kit delay cells (0.47 to 0.86 ns over the corners), later than its rise at the smallest lead in lock, and the logic takes that sample on the next reference edge. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider and window sampler delays, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 33 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
 
-The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs cold start to lock, 10% in-band steps at 350 and 700 MHz, a band change, hops, words beyond the end bands, a write during a search, bad words, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, LMS convergence in three bands, a DAC gain outside the trim range and the modulator's mean, 354 checks in all.
+The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs the registers, cold start to lock, 10% in-band steps at 350 and 700 MHz, band changes with the preset's wait and one with the divider held at the start of the search, hops, words beyond the end bands, a write during a search, bad words and the word in use, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, disable and enable in lock, LMS convergence in three bands at two DAC gains, the largest LMS step, a trim that settles next to its end code, a DAC gain outside the trim range, a fail kept per band and the modulator's mean, 431 checks in all. The bench measures where the model's sign(s)·e averages zero with the LMS off and the trim held code by code, and the LMS settles within 0.4 of a code of it. That equilibrium lies 6.3% above the cancelling gain at 385 MHz, 3.8% at 525 MHz and 2.9% at 686 MHz, against 4.8, 3.5 and 2.7% from 0.56·Tvco/τ (`doc/failures/logic-bench-lms-expectation.md`).
 
 ### 4.5 Closed loop
 
