@@ -11,8 +11,13 @@
 #include <cstdio>
 #include <cstring>
 #include <ctime>
+#include <iterator>
+#include <limits>
 #include <set>
 #include <string>
+
+#include <sys/wait.h>
+#include <unistd.h>
 
 using namespace ladfrac;
 
@@ -23,7 +28,7 @@ static void usage()
                  "       ladmodel PARAMETERS lock N F\n"
                  "       ladmodel PARAMETERS trace N F MICROSECONDS\n"
                  "       ladmodel PARAMETERS step N1 F1 N2 F2 BAND\n"
-                 "       ladmodel PARAMETERS spur N F\n"
+                 "       ladmodel PARAMETERS spur N F [TRIM]\n"
                  "       ladmodel PARAMETERS compare N F BAND ICP on|off FROM_S TO_S [FIRST_REF_S]\n"
                  "       ladmodel PARAMETERS settle N1 F1 N2 F2 BAND ICP STEP_S LENGTH_S [FIRST_REF_S]\n");
 }
@@ -51,12 +56,6 @@ static std::unique_ptr<Session> cold_start(const Parameters& par, int n, int f, 
         throw std::runtime_error("no lock within 1 ms of a cold start at N = " + std::to_string(n) +
                                  ", F = " + std::to_string(f));
     return s;
-}
-
-static void wait_lock(Session& s, const char* what)
-{
-    if (!s.wait_lock(200e-6))
-        throw std::runtime_error(std::string("no lock within 200 us after ") + what);
 }
 
 // ----------------------------------------------------------------------------
@@ -135,6 +134,8 @@ static void noise_figure(const Parameters& par)
 // Fractional spurs after LMS trim
 // ----------------------------------------------------------------------------
 
+// Near-integer words, words near a half, and fractions spread over the
+// whole range
 static std::vector<int> spur_fractions()
 {
     std::vector<int> f;
@@ -142,6 +143,12 @@ static std::vector<int> spur_fractions()
     for (int x : near) {
         f.push_back(x);
         f.push_back(65536 - x);
+    }
+
+    // first tone at 10.3, 14.9, 20.2 and 30.1 kHz on both sides of an integer
+    for (int x : {13, 19, 26, 39}) {
+        f.push_back(x);
+        f.push_back(65535 - x);
     }
     f.push_back(32768);
     for (int x : {64, 128, 256, 512, 1024, 2048}) {
@@ -153,47 +160,156 @@ static std::vector<int> spur_fractions()
     return f;
 }
 
-// One word of the sweep: lock, LMS convergence, then the output phase over
-// the transform
-static double spur_at(const Parameters& par, Session& s, int n, int f)
+constexpr int spur_n[] = {7, 13};
+constexpr int spur_parts = 2;
+constexpr const char* spur_worst_prefix = "sweep worst = ";
+
+// One session for each part of the sweep at one N, from a cold start at its
+// first word
+static double spur_sweep(const Parameters& par, int n, const std::vector<int>& fractions)
 {
-    constexpr size_t transform = 1 << 14;
-    constexpr long converge = 1 << 13;
-    s.commit_word(n, f);
-    wait_lock(s, "a word of the spur sweep");
-    s.loop.run_cycles(converge);
-    const int trim_before = s.loop.outputs().trim;
-    const long edges_before = s.loop.div_edges();
-    const long samples_before = s.loop.window_samples(), misses_before = s.loop.window_misses();
-    const size_t from = s.loop.ref_time.size();
-    s.loop.run_cycles(transform);
-    const int trim_after = s.loop.outputs().trim;
-    const long edges = s.loop.div_edges() - edges_before;
-    if (!s.loop.outputs().lock || std::labs(edges - long(transform)) > 1)
-        throw std::runtime_error("lock lost in the spur sweep at N = " + std::to_string(n) +
-                                 ", F = " + std::to_string(f));
-    const double hz = word_hz(par, n, f);
-    const auto theta = output_phase(s.loop, hz, from);
-    double at = 0;
-    const double spur = fractional_spur_dbc(theta, transform, hz / par.fref_hz - n, 8, &at);
-    std::printf("spur N %2d F %5d  band %2d  trim %2d to %2d  %7.2f dBc at %8.1f kHz  window missed %ld of %ld\n", n,
-                f, s.loop.outputs().band, trim_before, trim_after, spur, at * par.fref_hz / 1e3,
-                s.loop.window_misses() - misses_before, s.loop.window_samples() - samples_before);
-    return spur;
+    LoopOptions options;
+    options.record = true;
+    auto s = cold_start(par, n, fractions.front(), true, options);
+    double worst = -std::numeric_limits<double>::infinity();
+    int widest = 0;
+    for (int f : fractions) {
+        const SpurWord word = measure_spur(*s, n, f);
+        std::printf("%s\n", spur_line(word).c_str());
+        worst = std::max(worst, word.dbc);
+        widest = std::max(widest, word.trim.high - word.trim.low);
+    }
+    std::printf("sweep N = %d, F = %d to %d: %zu words, widest trim range over a transform %d codes\n", n,
+                fractions.front(), fractions.back(), fractions.size(), widest);
+    return worst;
 }
 
-static void spur_figure(const Parameters& par)
+// The words in spur_parts runs of about equal length in cycles, in order
+static std::vector<std::vector<int>> spur_split(const Parameters& par, int n, const std::vector<int>& fractions)
 {
-    const auto fractions = spur_fractions();
-    double worst = -1000;
-    for (int n : {7, 13}) {
-        LoopOptions options;
-        options.record = true;
-        auto s = cold_start(par, n, fractions[0], true, options);
-        for (int f : fractions)
-            worst = std::max(worst, spur_at(par, *s, n, f));
+    std::vector<double> cost;
+    double total = 0;
+    for (int f : fractions) {
+        cost.push_back(double(spur_converge + long(word_tones(par, n, f).transform)));
+        total += cost.back();
     }
-    std::printf("fractions: %zu at N = 7 and 13, tones at k alpha for k = 1 to 16\n", fractions.size());
+    std::vector<std::vector<int>> parts(1);
+    double done = 0;
+    for (size_t k = 0; k < fractions.size(); k++) {
+        if (done >= total * double(parts.size()) / spur_parts && int(parts.size()) < spur_parts)
+            parts.emplace_back();
+        parts.back().push_back(fractions[k]);
+        done += cost[k];
+    }
+    return parts;
+}
+
+// Each part of the sweep runs in a process of its own, started before the
+// other figures, so that the longer sweep adds little wall time. A worker
+// prints its lines into a pipe and ends with its worst spur, which the
+// parent reads back.
+struct SpurWorker {
+    int n;
+    pid_t pid;
+    int pipe_fd;
+};
+
+static std::vector<SpurWorker> spur_workers;
+static std::string spur_start_error;
+
+static void start_spur_sweep(const Parameters& par)
+{
+    std::vector<std::pair<int, std::vector<int>>> parts;
+    for (int n : spur_n)
+        for (const auto& part : spur_split(par, n, spur_fractions()))
+            parts.emplace_back(n, part);
+
+    for (const auto& [n, fractions] : parts) {
+        int fds[2];
+        if (pipe(fds) != 0)
+            throw std::runtime_error("spur sweep: no pipe");
+        std::fflush(nullptr);
+        const pid_t pid = fork();
+        if (pid < 0)
+            throw std::runtime_error("spur sweep: no process");
+        if (pid == 0) {
+            close(fds[0]);
+            dup2(fds[1], STDOUT_FILENO);
+            int status = 0;
+            try {
+                const double worst = spur_sweep(par, n, fractions);
+                std::printf("%s%.6f\n", spur_worst_prefix, worst);
+            } catch (const std::exception& error) {
+                std::printf("spur sweep at N = %d failed: %s\n", n, error.what());
+                status = 1;
+            }
+            std::fflush(stdout);
+            _exit(status);
+        }
+        close(fds[1]);
+        spur_workers.push_back({n, pid, fds[0]});
+    }
+}
+
+// The worker's lines in order, its worst spur taken out and checked
+static double collect(const SpurWorker& worker)
+{
+    std::string text;
+    char buffer[4096];
+    ssize_t got;
+    while ((got = read(worker.pipe_fd, buffer, sizeof buffer)) > 0)
+        text.append(buffer, size_t(got));
+    close(worker.pipe_fd);
+    int status = 0;
+    if (waitpid(worker.pid, &status, 0) != worker.pid)
+        throw std::runtime_error("spur sweep at N = " + std::to_string(worker.n) + ": process lost");
+
+    double worst = NAN;
+    size_t begin = 0;
+    while (begin < text.size()) {
+        size_t end = text.find('\n', begin);
+        if (end == std::string::npos)
+            end = text.size();
+        const std::string line = text.substr(begin, end - begin);
+        begin = end + 1;
+        if (line.rfind(spur_worst_prefix, 0) != 0) {
+            std::printf("%s\n", line.c_str());
+            continue;
+        }
+        const char* number = line.c_str() + std::strlen(spur_worst_prefix);
+        char* after = nullptr;
+        worst = std::strtod(number, &after);
+        if (after == number || *after != '\0')
+            worst = NAN;
+    }
+    std::fflush(stdout);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("the spur sweep failed at N = " + std::to_string(worker.n));
+    if (!std::isfinite(worst))
+        throw std::runtime_error("the spur sweep at N = " + std::to_string(worker.n) + " gave no readable worst spur");
+    return worst;
+}
+
+static void spur_figure(const Parameters&)
+{
+    if (!spur_start_error.empty())
+        throw std::runtime_error(spur_start_error);
+    if (spur_workers.size() != std::size(spur_n) * spur_parts)
+        throw std::runtime_error("the spur sweep was not started");
+    double worst = -std::numeric_limits<double>::infinity();
+    std::string failure;
+    for (const SpurWorker& worker : spur_workers) {
+        try {
+            worst = std::max(worst, collect(worker));
+        } catch (const std::exception& error) {
+            failure += failure.empty() ? error.what() : std::string("; ") + error.what();
+        }
+    }
+    spur_workers.clear();
+    if (!failure.empty())
+        throw std::runtime_error(failure);
+    std::printf("fractions: %zu at N = 7 and 13, tones at k alpha for k = 1 to %d from %.0f kHz up\n",
+                spur_fractions().size(), spur_harmonics, spur_lowest_hz / 1e3);
     figure("frac_spur_dbc", worst);
 }
 
@@ -368,6 +484,12 @@ int main(int argc, char** argv)
         std::printf("ring fits: worst residual %.2f%% of frequency\n", 100 * par.vco_fit_error);
 
         if (command == "figures") {
+            try {
+                start_spur_sweep(par);
+            } catch (const std::exception& error) {
+                spur_start_error = error.what();
+            }
+
             // Each figure is tried on its own, so that one that cannot be
             // measured does not hide the others; any such figure fails the run.
             const std::pair<const char*, void (*)(const Parameters&)> figures[] = {
@@ -407,12 +529,22 @@ int main(int argc, char** argv)
             for (size_t k = 0; k < cycle.size(); k += 5)
                 std::printf("%7.3f us  %+9.4f%%  trim %d\n", (s->loop.ref_time[from + k] - s->commit_time) * 1e6,
                             100 * (cycle[k] / hz - 1), s->loop.trim_at_ref[from + k]);
-        } else if (command == "spur" && argc == 5) {
+        } else if (command == "spur" && (argc == 5 || argc == 6)) {
+            // A sixth argument holds the DAC's trim there, while the line
+            // still prints the logic's own trim.
             LoopOptions options;
             options.record = true;
+            if (argc == 6) {
+                options.force_trim = std::atoi(argv[5]);
+                if (options.force_trim < 0 || options.force_trim > 63)
+                    throw std::runtime_error("trim " + std::string(argv[5]) + " lies outside 0 to 63");
+                std::printf("DAC trim held at %d\n", options.force_trim);
+            }
             const int n = std::atoi(argv[3]), f = std::atoi(argv[4]);
+            word_tones(par, n, f);
             auto s = cold_start(par, n, f, true, options);
-            spur_at(par, *s, n, f);
+            const SpurWord word = measure_spur(*s, n, f);
+            std::printf("%s\n", spur_line(word).c_str());
         } else if (command == "compare" && (argc == 10 || argc == 11)) {
             const std::string state = argv[7];
             if (state != "on" && state != "off") {

@@ -8,6 +8,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <optional>
 #include <stdexcept>
 
 namespace ladfrac {
@@ -326,22 +328,153 @@ double settle_time(const Loop& loop, double start, double hz, double tolerance)
     return last_out - start;
 }
 
-double fractional_spur_dbc(const std::vector<double>& theta, size_t m, double alpha, double lowest, double* at)
+// ----------------------------------------------------------------------------
+// Fractional spur
+// ----------------------------------------------------------------------------
+
+// Bins from the carrier and from the image, whichever is nearer
+static double clearance_bins(double tone, size_t m)
 {
-    double worst = -1000;
-    for (int k = 1; k <= 16; k++) {
-        double offset = k * alpha - std::floor(k * alpha);
-        offset = std::min(offset, 1 - offset);
-        if (offset * double(m) < lowest)
+    return std::min(tone, 2 * (0.5 - tone)) * double(m);
+}
+
+static std::string khz(double hz)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f kHz", hz / 1e3);
+    return text;
+}
+
+SpurTones spur_tones(double alpha, double fref_hz)
+{
+    if (!(alpha > 0 && alpha < 1))
+        throw std::runtime_error("spur: fraction " + std::to_string(alpha) + " lies outside 0 to 1");
+
+    SpurTones tones;
+    for (int k = 1; k <= spur_harmonics; k++) {
+        double tone = k * alpha - std::floor(k * alpha);
+        tone = std::min(tone, 1 - tone);
+        if (tone * fref_hz < spur_lowest_hz) {
+            if (k == 1)
+                throw std::runtime_error("spur: the first tone at " + khz(tone * fref_hz) + " lies below " +
+                                         khz(spur_lowest_hz) + ", the lower end of the tones judged");
+            tones.below++;
             continue;
-        const double level = tone_dbc(theta, m, offset);
-        if (level > worst) {
-            worst = level;
-            if (at)
-                *at = offset;
         }
+        tones.judged.push_back(tone);
     }
-    return worst;
+
+    tones.transform = spur_shortest;
+    for (double tone : tones.judged)
+        while (clearance_bins(tone, tones.transform) < spur_clear_bins) {
+            if (tones.transform >= spur_longest)
+                throw std::runtime_error("spur: the tone at " + khz(tone * fref_hz) +
+                                         " needs a transform longer than " + std::to_string(spur_longest) +
+                                         " cycles to clear the carrier and its image");
+            tones.transform *= 2;
+        }
+    return tones;
+}
+
+SpurTones word_tones(const Parameters& p, int n, int f)
+{
+    try {
+        return spur_tones(word_hz(p, n, f) / p.fref_hz - n, p.fref_hz);
+    } catch (const std::exception& error) {
+        throw std::runtime_error("N = " + std::to_string(n) + ", F = " + std::to_string(f) + ": " + error.what());
+    }
+}
+
+Tone fractional_spur(const std::vector<double>& theta, size_t m, double alpha, double fref_hz)
+{
+    const SpurTones tones = spur_tones(alpha, fref_hz);
+    std::optional<Tone> worst;
+    for (double tone : tones.judged) {
+        if (clearance_bins(tone, m) < spur_clear_bins)
+            throw std::runtime_error("spur: a transform of " + std::to_string(m) + " cycles does not resolve the tone at " +
+                                     khz(tone * fref_hz));
+        const double level = tone_dbc(theta, m, tone);
+        if (!std::isfinite(level))
+            throw std::runtime_error("spur: the tone at " + khz(tone * fref_hz) + " is not a number");
+        if (!worst || level > worst->dbc)
+            worst = Tone{level, tone};
+    }
+    if (!worst)
+        throw std::runtime_error("spur: no tone judged");
+    return *worst;
+}
+
+TrimRange trim_range(const std::vector<int>& trim, size_t m)
+{
+    if (m == 0 || trim.size() < m)
+        throw std::runtime_error("trim range: " + std::to_string(trim.size()) + " samples, " + std::to_string(m) +
+                                 " asked for");
+    const auto first = trim.end() - long(m);
+    const auto [low, high] = std::minmax_element(first, trim.end());
+    return {*low, *high};
+}
+
+SpurWord measure_spur(Session& session, int n, int f)
+{
+    Loop& loop = session.loop;
+    const double fref = session.par.fref_hz;
+    const double hz = word_hz(session.par, n, f);
+    const double alpha = hz / fref - n;
+    const SpurTones tones = word_tones(session.par, n, f);
+    const std::string word = "N = " + std::to_string(n) + ", F = " + std::to_string(f);
+
+    SpurWord result;
+    result.n = n;
+    result.f = f;
+    result.transform = tones.transform;
+    result.judged = int(tones.judged.size());
+    result.below = tones.below;
+
+    session.commit_word(n, f);
+    if (!session.wait_lock(200e-6))
+        throw std::runtime_error("spur: no lock within 200 us at " + word);
+    result.lock_s = loop.time();
+    result.trim_at_lock = loop.outputs().trim;
+    loop.run_cycles(spur_converge);
+
+    // The records restart at the transform, since a sweep runs some ten
+    // million cycles.
+    loop.ref_time.clear();
+    loop.ref_phase.clear();
+    loop.div_time.clear();
+    loop.trim_at_ref.clear();
+    const long edges_before = loop.div_edges();
+    const long samples_before = loop.window_samples(), misses_before = loop.window_misses();
+    result.from_s = loop.time();
+    loop.run_cycles(long(tones.transform));
+
+    const long edges = loop.div_edges() - edges_before;
+    const bool held = !session.verilated || loop.outputs().lock;
+    if (!held || std::labs(edges - long(tones.transform)) > 1)
+        throw std::runtime_error("spur: lock lost in the transform at " + word);
+    if (loop.ref_time.size() < tones.transform)
+        throw std::runtime_error("spur: " + std::to_string(loop.ref_time.size()) + " reference edges in a transform of " +
+                                 std::to_string(tones.transform) + " at " + word);
+
+    const Tone worst = fractional_spur(output_phase(loop, hz, 0), tones.transform, alpha, fref);
+    result.trim = trim_range(loop.trim_at_ref, tones.transform);
+    result.band = loop.outputs().band;
+    result.dbc = worst.dbc;
+    result.at_hz = worst.cycles_per_sample * fref;
+    result.window_misses = loop.window_misses() - misses_before;
+    result.window_samples = loop.window_samples() - samples_before;
+    return result;
+}
+
+std::string spur_line(const SpurWord& w)
+{
+    char text[256];
+    std::snprintf(text, sizeof text,
+                  "spur N %2d F %5d  band %2d  transform %6zu  trim %2d at lock, %2d to %2d  %7.2f dBc at %8.1f kHz  "
+                  "tones %2d judged, %2d below  window missed %ld of %ld",
+                  w.n, w.f, w.band, w.transform, w.trim_at_lock, w.trim.low, w.trim.high, w.dbc, w.at_hz / 1e3,
+                  w.judged, w.below, w.window_misses, w.window_samples);
+    return text;
 }
 
 // S(f) is a two-sided density, half of the one-sided Welch estimate.

@@ -51,14 +51,73 @@ std::vector<double> cycle_frequency(const Loop& loop, size_t from);
 constexpr int settle_window = 16;
 double settle_time(const Loop& loop, double start, double hz, double tolerance = 1e-3);
 
-// Worst fractional spur of output phase samples at the reference rate: the
-// tones at the fractional part of k alpha, k = 1 to 16, folded, from
-// lowest / m cycles a sample up
-double fractional_spur_dbc(const std::vector<double>& theta, size_t m, double alpha, double lowest,
-                           double* at = nullptr);
-
 // Worst band of 10log(PSD/S) over 10 bands a decade between low and high
 double psd_error_db(const std::vector<double>& noise, double fref, int order, double low, double high, size_t m);
+
+// ----------------------------------------------------------------------------
+// Fractional spur
+// ----------------------------------------------------------------------------
+
+// A word's tones lie at the fractional part of k alpha, k = 1 to 16, folded
+// into the first half of the reference, where alpha is the word's fraction
+// with its LSB dither, so every word has tones. Tones from 10 kHz (the
+// jitter band's lower end) up are judged and lower ones are counted. A tone
+// is resolved when its Blackman-Harris lobe, 4 bins either side, clears the
+// carrier's and that of its own image at the reference less the tone, so it
+// lies 8 bins from each. The transform is the shortest power of two from
+// 2^14 to 2^19 cycles that resolves every judged tone. A word whose first
+// tone lies below 10 kHz, or whose tones 2^19 cycles cannot resolve, is
+// refused.
+constexpr int spur_harmonics = 16;
+constexpr double spur_lowest_hz = 10e3;
+constexpr double spur_clear_bins = 8;
+constexpr size_t spur_shortest = size_t(1) << 14;
+constexpr size_t spur_longest = size_t(1) << 19;
+
+// The trim converges in about 2^16 cycles and may then dither between two
+// codes, which belongs to the figure.
+constexpr long spur_converge = 1L << 16;
+
+struct SpurTones {
+    std::vector<double> judged;   // cycles a sample
+    int below = 0;                // tones under spur_lowest_hz
+    size_t transform = 0;
+};
+SpurTones spur_tones(double alpha, double fref_hz);
+SpurTones word_tones(const Parameters& p, int n, int f);   // refusal names the word
+
+// Worst judged tone of phase samples (rad) at the reference rate, over the
+// last m; refused when m does not resolve every judged tone
+struct Tone {
+    double dbc;
+    double cycles_per_sample;
+};
+Tone fractional_spur(const std::vector<double>& theta, size_t m, double alpha, double fref_hz);
+
+// Lowest and highest trim code over the last m entries
+struct TrimRange {
+    int low;
+    int high;
+};
+TrimRange trim_range(const std::vector<int>& trim, size_t m);
+
+// One word of a spur sweep: the word committed, lock, spur_converge cycles
+// with the LMS running, then the transform
+struct SpurWord {
+    int n = 0, f = 0;
+    int band = 0;
+    double lock_s = 0;          // lock after the commit
+    double from_s = 0;          // start of the transform's records
+    size_t transform = 0;
+    int trim_at_lock = 0;
+    TrimRange trim{0, 0};       // over the transform
+    double dbc = 0;
+    double at_hz = 0;
+    int judged = 0, below = 0;
+    long window_misses = 0, window_samples = 0;
+};
+SpurWord measure_spur(Session& session, int n, int f);
+std::string spur_line(const SpurWord& word);
 
 // ----------------------------------------------------------------------------
 // Runs started settled, as the loop bench's phase-model decks are
