@@ -422,6 +422,158 @@ static void test_settling_deck(const Parameters& par)
 }
 
 // ----------------------------------------------------------------------------
+// Fractional spur
+// ----------------------------------------------------------------------------
+
+struct TestTone {
+    double cycles_per_sample;
+    double dbc;
+    double phase;
+};
+
+// Phase samples with each tone's pair of sidebands at its level, and a few
+// hundred samples ahead of the transform that must not count
+static std::vector<double> tone_record(size_t m, const std::vector<TestTone>& list)
+{
+    const double pi = std::acos(-1.0);
+    std::vector<double> theta(m + 300, 0.1);
+    for (size_t i = 0; i < theta.size(); i++)
+        for (const TestTone& t : list)
+            theta[i] += 2 * std::pow(10.0, t.dbc / 20) * std::cos(2 * pi * t.cycles_per_sample * double(i) + t.phase);
+    return theta;
+}
+
+static bool refused(const std::function<void()>& run, const std::string& words, std::string& message)
+{
+    try {
+        run();
+    } catch (const std::exception& error) {
+        message = error.what();
+        return message.find(words) != std::string::npos;
+    }
+    message = "not refused";
+    return false;
+}
+
+// N = 13, F = 13 has its first tone at 27 fref / 2^17 = 10.30 kHz with the
+// LSB dither (9.92 kHz without it), the nearest to 10 kHz above it. A tone
+// read at the wrong bin or without the factor of 2 of its sidebands misses
+// by far more than 0.05 dB.
+static void test_spur_tones(const Parameters& par)
+{
+    const double fref = par.fref_hz;
+    const double alpha = word_hz(par, 13, 13) / fref - 13;
+    const SpurTones near = spur_tones(alpha, fref);
+    check(std::fabs(near.judged.front() * fref - 27 * fref / 131072) < 1e-3 && near.transform == 65536 &&
+              near.judged.size() == 16 && near.below == 0,
+          "spur: N = 13, F = 13 has its first tone at " + std::to_string(near.judged.front() * fref / 1e3) +
+              " kHz, 16 tones judged in a transform of " + std::to_string(near.transform));
+
+    const std::vector<double> first = tone_record(near.transform, {{alpha, -40, 0.3}, {3 * alpha, -46, 1.1}});
+    const Tone a = fractional_spur(first, near.transform, alpha, fref);
+    check(std::fabs(a.dbc + 40) < 0.05 && std::fabs(a.cycles_per_sample - alpha) < 1e-12,
+          "spur: -40 dBc at the first tone over -46 dBc at the third, read " + std::to_string(a.dbc) + " dBc at " +
+              std::to_string(a.cycles_per_sample * fref / 1e3) + " kHz");
+    const std::vector<double> third = tone_record(near.transform, {{alpha, -46, 0.3}, {3 * alpha, -40, 1.1}});
+    const Tone b = fractional_spur(third, near.transform, alpha, fref);
+    check(std::fabs(b.dbc + 40) < 0.05 && std::fabs(b.cycles_per_sample - 3 * alpha) < 1e-12,
+          "spur: -40 dBc at the third tone over -46 dBc at the first, read " + std::to_string(b.dbc) + " dBc at " +
+              std::to_string(b.cycles_per_sample * fref / 1e3) + " kHz");
+
+    // F = 32768 puts its first tone 381 Hz below half the reference, so it
+    // needs 2^19 cycles to clear its image, and is read right at any phase.
+    const double half = word_hz(par, 13, 32768) / fref - 13;
+    const SpurTones top = spur_tones(half, fref);
+    check(top.transform == size_t(1) << 19 && top.below == 8,
+          "spur: F = 32768 needs a transform of 2^19 and has its eight even tones below 10 kHz: " +
+              std::to_string(top.transform) + ", " + std::to_string(top.below) + " below");
+    double worst_error = 0;
+    for (double phase : {0.0, 0.8, 1.5708}) {
+        const Tone c = fractional_spur(tone_record(top.transform, {{half, -40, phase}}), top.transform, half, fref);
+        worst_error = std::max(worst_error, std::fabs(c.dbc + 40));
+    }
+    check(worst_error < 0.05, "spur: -40 dBc next to half the reference read within " + std::to_string(worst_error) +
+                                  " dB at three phases");
+
+    std::string message;
+    bool ok = refused([&] { fractional_spur(first, near.transform / 2, alpha, fref); }, "does not resolve", message);
+    check(ok, "spur: a transform of 2^15 refused at F = 13: " + message);
+    ok = refused([&] { fractional_spur(tone_record(1 << 14, {{half, -40, 0}}), 1 << 14, half, fref); },
+                 "does not resolve", message);
+    check(ok, "spur: a transform of 2^14 refused next to half the reference: " + message);
+    for (int f : {12, 1, 0, 65535}) {
+        const double low = word_hz(par, 13, f) / fref - 13;
+        ok = refused([&] { spur_tones(low, fref); }, "below 10.00 kHz", message);
+        check(ok, "spur: N = 13, F = " + std::to_string(f) + " refused: " + message);
+    }
+}
+
+static void test_trim_range()
+{
+    const TrimRange rising = trim_range({50, 31, 33, 36, 32}, 4);
+    const TrimRange falling = trim_range({10, 36, 32, 33, 31}, 4);
+    check(rising.low == 31 && rising.high == 36 && falling.low == 31 && falling.high == 36,
+          "trim range: 31 to 36 over the last four codes, either order, with 50 and 10 just ahead");
+    std::string message;
+    const bool ok = refused([] { trim_range({32, 33}, 3); }, "asked for", message);
+    check(ok, "trim range: short record refused: " + message);
+}
+
+// Reports a trim that steps through 30 to 34, a code every 1000 reference
+// edges, while the DAC is held at mid trim, so that every transform of a
+// few thousand cycles or more sees exactly 30 to 34.
+class TrimPattern : public Logic {
+public:
+    explicit TrimPattern(std::unique_ptr<Logic> inner) : inner_(std::move(inner)) {}
+
+    std::string name() const override { return inner_->name(); }
+
+    void eval(const LogicInputs& in, LogicOutputs& out) override
+    {
+        if (in.ref_clk && !ref_last_)
+            edges_++;
+        ref_last_ = in.ref_clk;
+        inner_->eval(in, out);
+        out.trim = 30 + int((edges_ / 1000) % 5);
+    }
+
+private:
+    std::unique_ptr<Logic> inner_;
+    bool ref_last_ = false;
+    long edges_ = 0;
+};
+
+// A stand-in run of one word: the transform starts 2^16 cycles after lock
+// and the line prints the trim's range over the transform.
+static void test_spur_word(const Parameters& par)
+{
+    LoopOptions o;
+    o.record = true;
+    o.force_trim = 32;
+    Session s(par, std::make_unique<TrimPattern>(make_standin_logic()), o);
+    s.start(13, 13, false, step_band, step_icp);
+    s.loop.run_until(10e-6);
+
+    std::string message;
+    const double before = s.loop.time();
+    const bool ok = refused([&] { measure_spur(s, 13, 1); }, "below", message);
+    check(ok && s.loop.time() == before, "spur word: N = 13, F = 1 refused before it runs: " + message);
+
+    const SpurWord word = measure_spur(s, 13, 13);
+    const double tref = 1 / par.fref_hz;
+    const std::string line = spur_line(word);
+    check(word.transform == 65536 && s.loop.trim_at_ref.size() >= word.transform &&
+              s.loop.trim_at_ref.size() <= word.transform + 1,
+          "spur word: the record holds the transform of 65536 alone: " + std::to_string(s.loop.trim_at_ref.size()));
+    check(word.from_s - word.lock_s > 65535 * tref,
+          "spur word: transform from " + std::to_string((word.from_s - word.lock_s) / tref) + " cycles after lock");
+    check(word.trim.low == 30 && word.trim.high == 34 && line.find(" 30 to 34 ") != std::string::npos,
+          "spur word: line prints the trim's range of 30 to 34 over the transform: " + line);
+    check(std::isfinite(word.dbc) && word.dbc < -20 && word.dbc > -200 && word.judged == 16,
+          "spur word: a spur of " + std::to_string(word.dbc) + " dBc over 16 tones");
+}
+
+// ----------------------------------------------------------------------------
 // Parameter files
 // ----------------------------------------------------------------------------
 
@@ -467,6 +619,9 @@ int main(int argc, char** argv)
         test_window(par);
         test_settled_decks(par);
         test_settling_deck(par);
+        test_spur_tones(par);
+        test_trim_range();
+        test_spur_word(par);
     } catch (const std::exception& error) {
         std::printf("FAIL  %s\n", error.what());
         failed++;
