@@ -734,26 +734,39 @@ module ladfrac_ctrl #(
     // the pair is updated together at edge m + 3.
     localparam int ENDSTOP_WIDTH = $clog2(ENDSTOP_UPDATES);
 
-    // The accumulator runs up to four codes beyond either end of the trim,
-    // where the code it gives stays at its end. The LMS dithers about the
-    // boundary between the last code whose updates push up and the first
-    // that pushes down, which can lie next to an end code, so a code at its
-    // end proves nothing. When the cancelling gain lies beyond the last
-    // code nothing pushes back, and the accumulator runs on past it. The
-    // end stop therefore counts updates that leave the accumulator more
-    // than a code beyond the trim's range, and one back within restarts
-    // the count.
-    localparam logic signed [15:0] ACC_LOW     = -16'sd1024;
-    localparam logic signed [15:0] ACC_HIGH    = 16'sd17407;
-    localparam logic signed [15:0] BEYOND_LOW  = -16'sd256;
-    localparam logic signed [15:0] BEYOND_HIGH = 16'sd16639;
+    // The accumulator is a position, the code that drives the DAC, and an
+    // offset from that code's centre in 2^-20 of a code. Each trim step
+    // changes the gain of the DAC's pedestal of 34 units and moves the
+    // loop's static lead by about 15 ps at 700 MHz and ff, so the code moves
+    // only when the offset passes HOLD_MARGIN.
+    // The offset leaks back to the centre by 2^-shift of itself each update,
+    // the scale of the update itself. With the code held it settles 2^9 c
+    // codes from the centre, c being the mean of sign(s) * e there over about
+    // 2^shift updates, so the code holds wherever |c| stays within
+    // HOLD_MARGIN/2^9 and otherwise moves at (|c| - HOLD_MARGIN/2^9)/32 of a
+    // code an update at step 6.
+    localparam int                 OFFSET_BITS = 26;
+    localparam logic signed [25:0] ONE_CODE    = 26'sd1 <<< 20;
+    // |c| of 0.0195, above half the steepest change of c from one code to
+    // the next (0.026 at 686 MHz) with room for the ripple of the average
+    localparam logic signed [25:0] HOLD_MARGIN = 26'sd10 <<< 20;
 
-    logic                     sense_div1, sense_div2;
-    logic signed [17:0]       err_d1, err_d2, err_d3;
-    logic signed [15:0]       lms_acc, lms_next;
-    logic        [5:0]        lms_code;
-    logic [ENDSTOP_WIDTH-1:0] endstop_count;
-    logic                     beyond, lms_held;
+    // The position runs up to four codes beyond either end of the trim,
+    // where the code it gives stays at its end. It passes the last code only
+    // when c there stays beyond the hold band, and nothing then pushes it
+    // back. The end stop therefore counts updates that leave the position
+    // more than a code beyond the trim's range, and one back within
+    // restarts the count.
+    localparam logic signed [7:0] POSITION_LOW  = -8'sd4;
+    localparam logic signed [7:0] POSITION_HIGH = 8'sd67;
+
+    logic                          sense_div1, sense_div2;
+    logic signed [17:0]            err_d1, err_d2, err_d3;
+    logic signed [7:0]             lms_position, position_next;
+    logic signed [OFFSET_BITS-1:0] lms_offset, offset_next;
+    logic        [5:0]             lms_code;
+    logic [ENDSTOP_WIDTH-1:0]      endstop_count;
+    logic                          beyond, lms_held;
 
     // The end stop is reported as a toggle with its band, and fail lives on
     // the reference side, because the divider clock stops while the
@@ -765,16 +778,37 @@ module ladfrac_ctrl #(
     assign lms_correction = sense_div2 ? err_d3 : -err_d3;
 
     logic        [4:0]  lms_shift;
-    logic signed [25:0] lms_rounded;
-    logic signed [25:0] lms_sum;
+    logic signed [31:0] lms_update, lms_leak, offset_sum, rounding;
 
-    assign lms_shift   = 5'(LMS_BASE_SHIFT) + {1'b0, lms_step_div};
-    assign lms_rounded = (26'(lms_correction) + (26'sd1 <<< (lms_shift - 5'd1))) >>> lms_shift;
-    assign lms_sum     = 26'(lms_acc) + lms_rounded;
-    assign lms_next    = lms_sum < 26'(ACC_LOW)  ? ACC_LOW  :
-                         lms_sum > 26'(ACC_HIGH) ? ACC_HIGH : 16'(lms_sum);
-    assign beyond      = lms_next < BEYOND_LOW || lms_next > BEYOND_HIGH;
-    assign lms_code    = lms_acc < 0 ? 6'd0 : lms_acc > 16'sd16383 ? 6'd63 : lms_acc[13:8];
+    assign lms_shift  = 5'(LMS_BASE_SHIFT) + {1'b0, lms_step_div};
+    assign rounding   = 32'sd1 <<< (lms_shift - 5'd1);
+    assign lms_update = ((32'(lms_correction) <<< 12) + rounding) >>> lms_shift;
+    assign lms_leak   = (32'(lms_offset) + rounding) >>> lms_shift;
+    assign offset_sum = 32'(lms_offset) + lms_update - lms_leak;
+
+    // Code step beyond the margin
+    always_comb begin
+        position_next = lms_position;
+        offset_next   = OFFSET_BITS'(offset_sum);
+        if (offset_sum > 32'(HOLD_MARGIN)) begin
+            if (lms_position < POSITION_HIGH) begin
+                position_next = lms_position + 8'sd1;
+                offset_next   = OFFSET_BITS'(offset_sum - 32'(ONE_CODE));
+            end else begin
+                offset_next = HOLD_MARGIN;
+            end
+        end else if (offset_sum < -32'(HOLD_MARGIN)) begin
+            if (lms_position > POSITION_LOW) begin
+                position_next = lms_position - 8'sd1;
+                offset_next   = OFFSET_BITS'(offset_sum + 32'(ONE_CODE));
+            end else begin
+                offset_next = -HOLD_MARGIN;
+            end
+        end
+    end
+
+    assign beyond   = position_next < -8'sd1 || position_next > 8'sd64;
+    assign lms_code = lms_position < 0 ? 6'd0 : lms_position > 8'sd63 ? 6'd63 : lms_position[5:0];
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -783,7 +817,8 @@ module ladfrac_ctrl #(
             err_d1         <= '0;
             err_d2         <= '0;
             err_d3         <= '0;
-            lms_acc        <= {2'b00, 6'd32, 8'h80};
+            lms_position   <= 8'sd32;
+            lms_offset     <= '0;
             endstop_count  <= '0;
             lms_held       <= 1'b0;
             endstop_toggle <= 1'b0;
@@ -796,11 +831,13 @@ module ladfrac_ctrl #(
             err_d3     <= err_d2;
 
             if (!lms_run_div) begin
-                lms_acc       <= {2'b00, seed_next, 8'h80};
+                lms_position  <= {2'b00, seed_next};
+                lms_offset    <= '0;
                 endstop_count <= '0;
                 lms_held      <= 1'b0;
             end else if (!lms_held) begin
-                lms_acc <= lms_next;
+                lms_position <= position_next;
+                lms_offset   <= offset_next;
                 if (!beyond) begin
                     endstop_count <= '0;
                 end else if (endstop_count == ENDSTOP_WIDTH'(ENDSTOP_UPDATES - 1)) begin
