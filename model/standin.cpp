@@ -79,24 +79,60 @@ private:
             icp_[a - reg::icp] = std::clamp(d & 31, 1, 31);
         } else if (a >= reg::trim && a < reg::trim + 16) {
             trim_[a - reg::trim] = d & 63;
-            accumulator_[a - reg::trim] = (d & 63) << 8;
+            trims_[a - reg::trim] = {d & 63, 0};
         }
+    }
+
+    // Sign-LMS of one band as the logic computes it. The code moves only
+    // when the offset from its centre, in 2^-20 of a code, passes the hold
+    // margin, and the offset leaks back by 2^-shift of itself each update.
+    struct Trim {
+        int position = 32;
+        int64_t offset = 0;
+    };
+    static constexpr int64_t one_code = int64_t(1) << 20;
+    static constexpr int64_t hold_margin = 10 * one_code;
+    static constexpr int base_shift = 8;
+
+    void update_trim(int band, int64_t correction)
+    {
+        Trim& t = trims_[band];
+        const int shift = base_shift + step_;
+        const int64_t rounding = int64_t(1) << (shift - 1);
+        int64_t sum = t.offset + ((correction * 4096 + rounding) >> shift) - ((t.offset + rounding) >> shift);
+        if (sum > hold_margin) {
+            if (t.position < 67) {
+                t.position++;
+                sum -= one_code;
+            } else {
+                sum = hold_margin;
+            }
+        } else if (sum < -hold_margin) {
+            if (t.position > -4) {
+                t.position--;
+                sum += one_code;
+            } else {
+                sum = -hold_margin;
+            }
+        }
+        t.offset = sum;
+        trim_[band] = std::clamp(t.position, 0, 63);
     }
 
     // MASH 1-1 on 17 bits with input 2F + 1, and the DAC code 34 - 32 e
     // requantized to 7 bits with first-order error feedback
     void divider_edge(const LogicInputs& in)
     {
-        const int band = override_ & 15;
-        // The sense bit of the last reference edge weighs the charge of the
-        // last divider edge, so it pairs with that edge's error.
-        if (lms_ && cycles_ > 400) {
-            const int sign = in.sense_q ? 1 : -1;
-            int& acc = accumulator_[band];
-            acc = std::clamp(acc + ((sign * last_error_) >> (17 - 8 + step_)), 0, (1 << 14) - 1);
-            trim_[band] = acc >> 8;
-        }
-        last_error_ = error_;
+        // The sense bit of a pulse reaches the update through two flops and
+        // pairs with the error of the same edge, three edges back, as in the
+        // logic.
+        if (lms_ && cycles_ > 400)
+            update_trim(override_ & 15, sense_delayed_[1] ? error_delayed_[2] : -error_delayed_[2]);
+        sense_delayed_[1] = sense_delayed_[0];
+        sense_delayed_[0] = in.sense_q;
+        error_delayed_[2] = error_delayed_[1];
+        error_delayed_[1] = error_delayed_[0];
+        error_delayed_[0] = (carry2_ << 17) - int(acc1_);
 
         const uint32_t x = (uint32_t(frac_) << 1) | 1;
         const uint32_t sum1 = acc1_ + x;
@@ -107,7 +143,6 @@ private:
         const int err_new = (c2 << 17) - int(sum1 & 0x1ffff);
         const int level = 34 * 4096 - err_new + residue_;
 
-        error_ = (carry2_ << 17) - int(acc1_);
         acc1_ = sum1 & 0x1ffff;
         acc2_ = sum2 & 0x1ffff;
         carry2_ = c2;
@@ -123,10 +158,11 @@ private:
     int override_ = 0x1d, step_ = 6;
     int icp_[16] = {11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11, 11};
     int trim_[16] = {32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32, 32};
-    int accumulator_[16] = {32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8,
-                            32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8, 32 << 8};
+    Trim trims_[16];
     uint32_t acc1_ = 0, acc2_ = 0;
-    int carry2_ = 0, residue_ = 0, error_ = 0, last_error_ = 0;
+    int carry2_ = 0, residue_ = 0;
+    bool sense_delayed_[2] = {false, false};
+    int error_delayed_[3] = {0, 0, 0};
     int p_ = 10, next_ = 34;
     uint16_t read_data_ = 0;
 };
