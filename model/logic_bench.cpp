@@ -72,6 +72,10 @@ constexpr int preset_cycles = 25;
 constexpr int settle_cycles = 100;
 constexpr int endstop_updates = 1024;
 
+// Mean of sign(s) e within which the trim holds its code, HOLD_MARGIN over
+// 2^9 codes
+constexpr double hold_band = 10.0 / 512;
+
 struct Word {
     int n, f;
 };
@@ -192,20 +196,31 @@ public:
         }
         ref_last_ = in.ref_clk;
 
-        // Sense bit against the DAC code of the same pulse. Before a divider
+        // Sense bit against the error of the same pulse. Before a divider
         // edge's evaluation next holds the code of the pulse that the edge
         // starts, and the sense bit of the pulse before it has been taken at
-        // the reference fall between the two edges.
-        if (in.div_clk && !div_seen_) {
+        // the reference fall between the two edges. The logic's own e moves
+        // at each edge by the new modulus less N + alpha, so it is the
+        // running sum of that less a constant. A code differs from
+        // 34 - 32 e only by a difference of the requantizer's residue, so
+        // the codes give the constant.
+        const bool divider_edge = in.div_clk && !div_seen_;
+        if (divider_edge) {
             if (pairing && code_last_ > 0) {
-                correlation += (in.sense_q ? 1 : -1) * (34 - code_last_) / 32.0;
+                const double sign = in.sense_q ? 1 : -1;
+                sign_error_ += sign * error_last_;
+                signs_ += sign;
+                offsets_ += (34 - code_last_) / 32.0 - error_last_;
                 pairs++;
             }
             code_last_ = out.next;
+            error_last_ = error_;
         }
         div_seen_ = in.div_clk;
 
         inner_->eval(seen, out);
+        if (divider_edge)
+            error_ += out.p - pairing_word.n - (2.0 * pairing_word.f + 1) / 131072;
         if (log.empty() || !same(log.back().out, out))
             log.push_back({loop ? loop->time() : 0, out});
     }
@@ -217,15 +232,24 @@ public:
     long window_samples = 0, window_misses = 0;   // in lock, as the loop drives them
     std::vector<Change> log;
 
-    // Sum of sign(s) e over the pulses, e taken from the code, while pairing
+    // Mean of sign(s) e over the pulses while pairing, for the word in use
+    void start_pairing(Word word)
+    {
+        pairing_word = word;
+        pairing = true;
+        pairs = 0;
+        error_ = error_last_ = sign_error_ = signs_ = offsets_ = 0;
+    }
+    double correlation() const { return pairs > 0 ? (sign_error_ + signs_ * offsets_ / pairs) / pairs : 0; }
     bool pairing = false;
-    double correlation = 0;
+    Word pairing_word{10, 0};
     long pairs = 0;
 
 private:
     std::unique_ptr<Logic> inner_;
     bool div_last_ = false, ref_last_ = false, hiding_ = false, div_seen_ = false;
     int code_last_ = 0;
+    double error_ = 0, error_last_ = 0, sign_error_ = 0, signs_ = 0, offsets_ = 0;
     int hidden_windows_ = 0;
 };
 
@@ -1028,26 +1052,27 @@ void fractional_lock(const Parameters& par)
 double correlation_at(Rig& r, int band, int trim, long count)
 {
     r.access(true, reg::trim + band, uint16_t(trim));
+    const Word word{r.read(reg::nint), r.read(reg::frac)};
     r.cycles(256);
     Watch& w = *r.watch;
-    w.correlation = 0;
-    w.pairs = 0;
-    w.pairing = true;
+    w.start_pairing(word);
     r.cycles(count);
     w.pairing = false;
-    return w.pairs > 0 ? w.correlation / w.pairs : 0;
+    return w.correlation();
 }
 
 // Trim at which the model's sign(s) e changes sign, found by walking from
 // start and interpolating between the codes either side. It is -1 when no
-// change lies within four codes.
+// change lies within four codes. The mean at start itself goes to at_start.
 // A word near a simple fraction repeats its pattern of e only over 2^17
 // cycles, so each mean is taken over that many.
-double model_equilibrium(Rig& r, int band, int start)
+double model_equilibrium(Rig& r, int band, int start, double* at_start = nullptr)
 {
     const long count = 1 << 17;
     int low = std::clamp(start, 0, 63);
     double c_low = correlation_at(r, band, low, count);
+    if (at_start)
+        *at_start = c_low;
     const int step = c_low > 0 ? 1 : -1;
     for (int k = 0; k < 4; k++) {
         const int next = low + step;
@@ -1083,15 +1108,26 @@ double mean_trim(Rig& r, long count)
     return t.size() > from ? sum / double(t.size() - from) : -1;
 }
 
-// The LMS settles where the model's sign(s) e averages zero, which lies
-// above the cancelling gain by about 0.56 Tvco/tau, as the resistor weights
-// the DN and DAC charges by their age. That figure is a first-order one: at
-// 385 MHz the model's equilibrium lies 6.3% above the cancelling gain, not
-// 4.8%. The equilibrium is therefore measured with the LMS off and the trim
-// held code by code, and the mean trim of the LMS must lie within a code
-// of it. The bound on the gain error allows half as much again as
-// 0.56 Tvco/tau, one trim code below, and the dead zone of the sense offset
-// left by the start-up trim.
+// Whether the DAC trim on the port kept one value from a time on
+bool trim_held(Rig& r, double from)
+{
+    const int trim = r.at(from).trim;
+    return !r.any(from, r.now(), [trim](const LogicOutputs& o) { return o.trim != trim; });
+}
+
+// The sign-LMS would settle where the model's sign(s) e averages zero, which
+// lies above the cancelling gain by about 0.56 Tvco/tau, as the resistor
+// weights the DN and DAC charges by their age. That figure is a first-order
+// one: at 385 MHz the model's equilibrium lies 6.6% above the cancelling
+// gain, not 4.8%, so the equilibrium is measured with the LMS off and the
+// trim held code by code, and its gain error may be half as much again as
+// 0.56 Tvco/tau, a trim code and the dead zone of the sense offset left by
+// the start-up trim. The logic holds its code wherever the mean of
+// sign(s) e there lies within the hold band, so the trim moves from 32 only
+// when the mean at 32 lies beyond it, and must end where the mean lies
+// within it. Where the mean changes by 0.004 a code (385 MHz) that band is
+// several codes wide about the equilibrium, and where it changes by 0.026
+// (686 MHz) less than a code either side.
 void lms(const Parameters& nominal)
 {
     const double dac[] = {0.88, 1.10};
@@ -1107,16 +1143,19 @@ void lms(const Parameters& nominal)
             auto rig = cold_start(par, w, true);
             Rig& r = *rig;
             r.cycles(1 << 16);
+            const double converged = r.now();
             const int band = r.out().band;
             const int table = r.read(reg::trim + band);
             const int trim = r.out().trim;
             r.cycles(1 << 12);
-            const int later = r.out().trim;
             const double mean = mean_trim(r, 1 << 15);
+            const bool held = trim_held(r, converged);
             check(!r.out().fail && r.out().lock, label + ": locked, no fail");
 
             r.access(true, reg::ctrl, 1);
-            const double equilibrium = model_equilibrium(r, band, int(std::lround(mean)));
+            double at_trim = 0;
+            const double equilibrium = model_equilibrium(r, band, trim, &at_trim);
+            const double at_seed = correlation_at(r, band, 32, 1 << 17);
 
             const double offset = par.sense_threshold16_v - (r.out().strim - 16) * par.sense_step_v;
             const double icp = par.pump_dn_a(r.out().icp);
@@ -1124,22 +1163,141 @@ void lms(const Parameters& nominal)
             const double bias = 0.56 * tvco / tau;
             const double error = par.dac_gain(trim) / needed - 1;
             const double model_bias = equilibrium >= 0 ? dac_gain_at(par, equilibrium) / needed - 1 : 0;
-            std::printf("  %-30s band %2d  trim %2d, 2^12 later %2d, mean %.2f; model's equilibrium %.2f, cancelling "
-                        "%.1f; gain error %+.2f%%, model's bias %+.2f%%, 0.56 Tvco/tau %.2f%%, dead zone %.2f%%\n",
-                        label.c_str(), band, trim, later, mean, equilibrium, trim_for(par, needed), 100 * error,
-                        100 * model_bias, 100 * bias, 100 * dead);
+            std::printf("  %-30s band %2d  trim %2d, mean %.2f; sign(s) e %+.4f there, %+.4f at 32; model's "
+                        "equilibrium %.2f, cancelling %.1f; gain error %+.2f%%, model's bias %+.2f%%, "
+                        "0.56 Tvco/tau %.2f%%, dead zone %.2f%%\n",
+                        label.c_str(), band, trim, mean, at_trim, at_seed, equilibrium, trim_for(par, needed),
+                        100 * error, 100 * model_bias, 100 * bias, 100 * dead);
             check(equilibrium >= 0, label + ": the model's sign(s) e changes sign within four codes of the trim");
-            check(equilibrium >= 0 && std::fabs(mean - equilibrium) <= 1,
-                  label + text(": mean trim %.2f within a code of the model's equilibrium %.2f", mean, equilibrium));
-            check(error >= -code - dead && error <= 1.5 * bias + code + dead,
-                  label + text(": trim %.0f leaves %+.2f%% of gain error", trim, 100 * error));
-            check(equilibrium >= 0 && (trim - 32) * (equilibrium - 32) > 0 &&
-                      std::fabs(trim - 32) >= 0.5 * std::fabs(equilibrium - 32),
-                  label + text(": trim %.0f moved at least half way from 32 to %.2f", trim, equilibrium));
+            check(std::fabs(at_trim) <= hold_band,
+                  label + text(": sign(s) e %+.4f at trim %.0f, within the hold band of %.4f", at_trim, trim,
+                               hold_band));
+            check(std::fabs(at_seed) > hold_band ? (trim - 32) * at_seed > 0 : trim == 32,
+                  label + text(": trim %.0f from 32, where sign(s) e is %+.4f against the hold band of %.4f", trim,
+                               at_seed, hold_band));
+            check(equilibrium >= 0 && model_bias >= -code - dead && model_bias <= 1.5 * bias + code + dead,
+                  label + text(": the model's equilibrium %.2f leaves %+.2f%% of gain error", equilibrium,
+                               100 * model_bias));
+            check(held, label + text(": trim %.0f held over the 2^12 + 2^15 cycles after convergence", trim));
             check(std::abs(table - trim) <= 1, label + text(": TRIM[%.0f] reads %.0f", band, table));
-            check(std::abs(later - trim) <= 2, label + text(": trim settled, %.0f then %.0f", trim, later));
         }
     }
+}
+
+// Once converged the trim holds one code, since each step moves the DAC's
+// pedestal and the loop's static phase with it. The words put the first
+// tone of the fraction at 10.3 kHz on either side of an integer, where the
+// trim stepped between codes at the tone's rate before the hold band.
+void lms_hold(const Parameters& nominal)
+{
+    const Word words[] = {{13, 65522}, {13, 13}, {7, 65522}};
+    for (const double k : {1.00, 1.10}) {
+        const Parameters par = dac_scaled(nominal, k);
+        for (const Word w : words) {
+            const std::string label = text("DAC unit x%.2f, N %.0f F %.0f", k, w.n, w.f);
+            auto rig = cold_start(par, w, true);
+            Rig& r = *rig;
+            r.cycles(1 << 16);
+            const double converged = r.now();
+            const int band = r.out().band, trim = r.out().trim;
+            r.cycles(1 << 17);
+            const std::vector<Run> codes = runs_of(r, converged, r.now(), [](const LogicOutputs& o) { return o.trim; });
+            check(codes.size() == 1 && r.out().lock && !r.out().fail,
+                  label + text(": trim %.0f held over 2^17 cycles, %.0f codes shown", trim, codes.size()));
+            r.access(true, reg::ctrl, 1);
+            const double at_trim = correlation_at(r, band, trim, 1 << 17);
+            check(std::fabs(at_trim) <= hold_band,
+                  label + text(": sign(s) e %+.4f at trim %.0f, within the hold band", at_trim, trim));
+            std::printf("  %-28s band %2d  trim %2d held, %zu codes over 2^17 cycles; sign(s) e %+.4f there\n",
+                        label.c_str(), band, trim, codes.size(), at_trim);
+        }
+    }
+}
+
+// The DAC's gain moves with temperature after calibration. A ramp of the
+// DAC unit by 5% over 2^16 cycles moves the model's equilibrium by several
+// codes; the trim must follow it in one direction and hold again where
+// sign(s) e lies within the hold band, and the code it left must lie
+// outside the band with the new gain, so the move was needed.
+void lms_drift(const Parameters& nominal)
+{
+    const Word w{13, 47186};
+    const struct {
+        double from, change;
+    } cases[] = {{1.10, -0.05}, {0.88, +0.05}};
+    for (const auto& c : cases) {
+        const std::string label = text("DAC unit x%.2f by %+.0f%%", c.from, 100 * c.change);
+        auto rig = cold_start(dac_scaled(nominal, c.from), w, true);
+        Rig& r = *rig;
+        r.cycles(1 << 16);
+        const int band = r.out().band, before = r.out().trim;
+        const double start = r.now();
+        const double unit = r.par().dac_unit16_a;
+        for (int step = 1; step <= 16; step++) {
+            r.par().dac_unit16_a = unit * (1 + c.change * step / 16);
+            r.cycles(1 << 12);
+        }
+        r.cycles(1 << 16);
+        const double settled = r.now();
+        r.cycles(1 << 15);
+        const int after = r.out().trim;
+        const std::vector<Run> codes = runs_of(r, start, settled, [](const LogicOutputs& o) { return o.trim; });
+        bool one_way = true;
+        for (size_t k = 1; k < codes.size(); k++)
+            one_way = one_way && (codes[k].value - codes[k - 1].value) * (after - before) > 0;
+        check(r.out().lock && !r.out().fail && !r.any(start, r.now(), has_fail), label + ": lock held, no fail");
+        check(after != before && one_way && (after - before) * c.change < 0,
+              label + text(": trim from %.0f to %.0f in %.0f steps of one direction", before, after,
+                           codes.size() - 1));
+        check(trim_held(r, settled), label + text(": trim %.0f held after the drift", after));
+
+        r.access(true, reg::ctrl, 1);
+        const double at_after = correlation_at(r, band, after, 1 << 17);
+        const double at_before = correlation_at(r, band, before, 1 << 17);
+        check(std::fabs(at_after) <= hold_band,
+              label + text(": sign(s) e %+.4f at trim %.0f, within the hold band", at_after, after));
+        check(std::fabs(at_before) > hold_band,
+              label + text(": sign(s) e %+.4f at the former trim %.0f, beyond the hold band", at_before, before));
+        std::printf("  %-22s band %2d  trim %2d to %2d; sign(s) e %+.4f at %d and %+.4f at %d with the new gain\n",
+                    label.c_str(), band, before, after, at_before, before, at_after, after);
+    }
+}
+
+// The stand-in's sign-LMS computes as the logic's does, so on the same loop
+// it must hold a code within the logic's hold band. It runs with the band
+// and pump code that the logic chose and with the sense offset that the
+// logic's start-up trim left, since the stand-in leaves the sense trim at
+// its middle code.
+void standin_lms(const Parameters& nominal)
+{
+    const Parameters par = dac_scaled(nominal, 1.10);
+    const Word w{13, 47186};
+    auto rig = cold_start(par, w, true);
+    Rig& r = *rig;
+    r.cycles(1 << 16);
+    const int band = r.out().band, icp = r.out().icp, trim = r.out().trim;
+
+    Parameters same = par;
+    same.sense_threshold16_v = par.sense_threshold16_v - (r.out().strim - 16) * par.sense_step_v;
+    LoopOptions options;
+    options.record = true;
+    Session s(same, make_standin_logic(), options);
+    s.start(w.n, w.f, true, band, icp);
+    s.loop.run_cycles(1 << 16);
+    const int standin = s.loop.outputs().trim;
+    s.loop.trim_at_ref.clear();
+    s.loop.run_cycles(1 << 15);
+    const auto [low, high] = std::minmax_element(s.loop.trim_at_ref.begin(), s.loop.trim_at_ref.end());
+    check(*low == standin && *high == standin,
+          text("stand-in trim %.0f held over 2^15 cycles, %.0f to %.0f shown", standin, *low, *high));
+
+    r.access(true, reg::ctrl, 1);
+    const double at_standin = correlation_at(r, band, standin, 1 << 17);
+    check(std::fabs(at_standin) <= hold_band,
+          text("stand-in trim %.0f, where the logic's loop has sign(s) e %+.4f, within the hold band", standin,
+               at_standin));
+    std::printf("  DAC unit x1.10, 686.0 MHz: logic trim %d, stand-in trim %d with sign(s) e %+.4f there\n", trim,
+                standin, at_standin);
 }
 
 // A DAC beyond the trim's reach: the LMS runs to the stop, flags fail after
@@ -1226,15 +1384,15 @@ void lms_step(const Parameters& nominal)
                 hz_of(par, w) / 1e6, mean, equilibrium);
 }
 
-// The trim's accumulator settles on the boundary between the last code
-// whose sign(s) e pushes up and the first that pushes down. With the DAC
-// unit at x0.843 that boundary lies between trims 62 and 63 at 686 MHz,
-// from the bias measured at x0.88 (2.9%), so the code rests on 63 for long
-// runs while the accumulator stays within the trim's range, and no fail
-// must follow. The premise is measured afterwards with the LMS off.
+// A trim on its end code proves nothing by itself. With the DAC unit at
+// x0.838 the model's sign(s) e at 686 MHz is still positive at trim 63, so
+// the gain that the LMS seeks lies beyond the last code, but by less than
+// the hold band, and beyond it at 62. The position then comes to 63 and
+// stays, never a code beyond, and no fail must follow. The premise is
+// measured afterwards with the LMS off.
 void end_stop_inside(const Parameters& nominal)
 {
-    const Parameters par = dac_scaled(nominal, 0.843);
+    const Parameters par = dac_scaled(nominal, 0.838);
     auto rig = cold_start(par, Word{13, 47186}, true);
     Rig& r = *rig;
     const double locked = r.now();
@@ -1243,30 +1401,21 @@ void end_stop_inside(const Parameters& nominal)
     r.cycles(1 << 17);
     const int band = r.out().band;
     const std::vector<Run> codes = runs_of(r, from, r.now(), [](const LogicOutputs& o) { return o.trim; });
-    int low = 63;
-    double longest = 0, on_top = 0;
-    for (const Run& code : codes) {
-        low = std::min(low, code.value);
-        if (code.value == 63) {
-            longest = std::max(longest, code.cycles);
-            on_top += code.cycles;
-        }
-    }
-    const double share = on_top / ((r.now() - from) / r.tref);
     check(!r.any(locked, r.now(), has_fail) && r.read(reg::fail) == 0 && !(r.read(reg::status) & 2),
-          text("no fail over 2^17 cycles with the trim on 63 for %.0f%% of them, %.0f at a time at most", 100 * share,
-               longest));
-    check(low >= 61 && share > 0.2 && longest > endstop_updates && r.out().lock,
-          text("trim within %.0f to 63 in lock, and on 63 for runs longer than %.0f updates", low, endstop_updates));
+          "no fail over 2^16 + 2^17 cycles from lock");
+    check(codes.size() == 1 && codes[0].value == 63 && r.out().lock,
+          text("trim held on 63 in lock over 2^17 cycles, %.0f codes shown, the first %.0f", codes.size(),
+               codes[0].value));
 
     r.access(true, reg::ctrl, 1);
     const double c62 = correlation_at(r, band, 62, 1 << 17), c63 = correlation_at(r, band, 63, 1 << 17);
-    const double equilibrium = c62 > c63 ? 62 + c62 / (c62 - c63) : -1;
-    check(c62 > 0 && c63 < 0, text("model's sign(s) e %+.4f at trim 62 and %+.4f at 63, changing sign between", c62,
-                                   c63));
-    std::printf("  DAC unit x0.843, 686.0 MHz: trim %d to 63 over 2^17 cycles, on 63 for %.0f%%, %.0f cycles at "
-                "most; sign(s) e %+.4f at 62, %+.4f at 63, equilibrium %.2f\n",
-                low, 100 * share, longest, c62, c63, equilibrium);
+    check(c62 > hold_band && c63 > 0 && c63 <= hold_band,
+          text("model's sign(s) e %+.4f at trim 62 and %+.4f at 63: beyond the hold band of %.4f at 62, within it "
+               "and positive at 63",
+               c62, c63, hold_band));
+    std::printf("  DAC unit x0.838, 686.0 MHz: trim %d over 2^17 cycles, %zu codes shown; sign(s) e %+.4f at 62, "
+                "%+.4f at 63\n",
+                codes[0].value, codes.size(), c62, c63);
 }
 
 // Fail is kept per band: a band whose trim failed holds its code while the
@@ -1529,6 +1678,9 @@ int main(int argc, char** argv)
             {"disable in lock", [&] { disable_in_lock(par); }},
             {"lms", [&] { lms(par); }},
             {"lms step", [&] { lms_step(par); }},
+            {"lms hold", [&] { lms_hold(par); }},
+            {"lms drift", [&] { lms_drift(par); }},
+            {"stand-in lms", [&] { standin_lms(par); }},
             {"end stop inside the last code", [&] { end_stop_inside(par); }},
             {"trim range", [&] { trim_range(par); }},
             {"fail per band", [&] { fail_per_band(par); }},

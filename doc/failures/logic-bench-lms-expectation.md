@@ -18,3 +18,5 @@ The logic is right and the expectation was not. The bench now measures the model
 ## Fix
 
 The case keeps its words and DAC gains. It now requires the mean trim within a code of the measured equilibrium and the trim at least half way from 32 to it, and keeps its bound on the gain error of 1.5 times 0.56·Tvco/τ, one code and the sense's dead zone. The logic bench run with the fault that reverses the LMS sign misses these checks in all six cases, since no change of sign lies within four codes of the trim's end stop.
+
+With the hold band of the LMS (see "LMS: trim steps raise the spur of near-integer words at ff") the trim rests where the mean of sign(s)·e lies within ±0.0195, which can be several codes from the equilibrium where the mean changes slowly. The case now requires that mean at the held trim within the band, a move from 32 exactly when the mean at 32 lies beyond it, the equilibrium's own gain error within the bound above, and one code held over the 2^12 + 2^15 cycles after convergence. At 385 MHz with x1.10 the trim stays at 32, 2.5 codes above the equilibrium, where the mean is −0.0104.
