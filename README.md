@@ -117,15 +117,15 @@ A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and
 
 Every gain and search count waits for vctrl to settle on the preset level and for the divider domain to take its setting. A count starts at least 25 reference cycles (0.5 µs, the settling of vpre within 1 mV after its largest step into the filter) after the last change of vsel or preset, and only once the divider domain has acknowledged the setting word that carries the band and the modulus, since the divider clock can run at half the reference at the slowest band and corner. A search entered from lock then takes 366 reference cycles (7.3 µs) in the logic bench: the preset's settling, four counts of 80 cycles, three acknowledgements and the sequencing.
 
-In lock the sign-LMS trims the DAC gain per band. Its accumulator runs up to four codes beyond either end of the trim while the code stays at the end. When it has stayed more than one code beyond for 1024 consecutive updates, the band's fail flag is set and its code is held, while the LMS goes on in the other bands. STATUS.fail shows the flag of the band in use, and FAIL the flags of every band. Clearing CTRL.enable clears every flag, and a write to a band's TRIM clears its flag and restarts its trim from the value written.
+In lock the sign-LMS trims the DAC gain per band. Each divider cycle it adds sign(s)·e, scaled by 2^−(8 + LMS_STEP), to an offset from the centre of the code in use, and the offset leaks back towards that centre by the same fraction of itself. The code moves by one only when the offset passes ten codes. The trim therefore holds one code wherever the mean of sign(s)·e at that code, averaged over about 2^(8 + LMS_STEP) updates, lies within ±0.0195 (ten codes over 2^9), and otherwise moves towards the equilibrium, where that mean changes sign. The hold is needed because each step of the trim changes the gain of the DAC's pedestal of 34 units, which moves the loop's static lead by about 1% of a VCO period (15 ps at 700 MHz and ff in the model). A trim that stepped between two codes at the rate of a near-integer word's first tone raised that tone to about −30 dBc at ff (`doc/failures/lms-trim-steps-near-integer.md`). The hold band spans less than a code either side of the equilibrium where sign(s)·e changes steeply with the code (0.025 a code at 686 MHz in the logic bench) and up to about four codes where it changes slowly (0.004 a code at 385 MHz), where a held code costs little spur. A drift of the DAC gain moves the mean beyond the band, and the trim follows it code by code. The code's position runs up to four codes beyond either end of the trim while the DAC stays at the end. When it has stayed more than one code beyond for 1024 consecutive updates, the band's fail flag is set and its code is held, while the LMS goes on in the other bands. STATUS.fail shows the flag of the band in use, and FAIL the flags of every band. Clearing CTRL.enable clears every flag, and a write to a band's TRIM clears its flag and restarts its trim from the value written.
 
-The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 117 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,155 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
+The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 117 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,704 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
 
 ### 4.4 Loop model
 
 `model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The lock window from dacgate rises with its measured delay after the divider edge and falls on the third VCO edge after it. The top samples it on the reference edge delayed through four kit delay cells (0.47 to 0.86 ns over the corners), later than its rise at the smallest lead in lock, and the logic takes that sample on the next reference edge. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider and window sampler delays, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 33 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
 
-The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs the registers, cold start to lock, 10% in-band steps at 350 and 700 MHz, band changes with the preset's wait and one with the divider held at the start of the search, hops, words beyond the end bands, a write during a search, bad words and the word in use, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, disable and enable in lock, LMS convergence in three bands at two DAC gains, the largest LMS step, a trim that settles next to its end code, a DAC gain outside the trim range, a fail kept per band and the modulator's mean, 431 checks in all. The bench measures where the model's sign(s)·e averages zero with the LMS off and the trim held code by code, and the LMS settles within 0.4 of a code of it. That equilibrium lies 6.3% above the cancelling gain at 385 MHz, 3.8% at 525 MHz and 2.9% at 686 MHz, against 4.8, 3.5 and 2.7% from 0.56·Tvco/τ (`doc/failures/logic-bench-lms-expectation.md`).
+The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs the registers, cold start to lock, 10% in-band steps at 350 and 700 MHz, band changes with the preset's wait and one with the divider held at the start of the search, hops, words beyond the end bands, a write during a search, bad words and the word in use, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, disable and enable in lock, LMS convergence in three bands at two DAC gains, the largest LMS step, a trim held on one code at near-integer words, a drift of the DAC gain by 5% either way, the stand-in's LMS against the logic's, a trim held on its end code, a DAC gain outside the trim range, a fail kept per band and the modulator's mean, 464 checks in all. The bench measures the model's mean of sign(s)·e with the LMS off and the trim held code by code, with e rebuilt from the moduli as the logic computes it, and the trim must rest where that mean lies within the hold band. The equilibrium lies 6.6% above the cancelling gain at 385 MHz, 4.0% at 525 MHz and 3.0 to 3.1% at 686 MHz, against 4.8, 3.5 and 2.7% from 0.56·Tvco/τ (`doc/failures/logic-bench-lms-expectation.md`, `doc/failures/logic-bench-lms-code-error.md`).
 
 ### 4.5 Closed loop
 

@@ -17,4 +17,32 @@ A scratch build of the model that writes LMS_STEP before enable ran single words
 | N = 13, F = 65516 | | −33.51 (36 to 37) | −35.26 (36 to 37) | |
 | N = 7, F = 65522 | | −34.72 (38 to 39) | −36.80 (36 to 38) | |
 
-Smaller updates lower the tone by 4 to 6 dB but leave the trim stepping between two codes, and they slow convergence beyond the 2^16 cycles that the sweep allows (at step 9, with updates an eighth of the reset value's, the trim still moved over three codes). No change was made to the logic here. The trim must hold one code in lock once it has converged, for example with a hysteresis of about one code on the accumulator before the code changes, since a held code within a few codes of the optimum leaves −52 dBc. The row stays pending at ff.
+Smaller updates lower the tone by 4 to 6 dB but leave the trim stepping between two codes, and they slow convergence beyond the 2^16 cycles that the sweep allows (at step 9, with updates an eighth of the reset value's, the trim still moved over three codes).
+
+## Cause
+
+A step of the trim changes the gain of the DAC's whole charge, its pedestal of 34 units included, so the loop's static lead moves with it. With the trim written code by code and the LMS off, one code moved the model's mean divider lead from 1518.9 to 1533.9 ps at N = 13, F = 65522 (scratch run on the ff parameter file), 0.0105 of a VCO period or 0.066 rad of output phase. A trim that steps between two codes at the first tone's rate is a square wave of that phase, whose fundamental alone lies near −34 dBc. Because the pedestal sets the step, a step taken at a quiet moment of e moves the lead just as far. A single step within a transform costs little, since it is one edge of that wave and not a tone, and the three words of the ff sweep below with one step in their transforms read within 1.7 dB of their neighbouring words.
+
+An accumulator with hysteresis alone does not hold a code. With the code held, the accumulator integrates the mean of sign(s)·e at that code, which is not zero unless the equilibrium falls on the code, so it always reaches the margin and the code steps on, only more slowly.
+
+## Fix
+
+The accumulator is split into the code that drives the DAC and an offset from that code's centre. The offset leaks back to the centre by 2^−shift of itself each update, the scale of the update itself, and the code moves by one only when the offset passes ten codes. With the code held the offset settles at 2^9 times the mean of sign(s)·e there, averaged over about 2^shift updates (2^14 at the reset step, three periods of a 10 kHz tone), so the code holds wherever that mean lies within ±0.0195 and moves towards the equilibrium otherwise, at (|c| − 0.0195)/32 of a code an update at the reset step. The margin lies above half the steepest change of the mean from one code to the next (0.026 a code at 686 MHz in the logic bench, 0.010 to 0.014 near the equilibrium at ff), with room for the ripple of the average, which stayed within ±0.003 of the mean in scratch runs. Where the mean changes slowly the band is wider, about four codes either side at 385 MHz (0.004 a code). The trim still follows a drift of the DAC gain, as a ramp of 5% moved it by five and seven codes in one direction (logic bench), and the end stop still sets fail. The logic bench's LMS cases now judge the held code against the hold band, and with the former logic the held trim's case saw 605 to 1407 code changes in 2^17 cycles and the drift's case 2234 and 2928 changes over its ramp and settling.
+
+The table gives single words at ff from a cold start (`ladmodel PARAMS spur N F` on the ff parameter file, scratch builds of the logic).
+
+| Logic | N = 13, F = 65522 | N = 13, F = 13 |
+|---|---|---|
+| Former LMS, step 6 | −31.78 dBc (33 to 35) | −33.21 dBc (34 to 36) |
+| Hysteresis of one code on the accumulator, no leak | −33.07 dBc (34 to 35) | −54.18 dBc (35) |
+| Hold band with the leak | −54.74 dBc (34) | −54.24 dBc (34) |
+
+The model bench at each corner gives the sweep's worst spur with the hold band below, with the trim's range over every transform. The former logic's figures come from the model bench at ff before the change, and at tt and ss from `ladmodel PARAMS figures` with a scratch build of the former logic on the parameter files of the new bench runs.
+
+| Corner | Former LMS | Hold band | Trims over the transforms |
+|---|---|---|---|
+| tt | −38.49 dBc (N = 13, F = 64, 33 to 34) | −43.63 dBc (N = 7, F = 3780) | 32 in every word |
+| ss | −35.05 dBc (N = 7, F = 26, 30 to 31) | −43.94 dBc (N = 7, F = 2048) | 32, and 31 to 32 in one word (F = 32768) |
+| ff | −33.29 dBc (N = 13, F = 65496, 31 to 32) | −41.05 dBc (N = 7, F = 3072) | 32 to 36, one step within three transforms |
+
+The worst words are now mid-range fractions whose tones lie at 1.5 to 3 MHz, not near-integer words. At tt and ss the trim's mean of sign(s)·e at its reset code lies within the band in every band in use, so the trim stays at 32.
