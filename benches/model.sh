@@ -224,6 +224,7 @@ write_parameters() {
 
   [ "$(grep -c '^vpre_point ' "$filter")" = 3 ] || fail 1 "preset levels missing in $filter"
   [ "$(grep -c '^filter_point ' "$filter")" = 1 ] || fail 1 "filter values missing in $filter"
+  [ "$(grep -c '^preset_step ' "$filter")" = 6 ] || fail 1 "preset steps missing in $filter"
   [ "$(grep -c '^divider_point ' "$divider")" = 1 ] || fail 1 "divider timing missing in $divider"
   [ "$(grep -c '^window_point ' "$window")" = 1 ] || fail 1 "window sampler delay missing in $window"
   [ "$(grep -c '^sense_point ' "$sense")" = 2 ] || fail 1 "sense thresholds missing in $sense"
@@ -241,6 +242,7 @@ write_parameters() {
     function need(ok, what) { if (!ok) { print "model: " what > "/dev/stderr"; failed = 1; exit 1 } }
     FILENAME ~ /model_filter/ && $1 == "vpre_point"   { vpre[$2] = $3 }
     FILENAME ~ /model_filter/ && $1 == "filter_point" { r = $2; c1 = $3; c2 = $4 }
+    FILENAME ~ /model_filter/ && $1 == "preset_step"  { steps++; target[steps] = $2; size[steps] = $3; settle[steps] = $4; final[steps] = $5 }
     FILENAME ~ /model_divider/ && $1 == "divider_point" {
       rise = $2; high = $3; fall = $4; gon = $5; gend = $6; goff = $7; whigh = $8; wfall = $9; wrise = $10
     }
@@ -271,6 +273,18 @@ write_parameters() {
       need(r > 0 && c1 > 0 && c2 > 0, "filter values not positive")
       need(up[16] > 0 && dn[16] > 0, "pump currents not positive")
       need(vpre["high"] > vpre["search"] && vpre["search"] > vpre["low"], "the preset levels are not in order")
+      # Each step is taken as exp(-t/tau) to 1 mV, and each direction gets the
+      # slowest of its steps, so the model never settles before the schematic.
+      for (k = 1; k <= steps; k++) {
+        need((target[k] in vpre) && (final[k] - vpre[target[k]])^2 < 1e-6,
+             "preset step " k " ends at " final[k] " V, not at its level " vpre[target[k]] " V")
+        need(size[k]^2 > 0.05^2 && settle[k] > 0, "preset step " k " of " size[k] " V settles in " settle[k] " s")
+        tau = settle[k] / log((size[k] > 0 ? size[k] : -size[k]) / 1e-3)
+        if (size[k] > 0 && tau > rise_tau) rise_tau = tau
+        if (size[k] < 0 && tau > fall_tau) fall_tau = tau
+        if (settle[k] > slowest) slowest = settle[k]
+      }
+      need(rise_tau > 0 && fall_tau > 0, "preset steps lack a rise or a fall")
       need(updelay > 0 && updelay < 2e-9 && dndelay > 0 && dndelay < 2e-9,
            "pump delays of " updelay " and " dndelay " s, outside 0 to 2 ns")
       need(!late, "DAC current delays outside 0 to 2 ns:" ondelay " and" offdelay " s")
@@ -286,6 +300,8 @@ write_parameters() {
       printf "%-26s= %.6g\n", "vpre_search_v", vpre["search"] > out
       printf "%-26s= %.6g\n", "vpre_low_v", vpre["low"] > out
       printf "%-26s= %.6g\n", "vpre_high_v", vpre["high"] > out
+      printf "%-26s= %.6g\n", "preset_tau_rise_s", rise_tau > out
+      printf "%-26s= %.6g\n", "preset_tau_fall_s", fall_tau > out
       printf "%-26s= %.6g\n", "pfd_reset_delay_s", reset > out
       printf "%-26s= %.6g\n", "pump_up_code16_a", up[16] > out
       printf "%-26s= %.6g\n", "pump_dn_code16_a", dn[16] > out
@@ -334,6 +350,9 @@ write_parameters() {
         for (i = 1; i <= n; i++) line = line sprintf(" %.6e", f[b, v[i]])
         printf "%-26s=%s\n", "vco_band" b "_hz", line > out
       }
+      printf "preset_settle_ns = %.1f\n", slowest * 1e9
+      printf "preset_tau_rise_ns = %.1f\n", rise_tau * 1e9
+      printf "preset_tau_fall_ns = %.1f\n", fall_tau * 1e9
     }
   ' "$dir/model_filter.log" "$dir/model_pfd.log" "$dir/model_divider.log" "$dir/model_window.log" \
     "$dir/model_sense.log" \

@@ -23,9 +23,11 @@ Loop::Loop(const Parameters& parameters, Logic& logic, const LoopOptions& option
     total_c_ = par_.c1_f + par_.c2_f;
     tau_ = par_.r_ohm * par_.c1_f * par_.c2_f / total_c_;
 
+    // A run starts at rest, with the filter at the preset level.
     in_.rst_n = false;
     evaluate();
-    preset_filter();
+    charge_ = total_c_ * preset_level();
+    across_ = 0;
     schedule(0.5 / par_.fref_hz, Kind::ref_rise);
 }
 
@@ -43,11 +45,26 @@ double Loop::frequency() const
     return par_.vco_hz_at(out_.band, vctrl());
 }
 
-void Loop::preset_filter()
+double Loop::preset_level() const
 {
-    const double v = (out_.vsel & 2) ? par_.vpre_high_v : (out_.vsel & 1) ? par_.vpre_low_v : par_.vpre_search_v;
-    charge_ = total_c_ * v;
+    return (out_.vsel & 2) ? par_.vpre_high_v : (out_.vsel & 1) ? par_.vpre_low_v : par_.vpre_search_v;
+}
+
+double Loop::preset_tau() const
+{
+    return charge_ / total_c_ < preset_level() ? par_.preset_tau_rise_s : par_.preset_tau_fall_s;
+}
+
+// The preset switches short R, so vctrl and vc1 share the filter's charge,
+// and the bias's buffer takes both towards the level. A time constant of
+// zero snaps them there.
+void Loop::preset_filter(double dt)
+{
     across_ = 0;
+    const double level = preset_level();
+    const double tau = preset_tau();
+    const double left = tau > 0 ? std::exp(-dt / tau) : 0;
+    charge_ = total_c_ * (level + (charge_ / total_c_ - level) * left);
 }
 
 // Charge into vctrl: UP sources and DN sinks, each a delay behind its PFD
@@ -86,27 +103,58 @@ void Loop::inject(double charge)
 // With a constant current I into vctrl, vctrl - vc1 relaxes with tau towards
 // I tau / C2 while the total charge ramps, so
 //   vctrl(t) = A + B t + C exp(-t/tau)
-// and the ring's quadratic f(vctrl) integrates in closed form.
+// and the ring's quadratic f(vctrl) integrates in closed form. Under the
+// preset, vctrl relaxes towards the level in the same form.
 double Loop::phase_increment(double dt) const
 {
     if (!out_.en || out_.pd || dt <= 0)
         return 0;
-    const double* a = par_.vco_fit[out_.band];
+    if (out_.preset) {
+        const double level = preset_level();
+        const double tau = preset_tau();
+        if (!(tau > 0))
+            return ring_phase(level, 0, 0, 1, dt);
+        return ring_phase(level, 0, charge_ / total_c_ - level, tau, dt);
+    }
     const double i = current();
     const double settled = i * tau_ / par_.c2_f;
     const double A = charge_ / total_c_ + settled * par_.c1_f / total_c_;
     const double B = i / total_c_;
     const double C = (across_ - settled) * par_.c1_f / total_c_;
+    return ring_phase(A, B, C, tau_, dt);
+}
 
-    const double x = dt / tau_;
-    const double e1 = tau_ * rise(x);
-    const double e2 = 0.5 * tau_ * rise(2 * x);
-    const double te = tau_ * tau_ * (rise(x) - x * std::exp(-x));
+// Ring phase over dt with vctrl(t) = a + b t + c exp(-t/decay)
+double Loop::ring_phase(double a, double b, double c, double decay, double dt) const
+{
+    const double* fit = par_.vco_fit[out_.band];
+    const double x = dt / decay;
+    const double e1 = decay * rise(x);
+    const double e2 = 0.5 * decay * rise(2 * x);
+    const double te = decay * decay * (rise(x) - x * std::exp(-x));
 
-    const double v1 = A * dt + B * dt * dt / 2 + C * e1;
-    const double v2 = A * A * dt + B * B * dt * dt * dt / 3 + C * C * e2 + A * B * dt * dt + 2 * A * C * e1 +
-                      2 * B * C * te;
-    return a[0] * dt + a[1] * v1 + a[2] * v2;
+    const double v1 = a * dt + b * dt * dt / 2 + c * e1;
+    const double v2 = a * a * dt + b * b * dt * dt * dt / 3 + c * c * e2 + a * b * dt * dt + 2 * a * c * e1 +
+                      2 * b * c * te;
+    return fit[0] * dt + fit[1] * v1 + fit[2] * v2;
+}
+
+// vctrl dt from now, with no event between
+double Loop::vctrl_after(double dt) const
+{
+    if (charging()) {
+        const double i = current();
+        const double settled = i * tau_ / par_.c2_f;
+        const double across = settled + (across_ - settled) * std::exp(-dt / tau_);
+        const double charge = charge_ + i * dt;
+        return (charge - par_.c2_f * across) / total_c_ + across;
+    }
+    if (out_.preset) {
+        const double level = preset_level();
+        const double tau = preset_tau();
+        return tau > 0 ? level + (charge_ / total_c_ - level) * std::exp(-dt / tau) : level;
+    }
+    return vctrl();
 }
 
 void Loop::advance(double to)
@@ -123,9 +171,9 @@ void Loop::advance(double to)
         across_ = settled + (across_ - settled) * std::exp(-dt / tau_);
         charge_ += i * dt;
     } else {
-        if (out_.preset)
-            preset_filter();
         phase_ += phase_increment(dt);
+        if (out_.preset)
+            preset_filter(dt);
     }
     time_ = to;
 }
@@ -151,12 +199,7 @@ double Loop::time_to_phase(double target) const
             return dt;
 
         // slope is the frequency at the trial time
-        const double i = current();
-        const double settled = i * tau_ / par_.c2_f;
-        const double across = settled + (across_ - settled) * std::exp(-dt / tau_);
-        const double charge = charging() ? charge_ + i * dt : charge_;
-        const double v = (charge - par_.c2_f * across) / total_c_ + across;
-        const double slope = par_.vco_hz_at(out_.band, charging() ? v : vctrl());
+        const double slope = par_.vco_hz_at(out_.band, vctrl_after(dt));
         double next = slope > 0 ? dt - error / slope : -1;
         if (!(next > low && next < high))
             next = std::isinf(high) ? 2 * dt : 0.5 * (low + high);
@@ -222,7 +265,7 @@ void Loop::evaluate()
     out_.band = std::clamp(out_.band, 0, bands - 1);
     out_.trim = std::clamp(out_.trim, 0, 63);
     if (out_.preset)
-        preset_filter();
+        preset_filter(0);
 
     // The divider restarts its count when the ring starts.
     const bool is_en = out_.en && !out_.pd;

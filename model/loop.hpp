@@ -93,12 +93,16 @@ private:
     void advance(double to);
     double time_to_phase(double target) const;
     double phase_increment(double dt) const;
+    double ring_phase(double a, double b, double c, double decay, double dt) const;
+    double vctrl_after(double dt) const;
     double current() const;
     double dac_current() const;
     bool dac_active() const { return charging() && out_.dacen && opt_.dac; }
     void inject(double charge);
     bool charging() const { return out_.en && !out_.pd && !out_.preset; }
-    void preset_filter();
+    double preset_level() const;
+    double preset_tau() const;
+    void preset_filter(double dt);
     void handle(Kind kind);
     void evaluate();
     void apb_edge();

@@ -203,6 +203,8 @@ Parameters load_parameters(const std::string& path)
     p.vpre_search_v = file.number("vpre_search_v");
     p.vpre_low_v = file.number("vpre_low_v");
     p.vpre_high_v = file.number("vpre_high_v");
+    p.preset_tau_rise_s = file.number("preset_tau_rise_s");
+    p.preset_tau_fall_s = file.number("preset_tau_fall_s");
 
     p.pfd_reset_s = file.number("pfd_reset_delay_s");
 
@@ -270,6 +272,14 @@ Parameters load_parameters(const std::string& path)
     positive(p.dac_unit16_a, "dac_unit_code16_a");
     if (!(p.ref_duty > 0.3 && p.ref_duty < 0.7))
         throw ParameterError(path + ": ref_duty must lie between 0.3 and 0.7");
+
+    // zero snaps the filter to the level
+    auto preset = [&](double x, const char* key) {
+        if (!(x >= 0 && x < 10e-6))
+            throw ParameterError(path + ": " + key + " must lie between 0 and 10 us");
+    };
+    preset(p.preset_tau_rise_s, "preset_tau_rise_s");
+    preset(p.preset_tau_fall_s, "preset_tau_fall_s");
 
     auto delay = [&](double x, const char* key) {
         if (!(x >= 0 && x < 2e-9))

@@ -50,6 +50,9 @@ struct Parameters {
     double vpre_search_v;
     double vpre_low_v;
     double vpre_high_v;
+    // The filter moves towards a new preset level as exp(-t/tau), with the
+    // slowest time constant that the schematic shows in that direction
+    double preset_tau_rise_s, preset_tau_fall_s;
 
     double pfd_reset_s;
 

@@ -11,6 +11,8 @@
 #include <functional>
 #include <memory>
 #include <string>
+#include <utility>
+#include <vector>
 
 using namespace ladfrac;
 
@@ -422,6 +424,136 @@ static void test_settling_deck(const Parameters& par)
 }
 
 // ----------------------------------------------------------------------------
+// Preset
+// ----------------------------------------------------------------------------
+
+// Ring on in one band with the preset closed and the pump off; vsel takes
+// each step's value from that reference edge on.
+class PresetSteps : public Logic {
+public:
+    PresetSteps(int band, std::vector<std::pair<long, int>> steps) : band_(band), steps_(std::move(steps)) {}
+
+    std::string name() const override { return "preset steps"; }
+
+    void eval(const LogicInputs& in, LogicOutputs& out) override
+    {
+        if (in.ref_clk && !last_ref_)
+            edges_++;
+        last_ref_ = in.ref_clk;
+        for (const auto& [edge, vsel] : steps_)
+            if (edges_ >= edge)
+                out.vsel = vsel;
+        out.pd = false;
+        out.en = true;
+        out.preset = true;
+        out.dacen = false;
+        out.band = band_;
+        out.icp = 11;
+        out.p = 10;
+        out.next = 34;
+    }
+
+private:
+    int band_;
+    std::vector<std::pair<long, int>> steps_;
+    long edges_ = 0;
+    bool last_ref_ = false;
+};
+
+// Time of the reference edge at which the logic takes a step
+static double edge_time(const Parameters& par, long edge) { return (double(edge) - 0.5) / par.fref_hz; }
+
+// vctrl's distance from the level a time after a step from search to low at
+// edge 20 and one from low to high at edge 60
+struct PresetSamples {
+    double fall, rise, split;
+};
+
+static PresetSamples preset_samples(const Parameters& par, double after_fall, double after_rise)
+{
+    PresetSteps logic(step_band, {{0, 0}, {20, 1}, {60, 2}});
+    Loop loop(par, logic, LoopOptions{});
+    PresetSamples out{};
+    loop.run_until(edge_time(par, 20) + after_fall);
+    out.fall = loop.vctrl() - par.vpre_low_v;
+    out.split = std::fabs(loop.vctrl() - loop.vc1());
+    loop.run_until(edge_time(par, 60) + after_rise);
+    out.rise = par.vpre_high_v - loop.vctrl();
+    return out;
+}
+
+static void test_preset_steps(const Parameters& nominal)
+{
+    Parameters par = nominal;
+    par.preset_tau_rise_s = 40e-9;
+    par.preset_tau_fall_s = 25e-9;
+    const double fall = 0.1, rise = 0.2;
+    const double to_fall = par.preset_tau_fall_s * std::log(fall / 1e-3);
+    const double to_rise = par.preset_tau_rise_s * std::log(rise / 1e-3);
+    const PresetSamples got = preset_samples(par, to_fall, to_rise);
+    check(std::fabs(got.fall - 1e-3) < 1e-7 && std::fabs(got.rise - 1e-3) < 1e-7 && got.split < 1e-12,
+          "preset: vctrl and vc1 within 1 mV of the level tau ln(step / 1 mV) after a fall and a rise: " +
+              std::to_string(got.fall * 1e3) + " and " + std::to_string(got.rise * 1e3) + " mV");
+
+    // the same times with the two constants swapped
+    std::swap(par.preset_tau_rise_s, par.preset_tau_fall_s);
+    const PresetSamples swapped = preset_samples(par, to_fall, to_rise);
+    const double expect_fall = fall * std::exp(-to_fall / par.preset_tau_fall_s);
+    const double expect_rise = rise * std::exp(-to_rise / par.preset_tau_rise_s);
+    check(std::fabs(swapped.fall / expect_fall - 1) < 1e-4 && std::fabs(swapped.rise / expect_rise - 1) < 1e-4 &&
+              swapped.fall > 3e-3 && swapped.rise < 0.3e-3,
+          "preset: the constants swapped move the fall to " + std::to_string(swapped.fall * 1e3) + " mV and the rise to " +
+              std::to_string(swapped.rise * 1e3) + " mV");
+}
+
+// Divider edges at modulus 10 over the first search count, from 12 to 92
+// reference cycles after a step from 1.25 V (the high level here) to the
+// search level, against the count at the level
+struct FirstCount {
+    double error;      // relative to the count at the level
+    double expected;   // the same from the trajectory integrated by steps
+};
+
+static FirstCount first_count(const Parameters& nominal, double tau)
+{
+    Parameters par = nominal;
+    par.vpre_high_v = 1.25;
+    par.preset_tau_fall_s = tau;
+    PresetSteps logic(step_band, {{0, 2}, {100, 0}});
+    Loop loop(par, logic, LoopOptions{});
+    const double tref = 1 / par.fref_hz, step = edge_time(par, 100);
+    const double from = step + 12 * tref, to = from + 80 * tref;
+    loop.run_until(from);
+    const double start = loop.phase();
+    loop.run_until(to);
+    const double count = (loop.phase() - start) / 10;
+    const double level = par.vco_hz_at(step_band, par.vpre_search_v) * 80 * tref / 10;
+
+    double sum = 0;
+    const int pieces = 200000;
+    for (int k = 0; k < pieces; k++) {
+        const double t = from - step + (k + 0.5) * (to - from) / pieces;
+        const double v = par.vpre_search_v + (1.25 - par.vpre_search_v) * (tau > 0 ? std::exp(-t / tau) : 0);
+        sum += par.vco_hz_at(step_band, v) * (to - from) / pieces;
+    }
+    return {count / level - 1, count / (sum / 10) - 1};
+}
+
+static void test_preset_count(const Parameters& par)
+{
+    const FirstCount snap = first_count(par, 0);
+    const FirstCount fast = first_count(par, 40e-9);
+    const FirstCount slow = first_count(par, 1.2e-6);
+    check(std::fabs(snap.error) < 1e-9 && std::fabs(fast.error) < 1e-4,
+          "first search count after a 0.4 V step at the level's count with tau 0 and 40 ns: " +
+              std::to_string(fast.error * 100) + "%");
+    check(slow.error > 0.02 && std::fabs(slow.expected) < 1e-6,
+          "first search count with the former string's 1.2 us: " + std::to_string(slow.error * 100) +
+              "% high, as the trajectory integrated by steps within " + std::to_string(std::fabs(slow.expected) * 1e6) +
+              " ppm");
+}
+
+// ----------------------------------------------------------------------------
 // Parameter files
 // ----------------------------------------------------------------------------
 
@@ -447,6 +579,8 @@ static void test_parameter_files()
     expect_refused("missing_pump_delay.params", "missing parameter pump_up_delay_s");
     expect_refused("missing_dac_pulse.params", "missing parameter dac_pulse_v");
     expect_refused("short_dac_pulse.params", "shorten its pulse");
+    expect_refused("missing_preset.params", "missing parameter preset_tau_rise_s");
+    expect_refused("slow_preset.params", "preset_tau_fall_s must lie between 0 and 10 us");
 }
 
 int main(int argc, char** argv)
@@ -467,6 +601,8 @@ int main(int argc, char** argv)
         test_window(par);
         test_settled_decks(par);
         test_settling_deck(par);
+        test_preset_steps(par);
+        test_preset_count(par);
     } catch (const std::exception& error) {
         std::printf("FAIL  %s\n", error.what());
         failed++;

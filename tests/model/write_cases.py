@@ -11,14 +11,16 @@ CASES = pathlib.Path(__file__).resolve().parents[1] / "cases" / "model"
 VOLTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 
 # Block figures of the typical corner and sixteen even ring bands from 302 to
-# 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there. The pump and
+# 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there. The preset's
+# time constants are those of the bias at tt, rounded up. The pump and
 # the DAC follow the PFD and the gate at once and carry no edge charge, so
 # that the loop matches the closed forms; the tests of those figures set
 # their own.
 ROWS = [
     ("fref_hz", "50e6"), ("ref_duty", "0.5"), None,
     ("filter_r_ohm", "9.3e3"), ("filter_c1_f", "53e-12"), ("filter_c2_f", "3.5e-12"),
-    ("vpre_search_v", "0.85"), ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"), None,
+    ("vpre_search_v", "0.85"), ("vpre_low_v", "0.75"), ("vpre_high_v", "0.95"),
+    ("preset_tau_rise_s", "40e-9"), ("preset_tau_fall_s", "40e-9"), None,
     ("pfd_reset_delay_s", "456e-12"), None,
     ("pump_up_code16_a", "50.0e-6"), ("pump_dn_code16_a", "50.0e-6"),
     ("pump_up_delay_s", "0"), ("pump_dn_delay_s", "0"), ("pump_edge_charge_code16_c", "0"), None,
@@ -79,6 +81,10 @@ def main():
           lambda k, t: None if k.startswith("pump_") and k.endswith(("_delay_s", "_charge_code16_c")) else t)
     write("missing_dac_pulse.params", "Refused: the DAC current's delays and switch charges left out",
           lambda k, t: None if k.startswith(("dac_pulse_", "dac_current_", "dac_close_", "dac_open_")) else t)
+    write("missing_preset.params", "Refused: the preset's time constants left out",
+          lambda k, t: None if k.startswith("preset_tau_") else t)
+    write("slow_preset.params", "Refused: a preset time constant of 10 us",
+          lambda k, t: f"{k:26s}= 10e-6" if k == "preset_tau_fall_s" else t)
     write("short_dac_pulse.params", "Refused: DAC current delays that take 1.2 ns off the pulse at 1.15 V",
           lambda k, t: f"{k:26s}= 0.4e-9 0.4e-9 1.5e-9" if k == "dac_current_on_delay_s" else
                        f"{k:26s}= 0.4e-9 0.4e-9 0.3e-9" if k == "dac_current_off_delay_s" else t)
