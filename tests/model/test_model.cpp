@@ -431,7 +431,13 @@ static void test_settling_deck(const Parameters& par)
 // each step's value from that reference edge on.
 class PresetSteps : public Logic {
 public:
-    PresetSteps(int band, std::vector<std::pair<long, int>> steps) : band_(band), steps_(std::move(steps)) {}
+    PresetSteps(int band, std::vector<std::pair<long, int>> steps) : steps_(std::move(steps))
+    {
+        held_.pd = held_.dacen = false;
+        held_.en = held_.preset = true;
+        held_.band = band;
+        held_.icp = 11;
+    }
 
     std::string name() const override { return "preset steps"; }
 
@@ -442,19 +448,12 @@ public:
         last_ref_ = in.ref_clk;
         for (const auto& [edge, vsel] : steps_)
             if (edges_ >= edge)
-                out.vsel = vsel;
-        out.pd = false;
-        out.en = true;
-        out.preset = true;
-        out.dacen = false;
-        out.band = band_;
-        out.icp = 11;
-        out.p = 10;
-        out.next = 34;
+                held_.vsel = vsel;
+        out = held_;
     }
 
 private:
-    int band_;
+    LogicOutputs held_;
     std::vector<std::pair<long, int>> steps_;
     long edges_ = 0;
     bool last_ref_ = false;
