@@ -73,32 +73,32 @@ xc_vref  vref   vss                sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 
 * points stays a fraction of vdd as Icp R does, so the measured loop gain
 * does not depend on the supply.
 
-xp_ga    ga     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2   $ 2 uA at 27 C
-xp_gb    gb     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2
-xp_go    vgap   gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2
-xp_gc    gn     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2   $ tail current of the amplifier
+xp_ga    ga     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4   $ 4 uA at 27 C, long for matching
+xp_gb    gb     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
+xp_go    vgap   gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
+xp_gc    gn     gg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4   $ tail current of the amplifier
 xq_1     vss    vss    ga          sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 xq_8     vss    vss    ge          sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
-xr_g0    gb     ge     vss         sky130_fd_pr__res_xhigh_po w=0.69 l=21     $ 66 kOhm, R1/R0 for a flat level over -40 to 125 C
-xr_g1a   ga     vss    vss         sky130_fd_pr__res_xhigh_po w=0.69 l=200    $ 630 kOhm
-xr_g1b   gb     vss    vss         sky130_fd_pr__res_xhigh_po w=0.69 l=200
-xr_gout  vgap   vss    vss         sky130_fd_pr__res_xhigh_po w=0.69 l=116.2  $ vgap 0.755 V
+xr_g0    gb     ge     vss         sky130_fd_pr__res_high_po w=0.69 l=66     $ 34 kOhm, R1/R0 for a flat level over -40 to 125 C
+xr_g1a   ga     vss    vss         sky130_fd_pr__res_high_po w=0.69 l=615    $ 316 kOhm
+xr_g1b   gb     vss    vss         sky130_fd_pr__res_high_po w=0.69 l=615
+xr_gout  vgap   vss    vss         sky130_fd_pr__res_high_po w=0.69 l=355    $ vgap 0.755 V
 
-* The pair is 5:4 wide on the ga side, about 8 mV of offset that only adds to
-* the PTAT term. With ga and gb equal and both diodes off it drives gg down,
+* The pair is 5:4 wide on the ga side, about 10 mV of offset that only adds
+* to the PTAT term. With ga and gb equal and both diodes off it drives gg down,
 * so no state below the diodes' turn-on can hold.
 
 xn_gn    gn     gn     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
 xn_gt    gt     gn     vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_gi    gd     gb     gt     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ lvt: inputs at VBE, 0.48 V hot
-xn_gj    gg     ga     gt     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=5   mult=5
-xp_gd    gd     gd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58                 $ density of the sources, so gg sits at gd
-xp_gm    gg     gd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=2    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_gi    gd     gb     gt     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4   $ lvt: inputs at VBE, 0.52 V hot
+xn_gj    gg     ga     gt     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=5   mult=5
+xp_gd    gd     gd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2  $ density of the sources, so gg sits at gd
+xp_gm    gg     gd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=8    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xc_gg    vdd    gg                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, dominant pole
 
 * start-up: gst pulls gg down until ga rises
 xp_gpull gst    pd     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xn_gsens gst    ga     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ lvt: ga is 0.48 V at 125 C
+xn_gsens gst    ga     vss    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ lvt: ga is 0.52 V at 125 C
 xn_gkick gg     gst    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xn_gsoff gst    pd     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_ggoff gg     pdb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -107,9 +107,9 @@ xp_ggoff gg     pdb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=
 * Preset buffer
 * ------------------------------------------------------------------------------
 
-* Class AB: each input pair device sits on a flipped follower of the other
-* input, so its current grows without limit with the error, and the 46 pF of
-* the filter is the dominant pole.
+* Each input device sits on a flipped follower of the other input, so the
+* buffer works in class AB and its current grows without limit with the
+* error. The filter's 46 pF is the dominant pole.
 
 xp_ip    xp     pb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ 5 uA
 xn_fp    xp     vgap   sp     vss  sky130_fd_pr__nfet_01v8_lvt w=12   l=1    ad=3.48   as=3.48   pd=24.58 ps=24.58                $ follower of vgap
@@ -132,15 +132,21 @@ xc_pre   vpre   vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF
 * Preset levels
 * ------------------------------------------------------------------------------
 
-* A pump unit current through two filter-film resistors below vpre puts tap1
-* and tap2 a fraction of vdd below it. The buffer holds the tap that vsel
-* picks at vgap: vpre itself (vsel0, low), tap1 (search) or tap2 (vsel1, high).
+* About one pump unit of current through two filter-film resistors below
+* vpre puts tap1 and tap2 a fraction of vdd below it. The buffer holds the
+* tap that vsel picks at vgap: vpre itself (vsel0, low), tap1 (search) or
+* tap2 (vsel1, high). The sink is four pump units, two in series twice, for
+* half the mismatch of one unit and a drain current that does not follow the
+* level.
 
-xr_f1    vpre   tap1   vss         sky130_fd_pr__res_high_po w=1.41 l=42.5   $ 9.7 kOhm: 0.1 V at 10.3 uA
-xr_f2    tap1   tap2   vss         sky130_fd_pr__res_high_po w=1.41 l=42.5
+xr_f1    vpre   tap1   vss         sky130_fd_pr__res_high_po w=1.41 l=48     $ 0.1 V at the sink current
+xr_f2    tap1   tap2   vss         sky130_fd_pr__res_high_po w=1.41 l=48
 xc_f1    vpre   tap1               sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ lead for the taps' pole
 xc_f2    tap1   tap2               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xn_sink  tap2   ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58                 $ one pump unit
+xn_ska   tap2   ncp    ska    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_skb   ska    ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_skc   tap2   ncp    skc    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
+xn_skd   skc    ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 xp_s1inv vsel1b vsel1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_s1inv vsel1b vsel1  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

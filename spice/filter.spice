@@ -26,9 +26,11 @@ xc2  vctrl vss         sky130_fd_pr__cap_mim_m3_1  w=29.5 l=29.5 mult=2  m=2    
 * Preset switches
 * ------------------------------------------------------------------------------
 * Low-threshold devices because the gate sees only about 0.9 V of drive above
-* a source at vpre. They stay off for any loop voltage while preset is low.
+* a source at vpre, and 0.75 V at the high gain point at ss and -40 C, where
+* they set the preset's settling. They stay off for any loop voltage while
+* preset is low.
 
-xsw1 vc1   preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  $ vc1 settles to 1 mV in about 40 ns
-xsw2 vctrl preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
+xsw1 vc1   preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ wide for the high gain point at ss and -40 C
+xsw2 vctrl preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 
 .ends filter

@@ -4,4 +4,4 @@ The first bandgap of the preset levels had an amplifier with equal input devices
 
 ## Fix
 
-The input device on the ga side is now 5 units wide against 4 on the gb side. With ga equal to gb this drives gg down, so the currents rise until the diodes conduct. The offset of about 8 mV only adds to the PTAT term, and R0 was lengthened from 18.7 to 21 µm for a flat level over temperature. The start-up sense is lvt, so it releases at every corner once ga reaches about 0.3 V. vgap is now 0.753 to 0.758 V over tt, ss and ff at both ends of −40 to 125 °C and 1.71 to 1.89 V, and it reaches 99% of its level within 0.80 to 0.97 µs of the start of a 1 µs supply ramp in each of those cases (operating points and ramps of the same scratch deck with the bias as committed).
+The input device on the ga side is now 5 units wide against 4 on the gb side. With ga equal to gb this drives gg down, so the currents rise until the diodes conduct. The offset of about 10 mV only adds to the PTAT term, and R0 is sized for a flat level over temperature with it. The start-up sense is lvt, so it releases at every corner once ga reaches about 0.3 V. With the bias as committed (the sources and resistors of the note on the level's mismatch), vgap is 0.752 to 0.759 V over tt, ss and ff at both ends of −40 to 125 °C and 1.71 to 1.89 V, and it reaches 99% of its level within 0.96 to 1.19 µs of the start of a 1 µs supply ramp in each of those cases (operating points and ramps of the same scratch deck).
