@@ -89,6 +89,7 @@ xfr    0 rt 0 vpre 0 filter
 
 .control
 set num_threads=1
+save v(vdd_bias) v(vpre) v(vctrl) v(vc1) v(xdut.vref) i(vmn) i(vmp) i(vmc) i(vbias) i(vrt)
 tran 10n 30u
 let vf = v(vdd_bias)[length(v(vdd_bias))-1]
 set vfull = $&vf
