@@ -141,7 +141,7 @@ xc_pre   vpre   vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF
 
 xr_f1    vpre   tap1   vss         sky130_fd_pr__res_high_po w=1.41 l=48     $ 0.1 V at the sink current
 xr_f2    tap1   tap2   vss         sky130_fd_pr__res_high_po w=1.41 l=48
-xc_f1    vpre   tap1               sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ lead for the taps' pole
+xc_f1    vpre   tap1               sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ phase lead for the taps' pole
 xc_f2    tap1   tap2               sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xn_ska   tap2   ncp    ska    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
 xn_skb   ska    ncp    vss    vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58
