@@ -381,11 +381,14 @@ Test in_run = [](const LogicOutputs& o) { return o.dacen && !o.preset; };
 Test out_of_run = [](const LogicOutputs& o) { return !o.dacen || o.preset; };
 Test has_fail = [](const LogicOutputs& o) { return o.fail; };
 
-// Cold start to lock; the enable's time in enabled
+// Cold start to lock, with LMS_STEP written before enable; the enable's
+// time in enabled
 std::unique_ptr<Rig> cold_start(const Parameters& par, Word w, bool lms, double* enabled = nullptr,
-                                LoopOptions options = {})
+                                LoopOptions options = {}, int lms_step = 6)
 {
     auto rig = std::make_unique<Rig>(par, options);
+    if (lms_step != 6)
+        check(!rig->access(true, reg::lms_step, uint16_t(lms_step)).error, text("LMS_STEP %.0f accepted", lms_step));
     rig->session->start(w.n, w.f, lms);
     if (enabled)
         *enabled = rig->now();
@@ -499,14 +502,19 @@ void registers(const Parameters& par)
     check(!r.access(true, reg::icp + 5, 0x17).error && r.read(reg::icp + 5) == 0x17, "ICP[5] written and read");
     check(!r.access(true, reg::trim + 9, 0x25).error && r.read(reg::trim + 9) == 0x25, "TRIM[9] written and read");
 
-    // LMS_STEP takes 0 to 9, since every update rounds to zero beyond
-    check(!r.access(true, reg::lms_step, 3).error && r.read(reg::lms_step) == 3, "LMS_STEP written and read");
+    // LMS_STEP takes 5 to 9. Every update rounds to zero beyond, and below
+    // the trim no longer holds one code at near-integer words.
+    check(!r.access(true, reg::lms_step, 7).error && r.read(reg::lms_step) == 7, "LMS_STEP written and read");
     int taken = 0;
     for (int step = 10; step <= 15; step++)
-        taken += !r.access(true, reg::lms_step, uint16_t(step)).error || r.read(reg::lms_step) != 3;
+        taken += !r.access(true, reg::lms_step, uint16_t(step)).error || r.read(reg::lms_step) != 7;
     check(taken == 0, text("LMS_STEP 10 to 15: %.0f writes without pslverr or taken", taken));
+    taken = 0;
+    for (int step = 0; step <= 4; step++)
+        taken += !r.access(true, reg::lms_step, uint16_t(step)).error || r.read(reg::lms_step) != 7;
+    check(taken == 0, text("LMS_STEP 0 to 4: %.0f writes without pslverr or taken", taken));
     check(!r.access(true, reg::lms_step, 9).error && r.read(reg::lms_step) == 9, "LMS_STEP 9 accepted");
-    check(!r.access(true, reg::lms_step, 0).error && r.read(reg::lms_step) == 0, "LMS_STEP 0 accepted");
+    check(!r.access(true, reg::lms_step, 5).error && r.read(reg::lms_step) == 5, "LMS_STEP 5 accepted");
 
     // NINT and FRAC read the word in use
     check(!r.access(true, reg::nint, 12).error && r.read(reg::nint) == 10, "NINT reads 10, the N in use, before FRAC");
@@ -1187,15 +1195,16 @@ void lms(const Parameters& nominal)
 // Once converged the trim holds one code, since each step moves the DAC's
 // pedestal and the loop's static phase with it. The words put the first
 // tone of the fraction at 10.3 kHz on either side of an integer, where the
-// trim stepped between codes at the tone's rate before the hold band.
-void lms_hold(const Parameters& nominal)
+// trim stepped between codes at the tone's rate before the hold band. The
+// case runs at the reset step and at the smallest that LMS_STEP takes.
+void lms_hold(const Parameters& nominal, int step)
 {
     const Word words[] = {{13, 65522}, {13, 13}, {7, 65522}};
     for (const double k : {1.00, 1.10}) {
         const Parameters par = dac_scaled(nominal, k);
         for (const Word w : words) {
-            const std::string label = text("DAC unit x%.2f, N %.0f F %.0f", k, w.n, w.f);
-            auto rig = cold_start(par, w, true);
+            const std::string label = text("LMS_STEP %.0f, DAC unit x%.2f, N %.0f F %.0f", step, k, w.n, w.f);
+            auto rig = cold_start(par, w, true, nullptr, {}, step);
             Rig& r = *rig;
             r.cycles(1 << 16);
             const double converged = r.now();
@@ -1208,7 +1217,7 @@ void lms_hold(const Parameters& nominal)
             const double at_trim = correlation_at(r, band, trim, 1 << 17);
             check(std::fabs(at_trim) <= hold_band,
                   label + text(": sign(s) e %+.4f at trim %.0f, within the hold band", at_trim, trim));
-            std::printf("  %-28s band %2d  trim %2d held, %zu codes over 2^17 cycles; sign(s) e %+.4f there\n",
+            std::printf("  %-40s band %2d  trim %2d held, %zu codes over 2^17 cycles; sign(s) e %+.4f there\n",
                         label.c_str(), band, trim, codes.size(), at_trim);
         }
     }
@@ -1652,10 +1661,11 @@ void modulator_mean()
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench PARAMETERS\n");
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: logic_bench PARAMETERS [CASE ...]\n");
         return 2;
     }
+    const std::vector<std::string> chosen(argv + 2, argv + argc);
     const std::clock_t start = std::clock();
     try {
         const Parameters par = load_parameters(argv[1]);
@@ -1678,7 +1688,8 @@ int main(int argc, char** argv)
             {"disable in lock", [&] { disable_in_lock(par); }},
             {"lms", [&] { lms(par); }},
             {"lms step", [&] { lms_step(par); }},
-            {"lms hold", [&] { lms_hold(par); }},
+            {"lms hold", [&] { lms_hold(par, 6); }},
+            {"lms hold at the smallest step", [&] { lms_hold(par, 5); }},
             {"lms drift", [&] { lms_drift(par); }},
             {"stand-in lms", [&] { standin_lms(par); }},
             {"end stop inside the last code", [&] { end_stop_inside(par); }},
@@ -1686,7 +1697,16 @@ int main(int argc, char** argv)
             {"fail per band", [&] { fail_per_band(par); }},
             {"modulator mean", [&] { modulator_mean(); }},
         };
+        // Named cases alone, while designing; a name that matches no case
+        // stops the run.
+        for (const std::string& name : chosen)
+            if (std::none_of(std::begin(cases), std::end(cases), [&](const auto& c) { return name == c.name; })) {
+                std::fprintf(stderr, "logic_bench: no case named %s\n", name.c_str());
+                return 2;
+            }
         for (const auto& c : cases) {
+            if (!chosen.empty() && std::find(chosen.begin(), chosen.end(), c.name) == chosen.end())
+                continue;
             case_name = c.name;
             const int before = int(tally.missed.size());
             const std::clock_t t0 = std::clock();

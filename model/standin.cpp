@@ -74,7 +74,8 @@ private:
         } else if (a == reg::band_override) {
             override_ = d & 31;
         } else if (a == reg::lms_step) {
-            step_ = d & 15;
+            if ((d & 15) >= 5 && (d & 15) <= 9)
+                step_ = d & 15;
         } else if (a >= reg::icp && a < reg::icp + 16) {
             icp_[a - reg::icp] = std::clamp(d & 31, 1, 31);
         } else if (a >= reg::trim && a < reg::trim + 16) {

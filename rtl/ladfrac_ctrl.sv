@@ -84,7 +84,10 @@ module ladfrac_ctrl #(
     localparam logic [5:0] ADDR_FAIL     = 6'h06;
 
     // Each update is err >>> (LMS_BASE_SHIFT + step) with |err| below 2^17,
-    // so a larger step would round every update to zero.
+    // so a larger step would round every update to zero. Below step 5 the
+    // offset's ripple reaches the hold margin at near-integer words, and the
+    // code steps at the rate of their first tone.
+    localparam logic [3:0] LMS_STEP_MIN = 4'd5;
     localparam logic [3:0] LMS_STEP_MAX = 4'(17 - LMS_BASE_SHIFT);
 
     logic        ctrl_enable, ctrl_lms_en;
@@ -118,7 +121,8 @@ module ladfrac_ctrl #(
                          (nint_reg == 4'd14 && pwdata == 16'd0);
     assign word_commit = write_access && paddr == ADDR_FRAC && word_good;
     assign word_reject = write_access && paddr == ADDR_FRAC && !word_good;
-    assign step_reject = write_access && paddr == ADDR_LMS_STEP && pwdata[3:0] > LMS_STEP_MAX;
+    assign step_reject = write_access && paddr == ADDR_LMS_STEP &&
+                         (pwdata[3:0] < LMS_STEP_MIN || pwdata[3:0] > LMS_STEP_MAX);
 
     assign pready  = 1'b1;
     assign pslverr = access && (!addr_mapped || (pwrite && addr_read_only) || word_reject || step_reject);

@@ -351,20 +351,23 @@ module ctrl_tb;
         read_reg(TRIM_BASE + 6'd9, data, err);
         check(!err && data == 16'h0025, $sformatf("TRIM[9] reads %h", data));
         write_reg(TRIM_BASE + 6'd9, 16'd32, err);
-        write_reg(LMS_STEP, 16'h0003, err);
+        write_reg(LMS_STEP, 16'h0007, err);
         read_reg(LMS_STEP, data, err);
-        check(!err && data == 16'd3, "LMS_STEP reads back");
+        check(!err && data == 16'd7, "LMS_STEP reads back");
         wrong = 0;
-        for (int step = 10; step < 16; step++) begin
+        for (int step = 0; step < 16; step++) begin
+            if (step == 5) step = 10;
             write_reg(LMS_STEP, 16'(step), err);
             read_reg(LMS_STEP, data, e2);
-            if (!err || data != 16'd3) wrong++;
+            if (!err || data != 16'd7) wrong++;
         end
-        check(wrong == 0, $sformatf("LMS_STEP 10 to 15: %0d writes without pslverr or taken", wrong));
+        check(wrong == 0, $sformatf("LMS_STEP 0 to 4 and 10 to 15: %0d writes without pslverr or taken", wrong));
         write_reg(LMS_STEP, 16'h0009, err);
         read_reg(LMS_STEP, data, e2);
         check(!err && data == 16'd9, "LMS_STEP 9 accepted");
-        write_reg(LMS_STEP, 16'h0004, err);
+        write_reg(LMS_STEP, 16'h0005, err);
+        read_reg(LMS_STEP, data, e2);
+        check(!err && data == 16'd5, "LMS_STEP 5 accepted");
 
         // Words. NINT and FRAC read the word in use.
         write_reg(NINT, 16'd13, err);

@@ -9,7 +9,7 @@ build=$root/build/logic
 log=$build/ctrl_tb.log
 sources=("$root/rtl/ladfrac_mash.sv" "$root/rtl/ladfrac_ctrl.sv" "$root/tests/logic/ctrl_tb.sv")
 
-expected=117
+expected=118
 
 mkdir -p "$build"
 rm -f "$log" "$build/ctrl_tb.vvp"

@@ -108,18 +108,18 @@ The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_t
 | 0x02 | FRAC | RW | [15:0] F; a write commits the held N and F as one word, a read returns the F in use |
 | 0x03 | STATUS | RO | [0] lock, [1] fail of the band in use, [2] word_error, [7:4] band, [11:8] state |
 | 0x04 | BAND_OVERRIDE | RW | [4] override on, [3:0] band |
-| 0x05 | LMS_STEP | RW | [3:0] step shift, 0 to 9, 6 after reset |
+| 0x05 | LMS_STEP | RW | [3:0] step shift, 5 to 9, 6 after reset |
 | 0x06 | FAIL | RO | [15:0] fail of each band |
 | 0x10 to 0x1F | ICP | RW | [4:0] pump code of each band |
 | 0x20 to 0x2F | TRIM | RW | [5:0] DAC trim of each band; a write clears that band's fail |
 
-A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and is ignored, so the synthesiser keeps its frequency. The held N then returns to the N in use, so NINT and FRAC read the word that the synthesiser runs on, and a later FRAC write alone changes F only. A write of 10 to 15 to LMS_STEP answers with pslverr and leaves the step unchanged, because every update would then round to zero. An access to an unmapped address or a write to STATUS or FAIL also answers with pslverr. When CTRL.enable is set, the sequencer waits 10 µs for the bias, trims the sense offset by a binary search with the preset open and the pump off, measures every band's gain from divider counts at the two preset levels and fills the ICP table, searches the band, releases the preset and then detects lock. The ICP table is rewritten at every enable. The band search counts divider edges over 80 reference cycles a step against nearest-centre thresholds, and keeps the band for a new word within ±8% of its measured centre or beyond the centre of an end band on its outer side. Lock is set after 64 reference cycles inside the window once 2 µs have passed since the last change, and is cleared when a word is committed. A cycle slip or four window misses in 16 cycles start a new search.
+A word with N + F/2^16 outside 7 to 14 sets word_error, answers with pslverr and is ignored, so the synthesiser keeps its frequency. The held N then returns to the N in use, so NINT and FRAC read the word that the synthesiser runs on, and a later FRAC write alone changes F only. A write of 0 to 4 or 10 to 15 to LMS_STEP answers with pslverr and leaves the step unchanged. Above 9 every update would round to zero, and below 5 the trim no longer holds one code (`doc/failures/logic-lms-small-step.md`). An access to an unmapped address or a write to STATUS or FAIL also answers with pslverr. When CTRL.enable is set, the sequencer waits 10 µs for the bias, trims the sense offset by a binary search with the preset open and the pump off, measures every band's gain from divider counts at the two preset levels and fills the ICP table, searches the band, releases the preset and then detects lock. The ICP table is rewritten at every enable. The band search counts divider edges over 80 reference cycles a step against nearest-centre thresholds, and keeps the band for a new word within ±8% of its measured centre or beyond the centre of an end band on its outer side. Lock is set after 64 reference cycles inside the window once 2 µs have passed since the last change, and is cleared when a word is committed. A cycle slip or four window misses in 16 cycles start a new search.
 
 Every gain and search count waits for vctrl to settle on the preset level and for the divider domain to take its setting. A count starts at least 25 reference cycles (0.5 µs, the settling of vpre within 1 mV after its largest step into the filter) after the last change of vsel or preset, and only once the divider domain has acknowledged the setting word that carries the band and the modulus, since the divider clock can run at half the reference at the slowest band and corner. A search entered from lock then takes 366 reference cycles (7.3 µs) in the logic bench: the preset's settling, four counts of 80 cycles, three acknowledgements and the sequencing.
 
 In lock the sign-LMS trims the DAC gain per band. Each divider cycle it adds sign(s)·e, scaled by 2^−(8 + LMS_STEP), to an offset from the centre of the code in use, and the offset leaks back towards that centre by the same fraction of itself. The code moves by one only when the offset passes ten codes. The trim therefore holds one code wherever the mean of sign(s)·e at that code, averaged over about 2^(8 + LMS_STEP) updates, lies within ±0.0195 (ten codes over 2^9), and otherwise moves towards the equilibrium, where that mean changes sign. The hold is needed because each step of the trim changes the gain of the DAC's pedestal of 34 units, which moves the loop's static lead by about 1% of a VCO period (15 ps at 700 MHz and ff in the model). A trim that stepped between two codes at the rate of a near-integer word's first tone raised that tone to about −30 dBc at ff (`doc/failures/lms-trim-steps-near-integer.md`). The hold band spans less than a code either side of the equilibrium where sign(s)·e changes steeply with the code (0.025 a code at 686 MHz in the logic bench) and up to about four codes where it changes slowly (0.004 a code at 385 MHz), where a held code costs little spur. A drift of the DAC gain moves the mean beyond the band, and the trim follows it code by code. The code's position runs up to four codes beyond either end of the trim while the DAC stays at the end. When it has stayed more than one code beyond for 1024 consecutive updates, the band's fail flag is set and its code is held, while the LMS goes on in the other bands. STATUS.fail shows the flag of the band in use, and FAIL the flags of every band. Clearing CTRL.enable clears every flag, and a write to a band's TRIM clears its flag and restarts its trim from the value written.
 
-The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 117 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,704 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
+The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 118 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,704 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
 
 ### 4.4 Loop model
 
