@@ -1272,6 +1272,136 @@ void lms_drift(const Parameters& nominal)
     }
 }
 
+// Frequency scaling writes words often, and each word within the band
+// clears lock for about 170 cycles while the LMS stops. The same drift as
+// above, with the word hopping within the band every 40 us, must still move
+// the trim in one direction to where sign(s) e, averaged over the two
+// words, lies within the hold band, since the LMS keeps its position and
+// offset while the band stays.
+void lms_drift_hops(const Parameters& nominal)
+{
+    const Word words[] = {{13, 47186}, {13, 56178}};
+    const double interval = 40e-6;
+    auto rig = cold_start(dac_scaled(nominal, 0.88), words[0], true);
+    Rig& r = *rig;
+    r.cycles(1 << 16);
+    const int band = r.out().band, before = r.out().trim;
+    const double start = r.now();
+    const double unit = r.par().dac_unit16_a;
+
+    // Hops end on the first word
+    int hops = 0;
+    double next_hop = start + interval;
+    const auto run_hopping = [&](long cycles) {
+        const double end = r.now() + cycles * r.tref;
+        while (r.now() < end) {
+            if (r.now() >= next_hop) {
+                r.word(words[++hops % 2]);
+                next_hop += interval;
+            }
+            r.cycles(16);
+        }
+    };
+    for (int step = 1; step <= 16; step++) {
+        r.par().dac_unit16_a = unit * (1 + 0.05 * step / 16);
+        run_hopping(1 << 12);
+    }
+    run_hopping(1 << 16);
+    const double settled = r.now();
+    run_hopping(1 << 15);
+    if (hops % 2)
+        r.word(words[++hops % 2]);
+    check(r.wait_lock(50e-6) > 0, "lock after the last hop");
+    const int after = r.out().trim;
+    const std::vector<Run> codes = runs_of(r, start, settled, [](const LogicOutputs& o) { return o.trim; });
+    bool one_way = true;
+    for (size_t k = 1; k < codes.size(); k++)
+        one_way = one_way && codes[k].value - codes[k - 1].value == (after < before ? -1 : 1);
+    check(!r.any(start, r.now(), out_of_run) && r.out().band == band && !r.any(start, r.now(), has_fail),
+          text("%.0f hops in band %.0f, no search and no fail", hops, band));
+    check(after < before && one_way,
+          text("trim from %.0f to %.0f in %.0f steps of one code downwards", before, after, codes.size() - 1));
+    check(trim_held(r, settled), text("trim %.0f held after the drift", after));
+
+    r.access(true, reg::ctrl, 1);
+    double at_after = 0, at_before = 0;
+    for (const Word w : words) {
+        r.word(w);
+        r.wait_lock(50e-6);
+        at_after += correlation_at(r, band, after, 1 << 17) / 2;
+        at_before += correlation_at(r, band, before, 1 << 17) / 2;
+    }
+    check(std::fabs(at_after) <= hold_band,
+          text("sign(s) e %+.4f at trim %.0f over the two words, within the hold band", at_after, after));
+    check(std::fabs(at_before) > hold_band,
+          text("sign(s) e %+.4f at the former trim %.0f over the two words, beyond the hold band", at_before,
+               before));
+    std::printf("  DAC unit x0.88 by +5%%, %d hops every %.0f us: band %2d  trim %2d to %2d; sign(s) e over the two "
+                "words %+.4f at %d and %+.4f at %d with the new gain\n",
+                hops, interval * 1e6, band, before, after, at_before, before, at_after, after);
+}
+
+// A TRIM write to the band in use restarts its trim from the value written.
+// The DAC takes the code at once and the LMS moves on from it one code at a
+// time, with its offset back at the centre. The first run holds 26 at
+// 686 MHz and is written 32, where sign(s) e lies far beyond the hold band,
+// so the trim returns to 26 code by code after the offset has built up
+// again. The second holds 32 at 385 MHz and is written 29, inside the wide
+// band there, and a step of the DAC unit by -6% then moves the trim up from
+// the code written.
+void lms_trim_write(const Parameters& nominal)
+{
+    const Parameters par = dac_scaled(nominal, 1.10);
+    const auto trim_of = [](const LogicOutputs& o) { return o.trim; };
+    const auto one_code_steps = [](const std::vector<Run>& codes) {
+        int jumps = 0;
+        for (size_t k = 1; k < codes.size(); k++)
+            jumps += std::abs(codes[k].value - codes[k - 1].value) != 1;
+        return jumps;
+    };
+    {
+        auto rig = cold_start(par, Word{13, 47186}, true);
+        Rig& r = *rig;
+        r.cycles(1 << 16);
+        const int band = r.out().band, held = r.out().trim;
+        const double written = r.access(true, reg::trim + band, 32).time;
+        r.cycles(1 << 15);
+        const std::vector<Run> codes = runs_of(r, written + 3 * r.tref, r.now(), trim_of);
+        const int jumps = one_code_steps(codes);
+        check(codes[0].value == 32 && (codes.size() == 1 || codes[0].cycles >= 1024),
+              text("686 MHz: trim %.0f from the write, held %.0f cycles, 1024 at least", codes[0].value,
+                   codes[0].cycles));
+        check(jumps == 0 && std::abs(r.out().trim - held) <= 1,
+              text("686 MHz: trim from 32 to %.0f in %.0f changes, %.0f of more than one code; %.0f before the write",
+                   r.out().trim, codes.size() - 1, jumps, held));
+        check(r.read(reg::trim + band) == r.out().trim && r.out().lock && !r.out().fail,
+              "686 MHz: TRIM reads the code in use, lock held, no fail");
+        std::printf("  DAC unit x1.10, 686.0 MHz: trim %d written 32, first step after %.0f cycles, %d after 2^15 "
+                    "cycles in %zu changes\n",
+                    held, codes[0].cycles, r.out().trim, codes.size() - 1);
+    }
+    {
+        auto rig = cold_start(par, Word{7, 45875}, true);
+        Rig& r = *rig;
+        r.cycles(1 << 16);
+        const int band = r.out().band, held = r.out().trim;
+        const double written = r.access(true, reg::trim + band, 29).time;
+        r.cycles(1 << 12);
+        check(r.out().trim == 29 && trim_held(r, written + 3 * r.tref),
+              text("385 MHz: trim %.0f held after 29 was written, %.0f before", r.out().trim, held));
+        const double stepped = r.now();
+        r.par().dac_unit16_a *= 0.94;
+        r.cycles(1 << 16);
+        const std::vector<Run> codes = runs_of(r, stepped, r.now(), trim_of);
+        const int jumps = one_code_steps(codes);
+        check(codes.size() >= 2 && codes[1].value == 30 && jumps == 0,
+              text("385 MHz: DAC unit -6%%, trim from 29 first to %.0f, %.0f changes of more than one code",
+                   codes.size() >= 2 ? codes[1].value : -1, jumps));
+        std::printf("  DAC unit x1.10, 385.0 MHz: trim %d written 29; DAC unit -6%%, trim 29 to %d in %zu changes\n",
+                    held, r.out().trim, codes.size() - 1);
+    }
+}
+
 // The stand-in's sign-LMS computes as the logic's does, so on the same loop
 // it must hold a code within the logic's hold band. It runs with the band
 // and pump code that the logic chose and with the sense offset that the
@@ -1691,6 +1821,8 @@ int main(int argc, char** argv)
             {"lms hold", [&] { lms_hold(par, 6); }},
             {"lms hold at the smallest step", [&] { lms_hold(par, 5); }},
             {"lms drift", [&] { lms_drift(par); }},
+            {"lms drift with hops", [&] { lms_drift_hops(par); }},
+            {"lms trim write", [&] { lms_trim_write(par); }},
             {"stand-in lms", [&] { standin_lms(par); }},
             {"end stop inside the last code", [&] { end_stop_inside(par); }},
             {"trim range", [&] { trim_range(par); }},

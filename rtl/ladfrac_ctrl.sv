@@ -637,28 +637,29 @@ module ladfrac_ctrl #(
     // Settings to the divider domain
     // -------------------------------------------------------------------------
 
-    localparam int SETTING_BITS = 40;
+    localparam int SETTING_BITS = 41;
 
     logic [3:0]              band_select;
-    logic [5:0]              trim_seed, trim_seed_held;
-    logic                    lms_allowed, lms_armed, lms_active;
+    logic [5:0]              trim_seed;
+    logic                    seed_toggle, trim_write_in_use;
+    logic                    lms_active;
     logic [SETTING_BITS-1:0] setting_now, setting_sent;
     logic                    setting_req, setting_ack_sync1, setting_ack_sync2, setting_ack;
 
     assign band_select = state == S_GAIN || state == S_SEARCH || !override_on ? band_reg
                                                                               : override_band;
 
-    // The LMS starts a cycle after it is allowed, so that a seed written to
-    // TRIM in the cycle that clears the band's fail is the one held. It
-    // stops at once.
-    assign lms_allowed = state == S_RUN && lock && ctrl_lms_en && !fail_bands[band_select];
-    assign lms_active  = lms_allowed && lms_armed;
-    assign trim_seed   = lms_active ? trim_seed_held : trim_table[band_select];
+    assign lms_active = state == S_RUN && lock && ctrl_lms_en && !fail_bands[band_select];
 
-    // The seed sits in the low bits, where the divider domain can take it
-    // in the edge that starts the LMS.
+    // The divider domain seeds the LMS from the band's TRIM outside run, on
+    // a change of band, and when seed_toggle shows a write to the band in
+    // use. Otherwise it keeps the LMS's position and offset while lock is
+    // cleared, so that words written in lock do not restart the trim.
+    assign trim_seed         = trim_table[band_select];
+    assign trim_write_in_use = write_access && addr_trim && table_index == band_select;
+
     assign setting_now = {state != S_RUN, measure_n, word_n, word_f,
-                          lms_active, lms_step, band_select, trim_seed};
+                          lms_active, lms_step, band_select, seed_toggle, trim_seed};
 
     assign setting_acked = setting_ack_sync2 == setting_req && setting_now == setting_sent;
 
@@ -667,16 +668,14 @@ module ladfrac_ctrl #(
     // come back, so the word crosses whole.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            lms_armed         <= 1'b0;
-            trim_seed_held    <= 6'd32;
-            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 6'd32};
+            seed_toggle       <= 1'b0;
+            setting_sent      <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 1'b0, 6'd32};
             setting_req       <= 1'b0;
             setting_ack_sync1 <= 1'b0;
             setting_ack_sync2 <= 1'b0;
         end else begin
-            lms_armed <= lms_allowed;
-            if (!lms_active)
-                trim_seed_held <= trim_table[band_select];
+            if (trim_write_in_use)
+                seed_toggle <= !seed_toggle;
             setting_ack_sync1 <= setting_ack;
             setting_ack_sync2 <= setting_ack_sync1;
             if (setting_ack_sync2 == setting_req && setting_now != setting_sent) begin
@@ -687,13 +686,16 @@ module ladfrac_ctrl #(
     end
 
     logic        setting_req_sync1, setting_req_sync2, setting_take;
-    logic        hold_div, lms_run_div;
+    logic        hold_div, lms_run_div, toggle_div, lms_seed;
     logic [3:0]  hold_n_div, nint_div, lms_step_div, band_div;
     logic [15:0] frac_div;
     logic [5:0]  seed_div, seed_next;
 
     assign setting_take = setting_req_sync2 != setting_ack;
     assign seed_next    = setting_take ? setting_sent[5:0] : seed_div;
+    assign lms_seed     = setting_take ? setting_sent[SETTING_BITS-1] || setting_sent[10:7] != band_div ||
+                                         setting_sent[6] != toggle_div
+                                       : hold_div;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -701,14 +703,14 @@ module ladfrac_ctrl #(
             setting_req_sync2 <= 1'b0;
             setting_ack       <= 1'b0;
             {hold_div, hold_n_div, nint_div, frac_div,
-             lms_run_div, lms_step_div, band_div, seed_div}
-                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 6'd32};
+             lms_run_div, lms_step_div, band_div, toggle_div, seed_div}
+                <= {1'b1, 4'd10, 4'd10, 16'd0, 1'b0, 4'd6, 4'd7, 1'b0, 6'd32};
         end else begin
             setting_req_sync1 <= setting_req;
             setting_req_sync2 <= setting_req_sync1;
             if (setting_take) begin
                 {hold_div, hold_n_div, nint_div, frac_div,
-                 lms_run_div, lms_step_div, band_div, seed_div} <= setting_sent;
+                 lms_run_div, lms_step_div, band_div, toggle_div, seed_div} <= setting_sent;
                 setting_ack <= setting_req_sync2;
             end
         end
@@ -834,12 +836,12 @@ module ladfrac_ctrl #(
             err_d2     <= err_d1;
             err_d3     <= err_d2;
 
-            if (!lms_run_div) begin
+            if (lms_seed) begin
                 lms_position  <= {2'b00, seed_next};
                 lms_offset    <= '0;
                 endstop_count <= '0;
                 lms_held      <= 1'b0;
-            end else if (!lms_held) begin
+            end else if (lms_run_div && !lms_held) begin
                 lms_position <= position_next;
                 lms_offset   <= offset_next;
                 if (!beyond) begin
@@ -859,42 +861,55 @@ module ladfrac_ctrl #(
     // Trim back to the table
     // -------------------------------------------------------------------------
 
-    logic [5:0] trim_snap;
-    logic       trim_req, trim_ack_sync1, trim_ack_sync2, trim_ack;
-    logic       trim_req_sync1, trim_req_sync2, trim_return;
+    // The code returns with its band, since the divider domain can still be
+    // on the band before when the reference side has moved on.
+    logic [9:0]  trim_snap;
+    logic        trim_req, trim_ack_sync1, trim_ack_sync2, trim_ack;
+    logic        trim_req_sync1, trim_req_sync2, trim_return;
+    logic [15:0] trim_wait;
 
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
-            trim_snap      <= 6'd32;
+            trim_snap      <= {4'd7, 6'd32};
             trim_req       <= 1'b0;
             trim_ack_sync1 <= 1'b0;
             trim_ack_sync2 <= 1'b0;
         end else begin
             trim_ack_sync1 <= trim_ack;
             trim_ack_sync2 <= trim_ack_sync1;
-            if (trim_ack_sync2 == trim_req && trim_snap != lms_code) begin
-                trim_snap <= lms_code;
+            if (trim_ack_sync2 == trim_req && trim_snap != {band_div, lms_code}) begin
+                trim_snap <= {band_div, lms_code};
                 trim_req  <= !trim_req;
             end
         end
 
+    // A code snapped before the divider domain took a TRIM write would
+    // overwrite the value written, so the returns of a band just written are
+    // dropped until that domain acknowledges the setting in use. Every such
+    // code has crossed by then, since it left no later than the acknowledge.
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             trim_req_sync1 <= 1'b0;
             trim_req_sync2 <= 1'b0;
             trim_ack       <= 1'b0;
+            trim_wait      <= '0;
         end else begin
             trim_req_sync1 <= trim_req;
             trim_req_sync2 <= trim_req_sync1;
             trim_ack       <= trim_req_sync2;
+            if (setting_acked)
+                trim_wait <= '0;
+            if (write_access && addr_trim)
+                trim_wait[table_index] <= 1'b1;
         end
 
-    assign trim_return = trim_req_sync2 != trim_ack && lms_active;
+    assign trim_return = trim_req_sync2 != trim_ack && !trim_wait[trim_snap[9:6]];
 
     // -------------------------------------------------------------------------
     // Tables
     // -------------------------------------------------------------------------
 
+    // A write takes precedence over a return to the same band
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             for (int b = 0; b < 16; b++) begin
@@ -906,10 +921,10 @@ module ladfrac_ctrl #(
                 icp_table[table_index] <= pwdata[4:0];
             else if (icp_write)
                 icp_table[band_reg] <= icp_value;
+            if (trim_return)
+                trim_table[trim_snap[9:6]] <= trim_snap[5:0];
             if (write_access && addr_trim)
                 trim_table[table_index] <= pwdata[5:0];
-            else if (trim_return)
-                trim_table[band] <= trim_snap;
         end
     end
 
