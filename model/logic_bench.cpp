@@ -1524,37 +1524,51 @@ void lms_step(const Parameters& nominal)
 }
 
 // A trim on its end code proves nothing by itself. With the DAC unit at
-// x0.838 the model's sign(s) e at 686 MHz is still positive at trim 63, so
-// the gain that the LMS seeks lies beyond the last code, but by less than
-// the hold band, and beyond it at 62. The position then comes to 63 and
-// stays, never a code beyond, and no fail must follow. The premise is
-// measured afterwards with the LMS off.
+// x0.838 or x0.837 the model's sign(s) e at 686 MHz is still positive at
+// trim 63, so the gain that the LMS seeks lies beyond the last code, but by
+// less than the hold band, and beyond it at 62. The position then comes to
+// 63 and stays, and no fail must follow. Beyond the end the mean no longer
+// changes with the position, so noise in the offset can walk the position
+// out; the runs last 2^19 cycles, at the reset step and the smallest, whose
+// offset is the noisier. The premise is measured afterwards with the LMS
+// off.
 void end_stop_inside(const Parameters& nominal)
 {
-    const Parameters par = dac_scaled(nominal, 0.838);
-    auto rig = cold_start(par, Word{13, 47186}, true);
-    Rig& r = *rig;
-    const double locked = r.now();
-    r.cycles(1 << 16);
-    const double from = r.now();
-    r.cycles(1 << 17);
-    const int band = r.out().band;
-    const std::vector<Run> codes = runs_of(r, from, r.now(), [](const LogicOutputs& o) { return o.trim; });
-    check(!r.any(locked, r.now(), has_fail) && r.read(reg::fail) == 0 && !(r.read(reg::status) & 2),
-          "no fail over 2^16 + 2^17 cycles from lock");
-    check(codes.size() == 1 && codes[0].value == 63 && r.out().lock,
-          text("trim held on 63 in lock over 2^17 cycles, %.0f codes shown, the first %.0f", codes.size(),
-               codes[0].value));
+    const struct {
+        double k;
+        int step;
+    } cases[] = {{0.838, 6}, {0.837, 6}, {0.838, 5}};
+    for (const auto& c : cases) {
+        const std::string label = text("DAC unit x%.3f, LMS_STEP %.0f", c.k, c.step);
+        const Parameters par = dac_scaled(nominal, c.k);
+        auto rig = cold_start(par, Word{13, 47186}, true, nullptr, {}, c.step);
+        Rig& r = *rig;
+        const double locked = r.now();
+        r.cycles(1 << 16);
+        const double from = r.now();
+        r.cycles(1 << 19);
+        const int band = r.out().band;
+        const std::vector<Run> codes = runs_of(r, from, r.now(), [](const LogicOutputs& o) { return o.trim; });
+        const double failed = r.first(locked, has_fail);
+        check(failed < 0 && r.read(reg::fail) == 0 && !(r.read(reg::status) & 2),
+              label + text(": no fail over 2^16 + 2^19 cycles from lock, set %.0f cycles after lock",
+                           failed < 0 ? -1.0 : (failed - locked) / r.tref));
+        check(codes.size() == 1 && codes[0].value == 63 && r.out().lock,
+              label + text(": trim held on 63 in lock over 2^19 cycles, %.0f codes shown, the first %.0f",
+                           codes.size(), codes[0].value));
 
-    r.access(true, reg::ctrl, 1);
-    const double c62 = correlation_at(r, band, 62, 1 << 17), c63 = correlation_at(r, band, 63, 1 << 17);
-    check(c62 > hold_band && c63 > 0 && c63 <= hold_band,
-          text("model's sign(s) e %+.4f at trim 62 and %+.4f at 63: beyond the hold band of %.4f at 62, within it "
-               "and positive at 63",
-               c62, c63, hold_band));
-    std::printf("  DAC unit x0.838, 686.0 MHz: trim %d over 2^17 cycles, %zu codes shown; sign(s) e %+.4f at 62, "
-                "%+.4f at 63\n",
-                codes[0].value, codes.size(), c62, c63);
+        r.access(true, reg::ctrl, 1);
+        const double c62 = correlation_at(r, band, 62, 1 << 17), c63 = correlation_at(r, band, 63, 1 << 17);
+        check(c62 > hold_band && c63 > 0 && c63 <= hold_band,
+              label + text(": model's sign(s) e %+.4f at trim 62 and %+.4f at 63: beyond the hold band of %.4f at 62, "
+                           "within it and positive at 63",
+                           c62, c63, hold_band));
+        std::printf("  %-28s 686.0 MHz: trim %d over 2^19 cycles, %zu codes shown, fail %s; sign(s) e %+.4f at 62, "
+                    "%+.4f at 63\n",
+                    label.c_str(), codes[0].value, codes.size(),
+                    failed < 0 ? "never" : text("%.0f cycles after lock", (failed - locked) / r.tref).c_str(), c62,
+                    c63);
+    }
 }
 
 // Fail is kept per band: a band whose trim failed holds its code while the

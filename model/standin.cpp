@@ -87,6 +87,8 @@ private:
     // Sign-LMS of one band as the logic computes it. The code moves only
     // when the offset from its centre, in 2^-20 of a code, passes the hold
     // margin, and the offset leaks back by 2^-shift of itself each update.
+    // Each position beyond an end moves the level it leaks to by the margin
+    // back towards the range.
     struct Trim {
         int position = 32;
         int64_t offset = 0;
@@ -100,7 +102,9 @@ private:
         Trim& t = trims_[band];
         const int shift = base_shift + step_;
         const int64_t rounding = int64_t(1) << (shift - 1);
-        int64_t sum = t.offset + ((correction * 4096 + rounding) >> shift) - ((t.offset + rounding) >> shift);
+        const int past_end = t.position > 63 ? t.position - 63 : std::min(t.position, 0);
+        const int64_t leak = (t.offset + past_end * hold_margin + rounding) >> shift;
+        int64_t sum = t.offset + ((correction * 4096 + rounding) >> shift) - leak;
         if (sum > hold_margin) {
             if (t.position < 67) {
                 t.position++;

@@ -758,11 +758,13 @@ module ladfrac_ctrl #(
     localparam logic signed [25:0] HOLD_MARGIN = 26'sd10 <<< 20;
 
     // The position runs up to four codes beyond either end of the trim,
-    // where the code it gives stays at its end. It passes the last code only
-    // when c there stays beyond the hold band, and nothing then pushes it
-    // back. The end stop therefore counts updates that leave the position
-    // more than a code beyond the trim's range, and one back within
-    // restarts the count.
+    // where the code it gives stays at its end, so c no longer changes as
+    // the position moves on and noise alone would walk it out. Each position
+    // beyond the end therefore moves the level that the offset leaks to by
+    // HOLD_MARGIN back towards the range, as a code of a steep band moves c.
+    // The position then passes the end by more than a code only while c at
+    // the end code stays beyond twice the hold band. The end stop counts
+    // updates that leave it there, and one back within restarts the count.
     localparam logic signed [7:0] POSITION_LOW  = -8'sd4;
     localparam logic signed [7:0] POSITION_HIGH = 8'sd67;
 
@@ -784,12 +786,15 @@ module ladfrac_ctrl #(
     assign lms_correction = sense_div2 ? err_d3 : -err_d3;
 
     logic        [4:0]  lms_shift;
+    logic signed [7:0]  past_end;
     logic signed [31:0] lms_update, lms_leak, offset_sum, rounding;
 
+    assign past_end   = lms_position > 8'sd63 ? lms_position - 8'sd63 :
+                        lms_position < 8'sd0  ? lms_position : 8'sd0;
     assign lms_shift  = 5'(LMS_BASE_SHIFT) + {1'b0, lms_step_div};
     assign rounding   = 32'sd1 <<< (lms_shift - 5'd1);
     assign lms_update = ((32'(lms_correction) <<< 12) + rounding) >>> lms_shift;
-    assign lms_leak   = (32'(lms_offset) + rounding) >>> lms_shift;
+    assign lms_leak   = (32'(lms_offset) + 32'(past_end) * 32'(HOLD_MARGIN) + rounding) >>> lms_shift;
     assign offset_sum = 32'(lms_offset) + lms_update - lms_leak;
 
     // Code step beyond the margin
