@@ -1359,12 +1359,20 @@ void lms_trim_write(const Parameters& nominal)
             jumps += std::abs(codes[k].value - codes[k - 1].value) != 1;
         return jumps;
     };
+    // Converged, then the TRIM of the band in use written
+    const auto converged_and_written = [&par](Word w, int value, int& band, int& held, double& written) {
+        auto rig = cold_start(par, w, true);
+        rig->cycles(1 << 16);
+        band = rig->out().band;
+        held = rig->out().trim;
+        written = rig->access(true, uint8_t(reg::trim + band), uint16_t(value)).time;
+        return rig;
+    };
+    int band = 0, held = 0;
+    double written = 0;
     {
-        auto rig = cold_start(par, Word{13, 47186}, true);
+        auto rig = converged_and_written(Word{13, 47186}, 32, band, held, written);
         Rig& r = *rig;
-        r.cycles(1 << 16);
-        const int band = r.out().band, held = r.out().trim;
-        const double written = r.access(true, reg::trim + band, 32).time;
         r.cycles(1 << 15);
         const std::vector<Run> codes = runs_of(r, written + 3 * r.tref, r.now(), trim_of);
         const int jumps = one_code_steps(codes);
@@ -1381,11 +1389,8 @@ void lms_trim_write(const Parameters& nominal)
                     held, codes[0].cycles, r.out().trim, codes.size() - 1);
     }
     {
-        auto rig = cold_start(par, Word{7, 45875}, true);
+        auto rig = converged_and_written(Word{7, 45875}, 29, band, held, written);
         Rig& r = *rig;
-        r.cycles(1 << 16);
-        const int band = r.out().band, held = r.out().trim;
-        const double written = r.access(true, reg::trim + band, 29).time;
         r.cycles(1 << 12);
         check(r.out().trim == 29 && trim_held(r, written + 3 * r.tref),
               text("385 MHz: trim %.0f held after 29 was written, %.0f before", r.out().trim, held));
