@@ -119,7 +119,7 @@ Every gain and search count waits for vctrl to settle on the preset level and fo
 
 In lock the sign-LMS trims the DAC gain per band. Each divider cycle it adds sign(s)·e, scaled by 2^−(8 + LMS_STEP), to an offset from the centre of the code in use, and the offset leaks back towards that centre by the same fraction of itself. The code moves by one only when the offset passes ten codes. The trim therefore holds one code wherever the mean of sign(s)·e at that code, averaged over about 2^(8 + LMS_STEP) updates, lies within ±0.0195 (ten codes over 2^9), and otherwise moves towards the equilibrium, where that mean changes sign. The hold is needed because each step of the trim changes the gain of the DAC's pedestal of 34 units, which moves the loop's static lead by about 1% of a VCO period (15 ps at 700 MHz and ff in the model). A trim that stepped between two codes at the rate of a near-integer word's first tone raised that tone to about −30 dBc at ff (`doc/failures/lms-trim-steps-near-integer.md`). The hold band spans less than a code either side of the equilibrium where sign(s)·e changes steeply with the code (0.025 a code at 686 MHz in the logic bench) and up to about four codes where it changes slowly (0.004 a code at 385 MHz), where a held code costs little spur. A drift of the DAC gain moves the mean beyond the band, and the trim follows it code by code. The LMS stops while lock is cleared and keeps its position and offset while the band stays, so words written within the band do not restart it (`doc/failures/logic-lms-word-write-restart.md`). It takes its position again from the band's TRIM, with the offset at the centre, while the sequencer is outside run, when the band changes and when the TRIM of the band in use is written. The code's position runs up to four codes beyond either end of the trim while the DAC stays at the end. Each position beyond the end moves the level to which the offset leaks by ten codes back towards the range, as a code of a steep band would, so the position passes the end by more than a code only where the mean of sign(s)·e at the end code lies beyond twice the hold band (`doc/failures/logic-end-stop-walk.md`). When it has stayed more than one code beyond for 1024 consecutive updates, the band's fail flag is set and its code is held, while the LMS goes on in the other bands. STATUS.fail shows the flag of the band in use, and FAIL the flags of every band. Clearing CTRL.enable clears every flag, and a write to a band's TRIM clears its flag and restarts its trim from the value written.
 
-The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 118 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (8,704 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
+The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 118 checks), a reset run in Icarus with no unknown output (`reset` bench), Verilator lint with no warning and Yosys synthesis (9,155 cells, no latches). The modulator's own test (`tests/logic/mash_tb.sv`) checks the exact mean over 2^18 cycles and every 2^17-cycle window for nine words.
 
 ### 4.4 Loop model
 
