@@ -7,10 +7,12 @@
 * The trim leg copies the pump's PMOS cell (w=4 l=4) from dacref and sets the
 * gate tb of the array. Array units are w=8 l=8, the same W/L on four times
 * the area, so the INL stays within 0.25 LSB under mismatch. Every unit runs
-* all the time and is steered into out while the gate is high and its group
-* is selected, and into dump otherwise. Dump is held at out by its own
-* follower, so the unit drains do not move at the gate edges and a code
-* change disturbs neither tb nor out.
+* all the time and is steered into out while the gate and en are high and
+* its group is selected, and into dump otherwise. Dump is held at out by its
+* own follower, so the unit drains do not move at the gate edges and a code
+* change disturbs neither tb nor out. The references stay biased while en is
+* low, so the outputs are ready within a few nanoseconds of its rise, and
+* only the bias's pd cuts them.
 
 * ------------------------------------------------------------------------------
 * Control
@@ -21,37 +23,52 @@ xn_enb   enb    en     vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 
 * Code buffers, scaled with the group so every group switches alike. Codes
 * stop at 67, so code6 and code5 are never both high: group 6 is 32 units
-* and borrows group 5, which is selected by code5 or code6.
+* and borrows group 5, which is selected by code5 or code6. The second stage
+* is a NOR with enb, so no group is selected while en is low.
 xp_cb6   cb6    code6  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
 xn_cb6   cb6    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
-xp_ct6   ct6    cb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
-xn_ct6   ct6    cb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_ct6a  cm6    cb6    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xp_ct6b  ct6    enb    cm6    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xn_ct6a  ct6    cb6    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xn_ct6b  ct6    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
 xp_o5a   o5m    code5  vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
 xp_o5b   cb5    code6  o5m    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
 xn_o5a   cb5    code5  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
 xn_o5b   cb5    code6  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
-xp_ct5   ct5    cb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=4   mult=4
-xn_ct5   ct5    cb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xp_ct5a  cm5    cb5    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xp_ct5b  ct5    enb    cm5    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=4   mult=4
+xn_ct5a  ct5    cb5    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
+xn_ct5b  ct5    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4   mult=4
 xp_cb4   cb4    code4  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=2   mult=2
 xn_cb4   cb4    code4  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
-xp_ct4   ct4    cb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  m=2   mult=2
-xn_ct4   ct4    cb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
+xp_ct4a  cm4    cb4    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=2   mult=2
+xp_ct4b  ct4    enb    cm4    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  m=2   mult=2
+xn_ct4a  ct4    cb4    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
+xn_ct4b  ct4    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2   mult=2
 xp_cb3   cb3    code3  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb3   cb3    code3  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_ct3   ct3    cb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_ct3   ct3    cb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct3a  cm3    cb3    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xp_ct3b  ct3    enb    cm3    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xn_ct3a  ct3    cb3    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xn_ct3b  ct3    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb2   cb2    code2  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb2   cb2    code2  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_ct2   ct2    cb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_ct2   ct2    cb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct2a  cm2    cb2    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xp_ct2b  ct2    enb    cm2    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xn_ct2a  ct2    cb2    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xn_ct2b  ct2    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb1   cb1    code1  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb1   cb1    code1  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_ct1   ct1    cb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_ct1   ct1    cb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct1a  cm1    cb1    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xp_ct1b  ct1    enb    cm1    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xn_ct1a  ct1    cb1    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xn_ct1b  ct1    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_cb0   cb0    code0  vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xn_cb0   cb0    code0  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xp_ct0   ct0    cb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xn_ct0   ct0    cb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xp_ct0a  cm0    cb0    vdd    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xp_ct0b  ct0    enb    cm0    vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xn_ct0a  ct0    cb0    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xn_ct0b  ct0    enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * Gate stretch. The pulse at the units ends later than it starts, by the two
 * inverters of the chain, to make up what the gate from dacgate and the
@@ -77,9 +94,9 @@ xn_gg    gg     gi     vss    vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=
 * A stack keeps the unit's width, so its 1/8 ratio (0.117 here) holds over
 * the corners where a narrow cell did not.
 
-xp_tfix  tsum   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8.6 fixed units: gain 0.71 at trim 0, 1.03 at 32
+xp_tfix  nd     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8   mult=8   $ 8.6 fixed units: gain 0.71 at trim 0, 1.03 at 32
 xp_tfh1  tfh    dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-xp_tfh2  tsum   dacref tfh    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfh2  nd     dacref tfh    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe1  tfe1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58                 $ 1% more at mid trim covers the pump's extra DN charge at ss
 xp_tfe2  tfe2   dacref tfe1   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe3  tfe3   dacref tfe2   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -87,12 +104,12 @@ xp_tfe4  tfe4   dacref tfe3   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=
 xp_tfe5  tfe5   dacref tfe4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe6  tfe6   dacref tfe5   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfe7  tfe7   dacref tfe6   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-xp_tfe8  tsum   dacref tfe7   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfe8  nd     dacref tfe7   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfg1  tfg1   dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ 1.6% more at mid trim: the dummy out switches took 1% off the charge at ff
 xp_tfg2  tfg2   dacref tfg1   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfg3  tfg3   dacref tfg2   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_tfg4  tfg4   dacref tfg3   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-xp_tfg5  tsum   dacref tfg4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+xp_tfg5  nd     dacref tfg4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t5    t5     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   mult=4
 xp_t4    t4     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2   mult=2
 xp_t3    t3     dacref vdd    vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -120,22 +137,16 @@ xp_t0s5  t0s5   dacref t0s4   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=
 xp_t0s6  t0s6   dacref t0s5   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t0s7  t0s7   dacref t0s6   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 xp_t0s8  t0     dacref t0s7   vdd  sky130_fd_pr__pfet_01v8     w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-xn_s5    t5     trim5  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_s4    t4     trim4  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_s3    t3     trim3  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_s2    t2     trim2  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_s1    t1     trim1  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xn_s0    t0     trim0  tsum   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-
-* The enable sits on the drain side. A source-side switch cost 7% of gain
-* and compressed the trim range.
-xn_ten   tsum   en     nd     vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xn_s5    t5     trim5  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_s4    t4     trim4  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_s3    t3     trim3  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_s2    t2     trim2  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_s1    t1     trim1  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn_s0    t0     trim0  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=3   mult=3   $ 3 cells take the sum
 xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells feed the diode, so a unit is 1/12 of the sum
-xn_ndoff nd     enb    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8-unit diode
-xp_tboff tb     en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
 * ------------------------------------------------------------------------------
