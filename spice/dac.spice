@@ -144,9 +144,12 @@ xn_s2    t2     trim2  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=
 xn_s1    t1     trim1  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xn_s0    t0     trim0  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
+* The tb diode is 32 units rather than 8, for Icp more supply, because tb
+* drives 135 unit gates (about 50 pF) and behind 8 units took 1.5 to 1.9 us
+* to follow a one-step change of the pump code.
 xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=3   mult=3   $ 3 cells take the sum
-xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=2   mult=2   $ 2 cells feed the diode, so a unit is 1/12 of the sum
-xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8-unit diode
+xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8 cells feed the diode, so a unit is 1/12 of the sum
+xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32  $ 32-unit diode
 xc_tb    vdd    tb                 sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
 * ------------------------------------------------------------------------------
