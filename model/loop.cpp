@@ -26,6 +26,12 @@ Loop::Loop(const Parameters& parameters, Logic& logic, const LoopOptions& option
     in_.rst_n = false;
     evaluate();
     preset_filter();
+
+    // A run starts with the DAC's reference settled, and with its outputs
+    // settled if dacen is already high.
+    dac_from_ = dac_to_;
+    if (dacen_)
+        dac_enabled_ = -never;
     schedule(0.5 / par_.fref_hz, Kind::ref_rise);
 }
 
@@ -71,8 +77,44 @@ double Loop::current() const
 double Loop::dac_current() const
 {
     const int trim = opt_.force_trim >= 0 ? opt_.force_trim : out_.trim;
-    const double unit = par_.dac_unit16_a * par_.pump_dn_a(out_.icp) / par_.dn16_a * par_.dac_gain(trim);
+    const double unit = par_.dac_unit16_a * dac_pulse_code_ / 16.0 * par_.dac_gain(trim);
     return unit * (code_ + par_.dac_inl_lsb[code_ - 1]);
+}
+
+// ----------------------------------------------------------------------------
+// DAC reference and enable
+// ----------------------------------------------------------------------------
+
+// The DAC's unit follows the pump code through the mirrors that carry it from
+// the pump, which settle with dac_code_tau_s, and en steers its outputs with
+// dac_enable_tau_s. The bias's pd cuts the reference.
+double Loop::dac_reference() const
+{
+    const double tau = par_.dac_code_tau_s;
+    if (tau <= 0)
+        return dac_to_;
+    return dac_to_ + (dac_from_ - dac_to_) * std::exp(-(time_ - dac_since_) / tau);
+}
+
+double Loop::dac_enable_level() const
+{
+    if (!dacen_)
+        return 0;
+    const double tau = par_.dac_enable_tau_s;
+    return tau > 0 ? rise((time_ - dac_enabled_) / tau) : 1;
+}
+
+void Loop::follow_dac()
+{
+    const double target = out_.pd ? 0 : out_.icp;
+    if (target != dac_to_) {
+        dac_from_ = dac_reference();
+        dac_to_ = target;
+        dac_since_ = time_;
+    }
+    if (out_.dacen && !dacen_)
+        dac_enabled_ = time_;
+    dacen_ = out_.dacen;
 }
 
 // A switch edge's charge lands on C2 at once, since R passes none of it to C1
@@ -233,6 +275,7 @@ void Loop::evaluate()
     }
     if (!is_en)
         targets_.clear();
+    follow_dac();
 }
 
 void Loop::handle(Kind kind)
@@ -363,6 +406,7 @@ void Loop::handle(Kind kind)
     // groups' switches move.
     case Kind::dac_start:
         dac_on_ = true;
+        dac_pulse_code_ = dac_reference() * dac_enable_level();
         if (dac_active())
             inject(opt_.icp_scale * par_.dac_pulse_at(par_.dac_close34_c, vctrl()) * code_ / 34.0);
         break;

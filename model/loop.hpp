@@ -95,6 +95,9 @@ private:
     double phase_increment(double dt) const;
     double current() const;
     double dac_current() const;
+    double dac_reference() const;   // pump code that the DAC's reference has reached
+    double dac_enable_level() const;
+    void follow_dac();
     bool dac_active() const { return charging() && out_.dacen && opt_.dac; }
     void inject(double charge);
     bool charging() const { return out_.en && !out_.pd && !out_.preset; }
@@ -124,6 +127,14 @@ private:
     bool div_high_ = false;
     bool win_high_ = false;
     int code_ = 34;
+
+    // The DAC's reference relaxes from dac_from_ to dac_to_ (pump codes, 0
+    // while the bias is down) since dac_since_, and its outputs rise after
+    // dacen went high at dac_enabled_. Each pulse takes both as it starts.
+    double dac_from_ = 0, dac_to_ = 0, dac_since_ = 0;
+    double dac_enabled_ = 0;
+    bool dacen_ = false;
+    double dac_pulse_code_ = 0;
     double count_ = 0;          // phase of the last divider terminal count
     long div_edges_ = 0;
     long ref_edges_ = 0;

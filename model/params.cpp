@@ -224,6 +224,8 @@ Parameters load_parameters(const std::string& path)
     p.dac_off_s = file.list("dac_current_off_delay_s", levels);
     p.dac_close34_c = file.list("dac_close_charge_code34_c", levels);
     p.dac_open34_c = file.list("dac_open_charge_code34_c", levels);
+    p.dac_enable_tau_s = file.number("dac_enable_tau_s");
+    p.dac_code_tau_s = file.number("dac_code_tau_s");
 
     p.sense_threshold16_v = file.number("sense_threshold_code16_v");
     p.sense_step_v = file.number("sense_trim_step_v");
@@ -287,6 +289,13 @@ Parameters load_parameters(const std::string& path)
         if (!(p.dac_on_s[k] - p.dac_off_s[k] < 1e-9))
             throw ParameterError(path + ": the DAC current's delays shorten its pulse by 1 ns or more");
     }
+
+    auto settling = [&](double x, const char* key) {
+        if (!(x >= 0 && x < 20e-6))
+            throw ParameterError(path + ": " + key + " must lie between 0 and 20 us");
+    };
+    settling(p.dac_enable_tau_s, "dac_enable_tau_s");
+    settling(p.dac_code_tau_s, "dac_code_tau_s");
 
     for (int band = 0; band < bands; band++)
         for (double v : p.vco_v)

@@ -72,6 +72,12 @@ struct Parameters {
     std::vector<double> dac_pulse_v;
     std::vector<double> dac_on_s, dac_off_s;
     std::vector<double> dac_close34_c, dac_open34_c;
+    // The DAC's current approaches its final value with these time constants
+    // after en rises and after the pump code changes. Each is the settling
+    // error's integral over its initial size, so the model's exponential
+    // carries the measured waveform's error charge.
+    double dac_enable_tau_s;
+    double dac_code_tau_s;
 
     double sense_threshold16_v;
     double sense_step_v;

@@ -169,18 +169,36 @@ static void test_cancellation(const Parameters& par)
 // DAC pulse
 // ----------------------------------------------------------------------------
 
-// Charge on the filter per divider edge, with the pump all but off, the ring
-// held at 700 MHz and the DAC held at code 34. Each end of the window lies
-// 5 ns after a divider edge, when that edge's pulse is over and the next is
-// some 13 ns away.
-static double charge_per_pulse(const Parameters& par)
+// The loop with the pump all but off and the ring held at 700 MHz
+static Parameters dac_alone(const Parameters& nominal)
+{
+    Parameters par = nominal;
+    par.up16_a = par.dn16_a = 1e-12;
+    par.vco_fit[step_band][0] = 700e6;
+    par.vco_fit[step_band][1] = 1e-6;
+    par.vco_fit[step_band][2] = 0;
+    return par;
+}
+
+// A stand-in run with the DAC held at code 34 and mid trim, from its enable
+static std::unique_ptr<Session> dac_session(const Parameters& par)
 {
     LoopOptions o;
     o.cancellation = false;
     o.force_trim = 32;
     o.record = true;
-    Session s(par, make_standin_logic(), o);
-    s.start(step_n, step_f, false, step_band, step_icp);
+    auto s = std::make_unique<Session>(par, make_standin_logic(), o);
+    s->start(step_n, step_f, false, step_band, step_icp);
+    return s;
+}
+
+// Charge on the filter per divider edge. Each end of the window lies 5 ns
+// after a divider edge, when that edge's pulse is over and the next is some
+// 13 ns away.
+static double charge_per_pulse(const Parameters& par)
+{
+    auto run = dac_session(par);
+    Session& s = *run;
 
     auto settle = [&](double t) {
         s.loop.run_until(t);
@@ -194,17 +212,13 @@ static double charge_per_pulse(const Parameters& par)
 
 static void test_dac_pulse(const Parameters& nominal)
 {
-    Parameters par = nominal;
-    par.up16_a = par.dn16_a = 1e-12;
+    Parameters par = dac_alone(nominal);
     par.dac_pulse_v = {0.5, 1.2};
     par.dac_on_s = {350e-12, 350e-12};
     par.dac_off_s = {450e-12, 450e-12};
     par.dac_close34_c = {-5e-15, -5e-15};
     par.dac_open34_c = {6e-15, 6e-15};
     const double hz = 700e6;
-    par.vco_fit[step_band][0] = hz;
-    par.vco_fit[step_band][1] = 1e-6;
-    par.vco_fit[step_band][2] = 0;
 
     // The DAC's unit follows the pump's code, not its current.
     const double current = nominal.dac_unit16_a * step_icp / 16.0 * (34 + par.dac_inl_lsb[33]);
@@ -221,6 +235,117 @@ static void test_dac_pulse(const Parameters& nominal)
                  above = par.dac_pulse_at(close, 1.4);
     check(std::fabs(between - 0.5 * (close[0] + close[1])) < 1e-21 && below == close.front() && above == close.back(),
           "DAC pulse: switch charge linear in vctrl between the levels and held beyond them");
+}
+
+// ----------------------------------------------------------------------------
+// DAC settling after dacen and after a pump-code change
+// ----------------------------------------------------------------------------
+
+struct Pulse {
+    double start;    // gate's rise
+    double charge;
+};
+
+// Charge of each DAC pulse on the filter, alone on it. The run starts from
+// the stand-in's enable, and change_icp, when above zero, is written to the
+// band's pump code once the loop has run to change_s. Each pulse is the
+// filter charge from 5 ns before its divider edge to 5 ns after it.
+static std::vector<Pulse> dac_pulses(const Parameters& nominal, double end_s, double change_s = 0,
+                                     int change_icp = 0, double* event_s = nullptr)
+{
+    const Parameters par = dac_alone(nominal);
+    auto run = dac_session(par);
+    Session& s = *run;
+
+    auto charge = [&]() { return par.c1_f * s.loop.vc1() + par.c2_f * s.loop.vctrl(); };
+    std::vector<Pulse> pulses;
+    bool enabled = false, changed = false;
+    double before = 0;
+    long edges = s.loop.div_edges();
+    while (s.loop.time() < end_s) {
+        s.loop.run_until(s.loop.time() + 1e-9);
+        if (!enabled && s.loop.outputs().dacen) {
+            enabled = true;
+            if (event_s && change_icp <= 0)
+                *event_s = s.loop.time();
+        }
+        if (change_icp > 0 && !changed && s.loop.time() >= change_s) {
+            changed = true;
+            s.loop.write(reg::icp + step_band, static_cast<uint16_t>(change_icp));
+        }
+        if (change_icp > 0 && changed && event_s && *event_s == 0 && s.loop.outputs().icp == change_icp)
+            *event_s = s.loop.time();
+
+        // 5 ns before the next divider edge of a 13-period count
+        if (!s.loop.div_time.empty() && s.loop.div_edges() == edges &&
+            s.loop.time() > s.loop.div_time.back() + 13 / 700e6 - 5e-9 && before == 0)
+            before = charge();
+        if (s.loop.div_edges() != edges) {
+            edges = s.loop.div_edges();
+            const double edge = s.loop.div_time.back();
+            s.loop.run_until(edge + 5e-9);
+            if (enabled && before != 0)
+                pulses.push_back({edge + par.gate_on_s, charge() - before});
+            before = 0;
+        }
+    }
+    return pulses;
+}
+
+static void test_dac_settling(const Parameters& nominal)
+{
+    const double tau = 1e-6;
+
+    // Enable: every pulse after dacen carries the full charge with no time
+    // constant, and 1 - exp(-t/tau) of it with one.
+    double enabled = 0;
+    const auto at_once = dac_pulses(nominal, 3e-6, 0, 0, &enabled);
+    Parameters slow = nominal;
+    slow.dac_enable_tau_s = tau;
+    double enabled_slow = 0;
+    const auto delayed = dac_pulses(slow, 3e-6, 0, 0, &enabled_slow);
+    const double full = at_once.empty() ? 0 : at_once.back().charge;
+    double worst_at_once = 0, worst_delayed = 0, first_ratio = 0;
+    const size_t count = std::min(at_once.size(), delayed.size());
+    for (size_t k = 0; k < count && k < 40; k++) {
+        worst_at_once = std::max(worst_at_once, std::fabs(at_once[k].charge / full - 1));
+        const double expected = -std::expm1(-(delayed[k].start - enabled_slow) / tau);
+        worst_delayed = std::max(worst_delayed, std::fabs(delayed[k].charge / full - expected));
+        if (k == 0)
+            first_ratio = delayed[k].charge / full;
+    }
+    check(count >= 40 && full > 0 && worst_at_once < 0.01,
+          "DAC enabled at once: the first 40 pulses within 1% of the settled pulse: " +
+              std::to_string(worst_at_once));
+    check(count >= 40 && worst_delayed < 0.02 && first_ratio < 0.1,
+          "DAC enabled with a 1 us time constant: the first 40 pulses follow 1 - exp(-t/tau) within 2% "
+          "of the settled pulse, the first at " + std::to_string(first_ratio) + " of it: " +
+              std::to_string(worst_delayed));
+
+    // Pump code from 11 to 5 at 10 us, when the reference has long settled
+    // from the bias's start: each pulse follows the code's exponential, or
+    // steps at once with no time constant.
+    Parameters code_slow = nominal;
+    code_slow.dac_code_tau_s = tau;
+    double changed = 0, changed_slow = 0;
+    const auto stepped = dac_pulses(nominal, 13e-6, 10e-6, 5, &changed);
+    const auto followed = dac_pulses(code_slow, 13e-6, 10e-6, 5, &changed_slow);
+    double worst_stepped = 0, worst_followed = 0;
+    int after = 0;
+    for (size_t k = 0; k < std::min(stepped.size(), followed.size()); k++) {
+        if (followed[k].start < changed_slow + 20e-9)
+            continue;
+        const double code = 5 + (step_icp - 5) * std::exp(-(followed[k].start - changed_slow) / tau);
+        worst_followed = std::max(worst_followed, std::fabs(followed[k].charge / full - code / step_icp));
+        worst_stepped = std::max(worst_stepped, std::fabs(stepped[k].charge / full - 5.0 / step_icp));
+        after++;
+    }
+    check(after >= 40 && changed > 0 && worst_stepped < 0.01,
+          "pump code 11 to 5 with no time constant: every later pulse at 5/11 of the pulse at 11 within 1%: " +
+              std::to_string(worst_stepped));
+    check(after >= 40 && changed_slow > 0 && worst_followed < 0.02,
+          "pump code 11 to 5 with a 1 us time constant: the pulses follow the code's exponential within 2%: " +
+              std::to_string(worst_followed));
 }
 
 // ----------------------------------------------------------------------------
@@ -447,6 +572,7 @@ static void test_parameter_files()
     expect_refused("missing_pump_delay.params", "missing parameter pump_up_delay_s");
     expect_refused("missing_dac_pulse.params", "missing parameter dac_pulse_v");
     expect_refused("short_dac_pulse.params", "shorten its pulse");
+    expect_refused("negative_dac_tau.params", "dac_code_tau_s must lie between 0 and 20 us");
 }
 
 int main(int argc, char** argv)
@@ -463,6 +589,7 @@ int main(int argc, char** argv)
         test_divider_noise(par);
         test_cancellation(par);
         test_dac_pulse(par);
+        test_dac_settling(par);
         test_pump(par);
         test_window(par);
         test_settled_decks(par);

@@ -12,9 +12,9 @@ VOLTS = [0.45, 0.65, 0.85, 1.05, 1.25]
 
 # Block figures of the typical corner and sixteen even ring bands from 302 to
 # 912 MHz at 0.85 V, each with Kvco/f of 0.55 per volt there. The pump and
-# the DAC follow the PFD and the gate at once and carry no edge charge, so
-# that the loop matches the closed forms; the tests of those figures set
-# their own.
+# the DAC follow the PFD, the gate, dacen and the pump code at once and carry
+# no edge charge, so that the loop matches the closed forms; the tests of
+# those figures set their own.
 ROWS = [
     ("fref_hz", "50e6"), ("ref_duty", "0.5"), None,
     ("filter_r_ohm", "9.3e3"), ("filter_c1_f", "53e-12"), ("filter_c2_f", "3.5e-12"),
@@ -25,7 +25,8 @@ ROWS = [
     ("dac_unit_code16_a", "1.5625e-6"), ("dac_gain_trim0", "0.75"), ("dac_gain_trim32", "1.0"),
     ("dac_gain_trim63", "1.25"), ("dac_inl_lsb", " ".join(["0"] * 67)), ("dac_gate_on_delay_s", "376e-12"), ("dac_gate_off_delay_s", "376e-12"),
     ("dac_pulse_v", "0.55 0.85 1.15"), ("dac_current_on_delay_s", "0 0 0"), ("dac_current_off_delay_s", "0 0 0"),
-    ("dac_close_charge_code34_c", "0 0 0"), ("dac_open_charge_code34_c", "0 0 0"), None,
+    ("dac_close_charge_code34_c", "0 0 0"), ("dac_open_charge_code34_c", "0 0 0"),
+    ("dac_enable_tau_s", "0"), ("dac_code_tau_s", "0"), None,
     ("sense_threshold_code16_v", "0"), ("sense_trim_step_v", "1.44e-3"), None,
     ("div_rise_delay_s", "376e-12"), ("div_fall_delay_s", "376e-12"), ("div_high_periods", "1"),
     ("win_rise_delay_s", "80e-12"), ("win_fall_delay_s", "300e-12"), ("win_high_periods", "3"),
@@ -82,6 +83,9 @@ def main():
     write("short_dac_pulse.params", "Refused: DAC current delays that take 1.2 ns off the pulse at 1.15 V",
           lambda k, t: f"{k:26s}= 0.4e-9 0.4e-9 1.5e-9" if k == "dac_current_on_delay_s" else
                        f"{k:26s}= 0.4e-9 0.4e-9 0.3e-9" if k == "dac_current_off_delay_s" else t)
+
+    write("negative_dac_tau.params", "Refused: a negative DAC settling time after a pump-code change",
+          lambda k, t: f"{k:26s}= -1e-9" if k == "dac_code_tau_s" else t)
 
 
 if __name__ == "__main__":
