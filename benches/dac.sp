@@ -10,6 +10,7 @@ dac bench: code sweep, trim range and gated charge
 .include ../spice/pfd.spice
 .include ../spice/dacgate.spice
 .include ../spice/dac.spice
+.include ../spice/filter.spice
 
 .param vdd    = 1.8
 .param period = {1/700e6}
@@ -151,6 +152,58 @@ vsout  sout 0 0.85
 cw_so  sout 0 30f
 
 * ------------------------------------------------------------------------------
+* Enable and pump-code steps: a bias, pump and DAC of their own
+* ------------------------------------------------------------------------------
+
+* dacref carries this DAC alone, as in the loop. The gate is held high at code
+* 34 and mid trim from the sweep's buffers, so out carries the static current
+* into the loop filter, held at 0.85 V through 100 ohm. The pump code and en
+* come through kit buffers. Code 5 is the lowest in use (tt and ff in every band, ss uses 9),
+* and the slowest, since every mirror node there runs at its least current.
+.param lowcode = 5
+xbias2 vdd 0 pd vsel nb2 pb2 vpre2 ncp2 bias
+cw_nb2 nb2  0 20f
+cw_nc2 ncp2 0 20f
+
+vsc4   sc4_s 0 pwl(0 0 1 0)
+vsc3   sc3_s 0 pwl(0 0 1 0)
+vsc2   sc2_s 0 pwl(0 0 1 0)
+vsc1   sc1_s 0 pwl(0 0 1 0)
+vsc0   sc0_s 0 pwl(0 0 1 0)
+xbsc4  sc4_s 0 0 vdd vdd sc4 sky130_fd_sc_hd__clkbuf_4
+xbsc3  sc3_s 0 0 vdd vdd sc3 sky130_fd_sc_hd__clkbuf_4
+xbsc2  sc2_s 0 0 vdd vdd sc2 sky130_fd_sc_hd__clkbuf_4
+xbsc1  sc1_s 0 0 vdd vdd sc1 sky130_fd_sc_hd__clkbuf_4
+xbsc0  sc0_s 0 0 vdd vdd sc0 sky130_fd_sc_hd__clkbuf_4
+cw_sc4 sc4 0 20f
+cw_sc3 sc3 0 20f
+cw_sc2 sc2 0 20f
+cw_sc1 sc1 0 20f
+cw_sc0 sc0 0 20f
+
+xpump2 vdd 0 vdd 0 vdd 0 vdd sc4 sc3 sc2 sc1 sc0 ncp2 p2out dacref2 pump
+vp2out p2filt 0 0.85
+rp2out p2filt p2out 100
+cp2out p2out 0 3.5p
+cw_re2 dacref2 0 20f
+
+ven2   en2_s 0 pwl(0 {vdd} 1 {vdd})
+xben2  en2_s 0 0 vdd vdd en2 sky130_fd_sc_hd__clkbuf_4
+cw_en2 en2 0 20f
+
+xedac  vdd 0 en2 vdd code6 code5 code4 code3 code2 code1 code0
++      trim5 trim4 trim3 trim2 trim1 trim0 dacref2 eout dac
+* The ammeter reads the DAC's own current. The DAC's dummy out switches ring
+* with trap steps well above their time constant, so the current is judged
+* through its integral.
+veout  eout evctrl 0
+rehold ehold evctrl 100
+vehold ehold 0 0.85
+xefilt 0 evctrl evc1 vpre2 0 filter
+cw_eo  evctrl 0 30f
+cw_ec1 evc1   0 20f
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
@@ -161,6 +214,8 @@ set num_threads=1
 op
 let mm = v(mmflag)
 set mismatch = $&mm
+let vf = 2*v(half)
+set vfull = $&vf
 let dump_offset_mv = (v(xgdac.dump) - v(gout))*1e3
 echo "dump_offset_mv = $&dump_offset_mv"
 if $mismatch lt 0.5
@@ -229,6 +284,104 @@ if $mismatch lt 0.5
     echo "lead_ratio_$mhz = $&lock"
     set ratio_$mhz = $&ratio
   end
+end
+
+* ------------------------------------------------------------------------------
+* Settling after en and after a pump-code step
+* ------------------------------------------------------------------------------
+
+* Three runs on the second DAC from its operating point: en rising at 20 ns
+* at the lowest code, and the pump code stepping down to it and up from it.
+* Each is judged on its current averaged over 4 ns windows against the
+* operating point at the run's end. The clocks of the gated runs stop first,
+* with their corners out of the runs, since each corner cuts the time step.
+if $mismatch lt 0.5
+  alter @vclk[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @vd[pulse] = [ 0 0 0 1n 1n 1 2 ]
+  alter @vref[pwl] = [ 0 0 1 0 ]
+  set low = 5
+  set worst = 0
+  foreach run 1 2 3
+    let codefrom = $low + ($run eq 2)
+    let codeto = $low + ($run eq 3)
+
+    * bits of both codes, then the operating point at the run's end
+    let k = 0
+    while k lt 5
+      let bit = $vfull*(floor(codefrom/2^k) - 2*floor(codefrom/2^(k + 1)))
+      set a$&k = "$&bit"
+      let bit = $vfull*(floor(codeto/2^k) - 2*floor(codeto/2^(k + 1)))
+      set b$&k = "$&bit"
+      let k = k + 1
+    end
+    alter @vsc0[pwl] = [ 0 $b0 1 $b0 ]
+    alter @vsc1[pwl] = [ 0 $b1 1 $b1 ]
+    alter @vsc2[pwl] = [ 0 $b2 1 $b2 ]
+    alter @vsc3[pwl] = [ 0 $b3 1 $b3 ]
+    alter @vsc4[pwl] = [ 0 $b4 1 $b4 ]
+    alter @ven2[pwl] = [ 0 $vfull 1 $vfull ]
+    op
+    let ifinal = i(veout)
+    set ifinalv = "$&ifinal"
+
+    * step at 20 ns
+    alter @vsc0[pwl] = [ 0 $a0 19.95n $a0 20.05n $b0 ]
+    alter @vsc1[pwl] = [ 0 $a1 19.95n $a1 20.05n $b1 ]
+    alter @vsc2[pwl] = [ 0 $a2 19.95n $a2 20.05n $b2 ]
+    alter @vsc3[pwl] = [ 0 $a3 19.95n $a3 20.05n $b3 ]
+    alter @vsc4[pwl] = [ 0 $a4 19.95n $a4 20.05n $b4 ]
+    * A 20 ps step cap ended the en run on a time step too small at tt.
+    if $run eq 1
+      alter @ven2[pwl] = [ 0 0 19.95n 0 20.05n $vfull ]
+      tran 4n 144n 0 25p
+    else
+      tran 4n 2520n 0 1n
+    end
+
+    * error charge over the initial error: the time constant of the
+    * exponential that carries the same charge
+    let tend = vecmax(time)
+    meas tran qstep integ i(veout) from=20e-9 to=$&tend
+    let i0 = i(veout)[0]
+    let taus = (qstep - $ifinalv*(tend - 20e-9))/(i0 - $ifinalv)*1e9
+    set tausv = "$&taus"
+
+    * The trap integral of the current is its charge, so window averages
+    * from it carry none of the step-to-step ringing.
+    let q = integ(i(veout))
+    linearize q
+    let last = length(q) - 1
+    let before = last - 1
+    set lastv = "$&last"
+    set beforev = "$&before"
+    let iw = (q[1,$lastv] - q[0,$beforev])/4e-9
+    let tw = time[0,$beforev] + 2e-9
+    let error = abs(iw/$ifinalv - 1)
+    let late = (tw gt 20e-9)*(error gt 0.01)
+    let settle = vecmax(late*(tw - 20e-9))*1e9
+    let end_error = error[$beforev]*100
+    if end_error gt 1
+      echo "settling run $run ends $&end_error% from its operating point"
+    end
+    if $run eq 1
+      echo "en_settle_ns = $&settle"
+      echo "en_tau_ns = $tausv"
+    end
+    if $run eq 2
+      echo "code_down_settle_ns = $&settle"
+      echo "code_down_tau_ns = $tausv"
+    end
+    if $run eq 3
+      echo "code_up_settle_ns = $&settle"
+      echo "code_up_tau_ns = $tausv"
+    end
+    let worst = $worst + (settle - $worst)*(settle gt $worst)
+    set worst = "$&worst"
+    if end_error gt 1
+      set worst = 1e9
+    end
+  end
+  echo "settle_max_ns = $worst"
 end
 
 * Group currents at mid trim, gate held high. Every unit runs all the time

@@ -145,8 +145,8 @@ xn_s1    t1     trim1  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=
 xn_s0    t0     trim0  nd     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * The tb diode is 32 units rather than 8, for Icp more supply, because tb
-* drives 135 unit gates (about 50 pF) and behind 8 units took 1.5 to 1.9 us
-* to follow a one-step change of the pump code.
+* drives 135 unit gates (8640 um2) and behind 8 units took up to 1.9 us to
+* follow a one-step change of the pump code at code 5.
 xn_nd    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=3   mult=3   $ 3 cells take the sum
 xn_nf    tb     nd     vss    vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=8   mult=8   $ 8 cells feed the diode, so a unit is 1/12 of the sum
 xp_tb    tb     tb     vdd    vdd  sky130_fd_pr__pfet_01v8     w=8    l=8    ad=2.32   as=2.32   pd=16.58 ps=16.58 m=32  mult=32  $ 32-unit diode
