@@ -55,7 +55,7 @@ main() {
     BIAS="$(place xbias bias vdd=vdd vss=0 pd=pd vsel=0 nb=nb pb=pb vpre=vpre ncp=ncp)" \
     PUMP="$(place xpump pump vdd=vdd vss=0 en=en up=up upb=upb dn=dn dnb=dnb icp4=icp4 icp3=icp3 icp2=icp2 \
             icp1=icp1 icp0=icp0 nb=nb ncp=ncp out=pout dacref=dacref)" \
-    DAC="$(place xdac dac vdd=vdd vss=0 en=en gate=gate code6=code6 code5=code5 code4=code4 code3=code3 \
+    DAC="$(place xdac dac vdd=vdd vss=0 en=dacen gate=gate code6=code6 code5=code5 code4=code4 code3=code3 \
            code2=code2 code1=code1 code0=code0 trim5=trim5 trim4=trim4 trim3=trim3 trim2=trim2 trim1=trim1 \
            trim0=trim0 dacref=dacref out=dout)"
   compose model_sense "$root/benches/model_sense.sp" \
@@ -241,6 +241,7 @@ write_parameters() {
   [ "$(grep -c '^dac_trim ' "$charge")" = 3 ] || fail 1 "DAC trim points missing in $charge"
   [ "$(grep -c '^dac_code ' "$charge")" = 18 ] || fail 1 "DAC codes missing in $charge"
   [ "$(grep -c '^dac_pulse ' "$charge")" = 4 ] || fail 1 "DAC pulse edges missing in $charge"
+  [ "$(grep -c '^dac_settle ' "$charge")" = 2 ] || fail 1 "DAC settling runs missing in $charge"
   [ "$(grep -c '^vco_point ' "$vco")" = 48 ] || fail 1 "ring points missing in $vco"
 
   awk -v out="$out" -v corner="${SIGNOFF_CORNER:-?}" '
@@ -267,6 +268,12 @@ write_parameters() {
       qopen = qopen sprintf(" %.6g", $6)
       if (!($3 > 0 && $3 < 2e-9 && $4 > 0 && $4 < 2e-9)) late = 1
     }
+    FILENAME ~ /model_charge/ && $1 == "dac_settle" {
+      number = "^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$"
+      if ($3 !~ number || $4 !~ number) unread = unread " " $2
+      settle[$2] = $3
+      settled[$2] = $4 < 0.01
+    }
     FILENAME ~ /model_vco/ && $1 == "vco_point"     { f[$2, $3] = $4; if (!($3 in seen)) { seen[$3] = 1; volts = volts " " $3 } }
     END {
       if (failed) exit 1
@@ -280,6 +287,11 @@ write_parameters() {
       need(updelay > 0 && updelay < 2e-9 && dndelay > 0 && dndelay < 2e-9,
            "pump delays of " updelay " and " dndelay " s, outside 0 to 2 ns")
       need(!late, "DAC current delays outside 0 to 2 ns:" ondelay " and" offdelay " s")
+      need(unread == "", "DAC settling figures that are not numbers:" unread)
+      need(("enable" in settle) && ("code" in settle), "DAC settling runs missing")
+      need(settled["enable"] && settled["code"], "the DAC current ends a settling run more than 1% from its final value")
+      need(settle["enable"] > -1e-9 && settle["code"] > -1e-9 && settle["code"] < 20e-6,
+           "DAC settling time constants of " settle["enable"] " and " settle["code"] " s")
       unit = trim[32] / 34
       need(unit > 0, "DAC current not positive")
       printf "# Loop model parameters at corner %s, written by benches/model.sh from its\n", corner > out
@@ -323,6 +335,10 @@ write_parameters() {
       printf "%-26s=%s\n", "dac_current_off_delay_s", offdelay > out
       printf "%-26s=%s\n", "dac_close_charge_code34_c", qclose > out
       printf "%-26s=%s\n", "dac_open_charge_code34_c", qopen > out
+      # An overshoot gives a time constant just below zero, which the model
+      # takes as a step.
+      printf "%-26s= %.6g\n", "dac_enable_tau_s", (settle["enable"] > 0 ? settle["enable"] : 0) > out
+      printf "%-26s= %.6g\n", "dac_code_tau_s", (settle["code"] > 0 ? settle["code"] : 0) > out
       printf "%-26s= %.6g\n", "sense_threshold_code16_v", th[16] > out
       printf "%-26s= %.6g\n", "sense_trim_step_v", (th[16] - th[20]) / 4 > out
       printf "%-26s= %.6g\n", "div_rise_delay_s", rise > out

@@ -1,4 +1,4 @@
-model charge: pump currents, DAC unit, trim gain, INL and pulse edges
+model charge: pump currents, DAC unit, trim gain, INL, pulse edges and settling
 * ==============================================================================
 * model_charge.sp    pump and DAC currents for the loop model
 * ==============================================================================
@@ -51,7 +51,12 @@ cwdnb dnb  0 20f
 vpen  pens 0 @VDD@
 xpen  pens 0 0 vdd vdd en sky130_fd_sc_hd__clkbuf_4
 cwen  en   0 20f
-vinum inum 0 16
+vden  dens 0 pwl(0 @VDD@ 1 @VDD@)
+xden  dens 0 0 vdd vdd dacen sky130_fd_sc_hd__clkbuf_4
+cwden dacen 0 20f
+* The code is a level and a step, so that a transient can change it.
+vinum inum istep 16
+vistep istep 0 pwl(0 0 1 0)
 bi4   i4s  0 v = @VDD@*(floor((v(inum)+0.25)/16) - 2*floor((v(inum)+0.25)/32))
 bi3   i3s  0 v = @VDD@*(floor((v(inum)+0.25)/8)  - 2*floor((v(inum)+0.25)/16))
 bi2   i2s  0 v = @VDD@*(floor((v(inum)+0.25)/4)  - 2*floor((v(inum)+0.25)/8))
@@ -222,5 +227,43 @@ foreach level 0.55 0.7 0.85 1.0
   let open     = qopen - istatic*(ioff - middle)
   echo "dac_pulse $level $&ondelay $&offdelay $&close $&open"
 end
+
+* ------------------------------------------------------------------------------
+* DAC settling after dacen and after a pump-code step
+* ------------------------------------------------------------------------------
+* The gate is held high at code 34 and mid trim. Each run starts from its
+* operating point and is judged against the one at its end. Its time constant
+* is the settling error's integral over the initial error, which an
+* exponential of that time constant matches in charge. The steps are the dac
+* bench's, dacen at pump code 5 (the lowest in use at any corner) and the
+* code from 6 to 5. The DAC's dummy switches ring at the longer steps, so
+* currents are taken as averages.
+
+alter vgate dc = @VDD@
+alter vdhold dc = 0.85
+alter vtnum dc = 32
+alter vcnum dc = 34
+alter vinum dc = 5
+op
+let ifinal = i(vqd)
+set ifinalv = "$&ifinal"
+alter @vden[pwl] = [ 0 0 19.95n 0 20.05n @VDD@ ]
+tran 25p 140n 0 25p
+meas tran qenable integ i(vqd) from=20e-9 to=140e-9
+meas tran ienable avg i(vqd) from=120e-9 to=140e-9
+let tau = 120e-9 - qenable/$ifinalv
+let off = abs(ienable/$ifinalv - 1)
+echo "dac_settle enable $&tau $&off"
+
+alter @vden[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+alter vinum dc = 6
+alter @vistep[pwl] = [ 0 0 19.95n 0 20.05n -1 ]
+tran 4n 2520n 0 1n
+meas tran qcode integ i(vqd) from=20e-9 to=2520e-9
+meas tran istart avg i(vqd) from=4e-9 to=19e-9
+meas tran icode avg i(vqd) from=2480e-9 to=2520e-9
+let tau = (qcode - $ifinalv*2500e-9)/(istart - $ifinalv)
+let off = abs(icode/$ifinalv - 1)
+echo "dac_settle code $&tau $&off"
 .endc
 .end
