@@ -158,9 +158,9 @@ cw_so  sout 0 30f
 * dacref carries this DAC alone, as in the loop. The gate is held high at code
 * 34 and mid trim from the sweep's buffers, so out carries the static current
 * into the loop filter, held at 0.85 V through 100 ohm. The pump code and en
-* come through kit buffers. Code 5 is the lowest in use (tt and ff in every band, ss uses 9),
-* and the slowest, since every mirror node there runs at its least current.
-.param lowcode = 5
+* come through kit buffers. Code 5 is the lowest in use at any corner (ff in
+* every band, tt uses 6 and ss 9), and the slowest, since every mirror node
+* there runs at its least current.
 xbias2 vdd 0 pd vsel nb2 pb2 vpre2 ncp2 bias
 cw_nb2 nb2  0 20f
 cw_nc2 ncp2 0 20f

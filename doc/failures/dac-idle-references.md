@@ -2,7 +2,7 @@
 
 While en was low the DAC opened the drain switch of its trim leg, pulled nd to ground and tb to vdd. Every enable then recharged tb, the gate line of 111 unit cells of w=8 l=8 (7100 µm² of gate), from the current of an 8-unit diode, about 0.27·Icp. The logic raises dacen only in the run state, so each search and each cold start left the loop uncancelled for microseconds. The dac bench tied en high and the model switched the DAC at once, so neither showed it.
 
-The dac bench now runs a bias, pump and DAC of their own from the operating point: en rising at pump code 5 (the lowest code in use at tt and ff, ss uses 9), and the pump code stepping from 6 to 5 and from 5 to 6. Each run is judged on the DAC's static current, gate held high, against the operating point at its end, and the row dac_enable holds the worst time to within 1% at 100 ns. On the netlist before this change (commit 38812b3) the bench at tt (`signoff sim signoff/ladfrac.toml dac --corner tt -j 1 --samples 0`, schematic, run on a copy of the project) gave the following.
+The dac bench now runs three steps on a bias, pump and DAC of their own, each from its operating point: en rising at pump code 5, and the pump code stepping from 6 to 5 and from 5 to 6. Code 5 is the lowest in use at any corner, since the model bench's tables hold 6 at tt, 9 at ss and 5 at ff in every band. Each run is judged on the DAC's static current, gate held high, against the operating point at its end, and the row dac_enable holds the worst time to within 1% at 100 ns. On the netlist before this change (commit 38812b3) the bench at tt (`signoff sim signoff/ladfrac.toml dac --corner tt -j 1 --samples 0`, schematic, run on a copy of the project) gave the following.
 
 | Run | Within 1% of final |
 |---|---|
@@ -42,4 +42,4 @@ The dac bench on the kept design (`signoff sim signoff/ladfrac.toml dac --corner
 | ss | 2 ns | 1074 ns | 934 ns | 459 ns |
 | ff | 2 ns | 638 ns | 550 ns | 268 ns |
 
-The row dac_enable is missed at every corner and stands in the pending list. The DAC's charge did not move: at tt the one-period charge at code 34 is 1.0478 and 1.0491 of 34·Icp·Tvco/32 at 700 and 350 MHz (1.0477 and 1.0492 before), the unit 1.0417 of Icp/32 (1.0416), and the trim gains 0.7200 and 1.3491 at trims 0 and 63 (0.7199 and 1.3490).
+The row dac_enable is missed at every corner and stands in the pending list. At tt, ss and ff the model bench fills every band with the same pump code, so no band change moves the code there, but at ff, 125 °C and 1.71 V the table holds codes 12 and 13. The DAC's charge did not move: at tt the one-period charge at code 34 is 1.0478 and 1.0491 of 34·Icp·Tvco/32 at 700 and 350 MHz (1.0477 and 1.0492 before), the unit 1.0417 of Icp/32 (1.0416), and the trim gains 0.7200 and 1.3491 at trims 0 and 63 (0.7199 and 1.3490).
