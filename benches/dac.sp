@@ -1,6 +1,6 @@
-dac bench: code sweep, trim range and gated charge
+dac bench: code sweep, trim range, gated charge and settling
 * ==============================================================================
-* dac.sp    code sweep, trim range and gated charge
+* dac.sp    code sweep, trim range, gated charge and settling
 * ==============================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
