@@ -333,9 +333,9 @@ if $mismatch lt 0.5
     * A 20 ps step cap ended the en run on a time step too small at tt.
     if $run eq 1
       alter @ven2[pwl] = [ 0 0 19.95n 0 20.05n $vfull ]
-      tran 4n 144n 0 25p
+      tran 4n 84n 0 100p
     else
-      tran 4n 2520n 0 1n
+      tran 4n 2520n 0 4n
     end
 
     * error charge over the initial error: the time constant of the

@@ -248,17 +248,17 @@ op
 let ifinal = i(vqd)
 set ifinalv = "$&ifinal"
 alter @vden[pwl] = [ 0 0 19.95n 0 20.05n @VDD@ ]
-tran 25p 140n 0 25p
-meas tran qenable integ i(vqd) from=20e-9 to=140e-9
-meas tran ienable avg i(vqd) from=120e-9 to=140e-9
-let tau = 120e-9 - qenable/$ifinalv
+tran 100p 84n 0 100p
+meas tran qenable integ i(vqd) from=20e-9 to=84e-9
+meas tran ienable avg i(vqd) from=74e-9 to=84e-9
+let tau = 64e-9 - qenable/$ifinalv
 let off = abs(ienable/$ifinalv - 1)
 echo "dac_settle enable $&tau $&off"
 
 alter @vden[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 alter vinum dc = 6
 alter @vistep[pwl] = [ 0 0 19.95n 0 20.05n -1 ]
-tran 4n 2520n 0 1n
+tran 4n 2520n 0 4n
 meas tran qcode integ i(vqd) from=20e-9 to=2520e-9
 meas tran istart avg i(vqd) from=4e-9 to=19e-9
 meas tran icode avg i(vqd) from=2480e-9 to=2520e-9
