@@ -14,7 +14,7 @@ A longer scratch run of the same chain at tt reached 90% of the final current 5.
 
 ## 1. Fix
 
-en now steers the outputs only. The second stage of each code buffer is a NOR with enb, so no group is selected while en is low and every unit runs into dump. The leg's drain switch and the pull-downs of nd and tb are gone, so the references stay biased and only the bias's pd cuts them. After en the current is within 1% in 2 ns at tt, ss and ff.
+en now steers the outputs only. The second stage of each code buffer is a NOR with enb, so no group is selected while en is low and every unit runs into dump. The leg's drain switch and the pull-downs of nd and tb are gone, so the references stay biased and only the bias's pd cuts them. After en the current is within 1% in 2 ns at tt, ss and ff. While en is low the out switches no longer move at the gate edges, so a DAC held off puts no switch charge on out.
 
 A code change still moves every mirror of the chain from the pump's nref through dacref and nd to tb. The tb diode is now 32 units, fed by 8 NMOS cells in place of 2, so its gm is four times larger at the same mirror ratio while the gate load grows from 111 to 135 units. It costs Icp of supply (the static DAC at code 34 draws 176.1 µA against 148.7 µA at pump code 11, tt).
 
@@ -38,8 +38,8 @@ The dac bench on the kept design (`signoff sim signoff/ladfrac.toml dac --corner
 
 | Corner | en | Code 6 to 5 | Code 5 to 6 | Time constant, 6 to 5 |
 |---|---|---|---|---|
-| tt | 2 ns | 826 ns | 710 ns | 349 ns |
-| ss | 2 ns | 1074 ns | 934 ns | 459 ns |
-| ff | 2 ns | 638 ns | 550 ns | 268 ns |
+| tt | 2 ns | 838 ns | 710 ns | 352 ns |
+| ss | 2 ns | 1098 ns | 918 ns | 462 ns |
+| ff | 2 ns | 634 ns | 542 ns | 270 ns |
 
-The row dac_enable is missed at every corner and stands in the pending list. At tt, ss and ff the model bench fills every band with the same pump code, so no band change moves the code there, but at ff, 125 °C and 1.71 V the table holds codes 12 and 13. The DAC's charge did not move: at tt the one-period charge at code 34 is 1.0478 and 1.0491 of 34·Icp·Tvco/32 at 700 and 350 MHz (1.0477 and 1.0492 before), the unit 1.0417 of Icp/32 (1.0416), and the trim gains 0.7200 and 1.3491 at trims 0 and 63 (0.7199 and 1.3490).
+The row dac_enable is missed at every corner and stands in the pending list. At tt, ss and ff the model bench fills every band with the same pump code, so no band change moves the code there, but at ff, 125 °C and 1.71 V the table holds codes 12 and 13. The DAC's charge did not move: at tt the one-period charge at code 34 is 1.0478 and 1.0491 of 34·Icp·Tvco/32 at 700 and 350 MHz (1.0477 and 1.0492 before), the unit 1.0417 of Icp/32 (1.0416), and the trim gains 0.7200 and 1.3491 at trims 0 and 63 (0.7199 and 1.3490). The INL over 30 fixed-seed mismatch samples is 0.019 to 0.132 LSB at tt (`--samples 30`). The model bench at tt measures time constants of 0.74 ns after dacen and 346 ns after the code step, and its rows at tt did not move (bandwidth 2.52 to 2.70 MHz, fractional spur −41.78 dBc, divider noise 0.91 dB, band-crossing settling 7.64 µs).
