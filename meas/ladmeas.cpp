@@ -5,6 +5,7 @@
 #include "measure.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -36,6 +37,9 @@ const char* const usage =
     "  charge FILE --current S,S,... --div S --word S,S,... [--level V] --from D0 --to D1\n"
     "         --window T0 T1\n"
     "  track  FILE (--phase S | --signal S [--level V]) --period P --window T0 T1\n"
+    "  settle FILE --phase S --target-hz F --period P --average N --tolerance X\n"
+    "         --window T0 T1\n"
+    "  pulses FILE --signal S [--level V] --shorter-than W --window T0 T1\n"
     "\n"
     "FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames set.\n"
     "Edges are rising unless --falling is given. Without --level the level is\n"
@@ -420,6 +424,82 @@ int run_track(int argc, char** argv)
     return 0;
 }
 
+// Mean frequency over every N consecutive periods P from T0, the windows
+// sliding by one period. settle_s is the time from T0 to the centre of the
+// last window whose error exceeds the tolerance, 0 when none does, and
+// settled is 0 when that window is the last in the span.
+int run_settle(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--phase", required}, {"--target-hz", required}, {"--period", required},
+                          {"--average", required}, {"--tolerance", required}, {"--window", window}},
+                         1);
+    const double target = args.positive("--target-hz");
+    const double period = args.positive("--period");
+    const double tolerance = args.positive("--tolerance");
+    const double average = args.positive("--average");
+    if (average != std::floor(average))
+        throw Error("--average must be a whole number of periods");
+    const auto n = static_cast<std::size_t>(average);
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+    const auto& phase = wave.column(args.text("--phase"));
+
+    const auto count = static_cast<std::size_t>(std::floor((w.t1 - w.t0) / period + 1e-9));
+    if (count < n)
+        throw Error("the window holds fewer than " + std::to_string(n) + " periods");
+    std::vector<double> periods(count + 1);
+    for (std::size_t k = 0; k <= count; ++k)
+        periods[k] = value_at(wave.time(), phase, w.t0 + period * k);
+
+    double last_off = -1.0;
+    double error = 0.0;
+    for (std::size_t k = n; k <= count; ++k) {
+        error = (periods[k] - periods[k - n]) / (n * period) / target - 1.0;
+        if (std::fabs(error) > tolerance)
+            last_off = period * (k - 0.5 * n);
+    }
+    const bool settled = std::fabs(error) <= tolerance;
+    std::printf("settle_s = %.6e\n", last_off < 0 ? 0.0 : last_off);
+    std::printf("settled = %d\n", settled ? 1 : 0);
+    std::printf("final_error_ppm = %.3f\n", 1e6 * error);
+    std::printf("windows = %zu\n", count - n + 1);
+    return 0;
+}
+
+// Rising edges in the window, each with the width to the next falling edge.
+// short_pulses counts those narrower than W. A pulse still high at the end of
+// the file counts as a pulse of unknown width, not a short one.
+int run_pulses(int argc, char** argv)
+{
+    const Arguments args(argc, argv,
+                         {{"--signal", required}, {"--level", optional},
+                          {"--shorter-than", required}, {"--window", window}}, 1);
+    const double shortest = args.positive("--shorter-than");
+    const Waveform wave = Waveform::read(args.positional(0));
+    const Window w = read_window(args, wave);
+    const std::string name = args.text("--signal");
+    const auto rises = edges_within(signal_edges(args, wave, name), w.t0, w.t1);
+    const auto falls = signal_edges(args, wave, name, Slope::falling);
+
+    std::size_t brief = 0, measured = 0;
+    double narrowest = 0.0;
+    for (double rise : rises) {
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        if (fall == falls.end())
+            continue;
+        const double width = *fall - rise;
+        if (width < shortest)
+            ++brief;
+        if (measured++ == 0 || width < narrowest)
+            narrowest = width;
+    }
+    std::printf("pulses = %zu\n", rises.size());
+    std::printf("short_pulses = %zu\n", brief);
+    std::printf("narrowest_s = %.6e\n", narrowest);
+    return 0;
+}
+
 // bit_names "a,b,c": the names between the commas, none empty
 std::vector<std::string> bit_names(const std::string& names, const std::string& option)
 {
@@ -506,6 +586,7 @@ int main(int argc, char** argv)
         {"tie", run_tie},     {"phase", run_phase}, {"ripple", run_ripple},
         {"count", run_count}, {"change", run_change}, {"rate", run_rate},
         {"track", run_track}, {"swing", run_swing}, {"charge", run_charge},
+        {"settle", run_settle}, {"pulses", run_pulses},
     };
 
     if (argc >= 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {

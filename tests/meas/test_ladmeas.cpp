@@ -605,6 +605,67 @@ void test_track()
     }
 }
 
+// 700 MHz with an error of +0.5% or -0.5% until 1 us, exact after it. A
+// window of 16 periods of 20 ns is off by more than 0.1% while more than a
+// fifth of it, 64 ns, lies before 1 us: the last such window starts at
+// 920 ns, and its centre 1.08 us after the span's start at 0. A span that
+// ends at 0.9 us never settles, and its last window reads the whole error.
+void test_settle()
+{
+    const double f = 700e6, settle_at = 1e-6;
+    for (const double sign : {1.0, -1.0}) {
+        auto cycles = [=](double t) {
+            return t < settle_at ? f * (1 + sign * 0.005) * t : f * (1 + sign * 0.005) * settle_at + f * (t - settle_at);
+        };
+        const std::string file = scratch + "/settle.txt";
+        write_table(file, uneven_grid(0.0, 3e-6, 20e-12, 60e-12, 67), {{"v(ph)", cycles}});
+        const std::string label = sign > 0 ? "settle from above" : "settle from below";
+        auto settle = [&](const std::string& t1) {
+            return run({"settle", file, "--phase", "v(ph)", "--target-hz", "700e6", "--period", "20e-9",
+                        "--average", "16", "--tolerance", "1e-3", "--window", "0", t1});
+        };
+        const Run whole = settle("3e-6");
+        expect_figure(label, whole, "settle_s", 1.08e-6, 1e-12);
+        expect_figure(label, whole, "settled", 1.0, 0.0);
+        expect_figure(label, whole, "final_error_ppm", 0.0, 0.01);
+        expect_figure(label, whole, "windows", 135.0, 0.0);
+        const Run early = settle("0.9e-6");
+        expect_figure(label + " unsettled", early, "settled", 0.0, 0.0);
+        expect_figure(label + " unsettled", early, "final_error_ppm", sign * 5000.0, 0.1);
+    }
+}
+
+// Eight gate pulses of 1.3 ns and three of 0.2 ns between them, at 20 ns
+// spacing, where pulse k rises at 10 ns + 20 ns k. Pulses narrower than
+// 0.7 ns are short. The second window leaves out the first two pulses and the
+// last.
+void test_pulses()
+{
+    std::vector<double> wide, narrow;
+    for (int k = 0; k < 11; ++k)
+        (k == 3 || k == 6 || k == 9 ? narrow : wide).push_back(10e-9 + 20e-9 * k);
+    const Signal wide_train = pulse_train(wide, 1.3e-9);
+    const Signal narrow_train = pulse_train(narrow, 0.2e-9);
+    const std::string file = scratch + "/pulses.txt";
+    write_table(file, uneven_grid(0.0, 0.24e-6, 3e-12, 13e-12, 71),
+                {{"v(gate)", [=](double t) { return std::max(wide_train(t), narrow_train(t)); }}});
+
+    auto pulses = [&](const std::string& t0, const std::string& t1) {
+        return run({"pulses", file, "--signal", "v(gate)", "--level", "0.9", "--shorter-than", "0.7e-9",
+                    "--window", t0, t1});
+    };
+    const Run all = pulses("0", "0.24e-6");
+    expect_figure("pulses", all, "pulses", 11.0, 0.0);
+    expect_figure("pulses", all, "short_pulses", 3.0, 0.0);
+    expect_figure("pulses", all, "narrowest_s", 0.2e-9, 1e-12);
+    const Run part = pulses("40e-9", "200e-9");
+    expect_figure("pulses in part", part, "pulses", 8.0, 0.0);
+    expect_figure("pulses in part", part, "short_pulses", 3.0, 0.0);
+    const Run inner = pulses("80e-9", "0.24e-6");
+    expect_figure("pulses after two short", inner, "pulses", 7.0, 0.0);
+    expect_figure("pulses after two short", inner, "short_pulses", 2.0, 0.0);
+}
+
 // ------------------------------------------------------------------------------
 // Control swing against the lead
 // ------------------------------------------------------------------------------
@@ -819,6 +880,20 @@ void test_refusals()
     expect_refusal("charge with a reversed span", "--to must lie after --from",
                    {"charge", clock, "--current", "i(vsup)", "--div", "v(clk)", "--word",
                     "v(clk)", "--from", "1e-9", "--to", "0", "--window", "0", "8e-9"});
+    expect_refusal("settle over fewer periods than it averages", "fewer than 16",
+                   {"settle", clock, "--phase", "v(clk)", "--target-hz", "699.72e6", "--period",
+                    "1e-9", "--average", "16", "--tolerance", "1e-3", "--window", "0", "8e-9"});
+    expect_refusal("settle over a part period", "whole number",
+                   {"settle", clock, "--phase", "v(clk)", "--target-hz", "699.72e6", "--period",
+                    "1e-9", "--average", "2.5", "--tolerance", "1e-3", "--window", "0", "8e-9"});
+    expect_refusal("settle with an unknown phase", "v(ph)",
+                   {"settle", clock, "--phase", "v(ph)", "--target-hz", "699.72e6", "--period",
+                    "1e-9", "--average", "2", "--tolerance", "1e-3", "--window", "0", "8e-9"});
+    expect_refusal("pulses without a width", "--shorter-than",
+                   {"pulses", clock, "--signal", "v(clk)", "--window", "0", "8e-9"});
+    expect_refusal("pulses of an unknown signal", "v(gate)",
+                   {"pulses", clock, "--signal", "v(gate)", "--shorter-than", "1e-9", "--window",
+                    "0", "8e-9"});
     expect_refusal("phase with a flat divider", "no rising edge",
                    {"phase", clock, "--ref", "v(clk)", "--div", "v(vdd)", "--window", "0",
                     "8e-9"});
@@ -851,6 +926,8 @@ int main(int argc, char** argv)
     test_change();
     test_rate();
     test_track();
+    test_settle();
+    test_pulses();
     test_swing();
     test_charge();
     test_refusals();

@@ -32,6 +32,8 @@ Every command takes the file first. The figures printed by each command are list
 | track  | FILE (--phase S \| --signal S [--level V]) --period P --window T0 T1 | one line a period: start time and mean frequency |
 | swing  | FILE --ref S --div S --signal S [--level V] --window T0 T1 | lead_max_ps, swing_max_lead_mv, lead_median_ps, swing_median_lead_mv, swing_cycles |
 | charge | FILE --current S,S,... --div S --word S,S,... [--level V] --from D0 --to D1 --window T0 T1 | charge_per_unit_c, mean_code, charge_cycles |
+| settle | FILE --phase S --target-hz F --period P --average N --tolerance X --window T0 T1 | settle_s, settled, final_error_ppm, windows |
+| pulses | FILE --signal S [--level V] --shorter-than W --window T0 T1 | pulses, short_pulses, narrowest_s |
 
 Values are plain numbers in SI units (`699.72e6`, `3.5e-6`). Every option may be given once, except `--window` of lock, which is given once for each window.
 
@@ -85,6 +87,14 @@ For each rising reference edge r in the window, the nearest rising divider edge 
 
 For each rising divider edge in the window, the sum of the named currents is integrated by the trapezoid rule from D0 to D1 about the edge, and the code is read from its bits at the edge, as in 3.7. charge_per_unit_c is the total charge divided by the total of the codes, in coulombs, with the sign of the currents as ngspice gives them.
 
+### 3.13 Settling
+
+settle takes the phase at T0 and at every whole period P after it, and the mean frequency over each run of N consecutive periods, the runs sliding by one period. A run whose frequency lies further than the tolerance (a fraction, 1e-3 for 0.1%) from the target is off. settle_s is the time from T0 to the centre of the last run that is off, and 0 when none is. settled is 1 when the last run of the window is within the tolerance, and final_error_ppm is that run's error. A window that holds fewer than N periods is refused.
+
+### 3.14 Pulses
+
+pulses counts the rising edges in the window and measures each to the next falling edge anywhere in the file. short_pulses is the number narrower than W, and narrowest_s the narrowest width. A pulse still high at the end of the file counts, but is never short.
+
 ## 4. Faults
 
 Every fault prints one line starting with `ladmeas:` on stderr and exits with status 2, with nothing on stdout. The faults are:
@@ -96,6 +106,7 @@ Every fault prints one line starting with `ladmeas:` on stderr and exits with st
 - a signal that is not in the file
 - a window that is empty, reversed or outside the file's time span
 - too few edges for lock or tie, no reference or divider edge for phase, or fewer than two divider edges for count
+- a settle window shorter than the periods it averages, or an average that is not a whole number of periods
 - an empty bit name in the word of count
 
 ## 5. Build and test
@@ -118,4 +129,6 @@ The test program writes its waveforms (about 45 MB) into build/meas/cases, runs 
 | track | 686.0 MHz stepping to 699.7 MHz, from a phase and from a clock | 100 Hz, 50 kHz |
 | swing | thirty cycles of shuffled leads with a bump in proportion to each lead | 0.01 ps, 10 µV |
 | charge | ten codes of 20 to 47 on seven bits with −50 fC a unit split between two currents, and one current alone | 1% |
+| settle | 700 MHz 0.5% high or low until 1 µs, so that the last 16-period run off by 0.1% is centred at 1.08 µs, and a span ending unsettled | 1 ps, 0.01 ppm |
+| pulses | eight pulses of 1.3 ns and three of 0.2 ns, over the whole file and two parts of it | exact, 1 ps |
 | refusals | every fault of section 4 | status 2 and the cause in the message |
