@@ -10,7 +10,7 @@
 * at the VCO rate.
 .subckt phase_b vdd vss en vctrl ldiv gate load ph
 + t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ fcentre=700e6 kvf=0.52 vmid=0.90 delay=300p buffer=150p edge=30p
++ fcentre=700e6 kvf=0.52 vmid=0.90 delay=300p edge=30p
 + gateon=590p gateperiods=1 gateoff=490p
 
 * tuning law in GHz
@@ -27,9 +27,16 @@ btarget target vss v = v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5)
 * nanoseconds since the target period began
 bsince since vss v = (v(ph) - v(target))/v(fg)
 
+* While the target bits ramp at a load, since sweeps back across the gate's
+* window, and the gate would pulse for about a picosecond. steady is low
+* while any of the five low bits lies between its levels, and holds the gate
+* low meanwhile. Every load adds 6 to 16, so it moves at least one of them.
+bsteady steady vss v = 0.5*(1 - tanh(1e3*(v(t0)*(1 - v(t0)) + v(t1)*(1 - v(t1)) + v(t2)*(1 - v(t2))
++ + v(t3)*(1 - v(t3)) + v(t4)*(1 - v(t4)) - 0.01)))
+
 * edges
 bldiv ldiv vss v = v(vdd)*0.5*(1 + tanh((v(since) - delay*1e9)/(edge*1e9)))
-bgate gate vss v = v(vdd)*0.25*(1 + tanh((v(since) - gateon*1e9)/(edge*1e9)))
+bgate gate vss v = v(vdd)*0.25*v(steady)*(1 + tanh((v(since) - gateon*1e9)/(edge*1e9)))
 + *(1 + tanh((gateperiods/v(fg) + gateoff*1e9 - v(since))/(edge*1e9)))
 bload load vss v = v(vdd)*0.5*(1 + tanh((v(since) - 4/v(fg))/(edge*1e9)))
 .ends phase_b
