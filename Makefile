@@ -12,7 +12,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
 
 .PHONY: all setup logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
-        loop-dac-compare loop-cycles signoff clean $(addprefix bench-,$(BENCHES))
+        loop-dac-compare loop-cycles loop-accept signoff clean $(addprefix bench-,$(BENCHES))
 
 all: logic meas
 
@@ -169,6 +169,11 @@ loop-dac-compare: logic meas
 # The two cycles runs on transistors, divider 0.5 ns early and late
 loop-cycles: logic meas
 	LOOP_MODE=cycles signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The settling run's phase model against the same case with the ring,
+# divider and dacgate clocked at the VCO rate (about 50 minutes of CPU)
+loop-accept: logic meas
+	LOOP_MODE=accept signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests

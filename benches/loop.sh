@@ -36,12 +36,17 @@ main() {
   # LOOP_ICP sets it instead.
   icp=${LOOP_ICP:-11}
   icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
-  c1=42.2e-12
-  c2=3.5e-12
-  cycles=${LOOP_CYCLES:-5}
+  cycles=${LOOP_CYCLES:-10}
   offset=0.5e-9
   settle_tmax=50p
   compare_length=0.7u
+
+  # Settling run: word A from the lock preset, settled to 0.1% by the step,
+  # word B from the step, lock windows over the last microsecond
+  settle_length=5u
+  step_s=2.0e-6
+  end_s=5.0e-6
+  lock_windows=(--window 4.0e-6 4.5e-6 --window 4.5e-6 5.0e-6)
   word_a_hz=$(awk 'BEGIN { printf "%.6f", (13 + 47186 / 65536 + 1 / 131072) * 50e6 }')
   word_b_hz=$(awk 'BEGIN { printf "%.6f", (13 + 65169 / 65536 + 1 / 131072) * 50e6 }')
 
@@ -57,7 +62,7 @@ main() {
     split)      run_split ;;
     settle)     characterise; fit_tuning; divider_delay; run_settle; report_settle; parameters; model_agreement ;;
     accept)     run_accept; report_accept ;;
-    cycles)     fit; run_both_cycles; report_cycles ;;
+    cycles)     characterise; fit; run_both_cycles; report_cycles; parameters ;;
     compare)    characterise; fit_tuning; divider_delay; run_compare; report_compare ;;
     transistor) fit; run_transistor ;;
     *)          fail 2 "unknown mode $mode" ;;
@@ -75,6 +80,55 @@ bit() {
 
 calc() {
   awk "BEGIN { $1 }"
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# A figure is taken into a variable, checked to be a finite number and only
+# then printed, so that a step that failed inside a substitution stops the
+# bench instead of printing an empty or wrong figure.
+is_number() {
+  [[ $1 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]
+}
+
+# set_number NAME VALUE: sets the variable NAME to VALUE, a number
+set_number() {
+  is_number "$2" || fail 1 "$1 is '$2', not a number"
+  printf -v "$1" '%s' "$2"
+}
+
+# say NAME VALUE: the figure line of VALUE, a number
+say() {
+  is_number "$2" || fail 1 "figure $1 is '$2', not a number"
+  echo "$1 = $2"
+}
+
+# figures FILE PREFIX NAME...: the figure lines of FILE with PREFIX before
+# each name, every value a number and every NAME present
+figures() {
+  local file=$1 prefix=$2
+  shift 2
+  local name
+  for name in "$@"; do
+    grep -q "^$name = " "$file" || fail 1 "no $name in $file"
+  done
+  local line value
+  while read -r line; do
+    [ -n "$line" ] || continue
+    [[ $line == *" = "* ]] || fail 1 "unparsed line in $file: $line"
+    value=${line#* = }
+    say "$prefix${line%% = *}" "$value"
+  done < "$file"
+}
+
+# measure FILE COMMAND ARGS...: runs ladmeas into FILE, failing on its status
+measure() {
+  local file=$1
+  shift
+  "$root/build/meas/ladmeas" "$@" > "$file" 2> "$file.err" \
+    || { cat "$file.err" >&2; fail 1 "ladmeas $1 failed on $2"; }
 }
 
 # ------------------------------------------------------------------------------
@@ -148,96 +202,134 @@ ladmeas() {
 value() {
   local found
   found=$(awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' "$2")
-  [ -n "$found" ] || fail 1 "no $1 in $2"
+  [ "$(echo "$found" | wc -l)" = 1 ] && is_number "$found" || fail 1 "no single number $1 in $2"
   echo "$found"
+}
+
+# await LOG PATTERN: waits for a line of the characterisation's LOG
+await() {
+  until grep -q "$2" "$1" 2>/dev/null; do
+    kill -0 "$characterisation_pid" 2>/dev/null || grep -q "$2" "$1" 2>/dev/null \
+      || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the characterisation ended without $(basename "$1")"; }
+    sleep 5
+  done
 }
 
 # ------------------------------------------------------------------------------
 # Band choice, fit and ring state at this corner
 # ------------------------------------------------------------------------------
 
-# band_pwl BIT: the band word's bit BIT through the sweep, band 15 until
-# 225 ns and one band lower every 25 ns after that
-band_pwl() {
-  awk -v bit="$1" -v v="$vdd" 'BEGIN {
-    prev = (int(15 / 2 ^ bit) % 2) ? v : 0
-    line = "0 " prev
-    for (b = 14; b >= 0; b--) {
-      t = 200 + (15 - b) * 25
-      level = (int(b / 2 ^ bit) % 2) ? v : 0
-      line = line sprintf(" %gn %s %gn %s", t, prev, t + 0.1, level)
-      prev = level
-    }
-    print line
-  }'
+# bias_instance NB: the bias cell placed by its port names, nb on net NB,
+# with power-down and the preset selects low. The ring runs use nb and ncp,
+# not the preset level.
+bias_instance() {
+  local ports port line="xbias"
+  ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "bias" { on = 1; for (i = 3; i <= NF; i++) print tolower($i); next }
+    on && $1 == "+" { for (i = 2; i <= NF; i++) print tolower($i); next }
+    on { exit }' "$netlist")
+  [ -n "$ports" ] || fail 2 "no bias cell in $netlist"
+  for port in $ports; do
+    case $port in
+      vdd)           line+=" vdd" ;;
+      vss|pd|vsel*)  line+=" vss" ;;
+      nb)            line+=" $1" ;;
+      pb|vpre|ncp)   line+=" $port" ;;
+      *)             fail 2 "bias port $port is unknown to the loop bench" ;;
+    esac
+  done
+  echo "$line bias"
 }
 
-# Band by the logic's rule, its centre at the search level (the low preset,
-# 0.75 V) nearest word A, from one sweep of all 16 bands; the fit below then
-# checks that it reaches both words.
-choose_band() {
-  if [ -n "${LOOP_BAND:-}" ]; then
-    band=$LOOP_BAND
-    return
-  fi
-  compose loop_bands "$root/benches/loop_bands.sp" \
-    PWL3="$(band_pwl 3)" PWL2="$(band_pwl 2)" PWL1="$(band_pwl 1)" PWL0="$(band_pwl 0)"
-  simulate loop_bands
-  local log=$dir/loop_bands.log
-  [ "$(grep -c '^band_point ' "$log")" = 16 ] || fail 1 "bands: band frequencies missing in $log"
-  band=$(awk -v a="$word_a_hz" '$1 == "band_point" {
-      d = log($3 / a); if (d < 0) d = -d
-      if (best == "" || d < best) { best = d; choice = $2 }
-    } END { print choice }' "$log")
-  awk '$1 == "band_point" { printf "band%d_mhz = %.2f\n", $2, $3 / 1e6 }' "$log"
-  echo "cpu_bands_s = $(cpu_of loop_bands)"
-}
-
-# Three tuning points about 0.8 V give the behavioural ring's centre and gain
-# and the lock voltages of both words. The ring run settles the ring at the
-# lock voltage of word B, and the divider run starts the divider and the
-# dacgate on it; both states start the runs in lock.
+# One run of the ring from its cold start chooses the band by the logic's
+# rule, its centre at the search level (the low preset, 0.75 V) nearest word
+# A, and then gives three tuning points about 0.8 V for the phase model's
+# centre and gain, the ring's frequency at the two preset levels for the pump
+# code, and the delay of the kit buffer that drives div in the settling deck.
+# LOOP_BAND fixes the band instead. The ring run settles the ring at the lock
+# voltage of word B, and the divider run starts the divider and the dacgate
+# on it; both states start the cycles runs in lock.
 fit() {
   fit_tuning
   fit_state
 }
 
 fit_tuning() {
-  choose_band
-  echo "band = $band"
-  compose loop_fit "$root/benches/loop_fit.sp"
+  local fixed=${LOOP_BAND:--1}
+  compose loop_fit "$root/benches/loop_fit.sp" BAND="$fixed" WORDHZ="$word_a_hz" VDD="$vdd" \
+    BIAS="$(bias_instance nb)"
   simulate loop_fit
   local log=$dir/loop_fit.log
+  grep -q '^band_point ' "$log" || fail 1 "fit: no band frequencies in $log"
+  [ "$(grep -c '^band_chosen ' "$log")" = 1 ] || fail 1 "fit: no band chosen in $log"
   [ "$(grep -c '^fit_point ' "$log")" = 3 ] || fail 1 "fit: tuning points missing in $log"
   [ "$(grep -c '^gain_point ' "$log")" = 2 ] || fail 1 "fit: gain points missing in $log"
-  read -r fcentre kvf < <(awk 'BEGIN { n = 0 } $1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
+  [ "$(grep -c '^buffer_point ' "$log")" = 1 ] || fail 1 "fit: no divider buffer delay in $log"
+  local line
+  while read -r line; do
+    set -- $line
+    is_number "$2" && is_number "$3" || fail 1 "fit: unparsed line in $log: $line"
+  done < <(grep '^band_point \|^fit_point \|^gain_point ' "$log")
+
+  # The deck's choice, checked against the rule on the bands that it ran:
+  # each band slower than the one above, and the chosen one nearest word A
+  set_number band "$(awk '$1 == "band_chosen" { print $2 }' "$log")"
+  local check
+  check=$(awk -v a="$word_a_hz" -v fixed="$fixed" '$1 == "band_point" {
+      if (n > 0 && $3 >= last) { print "band " $2 " runs no slower than the band above"; exit }
+      n++; last = $3
+      d = log($3 / a); if (d < 0) d = -d
+      if (best == "" || d < best) { best = d; choice = $2 }
+    }
+    END { if (fixed < 0 && n > 0) print choice }' "$log")
+  if [ "$fixed" -lt 0 ]; then
+    [ "$check" = "$band" ] || fail 1 "fit: band $band chosen, but the rule on $log gives $check"
+  else
+    [ "$band" = "$fixed" ] || fail 1 "fit: band $band run, not the fixed band $fixed"
+  fi
+  local number frequency
+  while read -r number frequency; do
+    say "band${number}_mhz" "$(calc "printf \"%.2f\", $frequency / 1e6")"
+  done < <(awk '$1 == "band_point" { print $2, $3 }' "$log")
+  say band "$band"
+
+  local values
+  values=$(awk 'BEGIN { n = 0 } $1 == "fit_point" { v[n] = $2; f[n] = $3; n++ }
     END {
       slope = (f[2] - f[0]) / (v[2] - v[0])
       printf "%.6e %.6f\n", f[1], slope / f[1]
     }' "$log")
+  set_number fcentre "${values% *}"
+  set_number kvf "${values#* }"
   vmid=0.80
-  vlock_a=$(calc "printf \"%.5f\", $vmid + ($word_a_hz / $fcentre - 1) / $kvf")
-  vlock_b=$(calc "printf \"%.5f\", $vmid + ($word_b_hz / $fcentre - 1) / $kvf")
-  echo "fit_fcentre_mhz = $(calc "printf \"%.3f\", $fcentre / 1e6")"
-  echo "fit_kvf_per_v = $kvf"
+  set_number vlock_a "$(calc "printf \"%.5f\", $vmid + ($word_a_hz / $fcentre - 1) / $kvf")"
+  set_number vlock_b "$(calc "printf \"%.5f\", $vmid + ($word_b_hz / $fcentre - 1) / $kvf")"
+  say fit_fcentre_mhz "$(calc "printf \"%.3f\", $fcentre / 1e6")"
+  say fit_kvf_per_v "$kvf"
 
   # Pump code by the logic's rule: the divider counts at the two preset
   # levels, c and l, give floor(GAIN_K (c + l) / (512 (c - l)) + 1/2) with
   # GAIN_K = 293, clamped to 1..31
   if [ -z "${LOOP_ICP:-}" ]; then
-    icp=$(awk '$1 == "gain_point" { f[$2] = $3 }
+    set_number icp "$(awk '$1 == "gain_point" { f[$2] = $3 }
       END {
         c = f["0.95"]; l = f["0.75"]
         if (c <= l) { print 31; exit }
         q = int(293 * (c + l) / (512 * (c - l)) + 0.5)
         print (q < 1 ? 1 : (q > 31 ? 31 : q))
-      }' "$log")
+      }' "$log")"
     icp_a=$(awk -v c="$icp" 'BEGIN { printf "%.6e", c * 3.125e-6 }')
   fi
-  echo "icp = $icp"
-  echo "vlock_a_v = $vlock_a"
-  echo "vlock_b_v = $vlock_b"
-  echo "cpu_fit_s = $(cpu_of loop_fit)"
+  say icp "$icp"
+  say vlock_a_v "$vlock_a"
+  say vlock_b_v "$vlock_b"
+
+  # The kit buffer's delay from ldiv to div with the PFD on div, from an edge
+  # of the phase model's shape
+  set_number buffer_delay_ps "$(awk '$1 == "buffer_point" { printf "%.1f", $2 * 1e12 }' "$log")"
+  calc "exit !($buffer_delay_ps > 10 && $buffer_delay_ps < 1000)" \
+    || fail 1 "fit: divider buffer delay of $buffer_delay_ps ps, outside 10 to 1000 ps"
+  say buffer_delay_ps "$buffer_delay_ps"
+  say cpu_fit_s "$(cpu_of loop_fit)"
 
   local v
   for v in "$vlock_a" "$vlock_b"; do
@@ -247,15 +339,16 @@ fit_tuning() {
 }
 
 fit_state() {
-  compose loop_ring "$root/benches/loop_ring.sp" VLOCK="$vlock_b" RAW="$dir/loop_ring.raw"
+  compose loop_ring "$root/benches/loop_ring.sp" VLOCK="$vlock_b" RAW="$dir/loop_ring.raw" \
+    BIAS="$(bias_instance nb)"
   simulate loop_ring
   ring_state "$dir/loop_ring.raw" > "$dir/ring_state.inc"
   [ "$(wc -l < "$dir/ring_state.inc")" -gt 50 ] || fail 1 "ring: too few nodes in $dir/loop_ring.raw"
   compose loop_divider "$root/benches/loop_divider.sp" VLOCK="$vlock_b" RAW="$dir/loop_divider.raw" \
-    RINGSTATE="$dir/ring_state.inc"
+    RINGSTATE="$dir/ring_state.inc" BIAS="$(bias_instance nbias)"
   simulate loop_divider
-  echo "cpu_ring_s = $(cpu_of loop_ring)"
-  echo "cpu_divider_s = $(cpu_of loop_divider)"
+  say cpu_ring_s "$(cpu_of loop_ring)"
+  say cpu_divider_s "$(cpu_of loop_divider)"
 }
 
 # raw_values RAW: "name value" for every vector but time at the last point
@@ -288,30 +381,31 @@ ring_state() {
 # settle_deck NAME TSTOP START UIC: the charge path on transistors with the
 # ring, divider and dacgate as one phase model fitted above, with the gate's
 # delays from the characterisation's divider run. The divider's delay from
-# the same run is split into the model's part and the kit buffer's, about
-# 150 ps, that drives div.
+# the same run less the kit buffer's, measured in the fit, places the
+# model's edge into that buffer.
 settle_deck() {
   local delay
-  delay=$(calc "d = $div_delay_ps - 150; if (d < 1) d = 1; printf \"%.1fp\", d")
+  set_number delay "$(calc "d = $div_delay_ps - $buffer_delay_ps; if (d < 1) d = 1; printf \"%.1f\", d")"
   compose "$1" "$root/benches/loop_settle.sp" LIB="$root/build/logic/behav/loop_behav.so" \
     TSTOP="$2" START="$3" UIC="$4" TMAX="$settle_tmax" \
-    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay" BUFDELAY=150p \
+    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="${delay}p" \
     GATEON="${gate_on_ps}p" GATEPERIODS="$gate_periods" GATEOFF="${gate_off_ps}p"
 }
 
 # The settling run starts from the lock preset of word A (686.0 MHz) with
-# the reference 5 ns late, and steps to 699.7 MHz at 1 us; lock windows
-# 3.0 to 3.5 and 3.5 to 4.0 us. The loop's zero at 1/(2 pi R C1), about
-# 320 kHz, leaves a tail of about 300 ppm 1.5 us after the step (model and
-# transistors alike), so the windows start 2 us after it. A cold start under uic stops at about 14 ns
-# with a time step too small while the bias starts, so the supply is at its
-# value from t = 0 and an operating point sets every node but the preset.
+# the reference 5 ns late, and steps to 699.7 MHz at 2 us, by which time the
+# start's error must have settled to 0.1%. The loop's zero at 1/(2 pi R C1),
+# about 320 kHz, leaves a tail of about 300 ppm 1.5 us after a step (model
+# and transistors alike), so the lock windows, 4.0 to 4.5 and 4.5 to 5.0 us,
+# start 2 us after it. A cold start under uic stops at about 14 ns with a
+# time step too small while the bias starts, so the supply is at its value
+# from t = 0 and an operating point sets every node but the preset.
 run_settle() {
   local tref0
-  tref0=$(calc "printf \"%.6e\", (13 + 34 / 32) / $word_a_hz + $div_delay_ps * 1e-12 + 5e-9")
+  set_number tref0 "$(calc "printf \"%.6e\", (13 + 34 / 32) / $word_a_hz + $div_delay_ps * 1e-12 + 5e-9")"
   echo ".ic v(vctrl)=$vlock_a v(xcore.vc1)=$vlock_a v(ph)=0" > "$dir/loop_settle.inc"
-  settle_deck loop_settle 4u "$dir/loop_settle.inc" ""
-  with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=1u dacen=1 vstart=$vdd"
+  settle_deck loop_settle "$settle_length" "$dir/loop_settle.inc" ""
+  with_stimulus loop_settle ".param tref0=$tref0 ten=1n trst=2n tstep=$step_s dacen=1 vstart=$vdd"
   echo "$tref0" > "$dir/loop_settle.tref0"
   simulate loop_settle
 }
@@ -322,44 +416,74 @@ run_settle() {
 model_agreement() {
   local model=$root/build/model/ladmodel wave=$dir/loop_settle.txt
   model_binary
-  "$model" "$dir/model.params" settle 13 47186 13 65169 "$band" "$icp" 1e-6 2e-6 \
+  "$model" "$dir/model.params" settle 13 47186 13 65169 "$band" "$icp" "$step_s" 2e-6 \
     "$(cat "$dir/loop_settle.tref0")" > "$dir/model_settle.log" 2>&1 \
     || { tail -5 "$dir/model_settle.log" >&2; fail 1 "the model's settling run failed"; }
-  ladmeas track "$wave" --phase "v(ph)" --period 20e-9 --window 1.0e-6 3.0e-6 > "$dir/settle_track.txt"
+  measure "$dir/settle_track.txt" track "$wave" --phase "v(ph)" --period 20e-9 \
+    --window "$step_s" "$(calc "print $step_s + 2e-6")"
   awk '$1 ~ /^[0-9.]+e[-+][0-9]+$/ && NF == 2' "$dir/model_settle.log" > "$dir/model_track.txt"
   [ "$(wc -l < "$dir/settle_track.txt")" = 100 ] && [ "$(wc -l < "$dir/model_track.txt")" = 100 ] \
     || fail 1 "model agreement: 100 periods expected from both runs"
-  paste "$dir/settle_track.txt" "$dir/model_track.txt" | awk -v a="$word_a_hz" -v b="$word_b_hz" '
+  local result
+  result=$(paste "$dir/settle_track.txt" "$dir/model_track.txt" | awk -v a="$word_a_hz" -v b="$word_b_hz" '
     {
-      if ($1 - $3 > 1e-12 || $3 - $1 > 1e-12) { print "loop: model and run periods differ at " $1 > "/dev/stderr"; exit 1 }
+      if ($1 - $3 > 1e-12 || $3 - $1 > 1e-12) { print "periods differ at " $1; exit 1 }
       d = ($4 - $2) / (b - a) * 100; if (d < 0) d = -d
       if (d > worst) { worst = d; at = $1 }
     }
-    END { printf "model_error_pct = %.3f\nmodel_error_at_us = %.3f\n", worst, at * 1e6 }'
+    END { printf "%.3f %.3f\n", worst, at * 1e6 }') || fail 1 "model agreement: $result"
+  say model_error_pct "${result% *}"
+  say model_error_at_us "${result#* }"
+}
+
+# gate_pulses WAVE T0 T1: the DAC gate's pulses over the window, one for
+# each divider edge, and those shorter than half a VCO period, which the
+# dacgate never makes
+gate_pulses() {
+  local divs
+  measure "$1.pulses" pulses "$1" --signal "v(gate)" --level "$level" \
+    --shorter-than "$(calc "print 0.5 / $word_b_hz")" --window "$2" "$3"
+  set_number divs "$(ladmeas edges "$1" "v(div)" --level "$level" | awk -v t0="$2" -v t1="$3" '$1 >= t0 && $1 <= t1' | wc -l)"
+  local pulses brief
+  set_number pulses "$(value pulses "$1.pulses")"
+  set_number brief "$(value short_pulses "$1.pulses")"
+  (( pulses - brief >= divs - 1 && pulses - brief <= divs + 1 && divs > 10 )) \
+    || fail 1 "$((pulses - brief)) DAC gate pulses against $divs divider edges in $1"
+  say gate_pulses "$pulses"
+  say gate_short_pulses "$brief"
 }
 
 report_settle() {
   local wave=$dir/loop_settle.txt
-  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 3.0e-6 3.5e-6 --window 3.5e-6 4.0e-6
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6
-  ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 3.0e-6 4.0e-6
+  measure "$dir/settle.rate" rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" "${lock_windows[@]}"
+  figures "$dir/settle.rate" "" window1_ppm window2_ppm lock_ppm
+  measure "$dir/settle.phase" phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" \
+    --window 4.0e-6 "$end_s"
+  figures "$dir/settle.phase" "" lead_mean_ps phase_rms_ps ref_edges
+  measure "$dir/settle.ripple" ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window 4.0e-6 "$end_s"
+  figures "$dir/settle.ripple" "" ripple_mv mean_v
 
   # lead against (34/32) VCO periods, the lead at which the DAC's mean code
   # cancels the DN charge
   local lead
-  lead=$(ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6 \
-    | awk '$1 == "lead_mean_ps" { print -$3 }')
-  echo "lead_ratio = $(calc "printf \"%.4f\", $lead * 1e-12 / (34 / 32 / $word_b_hz)")"
+  set_number lead "$(value lead_mean_ps "$dir/settle.phase")"
+  say lead_ratio "$(calc "printf \"%.4f\", -($lead) * 1e-12 / (34 / 32 / $word_b_hz)")"
 
-  # time from the step until the mean frequency over every later 100 ns lies
-  # within 0.1% of word B
-  local track
-  track=$(ladmeas track "$wave" --phase "v(ph)" --period 100e-9 --window 1.0e-6 4.0e-6)
-  [ "$(echo "$track" | wc -l)" = 30 ] || fail 1 "settle: no frequency track from $wave"
-  echo "$track" | awk -v f="$word_b_hz" 'BEGIN { last = 1.0e-6 }
-    { e = $2 / f - 1; if (e < 0) e = -e; if (e > 1e-3) last = $1 + 100e-9 }
-    END { printf "settle_0p1pct_us = %.2f\n", (last - 1.0e-6) * 1e6 }'
-  echo "cpu_settle_s = $(cpu_of loop_settle)"
+  # The start's phase error must have settled to 0.1% of word A by the step,
+  # on the mean frequency over 16 reference periods as the loop model times
+  # settling, and the step is timed the same way.
+  measure "$dir/settle.start" settle "$wave" --phase "v(ph)" --target-hz "$word_a_hz" --period 20e-9 \
+    --average 16 --tolerance 1e-3 --window 0 "$step_s"
+  [ "$(value settled "$dir/settle.start")" = 1 ] \
+    || fail 1 "settle: the start's phase error has not settled to 0.1% by the step at $step_s s"
+  say start_settle_us "$(calc "printf \"%.3f\", $(value settle_s "$dir/settle.start") * 1e6")"
+  measure "$dir/settle.step" settle "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --period 20e-9 \
+    --average 16 --tolerance 1e-3 --window "$step_s" "$end_s"
+  [ "$(value settled "$dir/settle.step")" = 1 ] || fail 1 "settle: the step has not settled to 0.1% by $end_s s"
+  say settle_0p1pct_us "$(calc "printf \"%.3f\", $(value settle_s "$dir/settle.step") * 1e6")"
+
+  gate_pulses "$wave" 0 "$end_s"
+  say cpu_settle_s "$(cpu_of loop_settle)"
 }
 
 # ------------------------------------------------------------------------------
@@ -367,17 +491,21 @@ report_settle() {
 # ------------------------------------------------------------------------------
 
 # The settling run starts once the ring is fitted, with the divider's delay
-# from the characterisation's divider run, and the four runs with the DAC on
-# and off follow it, two at a time. The cycles runs, with the ring and
-# divider runs that give their start, go beside them in a lane of their own.
+# from the characterisation's divider run. The runs with the DAC on and off
+# at word A go beside it in a lane of their own, and those at word B, whose
+# operating points start from word A's, follow it. The cycles runs, with the
+# ring and divider runs that give their start, go in a third lane.
 run_split() {
   characterise
   fit_tuning
   cycles_lane
   divider_delay
+  (compare_word a) > "$dir/compare_a.out" 2>&1 &
+  local compare_pid=$!
   run_settle
   report_settle
-  run_compare
+  wait "$compare_pid" || { tail -20 "$dir/compare_a.out" >&2; fail 1 "the runs at word A with the DAC on and off failed"; }
+  compare_word b a
   parameters
   model_agreement
   report_compare
@@ -406,18 +534,30 @@ model_binary() {
 # clock edges that start and end it, from the characterisation's divider
 # run, the first of its lane
 divider_delay() {
-  local log=$dir/model_divider.log
-  until grep -q '^divider_point ' "$log" 2>/dev/null; do
-    kill -0 "$characterisation_pid" 2>/dev/null || grep -q '^divider_point ' "$log" 2>/dev/null \
-      || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the characterisation ended without its divider run"; }
-    sleep 5
-  done
-  read -r div_delay_ps gate_on_ps gate_periods gate_off_ps < <(awk '$1 == "divider_point" {
-      printf "%.1f %.1f %d %.1f\n", $2 * 1e12, $5 * 1e12, $6, $7 * 1e12 }' "$log") || true
-  [ -n "$gate_off_ps" ] || fail 1 "no divider and gate delays in $log"
-  echo "div_delay_ps = $div_delay_ps"
-  echo "gate_on_ps = $gate_on_ps"
-  echo "gate_off_ps = $gate_off_ps"
+  local log=$dir/model_divider.log values
+  await "$log" '^divider_point '
+  values=$(awk '$1 == "divider_point" {
+      printf "%.1f %.1f %d %.1f\n", $2 * 1e12, $5 * 1e12, $6, $7 * 1e12 }' "$log")
+  read -r div_delay_ps gate_on_ps gate_periods gate_off_ps <<< "$values"
+  set_number div_delay_ps "$div_delay_ps"
+  set_number gate_on_ps "$gate_on_ps"
+  set_number gate_periods "${gate_periods:-}"
+  set_number gate_off_ps "${gate_off_ps:-}"
+  say div_delay_ps "$div_delay_ps"
+  say gate_on_ps "$gate_on_ps"
+  say gate_off_ps "$gate_off_ps"
+}
+
+# C1 and C2 at the corner, as the characterisation's filter run measures
+# them for the model
+filter_values() {
+  local log=$dir/model_filter.log values
+  await "$log" '^filter_point '
+  values=$(awk '$1 == "filter_point" { print $3, $4 }' "$log")
+  set_number c1 "${values% *}"
+  set_number c2 "${values#* }"
+  calc "exit !($c1 > 20e-12 && $c1 < 80e-12 && $c2 > 1e-12 && $c2 < 8e-12)" \
+    || fail 1 "filter: C1 of $c1 F and C2 of $c2 F in $log lie far from the design"
 }
 
 # The model bench's characterisation decks, run again in this bench's own
@@ -433,7 +573,8 @@ parameters() {
   wait "$characterisation_pid" \
     || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the model's characterisation failed"; }
   [ -s "$dir/model.params" ] || fail 1 "no model parameters in $dir/model.params"
-  grep '^cpu_' "$dir/characterisation.log"
+  grep '^cpu_' "$dir/characterisation.log" > "$dir/characterisation.cpu" || true
+  figures "$dir/characterisation.cpu" "" cpu_characterisation_s
 }
 
 # Cycles runs in lock, and settled runs with the DAC on and off

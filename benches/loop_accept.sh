@@ -23,27 +23,28 @@ vco_logic() {
 
 # vco_deck NAME TSTOP START UIC: the settling deck's case with the VCO-rate
 # blocks. ldiv crosses mid-supply the phase model's divider delay after the
-# VCO edge, 41 ps after the logic's output. The gate's bridges take 27 ps
-# from that output, so the AND's delays are the dacgate's measured ones less
-# the phase model's divider delay, plus 13 ps.
+# VCO edge, the characterisation's delay less the kit buffer's from the fit,
+# 41 ps after the logic's output. The gate's bridges take 27 ps from that
+# output, so the AND's delays are the dacgate's measured ones less the phase
+# model's divider delay, plus 13 ps.
 vco_deck() {
   [ "$gate_periods" = 1 ] \
     || fail 1 "accept: the VCO-rate dacgate closes its gate one VCO period on, the divider run gives $gate_periods"
   local ldiv delay rise fall
-  ldiv=$(calc "d = $div_delay_ps - 150; if (d < 42) d = 42; print d")
-  delay=$(calc "printf \"%.1fp\", $ldiv - 41")
-  rise=$(calc "d = $gate_on_ps - $ldiv + 13; if (d < 1) d = 1; printf \"%.1fp\", d")
-  fall=$(calc "d = $gate_off_ps - $ldiv + 13; if (d < 1) d = 1; printf \"%.1fp\", d")
+  set_number ldiv "$(calc "d = $div_delay_ps - $buffer_delay_ps; if (d < 42) d = 42; print d")"
+  set_number delay "$(calc "printf \"%.1f\", $ldiv - 41")"
+  set_number rise "$(calc "d = $gate_on_ps - $ldiv + 13; if (d < 1) d = 1; printf \"%.1f\", d")"
+  set_number fall "$(calc "d = $gate_off_ps - $ldiv + 13; if (d < 1) d = 1; printf \"%.1f\", d")"
   compose "$1" "$root/benches/loop_settle_vco.sp" LIB="$root/build/logic/vco/loop_vco.so" \
     TSTOP="$2" START="$3" UIC="$4" TMAX="$vco_tmax" \
-    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="$delay" GATERISE="$rise" GATEFALL="$fall"
+    FCENTRE="$fcentre" KVF="$kvf" VMID="$vmid" DIVDELAY="${delay}p" GATERISE="${rise}p" GATEFALL="${fall}p"
 }
 
 # The settling run's case from its own start file and first reference edge
 run_vco() {
-  vco_deck loop_settle_vco 4u "$dir/loop_settle.inc" ""
+  vco_deck loop_settle_vco "$settle_length" "$dir/loop_settle.inc" ""
   with_stimulus loop_settle_vco \
-    ".param tref0=$(cat "$dir/loop_settle.tref0") ten=1n trst=2n tstep=1u dacen=1 vstart=$vdd"
+    ".param tref0=$(cat "$dir/loop_settle.tref0") ten=1n trst=2n tstep=$step_s dacen=1 vstart=$vdd"
   simulate loop_settle_vco
 }
 
@@ -77,24 +78,30 @@ run_accept() {
 # Figures
 # ------------------------------------------------------------------------------
 
-# accept_run NAME LABEL: the lock figure, the lead and the frequency track of
-# one run, the figures named LABEL_...
+# accept_run NAME LABEL: the lock figure, the lead, the DAC gate's pulses
+# and the frequency track after the step of one run, the figures named
+# LABEL_...
 accept_run() {
   local wave=$dir/$1.txt
-  ladmeas rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" --window 3.0e-6 3.5e-6 --window 3.5e-6 4.0e-6 \
-    > "$dir/$1.rate"
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 3.0e-6 4.0e-6 \
-    > "$dir/$1.phase"
-  ladmeas track "$wave" --phase "v(ph)" --period 20e-9 --window 1.0e-6 3.0e-6 > "$dir/$1.track"
+  measure "$dir/$1.rate" rate "$wave" --phase "v(ph)" --target-hz "$word_b_hz" "${lock_windows[@]}"
+  measure "$dir/$1.phase" phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window 4.0e-6 "$end_s"
+  measure "$dir/$1.track" track "$wave" --phase "v(ph)" --period 20e-9 \
+    --window "$step_s" "$(calc "print $step_s + 2e-6")"
   [ "$(wc -l < "$dir/$1.track")" = 100 ] || fail 1 "accept: 100 periods expected from $wave"
-  sed "s/^/$2_/" "$dir/$1.rate"
-  grep '^lead_mean_ps ' "$dir/$1.phase" | sed "s/^/$2_/"
-  echo "$2_cpu_s = $(cpu_of "$1")"
+  figures "$dir/$1.rate" "$2_" lock_ppm
+  grep '^lead_mean_ps ' "$dir/$1.phase" > "$dir/$1.lead" || true
+  figures "$dir/$1.lead" "$2_" lead_mean_ps
+  gate_pulses "$wave" 0 "$end_s" | sed "s/^/$2_/"
+  say "$2_cpu_s" "$(cpu_of "$1")"
 }
 
+# The phase model is accepted when the two step responses agree within 5%
+# of the step over the 2 us after it and both lock figures meet the lock
+# row, 100 ppm. The lock figures differ by the few picoseconds of phase at
+# the windows' ends, so they are not compared with each other.
 report_accept() {
-  echo "band = $band"
-  echo "icp = $icp"
+  say band "$band"
+  say icp "$icp"
   accept_run loop_settle phase
   accept_run loop_settle_vco vco
 
@@ -105,17 +112,18 @@ report_accept() {
     {
       if ($1 - $3 > 1e-12 || $3 - $1 > 1e-12) { print "loop: the two runs periods differ at " $1 > "/dev/stderr"; exit 1 }
       printf "  %.3f %10.4f %10.4f %8.3f\n", $1 * 1e6, $2 / 1e6, $4 / 1e6, ($2 - $4) / (b - a) * 100
-    }' "$dir/accept_track.txt"
-  awk -v a="$word_a_hz" -v b="$word_b_hz" '
+    }' "$dir/accept_track.txt" || fail 1 "accept: the two tracks do not pair"
+  local result step_error phase_lock vco_lock
+  result=$(awk -v a="$word_a_hz" -v b="$word_b_hz" '
     {
       d = ($2 - $4) / (b - a) * 100; if (d < 0) d = -d
       if (d > worst) { worst = d; at = $1 }
     }
-    END { printf "accept.step_error_pct = %.3f\naccept.step_error_at_us = %.3f\n", worst, at * 1e6 }' \
-    "$dir/accept_track.txt"
-
-  local phase_lock vco_lock
-  phase_lock=$(value lock_ppm "$dir/loop_settle.rate")
-  vco_lock=$(value lock_ppm "$dir/loop_settle_vco.rate")
-  echo "accept.lock_difference_ppm = $(calc "printf \"%.4f\", $phase_lock - ($vco_lock)")"
+    END { printf "%.3f %.3f\n", worst, at * 1e6 }' "$dir/accept_track.txt")
+  set_number step_error "${result% *}"
+  say accept.step_error_pct "$step_error"
+  say accept.step_error_at_us "${result#* }"
+  set_number phase_lock "$(value lock_ppm "$dir/loop_settle.rate")"
+  set_number vco_lock "$(value lock_ppm "$dir/loop_settle_vco.rate")"
+  say accept.accepted "$(calc "print ($step_error <= 5 && $phase_lock <= 100 && $vco_lock <= 100) ? 1 : 0")"
 }

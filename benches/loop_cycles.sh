@@ -90,19 +90,17 @@ cycles_prepare() {
   done
 
   local clock_hz first error_ppm
-  clock_hz=$(awk '$1 == "divider_clock_hz" { print $2 }' "$log")
-  first=$(awk '$1 == "divider_first_s" { print $2 }' "$log")
-  ref_delay=$(awk '$1 == "reference_delay_s" { print $2 }' "$log")
-  [ -n "$clock_hz" ] && [ -n "$first" ] && [ -n "$ref_delay" ] \
-    || fail 1 "divider: no clock, first edge or reference delay in $log"
-  error_ppm=$(calc "printf \"%.1f\", ($clock_hz / $word_b_hz - 1) * 1e6")
-  cycles_first=$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")
+  set_number clock_hz "$(awk '$1 == "divider_clock_hz" { print $2 }' "$log")"
+  set_number first "$(awk '$1 == "divider_first_s" { print $2 }' "$log")"
+  set_number ref_delay "$(awk '$1 == "reference_delay_s" { print $2 }' "$log")"
+  set_number error_ppm "$(calc "printf \"%.1f\", ($clock_hz / $word_b_hz - 1) * 1e6")"
+  set_number cycles_first "$(calc "printf \"%.6e\", $first * (1 + $error_ppm * 1e-6)")"
 
   # The ring's gain falls as vctrl rises, by 15% above 0.84 V at ss, so the
   # correction takes the slope between the fit's tuning points on either
   # side of the lock voltage rather than the gain at 0.8 V.
   local slope
-  slope=$(awk -v v="$vlock_b" '$1 == "fit_point" || $1 == "gain_point" {
+  set_number slope "$(awk -v v="$vlock_b" '$1 == "fit_point" || $1 == "gain_point" {
       n++; x[n] = $2; y[n] = $3
       for (i = n; i > 1 && x[i - 1] > x[i]; i--) {
         t = x[i]; x[i] = x[i - 1]; x[i - 1] = t; t = y[i]; y[i] = y[i - 1]; y[i - 1] = t
@@ -112,16 +110,16 @@ cycles_prepare() {
       if (n < 2) exit 1
       for (j = 1; j < n - 1 && x[j + 1] < v; j++) ;
       printf "%.6e", (y[j + 1] - y[j]) / (x[j + 1] - x[j])
-    }' "$dir/loop_fit.log") || fail 1 "fit: no tuning points in $dir/loop_fit.log"
-  cycles_vctrl=$(calc "printf \"%.5f\", $vlock_b + ($word_b_hz - $clock_hz) / $slope")
+    }' "$dir/loop_fit.log")"
+  set_number cycles_vctrl "$(calc "printf \"%.5f\", $vlock_b + ($word_b_hz - $clock_hz) / $slope")"
 
   # The logic leaves reset at 2 ns, so the first divider edge must come later
   calc "exit !($cycles_first > 3e-9)" || fail 1 "divider: first edge at $cycles_first s, before the logic's reset ends"
-  echo "divider_error_ppm = $error_ppm"
-  echo "cycles_slope_mhz_per_v = $(calc "printf \"%.1f\", $slope / 1e6")"
-  echo "cycles_vctrl_v = $cycles_vctrl"
-  echo "cycles_first_ns = $(calc "printf \"%.4f\", $cycles_first * 1e9")"
-  echo "ref_delay_ps = $(calc "printf \"%.1f\", $ref_delay * 1e12")"
+  say divider_error_ppm "$error_ppm"
+  say cycles_slope_mhz_per_v "$(calc "printf \"%.1f\", $slope / 1e6")"
+  say cycles_vctrl_v "$cycles_vctrl"
+  say cycles_first_ns "$(calc "printf \"%.4f\", $cycles_first * 1e9")"
+  say ref_delay_ps "$(calc "printf \"%.1f\", $ref_delay * 1e12")"
 
   # The operating point with the state held needs minutes of gmin stepping.
   # It is found once, in a deck that stops after its first step, and the
@@ -136,7 +134,7 @@ cycles_prepare() {
   simulate cycles_op
   cycles_nodeset "$dir/cycles_op.raw" > "$dir/cycles_nodeset.inc"
   [ "$(wc -l < "$dir/cycles_nodeset.inc")" -gt 100 ] || fail 1 "too few nodes in $dir/cycles_op.raw"
-  echo "cpu_cycles_op_s = $(cpu_of cycles_op)"
+  say cpu_cycles_op_s "$(cpu_of cycles_op)"
 }
 
 # ------------------------------------------------------------------------------
@@ -159,13 +157,15 @@ dac_currents() {
 # divider lead by that much more and the loop must pull vctrl down. Lock
 # puts the reference at the detector (34/32) VCO periods after the first
 # divider edge. The source edge is placed earlier by the reference buffer's
-# delay and half its 100 ps rise.
+# delay and half its 100 ps rise. The run ends 2.5 ns after the divider edge
+# that closes the last cycle would fall at word B, which covers the
+# modulator's swing of the edge by up to a VCO period and the correction.
 run_cycles() {
   local name=$1 shift_s=$2 count=${3:-$cycles}
   local tref0 tsource tstop
-  tref0=$(calc "printf \"%.6e\", $cycles_first + 34 / 32 / $word_b_hz + $shift_s")
-  tsource=$(calc "printf \"%.6e\", $tref0 - $ref_delay - 50e-12")
-  tstop=$(calc "printf \"%.6e\", $tref0 + ($count - 1) * 20e-9 + 8e-9")
+  set_number tref0 "$(calc "printf \"%.6e\", $cycles_first + 34 / 32 / $word_b_hz + $shift_s")"
+  set_number tsource "$(calc "printf \"%.6e\", $tref0 - $ref_delay - 50e-12")"
+  set_number tstop "$(calc "printf \"%.6e\", $cycles_first + $count * 20e-9 + 2.5e-9")"
   local code="v(xtop.code6) v(xtop.code5) v(xtop.code4) v(xtop.code3) v(xtop.code2) v(xtop.code1) v(xtop.code0)"
   local pump="@m.xtop.xcore.xpump.xp_upo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcore.xpump.xn_dno.msky130_fd_pr__nfet_01v8[id]"
   pump+=" @m.xtop.xcore.xpump.xp_up.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcore.xpump.xn_dnc.msky130_fd_pr__nfet_01v8[id]"
@@ -181,10 +181,12 @@ run_cycles() {
 run_both_cycles() {
   cycles_prepare
   local early_status=0 late_status=0
-  run_cycles loop_early "$offset" > "$dir/early.out" 2>&1 &
+  (run_cycles loop_early "$offset") > "$dir/early.out" 2>&1 &
   local early_pid=$!
-  run_cycles loop_late "-$offset" > "$dir/late.out" 2>&1 || late_status=$?
+  (run_cycles loop_late "-$offset") > "$dir/late.out" 2>&1 &
+  local late_pid=$!
   wait "$early_pid" || early_status=$?
+  wait "$late_pid" || late_status=$?
   (( early_status == 0 )) || { cat "$dir/early.out" >&2; fail 1 "cycles run with the divider early failed"; }
   (( late_status == 0 )) || { cat "$dir/late.out" >&2; fail 1 "cycles run with the divider late failed"; }
 }
@@ -199,13 +201,14 @@ run_both_cycles() {
 # vctrl since t = 0, the filter's charge C1.vc1 + C2.vctrl, and the DAC's
 # share of the first. All are taken 7 ns after the reference edge, when the
 # pulses and the code load are over and before the sampler's kickback. A
-# first line gives them 1 ns before the first divider edge, and a last line
-# the pump's UP and DN currents, averaged from 0.5 ns to that time while
-# both run into their dump nodes.
+# first line gives them 1 ns before the first divider edge, a closing line
+# the divider edge that ends the last cycle, and a last line the pump's UP
+# and DN currents, averaged from 0.5 ns to that first time while both run
+# into their dump nodes.
 cycle_table() {
   local wave=$1 refs divs
-  refs=$(ladmeas edges "$wave" "v(ref)" --level "$level" | paste -sd,)
-  divs=$(ladmeas edges "$wave" "v(div)" --level "$level" | paste -sd,)
+  refs=$(ladmeas edges "$wave" "v(ref)" --level "$level" | paste -sd,) || return 1
+  divs=$(ladmeas edges "$wave" "v(div)" --level "$level" | paste -sd,) || return 1
   awk -v refs="$refs" -v divs="$divs" -v n="$cycles" -v level="$level" -v c1="$c1" -v c2="$c2" '
     BEGIN {
       nr = split(refs, ref, ","); nd = split(divs, div, ",")
@@ -213,10 +216,12 @@ cycle_table() {
       for (i = 1; i <= n; i++) {
         d = 0
         for (j = 1; j <= nd; j++) if (div[j] < ref[i]) d = div[j]
-        if (d == 0) exit 1
+        if (d == 0 || (i > 1 && d <= edge[i - 1])) exit 1
         edge[i] = d
         quiet[i] = ref[i] + 7e-9
       }
+      for (j = 1; j <= nd; j++) if (div[j] > ref[n]) { closing = div[j]; break }
+      if (closing == 0) exit 1
       quiet[0] = edge[1] - 1e-9
     }
 
@@ -272,79 +277,99 @@ cycle_table() {
         if (!(i in charge) || !(i in code)) exit 1
         printf "cycle %.6e %.6e %d %.9e %.9e %.9e\n", ref[i], edge[i], code[i], put[i], charge[i], from_dac[i]
       }
+      printf "closing %.6e\n", closing
       printf "pump %.6e %.6e\n", upsum / span, dnsum / span
     }' "$wave"
 }
 
 # Figures of one cycles run. The correction of a cycle is the charge that
-# the pump and the DAC put on the filter, in volts on C1 + C2, and Icp is the
-# pump's current measured before the first edge. The lead excess of a cycle
-# is its lead less the code's share of a VCO period, the part of the lead
-# that the DAC does not cancel, so its first value is the offset put in.
-# Once the loop has answered the first cycle it pulls the phase back, and
-# the excess falls from cycle to cycle. The lock offset is the lead excess
-# at which a cycle's charge would be zero. The filter's own charge,
-# C1.vc1 + C2.vctrl, leaves out the charge on the rest of the capacitance at
-# vctrl and vc1 and is printed beside it.
+# the pump and the DAC put on the filter, in volts on C1 + C2 at the corner,
+# and Icp is the pump's current measured before the first edge. The lead
+# excess of a cycle is its lead less the code's share of a VCO period, the
+# part of the lead that the DAC does not cancel, so its first value is the
+# offset put in. Once the loop has answered the first cycle it pulls the
+# phase back, and the excess falls from cycle to cycle. The lock offset is
+# the lead excess at which a cycle's charge would be zero. The filter's own
+# charge, C1.vc1 + C2.vctrl, leaves out the charge on the rest of the
+# capacitance at vctrl and vc1 and is printed beside it. Cycle k runs from
+# divider edge k to divider edge k + 1, and its count, charge and power are
+# each taken over that span.
 measure_cycles() {
-  local name=$1 prefix=$2 wave=$dir/$1.txt table
-  table=$(cycle_table "$wave") || fail 1 "$name: no cycle table from $wave"
-  echo "$table" > "$dir/$name.cycles"
-  local t0 t1 icp_measured
-  t0=$(echo "$table" | awk '$1 == "start" { print $2 }')
-  t1=$(echo "$table" | awk '$1 == "cycle" { t = $2 } END { printf "%.6e", t + 7e-9 }')
-  icp_measured=$(echo "$table" | awk '$1 == "pump" { printf "%.6e", ($2 + $3) / 2 }')
-  echo "${prefix}_pump_up_ua = $(echo "$table" | awk '$1 == "pump" { printf "%.3f", $2 * 1e6 }')"
-  echo "${prefix}_pump_dn_ua = $(echo "$table" | awk '$1 == "pump" { printf "%.3f", $3 * 1e6 }')"
-  echo "${prefix}_pump_ratio = $(calc "printf \"%.4f\", $icp_measured / $icp_a")"
+  local name=$1 prefix=$2 wave=$dir/$1.txt table=$dir/$1.cycles
+  cycle_table "$wave" > "$table" || fail 1 "$name: no table of $cycles cycles from $wave"
+  local t0 t1 closing icp_measured
+  set_number t0 "$(awk '$1 == "start" { print $2 }' "$table")"
+  set_number t1 "$(awk '$1 == "cycle" { t = $2 } END { printf "%.6e", t + 7e-9 }' "$table")"
+  set_number closing "$(awk '$1 == "closing" { print $2 }' "$table")"
+  set_number icp_measured "$(awk '$1 == "pump" { printf "%.6e", ($2 + $3) / 2 }' "$table")"
+  say "${prefix}_pump_up_ua" "$(awk '$1 == "pump" { printf "%.3f", $2 * 1e6 }' "$table")"
+  say "${prefix}_pump_dn_ua" "$(awk '$1 == "pump" { printf "%.3f", $3 * 1e6 }' "$table")"
+  say "${prefix}_pump_ratio" "$(calc "printf \"%.4f\", $icp_measured / $icp_a")"
 
-  echo "$table" | awk -v p="$prefix" -v icp="$icp_measured" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" \
-      -v offset="$offset" -v first="$cycles_first" '
+  awk -v icp="$icp_measured" -v c="$(calc "print $c1 + $c2")" -v f="$word_b_hz" -v offset="$offset" \
+      -v first="$cycles_first" -v out="$dir/$name.correction" -v list="$dir/$name.list" -v p="$prefix" '
+    function finite(x) { return x == x && x - x == 0 }
     $1 == "start" { last = $3; lastq = $4; lastdac = $5 }
     $1 == "cycle" {
       n++
       excess = $2 - $3 - $4 / 32 / f
       dq = $5 - last
+      unit = ($7 - lastdac) / $4 / (icp / f / 32)
       if (n == 1) { first_excess = excess; first_dq = dq; first_error = $3 - first }
       sum_excess += excess; sum_dq += dq; sum_lock += excess + dq / icp
       sum_filter += $6 - lastq
-      units = units sprintf("%s%.3f", n > 1 ? "," : "", ($7 - lastdac) / $4 / (icp / f / 32))
+      ratio = dq / (-icp * excess)
+      if (!finite(ratio) || !finite(unit)) { bad = 1; exit }
+      printf "%s cycle %2d: lead excess %6.1f ps, charge %8.3f fC, %6.3f of -Icp times the excess, code %2d, DAC unit %.3f\n", \
+        p, n, excess * 1e12, dq * 1e15, ratio, $4, unit > list
       last = $5; lastq = $6; lastdac = $7
-      list = list sprintf("%s%.0f", n > 1 ? "," : "", excess * 1e12)
     }
     END {
+      if (bad || n == 0) exit 1
       expected = icp * offset
-      printf "%s_first_edge_error_ps = %.1f\n", p, first_error * 1e12
-      printf "%s_lead_excess_ps = %s\n", p, list
-      printf "%s_lead_excess_first_ps = %.1f\n", p, first_excess * 1e12
-      printf "%s_lead_excess_mean_ps = %.1f\n", p, sum_excess / n * 1e12
-      printf "%s_correction_mv = %.4f\n", p, sum_dq / n / c * 1e3
-      printf "%s_correction_ratio = %.3f\n", p, sum_dq / n / expected
-      printf "%s_correction_first_mv = %.4f\n", p, first_dq / c * 1e3
-      printf "%s_correction_first_ratio = %.3f\n", p, first_dq / expected
-      printf "%s_correction_lead_ratio = %.3f\n", p, sum_dq / (-icp * sum_excess)
-      printf "%s_lock_offset_ps = %.1f\n", p, sum_lock / n * 1e12
-      printf "%s_filter_change_mv = %.4f\n", p, sum_filter / n / c * 1e3
-      printf "%s_dac_unit_ratio_cycles = %s\n", p, units
-    }'
-  ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1" \
-    | sed "s/^/${prefix}_/"
-  ladmeas count "$wave" --clock "v(xtop.clkd)" --div "v(div)" --word "v(p4),v(p3),v(p2),v(p1),v(p0)" \
-    --level "$level" --window "$t0" "$t1" | sed "s/^/${prefix}_/"
+      printf "first_edge_error_ps = %.1f\n", first_error * 1e12 > out
+      printf "lead_excess_first_ps = %.1f\n", first_excess * 1e12 > out
+      printf "lead_excess_mean_ps = %.1f\n", sum_excess / n * 1e12 > out
+      printf "correction_mv = %.4f\n", sum_dq / n / c * 1e3 > out
+      printf "correction_ratio = %.3f\n", sum_dq / n / expected > out
+      printf "correction_first_mv = %.4f\n", first_dq / c * 1e3 > out
+      printf "correction_first_ratio = %.3f\n", first_dq / expected > out
+      printf "correction_lead_ratio = %.3f\n", sum_dq / (-icp * sum_excess) > out
+      printf "lock_offset_ps = %.1f\n", sum_lock / n * 1e12 > out
+      printf "charge_sum_fc = %.4f\n", sum_dq * 1e15 > out
+      printf "lead_excess_sum_ps = %.2f\n", sum_excess * 1e12 > out
+      printf "pump_ua = %.4f\n", icp * 1e6 > out
+      printf "filter_change_mv = %.4f\n", sum_filter / n / c * 1e3 > out
+    }' "$table" || fail 1 "$name: no correction figures from $table"
+  figures "$dir/$name.correction" "${prefix}_" correction_first_ratio correction_lead_ratio
+  cat "$dir/$name.list"
+
+  measure "$dir/$name.phase" phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$t0" "$t1"
+  figures "$dir/$name.phase" "${prefix}_" lead_mean_ps phase_rms_ps ref_edges
+  measure "$dir/$name.count" count "$wave" --clock "v(xtop.clkd)" --div "v(div)" \
+    --word "v(p4),v(p3),v(p2),v(p1),v(p0)" --level "$level" --window "$t0" "$(calc "print $closing + 0.1e-9")"
+  figures "$dir/$name.count" "${prefix}_" cycles count_errors
+  [ "$(value cycles "$dir/$name.count")" = "$cycles" ] \
+    || fail 1 "$name: $(value cycles "$dir/$name.count") divider cycles counted, not $cycles"
 
   # DAC charge a unit of code against Icp.Tvco/32 with the measured Icp.
   # ngspice gives a PMOS drain current as the current that it sources into
   # the drain, out here.
   local unit
-  unit=$(ladmeas charge "$wave" --current "$(dac_currents | paste -sd,)" --div "v(div)" \
+  measure "$dir/$name.charge" charge "$wave" --current "$(dac_currents | paste -sd,)" --div "v(div)" \
     --word "v(xtop.code6),v(xtop.code5),v(xtop.code4),v(xtop.code3),v(xtop.code2),v(xtop.code1),v(xtop.code0)" \
-    --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1" | awk '$1 == "charge_per_unit_c" { print $3 }')
-  [ -n "$unit" ] || fail 1 "$name: no DAC charge"
-  echo "${prefix}_dac_unit_fc = $(calc "printf \"%.4f\", $unit * 1e15")"
-  echo "${prefix}_dac_unit_ratio = $(calc "printf \"%.4f\", $unit / ($icp_measured / $word_b_hz / 32)")"
-  ladmeas power "$wave" --voltage "v(vdd)" --current "i(vsup)" --window "$t0" "$t1" \
-    | sed "s/^/${prefix}_/"
-  echo "cpu_cycles_${prefix}_s = $(cpu_of "$name")"
+    --level "$level" --from -0.5e-9 --to 4e-9 --window "$t0" "$t1"
+  set_number unit "$(value charge_per_unit_c "$dir/$name.charge")"
+  [ "$(value charge_cycles "$dir/$name.charge")" = "$cycles" ] || fail 1 "$name: DAC charge not over $cycles cycles"
+  say "${prefix}_dac_unit_fc" "$(calc "printf \"%.4f\", $unit * 1e15")"
+  say "${prefix}_dac_unit_ratio" "$(calc "printf \"%.4f\", $unit / ($icp_measured / $word_b_hz / 32)")"
+
+  # supply power over the cycles, from 1 ns before the first divider edge to
+  # 1 ns before the edge that closes the last
+  measure "$dir/$name.power" power "$wave" --voltage "v(vdd)" --current "i(vsup)" \
+    --window "$t0" "$(calc "print $closing - 1e-9")"
+  figures "$dir/$name.power" "${prefix}_" power_mw
+  say "cpu_cycles_${prefix}_s" "$(cpu_of "$name")"
 }
 
 # The divider early must draw a correction of negative charge and late one of
@@ -352,21 +377,39 @@ measure_cycles() {
 # Icp.0.5 ns/(C1 + C2), and over all cycles within 30% of Icp times the
 # measured lead excess.
 report_cycles() {
+  filter_values
+  say filter_c1_pf "$(calc "printf \"%.3f\", $c1 * 1e12")"
+  say filter_c2_pf "$(calc "printf \"%.3f\", $c2 * 1e12")"
   measure_cycles loop_early early > "$dir/early.figures"
   measure_cycles loop_late late > "$dir/late.figures"
   cat "$dir/early.figures" "$dir/late.figures"
 
-  local early late early_lead late_lead
-  early=$(value early_correction_first_ratio "$dir/early.figures")
-  late=$(value late_correction_first_ratio "$dir/late.figures")
-  early_lead=$(value early_correction_lead_ratio "$dir/early.figures")
-  late_lead=$(value late_correction_lead_ratio "$dir/late.figures")
-  echo "correction_ok = $(calc "print (($early < -0.7 && $early > -1.3 && $late > 0.7 && $late < 1.3 \
+  local early late early_lead late_lead ok
+  set_number early "$(value early_correction_first_ratio "$dir/early.figures")"
+  set_number late "$(value late_correction_first_ratio "$dir/late.figures")"
+  set_number early_lead "$(value early_correction_lead_ratio "$dir/early.figures")"
+  set_number late_lead "$(value late_correction_lead_ratio "$dir/late.figures")"
+  set_number ok "$(calc "print (($early < -0.7 && $early > -1.3 && $late > 0.7 && $late < 1.3 \
     && $early_lead > 0.7 && $early_lead < 1.3 && $late_lead > 0.7 && $late_lead < 1.3) ? 1 : 0)")"
-  echo "cycles = $(value early_cycles "$dir/early.figures")"
-  echo "count_errors = $(calc "print $(value early_count_errors "$dir/early.figures") + $(value late_count_errors "$dir/late.figures")")"
-  echo "dac_unit_ratio = $(calc "printf \"%.4f\", ($(value early_dac_unit_ratio "$dir/early.figures") + $(value late_dac_unit_ratio "$dir/late.figures")) / 2")"
-  echo "power_mw = $(calc "printf \"%.4f\", ($(value early_power_mw "$dir/early.figures") + $(value late_power_mw "$dir/late.figures")) / 2")"
+  say correction_ok "$ok"
+
+  # The two runs' difference of charge against Icp times their difference of
+  # lead excess, the correction's gain with the static offset of lock, which
+  # both runs share, taken out. It is printed beside the row, not judged.
+  local early_sum late_sum early_excess late_excess early_icp late_icp
+  set_number early_sum "$(value early_charge_sum_fc "$dir/early.figures")"
+  set_number late_sum "$(value late_charge_sum_fc "$dir/late.figures")"
+  set_number early_excess "$(value early_lead_excess_sum_ps "$dir/early.figures")"
+  set_number late_excess "$(value late_lead_excess_sum_ps "$dir/late.figures")"
+  set_number early_icp "$(value early_pump_ua "$dir/early.figures")"
+  set_number late_icp "$(value late_pump_ua "$dir/late.figures")"
+  say correction_slope_ratio "$(calc "printf \"%.3f\", (($early_sum) - ($late_sum)) \
+    / (($late_icp) * ($late_excess) - ($early_icp) * ($early_excess)) * 1e3")"
+  say cycles "$(value early_cycles "$dir/early.figures")"
+  say count_errors "$(calc "print $(value early_count_errors "$dir/early.figures") + $(value late_count_errors "$dir/late.figures")")"
+  say dac_unit_ratio "$(calc "printf \"%.4f\", ($(value early_dac_unit_ratio "$dir/early.figures") + $(value late_dac_unit_ratio "$dir/late.figures")) / 2")"
+  say power_mw "$(calc "printf \"%.4f\", ($(value early_power_mw "$dir/early.figures") + $(value late_power_mw "$dir/late.figures")) / 2")"
+  echo "power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and is not in it"
 }
 
 # The whole loop on transistors, 1.5 us at word B from lock, lock windows
@@ -376,8 +419,9 @@ run_transistor() {
   run_cycles loop_transistor 0 75
   local wave=$dir/loop_transistor.txt tref0
   tref0=$(cat "$dir/loop_transistor.tref0")
-  ladmeas lock "$wave" --signal "v(clk_out)" --level "$level" --target-hz "$word_b_hz" \
+  measure "$dir/transistor.lock" lock "$wave" --signal "v(clk_out)" --level "$level" --target-hz "$word_b_hz" \
     --window "$(calc "print $tref0 + 0.5e-6")" "$(calc "print $tref0 + 1.0e-6")" \
     --window "$(calc "print $tref0 + 1.0e-6")" "$(calc "print $tref0 + 1.48e-6")"
-  echo "cpu_transistor_s = $(cpu_of loop_transistor)"
+  figures "$dir/transistor.lock" "" lock_ppm
+  say cpu_transistor_s "$(cpu_of loop_transistor)"
 }

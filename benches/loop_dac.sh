@@ -44,16 +44,19 @@ operating_point() {
   echo "$lines"
 }
 
+# compare_word WORD [SEED]: the two runs of one word side by side
+compare_word() {
+  compare_decks "$@"
+  (simulate "loop_dac1_$1") &
+  local pid=$!
+  (simulate "loop_dac0_$1") || fail 1 "compare: loop_dac0_$1 failed"
+  wait "$pid" || fail 1 "compare: loop_dac1_$1 failed"
+}
+
 # two at a time, word A first
 run_compare() {
-  local word
-  for word in a b; do
-    if [ "$word" = a ]; then compare_decks a; else compare_decks b a; fi
-    simulate "loop_dac1_$word" &
-    local pid=$!
-    simulate "loop_dac0_$word" || fail 1 "compare: loop_dac0_$word failed"
-    wait "$pid" || fail 1 "compare: loop_dac1_$word failed"
-  done
+  compare_word a
+  compare_word b a
 }
 
 # The loop model runs the same cycles beside each run: the same word, band,
@@ -80,18 +83,20 @@ report_compare() {
       local name=loop_dac${state}_$word prefix=dac_on_$word switch=on
       [ "$state" = 1 ] || { prefix=dac_off_$word; switch=off; }
       local wave=$dir/$name.txt figures=$dir/$name.figures
-      ladmeas phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$from" "$to" \
-        | awk '$1 != "ref_edges"' > "$figures"
-      ladmeas ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window "$from" "$to" \
-        | awk '$1 == "ripple_mv"' >> "$figures"
-      ladmeas rate "$wave" --phase "v(ph)" --target-hz "$hz" --window "$from" "$to" --tie \
-        | awk '$1 == "window1_tie_rms_ps" { print "tie_rms_ps = " $3 }' >> "$figures"
-      ladmeas swing "$wave" --ref "v(ref)" --div "v(div)" --signal "v(vctrl)" --level "$level" \
-        --window "$from" "$to" >> "$figures"
+      measure "$figures.phase" phase "$wave" --ref "v(ref)" --div "v(div)" --level "$level" --window "$from" "$to"
+      measure "$figures.ripple" ripple "$wave" --signal "v(vctrl)" --period 20e-9 --window "$from" "$to"
+      measure "$figures.rate" rate "$wave" --phase "v(ph)" --target-hz "$hz" --window "$from" "$to" --tie
+      measure "$figures.swing" swing "$wave" --ref "v(ref)" --div "v(div)" --signal "v(vctrl)" --level "$level" \
+        --window "$from" "$to"
+      {
+        awk '$1 != "ref_edges"' "$figures.phase"
+        awk '$1 == "ripple_mv"' "$figures.ripple"
+        awk '$1 == "window1_tie_rms_ps" { print "tie_rms_ps = " $3 }' "$figures.rate"
+        cat "$figures.swing"
+      } > "$figures"
 
       local first_ref
-      first_ref=$(ladmeas edges "$wave" "v(ref)" --level "$level" | awk 'NR == 1')
-      [ -n "$first_ref" ] || fail 1 "compare: no reference edge in $wave"
+      set_number first_ref "$(ladmeas edges "$wave" "v(ref)" --level "$level" | awk 'NR == 1')"
       "$model" "$dir/model.params" compare 13 "$frac" "$band" "$icp" "$switch" "$from" "$to" "$first_ref" \
         > "$dir/$name.model" 2>&1 \
         || { tail -5 "$dir/$name.model" >&2; fail 1 "model: $name failed, see $dir/$name.model"; }
@@ -109,7 +114,8 @@ report_compare() {
           printf "%s_swing_ratio = %.3f\n", p, ratio
           printf "cpu_%s_s = %s\n", p, cpu
           printf "cpu_model_%s_s = %.1f\n", p, model["cpu_s"]
-        }' "$dir/$name.model" "$figures" || fail 1 "compare: $name incomplete"
+        }' "$dir/$name.model" "$figures" > "$figures.out" || fail 1 "compare: $name incomplete"
+      figures "$figures.out" "" "${prefix}_lead_mean_ps" "${prefix}_tie_rms_ps" "${prefix}_swing_ratio"
     done
   done
 }

@@ -33,7 +33,7 @@ cwvctrl vctrl vss 30f
 * Under uic the devices' body nodes start away from their bulk, and the kick
 * that follows throws the bias off its point for longer than the run. nb is
 * held on 1 uF at its value from the ring run, so the ring keeps its speed.
-xbias vdd vss vss vss nbias pb vpre ncp bias
+@BIAS@
 rnb nbias nb 1k
 cnbhold nb vss 1u
 cwncp ncp vss 20f
@@ -98,9 +98,16 @@ stop when v(div) > @LEVEL@
 resume
 let edge = time[length(time)-1]
 
-* clock over the 13 periods from 25 ns
-meas tran clock0 when v(clkd)=@LEVEL@ rise=1 td=25n
-meas tran clock13 when v(clkd)=@LEVEL@ rise=14 td=25n
+* clock over the 13 periods from 25 ns. Each measurement is bounded and
+* checked, since a failed one leaves its vector at the last value.
+let clock0 = -1
+let clock13 = -1
+meas tran clock0 when v(clkd)=@LEVEL@ rise=1 from=25n to=$&edge
+meas tran clock13 when v(clkd)=@LEVEL@ rise=14 from=25n to=$&edge
+if clock0 < 0 | clock13 <= clock0
+  echo "divider_error: no 13 clock periods from 25 ns to the divider edge"
+  quit 1
+end
 let clock_hz = 13 / (clock13 - clock0)
 let snapshot = edge + 10 / clock_hz
 echo "divider_edge_s $&edge"
@@ -122,9 +129,17 @@ setplot tran1
 delete all
 stop when time > $&snapshot when v(ref) > @LEVEL@
 resume
-meas tran next_div when v(div)=@LEVEL@ rise=1 td=$&snapshot
-meas tran next_tap when v(refsrc)=@LEVEL@ rise=1 td=$&snapshot
-meas tran next_ref when v(ref)=@LEVEL@ rise=1 td=$&snapshot
+let now = time[length(time)-1]
+let next_div = -1
+let next_tap = -1
+let next_ref = -1
+meas tran next_div when v(div)=@LEVEL@ rise=1 from=$&snapshot to=$&now
+meas tran next_tap when v(refsrc)=@LEVEL@ rise=1 from=$&snapshot to=$&now
+meas tran next_ref when v(ref)=@LEVEL@ rise=1 from=$&snapshot to=$&now
+if next_div < 0 | next_tap < next_div | next_ref < next_tap
+  echo "divider_error: no divider, tap and reference edges after the state"
+  quit 1
+end
 let first = next_div - state
 let ref_delay = next_ref - next_tap
 echo "divider_first_s $&first"

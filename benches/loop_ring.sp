@@ -17,7 +17,7 @@ rtune tune vctrl 1k
 cwvctrl vctrl vss 30f
 
 * bias as in the core
-xbias vdd vss vss vss nb pb vpre ncp bias
+@BIAS@
 cwnb nb vss 20f
 cwncp ncp vss 20f
 

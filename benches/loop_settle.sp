@@ -33,7 +33,7 @@ xcore vdd vss ref vss en dacen vss vss @ICP4@ @ICP3@ @ICP2@ @ICP1@ @ICP0@
 
 xring vdd vss en vctrl ldiv gate load ph
 + t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 phase_b
-+ fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@ delay=@DIVDELAY@ buffer=@BUFDELAY@
++ fcentre=@FCENTRE@ kvf=@KVF@ vmid=@VMID@ delay=@DIVDELAY@
 + gateon=@GATEON@ gateperiods=@GATEPERIODS@ gateoff=@GATEOFF@
 xddiv ldiv vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4
 
