@@ -206,10 +206,12 @@ value() {
   echo "$found"
 }
 
-# await LOG PATTERN: waits for a line of the characterisation's LOG
+# await LOG PATTERN: waits for a line of the characterisation's LOG. The
+# characterisation writes its exit status when it ends, since a process that
+# has ended stays known to kill -0 until its parent waits for it.
 await() {
   until grep -q "$2" "$1" 2>/dev/null; do
-    kill -0 "$characterisation_pid" 2>/dev/null || grep -q "$2" "$1" 2>/dev/null \
+    [ ! -s "$dir/characterisation.status" ] || grep -q "$2" "$1" 2>/dev/null \
       || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the characterisation ended without $(basename "$1")"; }
     sleep 5
   done
@@ -492,15 +494,16 @@ report_settle() {
 
 # The settling run starts once the ring is fitted, with the divider's delay
 # from the characterisation's divider run. The runs with the DAC on and off
-# at word A go beside it in a lane of their own, and those at word B, whose
-# operating points start from word A's, follow it. The cycles runs, with the
-# ring and divider runs that give their start, go in a third lane.
+# at word A go beside it in a lane of their own once the characterisation
+# has ended, and those at word B, whose operating points start from word
+# A's, follow it. The cycles runs, with the ring and divider runs that give
+# their start, go in a third lane.
 run_split() {
   characterise
   fit_tuning
   cycles_lane
   divider_delay
-  (compare_word a) > "$dir/compare_a.out" 2>&1 &
+  (await "$dir/characterisation.status" '^0$'; compare_word a) > "$dir/compare_a.out" 2>&1 &
   local compare_pid=$!
   run_settle
   report_settle
@@ -563,14 +566,18 @@ filter_values() {
 # The model bench's characterisation decks, run again in this bench's own
 # folder beside the loop's runs, for the model's runs of the same cases
 characterise() {
-  bash "$root/benches/model.sh" parameters > "$dir/characterisation.log" 2>&1 &
+  rm -f "$dir/characterisation.status"
+  (status=0
+   bash "$root/benches/model.sh" parameters > "$dir/characterisation.log" 2>&1 || status=$?
+   echo "$status" > "$dir/characterisation.status") &
   characterisation_pid=$!
 }
 
 parameters() {
   [ -z "${characterised:-}" ] || return 0
   characterised=1
-  wait "$characterisation_pid" \
+  wait "$characterisation_pid" || true
+  [ "$(cat "$dir/characterisation.status" 2>/dev/null)" = 0 ] \
     || { tail -20 "$dir/characterisation.log" >&2; fail 1 "the model's characterisation failed"; }
   [ -s "$dir/model.params" ] || fail 1 "no model parameters in $dir/model.params"
   grep '^cpu_' "$dir/characterisation.log" > "$dir/characterisation.cpu" || true
