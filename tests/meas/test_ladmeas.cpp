@@ -880,15 +880,15 @@ void test_refusals()
     expect_refusal("charge with a reversed span", "--to must lie after --from",
                    {"charge", clock, "--current", "i(vsup)", "--div", "v(clk)", "--word",
                     "v(clk)", "--from", "1e-9", "--to", "0", "--window", "0", "8e-9"});
+    auto settle_over = [&](const std::string& phase, const std::string& average) {
+        return std::vector<std::string>{"settle", clock, "--phase", phase, "--target-hz", "699.72e6",
+                                        "--period", "1e-9", "--average", average, "--tolerance",
+                                        "1e-3", "--window", "0", "8e-9"};
+    };
     expect_refusal("settle over fewer periods than it averages", "fewer than 16",
-                   {"settle", clock, "--phase", "v(clk)", "--target-hz", "699.72e6", "--period",
-                    "1e-9", "--average", "16", "--tolerance", "1e-3", "--window", "0", "8e-9"});
-    expect_refusal("settle over a part period", "whole number",
-                   {"settle", clock, "--phase", "v(clk)", "--target-hz", "699.72e6", "--period",
-                    "1e-9", "--average", "2.5", "--tolerance", "1e-3", "--window", "0", "8e-9"});
-    expect_refusal("settle with an unknown phase", "v(ph)",
-                   {"settle", clock, "--phase", "v(ph)", "--target-hz", "699.72e6", "--period",
-                    "1e-9", "--average", "2", "--tolerance", "1e-3", "--window", "0", "8e-9"});
+                   settle_over("v(clk)", "16"));
+    expect_refusal("settle over a part period", "whole number", settle_over("v(clk)", "2.5"));
+    expect_refusal("settle with an unknown phase", "v(ph)", settle_over("v(ph)", "2"));
     expect_refusal("pulses without a width", "--shorter-than",
                    {"pulses", clock, "--signal", "v(clk)", "--window", "0", "8e-9"});
     expect_refusal("pulses of an unknown signal", "v(gate)",
