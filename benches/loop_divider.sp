@@ -129,13 +129,15 @@ setplot tran1
 delete all
 stop when time > $&snapshot when v(ref) > @LEVEL@
 resume
-let now = time[length(time)-1]
+* The bound lies 1 ps past the last point, because the stop time prints with
+* six digits and, rounded down, would cut off the step that holds the edge.
+let bound = time[length(time)-1] + 1e-12
 let next_div = -1
 let next_tap = -1
 let next_ref = -1
-meas tran next_div when v(div)=@LEVEL@ rise=1 from=$&snapshot to=$&now
-meas tran next_tap when v(refsrc)=@LEVEL@ rise=1 from=$&snapshot to=$&now
-meas tran next_ref when v(ref)=@LEVEL@ rise=1 from=$&snapshot to=$&now
+meas tran next_div when v(div)=@LEVEL@ rise=1 from=$&snapshot to=$&bound
+meas tran next_tap when v(refsrc)=@LEVEL@ rise=1 from=$&snapshot to=$&bound
+meas tran next_ref when v(ref)=@LEVEL@ rise=1 from=$&snapshot to=$&bound
 if next_div < 0 | next_tap < next_div | next_ref < next_tap
   echo "divider_error: no divider, tap and reference edges after the state"
   quit 1
