@@ -39,12 +39,12 @@ The table gives the figures of this release, each with its source and the run th
 | Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.58 µs ss, 7.84 µs ff | at most 10 µs | model, CI run (C) |
 | Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.91 dB tt, 0.50 dB ss, 0.91 dB ff | at most 1 dB | model, CI run (C) |
 | Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.7 dBc tt, −42.4 dBc ss, −35.9 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, CI run (C) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step | 27.8 ppm tt, 9.3 ppm ss, 8.5 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, CI run (C) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 5.1% tt, 15.6% ss, 7.6% ff of the step | at most 20% | model and the same run, CI run (C) |
-| Power of the whole loop at 699.7 MHz, cycles runs in lock | 4.63 mW tt (4.21 mW ss, 5.48 mW ff) | at most 25 mW | schematic, whole loop on transistors, CI run (C) |
-| Correction of the cycles runs with the divider 0.5 ns early and late (project) | first cycle −1.06 and 0.88 of Icp·0.5 ns/(C1 + C2) tt, −1.04 and 0.91 ss, −1.09 and 0.82 ff; over all cycles 0.79 to 1.15 of Icp times the measured lead excess tt, 0.90 to 1.07 ss, 0.72 to 1.23 ff | signs opposite, within 30% | schematic, whole loop on transistors, CI run (C) |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.011 tt, 1.042 ss, 0.983 ff | 0.95 to 1.05 | schematic, whole loop on transistors, CI run (C) |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 14.2 against 30.2 ps (A), 16.7 against 47.6 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, CI run (C); the model's swing is 0.77 to 0.89 of the transistors' with the DAC on over the corners |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 35.3 ppm tt, 44.8 ppm ss, 22.4 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, runs (L) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 4.9% tt, 16.9% ss, 7.8% ff of the step | at most 20% | model and the same run, runs (L) |
+| Power of the whole loop at 699.7 MHz, cycles runs in lock, logic not included | 4.58 mW tt (4.16 mW ss, 5.43 mW ff) | at most 25 mW | schematic, whole loop on transistors, runs (L) |
+| Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.09 and 0.84 of Icp·0.5 ns/(C1 + C2) tt, −1.03 and 0.91 ss, −1.10 and 0.81 ff; over all ten cycles 1.36 and 0.68 of Icp times the measured lead excess tt (missed), 1.10 and 0.87 ss, 1.59 and 0.58 ff (missed) | signs opposite, within 30% | schematic, whole loop on transistors, runs (L) |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.012 tt, 1.046 ss, 0.983 ff | 0.95 to 1.05 | schematic, whole loop on transistors, runs (L) |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 12.4 against 30.4 ps (A), 17.3 against 47.9 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, runs (L); the model's swing is 0.78 to 0.89 of the transistors' with the DAC on over the corners |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench, CI run (C) |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench, CI run (C) |
@@ -57,7 +57,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench, CI run (C) |
 | Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 264 ps tt, 305 ps ss, 261 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared by other runs. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -65,10 +65,10 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the loop bench, about 20 minutes) |
+| `make setup loop` | the closed loop at tt (the loop bench, about 40 to 46 minutes on a shared machine) |
 | `make setup test` | the logic, model, measurement and co-simulation tests |
 
-Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
+Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the settling run's phase model against VCO-rate blocks (`make loop-accept`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
 
 The project needs these tools, which the machine image provides: ngspice 45 with its XSPICE code models and the `vlnggen` script, Verilator 5, Icarus Verilog, g++, and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run signoff/ladfrac.toml` is signed off; this release ends SIGNOFF OPEN, with every open item in `signoff/pending`.
 
@@ -126,17 +126,27 @@ The `logic` bench closes the control logic's loops around the model with nominal
 
 The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V, with the DAC's dummy out switches, the spur is −35.88 dBc and the divider noise shape 0.844 dB (model bench, `build/signoff-dacswitch-model-ff-hot-2`); before the dummies they were −32.91 dBc and 1.028 dB. The ss −40 °C run was made before the dummies. The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
 
-The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these, with the settling run and then the DAC on and off runs in one lane, the ring, divider and cycles runs in a second and the characterisation in a third.
+The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these. The characterisation starts in four lanes beside the fit. The settling run and then the DAC on and off runs at word B go in one lane, the DAC on and off runs at word A beside it once the characterisation has ended, and the ring, divider and cycles runs in a third, so that the bench keeps to five processes.
 
 | Run | Circuit | What it gives |
 |---|---|---|
-| bands, fit | ring, buffers and bias on transistors | the band by the logic's rule (centre at the low preset level nearest word A), the pump code by the logic's gain rule from the frequencies at 0.75 and 0.95 V, and the ring's frequency against vctrl about 0.8 V |
-| characterisation | the model bench's block runs at the corner, in four lanes; the logs of the model bench's runs at the same corner when those ran first on the same netlist | the model's parameter file, and the divider's delay for the phase model |
-| settling | PFD, pump, DAC, filter, bias and sense on transistors; ring, divider and dacgate as one phase model fitted above; 4 µs from a lock preset with the reference 5 ns late, a 2% word step at 1 µs | loop.lock_ppm over 3.0 to 3.5 and 3.5 to 4.0 µs; loop.model_error_pct against the model's run of the same deck over the 2 µs after the step |
+| fit | ring, buffers and bias on transistors, one run from a cold start; the kit buffer that drives div, into the PFD | the band by the logic's rule (centre at the low preset level nearest word A, stepping down from band 15 until a band runs below word A), the pump code by the logic's gain rule from the frequencies at 0.75 and 0.95 V, the ring's frequency against vctrl about 0.8 V, and the buffer's delay for the phase model |
+| characterisation | the model bench's block runs at the corner, in four lanes, in the bench's own folder | the model's parameter file, the divider's and gate's delays for the phase model, and C1 and C2 for the cycles runs |
+| settling | PFD, pump, DAC, filter, bias and sense on transistors; ring, divider and dacgate as one phase model fitted above; 5 µs from a lock preset of word A with the reference 5 ns late, which must settle to 0.1% by 2 µs, and a 2% word step at 2 µs | loop.lock_ppm over 4.0 to 4.5 and 4.5 to 5.0 µs; loop.model_error_pct against the model's run of the same deck over the 2 µs after the step; loop.gate_short_pulses |
 | DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
-| ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early | the correction per cycle against Icp·0.5 ns/(C1 + C2), the DAC charge per unit, loop.power_mw |
+| ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early, ten reference cycles each | the count, lead excess, correction and DAC code of every cycle, the correction against Icp·0.5 ns/(C1 + C2) and Icp times the lead excess, the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate for one period less 85 ps, as the transistor dacgate does, so nothing in the settling run switches at the VCO rate. It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`), so the run now lasts 4 µs with the step at 1 µs. At tt, ss and ff it settles to 0.1% 0.80, 1.00 and 0.70 µs after the step, with a mean lead of 0.99, 1.02 and 0.97 of (34/32)·Tvco (CI run (C)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`); with it the run takes 8 to 11 minutes at every corner and the DAC on and off runs about 2 minutes each. The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). In run (C) each cycles run took 310 to 370 s of CPU.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so.
+
+The table gives the CPU of each run in runs (L), in seconds, with the machine shared by other runs at a load of 7 to 12 on 8 cores. The tt run had its four DAC on and off runs after the settling run, and the ss run started those at word A with the characterisation still running; the ff run has the order described above.
+
+| Corner | Characterisation | Fit | Ring | Divider | Held state | Cycles, early and late | Settling | DAC on and off, four runs | Whole bench (CPU) | Wall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 724 | 341 | 133 | 291 | 145 | 984, 986 | 1,639 | 1,000 | 6,243 s | 45.9 min |
+| ss | 696 | 287 | 135 | 274 | 112 | 899, 885 | 1,537 | 866 | 5,693 s | 40.9 min |
+| ff | 1,065 | 487 | 161 | 344 | 135 | 1,167, 1,154 | 1,400 | 759 | 6,671 s | 39.0 min |
+
+The fit replaces a band run of 625 ns and a fit run of 340 ns, which took 319 and 149 s of CPU at tt on the same machine, by one run of about 425 ns (341 s). Ten cycles take each cycles run from about 97 to 205 ns of simulated time, and the 5 µs settling run has a quarter more than the 4 µs one. In CI run (C) on a lighter machine the settling run took 8 to 11 minutes of CPU and each cycles run 310 to 370 s.
 
 ### 4.6 Estimated wire loads
 
@@ -150,9 +160,9 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- At mid trim the loop holds a static offset of about −70 to −110 ps at ff, of which a DN-side charge of 1.2 to 1.5 fC a cycle is not accounted for by any block bench. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits, took 1% off its charge at ff and put the cycles runs' correction at ff outside 30%; a fixed trim stack of 1.6% restored it (`doc/failures/dac-out-switch-charge.md`, `doc/failures/loop-correction-static-offset.md`).
+- At mid trim the loop holds a static offset of about −70 to −110 ps at ff, of which a DN-side charge of 1.2 to 1.5 fC a cycle is not accounted for by any block bench. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits, took 1% off its charge at ff and put the cycles runs' correction at ff outside 30%; a fixed trim stack of 1.6% restored it (`doc/failures/dac-out-switch-charge.md`, `doc/failures/loop-correction-static-offset.md`). Since the cycles runs judge ten reference cycles, the loop pulls the lead excess through zero within them, and the offset then takes the correction over all cycles outside 30% at tt and ff (1.36 and 0.68 at tt, 1.59 and 0.58 at ff), while the first cycle and the two runs' difference (0.93 to 0.99 of Icp) hold (`doc/failures/loop-cycles-ten-correction.md`).
 - The settling run's phase model agrees with a run of VCO-rate behavioural blocks within 0.8% of the step, but their lock figures are 16.5 and 6.3 ppm, about 5 ps of ring phase, so the acceptance of the plan is not met as worded (`doc/failures/loop-phase-model-acceptance.md`).
-- With the DAC on, the model's in-cycle swing of vctrl is 0.76 to 0.88 of the transistors' (outside 20% at ss), and its TIE is 46% high at ss, word A, and 54% high at ff, word B. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs. The phase model's DAC gate also pulses for about 1.2 ps at each load of its target.
+- With the DAC on, the model's in-cycle swing of vctrl is 0.78 to 0.89 of the transistors' (outside 20% at ss), and its TIE is 158% high at ss, word A, and 16 to 26% high at ff. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
 - The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
