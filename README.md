@@ -146,7 +146,7 @@ The table gives the CPU of each run in runs (L), in seconds, with the machine sh
 | ss | 696 | 287 | 135 | 274 | 112 | 899, 885 | 1,537 | 866 | 5,693 s | 40.9 min |
 | ff | 1,065 | 487 | 161 | 344 | 135 | 1,167, 1,154 | 1,400 | 759 | 6,671 s | 39.0 min |
 
-The fit replaces a band run of 625 ns and a fit run of 340 ns, which took 319 and 149 s of CPU at tt on the same machine, by one run of about 425 ns (341 s). Ten cycles take each cycles run from about 97 to 205 ns of simulated time, and the 5 µs settling run has a quarter more than the 4 µs one. In CI run (C) on a lighter machine the settling run took 8 to 11 minutes of CPU and each cycles run 310 to 370 s.
+The fit replaces a band run of 625 ns and a fit run of 340 ns, which took 319 and 149 s of CPU at tt on the same machine, by one run of about 425 ns (341 s). Ten cycles take each cycles run from about 97 to 205 ns of simulated time, and the 5 µs settling run has a quarter more than the 4 µs one. In CI run (C), with four cycles and a 4 µs settling run, the settling run took 8 to 11 minutes of CPU and each cycles run 310 to 370 s.
 
 ### 4.6 Estimated wire loads
 
