@@ -52,12 +52,12 @@ run_vco() {
 # The two runs
 # ------------------------------------------------------------------------------
 
-# The characterisation finishes before the fit, and the two settling runs go
-# side by side, so no more than two of the mode's own simulations run at once
-# after the characterisation's lanes.
+# The fit runs beside the characterisation, whose divider run gives the
+# delays, and the two settling runs then go side by side. The VCO-rate run
+# takes about 50 minutes of CPU at tt, so the mode needs the machine to
+# itself to end within the loop bench's 60 minutes.
 run_accept() {
   characterise
-  parameters
   fit_tuning
   divider_delay
   vco_logic
@@ -72,6 +72,7 @@ run_accept() {
   wait "$settle_pid" || { status=1; tail -20 "$dir/accept_settle.out" >&2; }
   wait "$vco_pid" || { status=1; tail -20 "$dir/accept_vco.out" >&2; }
   (( status == 0 )) || fail 1 "accept: a settling run failed"
+  parameters
 }
 
 # ------------------------------------------------------------------------------
