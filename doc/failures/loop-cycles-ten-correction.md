@@ -25,15 +25,15 @@ The table gives the three corners (runs as above at each corner). The static off
 
 | Corner | First cycle, early and late | All ten cycles, early and late | Static offset | Slope | correction_ok |
 |---|---|---|---|---|---|
-| tt | −1.088, 0.844 | 1.364, 0.680 | −61, −78 ps | 0.957 | 0 |
+| tt | −1.088, 0.844 | 1.364, 0.680 | −61, −78 ps | 0.958 | 0 |
 | ss | −1.029, 0.911 | 1.098, 0.872 | −33, −40 ps | 0.988 | 1 |
 | ff | −1.099, 0.808 | 1.593, 0.576 | −78, −106 ps | 0.929 | 0 |
 
-At ss the loop is slower and the offset smaller, and the excess is still 128 and −98 ps in the tenth cycle. The tt slope was taken by hand from that run's printed sums, since the bench printed it only from the ss run on.
+At ss the loop is slower and the offset smaller, and the excess is still 128 and −98 ps in the tenth cycle.
 
 ## Cause
 
-The loop answers the offset within the ten cycles. The early run's excess falls from 514 ps through zero at the seventh cycle to −131 ps, and the late run's from −487 to −16 ps. The charge follows the excess with a gain close to Icp, but about 1.3 fC of DN charge a cycle stays at zero excess, the static offset of lock, which the runs give as −61 and −78 ps (doc/failures/loop-correction-static-offset.md). Over four cycles the excess was large and the offset moved the ratio by 13 to 21%. Over ten, the summed excess is small against ten cycles of the offset, which then moves the ratio by about a third, with opposite signs in the two runs. The difference of the two runs, which the offset leaves out, gives 0.957 of Icp (correction_slope_ratio), so the correction's size holds and the offset is what the row now catches.
+The loop answers the offset within the ten cycles. The early run's excess falls from 514 ps through zero at the seventh cycle to −131 ps, and the late run's from −487 to −16 ps. The charge follows the excess with a gain close to Icp, but about 1.3 fC of DN charge a cycle stays at zero excess, the static offset of lock, which the runs give as −61 and −78 ps (doc/failures/loop-correction-static-offset.md). Over four cycles the excess was large and the offset moved the ratio by 13 to 21%. Over ten, the summed excess is small against ten cycles of the offset, which then moves the ratio by about a third, with opposite signs in the two runs. The difference of the two runs, which the offset leaves out, gives 0.958 of Icp (correction_slope_ratio), so the correction's size holds and the offset is what the row now catches.
 
 ## Fix
 

@@ -12,7 +12,7 @@ The table gives the loop bench at each corner (`signoff sim signoff/ladfrac.toml
 
 | Corner | Start settled to 0.1% | Step settled to 0.1% | Lock, 4.0 to 4.5 and 4.5 to 5.0 µs | Model agreement | Lead against (34/32)·Tvco | CPU of the run |
 |---|---|---|---|---|---|---|
-| tt | 0.72 µs | 0.76 µs after the step | 35.3 and 12.9 ppm | 4.9% at 2.20 µs | 0.992 | 1,639 s |
+| tt | 0.72 µs | 0.76 µs after the step | 35.3 and 12.9 ppm | 4.9% at 2.20 µs | 0.992 | 1,583 s |
 | ss | 0.84 µs | 0.96 µs after the step | 44.8 and 24.5 ppm | 16.9% at 2.22 µs | 1.016 | 1,537 s |
 | ff | 0.74 µs | 0.68 µs after the step | 4.2 and 22.4 ppm | 7.8% at 2.12 µs | 0.966 | 1,400 s |
 
