@@ -161,7 +161,7 @@ cw_so  sout 0 30f
 * come through kit buffers. Code 5 is the lowest in use at any corner (ff in
 * every band, tt uses 6 and ss 9), and the slowest, since every mirror node
 * there runs at its least current.
-xbias2 vdd 0 pd vsel nb2 pb2 vpre2 ncp2 bias
+xbias2 vdd 0 pd vsel vsel nb2 pb2 vpre2 ncp2 bias
 cw_nb2 nb2  0 20f
 cw_nc2 ncp2 0 20f
 
