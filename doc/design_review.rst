@@ -186,3 +186,95 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - serious
      - dacgate gives win, the OR of div and its first two clk counts, high from the divider edge to the third clk edge after it. The logic samples win, and the model takes its rise and fall from the characterisation.
      - The dacgate bench measures win at 700 and 350 MHz: 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns at tt, 306 ps at ss and 263 ps at ff (row dacgate_window). win rises 0.19 to 0.33 ns after div over the corners (model bench), later than the smallest lead in lock, so the top samples it on the reference delayed through four kit delay cells, 0.47 to 0.86 ns, and the logic takes that sample on the next edge. The model takes the delay from the model bench and counts no window miss in lock over the fractional-spur sweep at tt, ss and ss at −40 °C, against 6958 in 2129920 at tt with win sampled at the reference edge. The model bench, which had lost lock in that sweep at ss, now holds it at tt, ss, ff and ss at −40 °C (failure note "Logic: lock window opens after the smallest lock lead", model bench runs on commit f96267e).
+
+4. Cases from the review of the calibrated loop
+===============================================
+
+The netlists, the logic, the model, the benches and the sign-off waveforms of the calibrated loop were read again, together with a review of the revised plan. Each line below is a fault found that way, with the fix made at its cause and the shortest run or test that covers it. Lines 10 to 14 came from the trim's behaviour that the repaired spur sweep showed, and from a second reading of the held trim and the preset, made apart from their design. Figures are from the schematics with estimated wire loads, or from the model where named. The runs named are listed under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The loop bench took the model bench's characterisation logs from a store under build/, keyed by a hash, outside its own folder. A second sign-off without a clean printed an earlier run's figures.
+     - serious
+     - The store is gone. The loop bench runs the characterisation script in its own folder beside its loop runs, and every figure that it prints comes from a run in that folder.
+     - The loop bench at tt, ss and ff (runs L), whose folder holds the characterisation's decks and logs (715, 696 and 1,065 s of CPU). Outside that folder the bench reads only the project's built tools under build/ (the measurement program, the model and the Verilated logic), no log or figure.
+   * - 2
+     - The cycles runs judged four reference cycles where the plan asks for ten.
+     - moderate
+     - Both runs last until the divider edge that closes the tenth cycle, and the counts, the DAC's charge a unit and the power come from those ten cycles.
+     - The loop bench at tt, ss and ff (runs L). The first cycle's correction is −1.09 and 0.84 of Icp·0.5 ns/(C1 + C2) at tt, −1.03 and 0.91 at ss and −1.10 and 0.81 at ff. Over all ten cycles the charge is 1.36 and 0.68 of Icp times the summed lead excess at tt and 1.59 and 0.58 at ff, outside 30%, because the loop pulls the excess through zero and the static offset of lock then weighs a third to a half of the sum. The difference of the two runs' charges against Icp times the difference of their excess is 0.958, 0.988 and 0.929, so the correction's size holds, and the row loop_correction stays on the pending list with this cause. The DAC gives 1.012, 1.046 and 0.983 of Icp·Tvco/32 a unit (row loop_dac_unit), and loop.power_mw is 4.58 mW at tt (row power).
+   * - 3
+     - The fractional spur was taken 2^13 cycles after lock, before the trim converged, and at ff the trim moved during some transforms. The tone search skipped tones within 8 bins of the carrier and returned −1000 dBc when it skipped them all, so N = 13, F = 1 read −1000.00 dBc. No word put its first tone from 10 to 48 kHz.
+     - serious
+     - Each word runs 2^16 cycles after lock with the LMS on before its transform, and prints the trim's range over the transform. A tone is judged when its main lobe lies 8 bins from the carrier and from its image, in the shortest transform from 2^14 to 2^19 cycles that resolves every judged tone. A word whose first tone lies below 10 kHz is refused with a message. The sweep adds F = 13, 19, 26 and 39 and their mirrors at N = 7 and 13.
+     - The model's tests refuse N = 13 with F = 1 and F = 65535 and N = 7 with F = 0. The model bench gives −43.65, −43.84 and −42.76 dBc at tt, ss and ff over the extended sweep with the held trim below (row frac_spur, stretch met), with each word's trim range printed (model bench at each corner on commit 5e5f3c5).
+   * - 4
+     - While en was low the DAC opened its trim leg and pulled tb to vdd, so it reached 90% of its current 5.4 µs after each enable at pump code 5. The dac bench tied en high, the loop decks held dacen, and the model switched the DAC at once.
+     - serious
+     - en steers the outputs only, so the references stay biased while it is low. The dac bench runs en at code 5 and pump-code steps between 5 and 6 on a bias, pump and DAC of their own, and the model takes the measured time constants (0.74 ns after en and 346 ns after a code step at tt).
+     - The DAC's current lies within 1% of final 2 ns after en at every corner, but 838, 1,098 and 634 ns after the pump code steps from 6 to 5 at tt, ss and ff (dac bench, project row dac_enable). Every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5. Three attempts at tt reached 658 and 486 ns, so the row stays on the pending list with them and the cure named there.
+   * - 5
+     - The preset reached the filter's 46 pF through about 27 kΩ of divider string and took about 7 µs to settle within 1 mV, while the gain measurement waited 0.5 µs. Each preset step also moved the pump's reference by up to 192 mV. The model snapped vctrl to the preset.
+     - serious
+     - A class AB buffer drives vpre. A bandgap sets the low gain point, and a pump unit of current through two filter-film resistors sets the search level and the high point above it. The pump reference no longer shares the string. The model carries the preset's measured settling, and every search and gain count waits 25 reference cycles after the last preset change and for the divider domain's acknowledge of its setting word.
+     - The bias bench's worst preset step settles within 1 mV in 155, 187 and 105 ns at tt, ss and ff (row preset_settle), and 261 and 129 ns at the two crossings run once outside CI. The search level lies within 1.13% of 0.85 V over supply and corners (row preset_level), and vref moves by at most 0.023 mV. The model's band-crossing settling stays met (row settle_band_cross).
+   * - 6
+     - LMS_STEP took 10 to 15, where every update rounds to zero and the trim froze with no flag. The end stop looked at the code, not at the accumulator's clamp. One band's fail stopped the trim in every band, and NINT read back a rejected N.
+     - moderate
+     - LMS_STEP takes 5 to 9 and answers other writes with pslverr. The LMS's position runs four codes beyond either end, and fail follows 1024 updates more than a code beyond. Fail is kept a band, in the new FAIL register, and holds that band's code alone. NINT and FRAC read the word in use.
+     - The logic bench has a case for each, and one for disable and enable in lock (512 checks, none missed). Each case failed on the logic before its fix (failure notes on the LMS step range, the end stop, the fail per band and the NINT read-back).
+   * - 7
+     - The cycles script built figures inside command substitutions, where a failed step printed a wrong number. The band and fit decks reused their measured times from one pass to the next. The correction ratios used nominal C1 and C2 at every corner, and the divider delay took a fixed 150 ps for the kit buffer.
+     - moderate
+     - Every figure is assigned and checked as a number before it is printed. Every meas is bounded and checked. The ratios use C1 and C2 as the characterisation measures them at the corner, and the fit measures the buffer's delay at the corner (128, 174 and 104 ps). loop.power_mw says that the logic, which runs in d_cosim, is not in it.
+     - The loop bench at tt, ss and ff (runs L). Its first settling run with the checks stopped on a lead that its own ratio had turned into an unreadable number.
+   * - 8
+     - The settling run's word step at 1 µs fell inside the acquisition of its 5 ns start error, so its settling time described the two transients together.
+     - moderate
+     - The settling run of the plan: 5 µs, the step at 2 µs, failing if the start has not settled to 0.1% by then, and the lock windows from 4 µs.
+     - The loop bench at tt, ss and ff (runs L). The start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset, the step 0.76, 0.96 and 0.68 µs after it, and lock is 35.3, 44.8 and 22.4 ppm (rows lock and lock_typical).
+   * - 9
+     - The phase model's acceptance compared two lock figures of 0.5 µs windows, which differ by a few picoseconds of phase, and its DAC gate pulsed for about 1.3 ps at each load of its target.
+     - minor
+     - Acceptance as the plan now words it, step responses within 5% of the step and both lock figures meeting their row. The phase model holds the gate low while its target moves.
+     - A 0.4 µs cut of the settling deck at tt shows 5 short gate pulses before the fix and none after, and the loop bench counts them at every corner (row loop_gate_pulses). The accept mode on commit d2413d1 gave step responses within 0.80% of the step and lock figures of 16.5 and 6.3 ppm. On the present bench it ran past the bench's 60 minutes at tt with the machine shared, so the acceptance stays on the pending list.
+   * - 10
+     - The extended sweep put the first tone of near-integer words at 10 kHz, and at ff the trim stepped between codes at that tone's rate. N = 13, F = 65522 gave −29.74 dBc against −32 dBc, while any code held from 33 to 41 gave about −52 dBc.
+     - serious
+     - The LMS holds one code. It integrates sign(s)·e into an offset from the centre of the code in use, which leaks back to that centre, and the code moves by one only when the offset passes ten codes.
+     - The logic bench's hold case and the model bench's sweep (line 3). The failure note on the trim's steps near integer words gives the attempts with LMS_STEP 7 to 9, which left −29 to −35 dBc.
+   * - 11
+     - With the hold, LMS_STEP below 5 widened the offset's ripple until the code stepped at the first tone's rate again (−23.57 dBc at ff with step 0).
+     - serious
+     - LMS_STEP takes 5 to 9 only.
+     - The logic bench writes 0 to 4 and 10 to 15 and checks pslverr and the step kept.
+   * - 12
+     - Every word written in lock restarted the offset from the centre, so a trim that frequency scaling rewrites often never followed a drift of the DAC gain.
+     - moderate
+     - The divider domain keeps the position and offset while lock is cleared within a band. It takes them again from TRIM only outside run, on a band change and on a TRIM write.
+     - The logic bench's drift case with words hopping every 40 µs reaches the trim of the case without hops (56 to 49), against 56 with the previous logic.
+   * - 13
+     - Beyond the end code nothing pushed the position back, so the offset's noise walked it out until a false fail froze a band whose gain lay within range.
+     - moderate
+     - Each position beyond the end moves the level to which the offset leaks by ten codes back towards the range.
+     - The logic bench's end-stop cases at x0.837 and x0.838 with steps 5 and 6 over 2^19 cycles set no fail, where the previous logic failed.
+   * - 14
+     - A TRIM write in lock changed the code for a moment, but the LMS kept its hidden position, so the value written was lost within about 1,600 cycles.
+     - moderate
+     - A TRIM write of the band in use reseeds the position from the value written, with the offset at the centre and the end stop's count cleared.
+     - The logic bench's TRIM-write cases at 686 and 385 MHz.
+   * - 15
+     - The bias's preset buffer and bandgap draw 212 µA, which takes the pump, DAC, PFD, sense and bias to about 1.70 mW against the plan's share of 1.5 mW for them. The whole loop stays at 4.58 mW against 25 mW.
+     - minor
+     - None yet. The buffer's class AB bias is what settles the preset within 0.5 µs, and the plan's share is a budget line, not a row.
+     - loop.power_mw from the cycles runs (row power).
+
+The runs named L are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared. Bench figures without a named run are from that bench at each corner on this release.
