@@ -498,20 +498,34 @@ report_settle() {
 # has ended, and those at word B, whose operating points start from word
 # A's, follow it. The cycles runs, with the ring and divider runs that give
 # their start, go in a third lane.
+#
+# The runs with the DAC on and off, about 15 minutes of CPU a corner, go into
+# the bench at tt alone, so that CI keeps within its time. At ss and ff they
+# are the make target loop-dac-compare, whose figures are recorded.
 run_split() {
+  local compare=0
+  [ "${SIGNOFF_CORNER:-}" != tt ] || compare=1
   characterise
   fit_tuning
   cycles_lane
   divider_delay
-  (await "$dir/characterisation.status" '^0$'; compare_word a) > "$dir/compare_a.out" 2>&1 &
-  local compare_pid=$!
+  if (( compare )); then
+    (await "$dir/characterisation.status" '^0$'; compare_word a) > "$dir/compare_a.out" 2>&1 &
+    local compare_pid=$!
+  fi
   run_settle
   report_settle
-  wait "$compare_pid" || { tail -20 "$dir/compare_a.out" >&2; fail 1 "the runs at word A with the DAC on and off failed"; }
-  compare_word b a
+  if (( compare )); then
+    wait "$compare_pid" || { tail -20 "$dir/compare_a.out" >&2; fail 1 "the runs at word A with the DAC on and off failed"; }
+    compare_word b a
+  fi
   parameters
   model_agreement
-  report_compare
+  if (( compare )); then
+    report_compare
+  else
+    echo "the runs with the DAC on and off are run at tt; at ${SIGNOFF_CORNER:-this corner} they are the make target loop-dac-compare"
+  fi
   cycles_report
 }
 
