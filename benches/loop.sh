@@ -242,7 +242,7 @@ bias_instance() {
   echo "$line bias"
 }
 
-# One run of the ring from its cold start chooses the band by the logic's
+# One run of the ring from its operating point chooses the band by the logic's
 # rule, its centre at the search level (the middle preset, 0.85 V) nearest word
 # A, and then gives three tuning points about 0.85 V for the phase model's
 # centre and gain, the ring's frequency at the two preset levels for the pump

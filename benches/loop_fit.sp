@@ -4,9 +4,10 @@ ladfrac loop fit: band, ring tuning and divider buffer for the loop runs
 * ==============================================================================
 
 * The runner prepends the models, cells and kit cells, and fills in the
-* fields between at signs. The ring starts cold in band 15 at the search
-* level, the middle preset level of 0.85 V, and steps one band lower every 25 ns
-* until a band runs below word A. Of that band and the one above, the one
+* fields between at signs. The supply is at its value from the start and an
+* operating point sets every node with en low. The ring starts at 1 ns in band
+* 15 at the search level, the middle preset level of 0.85 V, and from 10 ns
+* steps one band lower every 25 ns until a band runs below word A. Of that band and the one above, the one
 * whose frequency lies nearer word A is kept, which is the logic's
 * nearest-centre rule, since the frequency falls with the band. A fixed band
 * (BAND of 0 or more) is run alone. In the band kept the ring then runs 30 ns
@@ -16,7 +17,7 @@ ladfrac loop fit: band, ring tuning and divider buffer for the loop runs
 .option method=trap
 .options klu
 
-vsup vdd 0 pwl(0 0 10n {vdd})
+vsup vdd 0 {vdd}
 vgnd vss 0 0
 vtune tune 0 0.85
 rtune tune vctrl 1k
@@ -38,7 +39,7 @@ xb1 b1src vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
 xb0 b0src vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
 
 * ring and buffers as in the top
-vensrc ensrc 0 pwl(0 0 30n 0 30.1n {vdd})
+vensrc ensrc 0 pwl(0 0 1n 0 1.1n {vdd})
 xenbuf ensrc vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xvco vdd vss en vctrl band3 band2 band1 band0 nb outp outn vco
 xbufo vdd vss outp outn clk_out outbuf
@@ -54,9 +55,9 @@ cwclkd clkd vss 20f
 * ------------------------------------------------------------------------------
 
 * The kit buffer that drives div in the settling deck, from an edge of the
-* phase model's shape (tanh, 30 ps) at 100 ns, into the PFD and the wire
+* phase model's shape (tanh, 30 ps) at 5 ns, into the PFD and the wire
 * load that div carries in the core
-bldiv ldiv vss v = v(vdd)*0.5*(1 + tanh((time - 100e-9)/30e-12))
+bldiv ldiv vss v = v(vdd)*0.5*(1 + tanh((time - 5e-9)/30e-12))
 xddiv ldiv vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4
 xpfd vdd vss vss div up upb dn dnb pfd
 cwdiv div vss 20f
@@ -83,7 +84,7 @@ end
 * a failed one leaves the vector at its last value.
 let chosen = -1
 let above = 0
-let begin = 200n
+let begin = 10n
 while chosen < 0
   let bit = floor(band/8)*supply
   alter vb3 dc = $&bit
@@ -94,9 +95,9 @@ while chosen < 0
   let bit = (band - 2*floor(band/2))*supply
   alter vb0 dc = $&bit
   let finish = begin + 25n
-  if begin < 201n
+  if begin < 11n
     stop when time > $&finish
-    tran 20p 1u 0 20p uic
+    tran 20p 1u 0 20p
   else
     delete all
     stop when time > $&finish
@@ -133,8 +134,8 @@ echo "band_chosen $&chosen"
 * divider buffer, ldiv to div at mid-supply
 let t0 = -1
 let t1 = -1
-meas tran t0 when v(ldiv)=$&level rise=1 from=90n to=110n
-meas tran t1 when v(div)=$&level rise=1 from=90n to=110n
+meas tran t0 when v(ldiv)=$&level rise=1 from=2n to=9n
+meas tran t1 when v(div)=$&level rise=1 from=2n to=9n
 if t0 < 0 | t1 <= t0
   echo "fit_error: no div edge after ldiv"
   quit 1
