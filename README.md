@@ -131,14 +131,14 @@ The `logic` bench closes the control logic's loops around the model with nominal
 
 The loop is designed from the measured oscillator gain. The new ring's Kvco/f is 0.98 to 1.12 per volt at the band centres at tt, 0.61 to 0.71 at ss and 1.41 to 1.59 at ff (vco bench), so the logic measures each band's gain at cold start and sets its pump code to hold Icp·R·Kvco/N at the planned value. Icp·R itself holds within −8.4% to +4.5% over the corners and crossings (pump bench), since the pump reference is a fraction of vdd over a resistor of the filter's film. The model bench run once outside CI at the two crossings gives 2.49 to 2.59 MHz and 53.0 to 53.4° at ss and −40 °C (pump code 4), and 2.52 to 2.71 MHz and 53.0° at ff, 125 °C and 1.71 V (pump codes 12 and 13), in every band (`signoff sim signoff/ladfrac.toml model --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`). At ss and −40 °C its worst fractional spur is −36.69 dBc and its band-crossing settling 9.46 µs. At ff, 125 °C and 1.71 V, with the DAC's dummy out switches, the spur is −35.88 dBc and the divider noise shape 0.844 dB (model bench, `build/signoff-dacswitch-model-ff-hot-2`); before the dummies they were −32.91 dBc and 1.028 dB. The ss −40 °C run was made before the dummies. The filter is R 9.3 kΩ, C1 42.2 pF and C2 3.5 pF. The plan's C1 of 53 pF left the in-band settling at 2.10 µs at ss, where R and C1 both sit high and the zero's slow tail scales with R·C1, and 24 MIM units in place of 30 bring it to 1.78 µs for about 2° of phase margin (`doc/failures/loop-settle-ss.md`). The LMS step resets to 6, a quarter of the former update, because at ff the trim hunted over three codes near integer words and the fractional spur reached −27.4 dBc (`doc/failures/lms-step-hunting.md`).
 
-The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these. The characterisation starts in four lanes beside the fit. The settling run and then the DAC on and off runs at word B go in one lane, the DAC on and off runs at word A beside it once the characterisation has ended, and the ring, divider and cycles runs in a third, so that the bench keeps to five processes.
+The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so the loop bench applies the split run of the plan at each corner. Its runs are these. The characterisation starts in four lanes beside the fit. The settling run and then, at tt, the DAC on and off runs at word B go in one lane, the DAC on and off runs at word A beside it once the characterisation has ended, and the ring, divider and cycles runs in a third, so that the bench keeps to five processes. At ss and ff the DAC on and off runs, about 15 minutes of CPU a corner, are left to the make target `loop-dac-compare`, so that CI keeps within its time.
 
 | Run | Circuit | What it gives |
 |---|---|---|
-| fit | ring, buffers and bias on transistors, one run from a cold start; the kit buffer that drives div, into the PFD | the band by the logic's rule (centre at the search level nearest word A, stepping down from band 15 until a band runs below word A), the pump code by the logic's gain rule from the frequencies at 0.75 and 0.95 V, the ring's frequency against vctrl about 0.85 V, and the buffer's delay for the phase model |
+| fit | ring, buffers and bias on transistors, one run from the operating point with the supply at its value (a cold start read the ring 1.1% fast, `doc/failures/loop-fit-cold-start.md`); the kit buffer that drives div, into the PFD | the band by the logic's rule (centre at the search level nearest word A, stepping down from band 15 until a band runs below word A), the pump code by the logic's gain rule from the frequencies at 0.75 and 0.95 V, the ring's frequency against vctrl about 0.85 V, and the buffer's delay for the phase model |
 | characterisation | the model bench's block runs at the corner, in four lanes, in the bench's own folder | the model's parameter file, the divider's and gate's delays for the phase model, and C1 and C2 for the cycles runs |
 | settling | PFD, pump, DAC, filter, bias and sense on transistors; ring, divider and dacgate as one phase model fitted above; 5 µs from a lock preset of word A with the reference 5 ns late, which must settle to 0.1% by 2 µs, and a 2% word step at 2 µs | loop.lock_ppm over 4.0 to 4.5 and 4.5 to 5.0 µs; loop.model_error_pct against the model's run of the same deck over the 2 µs after the step; loop.gate_short_pulses |
-| DAC on and off | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
+| DAC on and off (tt) | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early, ten reference cycles each | the count, lead excess, correction and DAC code of every cycle, the correction against Icp·0.5 ns/(C1 + C2) and Icp times the lead excess, the DAC charge per unit, loop.power_mw |
 
 The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so.
