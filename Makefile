@@ -9,7 +9,7 @@ BUILD    := build
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
-BENCHES  := bias pfd sense pump dac dacgate filter vco mmd buffer
+BENCHES  := bias pfd sense pump dac dacinl dacgate filter vco mmd buffer
 
 .PHONY: all setup logic meas test test-logic test-meas test-cosim loop loop-full loop-behavioural \
         loop-dac-compare loop-cycles loop-accept signoff clean $(addprefix bench-,$(BENCHES))
