@@ -55,7 +55,7 @@ A review of the plan, by reviewers with no part in it, worked concrete cases thr
      - The INL limit allowed a 1 LSB step at the carry from 31 to 32, which gave −29.9 dBc of fractional spur.
      - serious
      - INL within 0.25 LSB over codes 1 to 67, from matched unit cells.
-     - The dac bench gives at most 0.12 LSB of INL over codes 1 to 67 in each of 30 fixed-seed mismatch samples at tt (project row dac_inl_mismatch, CI run of commit 1c6895d). The fractional-spur row with the measured INL spread is not run yet and stays pending.
+     - The dacinl bench, the DAC's code sweep alone, gives at most 0.13 LSB of INL over codes 1 to 67 in each of 30 fixed-seed mismatch samples at tt (project row dac_inl_mismatch, schematic, `signoff sim signoff/ladfrac.toml dacinl --corner tt --samples 30`). The fractional-spur row with the measured INL spread is not run yet and stays pending.
    * - 9
      - The transistor loop would overrun CI's 30 minutes: about 750 devices and 290k time points after 7 minutes of characterisation in the same lane.
      - moderate
@@ -160,7 +160,7 @@ The netlists and the sign-off waveforms of the first closed loop were read again
      - The DAC's trim topped out at 1.237, its INL was judged without mismatch, and its gg, out and dump nets and the pump's xu and xd nets carried no wire load.
      - moderate
      - Units of w=8 l=8, a trim mirror of one array unit per 12, and estimated routes on gg, out and dump (38, 38 and 30 fF) and on the pump's xu and xd (18 and 12 fF).
-     - The trim's charge runs from 0.69 to 1.34 at every corner. INL is at most 0.12 LSB in each of 30 fixed-seed mismatch samples (project row dac_inl_mismatch, CI run of commit 1c6895d). The model's fractional spur with that spread is not run yet.
+     - The trim's charge runs from 0.69 to 1.34 at every corner. INL is at most 0.13 LSB in each of 30 fixed-seed mismatch samples (project row dac_inl_mismatch, dacinl bench at tt on the schematic). The model's fractional spur with that spread is not run yet.
    * - 9
      - The divider took its word 2T − 0.38 ns after its edge, which left the logic 2 ns only up to 830 MHz, and the mmd bench timed its stimulus from tt and clocked at 1.1 GHz everywhere, which left ss unjudged and ran past 30 minutes at ff.
      - serious

@@ -51,13 +51,13 @@ The table gives the figures of this release, each with its source and the run th
 | Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.35 ns ss, 0.82 ns ff | at most 100 ns | schematic, pump bench, CI run (C) |
 | Pump pulse charge against Icp times the lead (project) | 7.6% tt, 7.5% ss, 11.5% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench, CI run (C); unmet |
 | Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench, CI run (C) |
-| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.12 LSB | at most 0.25 LSB | schematic, dac bench, tt, CI run (C) |
+| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.13 LSB | at most 0.25 LSB | schematic, dacinl bench, tt, run (I) |
 | Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz, CI run (C) |
 | DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.07 ns ff | at least 50 ps | schematic, dacgate bench, CI run (C) |
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench, CI run (C) |
 | Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 264 ps tt, 305 ps ss, 261 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared by other runs. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared by other runs. The run named (I) is the dacinl bench alone, `signoff sim signoff/ladfrac.toml dacinl --corner tt --samples 30`, on the dacinl bench of this release. Its samples draw other mismatch values than the dac bench's samples in CI run (C), which gave 0.02 to 0.12 LSB, because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -88,7 +88,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone (previous release) |
 | sense | sense | native-pair preamplifier ahead of a StrongARM; offset after the start-up trim search at most 0.149 mV over 0.45 to 1.25 V with the loop filter on its inputs; trim step 0.25 mV, range ±3.88 mV; peak kick 5.4 to 6.4 fC, 0.18 fC left a cycle on; 158 µW |
 | pump | pump | 50.16 µA (DN) at code 16, UP against DN within 0.70% over 0.45 to 1.25 V; Icp·R 0.467 V; references biased while en is low, so UP, DN and the DAC load are within 1% of final 0.98 ns after en; dump held within 0.16 mV of out; 496 µA of supply |
-| dac | dac | one-period charge at code 34 and mid trim 1.048 (700 MHz) and 1.049 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.725 to 1.357 (dac bench on commit 1c6895d); a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.12 LSB over 30 fixed-seed mismatch samples (CI run (C)) |
+| dac | dac, dacinl | one-period charge at code 34 and mid trim 1.048 (700 MHz) and 1.049 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.725 to 1.357 (dac bench on commit 1c6895d); a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.13 LSB over 30 fixed-seed mismatch samples of the code sweep alone (dacinl bench, run (I)) |
 | dacgate | dacgate | gate 0.922 periods at 700 MHz and 0.960 at 350 MHz; 3.11 ns from the last code change to the next gate; lock window win (div or the two clk counts after it) of 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns, rising 73 ps after div (dacgate bench, commit 2229cd3) |
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
