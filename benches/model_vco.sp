@@ -7,6 +7,7 @@ model vco: ring frequency per band and control voltage
 * the instances, the supply and the bands that this deck runs: from
 * BANDFIRST, every BANDSTEP-th up to band 15.
 .option method=trap
+* Operating points end in gmin stepping, so the plain Newton try is skipped
 .options klu itl1=400 itl2=50 noopiter
 
 * ------------------------------------------------------------------------------
