@@ -6,7 +6,8 @@ model divider: divider and gate delays for the loop model
 * model.sh puts the corner's models and cells ahead of this deck and fills in
 * the instances and the supply.
 .option method=trap
-.options klu itl1=400 itl2=200
+* Operating points end in gmin stepping, so the plain Newton try is skipped
+.options klu itl1=400 itl2=50 noopiter
 
 vdd   vdd  0 @VDD@
 vhalf half 0 {@VDD@/2}

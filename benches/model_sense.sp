@@ -6,7 +6,8 @@ model sense: threshold of the sense flop at two trim codes
 * model.sh puts the corner's models and cells ahead of this deck and fills in
 * the instances and the supply.
 .option method=trap
-.options itl1=400 itl2=200
+* Operating points end in gmin stepping, so the plain Newton try is skipped
+.options itl1=400 itl2=50 noopiter
 
 
 * ------------------------------------------------------------------------------
