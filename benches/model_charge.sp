@@ -9,7 +9,8 @@ model charge: pump currents, DAC unit, trim gain, INL, pulse edges and settling
 
 * Every operating point here ends in gmin stepping, so the plain Newton try
 * is skipped (noopiter) and each gmin step stops at 50 iterations, not 200.
-* The currents agree to six digits, at about a quarter of the CPU a point.
+* The two pump points at ff then took 2050 Newton iterations against 4231,
+* with the same currents to six digits.
 .options klu itl1=400 itl2=50 noopiter
 
 * ------------------------------------------------------------------------------
