@@ -123,7 +123,7 @@ The logic passes its Icarus testbench (`tests/logic/ctrl_tb.sv`, 118 checks), a 
 
 ### 4.4 Loop model
 
-`model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The lock window from dacgate rises with its measured delay after the divider edge and falls on the third VCO edge after it. The top samples it on the reference edge delayed through four kit delay cells (0.47 to 0.86 ns over the corners), later than its rise at the smallest lead in lock, and the logic takes that sample on the next reference edge. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider and window sampler delays, sense offset), writes the parameter file and runs the model. Its tests (`tests/model`, 33 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
+`model/` holds the event-driven loop model in C++ around the Verilated control logic. Between events the filter's two nodes are solved exactly, the ring's phase is integrated from its frequency table per band, and the divider counts VCO periods per modulus with its measured delay and output high time. The lock window from dacgate rises with its measured delay after the divider edge and falls on the third VCO edge after it. The top samples it on the reference edge delayed through four kit delay cells (0.47 to 0.86 ns over the corners), later than its rise at the smallest lead in lock, and the logic takes that sample on the next reference edge. The PFD, pump and DAC act through their measured charges, and the sense decides at the falling reference edge with its offset. The `model` bench characterises the blocks at each corner from their schematics (ring frequency per band at three control voltages, pump and DAC charges, PFD reset delay, divider and window sampler delays, sense offset), writes the parameter file and runs the model. Its characterisation of the schematics took 461 s of CPU at tt and 817 s at ff (`signoff sim signoff/ladfrac.toml model --corner tt` and `--corner ff` at commit c9a52be, with the machine shared at a load of about 4), against 717 and 1156 s (load about 4 and 7) before each ring point stopped at its fourth crossing and the operating points went straight to gmin stepping. Its parameter file stayed within 0.07% on every ring point and within 0.001% on every charge, and its delays within 0.02 ps (`doc/failures/model-bench-cpu.md`). Its tests (`tests/model`, 33 checks) compare the step response with the closed form of the same loop (3.4% rms of the step), the uncancelled divider noise with S(f) for L = 2 (0.58 dB worst from fref/1000 to fref/4), and the in-band noise with the DAC at nominal trim against without it (24.6 dB lower).
 
 The `logic` bench closes the control logic's loops around the model with nominal parameters. It runs the registers, cold start to lock, 10% in-band steps at 350 and 700 MHz, band changes with the preset's wait and one with the divider held at the start of the search, hops, words beyond the end bands, a write during a search, bad words and the word in use, slips and loss of lock, the fastest band chosen without a count, lock after fractional words, disable and enable in lock, LMS convergence in three bands at two DAC gains, the largest LMS step, a trim held on one code at near-integer words, a drift of the DAC gain by 5% either way, the stand-in's LMS against the logic's, a trim held on its end code, a DAC gain outside the trim range, a fail kept per band and the modulator's mean, 464 checks in all. The bench measures the model's mean of sign(s)·e with the LMS off and the trim held code by code, with e rebuilt from the moduli as the logic computes it, and the trim must rest where that mean lies within the hold band. The equilibrium lies 6.6% above the cancelling gain at 385 MHz, 4.0% at 525 MHz and 3.0 to 3.1% at 686 MHz, against 4.8, 3.5 and 2.7% from 0.56·Tvco/τ (`doc/failures/logic-bench-lms-expectation.md`, `doc/failures/logic-bench-lms-code-error.md`).
 
