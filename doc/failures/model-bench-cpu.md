@@ -27,6 +27,8 @@ The table gives the CPU in seconds of each deck in the model bench (`signoff sim
 
 At tt all 48 ring points and every figure of the parameter file but six are identical, and those six moved by 0.0012% (a DAC edge charge) or 0.013 ps (five delays). At ff the ring points moved by up to 0.066% (band 8), one DAC edge charge by 0.0007%, and the rest is identical. The model's figures at tt are identical. At ff the bandwidth reads 1.9298 to 2.4997 MHz against 1.9292 to 2.4996, the phase margin 51.273 to 52.481 degrees against 51.271 to 52.481, the in-band settling 1.06 against 1.08 us, the band-crossing settling 8.40 against 8.32 us, the divider noise shape 0.7776 against 0.7779 dB, and the spur -42.749 dBc in both.
 
+The model bench at ss after the change gave all 48 ring points and cpu_characterisation_s 674.6, with no run before it in the same session. The longer runs for slow rings were tried on the ff deck of band 0 with the first guess cut from 6 to 1 ns, so that each point outran its bound. The old and new decks gave the same three points (218.357, 386.289 and 508.021 MHz) in 55 and 47 s of CPU.
+
 The ring's 48 points, whose step limits move them by up to 0.7%, and the charge deck's four DAC pulse transients at a 10 ps step limit (181 of 421 s in a profile of the old deck at ff, against 163 s for its operating points) are now most of the cost, and the characterisation is 36% cheaper at tt and 29% at ff, short of the half aimed at.
 
 ## Attempts not kept
