@@ -14,7 +14,7 @@ A ring point's first run now stops as soon as it has four rising crossings wholl
 
 ## Result
 
-The table gives the CPU in seconds of each deck in the model bench (`signoff sim signoff/ladfrac.toml model --corner tt` and `--corner ff`, schematic) before the change (commit c29e2a7) and after it (commit c9a52be). The machine was shared with other runs at a load of about 4, and about 7 for the ff run before. The divider and filter decks are unchanged in what they run, and the divider took 14% more CPU in the later ff run, so the load did not favour the new runs.
+The table gives the CPU in seconds of each deck in the model bench (`signoff sim signoff/ladfrac.toml model --corner tt` and `--corner ff`, schematic) before the change (commit c29e2a7) and after it (commit c9a52be). The machine was shared with other runs at a load of about 4, and about 7 for the ff run before. The divider deck runs the same transient as before and took 14% more CPU in the later ff run, so the load did not favour the new runs.
 
 | Deck | tt before | tt after | ff before | ff after |
 |---|---|---|---|---|
