@@ -11,6 +11,10 @@ vco bench: tuning curves of the sixteen bands, coverage and supply
 
 .param vdd = 1.8
 .option method=trap
+* KLU solves the same time points as Sparse at three quarters of the CPU. The
+* ring's stopped state needs gmin stepping, so the operating point of each
+* run skips the direct Newton attempt that always fails.
+.options klu noopiter
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -97,6 +97,13 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 
 The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_tuning.png`.
 
+The table gives the CPU of the block benches that cost the most, before and after the changes of this release that cut it, as run on this machine shared by other runs. Every figure that these benches print is the same before and after to its printed digits unless the table says otherwise. The vco bench now solves with KLU and starts each operating point with gmin stepping, since the direct Newton attempt on the stopped ring always failed. Its time steps are unchanged, because a step cap of 25 rather than 40 steps a cycle moved the frequency by 0.4%.
+
+| Bench | Corner | CPU before | CPU after | Runs |
+|---|---|---|---|---|
+| vco | tt | 303 s | 242 s | before by hand on the run folder's deck, after by `signoff sim signoff/ladfrac.toml vco --corner tt`, at a load of about 4 |
+| vco | ff | 562 s | 546 s | the same commands at ff at a load of about 7 to 8, run one after the other; three bands of the same decks run side by side took 141 and 103 s |
+
 ### 4.3 Control logic
 
 `rtl/ladfrac_ctrl.sv` is the control logic. It runs on two clocks, the reference and the divider output, and crosses between them with two-flop synchronisers and a request and acknowledge handshake. The registers sit on an APB port clocked by the reference, with 16-bit data and word addresses.
