@@ -97,14 +97,14 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 
 The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_tuning.png`.
 
-The table gives the CPU of the block benches that cost the most, before and after the changes of this release that cut it, as run on this machine shared by other runs. Every figure that these benches print is the same before and after to its printed digits unless the table says otherwise. The vco bench now solves with KLU and starts each operating point with gmin stepping, since the direct Newton attempt on the stopped ring always failed. Its time steps are unchanged, because a step cap of 25 rather than 40 steps a cycle moved the frequency by 0.4%.
+The table gives the CPU of the block benches that cost the most, before and after the changes of this release that cut it, as run on this machine shared by other runs. Every figure that these benches print is the same before and after to its printed digits unless the table says otherwise. The vco bench now solves with KLU and starts each operating point with gmin stepping, since the direct Newton attempt on the stopped ring always failed. Its time steps are unchanged, because a step cap of 25 rather than 40 steps a cycle moved the frequency of band 0 by 0.4% in a scratch run of the schematic at ff.
 
 | Bench | Corner | CPU before | CPU after | Runs |
 |---|---|---|---|---|
 | vco | tt | 303 s | 242 s | before by hand on the run folder's deck, after by `signoff sim signoff/ladfrac.toml vco --corner tt`, at a load of about 4 |
-| vco | ff | 562 s | 546 s | the same commands at ff at a load of about 7 to 8, run one after the other; three bands of the same decks run side by side took 141 and 103 s |
+| vco | ff | 732 s | 553 s | both decks by hand side by side from the run folder of `signoff sim signoff/ladfrac.toml vco --corner ff`, at a load of 1 to 4; run one after the other at a load of 7 to 8 they took 562 and 546 s |
 
-The mmd bench is unchanged. It took 602 s of CPU at ff (signoff sim, load about 8), nearly all in its one transient at 5.7 Newton iterations a time point, and its 20 ps step cap is what holds the clock-to-div delay within 0.03 ps over the run (a 40 ps cap saved 5% and spread it by 2.9 ps). The pump bench is unchanged as well. It took 614 s of CPU at ff (signoff sim), nine tenths of it in the twelve pulse-train runs, whose charge integral needs their 10 ps step cap (a 50 ps cap moved the charge errors by up to 4.0 points) and reads about −100% with device bypass. The dacgate bench is unchanged too. It took 350 s of CPU at ff, 158 s for the 700 MHz pass and 190 s for the 350 MHz pass, and altering its clock in place instead of the reset between the passes took 369 s with the same figures within 0.1 ps.
+The mmd bench is unchanged. It took 602 s of CPU at ff (signoff sim, load about 8), nearly all in its one transient at 5.7 Newton iterations a time point, and its 20 ps step cap is what holds the clock-to-div delay within 0.03 ps over the run (a 40 ps cap saved 5% and spread it by 2.9 ps in a scratch run of the first 100 periods). The pump bench is unchanged as well. It took 614 s of CPU at ff (signoff sim), nine tenths of it in the twelve pulse-train runs, whose charge integral needs their 10 ps step cap (a 50 ps cap moved the charge errors by up to 4.0 points in a run of the same pulse trains by hand at ff) and reads about −100% with device bypass. The dacgate bench is unchanged too. It took 350 s of CPU at ff, run by hand on the run folder's deck, 158 s for the 700 MHz pass and 190 s for the 350 MHz pass, and altering its clock in place instead of the reset between the passes took 369 s with the same figures within 0.1 ps.
 
 ### 4.3 Control logic
 
