@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the loop bench, about 36 to 41 minutes on a shared machine) |
+| `make setup loop` | the closed loop at tt (the loop bench, 28 minutes at ss alone on a shared machine, over an hour beside the other benches in CI) |
 | `make setup test` | the logic, model, measurement and co-simulation tests |
 
 Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the settling run's phase model against VCO-rate blocks (`make loop-accept`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
@@ -181,4 +181,7 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
+- CI takes longer than the hour that it must stay under. The loop bench's three corners carry most of its CPU, and under CI's load each corner's settling run alone takes over half an hour, so the loop bench's limit is 90 minutes (pending list, ci_time).
+- The DAC's current takes 634 to 1,098 ns to come within 1% after the pump code steps from 6 to 5, against 100 ns, since every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5 (`doc/failures/dac-idle-references.md`).
+- The ring's Kvco/f moves by about three over temperature at one process corner, so the pump codes filled at enable do not hold the loop gain as the die warms or cools. The ring's FM noise from its bias, its supply pushing, its bands' drift over temperature and the loop gain at the ends of each band's hop window are not measured yet.
 - The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the layout fault, the other blocks' benches at the crossings and the datasheet are later work. Two circuit faults are planted (the bias start-up sense on pb, caught by bias_starts, and the filter resistor drawn narrow, caught by phase_margin) beside the logic fault.
