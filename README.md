@@ -33,29 +33,33 @@ The table gives the figures of this release, each with its source and the run th
 | Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.6% ff | at least 5% | schematic, vco bench, CI run (C) |
 | Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, CI run (C) |
 | Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, CI run (C) |
-| Closed-loop bandwidth in every band in use | 2.52 to 2.70 MHz tt, 2.45 to 2.62 ss, 2.80 to 2.90 ff | 1.2 to 3.5 MHz | model, CI run (C) |
-| Phase margin with the sampling delay | 53.3 to 53.7° tt, 52.3 to 53.1° ss, 52.5 to 52.6° ff | at least 45° | model, CI run (C) |
-| Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.36 µs tt, 1.76 µs ss, 1.04 µs ff | at most 2 µs | model, CI run (C) |
-| Settling to 0.1% from 700 to 385 MHz and back, search included | 7.64 µs tt, 8.58 µs ss, 7.84 µs ff | at most 10 µs | model, CI run (C) |
-| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.91 dB tt, 0.50 dB ss, 0.91 dB ff | at most 1 dB | model, CI run (C) |
-| Worst fractional spur over 65 fractions at N = 7 and 13, after LMS trim | −41.7 dBc tt, −42.4 dBc ss, −35.9 dBc ff | at most −32 dBc (stretch −38, missed at ff) | model, CI run (C) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 35.3 ppm tt, 44.8 ppm ss, 22.4 ppm ff | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate, runs (L) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 4.9% tt, 16.9% ss, 7.8% ff of the step | at most 20% | model and the same run, runs (L) |
-| Power of the whole loop at 699.7 MHz, cycles runs in lock, logic not included | 4.58 mW tt (4.16 mW ss, 5.43 mW ff) | at most 25 mW | schematic, whole loop on transistors, runs (L) |
-| Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.09 and 0.84 of Icp·0.5 ns/(C1 + C2) tt, −1.03 and 0.91 ss, −1.10 and 0.81 ff; over all ten cycles 1.36 and 0.68 of Icp times the measured lead excess tt (missed), 1.10 and 0.87 ss, 1.59 and 0.58 ff (missed) | signs opposite, within 30% | schematic, whole loop on transistors, runs (L) |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.012 tt, 1.046 ss, 0.983 ff | 0.95 to 1.05 | schematic, whole loop on transistors, runs (L) |
+| Closed-loop bandwidth in every band in use | 2.00 to 2.15 MHz tt, 1.91 to 2.23 ss, 1.93 to 2.50 ff | 1.2 to 3.5 MHz | model, CI run (C) |
+| Phase margin with the sampling delay | 54.1° tt, 53.9 to 54.8° ss, 51.3 to 52.5° ff | at least 45° | model, CI run (C) |
+| Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.34 µs tt, 1.74 µs ss, 1.06 µs ff | at most 2 µs | model, CI run (C) |
+| Settling to 0.1% from 700 to 385 MHz and back, search included | 8.62 µs tt, 8.84 µs ss, 8.40 µs ff | at most 10 µs | model with the preset's measured settling, CI run (C) |
+| Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.68 dB tt, 0.52 dB ss, 0.78 dB ff | at most 1 dB | model, CI run (C) |
+| Worst fractional spur over the extended sweep at N = 7 and 13 (first tones from 10 kHz), 2^16 cycles after lock with the LMS running | −43.65 dBc tt, −43.84 dBc ss, −42.75 dBc ff | at most −32 dBc (stretch −38, met) | model, CI run (C) |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 47.6 ppm ss (C); 35.3 ppm tt and 22.4 ppm ff (L) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate; at tt and ff the bench ran past its 60-minute limit in run (C) |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 11.8% ss (C); 4.9% tt and 7.8% ff (L) of the step | at most 20% | model and the same run |
+| Power of the whole loop at 699.7 MHz, cycles runs in lock, logic not included | 4.58 mW tt (L) (4.42 mW ss (C), 5.43 mW ff (L)) | at most 25 mW | schematic, whole loop on transistors |
+| Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.03 and 0.92 of Icp·0.5 ns/(C1 + C2) ss (C), −1.09 and 0.84 tt, −1.10 and 0.81 ff (L); over all ten cycles 1.06 and 0.84 of Icp times the measured lead excess ss (C), 1.36 and 0.68 tt (missed), 1.59 and 0.58 ff (missed) (L) | signs opposite, within 30% | schematic, whole loop on transistors |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.048 ss (C); 1.012 tt, 0.983 ff (L) | 0.95 to 1.05 | schematic, whole loop on transistors |
 | Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 12.4 against 30.4 ps (A), 17.3 against 47.9 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, runs (L); the model's swing is 0.78 to 0.89 of the transistors' with the DAC on over the corners |
-| Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 354 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
+| Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 512 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench, CI run (C) |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench, CI run (C) |
 | Pump, UP, DN and DAC load within 1% after en (project) | 0.98 ns tt, 1.35 ns ss, 0.82 ns ff | at most 100 ns | schematic, pump bench, CI run (C) |
-| Pump pulse charge against Icp times the lead (project) | 7.6% tt, 7.5% ss, 11.5% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench, CI run (C); unmet |
+| Pump pulse charge against Icp times the lead (project) | 7.4% tt, 7.4% ss, 11.3% ff at 0.45 V, code 31 and a 7 ns lead; within 1.8% at 0.85 V | at most 1% | schematic, pump bench, CI run (C); unmet |
 | Bias start-up after 1 µs to 1 ms supply ramps (project) | 4 of 4 at tt, ss and ff | 4 of 4 | schematic, bias bench, CI run (C) |
-| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.02 to 0.13 LSB | at most 0.25 LSB | schematic, dacinl bench, tt, run (I) |
+| DAC INL over codes 1 to 67, 30 fixed-seed mismatch samples (project) | 0.019 to 0.130 LSB | at most 0.25 LSB | schematic, dacinl bench, tt, CI run (C) |
 | Divider with the modulus changed every cycle (project) | no error at tt, ss and ff | none | schematic, mmd bench at 1.0, 0.8 and 1.25 GHz, CI run (C) |
-| DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.07 ns ff | at least 50 ps | schematic, dacgate bench, CI run (C) |
+| DAC code settled before its gate (project) | 3.11 ns tt, 3.17 ns ss, 3.06 ns ff | at least 50 ps | schematic, dacgate bench, CI run (C) |
 | DAC codes loaded wrong (project) | 0 of 16 at tt, ss and ff | none | schematic, dacgate bench, CI run (C) |
-| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 264 ps tt, 305 ps ss, 261 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
+| Lock window beyond 2.1·Tvco + 1 ns after the divider edge (project) | 256 ps tt, 306 ps ss, 260 ps ff | at least 0 | schematic, dacgate bench, CI run (C) |
+| Preset level within 1 mV after its largest step and after each vsel step (project) | 155 ns tt, 187 ns ss, 105 ns ff | at most 500 ns | schematic, bias bench, CI run (C) |
+| Search level against 0.85 V over supply (project) | 1.13% tt, 0.81% ss, 0.89% ff | at most 5% | schematic, bias bench, CI run (C) |
+| DAC current within 1% after en and after a pump-code step from 6 to 5 (project) | en 2 ns; code step 838 ns tt, 1,102 ns ss, 634 ns ff | at most 100 ns | schematic, dac bench, CI run (C); unmet |
+| DAC gate pulses shorter than half a VCO period in the settling run (project) | 0 ss (C), 0 tt and ff (L) | none | phase model of the ring, divider and dacgate |
 
 Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared by other runs. The run named (I) is the dacinl bench alone, `signoff sim signoff/ladfrac.toml dacinl --corner tt --samples 30`, on the dacinl bench of this release. Its samples draw other mismatch values than the dac bench's samples in CI run (C), which gave 0.02 to 0.12 LSB, because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
