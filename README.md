@@ -156,15 +156,17 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 
 The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so.
 
-The table gives the CPU of each run in runs (L), in seconds, with the machine shared by other runs at a load of 3 to 12 on 8 cores. The ss run started the runs at word A with the characterisation still running, and the tt and ff runs have the order described above. An earlier tt run with all four DAC on and off runs after the settling run gave the same figures in 45.9 minutes.
+The table gives the CPU of each run in seconds. Runs (L) are the loop bench before its fit and ring runs started from the operating point, with the machine shared at a load of 3 to 12 on 8 cores. The row ss (S) is the loop bench alone at ss on commit ad7d965, with the fit and ring from the operating point and the DAC on and off runs left to the make target, at a load of 6 to 13. The row ss (C) is the same bench in CI run (C), with the other benches beside it at a load of 13 to 22; there the tt and ff corners ran past the bench's limit of 60 minutes, which is now 90.
 
-| Corner | Characterisation | Fit | Ring | Divider | Held state | Cycles, early and late | Settling | DAC on and off, four runs | Whole bench (CPU) | Wall |
+| Run | Characterisation | Fit | Ring | Divider | Held state | Cycles, early and late | Settling | DAC on and off, four runs | Whole bench (CPU) | Wall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 715 | 330 | 137 | 306 | 166 | 964, 945 | 1,583 | 885 | 6,031 s | 36.3 min |
-| ss | 696 | 287 | 135 | 274 | 112 | 899, 885 | 1,537 | 866 | 5,693 s | 40.9 min |
-| ff | 1,065 | 487 | 161 | 344 | 135 | 1,167, 1,154 | 1,400 | 759 | 6,671 s | 39.0 min |
+| tt (L) | 715 | 330 | 137 | 306 | 166 | 964, 945 | 1,583 | 885 | 6,031 s | 36.3 min |
+| ss (L) | 696 | 287 | 135 | 274 | 112 | 899, 885 | 1,537 | 866 | 5,693 s | 40.9 min |
+| ff (L) | 1,065 | 487 | 161 | 344 | 135 | 1,167, 1,154 | 1,400 | 759 | 6,671 s | 39.0 min |
+| ss (S) | 727 | 116 | 33 | 282 | 145 | 816, 818 | 1,404 | none | 4,378 s | 28.4 min |
+| ss (C) | 664 | 196 | 39 | 276 | 243 | 981, 962 | 1,857 | none | about 5,200 s | 59 min |
 
-The fit replaces a band run of 625 ns and a fit run of 340 ns, which took 319 and 149 s of CPU at tt on the same machine, by one run of about 425 ns (330 s). Ten cycles take each cycles run from about 97 to 205 ns of simulated time, and the 5 µs settling run has a quarter more than the 4 µs one. In CI run (C), with four cycles and a 4 µs settling run, the settling run took 8 to 11 minutes of CPU and each cycles run 310 to 370 s.
+The fit's one run covers the band choice, the tuning points and the buffer's delay, about 285 ns at tt and 410 ns at ff, where word A lies in band 8 and the sweep runs through eight bands. Ten cycles take each cycles run from about 97 to 205 ns of simulated time. Under CI's load each run took 1.1 to 1.3 times its CPU alone, and each process ran at about 60% of a core.
 
 ### 4.6 Estimated wire loads
 
