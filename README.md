@@ -61,7 +61,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC current within 1% after en and after a pump-code step from 6 to 5 (project) | en 2 ns; code step 838 ns tt, 1,102 ns ss, 634 ns ff | at most 100 ns | schematic, dac bench, CI run (C); unmet |
 | DAC gate pulses shorter than half a VCO period in the settling run (project) | 0 ss (C), 0 tt and ff (L) | none | phase model of the ring, divider and dacgate |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 1c6895d with an empty HOME, which ended SIGNOFF OPEN (exit 0) in 46.0 minutes on 8 cores. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared by other runs. The run named (I) is the dacinl bench alone, `signoff sim signoff/ladfrac.toml dacinl --corner tt --samples 30`, on the dacinl bench of this release. Its samples draw other mismatch values than the dac bench's samples in CI run (C), which gave 0.02 to 0.12 LSB, because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 0faddf1 beside the shared lock files, with an empty HOME, on 8 cores. It ended SIGNOFF FAIL (exit 1) after 94.6 minutes (sign-off spec 4,652 s, faults 800 s, all three caught): the loop bench ran past its then 60-minute limit at tt and ff, so the loop rows have no CI value there, and every other miss is on the pending list (the bench's limit is now 90 minutes, on which no whole CI has run here). Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the bench of commit c8bf6ea, before its fit and ring runs started from the operating point, with the machine shared by other runs. The DAC's INL samples of run (C) come from the dacinl deck, whose samples draw other mismatch values than the dac deck's earlier samples (0.02 to 0.12 LSB), because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -92,7 +92,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | pfd | pfd | reset pulse 601 ps (reset delay 456 ps), gain at ±10 ps 103% of ideal, so no dead zone (previous release) |
 | sense | sense | native-pair preamplifier ahead of a StrongARM; offset after the start-up trim search at most 0.149 mV over 0.45 to 1.25 V with the loop filter on its inputs; trim step 0.25 mV, range ±3.88 mV; peak kick 5.4 to 6.4 fC, 0.18 fC left a cycle on; 158 µW |
 | pump | pump | 50.16 µA (DN) at code 16, UP against DN within 0.70% over 0.45 to 1.25 V; Icp·R 0.467 V; references biased while en is low, so UP, DN and the DAC load are within 1% of final 0.98 ns after en; dump held within 0.16 mV of out; 496 µA of supply |
-| dac | dac, dacinl | one-period charge at code 34 and mid trim 1.048 (700 MHz) and 1.049 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.725 to 1.357 (dac bench on commit 1c6895d); a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.13 LSB over 30 fixed-seed mismatch samples of the code sweep alone (dacinl bench, run (I)) |
+| dac | dac, dacinl | one-period charge at code 34 and mid trim 1.048 (700 MHz) and 1.049 (350 MHz) of 34·Icp·Tvco/32 at pump code 11, with the gate from dacgate; trim charge 0.725 to 1.357 (dac bench on commit 1c6895d); a dummy switch on out for every two out switches, so the edge charge at code 34 stays within about 2 fC from 0.55 to 1.00 V of out (10 fC before); INL 0.02 to 0.13 LSB over 30 fixed-seed mismatch samples of the code sweep alone (dacinl bench, CI run (C)) |
 | dacgate | dacgate | gate 0.922 periods at 700 MHz and 0.960 at 350 MHz; 3.11 ns from the last code change to the next gate; lock window win (div or the two clk counts after it) of 2.99 periods, 265 ps beyond 2.1·Tvco + 1 ns, rising 73 ps after div (dacgate bench, commit 2229cd3) |
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
