@@ -7,11 +7,11 @@ ladfrac loop fit: band, ring tuning and divider buffer for the loop runs
 * fields between at signs. The supply is at its value from the start and an
 * operating point sets every node with en low. The ring starts at 1 ns in band
 * 15 at the search level, the middle preset level of 0.85 V, and from 10 ns
-* steps one band lower every 25 ns until a band runs below word A. Of that band and the one above, the one
-* whose frequency lies nearer word A is kept, which is the logic's
-* nearest-centre rule, since the frequency falls with the band. A fixed band
-* (BAND of 0 or more) is run alone. In the band kept the ring then runs 40 ns
-* at each of 0.81, 0.85 and 0.89 V for the phase model's fit about the lock
+* steps one band lower every 25 ns until a band runs below word A. Of that
+* band and the one above, the one whose frequency lies nearer word A is
+* kept, which is the logic's nearest-centre rule, since the frequency falls
+* with the band. A fixed band (BAND of 0 or more) is run alone. In the band
+* kept the ring then runs 40 ns at each of 0.81, 0.85 and 0.89 V for the phase model's fit about the lock
 * voltages, and at 0.75 and 0.95 V, the two preset levels of the logic's gain
 * measurement, for the pump code. Each point's 32 ns after its 8 ns of
 * settling holds twelve periods down to about 390 MHz, since a run of 22 ns
