@@ -13,9 +13,10 @@ ladfrac loop fit: band, ring tuning and divider buffer for the loop runs
 * with the band. A fixed band (BAND of 0 or more) is run alone. In the band
 * kept the ring then runs 40 ns at each of 0.81, 0.85 and 0.89 V for the
 * phase model's fit about the lock voltages, and at 0.75 and 0.95 V, the two
-* preset levels of the logic's gain measurement, for the pump code. Each point's 32 ns after its 8 ns of
-* settling holds twelve periods down to about 390 MHz, since a run of 22 ns
-* missed them at 0.75 V at ff, where the band near word A runs at 570 MHz.
+* preset levels of the logic's gain measurement, for the pump code. Each
+* point's 32 ns after its 8 ns of settling holds twelve periods down to about
+* 390 MHz, since a run of 22 ns missed them at 0.75 V at ff, where the band
+* near word A runs at 570 MHz.
 .option method=trap
 .options klu
 
