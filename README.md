@@ -2,7 +2,7 @@
 
 ladfrac is a fractional-N clock synthesiser IP for the per-tile clocks of a many-core SoC on SKY130. It makes 350 to 700 MHz from a 50 MHz reference at 1.8 V ±5% over −40 to 125 °C, so that dynamic voltage and frequency scaling can retune a tile within microseconds. A MASH 1-1 modulator dithers a multi-modulus divider, and a current DAC mirrored from the charge pump injects the negated running sum of the modulator's quantization error into the loop filter. Cancelling that error in the charge domain lets the loop run at about 2 MHz of bandwidth.
 
-The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the control logic is SystemVerilog, and the loop model and measurement code are C++. This release adds the control logic (registers, start-up sequencer, band search, lock detector, modulator and sign-LMS), the event-driven loop model around it, a ring whose bands cover the range at every corner, a pump whose Icp·R holds over temperature, a lock window from dacgate, and repairs to the sense, pump, DAC and divider, judged at tt, ss and ff. The loop model's rows are met at all three corners. The closed loop on transistors, the layout and the jitter estimate are still open in part, and are listed in `signoff/pending`.
+The analog blocks are hand-written SPICE subcircuits on the sky130A kit, the control logic is SystemVerilog, and the loop model and measurement code are C++. This release adds the control logic (registers, start-up sequencer, band search, lock detector, modulator and sign-LMS), the event-driven loop model around it, a ring whose bands cover the range at every corner, a pump whose Icp·R holds over temperature, a lock window from dacgate, and repairs to the sense, pump, DAC and divider, judged at tt, ss and ff. The loop model's rows are met at all three corners with the pump codes filled at the same temperature; once the die's temperature moves across the range after enable, the bandwidth and phase-margin rows fail (section 6). The closed loop on transistors, the layout and the jitter estimate are still open in part, and are listed in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -31,10 +31,10 @@ The table gives the figures of this release, each with its source and the run th
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | Band cover: worst spare over 350 to 700 MHz | 29.1% tt, 10.8% ss, 39.6% ff | at least 5% | schematic, vco bench, CI run (C) |
-| Output duty cycle | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, CI run (C) |
-| Output duty cycle, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, CI run (C) |
-| Closed-loop bandwidth in every band in use | 2.00 to 2.15 MHz tt, 1.91 to 2.23 ss, 1.93 to 2.50 ff | 1.2 to 3.5 MHz | model, CI run (C) |
-| Phase margin with the sampling delay | 54.1° tt, 53.9 to 54.8° ss, 51.3 to 52.5° ff | at least 45° | model, CI run (C) |
+| Output duty cycle into a clkbuf_16 input and 50 fF | 50.10 to 50.13% over tt, ss and ff | 45 to 55% | schematic, buffer bench, CI run (C) |
+| Output duty cycle into a clkbuf_16 input and 50 fF, 30 fixed-seed mismatch samples | 47.88 to 51.05% | 45 to 55% | schematic, buffer bench, tt, CI run (C) |
+| Closed-loop bandwidth in every band in use | 2.00 to 2.15 MHz tt, 1.91 to 2.23 ss, 1.93 to 2.50 ff | 1.2 to 3.5 MHz | model, pump codes filled at the corner's own temperature, CI run (C) |
+| Phase margin with the sampling delay | 54.1° tt, 53.9 to 54.8° ss, 51.3 to 52.5° ff | at least 45° | model, pump codes filled at the corner's own temperature, CI run (C) |
 | Settling to 0.1% after 10% in-band steps at 350 and 700 MHz | 1.34 µs tt, 1.74 µs ss, 1.06 µs ff | at most 2 µs | model, CI run (C) |
 | Settling to 0.1% from 700 to 385 MHz and back, search included | 8.62 µs tt, 8.84 µs ss, 8.40 µs ff | at most 10 µs | model with the preset's measured settling, CI run (C) |
 | Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.68 dB tt, 0.52 dB ss, 0.78 dB ff | at most 1 dB | model, CI run (C) |
@@ -97,7 +97,7 @@ Each block is one subcircuit in `spice/`, with the reason for each size beside t
 | filter | filter | R 9.31 kΩ, C1 42.2 pF (24 MIM units, see section 4.5), C2 3.52 pF |
 | vco | vco | 15 geometric capacitor steps of 7.5 to 7.8% in a thermometer bank; band centres 279 to 839 MHz; 29.1% spare over 350 to 700 MHz; Kvco/f 0.98 to 1.12 per volt at the band centres; 1052 µA at 700 MHz |
 | divcell, mmd | mmd | word taken on the fourth clk edge after div, leaving the logic 3.57 periods at 1.0 GHz; no error with the modulus changed every cycle through every ordered pair in 6..9 and 13..16; clock to div 389.1 to 389.2 ps over every edge of the run, with a 20 ps step cap (`doc/failures/mmd-delay-spread.md`); div high 0.94 to 1.00 periods |
-| outbuf | buffer | duty 50.09% at 700 MHz, delay 289 ps, 287 µA (previous release) |
+| outbuf | buffer | duty 50.09% at 700 MHz into a clkbuf_16 input and 50 fF, delay 289 ps, 287 µA (previous release) |
 
 The tuning curves of the ring, from the vco bench at tt, are in `doc/plots/vco_tuning.png`.
 
@@ -189,5 +189,6 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
 - CI takes longer than the hour that it must stay under. The loop bench's three corners carry most of its CPU, and under CI's load each corner's settling run alone takes over half an hour, so the loop bench's limit is 90 minutes (pending list, ci_time).
 - The DAC's current takes 634 to 1,098 ns to come within 1% after the pump code steps from 6 to 5, against 100 ns, since every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5 (`doc/failures/dac-idle-references.md`).
-- The ring's Kvco/f moves by about three over temperature at one process corner, so the pump codes filled at enable do not hold the loop gain as the die warms or cools. The ring's FM noise from its bias, its supply pushing, its bands' drift over temperature and the loop gain at the ends of each band's hop window are not measured yet.
+- The ring's FM noise from its bias, its supply pushing, its bands' drift over temperature and the loop gain at the ends of each band's hop window are not measured yet.
+- The ring's Kvco/f moves by about three over temperature at one process corner, and the pump codes filled at enable do not follow it as the die warms or cools, so the bandwidth and phase-margin rows fail once the die's temperature moves across the range after enable.
 - The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the layout fault, the other blocks' benches at the crossings and the datasheet are later work. Two circuit faults are planted (the bias start-up sense on pb, caught by bias_starts, and the filter resistor drawn narrow, caught by phase_margin) beside the logic fault.
