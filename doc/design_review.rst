@@ -272,9 +272,9 @@ The netlists, the logic, the model, the benches and the sign-off waveforms of th
      - A TRIM write of the band in use reseeds the position from the value written, with the offset at the centre and the end stop's count cleared.
      - The logic bench's TRIM-write cases at 686 and 385 MHz.
    * - 15
-     - The bias's preset buffer and bandgap draw 212 µA, which takes the pump, DAC, PFD, sense and bias to about 1.70 mW against the plan's share of 1.5 mW for them. The whole loop stays at 4.58 mW against 25 mW.
+     - The bias's preset buffer and bandgap draw 212 µA, which takes the pump, DAC, PFD, sense and bias to about 1.70 mW against the plan's share of 1.5 mW for them. The whole analog top draws 5.17 mW at tt against 25 mW (cycles runs at tt on commit 312c835).
      - minor
      - None yet. The buffer's class AB bias is what settles the preset within 0.5 µs, and the plan's share is a budget line, not a row.
      - loop.power_mw from the cycles runs (row power).
 
-The runs named L are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared. Bench figures without a named run are from that bench at each corner on this release.
+The runs named L are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the loop bench of this release with the machine shared, before commit c8bf6ea merged that bench with the present bias, DAC, filter and top, so on the earlier ones. Bench figures without a named run are from that bench at each corner on this release.

@@ -41,7 +41,7 @@ The table gives the figures of this release, each with its source and the run th
 | Worst fractional spur over the extended sweep at N = 7 and 13 (first tones from 10 kHz), 2^16 cycles after lock with the LMS running | −43.65 dBc tt, −43.84 dBc ss, −42.75 dBc ff | at most −32 dBc (stretch −38, met) | model, CI run (C) |
 | Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 47.6 ppm ss (C); 35.3 ppm tt and 22.4 ppm ff (L) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate; at tt and ff the bench ran past its 60-minute limit in run (C) |
 | Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 11.8% ss (C); 4.9% tt and 7.8% ff (L) of the step | at most 20% | model and the same run |
-| Power of the whole loop at 699.7 MHz, cycles runs in lock, logic not included | 4.58 mW tt (L) (4.42 mW ss (C), 5.43 mW ff (L)) | at most 25 mW | schematic, whole loop on transistors |
+| Power of the whole analog top at 699.7 MHz, cycles runs in lock, logic not included | 5.17 mW tt (R), 4.42 mW ss (C), 6.21 mW ff (R) | at most 25 mW | schematic, whole loop on transistors, every block of the analog top on the supply that the figure reads |
 | Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.03 and 0.92 of Icp·0.5 ns/(C1 + C2) ss (C), −1.09 and 0.84 tt, −1.10 and 0.81 ff (L); over all ten cycles 1.06 and 0.84 of Icp times the measured lead excess ss (C), 1.36 and 0.68 tt (missed), 1.59 and 0.58 ff (missed) (L) | signs opposite, within 30% | schematic, whole loop on transistors |
 | DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.048 ss (C); 1.012 tt, 0.983 ff (L) | 0.95 to 1.05 | schematic, whole loop on transistors |
 | Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 12.4 against 30.4 ps (A), 17.3 against 47.9 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, runs (L); the model's swing is 0.78 to 0.89 of the transistors' with the DAC on over the corners |
@@ -61,7 +61,7 @@ The table gives the figures of this release, each with its source and the run th
 | DAC current within 1% after en and after a pump-code step from 6 to 5 (project) | en 2 ns; code step 838 ns tt, 1,102 ns ss, 634 ns ff | at most 100 ns | schematic, dac bench, CI run (C); unmet |
 | DAC gate pulses shorter than half a VCO period in the settling run (project) | 0 ss (C), 0 tt and ff (L) | none | phase model of the ring, divider and dacgate |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 0faddf1 beside the shared lock files, with an empty HOME, on 8 cores. It ended SIGNOFF FAIL (exit 1) after 94.6 minutes (sign-off spec 4,652 s, faults 800 s, all three caught): the loop bench ran past its then 60-minute limit at tt and ff, so the loop rows have no CI value there, and every other miss is on the pending list (the bench's limit is now 90 minutes, on which no whole CI has run here). Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff on the bench of commit c8bf6ea, before its fit and ring runs started from the operating point, with the machine shared by other runs. The DAC's INL samples of run (C) come from the dacinl deck, whose samples draw other mismatch values than the dac deck's earlier samples (0.02 to 0.12 LSB), because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit 0faddf1 beside the shared lock files, with an empty HOME, on 8 cores. It ended SIGNOFF FAIL (exit 1) after 94.6 minutes (sign-off spec 4,652 s, faults 800 s, all three caught): the loop bench ran past its then 60-minute limit at tt and ff, so the loop rows have no CI value there, and every other miss is on the pending list (the bench's limit is now 90 minutes, on which no whole CI has run here). Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff before commit c8bf6ea merged the loop bench with the present bias, DAC, filter and top, so they ran on the earlier bias (without the preset's class AB buffer and bandgap), DAC, filter and top, with the fit and ring runs from a cold start and the machine shared by other runs. Runs named (R) are the loop bench's cycles runs alone, `make loop-cycles CORNER=C`, once at tt and once at ff on commit 312c835, whose circuits and benches are those of commit 0faddf1 but for the loop bench's time limit and comments. The DAC's INL samples of run (C) come from the dacinl deck, whose samples draw other mismatch values than the dac deck's earlier samples (0.02 to 0.12 LSB), because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -154,7 +154,7 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | DAC on and off (tt) | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early, ten reference cycles each | the count, lead excess, correction and DAC code of every cycle, the correction against Icp·0.5 ns/(C1 + C2) and Icp times the lead excess, the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so. One source feeds every block of the analog top and the logic's twelve output drivers, while the reference, enable and reset buffers and the user's clock-tree buffer sit on a supply of their own. A copy of the early run's deck at tt (run (R)) with a 0 V source in each block's supply read the blocks summing to the total within 1 µA: ring 2.05 mW, the two output buffers 0.50 and 0.50, pump 0.80, bias 0.38, DAC 0.32, divider 0.26, sense 0.15, dacgate 0.15, PFD 0.04 and the rest 0.02, 5.17 mW in all.
 
 The table gives the CPU of each run in seconds. Runs (L) are the loop bench before its fit and ring runs started from the operating point, with the machine shared at a load of 3 to 12 on 8 cores. The row ss (S) is the loop bench alone at ss on commit ad7d965, with the fit and ring from the operating point and the DAC on and off runs left to the make target, at a load of 6 to 13. The row ss (C) is the same bench in CI run (C), with the other benches beside it at a load of 13 to 22; there the tt and ff corners ran past the bench's limit of 60 minutes, which is now 90.
 
