@@ -39,12 +39,12 @@ The table gives the figures of this release, each with its source and the run th
 | Settling to 0.1% from 700 to 385 MHz and back, search included | 8.62 µs tt, 8.84 µs ss, 8.40 µs ff | at most 10 µs | model with the preset's measured settling, CI run (C) |
 | Uncancelled divider noise against S(f), fref/1000 to fref/4 | 0.68 dB tt, 0.52 dB ss, 0.78 dB ff | at most 1 dB | model, CI run (C) |
 | Worst fractional spur over the extended sweep at N = 7 and 13 (first tones from 10 kHz), 2^16 cycles after lock with the LMS running | −43.65 dBc tt, −43.84 dBc ss, −42.75 dBc ff | at most −32 dBc (stretch −38, met) | model, CI run (C) |
-| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 47.6 ppm ss (C); 35.3 ppm tt and 22.4 ppm ff (L) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate; at tt and ff the bench ran past its 60-minute limit in run (C) |
-| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 11.8% ss (C); 4.9% tt and 7.8% ff (L) of the step | at most 20% | model and the same run |
-| Power of the whole analog top at 699.7 MHz, cycles runs in lock, logic not included | 5.17 mW tt (R), 4.42 mW ss (C), 6.21 mW ff (R) | at most 25 mW | schematic, whole loop on transistors, every block of the analog top on the supply that the figure reads |
-| Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.03 and 0.92 of Icp·0.5 ns/(C1 + C2) ss (C), −1.09 and 0.84 tt, −1.10 and 0.81 ff (L); over all ten cycles 1.06 and 0.84 of Icp times the measured lead excess ss (C), 1.36 and 0.68 tt (missed), 1.59 and 0.58 ff (missed) (L) | signs opposite, within 30% | schematic, whole loop on transistors |
-| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.048 ss (C); 1.012 tt, 0.983 ff (L) | 0.95 to 1.05 | schematic, whole loop on transistors |
-| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 12.4 against 30.4 ps (A), 17.3 against 47.9 ps (B); model 14.7 against 31.1 ps and 13.7 against 131.8 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, runs (L); the model's swing is 0.78 to 0.89 of the transistors' with the DAC on over the corners |
+| Lock: worse mean frequency error of the two 0.5 µs windows 2 to 3 µs after a 2% word step, from a start settled to 0.1% | 15.1 ppm tt, 47.6 ppm ss, 25.3 ppm ff (C) | at most 100 ppm | schematic charge path with the phase model of the ring, divider and dacgate |
+| Model against the settling run, worst difference of the mean frequency a reference period over the 2 µs after the step | 9.9% tt, 11.8% ss, 12.0% ff of the step (C) | at most 20% | model and the same run |
+| Power of the whole analog top at 699.7 MHz, cycles runs in lock, logic not included | 5.17 mW tt, 4.42 mW ss, 6.21 mW ff (C) | at most 25 mW | schematic, whole loop on transistors, every block of the analog top on the supply that the figure reads |
+| Correction of the cycles runs with the divider 0.5 ns early and late, ten cycles each (project) | first cycle −1.03 and 0.88 of Icp·0.5 ns/(C1 + C2) tt, −1.03 and 0.92 ss, −1.07 and 0.80 ff; over all ten cycles 1.14 and 0.73 of Icp times the measured lead excess tt, 1.06 and 0.84 ss, 1.26 and 0.61 ff (missed) (C) | signs opposite, within 30% | schematic, whole loop on transistors |
+| DAC charge a unit at mid trim against Icp·Tvco/32 (project) | 1.017 tt, 1.048 ss, 0.987 ff (C) | 0.95 to 1.05 | schematic, whole loop on transistors |
+| Cancellation, ring TIE with the DAC on and off, settled at word A and B | tt 8.1 against 20.5 ps (A), 9.5 against 38.7 ps (B); model 9.5 against 19.8 ps and 8.6 against 93.2 ps | none | schematic charge path with the phase model and the model's runs of the same cycles, run (C); the model's swing with the DAC on is 0.72 and 0.74 of the transistors' at tt |
 | Logic bench: failed checks, modulator mean errors, trim-range errors | 0, 0, 0 of 512 checks | 0 | model with the Verilated logic, logic bench, CI run (C) |
 | Unknown logic outputs after reset | 0 | 0 | Icarus, reset bench, CI run (C) |
 | Sense offset after the start-up trim, 0.45 to 1.25 V common mode (project) | 0.149 mV tt, 0.160 mV ss, 0.085 mV ff | at most 0.3 mV | schematic, sense bench, CI run (C) |
@@ -59,9 +59,9 @@ The table gives the figures of this release, each with its source and the run th
 | Preset level within 1 mV after its largest step and after each vsel step (project) | 155 ns tt, 187 ns ss, 105 ns ff | at most 500 ns | schematic, bias bench, CI run (C) |
 | Search level against 0.85 V over supply (project) | 1.13% tt, 0.81% ss, 0.89% ff | at most 5% | schematic, bias bench, CI run (C) |
 | DAC current within 1% after en and after a pump-code step from 6 to 5 (project) | en 2 ns; code step 838 ns tt, 1,102 ns ss, 634 ns ff | at most 100 ns | schematic, dac bench, CI run (C); unmet |
-| DAC gate pulses shorter than half a VCO period in the settling run (project) | 0 ss (C), 0 tt and ff (L) | none | phase model of the ring, divider and dacgate |
+| DAC gate pulses shorter than half a VCO period in the settling run (project) | 0 at tt, ss and ff (C) | none | phase model of the ring, divider and dacgate |
 
-Runs named (C) are the `.ci/run` on a clean clone of commit 0faddf1 beside the shared lock files, with an empty HOME, on 8 cores. It ended SIGNOFF FAIL (exit 1) after 94.6 minutes (sign-off spec 4,652 s, faults 800 s, all three caught): the loop bench ran past its then 60-minute limit at tt and ff, so the loop rows have no CI value there, and every other miss is on the pending list (the bench's limit is now 90 minutes, on which no whole CI has run here). Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff before commit c8bf6ea merged the loop bench with the present bias, DAC, filter and top, so they ran on the earlier bias (without the preset's class AB buffer and bandgap), DAC, filter and top, with the fit and ring runs from a cold start and the machine shared by other runs. Runs named (R) are the loop bench's cycles runs alone, `make loop-cycles CORNER=C`, once at tt and once at ff on commit 312c835, whose circuits and benches are those of commit 0faddf1 but for the loop bench's time limit and comments. The DAC's INL samples of run (C) come from the dacinl deck, whose samples draw other mismatch values than the dac deck's earlier samples (0.02 to 0.12 LSB), because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
+Runs named (C) are the `.ci/run` on a clean clone of commit ace7e57 beside the shared lock files, with an empty HOME, on 8 cores. It ended SIGNOFF OPEN (exit 0) after 46.9 minutes and 304 minutes of CPU (sign-off spec 2,386 s, faults 292 s, all three caught), with every miss on the pending list. Runs named (L) are the loop bench alone at one corner, `signoff sim signoff/ladfrac.toml loop --corner C`, run once at each of tt, ss and ff before commit c8bf6ea merged the loop bench with the present bias, DAC, filter and top, so they ran on the earlier bias (without the preset's class AB buffer and bandgap), DAC, filter and top, with the fit and ring runs from a cold start and the machine shared by other runs. The DAC's INL samples of run (C) come from the dacinl deck, whose samples draw other mismatch values than the dac deck's earlier samples (0.02 to 0.12 LSB), because a sample draws its mismatch in instance order and the dacinl deck holds fewer instances. Jitter and the reference spur are not measured in this release, for the reasons in section 6.
 
 ## 3. Use
 
@@ -69,7 +69,7 @@ Two commands do all the set-up on a fresh machine of this kind and then run the 
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | the closed loop at tt (the loop bench, 28 minutes at ss alone on a shared machine, over an hour beside the other benches in CI) |
+| `make setup loop` | the closed loop at tt (the loop bench, 28 minutes at ss alone on a shared machine, 29 to 34 minutes a corner beside the other benches in CI run (C)) |
 | `make setup test` | the logic, model, measurement and co-simulation tests |
 
 Other targets run one block bench at one corner (`make bench-vco CORNER=ss`), the settling run alone (`make loop-behavioural`), the cycles runs on transistors (`make loop-cycles`), the whole loop on transistors (`make loop-full`), the DAC comparison of the design review (`make loop-dac-compare`), the settling run's phase model against VCO-rate blocks (`make loop-accept`), the logic's lint and synthesis (`make lint-ctrl`, `make synth-ctrl`) and sign-off (`make signoff`).
@@ -154,9 +154,9 @@ The whole loop on transistors costs about 4 s of CPU a simulated nanosecond, so 
 | DAC on and off (tt) | as the settling run, 0.7 µs settled at word A or B, with the DAC enabled or disabled | phase error at the PFD, 50 MHz ripple, TIE and in-cycle swing of vctrl, each with the model's figure for the same cycles |
 | ring, divider, cycles | whole loop on transistors, started in lock at word B with the reference 0.5 ns late and early, ten reference cycles each | the count, lead excess, correction and DAC code of every cycle, the correction against Icp·0.5 ns/(C1 + C2) and Icp times the lead excess, the DAC charge per unit, loop.power_mw |
 
-The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.72, 0.84 and 0.74 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.76, 0.96 and 0.68 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.992, 1.016 and 0.966 of (34/32)·Tvco (runs (L)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so. One source feeds every block of the analog top and the logic's twelve output drivers, while the reference, enable and reset buffers and the user's clock-tree buffer sit on a supply of their own. A copy of the early run's deck at tt (run (R)) with a 0 V source in each block's supply read the blocks summing to the total within 1 µA: ring 2.05 mW, the two output buffers 0.50 and 0.50, pump 0.80, bias 0.38, DAC 0.32, divider 0.26, sense 0.15, dacgate 0.15, PFD 0.04 and the rest 0.02, 5.17 mW in all.
+The phase model makes each divider edge from the ring's integrated phase and opens the DAC gate at the dacgate's measured delays, so nothing in the settling run switches at the VCO rate. It places its edge into the kit buffer that drives div by that buffer's delay as the fit measures it at the corner (128 ps at tt, 174 ps at ss, 104 ps at ff), and it holds the gate low while its target moves at each load, where the gate had pulsed for about 1.3 ps (`doc/failures/loop-phase-model-gate-pulse.md`). It still needs a 50 ps step cap, since ngspice steps over the model's edges without one. The first version of this run stepped at 0.5 µs and judged lock 1.0 to 2.0 µs later, inside the tail of the loop's zero, about 300 ppm in the model and the transistors alike (`doc/failures/loop-settle-tail.md`). The next stepped at 1 µs, inside the acquisition of the 5 ns start error (`doc/failures/loop-settle-start-overlap.md`), so the run now follows the plan: the start settles to 0.1% of word A 0.90, 0.92 and 0.88 µs after the preset at tt, ss and ff, the step to 0.1% of word B 0.88, 1.02 and 0.80 µs after it, on a mean over 16 reference periods as the model times it, with a mean lead of 0.997, 1.022 and 0.969 of (34/32)·Tvco (run (C)). The settling deck puts 1 TΩ from every node to ground, because without it Newton took about 35 iterations a step at tt and ss, and the run took over 35 minutes of CPU there against 10 at ff (`doc/failures/loop-settle-newton.md`). The cycles runs hold the divider run's state by .ic and start from a held-state operating point found once. ngspice applies every .ic again at each Newton iteration of an operating point, so that operating point holds only the nets that drive the analog blocks and takes the rest of the state as a .nodeset (`doc/failures/loop-cycles-held-state.md`). Every figure that the bench prints is checked to be a number first, and every measurement in its decks is bounded and checked, since ngspice keeps a failed measurement's last value (`doc/failures/loop-bench-unchecked-figures.md`). loop.power_mw is the supply power of the transistor loop with its kit cells; the control logic runs in d_cosim and draws nothing there, so it is not in the figure, and the bench prints a line that says so. One source feeds every block of the analog top and the logic's twelve output drivers, while the reference, enable and reset buffers and the user's clock-tree buffer sit on a supply of their own. A copy of the early cycles run's deck at tt (the deck of `make loop-cycles` on commit 312c835, which gave the same 5.17 mW as run (C)) with a 0 V source in each block's supply read the blocks summing to the total within 1 µA: ring 2.05 mW, the two output buffers 0.50 and 0.50, pump 0.80, bias 0.38, DAC 0.32, divider 0.26, sense 0.15, dacgate 0.15, PFD 0.04 and the rest 0.02, 5.17 mW in all.
 
-The table gives the CPU of each run in seconds. Runs (L) are the loop bench before its fit and ring runs started from the operating point, with the machine shared at a load of 3 to 12 on 8 cores. The row ss (S) is the loop bench alone at ss on commit ad7d965, with the fit and ring from the operating point and the DAC on and off runs left to the make target, at a load of 6 to 13. The row ss (C) is the same bench in CI run (C), with the other benches beside it at a load of 13 to 22; there the tt and ff corners ran past the bench's limit of 60 minutes, which is now 90.
+The table gives the CPU of each run in seconds. Runs (L) are the loop bench before its fit and ring runs started from the operating point, with the machine shared at a load of 3 to 12 on 8 cores. The row ss (S) is the loop bench alone at ss on commit ad7d965, with the fit and ring from the operating point and the DAC on and off runs left to the make target, at a load of 6 to 13. The rows (C) are the same bench in CI run (C), with the other benches beside it at a load of up to about 20.
 
 | Run | Characterisation | Fit | Ring | Divider | Held state | Cycles, early and late | Settling | DAC on and off, four runs | Whole bench (CPU) | Wall |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -164,9 +164,11 @@ The table gives the CPU of each run in seconds. Runs (L) are the loop bench befo
 | ss (L) | 696 | 287 | 135 | 274 | 112 | 899, 885 | 1,537 | 866 | 5,693 s | 40.9 min |
 | ff (L) | 1,065 | 487 | 161 | 344 | 135 | 1,167, 1,154 | 1,400 | 759 | 6,671 s | 39.0 min |
 | ss (S) | 727 | 116 | 33 | 282 | 145 | 816, 818 | 1,404 | none | 4,378 s | 28.4 min |
-| ss (C) | 664 | 196 | 39 | 276 | 243 | 981, 962 | 1,857 | none | about 5,200 s | 59 min |
+| tt (C) | 406 | 156 | 20 | 175 | 132 | 525, 537 | 831 | 456 | 3,239 s | 31.6 min |
+| ss (C) | 378 | 118 | 19 | 160 | 108 | 503, 512 | 799 | none | 2,596 s | 28.7 min |
+| ff (C) | 572 | 263 | 22 | 263 | 143 | 708, 707 | 819 | none | 3,497 s | 34.2 min |
 
-The fit's one run covers the band choice, the tuning points and the buffer's delay, about 285 ns at tt and 410 ns at ff, where word A lies in band 8 and the sweep runs through eight bands. Ten cycles take each cycles run from about 97 to 205 ns of simulated time. Under CI's load each run took 1.1 to 1.3 times its CPU alone, and each process ran at about 60% of a core.
+The fit's one run covers the band choice, the tuning points and the buffer's delay, about 285 ns at tt and 410 ns at ff, where word A lies in band 8 and the sweep runs through eight bands. Ten cycles take each cycles run from about 97 to 205 ns of simulated time. The settling and cycles runs at ss took 799 and about 508 s of CPU in CI run (C) against 1,404 and about 817 s in run (S) on an earlier day, on the same decks and circuits, so CPU figures taken here on different days differ by up to two times.
 
 ### 4.6 Estimated wire loads
 
@@ -180,14 +182,14 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 
 `signoff/pending` lists every row of the specification that is not met yet, with its reason and best figure, and every part not built yet, and CI prints it. The main ones among the parts that are built are these.
 
-- At mid trim the loop holds a static offset of about −70 to −110 ps at ff, of which a DN-side charge of 1.2 to 1.5 fC a cycle is not accounted for by any block bench. The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits, took 1% off its charge at ff and put the cycles runs' correction at ff outside 30%; a fixed trim stack of 1.6% restored it (`doc/failures/dac-out-switch-charge.md`, `doc/failures/loop-correction-static-offset.md`). Since the cycles runs judge ten reference cycles, the loop pulls the lead excess through zero within them, and the offset then takes the correction over all cycles outside 30% at tt and ff (1.36 and 0.68 at tt, 1.59 and 0.58 at ff), while the first cycle and the two runs' difference (0.93 to 0.99 of Icp) hold (`doc/failures/loop-cycles-ten-correction.md`).
+- At mid trim the loop holds a static offset of about −66 to −100 ps at ff (−45 to −68 ps at tt), a DN-side charge of about 1.0 to 1.6 fC a cycle that no block bench accounts for (run (C)). The DAC's dummy out switches, which brought the fractional spur and the divider noise shape at ff within their limits, took 1% off its charge at ff and put the cycles runs' correction at ff outside 30%; a fixed trim stack of 1.6% restored it (`doc/failures/dac-out-switch-charge.md`, `doc/failures/loop-correction-static-offset.md`). Since the cycles runs judge ten reference cycles, the loop pulls the lead excess through zero within them, and the offset then takes the correction over all cycles outside 30% at ff (1.26 and 0.61), while at tt and ss it holds (1.14 and 0.73, 1.06 and 0.84), and the first cycle and the two runs' difference (0.93 to 0.99 of Icp) hold at every corner (run (C)) (`doc/failures/loop-cycles-ten-correction.md`).
 - The settling run's phase model agrees with a run of VCO-rate behavioural blocks within 0.8% of the step, but their lock figures are 16.5 and 6.3 ppm, about 5 ps of ring phase, so the acceptance of the plan is not met as worded (`doc/failures/loop-phase-model-acceptance.md`).
-- With the DAC on, the model's in-cycle swing of vctrl is 0.78 to 0.89 of the transistors' (outside 20% at ss), and its TIE is 158% high at ss, word A, and 16 to 26% high at ff. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
+- With the DAC on, the model's in-cycle swing of vctrl is 0.72 and 0.74 of the transistors' at tt (run (C)), and in runs (L) on the earlier circuits 0.78 at ss and 0.82 to 0.83 at ff, with its TIE 158% high at ss, word A, and 16 to 26% high at ff. Its DAC-off runs can start with a transient that the transistor runs lack, and its 50 MHz ripple of vctrl is far below theirs.
 - The PFD's reset delay cell uses a kit transistor bin whose ss parameters are invalid, so its delay at ss (454 ps against 456 ps at tt) is not to be trusted. Delays of valid bins spread about twice from ff to ss, with no margin inside the plan's 0.3 to 0.6 ns (`doc/failures/pfd-delay-cell-ss.md`).
 - The pump's pulse charge misses 1% of Icp times the lead at 0.45 V with long leads and at 1.25 V with short ones.
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
-- CI takes longer than the hour that it must stay under. The loop bench's three corners carry most of its CPU, and under CI's load each corner's settling run alone takes over half an hour, so the loop bench's limit is 90 minutes (pending list, ci_time).
+- CI run (C) took 46.9 minutes on 8 cores but 304 minutes of CPU, which sets its time on a machine with fewer cores; the loop bench's three corners carry 156 of them (pending list, ci_time).
 - The DAC's current takes 634 to 1,098 ns to come within 1% after the pump code steps from 6 to 5, against 100 ns, since every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5 (`doc/failures/dac-idle-references.md`).
 - The ring's FM noise from its bias, its supply pushing, its bands' drift over temperature and the loop gain at the ends of each band's hop window are not measured yet.
 - The ring's Kvco/f moves by about three over temperature at one process corner, and the pump codes filled at enable do not follow it as the die warms or cools, so the bandwidth and phase-margin rows fail once the die's temperature moves across the range after enable.
