@@ -190,7 +190,7 @@ Each design failure met on the way is kept in `doc/failures/` as a short note wi
 - The sense trim range covers about ±2.5 sigma of the offset spread, and its peak kick is larger than before, although it returns within 9 ns.
 - Several benches run longer than the few minutes aimed at (pump, model, vco and mmd).
 - CI run (C) took 46.9 minutes on 8 cores but 304 minutes of CPU, which sets its time on a machine with fewer cores; the loop bench's three corners carry 156 of them (pending list, ci_time).
-- The DAC's current takes 634 to 1,098 ns to come within 1% after the pump code steps from 6 to 5, against 100 ns, since every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5 (`doc/failures/dac-idle-references.md`).
+- The DAC's current takes 634 to 1,102 ns (run (C)) to come within 1% after the pump code steps from 6 to 5, against 100 ns, since every mirror from the pump's reference to the DAC's tb runs on a few microamperes at code 5 (`doc/failures/dac-idle-references.md`).
 - The ring's FM noise from its bias, its supply pushing, its bands' drift over temperature and the loop gain at the ends of each band's hop window are not measured yet.
 - The ring's Kvco/f moves by about three over temperature at one process corner, and the pump codes filled at enable do not follow it as the die warms or cools, so the bandwidth and phase-margin rows fail once the die's temperature moves across the range after enable.
 - The jitter estimate, the reference-spur bench, the drawn pump and DAC, the logic's OpenROAD flow, the layout fault, the other blocks' benches at the crossings and the datasheet are later work. Two circuit faults are planted (the bias start-up sense on pb, caught by bias_starts, and the filter resistor drawn narrow, caught by phase_margin) beside the logic fault.
